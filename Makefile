@@ -1,0 +1,54 @@
+# Mulstro DQ slice build
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all setup netlists wrapped corners lane-tt test signoff check plots clean
+
+all: netlists wrapped corners
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME lacks .xschem, so make it first
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath build/netlist) $<
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+	$(PYTHON) -m mulstro.subckt --ports $@
+
+# real .subckt lines for decks run outside signoff
+wrapped: netlists
+	$(PYTHON) -m mulstro.subckt build/wrapped $(NETLISTS)
+
+corners:
+	$(PYTHON) -m mulstro.corner build/corner
+
+# Python packages from pip
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# the transistor lane at the typical corner, through signoff
+lane-tt: setup all
+	signoff sim signoff/mulstro.toml lane --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# signoff's verdict, then the open items it does not print
+signoff: all
+	signoff run signoff/mulstro.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: setup
+	$(MAKE) test
+	$(MAKE) signoff
+
+plots:
+	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_eye.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Mulstro DQ slice: lane model, channel and measurement code."""

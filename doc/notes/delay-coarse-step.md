@@ -1,0 +1,5 @@
+# Delay coarse cell: step longer than the budget
+
+The coarse step is one forward inverter plus one return tri-state inverter. At tt it came out at about 110 ps, against about 55 ps implied by the budget (80 ps at ss, 38 ps at ff). The return tri-state inverter alone takes about 80 ps in the first sizing, because its two-transistor stacks drive the next cell's return gate together with the drains of both tri-state inverters on the same node.
+
+This is not fixed yet. The turn-around inverter was made small so that it adds little drain load, which helped only a few percent, and that inverter now has to grow again (see the note on the lost strobe pulse). The next candidates are the enable transistors moved to the rail side and widened, so that the output node sees one drain for each tri-state inverter, or a return stage without a stack in the pass path. With the longer step the range is far above the 600 ps limit (2.5 ns at ff, 5.0 ns at ss), but the fine step at ss comes close to the 25 ps limit. The energy of the line was not measured.
