@@ -88,3 +88,68 @@ First review
      - Figures corrected; the fine range is 0.85 to 0.95 of a coarse cell at every corner.
      - Pending: ``mulstro:spec:delay_step`` (8 mismatch samples at ss and ff, with the sign of
        every boundary step).
+
+Second review
+-------------
+
+A second reading of the plan found six cases in the training logic and the read pipeline. Each
+was worked by hand; none of the parts it concerns is built yet, so each rule below is written
+here for the logic and the model to keep, and the case waits in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule for the logic
+     - Test or run
+   * - 1
+     - Each deser4 output changes half a strobe cycle after its own decision, so the four
+       outputs of one slicer change 1 ns apart and all eight hold one word for only 0.5 ns in 4
+       ns. Both clk250 edges have the same phase to these changes, so one bit a word is always
+       sampled while it changes.
+     - serious
+     - The RTL 1:8 chooses the clk250 edge for each deser4 output on its own, at least 1 ns from
+       that output's change, and realigns the outputs before the bit-slip. The lane bench
+       already samples each output at its own phase.
+     - Pending: ``review2-capture-edge``.
+   * - 2
+     - After a retrain burst finds no drift, setting the sampling code to the midpoint of the
+       latest two edge codes drops the strobe periods that training subtracted, so reads move by
+       two bits.
+     - serious
+     - Training stores how many lock spacings it subtracted, and every retrain subtracts the same
+       number from the new midpoint.
+     - Pending: ``review2-retrain-period``.
+   * - 3
+     - With untrained slicer offsets and strobe duty-cycle error the two slicers' crossings can lie
+       five codes apart, and inside that zone the vote ties, so both locks can settle on the same
+       data edge.
+     - serious
+     - A tied vote is decided by the even slicer's own majority, for both kinds of edge, in the
+       RTL and the model alike.
+     - Pending: ``review2-tied-vote``.
+   * - 4
+     - With a DQ trace 25 mm shorter than DQS at the slow corner, the midpoint code cannot lose a
+       strobe period without leaving the range, so the first bit of a burst has no strobe edge.
+     - serious
+     - The sampling code moves by one lock spacing at a time, and training keeps a code at which
+       the first and last bits of a short known burst both read correctly.
+     - Pending: ``review2-first-bit``.
+   * - 5
+     - The clk250 capture edge is chosen during gate training at delay code 0, and deskew then
+       moves the dividers and deser4 by up to a strobe period, onto that edge.
+     - serious
+     - The capture edge of each bit is chosen again after each deskew, at its final sampling
+       code.
+     - Pending: ``review2-capture-after-deskew``.
+   * - 6
+     - A lock kept near the top of the line at 105 °C runs past code 255 at −40 °C; retraining
+       then keeps a false lock 34 codes short and the sampling point moves by up to 240 ps with no
+       flag.
+     - serious
+     - A retrain burst that reaches either end of the line is discarded, sets a flag, and the full
+       deskew runs again before further reads.
+     - Pending: ``review2-end-of-line``.

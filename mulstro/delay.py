@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = [ROOT / "build/wrapped/delay_coarse.spice", ROOT / "build/wrapped/delay_fine.spice",
             ROOT / "spice/delay_line.sp"]
 EDGE = 50e-12
-START = 0.3e-9
-WIDTH = 0.8e-9
+SETTLE = 0.3e-9
+WIDTH = 0.5e-9
 BATCH = 16
 
 # load of every line under test, the strobe buffer's input
@@ -30,7 +30,28 @@ def supply(header):
 def bound(header, code):
     """Generous upper bound of the delay at code, from the gate delay of the corner."""
     gate = 50e-12 if supply(header) < 1.17 else 30e-12
-    return gate * (4 * (code >> 4) + 2 * (code >> 3 & 1) + 12)
+    return gate * (4 * (code >> 4) + 2 * (code >> 3 & 1) + 14)
+
+
+def initial(instance, code, vdd, chains=("xchain",)):
+    """.ic line for one line at code with its input low.
+
+    The slow turn selects take nanoseconds to settle from zero, and the chain would need one full delay.
+    """
+    coarse, levels = code >> 4, []
+    for bit in range(4):
+        levels.append((f"{instance}.xdecode.early{bit}", coarse >> bit & 1))
+    for cell in range(15):
+        levels += [(f"{instance}.pass{cell}", coarse > cell), (f"{instance}.turn{cell}", coarse <= cell)]
+    levels += [(f"{instance}.pass_half", code >> 3 & 1), (f"{instance}.turn_half", not code >> 3 & 1)]
+    for chain in (f"{instance}.{name}" for name in chains):
+        for cell in [f"xcell{index}" for index in range(16)] + ["xhalf"]:
+            levels += [(f"{chain}.{cell}.{node}", True) for node in ("forward", "turned", "returned")]
+        levels += [(f"{chain}.x{index}", False) for index in range(1, 17)]
+        levels += [(f"{chain}.r{index}", False) for index in range(16)]
+        levels += [(f"{chain}.h", False), (f"{chain}.hout", False), (f"{chain}.xfine.mid", True)]
+        levels += [(f"{chain}.xfine.load{bit}", True) for bit in range(3)]
+    return ".ic " + " ".join(f"v({node})={vdd if high else 0}" for node, high in levels)
 
 
 def pwl(points):
@@ -41,26 +62,29 @@ def deck(header, netlists, codes):
     """One transient: every code is its own line, all driven by the same pulse."""
     vdd = supply(header)
     half = vdd / 2
-    fall = START + WIDTH
-    stop = fall + EDGE + max(bound(header, code) for code in codes) + 0.3e-9
+    longest = max(bound(header, code) for code in codes)
+    start = SETTLE
+    fall = start + WIDTH
+    stop = fall + EDGE + longest + SETTLE
     lines = ["* delay line, delay versus code", header]
     lines += [f".include {Path(name).resolve()}" for name in netlists]
     lines += [LOAD, "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
 
     # one pulse through the source impedance
-    points = [(0, 0), (START, 0), (START + EDGE, vdd), (fall, vdd), (fall + EDGE, 0)]
+    points = [(0, 0), (start, 0), (start + EDGE, vdd), (fall, vdd), (fall + EDGE, 0)]
     lines += [f"Vin source 0 {pwl(points)}", "Rin source in 50"]
 
     # code bits tied to the rails, one line and one load per code
     for code in codes:
         bits = " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(7, -1, -1))
         lines += [f"Xline{code} in out{code} {bits} vdd vss delay_line",
-                  f"Xload{code} out{code} strobe{code} vdd vss delay_load"]
+                  f"Xload{code} out{code} strobe{code} vdd vss delay_load", initial(f"xline{code}", code, vdd)]
 
-    lines += [f".tran 2p {stop:.5g}"]
+    # start from the .ic levels, which is far cheaper than an operating point
+    lines += [f".tran 20p {stop:.5g} uic"]
     for code in codes:
-        lines += [f".meas tran rise_{code} trig v(in) val={half} rise=1 targ v(out{code}) val={half} rise=1",
-                  f".meas tran fall_{code} trig v(in) val={half} fall=1 targ v(out{code}) val={half} fall=1"]
+        lines += [f".meas tran rise_{code} trig v(in) val={half} rise=1 targ v(out{code}) val={half} rise=1 td={start:.5g}",
+                  f".meas tran fall_{code} trig v(in) val={half} fall=1 targ v(out{code}) val={half} fall=1 td={fall:.5g}"]
     return "\n".join(lines + [".end"]) + "\n"
 
 

@@ -164,6 +164,10 @@ def dram_patterns(plan):
     return dram_t0, dq, dqs, read_bits
 
 
+def dqs_spans(plan):
+    return [(plan.read_start, plan.read_end + 2e-9)]
+
+
 def gate_words(codes, word_count):
     gate = [0] * (word_count * WORD_BITS)
     for slot in range(max(codes.gate_on, 0), min(codes.gate_off, len(gate))):
@@ -184,10 +188,9 @@ def deck_head(title, header, netlist, channel_file, vdd):
     return lines
 
 
-def strobe_lines(plan, codes, dram_t0, dqs):
+def strobe_lines(drive, codes, dram_t0, dqs):
     """DQS pair: DRAM drivers, its own channel copy, and the pull-up legs that terminate it."""
     pu = code_nodes(codes.pu, 7)
-    drive = [(plan.read_start, plan.read_end + 2e-9)]
     return [f"xtermt dqs_t_pad {pu} vddq 0 dqs_termination\n",
             f"xtermc dqs_c_pad {pu} vddq 0 dqs_termination\n",
             "xchdqs dqs_c_pad dqs_t_pad quiet_pad dqs_c_dram dqs_t_dram quiet_dram channel3\n",
@@ -241,7 +244,7 @@ def lane_deck(header, netlist, channel_file, codes, plan, vdd):
         lines.append(pod_end(f"nb{index}_dram", f"nb{index}d", dram_t0, far, dram_drive, write_term))
         lines.append(pod_end(f"nb{index}_pad", f"nb{index}c", T_START + 7 * UI, near, controller_drive,
                              [(plan.read_start - 3e-9, plan.stop)]))
-    lines += strobe_lines(plan, codes, dram_t0, dqs)
+    lines += strobe_lines(dqs_spans(plan), codes, dram_t0, dqs)
 
     saved = ("v(dq_pad) v(dq_dram) v(dqs_t_pad) v(dqs_c_pad) v(gate_en) v(ser_q) v(strobe4) v(clk1g) "
              "v(xrcv.strobe) v(e0) v(e1) v(e2) v(e3) v(o0) v(o1) v(o2) v(o3) i(vdd) i(vddq)")
@@ -256,7 +259,7 @@ def probe_deck(header, netlist, channel_file, codes, plan, vdd):
     lines = deck_head("Mulstro strobe path probe", header, netlist, channel_file, vdd)
     lines.append(word_sources("g", gate_words(codes, word_count), vdd))
     lines.append("xgser g0 g1 g2 g3 g4 g5 g6 g7 clk250 clk500 clk1g gate_en vdd 0 serializer\n")
-    lines += strobe_lines(plan, codes, dram_t0, dqs)
+    lines += strobe_lines(dqs_spans(plan), codes, dram_t0, dqs)
     line = code_nodes(codes.delay, 8)
     lines.append(f"xpath dqs_t_pad dqs_c_pad gate_en {line} strobe strobe_b clk500 clk250 vdd 0 strobe_path\n")
 
@@ -327,8 +330,9 @@ def figures(deck, waves, vdd, vddq):
     window = (t > T_START + 4e-9 * plan.write_first_word) & (t < plan.write_end + 8e-9)
     at_dram = waves["v(dq_dram)"][window]
     middle = (np.percentile(at_dram, 2) + np.percentile(at_dram, 98)) / 2
-    eye_w = measure.eye(t[window], at_dram, UI, T_START, threshold=middle)
-    times = np.arange(T_START + eye_w["centre_s"], plan.write_end + 8e-9, UI)
+    start = t[window][0]
+    eye_w = measure.eye(t[window], at_dram, UI, start, threshold=middle)
+    times = np.arange(start + eye_w["centre_s"], plan.write_end + 8e-9, UI)
     times = times[times > T_START + 4e-9 * plan.write_first_word]
     got = measure.sample(t, waves["v(dq_dram)"], times, middle)
     written = measure.compare_bits(deck.sent_write, got, max_shift=40)
@@ -339,13 +343,14 @@ def figures(deck, waves, vdd, vddq):
     read = measure.compare_bits(deck.sent_read, received, max_shift=40)
     result["read_bits"], result["read_errors"] = read["bits"], read["errors"]
     span = (t > plan.read_data + 2 * UI) & (t < plan.read_end - 2 * UI)
-    eye_r = measure.eye(t[span], waves["v(dq_pad)"][span], UI, plan.read_data)
+    eye_r = measure.eye(t[span], waves["v(dq_pad)"][span], UI, t[span][0])
     result["read_eye_height_mv"] = 1e3 * eye_r["height_v"]
     result["read_eye_width_ui"] = eye_r["width_ui"]
 
     # rate from the bench's 1 GHz clock: two bits a cycle
     edges = crossings(t, waves["v(clk1g)"], vdd / 2)
-    result["rate_gbps"] = 2.0 / float(np.mean(np.diff(edges))) / 1e9
+    # crossings are interpolated, so the rate is good to about 1e-6; print it to 4 digits
+    result["rate_gbps"] = round(2.0 / float(np.mean(np.diff(edges))) / 1e9, 3)
 
     # read energy: slice supplies over the read burst, termination included
     burst = (plan.read_data, plan.read_end)
@@ -418,7 +423,7 @@ def read_levels(header, netlist, folder, pu_code):
     return low, high
 
 
-def choose_codes(header, netlist, folder, vdd, plan):
+def choose_codes(header, netlist, folder, vdd, plan, sweep=True):
     """Codes from short block runs at this corner, until the training logic provides them."""
     folder = Path(folder)
     text = header.read_text()
@@ -440,6 +445,10 @@ def choose_codes(header, netlist, folder, vdd, plan):
     timing = front_end(header, netlist, folder / "probe", codes.pu, vdd)
     report("strobe probe", **timing)
 
+    codes.notes = {"timing": timing, "calibration": calibration, "low_v": low, "high_v": high}
+    if not sweep:
+        return codes
+
     # delay: strobe edge at the bit centre, from the earliest edge that can serve
     coarse = list(range(0, 256, 8)) + [255]
     delays = delay.sweep(text, netlists, folder / "delay", coarse)
@@ -456,7 +465,6 @@ def choose_codes(header, netlist, folder, vdd, plan):
     codes.gate_on = int(round((open_at - latency - T_START) / UI))
     codes.gate_off = int(round((close_at - latency - T_START) / UI))
     report("gate", on_slot=codes.gate_on, off_slot=codes.gate_off)
-    codes.notes = {"timing": timing, "calibration": calibration, "low_v": low, "high_v": high}
     return codes
 
 

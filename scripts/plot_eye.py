@@ -30,11 +30,11 @@ def main():
     plan = lane.lane_plan()
     t, v = waves["time"], waves["v(dq_pad)"]
     span = (t > plan.read_data + 2 * lane.UI) & (t < plan.read_end - 2 * lane.UI)
-    eye = measure.eye(t[span], v[span], lane.UI, plan.read_data)
+    eye = measure.eye(t[span], v[span], lane.UI, t[span][0])
 
     # fold two UI around the eye centre
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    start = plan.read_data + eye["centre_s"] - lane.UI
+    start = t[span][0] + eye["centre_s"] - lane.UI
     period = 2 * lane.UI
     phase = (t[span] - start) % period
     order = np.argsort(t[span])

@@ -14,10 +14,11 @@ xmp in vss out vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 .subckt strobe_path dqs_t dqs_c enable c7 c6 c5 c4 c3 c2 c1 c0 strobe strobe_b clk500 clk250 vdd vss
 
-* strobe receiver, gate and delay line
+* strobe receiver, gate and delay line pair
 xrx dqs_t dqs_c rx_out vdd vss dqs_rx
 xgate rx_out enable gated vdd vss dqs_gate
-xline gated delayed c7 c6 c5 c4 c3 c2 c1 c0 vdd vss delay_line
+* the enable passes through the second chain, which shares the decoder, so no edge in flight is lost
+xline gated delayed enable en_delayed c7 c6 c5 c4 c3 c2 c1 c0 vdd vss delay_line_pair
 
 * strobe phases: two inverters against one inverter and a pass gate
 xs1 delayed s_n vdd vss rx_inv
@@ -25,8 +26,7 @@ xs2 s_n strobe vdd vss rx_inv
 xb1 delayed sb_n vdd vss rx_inv
 xb2 sb_n strobe_b vdd vss rx_pass
 
-* divider reset: the enable through its own copy of the line, so no edge in flight is lost
-xenline enable en_delayed c7 c6 c5 c4 c3 c2 c1 c0 vdd vss delay_line
+* divider reset from the delayed enable
 xeninv en_delayed div_rst vdd vss rx_inv
 xdiv strobe div_rst clk500 clk250 vdd vss divider
 

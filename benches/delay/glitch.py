@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -14,97 +15,116 @@ from mulstro import delay, spice  # noqa: E402
 
 PERIOD = 1e-9
 EDGE = 50e-12
-FIRST = 0.5e-9
+SETTLE = 1.6e-9
 CYCLES = 10
 CHANGE = 4.5e-9
-STEPS = [(0x07, 0x08), (0x08, 0x07), (0x7F, 0x80), (0x80, 0x7F)]
+TAIL = 2.0e-9
+LEVELS = (0.2, 0.5, 0.8)
+STEPS = [(0x07, 0x08), (0x08, 0x07), (0x0F, 0x10), (0x10, 0x0F),
+         (0x7F, 0x80), (0x80, 0x7F), (0x30, 0x31), (0x31, 0x30)]
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
-def deck(header, before, after, when, stop):
+def deck(header, netlists, before, after, phases, stop):
+    """One strobe burst into one line per phase; each line steps its code at its own phase."""
     vdd = delay.supply(header)
     lines = ["* delay line, code step on a running strobe", header]
-    lines += [f".include {name}" for name in delay.NETLISTS]
-    lines += ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
-              "Xline in out c7 c6 c5 c4 c3 c2 c1 c0 vdd vss delay_line",
-              "Xload out strobe vdd vss inv wp=4u wn=2u"]
+    lines += [f".include {Path(name).resolve()}" for name in netlists]
+    lines += [delay.LOAD, "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
 
-    # a burst of strobe cycles, then static low
+    # a burst of strobe cycles after the lines have settled, then static low
     points = [(0, 0)]
     for cycle in range(CYCLES):
-        start = FIRST + cycle * PERIOD - EDGE / 2
+        start = SETTLE + cycle * PERIOD - EDGE / 2
         points += [(start, 0), (start + EDGE, vdd), (start + PERIOD / 2, vdd), (start + PERIOD / 2 + EDGE, 0)]
     lines += [f"Vin source 0 {pwl(points)}", "Rin source in 50"]
 
-    # every code bit moves together, centred on the change time
-    for bit in range(8):
-        old, new = vdd * (before >> bit & 1), vdd * (after >> bit & 1)
-        points = [(0, old), (when - EDGE / 2, old), (when + EDGE / 2, new)]
-        lines += [f"Vc{bit} code{bit} 0 {pwl(points)}", f"Rc{bit} code{bit} c{bit} 50"]
+    # every code bit of a line moves together, centred on that line's change time
+    probes = ["v(in)"]
+    for index, phase in enumerate(phases):
+        when = SETTLE + CHANGE + phase
+        pins = []
+        for bit in range(7, -1, -1):
+            old, new = vdd * (before >> bit & 1), vdd * (after >> bit & 1)
+            if old == new:
+                pins.append("vdd" if old else "vss")
+                continue
+            points = [(0, old), (when - EDGE / 2, old), (when + EDGE / 2, new)]
+            lines += [f"Vc{index}_{bit} code{index}_{bit} 0 {pwl(points)}",
+                      f"Rc{index}_{bit} code{index}_{bit} c{index}_{bit} 50"]
+            pins.append(f"c{index}_{bit}")
+        lines += [f"Xline{index} in out{index} {' '.join(pins)} vdd vss delay_line",
+                  f"Xload{index} out{index} strobe{index} vdd vss delay_load",
+                  delay.initial(f"xline{index}", before, vdd)]
+        probes.append(f"v(out{index})")
 
-    lines += [f".tran 5p {stop:.6g}", ".control", "run",
-              "wrdata wave.txt v(in) v(out)", ".endc", ".end"]
+    # start from zero, as the sweep does, and settle before the burst
+    lines += [f".tran 20p {stop:.6g} uic", ".control", "run",
+              f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def edges(time, wave, vdd):
-    """Full-swing transitions (0.3 to 0.7 of vdd) and crossings of vdd/2."""
-    state, count, marks = None, 0, []
-    for t, v in zip(time, wave):
-        if v > 0.7 * vdd and state != 1:
-            count += state is not None
-            state = 1
-            marks.append(t)
-        elif v < 0.3 * vdd and state != 0:
-            count += state is not None
-            state = 0
-            marks.append(t)
-    half = np.count_nonzero(np.diff(np.sign(wave - vdd / 2)) != 0)
-    return count, half, np.diff(marks[1:]) if len(marks) > 2 else np.array([PERIOD])
+def crossings(time_axis, wave, level):
+    """Times at which wave crosses level, either way, after the settling time."""
+    keep = time_axis > SETTLE - PERIOD / 4
+    above = wave[keep] > level
+    changes = np.nonzero(np.diff(above.astype(int)))[0]
+    return time_axis[keep][changes + 1]
 
 
-def case(header, folder, before, after, phase, stop):
-    when = FIRST + CHANGE + phase
-    spice.run(deck(header, before, after, when, stop), folder)
+def case(header, netlists, folder, before, after, phases, stop):
+    """Edge counts at each level and the narrowest pulse, for every phase of one step."""
+    spice.run(deck(header, netlists, before, after, phases, stop), folder)
     data = np.loadtxt(folder / "wave.txt")
     vdd = delay.supply(header)
-    edges_in, _, _ = edges(data[:, 0], data[:, 1], vdd)
-    edges_out, crossings, widths = edges(data[:, 2], data[:, 3], vdd)
-    return edges_in, edges_out, crossings, widths.min()
+    time_axis = data[:, 0]
+    expected = [len(crossings(time_axis, data[:, 1], level * vdd)) for level in LEVELS]
+    results = []
+    for index in range(len(phases)):
+        wave = data[:, 2 * index + 3]
+        counts = [len(crossings(time_axis, wave, level * vdd)) for level in LEVELS]
+        middle = crossings(time_axis, wave, vdd / 2)
+        narrowest = np.diff(middle).min() if len(middle) > 1 else 0.0
+        results.append((expected, counts, narrowest))
+    return results
 
 
 def main():
     parser = argparse.ArgumentParser(description="count output edges while the code steps by one")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default="/tmp/delay_glitch")
-    parser.add_argument("--phases", type=int, default=8)
-    parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--phases", type=int, default=16)
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--steps", default=None, help="subset, for example 7f:80,80:7f")
     args = parser.parse_args()
+    steps = STEPS if args.steps is None else [tuple(int(code, 16) for code in pair.split(":"))
+                                              for pair in args.steps.split(",")]
     header = (ROOT / f"build/corner/{args.corner}.spice").read_text()
-    stop = FIRST + CYCLES * PERIOD + 3.5e-9
+    stop = SETTLE + CYCLES * PERIOD + TAIL
+    phases = [index * PERIOD / args.phases for index in range(args.phases)]
+    began = time.time()
 
-    # run every step at every phase of one strobe period
-    jobs = {}
+    # one run per step, with one line for every phase
+    print(f"glitch bench at {args.corner}: {len(steps)} steps x {len(phases)} phases, "
+          f"{CYCLES} strobe cycles each", flush=True)
+    misses = 0
     with ProcessPoolExecutor(args.jobs) as pool:
-        for before, after in STEPS:
-            for index in range(args.phases):
-                phase = index * PERIOD / args.phases
-                folder = Path(args.dir) / f"{before:02x}_{after:02x}_{index}"
-                jobs[before, after, phase] = pool.submit(case, header, folder, before, after, phase, stop)
+        jobs = {step: pool.submit(case, header, delay.NETLISTS, Path(args.dir) / f"{step[0]:02x}_{step[1]:02x}",
+                                  *step, phases, stop) for step in steps}
+        for (before, after), job in jobs.items():
+            for phase, (expected, counts, narrowest) in zip(phases, job.result()):
+                miss = counts != expected
+                misses += miss
+                print(f"step 0x{before:02x} -> 0x{after:02x} phase {phase * 1e12:4.0f} ps "
+                      f"edges_in = {expected[1]} edges_out_20_50_80 = {counts} "
+                      f"narrowest_ps = {narrowest * 1e12:.0f}{'  MISS' if miss else ''}", flush=True)
 
-        misses = 0
-        for (before, after, phase), job in jobs.items():
-            edges_in, edges_out, crossings, narrowest = job.result()
-            miss = edges_out != edges_in or crossings != edges_in
-            misses += miss
-            print(f"step 0x{before:02x} -> 0x{after:02x} phase {phase * 1e12:4.0f} ps "
-                  f"edges_in = {edges_in} edges_out = {edges_out} crossings = {crossings} "
-                  f"narrowest_ps = {narrowest * 1e12:.0f}{'  MISS' if miss else ''}", flush=True)
-
+    print(f"cases = {len(steps) * len(phases)}")
     print(f"misses = {misses}")
+    print(f"wall_s = {time.time() - began:.0f}")
     return 1 if misses else 0
 
 
