@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists wrapped corners lane-tt test signoff check plots clean
+.PHONY: all setup netlists wrapped corners lane-tt test signoff check plots review blocks clean
 
 all: netlists wrapped corners
 
@@ -45,6 +45,19 @@ signoff: all
 check: setup
 	$(MAKE) test
 	$(MAKE) signoff
+
+# design-review runs at the typical corner (findings 4 to 7), each a few to tens of CPU minutes
+review: all
+	$(PYTHON) -m mulstro.review --corner tt
+	$(PYTHON) benches/delay/glitch.py --corner tt --dir build/review/glitch
+	$(PYTHON) benches/rx/overdrive.py build/review/overdrive --corner tt
+	$(PYTHON) -m mulstro.zq --dir build/review/zq
+
+# block benches: serializer PRBS, ladder step, delay sweep
+blocks: all
+	$(PYTHON) benches/serializer/check.py --corner tt --dir build/blocks/serializer
+	$(PYTHON) -m mulstro.vref --dir build/blocks/vref
+	$(PYTHON) -m mulstro.delay tt --dir build/blocks/delay
 
 plots:
 	$(PYTHON) scripts/plot_channel.py

@@ -58,23 +58,27 @@ First review
      - serious
      - The code moves by single steps on the bit's strobe/4 while the gate is open; larger
        changes only while it is closed.
-     - Delay-line bench ``benches/delay`` (one-code steps at swept phases against a running
-       1 GHz strobe, edges counted). The lane run of a retrain burst waits in ``retraining``.
+     - ``benches/delay/glitch.py`` at tt: steps 0x07/0x08, 0x0F/0x10, 0x7F/0x80 and 0x30/0x31 in
+       both directions at 16 phases of a running 1 GHz strobe, 128 cases of 20 edges, every edge
+       counted at 20, 50 and 80% of VDD (schematic). Not run at ss and ff. The lane run of a
+       retrain burst waits in ``retraining``.
    * - 6
      - The even slicer and the divider both started on the rising edge, so at the slow corner the
        divider's output fell inside the slicer's output transition.
      - serious
      - Each slicer output is retimed on the opposite strobe phase before the 1:2 stage.
-     - Slicer and deser4 bench ``benches/rx/overdrive.py`` (10 to 600 mV, both instances, words
-       compared bit for bit).
+     - ``benches/rx/overdrive.py``: slicer and deser4 in both instances, PRBS7 at 10, 30, 100,
+       300 and 600 mV of overdrive at tt and 10 and 600 mV at ss and ff, 136 bits compared an
+       instance and run, no error (schematic, behavioural divider in that bench only).
    * - 7
      - With 60 ohm of rppd in a 240 ohm leg, code 0 already gave 228 ohm at the fast corner, so
        the search saturated and the reset codes gave 24 and 36 ohm.
      - serious
      - rppd is at least 55% of each leg beside an always-on MOS and a 7-bit trim; code 0 above
        276 ohm at ff, the top code below 204 ohm at ss, steps of 1.5% or less.
-     - ``python3 -m mulstro.zq`` reach run at tt, ss and ff, see the results below. The zq bench
-       rows wait in ``bench-zq``.
+     - ``python3 -m mulstro.zq`` reach run (schematic): pull-down leg 283 ohm at code 0 at ff and
+       198 ohm at code 127 at ss, pull-up leg 280 and 200 ohm; steps at the landing code 3.5 ohm
+       or less. The zq bench rows wait in ``bench-zq``.
    * - 8
      - The ZQ comparator has no trim, and 25 to 30 mV of offset moves the termination outside 54
        to 66 ohm.
