@@ -50,8 +50,10 @@ First review
      - Only slicers, deser4 and aligners run on the strobe; the divider reset passes through its
        own copy of the delay line; one static-low and one toggling preamble cycle and a
        one-cycle postamble.
-     - Lane review run ``finding4`` (two isolated 16-bit reads at delay codes 0 and 255), see
-       the results below.
+     - ``python3 -m mulstro.review`` at tt: two isolated 16-bit reads with the gate closed
+       between them, DQ skewed so that the strobe samples mid-bit (schematic). At code 0 and at
+       code 255 the first read was recovered whole and the second read had 3 errors in 16 bits,
+       a listed miss that waits in ``review-isolated-reads``.
    * - 5
      - A clk125 code register moving the turn-around point past an edge in flight repeats that
        edge and slips the dividers by two bits.

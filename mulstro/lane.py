@@ -288,24 +288,38 @@ def crossings(t, v, level, rising=True):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def deserialised(waves, vdd):
-    """Read bits from the eight deser4 outputs, each sampled mid-way between its own loads."""
+def deserialised(waves, vdd, infer=False):
+    """Read bits from the eight deser4 outputs, each sampled mid-way between its own loads.
+
+    A deser4 loads q[0] to q[3] one strobe period apart, so with infer an output that never
+    changed (possible in a short burst) takes its load phase from another output of its deser4.
+    """
     t = waves["time"]
     strobe4 = crossings(t, waves["v(strobe4)"], vdd / 2)
-    if len(strobe4) < 4:
-        raise spice.SimulationError("strobe4 toggled fewer than four times")
-    period = 4e-9
-    found = []
+    if len(strobe4) < 2:
+        raise spice.SimulationError("strobe4 toggled fewer than twice")
+    period, slot = 4e-9, 1e-9
+    phases = {}
     for name in ("e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"):
         v = waves[f"v({name})"]
         changes = np.sort(np.concatenate([crossings(t, v, vdd / 2, True), crossings(t, v, vdd / 2, False)]))
         changes = changes[(changes > strobe4[0]) & (changes < strobe4[-1] + period)]
-        if len(changes) == 0:
+        if len(changes):
+            phases[name] = float(np.median((changes - strobe4[0]) % period))
+        elif not infer:
             raise spice.SimulationError(f"deser4 output {name} never changed during the read burst")
-        phase = float(np.median((changes - strobe4[0]) % period))
-        loads = strobe4[0] + phase + period * np.arange(0, int((strobe4[-1] - strobe4[0]) / period) + 2)
+
+    # loads of each output, then every bit in the order of its load
+    found = []
+    for name in ("e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"):
+        if name not in phases:
+            known = [other for other in phases if other[0] == name[0]]
+            if not known:
+                raise spice.SimulationError(f"no output of the deser4 of {name} changed during the read burst")
+            phases[name] = (phases[known[0]] + (int(name[1]) - int(known[0][1])) * slot) % period
+        loads = strobe4[0] + phases[name] + period * np.arange(0, int((strobe4[-1] - strobe4[0]) / period) + 2)
         loads = loads[loads + period / 2 <= t[-1]]
-        values = measure.sample(t, v, loads + period / 2, vdd / 2)
+        values = measure.sample(t, waves[f"v({name})"], loads + period / 2, vdd / 2)
         found += list(zip(loads, values))
     found.sort()
     return [bit for _, bit in found]

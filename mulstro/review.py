@@ -66,7 +66,8 @@ def deck(header, netlist, channel_file, codes, skew, timing, vdd):
     spans = [(start, start + 2e-9 + BURST_BITS * UI + 2e-9) for start in starts]
     lines += lane.strobe_lines(spans, codes, t0, dqs)
     lines.append(lane.deck_tail(lane.Plan(0, 0, 0.0, stop), "v(dq_pad) v(strobe4) v(xrcv.strobe) v(e0) v(e1) v(e2) v(e3) "
-                                "v(o0) v(o1) v(o2) v(o3)"))
+                                "v(o0) v(o1) v(o2) v(o3) v(xrcv.even_q) v(xrcv.odd_q) v(xrcv.clk500) "
+                                "v(xrcv.clk250) v(xrcv.xstrobe.div_rst) v(xrcv.vrefa)"))
     return "".join(lines), sent
 
 
@@ -101,9 +102,13 @@ def main():
         text, sent = deck(header, netlist, channel_file, codes, skew, timing, vdd)
         run = folder / f"code{code}"
         spice.run(text, run, timeout=lane.LANE_TIMEOUT)
-        received = lane.deserialised(lane.read_waves(run / "waves.txt"), vdd)
+        waves = lane.read_waves(run / "waves.txt")
+        starts = bursts() + [waves["time"][-1]]
         for index, bits in enumerate(sent):
-            found = measure.compare_bits(bits, received, max_shift=len(received))
+            # each burst alone, since the divider restarts at every burst
+            keep = (waves["time"] >= starts[index] - 1e-9) & (waves["time"] < starts[index + 1] - 1e-9)
+            received = lane.deserialised({name: wave[keep] for name, wave in waves.items()}, vdd, infer=True)
+            found = measure.compare_bits(bits, received, max_shift=max(1, len(received) - len(bits)))
             whole = found["bits"] == BURST_BITS and found["errors"] == 0
             failures += not whole
             print(f"code {code} burst {index + 1}: bits = {found['bits']} errors = {found['errors']} "

@@ -70,7 +70,7 @@ def test_deserialised_fails_on_a_dead_output():
 def test_deserialised_fails_without_strobe4():
     waves = synthetic_deserialiser(measure.prbs7(80), [0.3e-9 + 0.5e-9 * slot for slot in range(8)])
     waves["v(strobe4)"] = np.zeros_like(waves["time"])
-    with pytest.raises(spice.SimulationError, match="strobe4"):
+    with pytest.raises(spice.SimulationError, match="strobe4 toggled"):
         lane.deserialised(waves, 1.2)
 
 
@@ -93,3 +93,19 @@ def test_pick_delay_prefers_lower_target_in_both_orders():
     delays = {code: 10e-12 * code for code in range(0, 256)}
     assert lane.pick_delay(delays, pad_to_strobe=0.2e-9) == 5
     assert lane.pick_delay(delays, pad_to_strobe=0.3e-9) == 45
+
+
+def test_deserialised_infers_a_quiet_output_from_its_neighbours():
+    bits = measure.prbs7(80, seed=0x35)
+    for word in range(10):
+        bits[8 * word + 3] = 1
+    phases = [0.3e-9 + 0.5e-9 * slot for slot in range(8)]
+    waves = synthetic_deserialiser(bits, phases)
+    waves["v(e1)"] = np.full_like(waves["time"], 1.2)
+    with pytest.raises(spice.SimulationError, match="e1 never changed"):
+        lane.deserialised(waves, 1.2)
+    got = lane.deserialised(waves, 1.2, infer=True)
+    print("recovered", len(got), "bits with e1 inferred")
+    result = measure.compare_bits(bits, got, max_shift=16)
+    assert result["errors"] == 0
+    assert result["bits"] >= 64

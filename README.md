@@ -17,7 +17,7 @@ register-timed enable, and a per-bit delay line of 32 coarse cells and a 3-bit f
  read   DQ pad -> slicer_even (vref tap A) -> deser4 -> rx_even[4]
               -> slicer_odd  (vref tap B) -> deser4 -> rx_odd[4]
         DQS_t/DQS_c pads (4 pu_leg each) -> dqs_rx -> dqs_gate -> delay_line -> strobe, strobe_b
-        gate enable -> its own copy of delay_line -> divider reset;  divider -> clk500, clk250 (strobe4)
+        gate enable -> second chain of the delay-line pair -> divider reset;  divider -> clk500, clk250 (strobe4)
 ```
 
 ## Results
@@ -26,7 +26,33 @@ Every figure below comes from the schematic (xschem leaf cells with the kit's ju
 estimated wire loads, SPICE levels above them) simulated in ngspice 45 with the kit's models.
 None comes from a drawn layout yet, and none from a model.
 
-RESULTS_TABLE
+Lane figures come from the bench `lane` (`python3 -m mulstro.lane`, run by `signoff run` at
+each corner, or by `make lane-tt`). The block figures come from each block's own bench, named in
+the last column. Limits are the specification's.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| PRBS7 write burst, bits compared / errors | 136 / 0 | not measured | 136 / 0 | ≥127 / 0 | lane |
+| PRBS7 read burst, bits compared / errors | 144 / 0 | not measured | 144 / 0 | ≥127 / 0 | lane |
+| Bit rate (Gb/s) | 2.000 | not measured | 2.000 | ≥2 | lane |
+| Read eye at the slicer input, height (mV) | 413 | not measured | 434 | ≥180 at ss | lane |
+| Read eye at the slicer input, width (UI) | 0.88 | not measured | 0.88 | ≥0.55 at ss | lane |
+| Read energy, termination included (pJ/bit) | 11.4 | | | ≤6 at tt (stretch) | lane |
+| ZQ codes, pull-up / pull-down | 33 / 29 | 66 / 64 | 9 / 11 | | `python3 -m mulstro.zq` |
+| Pull-down, pull-up and termination after calibration (Ω) | 39.6, 59.6, 59.6 | 39.9, 60.0, 60.0 | 39.5, 59.8, 59.8 | 36–44, 54–66 | `python3 -m mulstro.zq` |
+| Largest reference step (mV) | 7.19 | 6.83 | 7.55 | ≤8 | `python3 -m mulstro.vref` |
+| Delay range (ps) | 2068 | 3116 | 1455 | ≥600 | `python3 -m mulstro.delay` |
+| Largest delay step (ps) | 9.5 | 14.2 | 8.3 | ≤25 | `python3 -m mulstro.delay` |
+| Serializer, PRBS7 bits compared / errors | 152 / 0 | 152 / 0 | 152 / 0 | | `benches/serializer/check.py` |
+| Slicer and deser4, 10 to 600 mV overdrive, errors | 0 of 1360 | 0 of 544 | 0 of 544 | | `benches/rx/overdrive.py` |
+
+At the slow corner the lane's strobe path works, but the slicers' decisions fail during the read
+and the deser4 outputs hardly change, so the lane stops and prints nothing there. This is open
+in `signoff/pending` and described in `doc/notes/lane-slow-corner.md`. The read energy is about
+twice the stretch limit because every block of the slice draws from the two supplies during the
+read, the write serializer's clock tree and both delay-line chains among them. The block
+figures come from the runs named in the last column on the design committed here; the delay
+line's own rows judge the drawn layout, which does not exist yet.
 
 A transient run proves no low error rate. The lane compares every bit of one PRBS7 write burst and
 one PRBS7 read burst; ngspice's devices are silent in transient, and the bench adds no noise or
@@ -67,7 +93,7 @@ Run the tests, the whole sign-off and print the open items (this is what `.ci/ru
 make check
 ```
 
-The lane alone takes about LANE_MINUTES minutes of one core. `make check` builds every netlist
+The lane takes about 35 minutes of one core at each corner: the block runs that pick its codes take about 10 minutes and the 156 ns transistor deck about 25 (typical corner, this machine). `make check` builds every netlist
 from source, runs pytest, runs `signoff run signoff/mulstro.toml` over the typical, slow and
 fast corners, and prints `signoff/pending`.
 

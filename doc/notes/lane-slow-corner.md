@@ -6,7 +6,7 @@ The whole lane at ss (1.14 V, 105 °C) ran to its end, and its write burst and s
 
 ## Cause
 
-Not found yet. The slicer and deser4 block bench passed at ss with a bench divider whose outputs changed 100 to 400 ps after the strobe's rising edge; in the lane the divider is the transistor cell, clocked by the buffered strobe, and its reset comes from the enable through the second chain of the delay line. The next run must save the slicer outputs, the slot enables inside each deser4 and the divider's outputs at ss to tell whether the slicer decisions or the slot timing fail.
+Not found yet. An isolated-read run at ss (`python3 -m mulstro.review --corner ss --codes 7`, two 16-bit reads, the slicer outputs and the divider saved) narrows it down: the strobe, strobe/2 and strobe/4 all toggle as they should, but the odd slicer's output stayed high for both bursts and the even slicer's output changed only seven times in 32 bits. The deser4 registers then loaded at most once. So the slicer decisions fail at ss inside the lane, although the slicer and deser4 block bench passed at ss with a bench reference held on 1.35 pF and a bench divider. The suspects are the slicer's sampling point against the strobe phases made by the receiver's phase buffers at ss, and the reference tap through the selector tree. The next run must sweep the delay code at ss and compare each slicer's decision with the DQ level at its clock edge.
 
 ## Fix
 
