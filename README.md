@@ -75,6 +75,9 @@ strobe path at delay code 0, and a delay-versus-code sweep. signoff/pending list
 parts of the specification that are not built yet, which signoff does not print, so CI prints the
 file after the verdict.
 
+At present `make check` ends in `SIGNOFF OPEN`: the five PRBS rows at the typical corner are met
+on transistors, and every other row waits in `signoff/pending` with its reason.
+
 ## Getting started
 
 You need the machine's ngspice 45, xschem, signoff, GNU make, Python 3.11 and the IHP SG13G2 kit
