@@ -429,7 +429,6 @@ def read_levels(header, netlist, folder, pu_code):
             "xch 0 pad 0 far_a far far_b channel3\nrdram far 0 40\nrfa far_a 0 1\nrfb far_b 0 1\n"
             ".control\nset num_threads=1\nop\nprint v(pad) v(vddq)\n.endc\n.end\n")
     log = spice.run(deck, folder, timeout=PROBE_TIMEOUT)
-    values = spice.measures(log)
     if "v(pad)" not in log.lower() or "v(vddq)" not in log.lower():
         raise spice.SimulationError("read levels: the operating point printed no pad voltage")
     low = float(re.search(r"(?im)^v\(pad\)\s*=\s*(\S+)", log)[1])

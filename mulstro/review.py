@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 from . import channel, delay, lane, measure, spice
 from .lane import ROOT, T_START, UI, WORD_BITS

@@ -38,7 +38,7 @@ def main():
     period = 2 * lane.UI
     phase = (t[span] - start) % period
     order = np.argsort(t[span])
-    times, volts, phases = t[span][order], v[span][order], phase[order]
+    volts, phases = v[span][order], phase[order]
     cuts = np.nonzero(np.diff(phases) < 0)[0] + 1
     for piece_t, piece_v in zip(np.split(phases, cuts), np.split(volts, cuts)):
         axes.plot(piece_t * 1e12, piece_v, color="tab:blue", linewidth=0.6, alpha=0.5)
