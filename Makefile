@@ -51,7 +51,7 @@ review: all
 	$(PYTHON) -m mulstro.review --corner tt
 	$(PYTHON) benches/delay/glitch.py --corner tt --dir build/review/glitch
 	$(PYTHON) benches/rx/overdrive.py build/review/overdrive --corner tt
-	$(PYTHON) -m mulstro.zq --dir build/review/zq
+	$(PYTHON) benches/zq/zq.py --corner tt --dir build/review/zq
 
 # block benches: serializer PRBS, ladder step, delay sweep
 blocks: all
