@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists wrapped corners lane-tt test signoff check plots review blocks clean
+.PHONY: all setup netlists wrapped corners lane-tt test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean
 
 all: netlists wrapped corners
 
@@ -33,7 +33,7 @@ setup:
 lane-tt: setup all
 	signoff sim signoff/mulstro.toml lane --corner tt
 
-test: all
+test: all logic-lint logic-synth
 	$(PYTHON) -m pytest -q tests
 
 # signoff's verdict, then the open items it does not print
@@ -56,8 +56,18 @@ review: all
 # block benches: serializer PRBS, ladder step, delay sweep
 blocks: all
 	$(PYTHON) benches/serializer/check.py --corner tt --dir build/blocks/serializer
-	$(PYTHON) -m mulstro.vref --dir build/blocks/vref
+	$(PYTHON) benches/vref/vref.py --corner tt --dir build/blocks/vref
 	$(PYTHON) -m mulstro.delay tt --dir build/blocks/delay
+
+# logic: lint, synthesis check, reset test and the self-checking bench around the model
+logic-lint:
+	verilator --lint-only -Wall -Irtl rtl/*.sv --top-module mulstro_logic
+
+logic-synth:
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top mulstro_logic; synth -top mulstro_logic; check -assert"
+
+logic-bench: setup
+	$(PYTHON) benches/logic/run.py --dir build/logic
 
 plots:
 	$(PYTHON) scripts/plot_channel.py

@@ -74,15 +74,15 @@ T {Every resistor is a string of one unit rppd (w=5u l=0.56u b=0, about 43 ohm a
 T {The 70 ohm.um head resistance of rppd has its own temperature coefficient and no sheet corner,} -300 -395 0 0 0.2 0.2 {}
 T {so the top and bottom resistors are made of the same units to keep every tap ratio exact.} -300 -370 0 0 0.2 0.2 {}
 T {167 units, about 7.2 kohm: 167 uA and 0.20 mW from VDDQ at 1.2 V, 0.1 pJ/bit at 2 Gb/s.} -300 -345 0 0 0.2 0.2 {}
-T {top: 17 units, 0.102 VDDQ} 40 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=Rtop[16:0] w=5e-6 l=0.56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -280 0 0 {name=l67 sig_type=std_logic lab=vddq,top[16:1]}
-C {lab_pin.sym} 0 -220 0 0 {name=l68 sig_type=std_logic lab=top[16:1],tap[63]}
+T {top: 19 units, 0.114 VDDQ} 40 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=Rtop[18:0] w=5e-6 l=0.56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -280 0 0 {name=l67 sig_type=std_logic lab=vddq,top[18:1]}
+C {lab_pin.sym} 0 -220 0 0 {name=l68 sig_type=std_logic lab=top[18:1],tap[63]}
 T {steps: 63 units, VDDQ/167 = 0.599% a step} 40 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -50 0 0 {name=Rstep[62:0] w=5e-6 l=0.56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -80 0 0 {name=l69 sig_type=std_logic lab=tap[63:1]}
 C {lab_pin.sym} 0 -20 0 0 {name=l70 sig_type=std_logic lab=tap[62:0]}
-T {bottom: 87 units, tap[0] = 87/167 = 0.521 VDDQ} 40 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=Rbottom[86:0] w=5e-6 l=0.56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 120 0 0 {name=l71 sig_type=std_logic lab=tap[0],bottom[86:1]}
-C {lab_pin.sym} 0 180 0 0 {name=l72 sig_type=std_logic lab=bottom[86:1],vss}
+T {bottom: 85 units, tap[0] = 85/167 = 0.509 VDDQ} 40 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=Rbottom[84:0] w=5e-6 l=0.56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 120 0 0 {name=l71 sig_type=std_logic lab=tap[0],bottom[84:1]}
+C {lab_pin.sym} 0 180 0 0 {name=l72 sig_type=std_logic lab=bottom[84:1],vss}
