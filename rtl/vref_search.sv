@@ -32,7 +32,7 @@ module vref_search #(
 
   state_e state_q, state_d;
   logic [5:0] code_q, code_d;
-  logic [5:0] high_q, high_d;
+  logic [6:0] high_q, high_d;
   logic down_q, down_d;
   logic failed_q, failed_d;
   logic done_q, done_d;
@@ -43,7 +43,7 @@ module vref_search #(
   logic [TimeoutWidth-1:0] timer_q, timer_d;
 
   logic start_edge, first_after_gap, failing, last_word;
-  logic [6:0] sum;
+  logic [6:0] low, sum;
   logic [5:0] centre;
 
   // start on a rising edge only, so a held start runs once
@@ -58,8 +58,11 @@ module vref_search #(
   assign last_word = dwell_q == DwellWidth'(1);
 
   // Centre between the first failing codes above and below. A tie between two codes goes to
-  // the even one, so that ties carry no bias on average.
-  assign sum    = {1'b0, high_q} + {1'b0, code_q};
+  // the even one, so that ties carry no bias on average. An end code that passes stands for a
+  // failing code just beyond it (64 above, -1 below), because at the typical corner the eye of a
+  // slicer with a large offset reaches past an end of the ladder.
+  assign low    = failing ? {1'b0, code_q} : 7'h7f;
+  assign sum    = high_q + low;
   assign centre = sum[6:1] + {5'd0, sum[0] & sum[1]};
 
   always_comb begin
@@ -101,21 +104,24 @@ module vref_search #(
               if (failing && code_q == MiddleCode) begin
                 error_d = 1'b1;
               end else if (failing) begin
-                high_d = code_q;
+                high_d = {1'b0, code_q};
                 down_d = 1'b1;
                 code_d = MiddleCode - 6'd1;
               end else if (code_q == TopCode) begin
-                error_d = 1'b1;
+                high_d = 7'd64;
+                down_d = 1'b1;
+                code_d = MiddleCode - 6'd1;
               end else begin
                 code_d = code_q + 6'd1;
               end
             end else begin
               // then down from below the middle code, and centre
-              if (failing) begin
+              if (failing || (code_q == '0 && high_q != 7'd64)) begin
                 code_d  = centre;
                 done_d  = 1'b1;
                 state_d = Idle;
               end else if (code_q == '0) begin
+                // no code of the ladder fails, so there is no edge to centre on
                 error_d = 1'b1;
               end else begin
                 code_d = code_q - 6'd1;
@@ -147,7 +153,7 @@ module vref_search #(
     if (start_edge) begin
       state_d  = Settle;
       code_d   = MiddleCode;
-      high_d   = MiddleCode;
+      high_d   = {1'b0, MiddleCode};
       down_d   = 1'b0;
       failed_d = 1'b0;
       done_d   = 1'b0;
@@ -162,7 +168,7 @@ module vref_search #(
     if (!rst_ni) begin
       state_q  <= Idle;
       code_q   <= MiddleCode;
-      high_q   <= MiddleCode;
+      high_q   <= {1'b0, MiddleCode};
       down_q   <= 1'b0;
       failed_q <= 1'b0;
       done_q   <= 1'b0;

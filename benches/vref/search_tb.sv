@@ -30,7 +30,8 @@ module search_tb;
   int cycle = 0;
   int words_a = 0, words_b = 0;
 
-  vref_search u_a (
+  // the logic's own dwell, so the bench trains as the product does
+  vref_search #(.DwellWords(8)) u_a (
     .clk_i        (clk),
     .rst_ni       (rst_n),
     .start_i      (start),
@@ -41,7 +42,7 @@ module search_tb;
     .error_o      (error_a)
   );
 
-  vref_search u_b (
+  vref_search #(.DwellWords(8)) u_b (
     .clk_i        (clk),
     .rst_ni       (rst_n),
     .start_i      (start),

@@ -1,0 +1,1 @@
+"""Mulstro lane model"""

@@ -1,0 +1,315 @@
+"""Bang-bang aligner mirror"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+CODES = 256
+TOP = CODES - 1
+WORD_BITS = 16
+CYCLES_PER_CAPTURE = 4
+LOCK_VOTES = 16
+LOCK_SPREAD = 2
+SECOND_LOCK_OFFSET = 4
+END_MARGIN = 16
+FINAL_MOVES = 3
+LOCK_WORDS = 1024
+PRBS_PERIOD = 127
+RISING, FALLING = "rising", "falling"
+
+
+def other(kind):
+    return FALLING if kind == RISING else RISING
+
+
+class TrainingSampler:
+    """Slicer decisions on the 1010 training pattern at any code, from tables built once.
+
+    The pattern is periodic in one strobe cycle, so each code has one noiseless DQ voltage per
+    slicer. The neighbours' crosstalk repeats every 127 strobe cycles, and noise and jitter are
+    drawn for every sample. Bit 0 of the pattern is a 1 launched with a rising DQS edge.
+    """
+
+    def __init__(self, receiver, first_bit_time=0.0, vref_codes=(32, 32), seed=1, codes=None):
+        self.receiver = receiver
+        self.random = np.random.default_rng(seed)
+        self.thresholds = (receiver.threshold(0, vref_codes[0]), receiver.threshold(1, vref_codes[1]))
+        self.codes = np.arange(CODES) if codes is None else np.asarray(sorted(codes))
+        t0 = receiver.data_start(first_bit_time)
+        start = 40
+        count = 2 * (start + PRBS_PERIOD + 40)
+        pattern = [1 - n % 2 for n in range(count)]
+        neighbours = receiver.neighbour_bits(count)
+        cycles = start + np.arange(PRBS_PERIOD)
+        response = receiver.response
+        self.level, self.slope, self.crosstalk = [], [], []
+        for slicer in (0, 1):
+            times = np.array([receiver.sampling_times(int(code))[slicer] for code in self.codes]) + start * 1e-9
+            level = np.full(CODES, np.nan)
+            slope = np.full(CODES, np.nan)
+            crosstalk = np.full((CODES, PRBS_PERIOD), np.nan)
+            level[self.codes] = response.voltage(times, pattern, t0)
+            slope[self.codes] = (response.voltage(times + 1e-12, pattern, t0)
+                                 - response.voltage(times - 1e-12, pattern, t0)) / 2e-12
+            grid = (times[:, None] + (cycles[None, :] - start) * 1e-9).ravel()
+            if neighbours is None:
+                crosstalk[self.codes] = 0.0
+            else:
+                both = response.voltage(grid, pattern, t0, neighbours) - response.voltage(grid, pattern, t0)
+                crosstalk[self.codes] = both.reshape(len(self.codes), PRBS_PERIOD)
+            self.level.append(level)
+            self.slope.append(slope)
+            self.crosstalk.append(crosstalk)
+
+    def capture(self, code, cycle):
+        """Four even and four odd decisions of one capture taken at one code."""
+        out = []
+        for slicer in (0, 1):
+            cycles = (cycle + np.arange(CYCLES_PER_CAPTURE)) % PRBS_PERIOD
+            v = (self.level[slicer][code] + self.crosstalk[slicer][code, cycles]
+                 + self.receiver.noise_v * self.random.standard_normal(CYCLES_PER_CAPTURE)
+                 + self.slope[slicer][code] * self.receiver.jitter_s * self.random.standard_normal(CYCLES_PER_CAPTURE))
+            out.append((v > self.thresholds[slicer]).astype(int))
+        return out
+
+    def edge_code(self, slicer, kind, near):
+        """Fractional code nearest `near` at which the noiseless decision of one slicer changes on an edge of kind."""
+        margin = self.level[slicer] - self.thresholds[slicer]
+        want = 1 if (kind == RISING) == (slicer == 0) else -1
+        best = None
+        for code in self.codes[:-1]:
+            a, b = margin[code], margin[code + 1]
+            if np.isnan(a) or np.isnan(b):
+                continue
+            if (a < 0 <= b and want > 0) or (a >= 0 > b and want < 0):
+                found = code + a / (a - b)
+                if best is None or abs(found - near) < abs(best - near):
+                    best = found
+        return best
+
+
+def early_count(samples, kind):
+    """Samples still showing the previous bit. On a rising data edge the even slicer's previous bit is 0."""
+    even, odd = samples
+    previous_even = 0 if kind == RISING else 1
+    return int(np.sum(np.asarray(even) == previous_even)), int(np.sum(np.asarray(odd) == 1 - previous_even))
+
+
+def vote(samples, kind):
+    """+1 (strobe early, more delay), -1 (late) or 0 from one 16-bit word.
+
+    A tie follows the even slicer's own majority while locking on a rising data edge and the odd
+    slicer's on a falling one. A tie of that slicer too holds the code.
+    """
+    even_early, odd_early = early_count(samples, kind)
+    early = even_early + odd_early
+    total = len(samples[0]) + len(samples[1])
+    if 2 * early != total:
+        return 1 if 2 * early > total else -1
+    own = even_early if kind == RISING else odd_early
+    own_total = len(samples[0]) if kind == RISING else len(samples[1])
+    return 0 if 2 * own == own_total else (1 if 2 * own > own_total else -1)
+
+
+@dataclass
+class Lock:
+    start: int
+    kind: str
+    mean: float = None
+    final_kind: str = None
+    words: int = 0
+    settled_word: int = 0
+    codes: list = field(default_factory=list)
+    spread: int = 0
+    timed_out: bool = False
+
+
+class Loop:
+    """The delay code register and step rules of one DQ, word by word."""
+
+    def __init__(self, sampler, code, kind, cycle=0, second_capture_rule=False):
+        self.sampler = sampler
+        self.second_capture_rule = second_capture_rule
+        self.code = code
+        self.kind = kind
+        self.cycle = cycle
+        self.sampled_code = code
+        self.words = 0
+        self.history = []
+        self.clear()
+
+    def clear(self):
+        self.reversed = False
+        self.last = 0
+        self.skip = False
+
+    def word(self):
+        """Two captures (the first at the code before the last vote landed), one vote, maybe one step."""
+        first = self.sampler.capture(self.sampled_code, self.cycle)
+        second = self.sampler.capture(self.code, self.cycle + CYCLES_PER_CAPTURE)
+        self.cycle += 2 * CYCLES_PER_CAPTURE
+        self.words += 1
+        mixed = self.sampled_code != self.code
+        judged_at = None if mixed else self.code
+        self.sampled_code = self.code
+
+        # judge a partly old word on its second capture (a proposed rule, not the contract's)
+        if mixed and self.second_capture_rule:
+            direction = vote(second, self.kind)
+        else:
+            direction = vote((np.concatenate((first[0], second[0])), np.concatenate((first[1], second[1]))), self.kind)
+
+        # skip a word sampled partly at the old code after the first reversal
+        if self.reversed and self.skip:
+            self.skip = False
+            return None
+        if direction and self.last and direction != self.last:
+            self.reversed = True
+
+        # change the kind of edge at an end stop that the vote points out of
+        if (self.code == TOP and direction > 0) or (self.code == 0 and direction < 0):
+            self.kind = other(self.kind)
+            self.clear()
+            return None
+        if direction:
+            self.code += direction
+            self.last = direction
+            self.skip = self.reversed
+        return judged_at if self.reversed else None
+
+    def lock(self, start, kind):
+        """Run to a lock: the mean of the last 16 judged codes once they dither within one step either way.
+
+        A reversal can come from noise at the start (a start code on the other kind's edge), and the
+        code then walks at one step every second word, so the codes of a walk are not a lock.
+        """
+        self.code = self.sampled_code = start
+        self.kind = kind
+        self.clear()
+        lock = Lock(start=start, kind=kind)
+        begin = self.words
+        trail, window = [], []
+        while len(window) < LOCK_VOTES or max(window) - min(window) > LOCK_SPREAD:
+            if self.words - begin >= LOCK_WORDS:
+                lock.timed_out = True
+                window = []
+                break
+            kind_before = self.kind
+            judged = self.word()
+            trail.append(self.code)
+            self.history.append((self.words, self.code, self.kind))
+            if self.kind != kind_before:
+                window = []
+            if judged is not None:
+                window = (window + [judged])[-LOCK_VOTES:]
+        lock.words = self.words - begin
+        lock.final_kind = self.kind
+        lock.codes = window
+        if window:
+            lock.mean = round(2 * sum(window) / len(window)) / 2
+            lock.spread = max(window) - min(window)
+
+            # find the word from which the code stays within one step
+            outside = [n for n, code in enumerate(trail) if abs(code - lock.mean) > 1]
+            lock.settled_word = (outside[-1] + 1 if outside else 0) + 1
+        return lock
+
+
+@dataclass
+class Training:
+    locks: list
+    sampling_code: int = None
+    kept: tuple = None
+    words: int = 0
+    settle_ui: int = 0
+    error: str = ""
+    history: list = field(default_factory=list)
+
+
+def predict(first, second):
+    """Centre and edges of the final locks, moved by whole lock spacings clear of both ends."""
+    spacing = abs(second.mean - first.mean)
+    if spacing < 2:
+        return None
+    middle = (first.mean + second.mean) / 2
+    lowest = END_MARGIN + spacing / 2
+    centre = middle + spacing * np.ceil((lowest - middle) / spacing)
+    if centre + spacing / 2 > TOP - END_MARGIN:
+        return None
+    edges = []
+    for position in (centre - spacing / 2, centre + spacing / 2):
+        index = int(round((position - first.mean) / spacing))
+        edges.append((position, first.final_kind if index % 2 == 0 else second.final_kind))
+    return centre, edges
+
+
+def train(sampler, start, kind=RISING):
+    """Full deskew from a start code: two locks, the prediction, two final locks and their midpoint."""
+    loop = Loop(sampler, start, kind)
+    first = loop.lock(start, kind)
+    if first.mean is None:
+        return Training([first], words=loop.words, error="first lock timed out")
+
+    # start the second lock a few codes inward, on the other kind of edge
+    toward = SECOND_LOCK_OFFSET if first.mean < TOP / 2 else -SECOND_LOCK_OFFSET
+    second_start = int(min(TOP, max(0, round(first.mean) + toward)))
+    second = loop.lock(second_start, other(first.final_kind))
+    if second.mean is None:
+        return Training([first, second], words=loop.words, error="second lock timed out")
+
+    guess = predict(first, second)
+    if guess is None:
+        return Training([first, second], words=loop.words, error="no bit centre with both edges clear of the ends")
+    _, edges = guess
+
+    # lock again on the two edges around the predicted centre
+    locks = [first, second]
+    pair = []
+    for position, edge_kind in edges:
+        pair.append(loop.lock(int(min(TOP, max(0, round(position)))), edge_kind))
+        locks.append(pair[-1])
+
+    # move one UI further in while a final edge lies too near an end, keeping the inner lock
+    for _ in range(FINAL_MOVES):
+        if any(lock.mean is None for lock in pair):
+            return Training(locks, words=loop.words, error="a final lock timed out")
+        low, high = pair
+        spacing = high.mean - low.mean
+        if low.mean >= END_MARGIN and high.mean <= TOP - END_MARGIN:
+            break
+        if low.mean < END_MARGIN:
+            pair = [high, loop.lock(int(min(TOP, round(high.mean + spacing))), low.final_kind)]
+            locks.append(pair[1])
+        else:
+            pair = [loop.lock(int(max(0, round(low.mean - spacing))), high.final_kind), low]
+            locks.append(pair[0])
+    else:
+        return Training(locks, words=loop.words, error="no final edges clear of the ends")
+    if any(lock.mean is None for lock in pair):
+        return Training(locks, words=loop.words, error="a final lock timed out")
+
+    training = Training(locks, words=loop.words, history=loop.history)
+    training.kept = (pair[0].mean, pair[1].mean)
+    training.sampling_code = int(np.floor((pair[0].mean + pair[1].mean) / 2 + 0.5))
+    training.settle_ui = WORD_BITS * (sum(lock.words for lock in locks[:-1]) + locks[-1].settled_word)
+    ends = [lock.mean for lock in locks]
+    if min(ends) <= 0 or max(ends) >= TOP:
+        training.error = "a lock ended at an end of the line"
+    return training
+
+
+def retrain(sampler, kept_code, kind, preamble_ui=64, last_vote_lands=False, second_capture_rule=False):
+    """Code after one retrain burst of preamble_ui UI of 1010, started at a kept edge code.
+
+    A vote lands one strobe/4 cycle after its word's second capture. The strobe of a 64-UI burst
+    (one preamble cycle, 32 cycles, one postamble cycle) gives eight strobe/4 edges, all taken by
+    captures, so the last word's vote does not land; last_vote_lands=True shows the other case.
+    """
+    loop = Loop(sampler, kept_code, kind, second_capture_rule=second_capture_rule)
+    words = preamble_ui // WORD_BITS
+    for word in range(words):
+        before = loop.code
+        loop.word()
+        if word == words - 1 and not last_vote_lands:
+            loop.code = before
+    return loop.code

@@ -1,0 +1,236 @@
+// Read path of one DQ
+
+// The deser4 outputs change 0.5 ns apart in the order even 0, odd 0, even 1 and so on, and each
+// holds for 4 ns. Each is sampled on clk250 on both edges, and the disagreement between a
+// falling-edge sample and the next rising-edge sample on PRBS tells whether the output changes
+// in the first or the second half of the clk250 cycle. The eight halves together give each
+// output's change to 0.5 ns, from which the edge at least 1 ns away from it is chosen.
+module mulstro_read_path (
+  input  logic        clk250_i,
+  input  logic        clk125_i,
+  input  logic        rst_ni,
+  input  logic [3:0]  rx_even_i,
+  input  logic [3:0]  rx_odd_i,
+  input  logic        count_en_i,
+  input  logic        count_clear_i,
+  input  logic        pick_i,
+  input  logic        slip_clear_i,
+  input  logic        slip_train_i,
+  input  logic [4:0]  rd_cycle_i,
+  input  logic [1:0]  word_delay_i,
+  output logic [15:0] word_o,
+  output logic [15:0] raw_word_o,
+  output logic        found_o,
+  output logic [4:0]  latency_o,
+  output logic [3:0]  slip_o,
+  output logic [7:0]  choice_o,
+  output logic [2:0]  bin_o
+);
+
+  localparam logic [6:0] Seed = 7'h7f;
+
+  // first two words of PRBS7 from the seed, bit 0 first
+  function automatic logic [31:0] seed_words();
+    logic [6:0] state;
+    logic [31:0] words;
+    state = Seed;
+    for (int i = 0; i < 32; i++) begin
+      words[i] = state[0];
+      state    = {state[0] ^ state[1], state[6:1]};
+    end
+    return words;
+  endfunction
+
+  localparam logic [31:0] SeedWords = seed_words();
+
+  logic [7:0] rx, rise_q, fall_q, hold_q, raw, late_q, group, group_q, group_prev_q;
+  logic [7:0] choice_q, delay_q, late_class;
+  logic [3:0] disagree_q [8];
+  logic [2:0] bin_q, bin_best;
+  logic [15:0] word_q, word_prev_q, slipped;
+  logic [15:0] hit_first_q;
+  logic [31:0] window;
+  logic [15:0] delay_q0, delay_q1, delay_q2, delay_q3;
+  logic [3:0] slip_q, slip_found;
+  logic       found_q, found;
+  logic [4:0] latency_q;
+
+  // place the outputs in time order
+  for (genvar i = 0; i < 4; i++) begin : gen_order
+    assign rx[2*i]   = rx_even_i[i];
+    assign rx[2*i+1] = rx_odd_i[i];
+  end
+
+  // sample on both clk250 edges
+  // These flops take the strobe-timed outputs on clk250; the trained edge choice below keeps
+  // every used sample at least 1 ns from the output's change.
+  always_ff @(negedge clk250_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      fall_q <= '0;
+    end else begin
+      fall_q <= rx;
+    end
+  end
+
+  always_ff @(posedge clk250_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rise_q <= '0;
+      hold_q <= '0;
+    end else begin
+      rise_q <= rx;
+      hold_q <= fall_q;
+    end
+  end
+
+  // count falling samples that differ from the next rising sample
+  for (genvar i = 0; i < 8; i++) begin : gen_count
+    always_ff @(posedge clk250_i or negedge rst_ni) begin
+      if (!rst_ni) begin
+        disagree_q[i] <= '0;
+      end else if (count_clear_i) begin
+        disagree_q[i] <= '0;
+      end else if (count_en_i && hold_q[i] != rise_q[i] && disagree_q[i] != 4'd15) begin
+        disagree_q[i] <= disagree_q[i] + 4'd1;
+      end
+    end
+    assign late_class[i] = disagree_q[i][3];
+  end
+
+  // fit the change of output 0 to a 0.5 ns bin of the clk250 cycle
+  always_comb begin
+    int best_errors;
+    bin_best    = '0;
+    best_errors = 9;
+    for (int b = 0; b < 8; b++) begin
+      int errors;
+      errors = 0;
+      for (int i = 0; i < 8; i++) begin
+        if (late_class[i] != (((b + i) % 8) >= 4)) begin
+          errors++;
+        end
+      end
+      if (errors < best_errors) begin
+        best_errors = errors;
+        bin_best    = 3'(b);
+      end
+    end
+  end
+
+  // choose each output's edge and its realigning delay
+  always_ff @(posedge clk125_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      bin_q    <= '0;
+      choice_q <= 8'hff;
+      delay_q  <= '0;
+    end else if (pick_i) begin
+      bin_q <= bin_best;
+      for (int i = 0; i < 8; i++) begin
+        logic [2:0] slot;
+        slot        = bin_best + 3'(i);
+        choice_q[i] <= slot >= 3'd2 && slot <= 3'd5;
+        delay_q[i]  <= ((5'(bin_best) + 5'd9) >> 3) != ((5'(bin_best) + 5'(i) + 5'd2) >> 3);
+      end
+    end
+  end
+
+  // realign the eight outputs into one group
+  // choice_q and delay_q change only between bursts, while the outputs are still.
+  assign raw   = (choice_q & rise_q) | (~choice_q & hold_q);
+  assign group = (delay_q & late_q) | (~delay_q & raw);
+
+  always_ff @(posedge clk250_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      late_q       <= '0;
+      group_q      <= '0;
+      group_prev_q <= '0;
+    end else begin
+      late_q       <= raw;
+      group_q      <= group;
+      group_prev_q <= group_q;
+    end
+  end
+
+  // take two groups on each clk125 edge
+  // clk125 rises with every second clk250 rising edge, so these flops see the groups of the
+  // two clk250 cycles before that edge.
+  always_ff @(posedge clk125_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      word_q      <= '0;
+      word_prev_q <= '0;
+    end else begin
+      word_q      <= {group_q, group_prev_q};
+      word_prev_q <= word_q;
+    end
+  end
+
+  // slip the word boundary over the previous and current word
+  assign window  = {word_q, word_prev_q};
+  assign slipped = window[5'(slip_q) +: 16];
+
+  // find the slip at which the first two seed words follow each other
+  always_comb begin
+    found      = 1'b0;
+    slip_found = '0;
+    for (int s = 15; s >= 0; s--) begin
+      if (hit_first_q[s] && window[s +: 16] == SeedWords[31:16]) begin
+        found      = 1'b1;
+        slip_found = 4'(s);
+      end
+    end
+  end
+
+  always_ff @(posedge clk125_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      hit_first_q <= '0;
+      found_q     <= 1'b0;
+      slip_q      <= '0;
+      latency_q   <= '0;
+    end else if (slip_clear_i) begin
+      hit_first_q <= '0;
+      found_q     <= 1'b0;
+    end else if (!slip_train_i) begin
+      hit_first_q <= '0;
+    end else begin
+      for (int s = 0; s < 16; s++) begin
+        hit_first_q[s] <= window[s +: 16] == SeedWords[15:0];
+      end
+      if (found && !found_q) begin
+        found_q   <= 1'b1;
+        slip_q    <= slip_found;
+        latency_q <= rd_cycle_i - 5'd1;
+      end
+    end
+  end
+
+  // delay each DQ by whole words to line up the byte
+  always_ff @(posedge clk125_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      delay_q0 <= '0;
+      delay_q1 <= '0;
+      delay_q2 <= '0;
+      delay_q3 <= '0;
+    end else begin
+      delay_q0 <= slipped;
+      delay_q1 <= delay_q0;
+      delay_q2 <= delay_q1;
+      delay_q3 <= delay_q2;
+    end
+  end
+
+  always_comb begin
+    unique case (word_delay_i)
+      2'd0:    word_o = delay_q0;
+      2'd1:    word_o = delay_q1;
+      2'd2:    word_o = delay_q2;
+      default: word_o = delay_q3;
+    endcase
+  end
+
+  assign raw_word_o = word_q;
+  assign found_o    = found_q;
+  assign latency_o  = latency_q;
+  assign slip_o     = slip_q;
+  assign choice_o   = choice_q;
+  assign bin_o      = bin_q;
+
+endmodule

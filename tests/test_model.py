@@ -1,0 +1,282 @@
+"""Lane model equations"""
+
+import json
+
+import numpy as np
+import pytest
+
+from mulstro import measure
+from mulstro.model import eye, parameters
+from mulstro.model.parameters import ParameterError
+from mulstro.model.receiver import Receiver
+
+UI = 500e-12
+STEP = 5e-12
+LENGTH = 3201
+ORIGIN = 100e-12
+SWING = 0.6
+HIGH = 1.2
+
+
+def step_shape(post_cursor=0.0, ramp=20e-12):
+    """Unit step crossing its middle at ORIGIN by a 20 ps ramp.
+
+    With a post-cursor it rests at 1 - post_cursor for one UI, then ramps up to 1.
+    """
+    tau = np.arange(LENGTH) * STEP
+    first = np.clip((tau - ORIGIN) / ramp + 0.5, 0.0, 1.0)
+    second = np.clip((tau - ORIGIN - UI) / ramp + 0.5, 0.0, 1.0)
+    return (1.0 - post_cursor) * first + post_cursor * second
+
+
+def synthetic(post_cursor=0.0, **changes):
+    shape = step_shape(post_cursor)
+    raw = {
+        "format": parameters.FORMAT, "corner": "synthetic", "vdd": 1.2, "vddq": 1.2, "ui_s": UI,
+        "high_v": HIGH, "low_v": HIGH - SWING, "step_s": STEP, "pad_delay_s": ORIGIN, "dq_minus_dqs_s": 0.0,
+        "pad_to_strobe_s": 0.0, "duty_true": 0.5, "duty_complement": 0.5, "odd_lag_s": UI,
+        "slicer_sampling_s": 0.0, "slicer_aperture_s": 4e-12, "slicer_offset_v": 0.0,
+        "slicer_clock_to_q_s": 100e-12, "deser_delay_s": 0.9e-9, "pu_code": 30, "pd_code": 30,
+        "rise_v": list(SWING * shape), "fall_v": list(-SWING * shape),
+        "nb1_rise_v": [0.0] * LENGTH, "nb1_fall_v": [0.0] * LENGTH,
+        "nb2_rise_v": [0.0] * LENGTH, "nb2_fall_v": [0.0] * LENGTH,
+        "delay_s": list(np.arange(256) * 10e-12), "vref_v": list(np.linspace(0.5, 1.3, 64)),
+        "runs": {"kind": "synthetic"},
+    }
+    raw.update(changes)
+    return raw
+
+
+def checked(post_cursor=0.0, **changes):
+    return parameters.check(synthetic(post_cursor, **changes))
+
+
+
+def prbs_eye(values, post_cursor=0.0):
+    bits = measure.prbs7(127, seed=0x35)
+    t = np.arange(0, len(bits) * UI, 1e-12)
+    v = eye.waveform(values, bits, t)
+    span = (t >= 2 * UI) & (t <= (len(bits) - 2) * UI)
+    return measure.eye(t[span], v[span], UI, t[span][0], threshold=HIGH - SWING / 2, bits=bits[2:])
+
+
+def test_ideal_channel_gives_a_full_eye():
+    found = prbs_eye(checked())
+    print("ideal eye", found)
+    assert found["height_v"] == pytest.approx(SWING, abs=1e-3)
+    assert found["width_ui"] > 0.98
+
+
+def test_one_post_cursor_closes_the_eye_by_twice_its_size():
+    for cursor in (0.1, 0.2, 0.3):
+        found = prbs_eye(checked(cursor))
+        print("post-cursor", cursor, "eye", found)
+        assert found["height_v"] == pytest.approx((1 - 2 * cursor) * SWING, abs=2e-3)
+
+
+def test_statistical_eye_matches_the_post_cursor():
+    cursor = 0.2
+    statistical = eye.statistical_eye(checked(cursor), neighbours=False)
+    lowest_one, highest_zero = statistical.inner_levels()
+    middle = int(np.argmin(np.abs(statistical.phases - UI / 2)))
+    height = lowest_one[middle] - highest_zero[middle]
+    print("statistical height", height)
+    assert height == pytest.approx((1 - 2 * cursor) * SWING, abs=2e-3)
+
+
+def test_bathtub_of_an_ideal_channel_is_set_by_jitter_and_dither():
+    statistical = eye.statistical_eye(checked(), neighbours=False)
+    rate = eye.bathtub(statistical, HIGH - SWING / 2, dither_s=10e-12, noise_v=2e-3, jitter_s=1e-12)
+    found = eye.margins(statistical.phases, rate, UI / 2, UI)
+    # the rate at an edge is one half (random data) times one third (one dither point) times Q(x)
+    expected = (UI / 2 - 10e-12 - 6.78e-12) / UI
+    print("ideal margins", found, "expected", expected)
+    assert found["margin_ui"] == pytest.approx(expected, abs=0.004)
+    assert found["left_ui"] == pytest.approx(found["right_ui"], abs=0.004)
+
+
+def test_bathtub_margin_is_the_nearer_wall():
+    statistical = eye.statistical_eye(checked(), neighbours=False)
+    rate = eye.bathtub(statistical, HIGH - SWING / 2, dither_s=0.0, noise_v=2e-3, jitter_s=1e-12)
+    early = eye.margins(statistical.phases, rate, 0.3 * UI, UI)
+    late = eye.margins(statistical.phases, rate, 0.7 * UI, UI)
+    print("early", early, "late", late)
+    assert early["margin_ui"] == pytest.approx(early["left_ui"])
+    assert late["margin_ui"] == pytest.approx(late["right_ui"])
+    assert early["left_ui"] < early["right_ui"] and late["right_ui"] < late["left_ui"]
+
+
+def test_receiver_decides_the_sent_bits_at_the_bit_centre():
+    receiver = Receiver(checked(), noise_v=0.0, jitter_s=0.0, neighbours=False)
+    bits = measure.prbs7(40, seed=0x35)
+    even, odd = receiver.decide(bits, 25, 31, 31)
+    print("even", even, "odd", odd)
+    assert even[1:-1] == bits[0::2]
+    assert odd[1:-1] == bits[1::2]
+    assert even[0] == odd[0] == 1 and even[-1] == odd[-1] == 1
+
+
+def test_receiver_strobe_time_follows_the_delay_table():
+    receiver = Receiver(checked(pad_to_strobe_s=1e-9))
+    assert receiver.strobe_time(0) == pytest.approx(1e-9)
+    assert receiver.strobe_time(100) == pytest.approx(2e-9)
+    with pytest.raises(ValueError):
+        receiver.strobe_time(256)
+
+
+def test_threshold_above_the_eye_reads_zeros():
+    receiver = Receiver(checked(), noise_v=0.0, jitter_s=0.0, neighbours=False)
+    even, odd = receiver.decide([1, 1, 0, 1], 25, 63, 0)
+    assert even == [0, 0, 0, 0] and odd == [1, 1, 1, 1]
+
+
+def test_longer_trace_delays_the_data_by_its_flight_time():
+    bits = [1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1]
+    t = np.arange(0, 12 * UI, 0.5e-12)
+    values = checked()
+    middle = HIGH - SWING / 2
+    times = {}
+    for trace in (-10.0, 0.0, 10.0):
+        v = eye.waveform(values, bits, t, trace_mm=trace)
+        times[trace] = t[np.nonzero(v < middle)[0][0]]
+    print("first falling crossing", times)
+
+    # the line is 5.6 ps/mm at 1 GHz and faster above, where a 20 ps edge crosses its middle
+    assert 42e-12 < times[10.0] - times[0.0] < 58e-12
+    assert times[0.0] - times[-10.0] == pytest.approx(times[10.0] - times[0.0], abs=3e-12)
+
+
+def test_committed_typical_parameters_load():
+    values = parameters.load("tt")
+    print("tt runs", values["runs"])
+    assert values["corner"] == "tt"
+    assert values["high_v"] > values["low_v"]
+    assert values["runs"]["kind"] == "schematic"
+
+
+@pytest.mark.parametrize("change", [
+    {"rise_v": None}, {"rise_v": "garbled"}, {"rise_v": [0.0, float("nan"), 1.0]},
+    {"delay_s": list(np.arange(256)[::-1] * 1e-12)}, {"vref_v": [0.7] * 64}, {"vref_v": [0.7, 0.8]},
+    {"high_v": 0.3}, {"duty_true": 0.9}, {"format": 7}, {"ui_s": "500p"}, {"pu_code": 30.5},
+])
+def test_garbled_parameters_fail(change):
+    raw = synthetic(**{key: value for key, value in change.items() if value is not None})
+    for key, value in change.items():
+        if value is None:
+            del raw[key]
+    with pytest.raises(ParameterError):
+        parameters.check(raw)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        parameters.load(str(tmp_path / "absent.json"))
+    broken = tmp_path / "broken.json"
+    broken.write_text("{ not json")
+    with pytest.raises(ParameterError):
+        parameters.load(str(broken))
+
+
+def test_saved_parameters_load_back(tmp_path):
+    path = tmp_path / "round.json"
+    parameters.save(checked(0.1), path)
+    again = parameters.load(str(path))
+    assert np.allclose(again["rise_v"], checked(0.1)["rise_v"], atol=1e-5)
+    assert json.loads(path.read_text())["format"] == parameters.FORMAT
+
+
+@pytest.mark.parametrize("call", [
+    lambda r: r.decide([0, 2, 1], 10, 30, 30),
+    lambda r: r.decide([], 10, 30, 30),
+    lambda r: r.decide(None, 10, 30, 30),
+    lambda r: r.decide([0, 1], 10, 64, 30),
+    lambda r: r.decide([0, 1], -1, 30, 30),
+    lambda r: r.decide([0, 1], 10, 30, 30, first_bit_time=float("nan")),
+])
+def test_garbled_decide_inputs_fail(call):
+    with pytest.raises(ValueError):
+        call(Receiver(checked()))
+
+
+def test_garbled_waveform_inputs_fail():
+    with pytest.raises(ValueError):
+        eye.waveform(checked(), [0, 1], [])
+    with pytest.raises(ValueError):
+        eye.waveform(checked(), [0, 1], [0.0, float("inf")])
+    with pytest.raises(ValueError):
+        eye.waveform(checked(), [0, 1], [0.0, 1e-9], neighbour_bits=[[0, 1]])
+    with pytest.raises(ParameterError):
+        Receiver({"corner": "tt"})
+
+
+def test_read_latency_adds_the_logic_cycles_to_the_last_decision():
+    from mulstro.model import figures
+    receiver = Receiver(checked(), noise_v=0.0, jitter_s=0.0, neighbours=False)
+    latency, parts = figures.read_latency(receiver, 25)
+    print("latency", latency, parts)
+
+    # bit 15 is decided 250 ps into it, its deser4 output changes 0.9 ns after that strobe edge
+    assert parts["pad_to_last_sample_s"] == pytest.approx(7.75e-9, abs=1e-12)
+    assert latency == pytest.approx(7.75e-9 + 0.9e-9 + 4e-9 + 4e-9 + 8e-9 + 8e-9, abs=1e-12)
+
+
+def test_reference_training_centres_each_tap_on_its_eye():
+    from mulstro.model import figures
+    values = checked(0.2, slicer_offset_v=0.02)
+    receiver = Receiver(values, noise_v=0.0, jitter_s=0.0, neighbours=False)
+    statistical = eye.statistical_eye(values, neighbours=False)
+    codes = figures.train_references(receiver, statistical, 25)
+    taps = values["vref_v"]
+    print("codes", codes, "taps", [taps[code] for code in codes])
+
+    # the eye's middle is 0.9 V whatever the post-cursor; each tap sits an offset below it
+    for code in codes:
+        assert abs(taps[code] - (0.9 - 0.02)) <= (taps[1] - taps[0]) / 2 + 1e-9
+
+
+def test_delay_table_places_alike_coarse_cells():
+    from mulstro.model import blocks
+    from mulstro import spice
+
+    # a line of 80 ps coarse cells with fine shares 0, 1/8 ... 7/8
+    def line(code):
+        return 300e-12 + 80e-12 * (code // 8) + 10e-12 * (code % 8)
+    measured = {code: line(code) for code in list(range(17)) + list(range(247, 256))}
+    table = blocks.delay_table(measured)
+    assert np.allclose(table, [line(code) for code in range(256)], atol=1e-15)
+
+    # a missing fine code or a fine stage that runs backwards must fail
+    with pytest.raises(spice.SimulationError):
+        blocks.delay_table({code: value for code, value in measured.items() if code != 3})
+    backwards = dict(measured)
+    backwards[5], backwards[6] = backwards[6], backwards[5]
+    with pytest.raises(spice.SimulationError):
+        blocks.delay_table(backwards)
+
+
+def test_receiver_steps_its_code_cycle_by_cycle():
+    receiver = Receiver(checked(), noise_v=0.0, jitter_s=0.0, neighbours=False)
+    bits = [1, 0] * 8
+    cycles = Receiver.cycle_count(bits)
+
+    # code 25 samples bit centres, code 75 the next bit's centre: the even slicer then sees zeros
+    codes = [25] * 5 + [75] * (cycles - 5)
+    even, odd = receiver.decide_cycles(bits, codes, 31, 31)
+    print("even", even, "odd", odd)
+    assert even[1:5] == [1, 1, 1, 1] and even[5:-2] == [0] * (cycles - 7)
+    assert odd[1:5] == [0, 0, 0, 0] and odd[5:-2] == [1] * (cycles - 7)
+    with pytest.raises(ValueError):
+        receiver.decide_cycles(bits, codes[:-1], 31, 31)
+
+
+def test_delay_runs_are_joined_across_whole_strobe_periods():
+    from mulstro.model import blocks
+
+    def line(code):
+        return 500e-12 + 12e-12 * code
+    low = {code: line(code) for code in range(17)}
+    high = {code: line(code) + 1e-9 for code in range(246, 256)}
+    high[246] -= 1e-9
+    joined = blocks.unwrap([low, high])
+    print({code: round(value * 1e12, 1) for code, value in joined.items() if code > 240})
+    assert all(abs(joined[code] - line(code)) < 1e-15 for code in joined)

@@ -1,0 +1,198 @@
+"""Aligner mirror"""
+
+import numpy as np
+import pytest
+
+from mulstro.model import aligner
+from mulstro.model.aligner import FALLING, RISING
+
+
+class EdgeSampler:
+    """1010 through a line whose even strobe meets a rising data edge at code `rising`, an edge every `spacing` codes.
+
+    With width > 0 the decision near an edge is random, with a logistic spread of that many codes.
+    """
+
+    def __init__(self, rising, spacing, width=0.0, seed=3):
+        self.rising, self.spacing, self.width = rising, spacing, width
+        self.random = np.random.default_rng(seed)
+
+    def level(self, code):
+        position = (code - self.rising + 0.5) % (2 * self.spacing)
+        distance = min(position, abs(position - self.spacing), 2 * self.spacing - position)
+        if self.width == 0:
+            return 1.0 if position < self.spacing else 0.0
+        sign = 1 if position < self.spacing else -1
+        return 1 / (1 + np.exp(-sign * distance / self.width))
+
+    def capture(self, code, cycle):
+        p = self.level(code)
+        even = (self.random.random(4) < p).astype(int)
+        return [even, 1 - even]
+
+
+def test_vote_counts_early_and_late_by_edge_kind():
+    zeros, ones = np.zeros(8, int), np.ones(8, int)
+    assert aligner.vote((zeros, ones), RISING) == 1
+    assert aligner.vote((ones, zeros), RISING) == -1
+    assert aligner.vote((zeros, ones), FALLING) == -1
+    assert aligner.vote((ones, zeros), FALLING) == 1
+
+
+def test_tied_vote_follows_the_even_slicer_on_rising_and_the_odd_on_falling():
+    # even: six of eight early on a rising edge; odd: two of eight early, a tie of eight
+    even = np.array([0, 0, 0, 0, 0, 0, 1, 1])
+    odd = np.array([1, 1, 0, 0, 0, 0, 0, 0])
+    assert aligner.early_count((even, odd), RISING) == (6, 2)
+    assert aligner.vote((even, odd), RISING) == 1
+
+    # the same samples on a falling edge: even two early, odd six early, the odd slicer decides
+    assert aligner.early_count((even, odd), FALLING) == (2, 6)
+    assert aligner.vote((even, odd), FALLING) == 1
+    swapped = (np.array([1, 1, 1, 1, 1, 1, 0, 0]), np.array([0, 0, 1, 1, 1, 1, 1, 1]))
+    assert aligner.vote(swapped, FALLING) == -1
+
+    # both slicers tied as well: the code holds
+    even = np.array([0, 0, 0, 0, 1, 1, 1, 1])
+    assert aligner.vote((even, 1 - even), RISING) == 0
+
+
+@pytest.mark.parametrize("start", [60, 100, 140, 150])
+def test_lock_within_one_step_of_a_known_edge_from_both_sides(start):
+    sampler = EdgeSampler(rising=120, spacing=90, width=0.7)
+    loop = aligner.Loop(sampler, start, RISING)
+    lock = loop.lock(start, RISING)
+    print("start", start, "lock", lock.mean, "spread", lock.spread, "words", lock.words)
+    assert lock.final_kind == RISING
+    assert abs(lock.mean - 119.5) <= 1
+    assert lock.spread <= 2
+
+
+def test_steps_every_word_until_the_first_reversal():
+    sampler = EdgeSampler(rising=120, spacing=90)
+    loop = aligner.Loop(sampler, 100, RISING)
+    codes = []
+    for _ in range(20):
+        loop.word()
+        codes.append(loop.code)
+    print("codes", codes)
+    assert codes[:19] == list(range(101, 120))
+
+    # after the reversal the code moves on every second word at most
+    later = []
+    for _ in range(40):
+        loop.word()
+        later.append(loop.code)
+    moves = [n for n in range(1, len(later)) if later[n] != later[n - 1]]
+    assert all(b - a >= 2 for a, b in zip(moves, moves[1:]))
+    assert max(later) - min(later) <= 2
+
+
+def test_end_stop_changes_the_kind_of_edge():
+    # rising edges at 300 (past the top) and 100, falling edges at 200 and 0
+    sampler = EdgeSampler(rising=300, spacing=100)
+    loop = aligner.Loop(sampler, 240, RISING)
+    lock = loop.lock(240, RISING)
+    print("lock", lock.mean, lock.final_kind, lock.words)
+    assert lock.final_kind == FALLING
+    assert abs(lock.mean - 199.5) <= 1
+    assert aligner.TOP - lock.mean <= 100
+
+
+def test_end_stop_at_code_zero():
+    sampler = EdgeSampler(rising=-40, spacing=100)
+    loop = aligner.Loop(sampler, 20, RISING)
+    lock = loop.lock(20, RISING)
+    print("lock", lock.mean, lock.final_kind)
+    assert lock.final_kind == FALLING
+    assert abs(lock.mean - 59.5) <= 1
+
+
+@pytest.mark.parametrize("start", [0, 37, 128, 200, 255])
+def test_training_centres_between_the_final_edges(start):
+    sampler = EdgeSampler(rising=80, spacing=100, width=0.7)
+    training = aligner.train(sampler, start)
+    print("start", start, "locks", [(lock.start, lock.mean, lock.final_kind) for lock in training.locks],
+          "sampling", training.sampling_code, "settle", training.settle_ui, training.error)
+    assert not training.error
+    low, high = training.kept
+    assert low >= aligner.END_MARGIN and high <= aligner.TOP - aligner.END_MARGIN
+    assert abs(training.sampling_code - 129.5) <= 1
+    assert abs(high - low - 100) <= 1.5
+
+
+def test_prediction_moves_by_whole_spacings_clear_of_both_ends():
+    first = aligner.Lock(start=0, kind=RISING, mean=10.0, final_kind=RISING)
+    second = aligner.Lock(start=14, kind=FALLING, mean=60.0, final_kind=FALLING)
+    centre, edges = aligner.predict(first, second)
+    assert centre == 85.0
+    assert edges == [(60.0, FALLING), (110.0, RISING)]
+    crowded = aligner.Lock(start=0, kind=FALLING, mean=250.0, final_kind=FALLING)
+    assert aligner.predict(aligner.Lock(0, RISING, mean=10.0, final_kind=RISING), crowded) is None
+
+
+@pytest.mark.parametrize("drift", [-3, -2, -1, 0, 1, 2, 3])
+def test_retrain_corrects_a_three_step_drift_in_64_ui(drift):
+    kept = aligner.END_MARGIN
+    sampler = EdgeSampler(rising=kept + drift, spacing=80)
+    final = aligner.retrain(sampler, kept, RISING)
+    error = abs(final - (kept + drift - 0.5))
+    print("drift", drift, "final", final, "error", error)
+    assert error <= 0.5
+
+
+@pytest.mark.parametrize("drift", [-3, 3])
+def test_landing_last_vote_can_step_once_past_the_edge(drift):
+    kept = aligner.TOP - aligner.END_MARGIN
+    errors = []
+    for seed in range(8):
+        sampler = EdgeSampler(rising=kept + drift, spacing=80, width=0.5, seed=seed)
+        errors.append(abs(aligner.retrain(sampler, kept, RISING, last_vote_lands=True) - (kept + drift - 0.5)))
+    print("drift", drift, "errors", errors)
+    assert max(errors) <= 1.5
+
+
+def test_garbled_lock_start_fails():
+    with pytest.raises((IndexError, ValueError, TypeError)):
+        aligner.Loop(EdgeSampler(80, 100), "low", RISING).word()
+
+
+def test_training_on_the_model_finds_the_known_bit_centre():
+    from test_model import checked
+    from mulstro.model import figures
+    from mulstro.model.receiver import Receiver
+
+    # strobe 3 ps + code * 10 ps after the DQS edge, data edges every 500 ps: edges at codes 49.7, 99.7, ...
+    receiver = Receiver(checked(pad_to_strobe_s=3e-12), noise_v=0.5e-3, jitter_s=0.0, neighbours=False)
+    sampler = aligner.TrainingSampler(receiver, vref_codes=(31, 31), seed=5)
+    assert figures.true_edge(sampler, RISING, 100) == pytest.approx(99.7, abs=0.1)
+    assert figures.true_edge(sampler, FALLING, 150) == pytest.approx(149.7, abs=0.1)
+    for start in (0, 90, 255):
+        training = aligner.train(sampler, start)
+        print("start", start, "kept", training.kept, "sampling", training.sampling_code, "settle", training.settle_ui)
+        assert not training.error
+        assert abs(training.sampling_code - 74.7) <= 1
+
+
+class ListedEdgeSampler(EdgeSampler):
+    """Edges at listed codes, alternating kind from a falling first edge, so the spacing can change along the line."""
+
+    def __init__(self, edges):
+        super().__init__(0, 1)
+        self.edges = sorted(edges)
+
+    def level(self, code):
+        passed = sum(1 for edge in self.edges if code >= edge)
+        return 1.0 if passed % 2 == 0 else 0.0
+
+
+def test_final_edge_too_near_the_end_moves_one_ui_in():
+    # spacing 38 codes where the first locks settle, 41 near the bottom: the prediction lands low
+    sampler = ListedEdgeSampler([14, 55, 96, 137, 178, 216, 254])
+    training = aligner.train(sampler, 210)
+    print("locks", [(lock.start, lock.mean, lock.final_kind) for lock in training.locks], "kept", training.kept,
+          "sampling", training.sampling_code, training.error)
+    assert not training.error
+    assert training.kept[0] >= aligner.END_MARGIN
+    assert abs(training.kept[0] - 54.5) <= 1 and abs(training.kept[1] - 95.5) <= 1
+    assert abs(training.sampling_code - 75) <= 1
