@@ -46,18 +46,35 @@ check: setup
 	$(MAKE) test
 	$(MAKE) signoff
 
-# design-review runs at the typical corner (findings 4 to 7), each a few to tens of CPU minutes
+# design-review runs, each a few to tens of CPU minutes
 review: all
-	$(PYTHON) -m mulstro.review --corner tt
+	$(PYTHON) benches/review/isolated.py --corner tt --dir build/review/isolated/tt
+	$(PYTHON) benches/review/isolated.py --corner ss --dir build/review/isolated/ss
+	$(PYTHON) benches/review/isolated.py --corner ff --dir build/review/isolated/ff
 	$(PYTHON) benches/delay/glitch.py --corner tt --dir build/review/glitch
 	$(PYTHON) benches/rx/overdrive.py build/review/overdrive --corner tt
 	$(PYTHON) benches/zq/zq.py --corner tt --dir build/review/zq
 
-# block benches: serializer PRBS, ladder step, delay sweep
+# block benches: serializer PRBS, ladder step and offset, delay line, strobe path
 blocks: all
 	$(PYTHON) benches/serializer/check.py --corner tt --dir build/blocks/serializer
 	$(PYTHON) benches/vref/vref.py --corner tt --dir build/blocks/vref
-	$(PYTHON) -m mulstro.delay tt --dir build/blocks/delay
+	$(PYTHON) benches/delay/delay.py tt --dir build/blocks/delay
+	$(PYTHON) benches/strobe/strobe.py --corner tt --dir build/blocks/strobe/tt
+	$(PYTHON) benches/strobe/strobe.py --corner ss --dir build/blocks/strobe/ss
+	$(PYTHON) benches/strobe/strobe.py --corner ff --dir build/blocks/strobe/ff
+
+# each block's shortest bench once at the crossings of the specified ranges
+CROSSED := ss_cold ff_hot_low ss_passives_bcs ff_passives_wcs
+crossed: all
+	for corner in $(CROSSED); do \
+	  $(PYTHON) benches/zq/zq.py --corner $$corner --dir build/crossed/zq/$$corner || exit 1; \
+	  $(PYTHON) benches/vref/vref.py --corner $$corner --dir build/crossed/vref/$$corner || exit 1; \
+	  vdd=$$(sed -n 's/^.param vdd=//p' build/corner/$$corner.spice); \
+	  $(PYTHON) benches/strobe/strobe.py --header build/corner/$$corner.spice --vdd $$vdd \
+	    --dir build/crossed/strobe/$$corner || exit 1; \
+	  $(PYTHON) benches/delay/delay.py $$corner --dir build/crossed/delay/$$corner || exit 1; \
+	done
 
 # logic: lint, synthesis check, reset test and the self-checking bench around the model
 logic-lint:
@@ -69,9 +86,14 @@ logic-synth:
 logic-bench: setup
 	$(PYTHON) benches/logic/run.py --dir build/logic
 
+# plots from runs already made: the lane's folders under build/lane
 plots:
 	$(PYTHON) scripts/plot_channel.py
-	$(PYTHON) scripts/plot_eye.py
+	$(PYTHON) scripts/plot_eye.py build/lane/tt --corner tt
+	$(PYTHON) scripts/plot_eye.py build/lane/ss --corner ss
+	$(PYTHON) scripts/plot_eye.py build/lane/ff --corner ff
+	$(PYTHON) scripts/plot_bathtub.py
+	$(PYTHON) scripts/plot_training.py
 
 clean:
 	rm -rf build

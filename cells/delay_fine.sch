@@ -11,8 +11,9 @@ C {ipin.sym} -300 120 0 0 {name=p4 lab=code[1]}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=code[0]}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
-T {Fine stage: two coarse-size NANDs, binary switched gate loads on the node between them} -300 -240 0 0 0 0.5 0.5 {}
-T {Each load is an NMOS and a PMOS gate behind a transmission gate, so both edges see the same charge.} -300 -180 0 0 0 0.3 0.3 {}
+T {Fine stage: two NANDs, binary switched loads on the node between them} -300 -240 0 0 0 0.5 0.5 {}
+T {Each load is the far side of a transmission gate (channel and junctions of both devices) and a metal finger,} -300 -180 0 0 0 0.3 0.3 {}
+T {so it scales with the corners as the coarse chain's gates, junctions and wires do and the fine range stays 0.85 to 0.95 of a coarse step.} -300 -165 0 0 0 0.3 0.3 {}
 T {The first NAND is wider than a coarse NAND, sized so that the loaded node rises and falls alike.} -300 -150 0 0 0 0.3 0.3 {}
 T {driver and output NANDs} 0 -80 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MAPA l=0.13u w=0.45u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -76,64 +77,44 @@ C {lab_pin.sym} 1820 370 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 400 0 1 {name=l46 sig_type=std_logic lab=code[2]}
 C {lab_pin.sym} 1820 430 0 0 {name=l47 sig_type=std_logic lab=code_b2}
 C {lab_pin.sym} 1820 400 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {switched loads, weights 1, 2 and 4} 0 520 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MS0N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switched loads, weights 1, 2 and 4: 0.25 um gates set the share of junction and channel charge against the finger} 0 520 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MS0N l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l49 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 600 0 1 {name=l50 sig_type=std_logic lab=code[0]}
 C {lab_pin.sym} 20 630 0 0 {name=l51 sig_type=std_logic lab=load0}
 C {lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MS0P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MS0P l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l53 sig_type=std_logic lab=load0}
 C {lab_pin.sym} 180 600 0 1 {name=l54 sig_type=std_logic lab=code_b0}
 C {lab_pin.sym} 220 630 0 0 {name=l55 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 220 600 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MC0N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l57 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 800 0 1 {name=l58 sig_type=std_logic lab=load0}
-C {lab_pin.sym} 20 830 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 800 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MC0P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 770 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 800 0 1 {name=l62 sig_type=std_logic lab=load0}
-C {lab_pin.sym} 220 830 0 0 {name=l63 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 800 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MS1N l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MS1N l=0.13u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l65 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 780 600 0 1 {name=l66 sig_type=std_logic lab=code[1]}
 C {lab_pin.sym} 820 630 0 0 {name=l67 sig_type=std_logic lab=load1}
 C {lab_pin.sym} 820 600 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MS1P l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MS1P l=0.13u w=0.25u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l69 sig_type=std_logic lab=load1}
 C {lab_pin.sym} 980 600 0 1 {name=l70 sig_type=std_logic lab=code_b1}
 C {lab_pin.sym} 1020 630 0 0 {name=l71 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1020 600 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MC1N l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 770 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 800 0 1 {name=l74 sig_type=std_logic lab=load1}
-C {lab_pin.sym} 820 830 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 800 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MC1P l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 770 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 800 0 1 {name=l78 sig_type=std_logic lab=load1}
-C {lab_pin.sym} 1020 830 0 0 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 800 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MS2N l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MS2N l=0.13u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l81 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1580 600 0 1 {name=l82 sig_type=std_logic lab=code[2]}
 C {lab_pin.sym} 1620 630 0 0 {name=l83 sig_type=std_logic lab=load2}
 C {lab_pin.sym} 1620 600 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MS2P l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MS2P l=0.13u w=0.25u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l85 sig_type=std_logic lab=load2}
 C {lab_pin.sym} 1780 600 0 1 {name=l86 sig_type=std_logic lab=code_b2}
 C {lab_pin.sym} 1820 630 0 0 {name=l87 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1820 600 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MC2N l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 770 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 800 0 1 {name=l90 sig_type=std_logic lab=load2}
-C {lab_pin.sym} 1620 830 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 800 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MC2P l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 0 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 800 0 1 {name=l94 sig_type=std_logic lab=load2}
-C {lab_pin.sym} 1820 830 0 0 {name=l95 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 800 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CF0 model=cparasitic C=0.2f spiceprefix=X}
+C {lab_pin.sym} 0 770 0 1 {name=lf0a sig_type=std_logic lab=load0}
+C {lab_pin.sym} 0 830 0 1 {name=lf0b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=CF1 model=cparasitic C=0.4f spiceprefix=X}
+C {lab_pin.sym} 800 770 0 1 {name=lf1a sig_type=std_logic lab=load1}
+C {lab_pin.sym} 800 830 0 1 {name=lf1b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=CF2 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 1600 770 0 1 {name=lf2a sig_type=std_logic lab=load2}
+C {lab_pin.sym} 1600 830 0 1 {name=lf2b sig_type=std_logic lab=vss}
+T {metal fingers, 0.2 fF a unit: they follow the wire corner, which the gates alone did not (ratio 0.89 at ss, 0.99 at ff)} 0 880 0 0 0 0.2 0.2 {}

@@ -10,8 +10,8 @@ C {opin.sym} -200 80 0 0 {name=p3 lab=out}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
 T {DQS receiver} -200 -200 0 0 0.5 0.5 {}
-T {The first inverter switches above the amplifier's balance point. This centres the duty cycle at nominal swing} -200 -140 0 0 0.25 0.25 {}
-T {and holds out low at tt when both pads sit at VDDQ, which is not guaranteed at other corners.} -200 -110 0 0 0.25 0.25 {}
+T {The first inverter's threshold sets the duty cycle. It is placed so that the gated strobe is high for about 50.6% of a period at every corner,} -200 -140 0 0 0.25 0.25 {}
+T {because the delay line takes high time away at high codes. out still rests low at tt, ss and ff when both pads sit at VDDQ.} -200 -110 0 0 0.25 0.25 {}
 T {tail bias} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -48,12 +48,14 @@ C {lab_pin.sym} 460 200 0 1 {name=l24 sig_type=std_logic lab=left}
 C {lab_pin.sym} 500 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 200 0 0 {name=l26 sig_type=std_logic lab=vdd}
 T {output stage} 0 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M7 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M7 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sets the threshold with M8: wider moves the duty cycle up} -20 445 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 0 {name=l27 sig_type=std_logic lab=outb}
 C {lab_pin.sym} -20 400 0 1 {name=l28 sig_type=std_logic lab=right}
 C {lab_pin.sym} 20 430 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=M8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong pull-up for the mirror's slow rising edge} 140 445 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 430 0 0 {name=l31 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 140 400 0 1 {name=l32 sig_type=std_logic lab=right}
 C {lab_pin.sym} 180 370 0 0 {name=l33 sig_type=std_logic lab=vdd}

@@ -114,3 +114,7 @@ C {lab_pin.sym} 620 890 0 0 {name=l77 sig_type=std_logic lab=pu_n}
 C {lab_pin.sym} 580 920 0 0 {name=l78 sig_type=std_logic lab=pu_b}
 C {lab_pin.sym} 620 950 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 920 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {1 and 0.5 um: the serializer's output sees one small inverter} -60 40 0 0 0.15 0.15 {}
+T {2 um: x drives the two tapered chains} 140 230 0 0 0.15 0.15 {}
+T {taper of 4 a stage (2.5, 10, 40 um PMOS) up to the gates of six pd legs and 10 fF of wire} -60 620 0 0 0.15 0.15 {}
+T {taper of 4 a stage (5, 20, 80 um PMOS) up to the gates of four pu legs and 8 fF of wire} -60 1060 0 0 0.15 0.15 {}

@@ -116,3 +116,10 @@ C {sg13g2_pr/cap_cpara.sym} 460 980 0 0 {name=CWQB model=cparasitic C=2f spicepr
 C {lab_pin.sym} 460 950 0 1 {name=p79 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 460 1010 0 1 {name=p80 sig_type=std_logic lab=vss}
 T {20 um} 400 1025 0 0 0.2 0.2 {}
+T {tail 4 um: the only path to vss, so it sets how fast the pair discharges dp and dn} 140 250 0 0 0.15 0.15 {}
+T {input pair 4 um: gm for small overdrive, and area against offset} 400 270 0 0 0.15 0.15 {}
+T {NMOS pair 2 um, half the input pair: regenerates once dp and dn have fallen} 920 250 0 0 0.15 0.15 {}
+T {PMOS pair 1.5 um: pulls the winning side back to vdd} 1440 250 0 0 0.15 0.15 {}
+T {reset 1 um: op and on back to vdd in the half period the clock is low} 1960 250 0 0 0.15 0.15 {}
+T {reset 0.5 um: clears dp and dn so no charge carries to the next decision} 140 510 0 0 0.15 0.15 {}
+T {latch 1 um: fan-out under 4 into 20 um of wire and one deser4 input} 140 770 0 0 0.15 0.15 {}

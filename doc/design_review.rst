@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of the slice was reviewed before design work by engineers who had no part in it, with
-the specification, the locked limits and the plan in hand. Each finding below has a failing case,
-the fix that went into the plan, and the test or run that covers it. Where the part is not built
-yet, the row of ``signoff/pending`` that waits for it is named instead.
+The plan of the slice was reviewed before design work by reviewers who had no part in it and were
+given only the specification, the locked limits and the plan. They worked by reading and
+calculation, and nothing was simulated in the review itself. Each finding below has a failing case,
+the fix that went into the plan, and the test or run of this project that covers it. Where the
+part is not built yet, the row of ``signoff/pending`` that waits for it is named instead.
 
 First review
 ------------
@@ -25,8 +26,10 @@ First review
      - serious
      - Vote and delay-code register run on each bit's strobe/4 from the deser4 words; a step on
        every word while votes agree, on every second word after the first reversal.
-     - Pending: ``mulstro:spec:aligner_settle``, ``mulstro:spec:aligner_drift`` and the rows
-       ``logic``, ``model`` and ``bench-model``.
+     - Model bench ``benches/model/model.py``: ``aligner_settle_ui`` over start codes 0 to 255 and
+       five skews, ``aligner_lock_spread_steps``, and ``aligner_drift_steps`` with drifts of 0, ±1,
+       ±2 and ±3 steps (the drift row is unmet and waits in ``mulstro:spec:aligner_drift``). The
+       logic bench runs the RTL aligner on each DQ's strobe/4.
    * - 2
      - A bang-bang lock pulls from one UI either side, so at the fast corner a start above code
        183 walked to code 255 and stayed; a second lock started on the first sat on its own
@@ -34,14 +37,18 @@ First review
      - serious
      - At an end with the vote pointing outward the aligner changes to the other kind of edge;
        the second lock starts a few codes toward the middle; the line spans 2.4 UI at ff.
-     - Pending: the start-code sweep over skews of 0 to 2 UI in ``bench-model``.
+     - Model bench: the start-code sweep over skews of 0 to 2 UI fails any run that ends at code 0
+       or 255 (``aligner_failed_starts``); logic bench: four DQ started at an end with the vote
+       pointing out.
    * - 3
      - Across eight DQ with 139 ps of skew, bits landed with different rotations and 1010 cannot
        tell them apart.
      - serious
      - Whole strobe periods are subtracted to the earliest edge that serves the bit; a per-bit
        bit-slip in the RTL 1:8 is trained on PRBS.
-     - Pending: ``bench-logic`` (eight DQ, skews up to 25 mm at 0.6c, then a PRBS read).
+     - Logic bench: eight DQ with trace mismatch up to 25 mm at 0.6c from a fixed seed, start
+       codes including 0 and 255, then a PRBS read without error on every DQ through
+       dfi_rddata.
    * - 4
      - Strobe-clocked gearboxes stranded the last word of a burst, a divider reset from the
        undelayed enable killed edges in the line, and with a static-low preamble the first bits
@@ -50,20 +57,19 @@ First review
      - Only slicers, deser4 and aligners run on the strobe; the divider reset passes through its
        own copy of the delay line; one static-low and one toggling preamble cycle and a
        one-cycle postamble.
-     - ``python3 -m mulstro.review`` at tt: two isolated 16-bit reads with the gate closed
-       between them, DQ skewed so that the strobe samples mid-bit (schematic). At code 0 and at
-       code 255 the first read was recovered whole and the second read had 3 errors in 16 bits,
-       a listed miss that waits in ``review-isolated-reads``.
+     - ``benches/review/isolated.py``: two isolated 16-bit reads with the gate closed between
+       them, DQ skewed so that the strobe samples mid-bit (schematic). See L7 for the results.
    * - 5
      - A clk125 code register moving the turn-around point past an edge in flight repeats that
        edge and slips the dividers by two bits.
      - serious
      - The code moves by single steps on the bit's strobe/4 while the gate is open; larger
        changes only while it is closed.
-     - ``benches/delay/glitch.py`` at tt: steps 0x07/0x08, 0x0F/0x10, 0x7F/0x80 and 0x30/0x31 in
-       both directions at 16 phases of a running 1 GHz strobe, 128 cases of 20 edges, every edge
-       counted at 20, 50 and 80% of VDD (schematic). Not run at ss and ff. The lane run of a
-       retrain burst waits in ``retraining``.
+     - ``benches/delay/glitch.py`` at tt with the line's real load: 36 cases (the 0x07 to 0x08
+       step at 8 phases of a running 1 GHz strobe and seven other steps at 4 phases), 20 edges
+       each, no edge cut or repeated (schematic). Not run at ss and ff. The delay bench steps the
+       code by one between strobe edges through all 256 codes at ss and ff with no lost edge.
+       The lane run of a retrain burst waits in ``retraining``.
    * - 6
      - The even slicer and the divider both started on the rising edge, so at the slow corner the
        divider's output fell inside the slicer's output transition.
@@ -78,29 +84,31 @@ First review
      - serious
      - rppd is at least 55% of each leg beside an always-on MOS and a 7-bit trim; code 0 above
        276 ohm at ff, the top code below 204 ohm at ss, steps of 1.5% or less.
-     - ``python3 -m mulstro.zq`` reach run (schematic): pull-down leg 283 ohm at code 0 at ff and
-       198 ohm at code 127 at ss, pull-up leg 280 and 200 ohm; steps at the landing code 3.5 ohm
-       or less. The zq bench rows wait in ``bench-zq``.
+     - The first lane's reach run (schematic): pull-down leg 283 ohm at code 0 at ff and 198 ohm
+       at code 127 at ss, pull-up leg 280 and 200 ohm; steps at the landing code 3.5 ohm or less.
+       Bench ``zq`` prints both codes and their distance from either end at every corner.
    * - 8
      - The ZQ comparator has no trim, and 25 to 30 mV of offset moves the termination outside 54
        to 66 ohm.
      - minor
      - Each search runs twice with the comparator inputs swapped and the codes are averaged.
-     - Pending: ``mulstro:spec:pulldown_ohm_mismatch``, ``mulstro:spec:termination_ohm_mismatch``.
+     - Rows ``pulldown_ohm_mismatch`` and ``termination_ohm_mismatch`` of bench ``zq``, 8 samples
+       at tt.
    * - 9
      - Termination energy, fast-corner range margin, a zero boundary step, the channel velocity
        and the package inductance were inconsistent.
      - minor
      - Figures corrected; the fine range is 0.85 to 0.95 of a coarse cell at every corner.
-     - Pending: ``mulstro:spec:delay_step`` (8 mismatch samples at ss and ff, with the sign of
-       every boundary step).
+     - ``benches/delay/delay.py`` prints the sign of every boundary step; the 8-sample row waits in
+       ``mulstro:spec:delay_step`` with the drawn cells.
 
 Second review
 -------------
 
 A second reading of the plan found six cases in the training logic and the read pipeline. Each
-was worked by hand; none of the parts it concerns is built yet, so each rule below is written
-here for the logic and the model to keep, and the case waits in ``signoff/pending``.
+rule below is kept by the logic in ``rtl/`` and checked by the logic bench
+(``benches/logic/run.py``, eight DQ around the receiver model, bench ``logic``), whose check
+names are given.
 
 .. list-table::
    :header-rows: 1
@@ -120,37 +128,43 @@ here for the logic and the model to keep, and the case waits in ``signoff/pendin
      - The RTL 1:8 chooses the clk250 edge for each deser4 output on its own, at least 1 ns from
        that output's change, and realigns the outputs before the bit-slip. The lane bench
        already samples each output at its own phase.
-     - Pending: ``review2-capture-edge``.
+     - Logic bench check "capture 1 ns" (the true margin of all 64 outputs, worst 1015 ps on the
+       model) and every PRBS read through dfi_rddata. The lane recovers bits by the same rule
+       (``benches/lane/recovery.py``, with a test in which a swapped pair gives errors).
    * - 2
      - After a retrain burst finds no drift, setting the sampling code to the midpoint of the
        latest two edge codes drops the strobe periods that training subtracted, so reads move by
        two bits.
      - serious
      - Training stores how many lock spacings it subtracted, and every retrain subtracts the same
-       number from the new midpoint.
-     - Pending: ``review2-retrain-period``.
+       number from the new midpoint. Superseded by P1: the kept edges are the two final locks
+       around the sampling code, so a retrain subtracts nothing.
+     - Logic bench check "retrain without drift" after every retrain burst on the model
+       receiver.
    * - 3
      - With untrained slicer offsets and strobe duty-cycle error the two slicers' crossings can lie
        five codes apart, and inside that zone the vote ties, so both locks can settle on the same
        data edge.
      - serious
-     - A tied vote is decided by the even slicer's own majority, for both kinds of edge, in the
-       RTL and the model alike.
-     - Pending: ``review2-tied-vote``.
+     - A tied vote is decided by the even slicer's own majority on rising data edges and by the
+       odd slicer's on falling data edges (refined by P1), in the RTL and the model alike.
+     - Logic bench: DQ2 and DQ5 carry slicer offsets of about ±25 mV; checks "tied votes: locks
+       one UI apart" and "sampling code at bit centre".
    * - 4
      - With a DQ trace 25 mm shorter than DQS at the slow corner, the midpoint code cannot lose a
        strobe period without leaving the range, so the first bit of a burst has no strobe edge.
      - serious
      - The sampling code moves by one lock spacing at a time, and training keeps a code at which
        the first and last bits of a short known burst both read correctly.
-     - Pending: ``review2-first-bit``.
+     - The sequencer's verify step (flag) and the logic bench check "isolated word read".
    * - 5
      - The clk250 capture edge is chosen during gate training at delay code 0, and deskew then
        moves the dividers and deser4 by up to a strobe period, onto that edge.
      - serious
      - The capture edge of each bit is chosen again after each deskew, at its final sampling
        code.
-     - Pending: ``review2-capture-after-deskew``.
+     - Logic bench check "capture 1 ns" after training and after the full deskew that follows a
+       discarded retrain, with drift applied.
    * - 6
      - A lock kept near the top of the line at 105 °C runs past code 255 at −40 °C; retraining
        then keeps a false lock 34 codes short and the sampling point moves by up to 240 ps with no
@@ -158,4 +172,166 @@ here for the logic and the model to keep, and the case waits in ``signoff/pendin
      - serious
      - A retrain burst that reaches either end of the line is discarded, sets a flag, and the full
        deskew runs again before further reads.
-     - Pending: ``review2-end-of-line``.
+     - Logic bench check "retrain past an end" (drift walks the lower edge past code 0 over
+       successive retrains) and the checks after the deskew that follows.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a design review: its netlists, benches, measurement code
+and slow-corner waveforms. Each finding was shown by a short bench at the slow corner, by the
+project's own test waveforms, by the figures of its runs, or by a clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At ss the line's weak last stage drove both phase buffers and swung 0.13 to 0.92 V; the
+       complement phase (an inverter and an always-on pass gate) swung 0.32 to 1.07 V, so the odd
+       StrongARM never reset and the even deser4 missed clock edges.
+     - serious
+     - The line's last stage drives one restoring inverter (``strobe_phases``), and both phases
+       are made from that full-swing node, the complement by two inverters and the true phase by
+       three, each at fan-out 4 or less, with a weak cross-coupled pair and no pass gate. The
+       enable's chain ends in the same inverter (``reset_buffer``). The DQS receiver's first
+       inverter was recentred so that the gated strobe's duty cycle is near 50%.
+     - Bench ``benches/strobe/strobe.py`` (receiver, gate, line, phases, both slicers and deser4
+       as loads, 1 GHz strobe through the DQS channel copy) at codes 0, 128 and 255 at tt, ss and
+       ff and at the four crossings (two of them at codes 0 and 255 only): both phases within 0.03
+       V of each rail, duty cycle 47.2 to 52.7%, both slicers reset (schematic). The lane at ss.
+   * - L2
+     - The lane took each deser4 output's load phase from its own transitions, sorted the bits
+       by time and allowed ±40 shifts, so a swapped pair of outputs still read without error.
+     - serious
+     - ``benches/lane/recovery.py`` recovers bits as the logic does: each output in a fixed place
+       of the word, read on the clk250 edge at least 1 ns from its change, realigned to its word,
+       and the stream shifted only as a whole.
+     - ``tests/test_lane.py``: every bit read at four clock phases; swapped pairs (e1/e2, o0/e0,
+       o2/o3) give errors; a dead output or a missing clk250 fails. The lane at every corner.
+   * - L3
+     - The read eye was measured without the sent bits, so a closed eye read open.
+     - serious
+     - Every sample is classed by the bit sent at the shift the comparison found, about the
+       trained reference tap's voltage in the lane and about the DRAM's 0.7 VDDQ reference in
+       the write sampler; the opening is taken about the threshold.
+     - ``tests/test_lane.py::test_burst_eye_reads_a_closed_eye_as_closed`` (the lane's own
+       calling mode: a 50 mV closure reads −0.10 V and zero width) and
+       ``tests/test_measure.py``.
+   * - L4
+     - The DQS pair's termination was counted whole in one DQ, and the bench clocks drove the
+       serializer's gates directly, so their charge was never metered.
+     - moderate
+     - Six supplies metered apart (write clocks and serializer, receiver, DQ driver and
+       termination, reference ladder, gate serializer, DQS termination). Bench clocks and words
+       enter through the slice's own buffers (``clock_buffer``, ``word_buffer``); the write
+       serializer's clocks pass clock gates (``clock_gate``) that stop them while the slice
+       reads.
+     - The lane prints ``read_energy_pj_per_bit`` (DQ path plus one eighth of the DQS pair),
+       ``read_energy_lane_pj_per_bit`` (DQS counted whole) and one figure per supply.
+   * - L5
+     - The lane's ZQ search compared the replica node with VDDQ/2 exactly and never exercised the
+       swap.
+     - serious
+     - ``zq_comparator`` in transistors (slicer, rppd divider, input swap), searched by
+       ``rtl/zq_cal.sv`` in Icarus; the lane takes its ZQ codes from the same run.
+     - Bench ``zq`` at tt, ss and ff and over 8 mismatch samples at tt.
+   * - L6
+     - The lane took about 35 CPU minutes a corner against a 40-minute time-out.
+     - serious
+     - The deck was profiled (``doc/notes/lane-profile.md``) and shortened to 128 bits each way;
+       the block runs use one session each, and the delay line is placed by nine tied lines and a
+       17-code stepped window instead of all 256 codes. The deck itself is still above the
+       15-minute aim, and the bench's ``minutes`` was raised to 90.
+     - CPU time of every bench from the CI run, in the README.
+   * - L7
+     - Of two isolated 16-bit reads, the second had 3 errors at delay codes 0 and 255; the first
+       strobe edge of a burst came 65 ps late at ss.
+     - serious
+     - The errors came from the bench's reader, not the circuit: the odd deser4 keeps the
+       previous burst's divider state, so the first strobe edge of a burst writes a preamble bit
+       into one slot, which the same burst overwrites later. The old reader took each output's
+       timing from its own transitions and so read that slot at the wrong time. The reader now
+       reads fixed places at fixed times after strobe4 rises and shifts only the whole stream.
+       The 65 ps late first edge at ss was the weak last stage of L1, now 3 to 9 ps.
+     - ``benches/review/isolated.py`` (``make review``), schematic: every bit of both reads
+       recovered at codes 0 and 255 at ss and ff and at code 0 at tt; the run at tt and code 255
+       did not complete and waits in ``review-isolated-reads``.
+   * - L8
+     - The fine range was 0.88 to 1.03 of a coarse step at tt, so a boundary step was −2.0 ps,
+       and the delay bench loaded the line with one inverter and one pulse.
+     - serious
+     - Each switched load of the fine stage is the far side of a 0.25 um transmission gate and a
+       metal finger; the half cell's dummy is a turning coarse cell; a make-before-break select
+       (``delay_select``) fixes a strobe pulse lost on the 7 to 8 step at ss. The decoder's
+       transistors are leaf cells (``delay_early``, ``delay_select``, ``delay_turn0`` to
+       ``delay_turn14``).
+     - ``benches/delay/delay.py`` on a running 1 GHz strobe with single-code steps and the real
+       load (schematic): monotonic at every corner and crossing run, boundary steps +6.8 to +13.2
+       ps at ss and +2.2 to +10.3 ps at ff, largest step 16.5 ps at ss. The fine-to-coarse ratio
+       is 0.87 to 0.93 at ss but 0.78 to 0.95 at ff and up to 0.954 at tt, and one mismatch seed
+       gave a boundary step of −0.04 ps at ss and −0.25 ps at ff; both wait in
+       ``mulstro:spec:delay_step`` with the layout.
+
+Minor findings: sizes without reasons in the slicer and predriver are not yet written, and the
+phase inverters are replaced by ``strobe_phases``, whose sizes carry reasons; the slicer's unloaded
+qb is not changed; the energy window started at the DRAM's launch
+and now starts at the pad (the channel's delay is added); the slicer and deser4 figures at ss came
+from ideal clocks, which ``benches/rx/overdrive.py`` still uses and which this document says; the
+60 fF ESD figure of the channel (MINOR_ESD); this document no longer says that engineers reviewed
+the plan or that cases were worked by hand; the transistors that sat in SPICE levels are leaf
+cells now (``clock_inverter``, ``word_buffer`` in the serializer, the strobe phases and buffers in
+the receiver, the delay line's decoder cells).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A sampling code set by the midpoint of two locks less twice their spacing multiplied each
+       lock's dither; ties decided by the even slicer on both edges left the duty-cycle error to
+       the odd slicer.
+     - serious
+     - Final locks around the predicted code, their midpoint as the sampling code, a lock is the
+       mean of its dither over 16 votes, ties split between the slicers by edge kind.
+     - Model bench: ``aligner_centre_error_steps`` at every corner. Logic bench: "sampling code
+       at bit centre" and "retrain without drift".
+   * - P2
+     - A kept edge at 253 at ff reached 255 after a +3-step drift.
+     - serious
+     - Final edges at least 16 codes from either end.
+     - Model bench: ``aligner_drift_steps`` from kept edges at 16 and 239. Logic bench: "kept
+       edges 16 from ends".
+   * - P3
+     - The CPU budget came to about 203 CPU minutes without faults.
+     - serious
+     - One ngspice session per block, short benches for the faults.
+     - CPU time of every bench from the CI run, in the README.
+   * - P4
+     - Stepping every second word after the first reversal slowed the rest of training past
+       8,192 UI.
+     - serious
+     - The reversal state clears at the start of every lock and at each change of edge kind.
+     - Model bench ``aligner_settle_ui`` over start codes 0 to 255 and five skews at every
+       corner; logic bench "reversal state cleared" and "first deskew within 8192 UI".
+   * - P5
+     - With a strobe one edge early, no rotation of one word gives zero errors.
+     - serious
+     - The bit-slip moves the word boundary by 1 to 16 bits over the previous and the current
+       word, so a word that fills the current word is read from it; the lane shifts the stream
+       as a whole.
+     - Logic bench: eight DQ with strobe insertions from 250 to 750 ps, every PRBS read without
+       error after the bit-slip; ``tests/test_lane.py::test_recover_shifts_the_stream_as_a_whole``.

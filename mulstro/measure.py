@@ -72,7 +72,8 @@ def eye(t, v, ui, t0, threshold=None, bits=None):
     threshold) and centre_s (middle of the horizontal opening, as a delay after t0 within one UI).
     Ones and zeros are the samples at or above and below the threshold (default the mid level).
     When the pattern is known, bits gives one bit per UI from t0, so that t0 must then be the
-    start of bit 0. Only then can a closed eye show, as height_v <= 0 and width_ui 0.
+    start of bit 0, and the opening is taken about the threshold: twice the smaller distance of
+    the ones and the zeros from it. Only then can a closed eye show, as height_v <= 0 and width_ui 0.
     """
     t = _time_axis(t)
     v = _waveform("v", v, t.size)
@@ -101,7 +102,10 @@ def eye(t, v, ui, t0, threshold=None, bits=None):
     low_of_ones = np.where(ones, traces, np.inf).min(axis=0)
     high_of_zeros = np.where(ones, -np.inf, traces).max(axis=0)
     both = np.isfinite(low_of_ones) & np.isfinite(high_of_zeros)
-    opening = np.where(both, low_of_ones - high_of_zeros, -np.inf)
+    if bits is not None:
+        opening = np.where(both, 2 * np.minimum(low_of_ones - threshold, threshold - high_of_zeros), -np.inf)
+    else:
+        opening = np.where(both, low_of_ones - high_of_zeros, -np.inf)
     if not np.any(np.isfinite(opening)):
         raise ValueError("the waveform never crosses the threshold, so it has no eye")
     best = int(np.argmax(opening))

@@ -63,7 +63,7 @@ module mulstro_read_control (
       close_q   <= close;
       history_q <= {history_q[30:0], rd_en_i};
       valid_q   <= history_q[latency_i];
-      inner_q   <= latency_i > 5'd6 && history_q[latency_i - 5'd1] && history_q[latency_i - 5'd6];
+      inner_q   <= latency_i > 5'd4 && history_q[latency_i - 5'd1] && history_q[latency_i - 5'd5];
       if (start) begin
         cycle_q <= 5'd1;
       end else if (cycle_q != 5'd31) begin

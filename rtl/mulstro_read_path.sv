@@ -43,15 +43,16 @@ module mulstro_read_path (
 
   localparam logic [31:0] SeedWords = seed_words();
 
-  logic [7:0] rx, rise_q, fall_q, hold_q, raw, late_q, group, group_q, group_prev_q;
+  logic [7:0] rx, rise_q, fall_q, hold_q, raw, late_q, group, group_q;
   logic [7:0] choice_q, delay_q, late_class;
   logic [3:0] disagree_q [8];
   logic [2:0] bin_q, bin_best;
   logic [15:0] word_q, word_prev_q, slipped;
   logic [15:0] hit_first_q;
   logic [31:0] window;
-  logic [15:0] delay_q0, delay_q1, delay_q2, delay_q3;
+  logic [15:0] delay_q1, delay_q2, delay_q3;
   logic [3:0] slip_q, slip_found;
+  logic [4:0] slip_index;
   logic       found_q, found;
   logic [4:0] latency_q;
 
@@ -140,39 +141,41 @@ module mulstro_read_path (
 
   always_ff @(posedge clk250_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      late_q       <= '0;
-      group_q      <= '0;
-      group_prev_q <= '0;
+      late_q  <= '0;
+      group_q <= '0;
     end else begin
-      late_q       <= raw;
-      group_q      <= group;
-      group_prev_q <= group_q;
+      late_q  <= raw;
+      group_q <= group;
     end
   end
 
   // take two groups on each clk125 edge
-  // clk125 rises with every second clk250 rising edge, so these flops see the groups of the
-  // two clk250 cycles before that edge.
+  // clk125 rises with every second clk250 rising edge, so word_q takes the group that the
+  // capture flops hold at that edge and the one before it. The group is an AND-OR of clk250
+  // flops, so this is a one-cycle clk250 path like the one into group_q.
   always_ff @(posedge clk125_i or negedge rst_ni) begin
     if (!rst_ni) begin
       word_q      <= '0;
       word_prev_q <= '0;
     end else begin
-      word_q      <= {group_q, group_prev_q};
+      word_q      <= {group, group_q};
       word_prev_q <= word_q;
     end
   end
 
   // slip the word boundary over the previous and current word
-  assign window  = {word_q, word_prev_q};
-  assign slipped = window[5'(slip_q) +: 16];
+  // The slip runs from 1 to 16 bits, so a word that fills the current word_q is read from it
+  // and not one clk125 cycle later from word_prev_q. Slip 16 is held as 0.
+  assign window     = {word_q, word_prev_q};
+  assign slip_index = {slip_q == 4'd0, slip_q};
+  assign slipped    = window[slip_index +: 16];
 
   // find the slip at which the first two seed words follow each other
   always_comb begin
     found      = 1'b0;
     slip_found = '0;
-    for (int s = 15; s >= 0; s--) begin
-      if (hit_first_q[s] && window[s +: 16] == SeedWords[31:16]) begin
+    for (int s = 16; s >= 1; s--) begin
+      if (hit_first_q[s-1] && window[s +: 16] == SeedWords[31:16]) begin
         found      = 1'b1;
         slip_found = 4'(s);
       end
@@ -191,27 +194,26 @@ module mulstro_read_path (
     end else if (!slip_train_i) begin
       hit_first_q <= '0;
     end else begin
-      for (int s = 0; s < 16; s++) begin
-        hit_first_q[s] <= window[s +: 16] == SeedWords[15:0];
+      for (int s = 1; s <= 16; s++) begin
+        hit_first_q[s-1] <= window[s +: 16] == SeedWords[15:0];
       end
       if (found && !found_q) begin
         found_q   <= 1'b1;
         slip_q    <= slip_found;
-        latency_q <= rd_cycle_i - 5'd1;
+        latency_q <= rd_cycle_i - 5'd2;
       end
     end
   end
 
   // delay each DQ by whole words to line up the byte
+  // An undelayed word goes straight to the dfi_rddata register in the top.
   always_ff @(posedge clk125_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      delay_q0 <= '0;
       delay_q1 <= '0;
       delay_q2 <= '0;
       delay_q3 <= '0;
     end else begin
-      delay_q0 <= slipped;
-      delay_q1 <= delay_q0;
+      delay_q1 <= slipped;
       delay_q2 <= delay_q1;
       delay_q3 <= delay_q2;
     end
@@ -219,7 +221,7 @@ module mulstro_read_path (
 
   always_comb begin
     unique case (word_delay_i)
-      2'd0:    word_o = delay_q0;
+      2'd0:    word_o = slipped;
       2'd1:    word_o = delay_q1;
       2'd2:    word_o = delay_q2;
       default: word_o = delay_q3;

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Read eye at the slicer input"""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,48 +13,46 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from mulstro import lane, measure  # noqa: E402
-
-TARGET = ROOT / "doc" / "plots" / "read_eye_tt.png"
+from benches.lane import lane  # noqa: E402
+from mulstro import channel, measure  # noqa: E402
 
 
 def main():
-    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "lane" / "tt"
-    waves_path = run / "lane" / "waves.txt"
+    parser = argparse.ArgumentParser(description="plot the read eye of one lane run")
+    parser.add_argument("run", help="the lane's run folder, holding lane/waves.txt")
+    parser.add_argument("--corner", required=True, help="corner name for the title and file")
+    args = parser.parse_args()
+    waves_path = Path(args.run) / "lane" / "waves.txt"
     if not waves_path.is_file():
-        print(f"no lane waveforms in {run}: run the lane at the typical corner first", file=sys.stderr)
+        print(f"no lane waveforms in {args.run}: run the lane first", file=sys.stderr)
         return 1
 
-    # take the read burst from the lane run
-    print(f"reading {waves_path}")
+    # measure the read burst as the lane does
+    print(f"reading {waves_path}", flush=True)
     waves = lane.read_waves(waves_path)
     plan = lane.lane_plan()
+    sent = measure.prbs7(plan.read_bits, seed=lane.READ_SEED)
     t, v = waves["time"], waves["v(dq_pad)"]
-    span = (t > plan.read_data + 2 * lane.UI) & (t < plan.read_end - 2 * lane.UI)
-    eye = measure.eye(t[span], v[span], lane.UI, t[span][0])
+    burst = (t > plan.read_data) & (t < plan.read_end + lane.TAIL)
+    threshold = float(np.mean(waves["v(xrcv.vrefa)"][burst]))
+    opening, t0 = lane.burst_eye(t, v, threshold, sent, plan.read_data + channel.delay_s(), "read")
 
-    # fold two UI around the eye centre
+    # fold two UI around the eye centre, each trace coloured by the bit sent
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    start = t[span][0] + eye["centre_s"] - lane.UI
-    period = 2 * lane.UI
-    phase = (t[span] - start) % period
-    order = np.argsort(t[span])
-    volts, phases = v[span][order], phase[order]
-    cuts = np.nonzero(np.diff(phases) < 0)[0] + 1
-    for piece_t, piece_v in zip(np.split(phases, cuts), np.split(volts, cuts)):
-        axes.plot(piece_t * 1e12, piece_v, color="tab:blue", linewidth=0.6, alpha=0.5)
-    axes.set_xlabel("time (ps), two UI")
+    phase = np.linspace(-lane.UI, lane.UI, 200)
+    for index, bit in enumerate(sent[1:-1], 1):
+        centre = t0 + (index + 0.5) * lane.UI
+        axes.plot(1e12 * phase, np.interp(centre + phase, t, v), color="tab:red" if bit else "tab:blue",
+                  linewidth=0.5, alpha=0.5)
+    axes.axhline(threshold, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("time from the bit centre (ps)")
     axes.set_ylabel("DQ at the slicer input (V)")
-    axes.set_title(f"height {1e3 * eye['height_v']:.0f} mV, width {eye['width_ui']:.2f} UI")
-    axes.grid(True, alpha=0.3)
-    figure.text(0.01, 0.01, "Transistor lane (schematic), typical corner, read burst of PRBS7, "
-                "no noise or jitter sources", fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-
-    # save
-    TARGET.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(TARGET)
-    print(f"wrote {TARGET} ({TARGET.stat().st_size // 1024} kB)")
+    axes.set_title(f"Read eye, {args.corner}, schematic lane: {1e3 * opening['height_v']:.0f} mV, "
+                   f"{opening['width_ui']:.2f} UI")
+    target = ROOT / "doc" / "plots" / f"read_eye_{args.corner}.png"
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target} ({target.stat().st_size // 1024} kB)")
     return 0
 
 

@@ -1,184 +1,53 @@
 * Per-bit strobe delay line
 
-* early copy of a code bit: the slow first stage delays only the falling output
-.subckt delay_early a y vdd vss
-XMN1 yb a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMP1 yb a vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XMN2 y yb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMP2 y yb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
-.ends delay_early
-
-* inverter with a raised threshold: weak, long NMOS
-.subckt delay_threshold a y vdd vss
-XMN y a vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 m=1
-XMP y a vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-.ends delay_threshold
-
 * coarse decoder: one pass and one turn select for each of the first 15 double cells and the half cell
 .subckt delay_decode c7 c6 c5 c4 c3 pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half vdd vss
 
 * early copies of c7..c4, which rise at once and fall late
 * A code step then passes through the larger of the two codes bit by bit, so a select that is
-* passing before and after the step never drops. Upward hazards are filtered by the slow turn selects.
+* passing before and after the step never drops. Upward hazards are filtered by the slow selects.
 Xearly0 c4 early0 vdd vss delay_early
 Xearly1 c5 early1 vdd vss delay_early
 Xearly2 c6 early2 vdd vss delay_early
 Xearly3 c7 early3 vdd vss delay_early
 
-* turn selects, high while the coarse code (c7..c4) is at most i
-* The long foot NMOS makes them fall slowly, so the pass select (an inverter with a raised threshold)
-* rises before the turn gate lets go. Cell i then passes through its safe overlap state.
-* turn0 = not (e3+(e2+(e1+e0)))
-XMQ0N1 turn0 early3 q0_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMQ0N2 turn0 early2 q0_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMQ0N3 turn0 early1 q0_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMQ0N4 turn0 early0 q0_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMQ0F q0_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ0P5 vdd early3 q0_p1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XMQ0P6 q0_p1 early2 q0_p2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XMQ0P7 q0_p2 early1 q0_p3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XMQ0P8 q0_p3 early0 turn0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-* turn1 = not (e3+(e2+e1))
-XMQ1N1 turn1 early3 q1_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMQ1N2 turn1 early2 q1_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMQ1N3 turn1 early1 q1_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMQ1F q1_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ1P4 vdd early3 q1_p1 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMQ1P5 q1_p1 early2 q1_p2 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMQ1P6 q1_p2 early1 turn1 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-* turn2 = not (e3+(e2+e1.e0))
-XMQ2N1 turn2 early3 q2_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ2N2 turn2 early2 q2_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ2N3 turn2 early1 q2_n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ2N4 q2_n1 early0 q2_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ2F q2_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ2P5 vdd early3 q2_p2 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMQ2P6 q2_p2 early2 q2_p3 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMQ2P7 q2_p3 early1 turn2 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMQ2P8 q2_p3 early0 turn2 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-* turn3 = not (e3+e2)
-XMQ3N1 turn3 early3 q3_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMQ3N2 turn3 early2 q3_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMQ3F q3_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ3P3 vdd early3 q3_p1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ3P4 q3_p1 early2 turn3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-* turn4 = not (e3+e2.(e1+e0))
-XMQ4N1 turn4 early3 q4_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ4N2 turn4 early2 q4_n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ4N3 q4_n1 early1 q4_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ4N4 q4_n1 early0 q4_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ4F q4_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ4P5 vdd early3 q4_p2 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMQ4P6 q4_p2 early2 turn4 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMQ4P7 q4_p2 early1 q4_p3 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMQ4P8 q4_p3 early0 turn4 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-* turn5 = not (e3+e2.e1)
-XMQ5N1 turn5 early3 q5_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ5N2 turn5 early2 q5_n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ5N3 q5_n1 early1 q5_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ5F q5_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ5P4 vdd early3 q5_p2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ5P5 q5_p2 early2 turn5 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ5P6 q5_p2 early1 turn5 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-* turn6 = not (e3+e2.e1.e0)
-XMQ6N1 turn6 early3 q6_foot vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ6N2 turn6 early2 q6_n1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ6N3 q6_n1 early1 q6_n2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ6N4 q6_n2 early0 q6_foot vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ6F q6_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ6P5 vdd early3 q6_p3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ6P6 q6_p3 early2 turn6 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ6P7 q6_p3 early1 turn6 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ6P8 q6_p3 early0 turn6 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-* turn7 = not (e3)
-XMQ7N1 turn7 early3 q7_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMQ7F q7_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ7P2 vdd early3 turn7 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* turn8 = not (e3.(e2+(e1+e0)))
-XMQ8N1 turn8 early3 q8_n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ8N2 q8_n1 early2 q8_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ8N3 q8_n1 early1 q8_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ8N4 q8_n1 early0 q8_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ8F q8_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ8P5 vdd early3 turn8 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMQ8P6 vdd early2 q8_p2 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMQ8P7 q8_p2 early1 q8_p3 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMQ8P8 q8_p3 early0 turn8 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-* turn9 = not (e3.(e2+e1))
-XMQ9N1 turn9 early3 q9_n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ9N2 q9_n1 early2 q9_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ9N3 q9_n1 early1 q9_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ9F q9_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ9P4 vdd early3 turn9 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ9P5 vdd early2 q9_p2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ9P6 q9_p2 early1 turn9 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-* turn10 = not (e3.(e2+e1.e0))
-XMQ10N1 turn10 early3 q10_n1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ10N2 q10_n1 early2 q10_foot vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ10N3 q10_n1 early1 q10_n2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ10N4 q10_n2 early0 q10_foot vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ10F q10_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ10P5 vdd early3 turn10 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ10P6 vdd early2 q10_p3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ10P7 q10_p3 early1 turn10 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ10P8 q10_p3 early0 turn10 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-* turn11 = not (e3.e2)
-XMQ11N1 turn11 early3 q11_n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ11N2 q11_n1 early2 q11_foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMQ11F q11_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ11P3 vdd early3 turn11 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMQ11P4 vdd early2 turn11 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* turn12 = not (e3.e2.(e1+e0))
-XMQ12N1 turn12 early3 q12_n1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ12N2 q12_n1 early2 q12_n2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ12N3 q12_n2 early1 q12_foot vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ12N4 q12_n2 early0 q12_foot vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ12F q12_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ12P5 vdd early3 turn12 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ12P6 vdd early2 turn12 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ12P7 vdd early1 q12_p3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMQ12P8 q12_p3 early0 turn12 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-* turn13 = not (e3.e2.e1)
-XMQ13N1 turn13 early3 q13_n1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ13N2 q13_n1 early2 q13_n2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ13N3 q13_n2 early1 q13_foot vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMQ13F q13_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ13P4 vdd early3 turn13 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMQ13P5 vdd early2 turn13 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMQ13P6 vdd early1 turn13 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* turn14 = not (e3.e2.e1.e0)
-XMQ14N1 turn14 early3 q14_n1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XMQ14N2 q14_n1 early2 q14_n2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XMQ14N3 q14_n2 early1 q14_n3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XMQ14N4 q14_n3 early0 q14_foot vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XMQ14F q14_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMQ14P5 vdd early3 turn14 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMQ14P6 vdd early2 turn14 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMQ14P7 vdd early1 turn14 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMQ14P8 vdd early0 turn14 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+* slow selects, high while the coarse code (c7..c4) is at most i
+Xturn0 early3 early2 early1 early0 select0 vdd vss delay_turn0
+Xturn1 early3 early2 early1 select1 vdd vss delay_turn1
+Xturn2 early3 early2 early1 early0 select2 vdd vss delay_turn2
+Xturn3 early3 early2 select3 vdd vss delay_turn3
+Xturn4 early3 early2 early1 early0 select4 vdd vss delay_turn4
+Xturn5 early3 early2 early1 select5 vdd vss delay_turn5
+Xturn6 early3 early2 early1 early0 select6 vdd vss delay_turn6
+Xturn7 early3 select7 vdd vss delay_turn7
+Xturn8 early3 early2 early1 early0 select8 vdd vss delay_turn8
+Xturn9 early3 early2 early1 select9 vdd vss delay_turn9
+Xturn10 early3 early2 early1 early0 select10 vdd vss delay_turn10
+Xturn11 early3 early2 select11 vdd vss delay_turn11
+Xturn12 early3 early2 early1 early0 select12 vdd vss delay_turn12
+Xturn13 early3 early2 early1 select13 vdd vss delay_turn13
+Xturn14 early3 early2 early1 early0 select14 vdd vss delay_turn14
 
-* pass selects
-Xpass0 turn0 pass0 vdd vss delay_threshold
-Xpass1 turn1 pass1 vdd vss delay_threshold
-Xpass2 turn2 pass2 vdd vss delay_threshold
-Xpass3 turn3 pass3 vdd vss delay_threshold
-Xpass4 turn4 pass4 vdd vss delay_threshold
-Xpass5 turn5 pass5 vdd vss delay_threshold
-Xpass6 turn6 pass6 vdd vss delay_threshold
-Xpass7 turn7 pass7 vdd vss delay_threshold
-Xpass8 turn8 pass8 vdd vss delay_threshold
-Xpass9 turn9 pass9 vdd vss delay_threshold
-Xpass10 turn10 pass10 vdd vss delay_threshold
-Xpass11 turn11 pass11 vdd vss delay_threshold
-Xpass12 turn12 pass12 vdd vss delay_threshold
-Xpass13 turn13 pass13 vdd vss delay_threshold
-Xpass14 turn14 pass14 vdd vss delay_threshold
+* pass and turn selects, made before broken
+Xselect0 select0 pass0 turn0 vdd vss delay_select
+Xselect1 select1 pass1 turn1 vdd vss delay_select
+Xselect2 select2 pass2 turn2 vdd vss delay_select
+Xselect3 select3 pass3 turn3 vdd vss delay_select
+Xselect4 select4 pass4 turn4 vdd vss delay_select
+Xselect5 select5 pass5 turn5 vdd vss delay_select
+Xselect6 select6 pass6 turn6 vdd vss delay_select
+Xselect7 select7 pass7 turn7 vdd vss delay_select
+Xselect8 select8 pass8 turn8 vdd vss delay_select
+Xselect9 select9 pass9 turn9 vdd vss delay_select
+Xselect10 select10 pass10 turn10 vdd vss delay_select
+Xselect11 select11 pass11 turn11 vdd vss delay_select
+Xselect12 select12 pass12 turn12 vdd vss delay_select
+Xselect13 select13 pass13 turn13 vdd vss delay_select
+Xselect14 select14 pass14 turn14 vdd vss delay_select
 
-* half cell selects from c3, slow fall as above
-XMHN turn_half c3 half_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMHF half_foot vdd vss vss sg13_lv_nmos w=0.15u l=4.0u ng=1 m=1
-XMHP turn_half c3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-Xpass_half turn_half pass_half vdd vss delay_threshold
+* half cell selects from c3, the same slow inverter as turn7
+Xturn_half c3 select_half vdd vss delay_turn7
+Xselect_half select_half pass_half turn_half vdd vss delay_select
 
 * wire loads: early bits 60 um across the decoder, code inputs 20 um
 XCe0 early0 vss cparasitic C=6f
@@ -215,9 +84,10 @@ Xcell15 x15 x16 vss r15 vss vdd vdd vss delay_coarse
 
 * half cell: its own forward output is its return input, so passing adds one NAND pair
 Xhalf r0 h h hout pass_half turn_half vdd vss delay_coarse
-* dummy gate load on h for the input load that every double cell sees from the next cell
-XMDN vss h vss vss sg13_lv_nmos w=1.0u l=0.13u ng=2 m=1
-XMDP vdd h vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=2 m=1
+* load on h: a turning coarse cell, as every double cell's forward output sees from the next cell
+* It sits beside the half cell, so h carries only 1.5 um of wire; its outputs are left open.
+Xdummy h dummy_next vss dummy_back vss vdd vdd vss delay_coarse
+XCh_wire h vss cparasitic C=0.15f
 
 * fine stage
 Xfine hout out c2 c1 c0 vdd vss delay_fine

@@ -1,44 +1,9 @@
 * Mulstro read path
 
-* phase inverter
-.subckt rx_inv in out vdd vss
-xmn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-.ends rx_inv
-
-* always-on pass gate to match one inverter delay in the true phase
-.subckt rx_pass in out vdd vss
-xmn in vdd out vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmp in vss out vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-.ends rx_pass
-
-.subckt strobe_path dqs_t dqs_c enable c7 c6 c5 c4 c3 c2 c1 c0 strobe strobe_b clk500 clk250 vdd vss
-
-* strobe receiver, gate and delay line pair
-xrx dqs_t dqs_c rx_out vdd vss dqs_rx
-xgate rx_out enable gated vdd vss dqs_gate
-* the enable passes through the second chain, which shares the decoder, so no edge in flight is lost
-xline gated delayed enable en_delayed c7 c6 c5 c4 c3 c2 c1 c0 vdd vss delay_line_pair
-
-* strobe phases: two inverters against one inverter and a pass gate
-xs1 delayed s_n vdd vss rx_inv
-xs2 s_n strobe vdd vss rx_inv
-xb1 delayed sb_n vdd vss rx_inv
-xb2 sb_n strobe_b vdd vss rx_pass
-
-* divider reset from the delayed enable
-xeninv en_delayed div_rst vdd vss rx_inv
-xdiv strobe div_rst clk500 clk250 vdd vss divider
-
-* wire loads: line to phase buffers, enable copy to the divider
-xwdel delayed vss cparasitic C=8f
-xwen en_delayed vss cparasitic C=4f
-.ends strobe_path
-
 .subckt receiver dq dqs_t dqs_c enable
 + va5 va4 va3 va2 va1 va0 vb5 vb4 vb3 vb2 vb1 vb0
 + c7 c6 c5 c4 c3 c2 c1 c0
-+ e3 e2 e1 e0 o3 o2 o1 o0 strobe4 vdd vddq vss
++ e3 e2 e1 e0 o3 o2 o1 o0 strobe4 vdd_dqs vdd vddq vss
 
 * reference ladder and one tap per slicer
 xladder
@@ -61,20 +26,20 @@ xselb
 + vb5 vb4 vb3 vb2 vb1 vb0 vrefb vdd vss vref_select
 
 * strobe path
-xstrobe dqs_t dqs_c enable c7 c6 c5 c4 c3 c2 c1 c0 strobe strobe_b clk500 clk250 vdd vss strobe_path
+xstrobe dqs_t dqs_c enable c7 c6 c5 c4 c3 c2 c1 c0 strobe strobe_b clk500 clk250 vdd_dqs vdd vss strobe_path
 
 * half-rate slicers, each retimed on the opposite phase
 xeven dq vrefa strobe even_q even_qb vdd vss slicer
 xodd dq vrefb strobe_b odd_q odd_qb vdd vss slicer
 xdeseven even_q strobe_b clk500 clk250 e3 e2 e1 e0 vdd vss deser4
 xdesodd odd_q strobe clk500 clk250 o3 o2 o1 o0 vdd vss deser4
-xs4 clk250 s4_n vdd vss rx_inv
-xs4b s4_n strobe4 vdd vss rx_inv
+xs4 clk250 strobe4 vdd vss strobe4_buffer
 
-* wire loads: pad to slicers, phases to slicers and deser4
+* wire loads: pad to slicers, phases to slicers and deser4, strobe4 to the aligner
 xwdq dq vss cparasitic C=15f
 xwst strobe vss cparasitic C=12f
 xwsb strobe_b vss cparasitic C=12f
+xws4 strobe4 vss cparasitic C=10f
 xwva vrefa vss cparasitic C=6f
 xwvb vrefb vss cparasitic C=6f
 .ends receiver

@@ -1,29 +1,34 @@
 * Write serializer 8:1
 
-* clock inverter, sized per clock net by wn and wp
-.subckt clock_inverter in out vdd vss wn=1u wp=2u
-Xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1
-Xn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
-.ends clock_inverter
-
 .subckt serializer d0 d1 d2 d3 d4 d5 d6 d7 clk250 clk500 clk1g q vdd vss
 
-* complement clk250, 4 latch_mux loads (about 30 fF of gate)
-Xinvert250 clk250 clk250b vdd vss clock_inverter wn=4u wp=8u
+* word from the logic's output register
+Xword0 d0 b0 vdd vss word_buffer
+Xword1 d1 b1 vdd vss word_buffer
+Xword2 d2 b2 vdd vss word_buffer
+Xword3 d3 b3 vdd vss word_buffer
+Xword4 d4 b4 vdd vss word_buffer
+Xword5 d5 b5 vdd vss word_buffer
+Xword6 d6 b6 vdd vss word_buffer
+Xword7 d7 b7 vdd vss word_buffer
+
+* complement clk250, 4 latch_mux loads (about 30 fF of gate), two inverters in parallel
+Xinvert250a clk250 clk250b vdd vss clock_inverter
+Xinvert250b clk250 clk250b vdd vss clock_inverter
 
 * complement clk500, 2 latch_mux loads
-Xinvert500 clk500 clk500b vdd vss clock_inverter wn=2u wp=4u
+Xinvert500 clk500 clk500b vdd vss clock_inverter
 
 * complement clk1g, 1 latch_mux load
-Xinvert1g clk1g clk1gb vdd vss clock_inverter wn=2u wp=4u
+Xinvert1g clk1g clk1gb vdd vss clock_inverter
 
 * 8:4 on clk250
 * The word changes about 150 ps after the clk250 rising edge, while each pair shows its first
 * bit. The next stage reads that bit only in the second half of the clk250 high phase.
-Xpair04 d0 d4 clk250 clk250b s04 vdd vss latch_mux
-Xpair15 d1 d5 clk250 clk250b s15 vdd vss latch_mux
-Xpair26 d2 d6 clk250 clk250b s26 vdd vss latch_mux
-Xpair37 d3 d7 clk250 clk250b s37 vdd vss latch_mux
+Xpair04 b0 b4 clk250 clk250b s04 vdd vss latch_mux
+Xpair15 b1 b5 clk250 clk250b s15 vdd vss latch_mux
+Xpair26 b2 b6 clk250 clk250b s26 vdd vss latch_mux
+Xpair37 b3 b7 clk250 clk250b s37 vdd vss latch_mux
 
 * 4:2 on clk500, clock ports swapped
 * The last two stages show their first input while their clock is low, in the second half of

@@ -1,9 +1,17 @@
 """Lane bench measurement helpers"""
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from mulstro import lane, measure, spice
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.lane import lane, recovery  # noqa: E402
+from mulstro import measure, spice  # noqa: E402
+
+VDD = 1.2
 
 
 def ramp_wave():
@@ -21,91 +29,143 @@ def test_crossings_find_each_edge_once():
     assert falling == pytest.approx([2.75e-9], abs=1e-12)
 
 
-def synthetic_deserialiser(bits, phases, vdd=1.2):
-    """Eight outputs loading one bit each per 4 ns word at their own phase, strobe4 rising every 4 ns."""
-    t = np.arange(0, 48e-9, 5e-12)
-    words = len(bits) // 8
-    strobe4 = np.where(((t - 1e-9) % 4e-9) < 2e-9, vdd, 0.0)
-    strobe4[t < 1e-9] = 0.0
-    waves = {"time": t, "v(strobe4)": strobe4}
-    names = ["o0", "e0", "o1", "e1", "o2", "e2", "o3", "e3"]
-    for slot, name in enumerate(names):
-        level = np.zeros_like(t)
-        for word in range(words):
-            load = 1e-9 + word * 4e-9 + phases[slot]
-            level[t >= load] = vdd * bits[8 * word + slot]
-        waves[f"v({name})"] = level
+def deserialised_waves(bits, strobe_start=3.3e-9, clock_phase=0.0, names=recovery.PLACES):
+    """deser4 outputs as the design loads them: bit 8w + i goes to place i of word w.
+
+    Each place changes at its designed offset in the 4 ns word, half a strobe period after its
+    decision; clk250 rises every 4 ns. names gives the node that carries each place, so a wiring
+    slip can be made.
+    """
+    t = np.arange(0, strobe_start + len(bits) * 0.5e-9 + 8e-9, 5e-12)
+    waves = {"time": t, "v(clk250)": np.where(((t - clock_phase) % 4e-9) < 2e-9, VDD, 0.0)}
+    levels = {name: np.zeros_like(t) for name in recovery.PLACES}
+    for index, bit in enumerate(bits):
+        word, place = divmod(index, 8)
+        name = recovery.PLACES[place]
+        change = strobe_start + 4e-9 * word + recovery.DESIGN_OFFSET[name] + 0.5e-9
+        levels[name][t >= change] = VDD * bit
+    for place, node in zip(recovery.PLACES, names):
+        waves[f"v({node})"] = levels[place]
     return waves
 
 
-def test_deserialised_orders_bits_by_load_time():
-    bits = measure.prbs7(80, seed=0x35)
-    phases = [0.3e-9 + 0.5e-9 * slot for slot in range(8)]
-    got = lane.deserialised(synthetic_deserialiser(bits, phases), 1.2)
-    print("recovered", len(got), "bits")
-    result = measure.compare_bits(bits, got, max_shift=16)
-    assert result["errors"] == 0
-    assert result["bits"] >= 64
+@pytest.mark.parametrize("clock_phase", [0.0, 0.7e-9, 1.9e-9, 3.1e-9])
+def test_recover_reads_every_bit_at_any_clock_phase(clock_phase):
+    bits = measure.prbs7(96, seed=0x35)
+    waves = deserialised_waves(bits, clock_phase=clock_phase)
+    got = recovery.recover(waves, VDD, 3e-9, waves["time"][-1])
+    found = measure.compare_bits(bits, got, max_shift=recovery.max_shift(got, bits))
+    print("clock phase", clock_phase, "recovered", len(got), "bits:", found)
+    assert found["errors"] == 0
+    assert found["bits"] == len(bits)
 
 
-def test_deserialised_catches_a_swapped_pair():
-    bits = measure.prbs7(80, seed=0x35)
-    phases = [0.3e-9 + 0.5e-9 * slot for slot in range(8)]
-    phases[0], phases[1] = phases[1], phases[0]
-    waves = synthetic_deserialiser(bits, phases)
-    waves["v(o0)"], waves["v(e0)"] = waves["v(e0)"], waves["v(o0)"]
-    got = lane.deserialised(waves, 1.2)
-    result = measure.compare_bits(bits, got, max_shift=16)
-    assert result["errors"] > 0
+def test_recover_shifts_the_stream_as_a_whole():
+    bits = measure.prbs7(96, seed=0x35)
+    waves = deserialised_waves([1, 0, 1] + bits)
+    got = recovery.recover(waves, VDD, 3e-9, waves["time"][-1])
+    found = measure.compare_bits(bits, got, max_shift=recovery.max_shift(got, bits))
+    print("recovered after a three-bit lead:", found)
+    assert found["errors"] == 0 and found["shift"] % 8 == 3
 
 
-def test_deserialised_fails_on_a_dead_output():
-    bits = measure.prbs7(80, seed=0x35)
-    waves = synthetic_deserialiser(bits, [0.3e-9 + 0.5e-9 * slot for slot in range(8)])
-    waves["v(e2)"] = np.zeros_like(waves["time"])
-    with pytest.raises(spice.SimulationError, match="e2 never changed"):
-        lane.deserialised(waves, 1.2)
+@pytest.mark.parametrize("pair", [("e1", "e2"), ("e0", "o0"), ("o2", "o3")])
+def test_recover_catches_a_swapped_pair(pair):
+    bits = measure.prbs7(96, seed=0x35)
+    names = list(recovery.PLACES)
+    first, second = names.index(pair[0]), names.index(pair[1])
+    names[first], names[second] = names[second], names[first]
+    waves = deserialised_waves(bits, names=names)
+    got = recovery.recover(waves, VDD, 3e-9, waves["time"][-1])
+    found = measure.compare_bits(bits, got, max_shift=recovery.max_shift(got, bits))
+    print("swapped", pair, found)
+    assert found["errors"] > 0
 
 
-def test_deserialised_fails_without_strobe4():
-    waves = synthetic_deserialiser(measure.prbs7(80), [0.3e-9 + 0.5e-9 * slot for slot in range(8)])
-    waves["v(strobe4)"] = np.zeros_like(waves["time"])
-    with pytest.raises(spice.SimulationError, match="strobe4 toggled"):
-        lane.deserialised(waves, 1.2)
+def test_recover_fails_on_a_dead_output():
+    bits = measure.prbs7(96, seed=0x35)
+    waves = deserialised_waves(bits)
+    waves["v(o2)"] = np.zeros_like(waves["time"])
+    with pytest.raises(spice.SimulationError, match="o2"):
+        recovery.recover(waves, VDD, 3e-9, waves["time"][-1])
+
+
+def test_recover_fails_without_clk250():
+    bits = measure.prbs7(32, seed=0x35)
+    waves = deserialised_waves(bits)
+    waves["v(clk250)"] = np.zeros_like(waves["time"])
+    with pytest.raises(spice.SimulationError, match="clk250"):
+        recovery.recover(waves, VDD, 3e-9, waves["time"][-1])
+
+
+def test_capture_edge_keeps_one_nanosecond_from_the_change():
+    edges = recovery.capture_edges({"a": 0.2e-9, "b": 3.5e-9, "c": 1.5e-9, "d": 2.9e-9})
+    assert edges == {"a": 2e-9, "b": 2e-9, "c": 0.0, "d": 0.0}
+
+
+def test_bit_phase_finds_the_boundary():
+    t = np.arange(0, 20e-9, 1e-12)
+    bits = measure.prbs7(40, seed=0x21)
+    v = np.array([bits[int((x - 0.13e-9) // 0.5e-9)] if x >= 0.13e-9 else 0 for x in t], dtype=float)
+    assert recovery.bit_phase(t, v, 0.5, 0.5e-9) == pytest.approx(0.13e-9, abs=2e-12)
+    with pytest.raises(ValueError):
+        recovery.bit_phase(t, np.zeros_like(t), 0.5, 0.5e-9)
+
+
+def nrz(bits, t0, high, low, edge, t):
+    """Bits from t0, one per UI, moving between levels with linear edges of the given width.
+
+    high may be one level or one per bit.
+    """
+    highs = high if isinstance(high, list) else [high] * len(bits)
+    level = [highs[n] if bit else low for n, bit in enumerate(bits)]
+    points_t, points_v = [t[0]], [level[0]]
+    for n in range(1, len(bits)):
+        if level[n] != level[n - 1]:
+            points_t += [t0 + n * 0.5e-9, t0 + n * 0.5e-9 + edge]
+            points_v += [level[n - 1], level[n]]
+    return np.interp(t, points_t + [t[-1]], points_v + [level[-1]])
+
+
+def test_burst_eye_open_against_the_tap():
+    sent = measure.prbs7(64, seed=0x35)
+    t = np.arange(0, 45e-9, 2e-12)
+    v = nrz([1] * 4 + sent + [1] * 8, 2e-9, 1.14, 0.46, 60e-12, t)
+    opening, start = lane.burst_eye(t, v, 0.80, sent, 4e-9 + 0.3e-9, "test")
+    print("open eye:", opening, start)
+    assert opening["height_v"] == pytest.approx(0.68, abs=0.01)
+    assert opening["width_ui"] > 0.8
+    assert start == pytest.approx(4e-9, abs=60e-12)
+
+
+def test_burst_eye_reads_a_closed_eye_as_closed():
+    sent = measure.prbs7(64, seed=0x35)
+    t = np.arange(0, 45e-9, 2e-12)
+
+    # every fourth one arrives at 0.75 V, 50 mV under the tap
+    shown = [1] * 4 + sent + [1] * 8
+    ones = [n + 4 for n, bit in enumerate(sent) if bit][::4]
+    highs = [0.75 if n in ones else 1.14 for n in range(len(shown))]
+    v = nrz(shown, 2e-9, highs, 0.46, 60e-12, t)
+    opening, _ = lane.burst_eye(t, v, 0.80, sent, 4e-9, "test")
+    print("closed eye:", opening)
+    assert opening["height_v"] == pytest.approx(-0.10, abs=0.01)
+    assert opening["width_ui"] == 0.0
 
 
 def test_read_waves_rejects_a_garbled_file(tmp_path):
     path = tmp_path / "waves.txt"
-    path.write_text("time v(a) v(b)\n0 1 2\n1e-12 1\n")
+    path.write_text("time v(a) v(b)\n0 1 2\n1 2\n")
     with pytest.raises((spice.SimulationError, ValueError)):
         lane.read_waves(path)
 
 
 def test_pick_delay_takes_the_earliest_serving_edge():
-    step = 50e-12
-    delays = {code: 0.4e-9 + step * code for code in range(0, 32)}
-    code = lane.pick_delay(delays, pad_to_strobe=0.6e-9)
-    print("picked", code)
-    assert delays[code] - delays[0] + 0.6e-9 == pytest.approx(0.75e-9, abs=step / 2)
+    delays = {code: code * 10e-12 for code in range(256)}
+    assert lane.pick_delay(delays, 0.2e-9) == 5
+    assert lane.pick_delay(delays, 0.3e-9) == 45
 
 
 def test_pick_delay_prefers_lower_target_in_both_orders():
-    delays = {code: 10e-12 * code for code in range(0, 256)}
-    assert lane.pick_delay(delays, pad_to_strobe=0.2e-9) == 5
-    assert lane.pick_delay(delays, pad_to_strobe=0.3e-9) == 45
-
-
-def test_deserialised_infers_a_quiet_output_from_its_neighbours():
-    bits = measure.prbs7(80, seed=0x35)
-    for word in range(10):
-        bits[8 * word + 3] = 1
-    phases = [0.3e-9 + 0.5e-9 * slot for slot in range(8)]
-    waves = synthetic_deserialiser(bits, phases)
-    waves["v(e1)"] = np.full_like(waves["time"], 1.2)
-    with pytest.raises(spice.SimulationError, match="e1 never changed"):
-        lane.deserialised(waves, 1.2)
-    got = lane.deserialised(waves, 1.2, infer=True)
-    print("recovered", len(got), "bits with e1 inferred")
-    result = measure.compare_bits(bits, got, max_shift=16)
-    assert result["errors"] == 0
-    assert result["bits"] >= 64
+    delays = {code: code * 10e-12 for code in reversed(range(256))}
+    assert lane.pick_delay(delays, 0.2e-9) == 5

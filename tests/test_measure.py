@@ -93,9 +93,21 @@ def test_closed_eye_with_known_bits():
     t, v = nrz(bits, highs, lows)
     found = eye(t, v, UI, 0.0, threshold=0.5, bits=bits)
     print(f"closed eye {found}")
-    assert found["height_v"] == pytest.approx(-0.05, abs=0.002)
+
+    # the lone one sits 0.1 V under the threshold, so the opening about it is -0.2 V
+    assert found["height_v"] == pytest.approx(-0.2, abs=0.004)
     assert found["width_ui"] == 0
     assert eye(t, v, UI, 0.0, threshold=0.5)["height_v"] > 0
+
+
+@pytest.mark.parametrize("threshold, height", [(0.5, 0.6), (0.3, 0.4), (0.9, -0.2)])
+def test_eye_with_known_bits_opens_about_the_threshold(threshold, height):
+    bits = prbs7(254)
+    t, v = nrz(bits, [0.8] * 254, [0.1] * 254)
+    found = eye(t, v, UI, 0.0, threshold=threshold, bits=bits)
+    print(f"threshold {threshold}: {found}")
+    assert found["height_v"] == pytest.approx(height, abs=0.004)
+    assert (found["width_ui"] > 0.5) == (height > 0)
 
 
 def test_eye_rejects_bad_input():

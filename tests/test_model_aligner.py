@@ -196,3 +196,28 @@ def test_final_edge_too_near_the_end_moves_one_ui_in():
     assert training.kept[0] >= aligner.END_MARGIN
     assert abs(training.kept[0] - 54.5) <= 1 and abs(training.kept[1] - 95.5) <= 1
     assert abs(training.sampling_code - 75) <= 1
+
+
+def test_batch_sampler_decides_exactly_as_the_training_sampler():
+    from mulstro.model import parameters
+    from mulstro.model.batch import BatchSampler
+    from mulstro.model.receiver import Receiver
+
+    # train from a few starts on both samplers and compare every code
+    receiver = Receiver(parameters.load("tt"), seed=1)
+    plain = aligner.TrainingSampler(receiver, first_bit_time=0.3e-9, vref_codes=(30, 34), seed=3)
+    batch = BatchSampler(receiver, first_bit_time=0.3e-9, vref_codes=(30, 34), seed=3)
+    for start in (0, 97, 255):
+        expected, found = aligner.train(plain, start), aligner.train(batch, start)
+        assert found.history == expected.history
+        assert (found.sampling_code, found.settle_ui) == (expected.sampling_code, expected.settle_ui)
+    for kind in (RISING, FALLING):
+        for slicer in (0, 1):
+            for near in (0, 128.3, 255):
+                assert batch.edge_code(slicer, kind, near) == plain.edge_code(slicer, kind, near)
+
+    # a reseeded twin draws as a new sampler of that seed
+    twin = batch.reseeded(7)
+    fresh = aligner.TrainingSampler(receiver, first_bit_time=0.3e-9, vref_codes=(30, 34), seed=7)
+    assert aligner.retrain(twin, 100, RISING) == aligner.retrain(fresh, 100, RISING)
+    assert [list(side) for side in twin.capture(5, 3)] == [list(side) for side in fresh.capture(5, 3)]

@@ -349,10 +349,20 @@ def test_search_centres_each_slicer_on_its_own_threshold(tmp_path):
     assert found["b"]["code"] - found["a"]["code"] >= 3
 
 
-def test_search_flags_an_eye_wider_than_the_ladder(tmp_path):
-    # taps from 0.7 V: the highest zero (0.64 V) lies below tap 0, so no low edge is found
+def test_search_takes_the_bottom_end_as_an_edge_when_the_eye_reaches_past_it(tmp_path):
+    # taps from 0.7 V: the highest zero (0.64 V) lies below tap 0, so code 0 passes and stands
+    # for a failing code just beyond it
+    found, _, _ = search_case(tmp_path, {"a": (0.0, 0.0), "b": (0.0, 0.0)}, taps_from=0.70)
+    print("found", found)
+    for name in "ab":
+        assert found[name]["error"] == 0
+        assert found[name]["code"] < 32
+
+
+def test_search_flags_an_eye_wider_than_the_whole_ladder(tmp_path):
+    # levels of 0.1 and 1.6 V put every zero below tap 0 and every one above tap 63
     with pytest.raises(vref.BenchError, match="error flag"):
-        search_case(tmp_path, {"a": (0.0, 0.0), "b": (0.0, 0.0)}, taps_from=0.70)
+        search_case(tmp_path, {"a": (0.0, 0.0), "b": (0.0, 0.0)}, low=0.1, high=1.6)
 
 
 def test_search_flags_a_closed_middle(tmp_path):

@@ -11,7 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from mulstro import delay, spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import delay  # noqa: E402
+from mulstro import spice  # noqa: E402
 
 PERIOD = 1e-9
 EDGE = 50e-12
@@ -99,6 +101,7 @@ def main():
     parser.add_argument("--phases", type=int, default=16)
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--steps", default=None, help="subset, for example 7f:80,80:7f")
+    parser.add_argument("--wrapped", default=None, help="folder of wrapped leaf netlists")
     args = parser.parse_args()
     steps = STEPS if args.steps is None else [tuple(int(code, 16) for code in pair.split(":"))
                                               for pair in args.steps.split(",")]
@@ -112,7 +115,8 @@ def main():
           f"{CYCLES} strobe cycles each", flush=True)
     misses = 0
     with ProcessPoolExecutor(args.jobs) as pool:
-        jobs = {step: pool.submit(case, header, delay.NETLISTS, Path(args.dir) / f"{step[0]:02x}_{step[1]:02x}",
+        netlists = delay.netlists(args.wrapped)
+        jobs = {step: pool.submit(case, header, netlists, Path(args.dir) / f"{step[0]:02x}_{step[1]:02x}",
                                   *step, phases, stop) for step in steps}
         for (before, after), job in jobs.items():
             for phase, (expected, counts, narrowest) in zip(phases, job.result()):

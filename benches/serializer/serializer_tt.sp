@@ -2,6 +2,8 @@ Serializer testbench, PRBS7 words at 250 MHz
 
 .include $ROOT/build/corner/tt.spice
 .include $ROOT/build/wrapped/latch_mux.spice
+.include $ROOT/build/wrapped/word_buffer.spice
+.include $ROOT/build/wrapped/clock_inverter.spice
 .include $ROOT/spice/serializer.sp
 
 * supplies

@@ -142,6 +142,7 @@ class Loop:
         self.reversed = False
         self.last = 0
         self.skip = False
+        self.applied = []
 
     def word(self):
         """Two captures (the first at the code before the last vote landed), one vote, maybe one step."""
@@ -151,6 +152,7 @@ class Loop:
         self.words += 1
         mixed = self.sampled_code != self.code
         judged_at = None if mixed else self.code
+        self.sampled_code_before = self.sampled_code
         self.sampled_code = self.code
 
         # judge a partly old word on its second capture (a proposed rule, not the contract's)
@@ -171,6 +173,10 @@ class Loop:
             self.kind = other(self.kind)
             self.clear()
             return None
+        # keep each applied vote with its word's mean code in half codes, for a retrain's result
+        early = sum(early_count((np.concatenate((first[0], second[0])), np.concatenate((first[1], second[1]))),
+                                self.kind))
+        self.applied.append((direction, self.sampled_code_before + self.code, early in (0, WORD_BITS)))
         if direction:
             self.code += direction
             self.last = direction
@@ -298,8 +304,30 @@ def train(sampler, start, kind=RISING):
     return training
 
 
+def retrain_result(applied, preset):
+    """Code a retrain keeps, from its applied votes, as the RTL forms it in half codes.
+
+    After a change of vote (a tie counts as a vote) the edge lies between the two judged codes
+    around the latest change. Where every vote agreed, the result lies one code beyond the last
+    judged code, or one and a half codes where that vote was unanimous.
+    """
+    if not applied:
+        return float(preset)
+    change = None
+    for index in range(1, len(applied)):
+        if applied[index][0] != applied[index - 1][0]:
+            change = index
+    if change is not None:
+        total = applied[change - 1][1] + applied[change][1]
+        half = total // 2 + (total & 1 & (total >> 1))
+        return half / 2
+    direction, judged, unanimous = applied[-1]
+    beyond = 3 if unanimous else 2
+    return min(max(judged + direction * beyond, 0), 2 * TOP) / 2
+
+
 def retrain(sampler, kept_code, kind, preamble_ui=64, last_vote_lands=False, second_capture_rule=False):
-    """Code after one retrain burst of preamble_ui UI of 1010, started at a kept edge code.
+    """Code kept after one retrain burst of preamble_ui UI of 1010, started at a kept edge code.
 
     A vote lands one strobe/4 cycle after its word's second capture. The strobe of a 64-UI burst
     (one preamble cycle, 32 cycles, one postamble cycle) gives eight strobe/4 edges, all taken by
@@ -308,8 +336,9 @@ def retrain(sampler, kept_code, kind, preamble_ui=64, last_vote_lands=False, sec
     loop = Loop(sampler, kept_code, kind, second_capture_rule=second_capture_rule)
     words = preamble_ui // WORD_BITS
     for word in range(words):
-        before = loop.code
+        before, applied = loop.code, len(loop.applied)
         loop.word()
         if word == words - 1 and not last_vote_lands:
             loop.code = before
-    return loop.code
+            del loop.applied[applied:]
+    return retrain_result(loop.applied, kept_code)

@@ -118,7 +118,8 @@ def pulse_deck(header, netlist, channel_file, pu_code, pd_code, vref_v):
               f"xtermc dqs_c_pad {code_nodes(pu_code, 7)} vddq 0 dqs_termination",
               "xdqsrx dqs_t_pad dqs_c_pad dqs_out vdd 0 dqs_rx"]
 
-    lines += [".options reltol=1e-3 klu", ".control", "set num_threads=1", "set wr_singlescale",
+    # find the operating point by source stepping, which took 225 iterations here against 2,560 of gmin stepping
+    lines += [".options reltol=1e-3 klu gminsteps=0", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7", f"tran {TRAN_STEP:.3e} {stop:.5e} 0 {TRAN_MAX_STEP:.3e}",
               "wrdata waves.txt v(dq_pad) v(dqs_t_pad) v(dqs_c_pad)", "rusage cputime", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -122,17 +122,25 @@ def timing_margin(receiver, statistical, sampling_code, vref_codes):
     return min(out, key=lambda item: item["margin_ui"]), out
 
 
-def read_latency(receiver, sampling_code):
-    """Pad crossing of a word's first bit to the clk125 edge at which dfi_rddata holds the word."""
+def read_latency(receiver, sampling_code, logic_s=None):
+    """Pad crossing of a word's first bit to the clk125 edge at which dfi_rddata holds the word.
+
+    logic_s is the logic's part, from the last deser4 output change of a word to that clk125 edge,
+    as the read path's test bench measures it at its worst phase. Without it the architecture's
+    worst-phase cycles stand in.
+    """
     parameters = receiver.parameters
     ui = parameters["ui_s"]
     odd_sample = receiver.sampling_times(sampling_code)[1]
     phase = (odd_sample - receiver.data_start(0.0)) % ui
     last_decision = (WORD_UI - 1) * ui + phase
     word = last_decision - parameters["slicer_sampling_s"] + parameters["deser_delay_s"]
-    parts = {"pad_to_last_sample_s": last_decision, "deser4_word_s": word - last_decision,
-             "capture_s": CAPTURE_S, "gearbox_s": GEARBOX_S, "word_s": WORD_S, "register_s": REGISTER_S}
-    return word + CAPTURE_S + GEARBOX_S + WORD_S + REGISTER_S, parts
+    parts = {"pad_to_last_sample_s": last_decision, "deser4_word_s": word - last_decision}
+    if logic_s is None:
+        parts.update({"capture_s": CAPTURE_S, "gearbox_s": GEARBOX_S, "word_s": WORD_S, "register_s": REGISTER_S})
+        return word + CAPTURE_S + GEARBOX_S + WORD_S + REGISTER_S, parts
+    parts["logic_s"] = logic_s
+    return word + logic_s, parts
 
 
 def model_eye(parameters, bits=None):
@@ -146,7 +154,7 @@ def model_eye(parameters, bits=None):
                        bits=bits[2:])
 
 
-def run(parameters, log=print):
+def run(parameters, log=print, logic_latency_s=None):
     """Every figure of the model bench at the parameters' corner."""
     receiver = Receiver(parameters, seed=1)
 
@@ -187,7 +195,7 @@ def run(parameters, log=print):
         + "".join(f"; {case['kind']} edge at {case['position']}, drift {case['drift']:+d}, seed {case['seed']}: "
                   f"code {case['final']}, edge {case['edge']:.2f}, {case['error']:.2f} steps" for case in over[:4]))
     best, both = timing_margin(receiver, statistical, sampling_code, vref_codes)
-    latency, parts = read_latency(receiver, sampling_code)
+    latency, parts = read_latency(receiver, sampling_code, logic_latency_s)
     eye_now = model_eye(parameters)
     errors = [centre_error(found["sampler"], run) for found in every for run in found["runs"].values()
               if not run.error]

@@ -122,16 +122,16 @@ def generate(corner_name, header_path, netlist_path, folder, strobe_code=0, log=
     """Run the block runs at a corner and return checked parameters.
 
     A bench that has already run a block at the same corner can pass its result instead:
-    calibration (mulstro.zq.calibrate), taps (mulstro.vref.taps), path (mulstro.model.strobe.measure)
-    or measured (delay in seconds by code, at least codes 0 to 8 and 255).
+    calibration (the zq bench's calibrate), taps (the vref bench's taps), path
+    (mulstro.model.strobe.measure) or measured (delay in seconds by code, at least codes 0 to 8 and 255).
     """
-    from mulstro import vref, zq
+    from benches.vref import vref
+    from benches.zq import zq
     from mulstro.model import blocks, strobe
 
     header = Path(header_path).read_text()
     folder = Path(folder)
     netlist = Path(netlist_path)
-    levels = [ROOT / "spice" / "driver.sp"]
     cpu = {}
 
     def timed(step, function, *args):
@@ -146,7 +146,9 @@ def generate(corner_name, header_path, netlist_path, folder, strobe_code=0, log=
 
     # find the driver codes and reference taps
     if calibration is None:
-        calibration = timed("zq", zq.calibrate, header, [netlist] + levels, folder / "zq")
+        calibration = timed("zq", zq.calibrate, Path(header_path), netlist, folder / "zq")
+        if calibration["zq_error"]:
+            raise ParameterError("ZQ calibration set its error flag")
     if taps is None:
         taps = timed("vref", vref.taps, header, [netlist], folder / "vref")
 

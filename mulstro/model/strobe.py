@@ -17,9 +17,34 @@ def bench():
     return module
 
 
+CYCLES = 4
+
+
+def short_bench():
+    """The strobe bench with four strobe cycles and its operating point found by source stepping.
+
+    Four cycles are the fewest from which the bench takes the settled lag, both duty cycles and
+    one reset of each slicer. Gmin stepping took about 75 of the deck's 125 CPU s at tt.
+    """
+    module = bench()
+    if not hasattr(module, "CYCLES") or not hasattr(module, "deck"):
+        raise ValueError("the strobe bench no longer has CYCLES and deck")
+    module.CYCLES = CYCLES
+    full_deck = module.deck
+
+    def deck(*args, **kwargs):
+        text = full_deck(*args, **kwargs)
+        if "\n.options " not in text:
+            raise ValueError("the strobe bench's deck has no .options line")
+        return text.replace("\n.options ", "\n.options gminsteps=0 ", 1)
+
+    module.deck = deck
+    return module
+
+
 def measure(header_path, netlist_path, folder, vdd, code=0):
     """Pad-to-strobe delay, duty cycles and the odd slicer's clock edge after the even one's."""
-    found = bench().measure(Path(header_path), Path(netlist_path), Path(folder), vdd, code)
+    found = short_bench().measure(Path(header_path), Path(netlist_path), Path(folder), vdd, code)
     for name in ("pad_to_strobe_s", "duty_true", "duty_complement", "phase_skew_s"):
         if name not in found:
             raise ValueError(f"the strobe bench returned no {name}")

@@ -4,19 +4,26 @@ import argparse
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import channel, delay, measure, spice, vref, zq
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 
-ROOT = Path(__file__).resolve().parent.parent
+from benches.lane import recovery  # noqa: E402
+from benches.delay import delay  # noqa: E402
+from benches.vref import vref  # noqa: E402
+from benches.zq import zq  # noqa: E402
+from mulstro import channel, measure, spice  # noqa: E402
+
 UI = 500e-12
 T_START = 0.2e-9
 WORD_BITS = 8
-WRITE_WORDS = 17
-READ_BITS = 144
+WRITE_WORDS = 16
+READ_BITS = 128
 WRITE_SEED = 0x7F
 READ_SEED = 0x35
 NEIGHBOUR_SEEDS = (0x5A, 0x2B)
@@ -27,8 +34,25 @@ BENCH_EDGE = 50e-12
 TRAN_STEP = 20e-12
 LANE_TIMEOUT = 5400
 PROBE_TIMEOUT = 1200
-READ_GAP = 6e-9
-SPICE_LEVELS = ["spice/serializer.sp", "spice/driver.sp", "spice/delay_line.sp", "spice/receiver.sp"]
+READ_GAP = 5.5e-9
+TAIL = 6e-9
+DRIVE_TAIL = 2.5e-9
+DRAM_VREF = 0.7
+DQS_SHARE = 8
+DRAM_MODEL = ROOT / "benches" / "lane" / "dram.sp"
+COARSE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+FINE_SPAN = 8
+
+# supplies of the deck: name, value, part of the slice it feeds
+SUPPLIES = [
+    ("vdd_tx", "{vdd}", "dq"),
+    ("vdd_rx", "{vdd}", "dq"),
+    ("vddq_dq", "{vddq}", "dq"),
+    ("vddq_ref", "{vddq}", "dq"),
+    ("vdd_gate", "{vdd}", "dqs"),
+    ("vdd_dqs", "{vdd}", "dqs"),
+    ("vddq_dqs", "{vddq}", "dqs"),
+]
 
 
 @dataclass
@@ -57,6 +81,10 @@ class Plan:
         return 1
 
     @property
+    def write_start(self):
+        return T_START + 4e-9 * self.write_first_word
+
+    @property
     def write_end(self):
         return T_START + 4e-9 * (self.write_first_word + self.write_words)
 
@@ -67,6 +95,14 @@ class Plan:
     @property
     def read_end(self):
         return self.read_data + self.read_bits * UI
+
+
+@dataclass
+class Deck:
+    text: str
+    plan: Plan
+    sent_write: list
+    sent_read: list
 
 
 def bits_msb(value, width):
@@ -102,7 +138,7 @@ def windows(spans, high=1):
 def bench_clock(name, period, vdd):
     half = period / 2 - BENCH_EDGE
     return (f"v{name} {name}_s 0 pulse(0 {vdd} {T_START:.5e} {BENCH_EDGE:.5e} {BENCH_EDGE:.5e} {half:.5e} {period:.5e})\n"
-            f"r{name} {name}_s {name} 50\n")
+            f"r{name} {name}_s {name}_in 50\n")
 
 
 def word_sources(prefix, stream, vdd):
@@ -111,38 +147,23 @@ def word_sources(prefix, stream, vdd):
     for bit in range(WORD_BITS):
         values = stream[bit::WORD_BITS]
 
-        # words change 150 ps after each clk250 rising edge, as the RTL's register would
+        # change words 150 ps after each clk250 rising edge, as the logic's register would
         wave = levels(T_START + 150e-12, values, vdd, 0, BENCH_EDGE, step=4e-9)
         lines.append(f"v{prefix}{bit} {prefix}{bit}_s 0 {wave}\nr{prefix}{bit} {prefix}{bit}_s {prefix}{bit} 50\n")
     return "".join(lines)
 
 
-def tie(bit):
-    return "vdd" if bit else "0"
-
-
 def code_nodes(value, width):
-    return " ".join(tie(bit) for bit in bits_msb(value, width))
+    return " ".join("vdd_code" if bit else "0" for bit in bits_msb(value, width))
 
 
-def pod_end(node, name, t0, pattern, drive_spans, term_spans):
-    """One end of a conductor: 40 ohm driver in the drive spans, 60 ohm to VDDQ in the termination spans."""
+def dram_pin(node, name, t0, pattern, drive_spans, term_spans):
+    """One DRAM-side pin of the bench model: 40 ohm driver in the drive spans, 60 ohm termination in the others."""
     wave = levels(t0, pattern, "{vddq}", 0, DRAM_EDGE)
-    return (f"vsrc_{name} src_{name} 0 {wave}\n"
-            f"sdrv_{name} src_{name} mid_{name} on_{name} 0 bench_switch\n"
-            f"rdrv_{name} mid_{name} {node} 40\n"
-            f"von_{name} on_{name} 0 {windows(drive_spans)}\n"
-            f"sterm_{name} vddq_dram tmid_{name} term_{name} 0 bench_switch\n"
-            f"rterm_{name} tmid_{name} {node} 60\n"
-            f"vterm_{name} term_{name} 0 {windows(term_spans)}\n")
-
-
-@dataclass
-class Deck:
-    text: str
-    plan: Plan
-    sent_write: list
-    sent_read: list
+    return (f"v{name}_data {name}_data 0 {wave}\n"
+            f"v{name}_drive {name}_drive 0 {windows(drive_spans)}\n"
+            f"v{name}_term {name}_term 0 {windows(term_spans)}\n"
+            f"x{name} {node} {name}_data {name}_drive {name}_term vddq_dram 0 dram_pin\n")
 
 
 def dram_patterns(plan):
@@ -164,10 +185,6 @@ def dram_patterns(plan):
     return dram_t0, dq, dqs, read_bits
 
 
-def dqs_spans(plan):
-    return [(plan.read_start, plan.read_end + 2e-9)]
-
-
 def gate_words(codes, word_count):
     gate = [0] * (word_count * WORD_BITS)
     for slot in range(max(codes.gate_on, 0), min(codes.gate_off, len(gate))):
@@ -175,28 +192,38 @@ def gate_words(codes, word_count):
     return gate
 
 
-def deck_head(title, header, netlist, channel_file, vdd):
-    lines = [f"* {title}\n.include {header}\n.include {netlist}\n"]
-    lines += [f".include {ROOT / level}\n" for level in SPICE_LEVELS]
-    lines.append(f".include {channel_file}\n")
-    lines.append(".model bench_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e9\n")
-    lines.append("vdd vdd 0 {vdd}\nvddq vddq 0 {vddq}\nvddq_dram vddq_dram 0 {vddq}\n")
+def levels_of_spice():
+    return sorted((ROOT / "spice").glob("*.sp"))
 
-    # bench clocks through 50 ohm with 50 ps edges
-    for name, period in (("clk250", 4e-9), ("clk500", 2e-9), ("clk1g", 1e-9)):
-        lines.append(bench_clock(name, period, vdd))
+
+def deck_head(title, header, netlist, channel_file):
+    lines = [f"* {title}\n.include {header}\n.include {netlist}\n"]
+    lines += [f".include {level}\n" for level in levels_of_spice()]
+    lines.append(f".include {channel_file}\n.include {DRAM_MODEL}\n")
+
+    # supplies, each metered on its own
+    lines += [f"v{name} {name} 0 {value}\n" for name, value, _ in SUPPLIES]
+    lines.append("vdd_code vdd_code 0 {vdd}\nvddq_dram vddq_dram 0 {vddq}\n")
+    return lines
+
+
+def clock_lines(vdd, write_spans):
+    """Bench clocks through 50 ohm into the slice's clock buffers, write clocks gated outside writes."""
+    lines = [bench_clock(name, period, vdd) for name, period in (("clk250", 4e-9), ("clk500", 2e-9), ("clk1g", 1e-9))]
+    lines.append(f"vwrite write_s 0 {windows(write_spans, vdd)}\nrwrite write_s write_en 50\n")
+    lines.append("xclocks clk250_in clk500_in clk1g_in write_en clk250 clk500 clk1g wclk250 wclk500 wclk1g vdd_tx 0 tx_clocks\n")
     return lines
 
 
 def strobe_lines(drive, codes, dram_t0, dqs):
     """DQS pair: DRAM drivers, its own channel copy, and the pull-up legs that terminate it."""
     pu = code_nodes(codes.pu, 7)
-    return [f"xtermt dqs_t_pad {pu} vddq 0 dqs_termination\n",
-            f"xtermc dqs_c_pad {pu} vddq 0 dqs_termination\n",
+    return [f"xtermt dqs_t_pad {pu} vddq_dqs 0 dqs_termination\n",
+            f"xtermc dqs_c_pad {pu} vddq_dqs 0 dqs_termination\n",
             "xchdqs dqs_c_pad dqs_t_pad quiet_pad dqs_c_dram dqs_t_dram quiet_dram channel3\n",
             "rquiet_pad quiet_pad vddq_dram 60\nrquiet_dram quiet_dram vddq_dram 60\n",
-            pod_end("dqs_t_dram", "dqst", dram_t0, dqs, drive, []),
-            pod_end("dqs_c_dram", "dqsc", dram_t0, [1 - b for b in dqs], drive, [])]
+            dram_pin("dqs_t_dram", "dqst", dram_t0, dqs, drive, []),
+            dram_pin("dqs_c_dram", "dqsc", dram_t0, [1 - b for b in dqs], drive, [])]
 
 
 def deck_tail(plan, saved):
@@ -216,38 +243,41 @@ def lane_deck(header, netlist, channel_file, codes, plan, vdd):
     dram_t0, dq, dqs, read_bits = dram_patterns(plan)
     dram_drive = [(plan.read_start - 1e-9, plan.read_end + 1e-9)]
     write_term = [(0.0, plan.read_start - 2e-9)]
-    controller_drive = [(T_START + 4e-9, plan.read_start - 3e-9)]
+    controller_drive = [(T_START + 4e-9, plan.write_end + DRIVE_TAIL)]
 
-    lines = deck_head("Mulstro transistor lane", header, netlist, channel_file, vdd)
+    lines = deck_head("Mulstro transistor lane", header, netlist, channel_file)
+    lines += clock_lines(vdd, controller_drive)
 
     # words and drive enable through 50 ohm
     lines.append(word_sources("d", stream, vdd))
     lines.append(word_sources("g", gate_words(codes, word_count), vdd))
     lines.append(f"vdrive drive_s 0 {windows(controller_drive, vdd)}\nrdrive drive_s drive_en 50\n")
 
-    # write serializer, gate serializer and DQ driver
+    # write serializer on gated clocks, gate serializer on free-running ones, DQ driver
     pu, pd = code_nodes(codes.pu, 7), code_nodes(codes.pd, 7)
-    lines.append("xser d0 d1 d2 d3 d4 d5 d6 d7 clk250 clk500 clk1g ser_q vdd 0 serializer\n")
-    lines.append("xgser g0 g1 g2 g3 g4 g5 g6 g7 clk250 clk500 clk1g gate_en vdd 0 serializer\n")
-    lines.append(f"xdrv dq_pad ser_q drive_en vdd {pu} {pd} vdd vddq 0 driver\n")
+    lines.append("xser d0 d1 d2 d3 d4 d5 d6 d7 wclk250 wclk500 wclk1g ser_q vdd_tx 0 serializer\n")
+    lines.append("xgser g0 g1 g2 g3 g4 g5 g6 g7 clk250 clk500 clk1g gate_en vdd_gate 0 serializer\n")
+    lines.append(f"xdrv dq_pad ser_q drive_en vdd_code {pu} {pd} vdd_code vddq_dq 0 driver\n")
 
     # receiver
     va, vb, line = code_nodes(codes.vref_a, 6), code_nodes(codes.vref_b, 6), code_nodes(codes.delay, 8)
-    lines.append(f"xrcv dq_pad dqs_t_pad dqs_c_pad gate_en {va} {vb} {line} e3 e2 e1 e0 o3 o2 o1 o0 strobe4 vdd vddq 0 receiver\n")
+    lines.append(f"xrcv dq_pad dqs_t_pad dqs_c_pad gate_en {va} {vb} {line} e3 e2 e1 e0 o3 o2 o1 o0 strobe4 "
+                 "vdd_dqs vdd_rx vddq_ref 0 receiver\n")
 
     # DQ between its neighbours, the DRAM model, and the neighbours, which run both ways like DQ
     lines.append("xchdq nb1_pad dq_pad nb2_pad nb1_dram dq_dram nb2_dram channel3\n")
-    lines.append(pod_end("dq_dram", "dq", dram_t0, dq, dram_drive, write_term))
+    lines.append(dram_pin("dq_dram", "dq", dram_t0, dq, dram_drive, write_term))
     for index, seed in enumerate(NEIGHBOUR_SEEDS, 1):
         far = measure.prbs7(len(dq), seed=seed)
         near = measure.prbs7(word_count * WORD_BITS, seed=seed ^ 0x11)
-        lines.append(pod_end(f"nb{index}_dram", f"nb{index}d", dram_t0, far, dram_drive, write_term))
-        lines.append(pod_end(f"nb{index}_pad", f"nb{index}c", T_START + 7 * UI, near, controller_drive,
-                             [(plan.read_start - 3e-9, plan.stop)]))
-    lines += strobe_lines(dqs_spans(plan), codes, dram_t0, dqs)
+        lines.append(dram_pin(f"nb{index}_dram", f"nb{index}d", dram_t0, far, dram_drive, write_term))
+        lines.append(dram_pin(f"nb{index}_pad", f"nb{index}c", T_START + 7 * UI, near, controller_drive,
+                              [(plan.write_end + DRIVE_TAIL, plan.stop)]))
+    lines += strobe_lines([(plan.read_start, plan.read_end + 2e-9)], codes, dram_t0, dqs)
 
-    saved = ("v(dq_pad) v(dq_dram) v(dqs_t_pad) v(dqs_c_pad) v(gate_en) v(ser_q) v(strobe4) v(clk1g) "
-             "v(xrcv.strobe) v(e0) v(e1) v(e2) v(e3) v(o0) v(o1) v(o2) v(o3) i(vdd) i(vddq)")
+    currents = " ".join(f"i(v{name})" for name, _, _ in SUPPLIES)
+    saved = ("v(dq_pad) v(dq_dram) v(dqs_t_pad) v(dqs_c_pad) v(gate_en) v(ser_q) v(strobe4) v(clk1g) v(clk250) "
+             f"v(xrcv.vrefa) v(xrcv.vrefb) v(e0) v(e1) v(e2) v(e3) v(o0) v(o1) v(o2) v(o3) {currents}")
     lines.append(deck_tail(plan, saved))
     return Deck("".join(lines), plan, write_bits, read_bits)
 
@@ -256,18 +286,19 @@ def probe_deck(header, netlist, channel_file, codes, plan, vdd):
     """Strobe path alone at one delay code, loaded by a slicer and a deser4 on each phase."""
     word_count = int((plan.stop - T_START) / 4e-9) + 2
     dram_t0, _, dqs, read_bits = dram_patterns(plan)
-    lines = deck_head("Mulstro strobe path probe", header, netlist, channel_file, vdd)
+    lines = deck_head("Mulstro strobe path probe", header, netlist, channel_file)
+    lines += clock_lines(vdd, [])
     lines.append(word_sources("g", gate_words(codes, word_count), vdd))
-    lines.append("xgser g0 g1 g2 g3 g4 g5 g6 g7 clk250 clk500 clk1g gate_en vdd 0 serializer\n")
-    lines += strobe_lines(dqs_spans(plan), codes, dram_t0, dqs)
+    lines.append("xgser g0 g1 g2 g3 g4 g5 g6 g7 clk250 clk500 clk1g gate_en vdd_gate 0 serializer\n")
+    lines += strobe_lines([(plan.read_start, plan.read_end + 2e-9)], codes, dram_t0, dqs)
     line = code_nodes(codes.delay, 8)
-    lines.append(f"xpath dqs_t_pad dqs_c_pad gate_en {line} strobe strobe_b clk500 clk250 vdd 0 strobe_path\n")
+    lines.append(f"xpath dqs_t_pad dqs_c_pad gate_en {line} strobe strobe_b div500 div250 vdd_dqs vdd_rx 0 strobe_path\n")
 
     # the receiver's loads on each phase
     lines.append("vref ref 0 {0.75 * vddq}\n")
-    lines.append("xeven ref 0 strobe even_q even_qb vdd 0 slicer\nxodd ref 0 strobe_b odd_q odd_qb vdd 0 slicer\n")
-    lines.append("xdeseven even_q strobe_b clk500 clk250 e3 e2 e1 e0 vdd 0 deser4\n")
-    lines.append("xdesodd odd_q strobe clk500 clk250 o3 o2 o1 o0 vdd 0 deser4\n")
+    lines.append("xeven ref 0 strobe even_q even_qb vdd_rx 0 slicer\nxodd ref 0 strobe_b odd_q odd_qb vdd_rx 0 slicer\n")
+    lines.append("xdeseven even_q strobe_b div500 div250 e3 e2 e1 e0 vdd_rx 0 deser4\n")
+    lines.append("xdesodd odd_q strobe div500 div250 o3 o2 o1 o0 vdd_rx 0 deser4\n")
     lines.append("xwst strobe 0 cparasitic C=12f\nxwsb strobe_b 0 cparasitic C=12f\n")
     lines.append(deck_tail(plan, "v(dqs_t_pad) v(dqs_c_pad) v(gate_en) v(strobe) v(xpath.rx_out) v(clk250)"))
     return Deck("".join(lines), plan, [], read_bits)
@@ -288,43 +319,6 @@ def crossings(t, v, level, rising=True):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def deserialised(waves, vdd, infer=False):
-    """Read bits from the eight deser4 outputs, each sampled mid-way between its own loads.
-
-    A deser4 loads q[0] to q[3] one strobe period apart, so with infer an output that never
-    changed (possible in a short burst) takes its load phase from another output of its deser4.
-    """
-    t = waves["time"]
-    strobe4 = crossings(t, waves["v(strobe4)"], vdd / 2)
-    if len(strobe4) < 2:
-        raise spice.SimulationError("strobe4 toggled fewer than twice")
-    period, slot = 4e-9, 1e-9
-    phases = {}
-    for name in ("e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"):
-        v = waves[f"v({name})"]
-        changes = np.sort(np.concatenate([crossings(t, v, vdd / 2, True), crossings(t, v, vdd / 2, False)]))
-        changes = changes[(changes > strobe4[0]) & (changes < strobe4[-1] + period)]
-        if len(changes):
-            phases[name] = float(np.median((changes - strobe4[0]) % period))
-        elif not infer:
-            raise spice.SimulationError(f"deser4 output {name} never changed during the read burst")
-
-    # loads of each output, then every bit in the order of its load
-    found = []
-    for name in ("e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"):
-        if name not in phases:
-            known = [other for other in phases if other[0] == name[0]]
-            if not known:
-                raise spice.SimulationError(f"no output of the deser4 of {name} changed during the read burst")
-            phases[name] = (phases[known[0]] + (int(name[1]) - int(known[0][1])) * slot) % period
-        loads = strobe4[0] + phases[name] + period * np.arange(0, int((strobe4[-1] - strobe4[0]) / period) + 2)
-        loads = loads[loads + period / 2 <= t[-1]]
-        values = measure.sample(t, waves[f"v({name})"], loads + period / 2, vdd / 2)
-        found += list(zip(loads, values))
-    found.sort()
-    return [bit for _, bit in found]
-
-
 def run_lane(header, netlist, folder, codes, vdd, plan):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -335,41 +329,72 @@ def run_lane(header, netlist, folder, codes, vdd, plan):
     return deck, read_waves(folder / "waves.txt")
 
 
+def burst_eye(t, v, threshold, sent, first_guess, label):
+    """Eye of one burst, every sample classed by the bit that was sent at the shift the comparison found."""
+    start, stop = first_guess - 4 * UI, first_guess + (len(sent) + 4) * UI
+    span = (t >= start) & (t <= stop)
+    boundary = recovery.bit_phase(t[span], v[span], threshold, UI)
+    first = boundary + UI * np.ceil((start - boundary) / UI)
+    centres = first + UI / 2 + UI * np.arange(int((stop - first) / UI) - 1)
+    found = measure.compare_bits(sent, measure.sample(t, v, centres, threshold), max_shift=8)
+    t0 = first + found["shift"] * UI
+    window = (t >= t0) & (t <= t0 + len(sent) * UI)
+    times = np.unique(np.concatenate(([t0], t[window], [t0 + len(sent) * UI])))
+    opening = measure.eye(times, np.interp(times, t, v), UI, t0, threshold=threshold, bits=sent)
+    report(f"{label} eye", height_mv=1e3 * opening["height_v"], width_ui=opening["width_ui"], shift=found["shift"])
+    return opening, t0
+
+
+def write_figures(deck, waves, vddq):
+    """The DRAM samples at the centre of the eye it sees, against its own reference at 0.7 VDDQ."""
+    plan, t = deck.plan, waves["time"]
+    threshold = DRAM_VREF * vddq
+    guess = plan.write_start + SERIALIZER_SLOTS * UI + channel.delay_s()
+    opening, t0 = burst_eye(t, waves["v(dq_dram)"], threshold, deck.sent_write, guess, "write")
+    times = t0 + opening["centre_s"] + UI * np.arange(len(deck.sent_write))
+    got = measure.sample(t, waves["v(dq_dram)"], times, threshold)
+    written = measure.compare_bits(deck.sent_write, got, max_shift=0)
+    return {"write_bits": written["bits"], "write_errors": written["errors"],
+            "write_eye_height_mv": 1e3 * opening["height_v"], "write_eye_width_ui": opening["width_ui"]}
+
+
+def read_figures(deck, waves, vdd):
+    """Bits as the logic recovers them, and the eye at the slicer input against the trained tap."""
+    plan, t = deck.plan, waves["time"]
+    burst = (t > plan.read_data) & (t < plan.read_end + TAIL)
+    received = recovery.recover(waves, vdd, plan.read_data, plan.read_end + TAIL)
+    read = measure.compare_bits(deck.sent_read, received, max_shift=recovery.max_shift(received, deck.sent_read))
+    threshold = float(np.mean(waves["v(xrcv.vrefa)"][burst]))
+    guess = plan.read_data + channel.delay_s()
+    opening, _ = burst_eye(t, waves["v(dq_pad)"], threshold, deck.sent_read, guess, "read")
+    return {"read_bits": read["bits"], "read_errors": read["errors"],
+            "read_eye_height_mv": 1e3 * opening["height_v"], "read_eye_width_ui": opening["width_ui"]}
+
+
+def energy_figures(deck, waves, vdd, vddq):
+    """Read energy from each supply over the burst at the pads: DQ path, plus one eighth of the DQS pair."""
+    plan, t = deck.plan, waves["time"]
+    flight = channel.delay_s()
+    start, stop = plan.read_data + flight, plan.read_end + flight
+    result, parts = {}, {"dq": 0.0, "dqs": 0.0}
+    for name, value, part in SUPPLIES:
+        volts = vddq if value == "{vddq}" else vdd
+        energy = 1e12 * measure.energy_per_bit(t, [-waves[f"i(v{name})"]], [volts], start, stop, plan.read_bits)
+        result[f"read_energy_{name}_pj_per_bit"] = energy
+        parts[part] += energy
+    result["read_energy_pj_per_bit"] = parts["dq"] + parts["dqs"] / DQS_SHARE
+    result["read_energy_lane_pj_per_bit"] = parts["dq"] + parts["dqs"]
+    return result
+
+
 def figures(deck, waves, vdd, vddq):
-    plan = deck.plan
-    t = waves["time"]
-    result = {}
+    result = write_figures(deck, waves, vddq)
+    result.update(read_figures(deck, waves, vdd))
 
-    # write: DRAM samples at the centre of its own eye
-    window = (t > T_START + 4e-9 * plan.write_first_word) & (t < plan.write_end + 8e-9)
-    at_dram = waves["v(dq_dram)"][window]
-    middle = (np.percentile(at_dram, 2) + np.percentile(at_dram, 98)) / 2
-    start = t[window][0]
-    eye_w = measure.eye(t[window], at_dram, UI, start, threshold=middle)
-    times = np.arange(start + eye_w["centre_s"], plan.write_end + 8e-9, UI)
-    times = times[times > T_START + 4e-9 * plan.write_first_word]
-    got = measure.sample(t, waves["v(dq_dram)"], times, middle)
-    written = measure.compare_bits(deck.sent_write, got, max_shift=40)
-    result["write_bits"], result["write_errors"] = written["bits"], written["errors"]
-
-    # read: bits from the deserialisers, and the eye at the slicer input
-    received = deserialised(waves, vdd)
-    read = measure.compare_bits(deck.sent_read, received, max_shift=40)
-    result["read_bits"], result["read_errors"] = read["bits"], read["errors"]
-    span = (t > plan.read_data + 2 * UI) & (t < plan.read_end - 2 * UI)
-    eye_r = measure.eye(t[span], waves["v(dq_pad)"][span], UI, t[span][0])
-    result["read_eye_height_mv"] = 1e3 * eye_r["height_v"]
-    result["read_eye_width_ui"] = eye_r["width_ui"]
-
-    # rate from the bench's 1 GHz clock: two bits a cycle
-    edges = crossings(t, waves["v(clk1g)"], vdd / 2)
-    # crossings are interpolated, so the rate is good to about 1e-6; print it to 4 digits
+    # rate from the slice's 1 GHz clock: two bits a cycle
+    edges = crossings(waves["time"], waves["v(clk1g)"], vdd / 2)
     result["rate_gbps"] = round(2.0 / float(np.mean(np.diff(edges))) / 1e9, 3)
-
-    # read energy: slice supplies over the read burst, termination included
-    burst = (plan.read_data, plan.read_end)
-    result["read_energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(
-        t, [-waves["i(vdd)"], -waves["i(vddq)"]], [vdd, vddq], burst[0], burst[1], plan.read_bits)
+    result.update(energy_figures(deck, waves, vdd, vddq))
     return result
 
 
@@ -377,7 +402,7 @@ def lane_plan():
     """Write burst, a gap, then the read burst with its preamble on the DRAM's own phase."""
     plan = Plan(write_words=WRITE_WORDS, read_bits=READ_BITS, read_start=0.0, stop=0.0)
     plan.read_start = T_START + DRAM_PHASE + UI * round((plan.write_end + READ_GAP - T_START) / UI)
-    plan.stop = plan.read_end + 4e-9
+    plan.stop = plan.read_end + TAIL
     return plan
 
 
@@ -424,27 +449,29 @@ def read_levels(header, netlist, folder, pu_code):
     channel_file.write_text(channel.spice_subckt("channel3"))
     pu = code_nodes(pu_code, 7)
     deck = (f"* Mulstro read levels\n.include {header}\n.include {netlist}\n.include {ROOT / 'spice/driver.sp'}\n"
-            f".include {channel_file}\nvdd vdd 0 {{vdd}}\nvddq vddq 0 {{vddq}}\n"
+            f".include {channel_file}\nvdd_code vdd_code 0 {{vdd}}\nvddq vddq 0 {{vddq}}\n"
             f"xterm pad {pu} vddq 0 dqs_termination\n"
             "xch 0 pad 0 far_a far far_b channel3\nrdram far 0 40\nrfa far_a 0 1\nrfb far_b 0 1\n"
             ".control\nset num_threads=1\nop\nprint v(pad) v(vddq)\n.endc\n.end\n")
     log = spice.run(deck, folder, timeout=PROBE_TIMEOUT)
-    if "v(pad)" not in log.lower() or "v(vddq)" not in log.lower():
+    low = re.search(r"(?im)^v\(pad\)\s*=\s*(\S+)", log)
+    high = re.search(r"(?im)^v\(vddq\)\s*=\s*(\S+)", log)
+    if not low or not high:
         raise spice.SimulationError("read levels: the operating point printed no pad voltage")
-    low = float(re.search(r"(?im)^v\(pad\)\s*=\s*(\S+)", log)[1])
-    high = float(re.search(r"(?im)^v\(vddq\)\s*=\s*(\S+)", log)[1])
-    return low, high
+    return float(low[1]), float(high[1])
 
 
 def choose_codes(header, netlist, folder, vdd, plan, sweep=True):
-    """Codes from short block runs at this corner, until the training logic provides them."""
+    """Codes from short block runs at this corner; without sweep, all but the delay code."""
     folder = Path(folder)
     text = header.read_text()
-    netlists = [netlist] + [ROOT / level for level in SPICE_LEVELS]
+    netlists = [netlist] + levels_of_spice()
     codes = Codes()
 
-    # ZQ: pull-up against 240 ohm, then pull-down against the calibrated pull-up
-    calibration = zq.calibrate(text, netlists, folder / "zq")
+    # ZQ: the logic's search on the comparator and replica legs of this corner
+    calibration = zq.calibrate(header, netlist, folder / "zq")
+    if calibration["zq_error"]:
+        raise spice.SimulationError("ZQ calibration set its error flag")
     codes.pu, codes.pd = calibration["pu_code"], calibration["pd_code"]
     report("zq", pu_code=codes.pu, pd_code=codes.pd)
 
@@ -457,17 +484,18 @@ def choose_codes(header, netlist, folder, vdd, plan, sweep=True):
     # strobe path and gate timing at delay code 0
     timing = front_end(header, netlist, folder / "probe", codes.pu, vdd)
     report("strobe probe", **timing)
-
     codes.notes = {"timing": timing, "calibration": calibration, "low_v": low, "high_v": high}
     if not sweep:
         return codes
 
     # delay: strobe edge at the bit centre, from the earliest edge that can serve
-    coarse = list(range(0, 256, 8)) + [255]
-    delays = delay.sweep(text, netlists, folder / "delay", coarse)
-    codes.delay = pick_delay(delays, timing["pad_to_strobe_s"])
-    fine = [code for code in range(max(0, codes.delay - 12), min(256, codes.delay + 13)) if code not in delays]
-    delays |= delay.sweep(text, netlists, folder / "delay_fine", fine)
+    # Nine lines with tied codes place the code roughly, then the line steps through the codes
+    # around it, which costs a sixth of stepping through all 256.
+    coarse = delay.sweep(text, netlists, folder / "delay", COARSE_CODES)
+    table = dict(zip(range(256), np.interp(range(256), list(coarse), list(coarse.values()))))
+    rough = pick_delay(table, timing["pad_to_strobe_s"])
+    window = list(range(max(0, rough - FINE_SPAN), min(255, rough + FINE_SPAN) + 1))
+    delays = coarse | delay.sweep(text, netlists, folder / "delay_fine", window)
     codes.delay = pick_delay(delays, timing["pad_to_strobe_s"])
     report("delay", code=codes.delay, line_s=delays[codes.delay] - delays[0])
 
@@ -509,6 +537,18 @@ def setting(name, fallback):
     return os.environ.get(f"SIGNOFF_{name.upper()}", fallback)
 
 
+def corners():
+    text = (ROOT / "signoff" / "mulstro.limits.toml").read_text()
+    return {corner["name"]: corner for corner in tomllib.loads(text)["corner"]}
+
+
+def hand_netlist(folder):
+    """Every wrapped leaf netlist in one file, for runs outside signoff."""
+    path = folder / "cells.spice"
+    path.write_text("".join(part.read_text() for part in sorted((ROOT / "build" / "wrapped").glob("*.spice"))))
+    return path
+
+
 def main():
     parser = argparse.ArgumentParser(description="Mulstro transistor lane at one corner")
     parser.add_argument("--corner", default=setting("corner", "tt"))
@@ -542,19 +582,6 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
-
-
-def corners():
-    import tomllib
-    text = (ROOT / "signoff" / "mulstro.limits.toml").read_text()
-    return {corner["name"]: corner for corner in tomllib.loads(text)["corner"]}
-
-
-def hand_netlist(folder):
-    """Every wrapped leaf netlist in one file, for runs outside signoff."""
-    path = folder / "cells.spice"
-    path.write_text("".join(part.read_text() for part in sorted((ROOT / "build" / "wrapped").glob("*.spice"))))
-    return path
 
 
 if __name__ == "__main__":

@@ -6,8 +6,8 @@ The whole lane at ss (1.14 V, 105 °C) ran to its end, and its write burst and s
 
 ## Cause
 
-Not found yet. An isolated-read run at ss (`python3 -m mulstro.review --corner ss --codes 7`, two 16-bit reads, the slicer outputs and the divider saved) narrows it down: the strobe, strobe/2 and strobe/4 all toggle as they should, but the odd slicer's output stayed high for both bursts and the even slicer's output changed only seven times in 32 bits. The deser4 registers then loaded at most once. So the slicer decisions fail at ss inside the lane, although the slicer and deser4 block bench passed at ss with a bench reference held on 1.35 pF and a bench divider. The suspects are the slicer's sampling point against the strobe phases made by the receiver's phase buffers at ss, and the reference tap through the selector tree. The next run must sweep the delay code at ss and compare each slicer's decision with the DQ level at its clock edge.
+The strobe phases. The delay line's last stage could not drive both phase buffers through a full swing at ss, and the complement, made by an inverter and an always-on pass gate, stayed between about 0.3 and 1.1 V. The odd StrongARM, clocked by the complement, then never reset, which is why its output stayed high, and the even deser4, clocked by the same complement, loaded on few of its edges. The strobe bench reproduces the first part at ss (complement 0.46 to 1.11 V, odd StrongARM outputs never above 0.10 V during reset, odd_q stuck at 1); see strobe-phases.md. The same bench showed the first strobe edge of a burst 64 ps late at ss, which the same weak stage explains (strobe-first-edge.md).
 
 ## Fix
 
-Open. The slow-corner rows of the lane stay in signoff/pending until it is found and fixed.
+The leaf cell `strobe_phases` restores the line's output with one inverter and makes both phases from it by paths of equal delay, and the DQS receiver's first inverter was recentred for the duty cycle (strobe-duty-cycle.md). On the strobe bench (schematic) both phases now reach both rails at every corner and code (every low level at or below −0.01 V, every high level at or above VDD), the true phase is high for 47.7% to 52.2% of a period, and both StrongARMs reset, at ss, tt and ff and at delay codes 0, 128 and 255. The whole lane at ss has not been run again with the new cells, so the even slicer's few transitions in the failing run are explained only as far as the even deser4's clock goes, and the slow-corner rows stay open until that run reads its burst.

@@ -1,0 +1,25 @@
+# Lane: profile of the transistor deck
+
+## What was seen
+
+The first lane's deck at tt (156 ns, write burst of 136 bits and read burst of 144 bits) was run to its end with ngspice 45's `rusage all`, on this machine with six other simulations running beside it. It took 2,591 s of one core:
+
+| Item | Figure |
+|---|---|
+| PSP transistors | 2,568 |
+| Circuit equations | 16,756 |
+| Time points (accepted, rejected) | 15,425 (13,883, 1,542) |
+| Newton iterations | 58,295, 3.8 a time point |
+| Matrix load (device evaluation) | 2,187 s, 84%, 37.5 ms an iteration |
+| Factor and solve (KLU) | 195 s, 8% |
+| Truncation error control | 85 s, 3% |
+
+The transistors sit in the receiver (1,818: the delay-line pair 828, the two reference selectors 552, the two deser4 304, the divider, phases and slicers), the DQ driver (226), the two serializers (292) and the two DQS terminations (232). Every device is evaluated at every iteration whether it switches or not, so the static code selectors and terminations cost as much an iteration as the data path.
+
+## Cause
+
+The cost is device evaluations times iterations. The time step is set by the 1 GHz clocks and the 50 to 60 ps edges, so the number of time points follows the simulated time, and solver options change the load time little.
+
+## Fix
+
+The deck was shortened to what the rows need: 128 write bits and 128 read bits (16 words each way), a 4 ns turn-around instead of 6 ns and a 4 ns tail, 142 ns in all (9% less). The block runs that pick the lane's codes were the other half of the bench's cost (about 23 minutes at tt on the loaded machine, most of it the delay sweep of 58 codes in four sessions) and move to one ngspice session per block. The deck itself stays above the 15-minute aim, because no transistor of the data path is removed; see the README for the CPU time of each bench in the CI run.
