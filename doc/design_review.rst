@@ -278,15 +278,24 @@ project's own test waveforms, by the figures of its runs, or by a clean-clone CI
        gave a boundary step of −0.04 ps at ss and −0.25 ps at ff; both wait in
        ``mulstro:spec:delay_step`` with the layout.
 
-Minor findings: sizes without reasons in the slicer and predriver are not yet written, and the
-phase inverters are replaced by ``strobe_phases``, whose sizes carry reasons; the slicer's unloaded
-qb is not changed; the energy window started at the DRAM's launch
-and now starts at the pad (the channel's delay is added); the slicer and deser4 figures at ss came
-from ideal clocks, which ``benches/rx/overdrive.py`` still uses and which this document says; the
-60 fF ESD figure of the channel (MINOR_ESD); this document no longer says that engineers reviewed
-the plan or that cases were worked by hand; the transistors that sat in SPICE levels are leaf
-cells now (``clock_inverter``, ``word_buffer`` in the serializer, the strobe phases and buffers in
-the receiver, the delay line's decoder cells).
+Minor findings, each with its state:
+
+- Sizes without reasons: the slicer's and predriver's sizes now carry reasons in their
+  schematics, and the phase inverters are replaced by ``strobe_phases``, whose sizes carry
+  reasons.
+- The slicer's qb is still unloaded while q drives the deser4; it waits in
+  ``review-minor-qb``.
+- The energy window started at the DRAM's launch; it now starts at the pad (the channel's delay
+  is added).
+- The slicer and deser4 figures at ss come from ideal clocks in ``benches/rx/overdrive.py``, as
+  its row above says; the strobe bench now drives both with the real strobe path.
+- The channel's ESD figure now comes from an ac run of the kit's two clamp diodes at VDDQ/2 and
+  1 GHz (52, 54 and 49 fF at tt, ss and ff), and the controller pad keeps the rest of its 200 fF.
+- This document no longer says that engineers reviewed the plan or that cases were worked by
+  hand.
+- The transistors that sat in SPICE levels are leaf cells now (``clock_inverter`` and
+  ``word_buffer`` in the serializer, the strobe phases and buffers in the receiver, the delay
+  line's decoder cells).
 
 Review of the changed plan
 --------------------------

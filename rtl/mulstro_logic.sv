@@ -4,7 +4,7 @@ module mulstro_logic #(
   parameter int NumDq           = 8,
   parameter int ZqTimeoutCycles = 4096,
   parameter int ZqSettleCycles  = 6,
-  parameter int VrefDwellWords  = 8,
+  parameter int VrefDwellWords  = 17,
   parameter int VrefSettleWords = 8,
   parameter int VrefTimeoutWords = 8192
 ) (

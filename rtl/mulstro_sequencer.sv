@@ -8,7 +8,8 @@ module mulstro_sequencer #(
   parameter int ChunkWords   = 32,
   parameter int LockChunks   = 16,
   parameter int VrefChunks   = 48,
-  parameter int NearCodes    = 4,
+  parameter int VrefWords    = 64,
+  parameter int NearCodes    = 12,
   parameter int MarginCodes  = 16,
   parameter int GuardCodes   = 4,
   parameter int MoveTries    = 2
@@ -563,7 +564,7 @@ module mulstro_sequencer #(
       VrefBurst: begin
         burst_nd  = 1'b0;
         pattern_d = PatternPrbs;
-        words_d   = 8'(ChunkWords);
+        words_d   = 8'(VrefWords);
         sent_d    = 8'd1;
         read_d    = 1'b1;
         chunk_d   = chunk_q + 6'd1;

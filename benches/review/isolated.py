@@ -1,6 +1,7 @@
 """Isolated reads at the ends of the delay range"""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -26,6 +27,9 @@ PLACES = ("o0", "e0", "o1", "e1", "o2", "e2", "o3", "e3")
 # which leaves 1.5 ns either side for the spread of corners
 FIRST_LOAD = 1.3e-9
 READ_AFTER_LOAD = 2e-9
+
+# from the falling edge of the toggling preamble at the pads to the centre of the first bit
+FIRST_EDGE_TO_BIT = 0.75e-9
 
 
 def bursts():
@@ -142,10 +146,11 @@ def main():
 
     failures = 0
     for code in args.codes:
-        # skew DQ by less than a bit so that every strobe edge lands at a bit centre
-        # A strobe path faster than 1.5 UI (ff at code 0) would otherwise sample on the data edges.
+        # skew DQ as a longer DQ trace would, so that the preamble's falling edge, delayed by the
+        # strobe path, samples the first bit at its centre; a path faster than that (ff at code 0)
+        # lets a later edge take the first bit instead
         strobe_delay = timing["pad_to_strobe_s"] + delays[code] - delays[0]
-        skew = (strobe_delay - UI / 2) % UI
+        skew = strobe_delay - FIRST_EDGE_TO_BIT + UI * max(0, math.ceil((FIRST_EDGE_TO_BIT - strobe_delay) / UI))
         codes.delay = code
         print(f"code {code}: strobe {strobe_delay * 1e12:.0f} ps after the pads, DQ skew {skew * 1e12:.0f} ps", flush=True)
         text, sent = deck(header, netlist, channel_file, codes, skew, timing, vdd)

@@ -31,7 +31,7 @@ module search_tb;
   int words_a = 0, words_b = 0;
 
   // the logic's own dwell, so the bench trains as the product does
-  vref_search #(.DwellWords(8)) u_a (
+  vref_search #(.DwellWords(17)) u_a (
     .clk_i        (clk),
     .rst_ni       (rst_n),
     .start_i      (start),
@@ -42,7 +42,7 @@ module search_tb;
     .error_o      (error_a)
   );
 
-  vref_search #(.DwellWords(8)) u_b (
+  vref_search #(.DwellWords(17)) u_b (
     .clk_i        (clk),
     .rst_ni       (rst_n),
     .start_i      (start),

@@ -25,8 +25,16 @@ need a strobe/4 edge after the burst), so the step back never comes.
 
 ## Fix
 
-Not made. The step rules belong to the logic, and the model mirrors them exactly. Judging a word
-that was sampled partly at the old code on its second capture alone (the model's
-`second_capture_rule`, not the contract's rule) helps at tt and ff but not at ss, where eight
-samples are too few near the edge. The row stays unmet until the logic and the model share a
-rule that meets it.
+Three attempts are recorded, none of which meets the row at every corner.
+
+| Attempt | tt | ss | ff |
+|---|---|---|---|
+| The contract's step rules, the code after the last landed vote kept | 1.33 | 1.09 | 1.97 |
+| A mixed word judged on its second capture alone | 1.01 | 1.54 | 1.20 |
+| The logic's result rule: each vote judged at its word's mean code, the result the mean of the two judged codes around the latest change of vote, or one code (one and a half after a unanimous vote) beyond the last judged code where all votes agreed | 1.04 | 1.03 | 2.46 |
+
+The third is what the logic (`rtl/mulstro_aligner.sv`) and the model (`aligner.retrain_result`)
+now do; the figures are from the model bench with block runs on the schematic, the second lock
+started 12 codes from the first. At ff a step is about 5.6 ps, and the lock's own dither and the
+stated noise and jitter move a 64-UI burst's result by more than one step there, so the row stays
+in signoff/pending with these figures.

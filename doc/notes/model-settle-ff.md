@@ -15,8 +15,10 @@ centre can be predicted.
 
 ## Fix
 
-Open. In the model, a second-lock offset of 8, 12 or 16 codes instead of 4 removed every failure
-at ff over five skews and 32 start codes (settling within 5,600 UI) and changed nothing at ss.
-The logic's bench with the same offset of 12 codes (`NearCodes`) then set the reference flag
-(status 0x0422, DQ1 and DQ4 left at code 32), which is not understood yet, so both the logic and
-the model keep 4 codes and `mulstro:spec:aligner_settle` stays in signoff/pending.
+The second lock starts 12 codes from the first, in the logic (`NearCodes`) and in the model
+(`SECOND_LOCK_OFFSET`). In the model, 8, 12 or 16 codes removed every failure at ff over five
+skews and 32 start codes and changed nothing at ss. The reference flag that the logic bench then
+showed came from DQ3's odd slicer, whose eye at typical reaches from code 0 past code 63: with a
+dwell of 8 words the search saw only half of the slicer's PRBS7 period at each code, so whether
+code 0 showed an error depended on the model's noise, which moves with the lock history. The
+logic now dwells 17 words a code on 64-word bursts, and the bench passes.
