@@ -540,7 +540,17 @@ def thresholds(header, netlist, folder, vdd, points, steps, span):
     """Run one batched session of threshold searches. points: (tap_a, ohms_a, guess_a, tap_b, ohms_b, guess_b)."""
     lines = threshold_deck(header, netlist, vdd)
     text = "\n".join(lines + [".control"] + bisection(points, vdd, steps, span) + [".endc", ".end"]) + "\n"
-    log = spice.run(text, folder, timeout=SPICE_TIMEOUT)
+
+    # rerun with gear integration where trapezoidal steps collapse on the slicer's clock edge,
+    # which a few fast-corner ladders show; every other session keeps the trapezoidal result
+    try:
+        log = spice.run(text, folder, timeout=SPICE_TIMEOUT)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"vref: {error}; rerunning the threshold session with gear integration", file=sys.stderr, flush=True)
+        log = spice.run(text.replace(".options reltol=1e-4", ".options reltol=1e-4 method=gear", 1), folder,
+                        timeout=SPICE_TIMEOUT)
     guesses = [{"a": point[2], "b": point[5]} for point in points]
     return parse_thresholds(log, len(points), steps, span, guesses)
 
