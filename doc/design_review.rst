@@ -247,7 +247,7 @@ project's own test waveforms, by the figures of its runs, or by a clean-clone CI
      - The deck was profiled (``doc/notes/lane-profile.md``) and shortened to 128 bits each way;
        the block runs use one session each, and the delay line is placed by nine tied lines and a
        17-code stepped window instead of all 256 codes. The deck itself is still above the
-       15-minute aim, and the bench's ``minutes`` was raised to 90.
+       15-minute aim, and the bench's ``minutes`` was raised to 100.
      - CPU time of every bench from the CI run, in the README.
    * - L7
      - Of two isolated 16-bit reads, the second had 3 errors at delay codes 0 and 255; the first
@@ -260,8 +260,10 @@ project's own test waveforms, by the figures of its runs, or by a clean-clone CI
        reads fixed places at fixed times after strobe4 rises and shifts only the whole stream.
        The 65 ps late first edge at ss was the weak last stage of L1, now 3 to 9 ps.
      - ``benches/review/isolated.py`` (``make review``), schematic: every bit of both reads
-       recovered at codes 0 and 255 at ss and ff and at code 0 at tt; the run at tt and code 255
-       did not complete and waits in ``review-isolated-reads``.
+       recovered, and both reads landed at the same place in the word, at code 255 at tt, ss and
+       ff (DQ skewed so that the preamble's falling edge, delayed by the strobe path, samples the
+       first bit) and at code 0 at ss and ff; the run at tt and code 0 was made before the DQS
+       receiver was recentred.
    * - L8
      - The fine range was 0.88 to 1.03 of a coarse step at tt, so a boundary step was −2.0 ps,
        and the delay bench loaded the line with one inverter and one pulse.

@@ -7,64 +7,93 @@ type sets 60 Ω whether the slice drives or terminates. Its receiver compares DQ
 reference ladder that has its own 6-bit tap for each of the two half-rate StrongARM slicers, so
 reference-voltage training cancels each slicer's own offset without a separate offset DAC. The
 strobe reaches the slicers through a differential DQS receiver, a gate opened by a
-register-timed enable, and a per-bit delay line of 32 coarse cells and a 3-bit fine stage.
+register-timed enable, a per-bit delay line of 32 coarse cells and a 3-bit fine stage, and a
+restoring buffer that makes both strobe phases. SystemVerilog logic calibrates, trains and
+frames a byte of eight DQ, and a Python model of the lane closes the training loops.
 
 ## Block diagram
 
 ```
- write  tx_data[8] -> 8:1 latch-mux tree -> predriver -> 6 pd_leg (40 ohm) ---+
-        (clk250, clk500, clk1g)                       4 pu_leg (60 ohm) ---+-- DQ pad (ESD) == channel == DRAM model
- read   DQ pad -> slicer_even (vref tap A) -> deser4 -> rx_even[4]
-              -> slicer_odd  (vref tap B) -> deser4 -> rx_odd[4]
-        DQS_t/DQS_c pads (4 pu_leg each) -> dqs_rx -> dqs_gate -> delay_line -> strobe, strobe_b
-        gate enable -> second chain of the delay-line pair -> divider reset;  divider -> clk500, clk250 (strobe4)
+ write  dfi_wrdata[16] -> logic 16:8 -> word_buffer -> 8:1 latch-mux tree -> predriver -> 6 pd_leg (40 ohm) ---+
+        bench clocks -> clock_buffer -> clock_gate (stops while reading)  4 pu_leg (60 ohm) --+-- DQ pad == channel == DRAM model
+ read   DQ pad -> slicer_even (vref tap A) -> deser4 -> logic 1:8, 8:16 -> dfi_rddata[16]
+              -> slicer_odd  (vref tap B) -> deser4 -^
+        DQS_t/DQS_c pads (4 pu_leg each) -> dqs_rx -> dqs_gate -> delay_line -> strobe_phases -> strobe, strobe_b
+        gate enable -> second chain of the delay-line pair -> reset_buffer -> divider -> clk500, clk250 -> strobe4
+        ZQ pad (240 ohm) -> pu/pd replica legs -> zq_comparator (slicer, divider, swap) -> zq_cal
 ```
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with the kit's junction areas and
-estimated wire loads, SPICE levels above them) simulated in ngspice 45 with the kit's models.
-None comes from a drawn layout yet, and none from a model.
+The figures below come from the CI run of the commit that this README describes (`.ci/run` on a
+clean clone with an empty HOME, 2026-12-20), read from each bench's output in
+`build/signoff/mulstro/spec/`. Limits are the specification's.
 
-Lane figures come from the bench `lane` (`python3 -m mulstro.lane`, run by `signoff run` at
-each corner, or by `make lane-tt`). The block figures come from each block's own bench, named in
-the last column. Limits are the specification's.
-
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
-| PRBS7 write burst, bits compared / errors | 136 / 0 | not measured | 136 / 0 | ≥127 / 0 | lane |
-| PRBS7 read burst, bits compared / errors | 144 / 0 | not measured | 144 / 0 | ≥127 / 0 | lane |
-| Bit rate (Gb/s) | 2.000 | not measured | 2.000 | ≥2 | lane |
-| Read eye at the slicer input, height (mV) | 413 | not measured | 434 | ≥180 at ss | lane |
-| Read eye at the slicer input, width (UI) | 0.88 | not measured | 0.88 | ≥0.55 at ss | lane |
-| Read energy, termination included (pJ/bit) | 11.4 | | | ≤6 at tt (stretch) | lane |
-| ZQ codes, pull-up / pull-down | 33 / 29 | 66 / 64 | 9 / 11 | | `python3 -m mulstro.zq` |
-| Pull-down, pull-up and termination after calibration (Ω) | 39.6, 59.6, 59.6 | 39.9, 60.0, 60.0 | 39.5, 59.8, 59.8 | 36–44, 54–66 | `python3 -m mulstro.zq` |
-| Largest reference step (mV) | 7.19 | 6.83 | 7.55 | ≤8 | `python3 -m mulstro.vref` |
-| Delay range (ps) | 2068 | 3116 | 1455 | ≥600 | `python3 -m mulstro.delay` |
-| Largest delay step (ps) | 9.5 | 14.2 | 8.3 | ≤25 | `python3 -m mulstro.delay` |
-| Serializer, PRBS7 bits compared / errors | 152 / 0 | 152 / 0 | 152 / 0 | | `benches/serializer/check.py` |
-| Slicer and deser4, 10 to 600 mV overdrive, errors | 0 of 1360 | 0 of 544 | 0 of 544 | | `benches/rx/overdrive.py` |
+| PRBS7 write burst, bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 | ≥127 / 0 | schematic, `lane` |
+| PRBS7 read burst, bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 | ≥127 / 0 | schematic, `lane` |
+| Bit rate (Gb/s) | 2.000 | 2.000 | 2.000 | ≥2 | schematic, `lane` |
+| Read eye at the slicer input, height (mV) | 383 | 361 | 394 | ≥180 at ss | schematic, `lane` |
+| Read eye at the slicer input, width (UI) | 0.87 | 0.87 | 0.86 | ≥0.55 at ss | schematic, `lane` |
+| Write eye at the DRAM pad, height (mV) / width (UI) | 391 / 0.77 | 350 / 0.73 | 431 / 0.82 | | schematic, `lane` |
+| Read energy, DQ path and one eighth of the DQS pair (pJ/bit) | 5.14 | 4.62 | 5.68 | ≤6 at tt (stretch) | schematic, `lane` |
+| Read energy, single lane with the DQS pair whole (pJ/bit) | 11.55 | 10.37 | 12.76 | | schematic, `lane` |
+| ZQ codes, pull-up / pull-down | 32 / 28 | 66 / 64 | 8 / 10 | | schematic and RTL, `zq` |
+| Pull-down, pull-up = termination after calibration (Ω) | 39.93, 60.08 | 39.92, 59.96 | 39.99, 60.69 | 36–44, 54–66 | schematic and RTL, `zq` |
+| Pull-down / termination over 8 mismatch samples at tt (Ω) | 39.24–40.35 / 59.11–60.56 | | | 36–44 / 54–66 | schematic and RTL, `zq` |
+| Termination at ss and −40 °C (Ω) | | 60.34 | | 54–66 | schematic and RTL, `zq` |
+| Largest reference step (mV) | 7.19 | 6.83 | 7.55 | ≤8 | schematic, `vref` |
+| Receiver offset after reference training, worst of 16 samples (mV) | 5.90 | | | ≤12 | schematic and RTL, `vref` |
+| Read latency, pad to 16-bit word (ns) | 29.59 | 29.77 | 29.49 | ≤40 | schematic delays and RTL cycles, `model` |
+| Aligner settling, worst start code (UI) | 4336 | 3360 | 5376 | ≤8192 | model, `model` |
+| Error after a 3-step drift and one 64-UI preamble (steps) | 1.04 | 1.03 | 2.46 | ≤1, not met | model, `model` |
+| Timing margin at an estimated 1e-12 (UI) | 0.372 | 0.375 | 0.371 | ≥0.25 (stretch) | model, `model` |
+| Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset | 0 / 31 / 1 / 0 | | | 0 / ≥8 / 1 / 0 | RTL around the model, `logic` |
 
-At the slow corner the lane's strobe path works, but the slicers' decisions fail during the read
-and the deser4 outputs hardly change, so the lane stops and prints nothing there. This is open
-in `signoff/pending` and described in `doc/notes/lane-slow-corner.md`. The read energy is about
-twice the stretch limit because every block of the slice draws from the two supplies during the
-read, the write serializer's clock tree and both delay-line chains among them. The block
-figures come from the runs named in the last column on the design committed here; the delay
-line's own rows judge the drawn layout, which does not exist yet.
+The lane's codes (delay, reference, ZQ pull-up and pull-down) were 3, 33, 32 and 28 at tt, 16, 33, 66 and 64 at ss, 40, 32, 8 and 10 at ff. The model's figures come from block runs on
+the schematic at the same corner. The delay line's rows judge the drawn layout, which is not
+drawn yet, so `benches/delay/delay.py` runs outside sign-off. By hand on the schematic it gave
+the largest step 16.5 ps at ss and 10.3 ps at ff, range 3115 ps at ss and 1444 ps at ff, and no
+negative boundary step at either corner without mismatch.
 
-A transient run proves no low error rate. The lane compares every bit of one PRBS7 write burst and
-one PRBS7 read burst; ngspice's devices are silent in transient, and the bench adds no noise or
-jitter, so zero errors in a few hundred bits says only that the eye is open at the sampling
-point. The channel is the project's own RLGC model, and no compliance with a standard is
+Every figure comes from ngspice 45 with the kit's models on the schematic (xschem leaf cells with
+the kit's junction areas and estimated wire loads, SPICE levels above them), from the model, or
+from RTL simulation, as the last column says. None comes from a drawn layout yet. The runs are
+those of signoff in the CI run named under Sign-off, unless the row names another.
+
+A transistor run proves no low error rate. The lane compares every bit of one PRBS7 write burst
+and one PRBS7 read burst; ngspice's devices are silent in transient and the bench adds no noise
+or jitter, so zero errors in 128 bits each way says only that the eye is open at the sampling
+point. The model's timing margin is an estimate at a bit error rate of 1e-12 that assumes 1 ps
+rms of random jitter and 2 mV rms of noise at the slicer input, with the aligner's ±1-step
+dither. The channel is the project's own RLGC model, and no compliance with a standard is
 claimed.
 
-Until the training logic exists, the lane's ZQ, reference, delay and gate codes come from short
-block runs that the lane script makes at its corner before the lane deck: a pull-up and pull-down
-replica search against 240 Ω, a DC run of the read levels and the ladder taps, a probe of the
-strobe path at delay code 0, and a delay-versus-code sweep. signoff/pending lists this as
-`lane-codes`.
+The read energy counts the slice's own supplies over the read burst at the pads. The DQS pair's
+termination and its receiver and gate, which the eight DQ of a byte share, are counted at one
+eighth, and the single-lane figure counts them whole. The write serializer's clocks stop while
+the slice reads.
+
+Read energy per supply over the read burst (pJ/bit, schematic, `lane` in the CI run):
+
+| Supply | Feeds | Counted as | tt | ss | ff |
+|---|---|---|---|---|---|
+| vdd_tx (VDD) | write clocks, clock gates and write serializer | DQ | 0.081 | 0.071 | 0.091 |
+| vdd_rx (VDD) | receiver: selectors, slicers, deser4, delay line, phases, divider | DQ | 0.593 | 0.521 | 0.670 |
+| vddq_dq (VDDQ) | DQ driver legs as termination | DQ | 3.453 | 3.120 | 3.788 |
+| vddq_ref (VDDQ) | reference ladder | DQ | 0.100 | 0.086 | 0.117 |
+| vdd_gate (VDD) | gate serializer | DQS, one eighth | 0.029 | 0.026 | 0.034 |
+| vdd_dqs (VDD) | DQS receiver and gate | DQS, one eighth | 0.175 | 0.130 | 0.234 |
+| vddq_dqs (VDDQ) | DQS pair termination | DQS, one eighth | 7.114 | 6.415 | 7.827 |
+
+The lane's codes come from block runs that the lane script makes at its corner before the deck:
+the ZQ codes from the logic's own ZQ state machine (`rtl/zq_cal.sv` in Icarus) on the
+comparator and replica legs of that corner, the reference code from the read levels and the
+ladder's taps, and the delay and gate codes from a strobe probe and a delay sweep. The delay
+and reference codes do not yet come from the logic trained on the model, and the lane and model
+benches are still two scripts, so the model-against-transistor rows are not measured; both wait
+in `signoff/pending`.
 
 ## Sign-off
 
@@ -75,41 +104,71 @@ strobe path at delay code 0, and a delay-versus-code sweep. signoff/pending list
 parts of the specification that are not built yet, which signoff does not print, so CI prints the
 file after the verdict.
 
-At present `make check` ends in `SIGNOFF OPEN`: the five PRBS rows at the typical corner are met
-on transistors, and every other row waits in `signoff/pending` with its reason.
+The CI run named above (`.ci/run` on a clean clone with an empty HOME, this machine, 8 cores)
+took 50.5 minutes of wall time and ended in `SIGNOFF FAIL`. Its spec check was OPEN, with 26 of
+37 items met and every failing item listed in `signoff/pending`: the delay rows, which judge the
+drawn cells; the aligner's drift row, unmet after three recorded attempts; the two
+model-against-transistor rows, which the lane does not print yet; and the six flow rows. Its
+faults check failed on one of three faults: under the reference-ladder fault the vref bench's
+threshold session at ff stopped with a time step too small, which signoff counts as a crash, not
+a catch. The bench now reruns such a session with gear integration; applied by hand to a copy,
+the fault then gives a 8.53 mV step at ff, over the 8 mV limit. The commit after that run
+changes only that retry, the lane bench's `minutes` (90 to 100), this README and
+`signoff/pending`'s rows without a colon, so the spec figures above stand for it, but its whole
+CI run was not repeated.
+
+CPU time of each bench in that CI run, taken as the wall time of each run folder, single-threaded
+ngspice and Python on a machine with free cores:
+
+| Bench | Runs | Minutes each | Minutes in all |
+|---|---|---|---|
+| lane | tt, ss, ff | 45.4, 43.4, 46.5 (block runs about 9, deck about 36) | 135.3 |
+| model | tt, ss, ff | 5.9, 5.5, 6.1 | 17.5 |
+| vref | 3 corners and 16 mismatch samples | 0.3 | 5.8 |
+| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.2 to 0.3 | 2.9 |
+| logic | one | 1.9 | 1.9 |
+| faults | zq, vref and logic, each at its row's corners | | 1.8 of wall time |
+| signoff in all | | | about 165 |
+
+The whole sign-off takes about 165 CPU minutes, over the 150 that the CPU budget allows, and the
+lane's transistor deck takes about 36 minutes a corner against an aim of 15; both are listed in
+`signoff/pending` (`cost-lane`). `doc/notes/lane-profile.md` has the deck's profile. `.ci/run`
+as a whole, with the netlists, the logic's lint and synthesis and pytest, used 167.5 minutes of
+user CPU.
 
 ## Getting started
 
-You need the machine's ngspice 45, xschem, signoff, GNU make, Python 3.11 and the IHP SG13G2 kit
-under `$PDK_ROOT`. scikit-rf, NumPy, SciPy, matplotlib and pytest come from pip, which both
-commands below run first.
+You need the machine's ngspice 45, xschem, signoff, Icarus Verilog, Verilator, Yosys, GNU make,
+Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. scikit-rf, NumPy, SciPy, matplotlib,
+pytest and cocotb come from pip, which `make check` installs first.
 
-Run the transistor lane at the typical corner and print its figures:
-
-```
-make lane-tt
-```
-
-Run the tests, the whole sign-off and print the open items (this is what `.ci/run` calls):
-
-```
-make check
-```
-
-The lane takes about 35 minutes of one core at each corner: the block runs that pick its codes take about 10 minutes and the 156 ns transistor deck about 25 (typical corner, this machine). `make check` builds every netlist
-from source, runs pytest, runs `signoff run signoff/mulstro.toml` over the typical, slow and
-fast corners, and prints `signoff/pending`.
+| Command | What it runs |
+|---|---|
+| `make check` | Netlists from source, RTL lint and synthesis check, pytest, `signoff run signoff/mulstro.toml`, then `signoff/pending` (what `.ci/run` calls) |
+| `make lane-tt` | The transistor lane at the typical corner through `signoff sim` |
+| `make logic-bench` | The logic's reset test and self-checking bench around the model |
+| `make blocks` | Serializer, reference, delay-line and strobe-path benches |
+| `make review` | Isolated reads at tt, ss and ff, the code-step glitch run, overdrive and ZQ runs |
+| `make crossed` | ZQ, reference, strobe and delay benches at the four crossings of the ranges |
+| `make plots` | Channel loss, read eyes, bathtub and training trace, from runs already made |
 
 ## Blocks
 
 | Block | Kind | File | Ports |
 |---|---|---|---|
+| word_buffer | leaf | cells/word_buffer.sch | in out vdd vss |
+| clock_buffer | leaf | cells/clock_buffer.sch | in out vdd vss |
+| clock_gate | leaf | cells/clock_gate.sch | clk en gclk vdd vss |
+| clock_inverter | leaf | cells/clock_inverter.sch | in out vdd vss |
+| tx_clocks | SPICE | spice/tx_clocks.sp | clk250_in clk500_in clk1g_in write_en_in clk250 clk500 clk1g wclk250 wclk500 wclk1g vdd vss |
 | latch_mux | leaf | cells/latch_mux.sch | d0 d1 clk clkb q vdd vss |
 | serializer | SPICE | spice/serializer.sp | d0..d7 clk250 clk500 clk1g q vdd vss |
 | predriver | leaf | cells/predriver.sch | in pu_en pd_en pu_n pd vddq vss |
 | pd_leg | leaf | cells/pd_leg.sch | pad pd code[6]..code[0] vss |
 | pu_leg | leaf | cells/pu_leg.sch | pad pu_n code[6]..code[0] vddq vss |
 | driver | SPICE | spice/driver.sp | pad data drive_en odt_en pu6..pu0 pd6..pd0 vdd vddq vss |
+| zq_select, zq_swap | leaf | cells/zq_select.sch, cells/zq_swap.sch | see the schematics |
+| zq_comparator | SPICE | spice/zq_comparator.sp | zq replica select_pd cal_clk swap above vdd vddq vss |
 | vref_ladder | leaf | cells/vref_ladder.sch | tap[63]..tap[0] vddq vss |
 | vref_select | leaf | cells/vref_select.sch | tap[63]..tap[0] code[5]..code[0] vref vdd vss |
 | slicer | leaf | cells/slicer.sch | inp inn clk q qb vdd vss |
@@ -118,12 +177,76 @@ fast corners, and prints `signoff/pending`.
 | dqs_gate | leaf | cells/dqs_gate.sch | strobe enable gated vdd vss |
 | delay_coarse | leaf | cells/delay_coarse.sch | see the schematic |
 | delay_fine | leaf | cells/delay_fine.sch | in out code[2]..code[0] vdd vss |
-| delay_line | SPICE | spice/delay_line.sp | in out c7..c0 vdd vss |
+| delay_early, delay_select, delay_turn0..14 | leaf | cells/delay_*.sch | the decoder's gates |
+| delay_line | SPICE | spice/delay_line.sp | in out c7..c0 vdd vss (and delay_line_pair) |
+| strobe_phases | leaf | cells/strobe_phases.sch | in strobe strobe_b vdd vss |
+| reset_buffer | leaf | cells/reset_buffer.sch | in out vdd vss |
 | divider | leaf | cells/divider.sch | clk rst clk500 clk250 vdd vss |
-| receiver | SPICE | spice/receiver.sp | dq dqs_t dqs_c enable va5..va0 vb5..vb0 c7..c0 e3..e0 o3..o0 strobe4 vdd vddq vss |
+| strobe4_buffer | leaf | cells/strobe4_buffer.sch | in out vdd vss |
+| strobe_path | SPICE | spice/strobe_path.sp | dqs_t dqs_c enable c7..c0 strobe strobe_b clk500 clk250 vdd_dqs vdd vss |
+| receiver | SPICE | spice/receiver.sp | dq dqs_t dqs_c enable va5..va0 vb5..vb0 c7..c0 e3..e0 o3..o0 strobe4 vdd_dqs vdd vddq vss |
+| mulstro_logic | RTL | rtl/mulstro_logic.sv | see Logic |
 
 The driver's `odt_en` enables the pull-up legs both as termination and as the high side of a
 write, so a write asserts `drive_en` and `odt_en` together and a read asserts `odt_en` alone.
+`vdd_dqs` feeds the DQS receiver and gate, which the eight DQ of a byte share.
+
+## Logic
+
+The logic (`rtl/`, one module a file) serves a byte of eight DQ. It runs ZQ calibration with the
+comparator's input swap, gate training, a per-bit bang-bang aligner on each bit's strobe/4,
+capture-edge selection per deser4 output, a per-bit bit-slip trained on PRBS, the reference
+search per slicer, a sequencer with a time-out and flag on every step, PRBS7 generation and
+checking, the write gearbox 16:8, the read 1:8 and 8:16, and retraining from the kept edges. It
+is checked with Verilator lint and a Yosys synthesis (`make logic-lint logic-synth`), an Icarus
+reset test, and a cocotb bench that closes its loops around the receiver model for eight DQ.
+
+| Port | Width | Clock |
+|---|---|---|
+| clk125_i, clk250_i, rst_ni | 1 | |
+| dfi_wrdata, dfi_wrdata_en | 16 per DQ, 1 | clk125 |
+| dfi_rddata_en | 1 | clk125 |
+| dfi_rddata, dfi_rddata_valid | 16 per DQ, 1 | clk125 |
+| tx_data_o | 8 per DQ, bit 0 first | clk250 |
+| rx_even_i, rx_odd_i | 4 and 4 per DQ | that DQ's strobe/4 |
+| strobe4_i | 1 per DQ | |
+| delay_code_o | 8 per DQ | the aligner, or the sequencer while the gate is closed |
+| vref_code_a_o, vref_code_b_o | 6 and 6 per DQ | clk125 |
+| pu_code_o, pd_code_o, drive_en_o, odt_en_o | 7, 7, 1, 1 | clk125 |
+| gate_pattern_o | 8 | clk250 |
+| zq_above_i, zq_swap_o, zq_select_pd_o | 1 each | clk125, with a two-flop synchroniser on zq_above_i |
+| train_read_o, train_pattern_o, train_words_o | 1, 2, 8 | clk125 |
+| apb_psel_i, apb_penable_i, apb_pwrite_i, apb_paddr_i, apb_pwdata_i, apb_prdata_o, apb_pready_o, apb_pslverr_o | 8-bit address, 16-bit data | clk125 |
+
+The register map has one 16-bit register per address.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x00 | CONTROL | W | [0] full training, [1] ZQ only, [2] full deskew, [3] retrain, [4] PRBS write data, [5] clear PRBS counters |
+| 0x01 | STATUS | R | [0] busy, [1] trained, flags [2] ZQ, [3] gate, [4] deskew, [5] reference, [6] bit-slip, [7] verify, [8] retrain discarded, [10] ZQ done, [15:12] step |
+| 0x02 | ZQ | R | [6:0] pull-up code, [14:8] pull-down code |
+| 0x03 | GATE | R/W | [5:0] gate delay in UI |
+| 0x04 | DESKEW_FLAGS | R | [7:0] lock time-out per DQ, [15:8] edge out of range per DQ |
+| 0x05 | VREF_FLAGS | R | bit 2i even slicer, bit 2i+1 odd slicer |
+| 0x06 | RETRAIN | R | [7:0] DQ that reached an end, [8] next edge |
+| 0x07 | LATENCY | R | [4:0] read latency in clk125 cycles |
+| 0x10+i | CODE | R/W | [7:0] delay code of DQ i; a write sets the start code |
+| 0x18+i, 0x20+i | EDGE_A, EDGE_B | R | [8:0] kept edge in half codes, [9] edge kind |
+| 0x28+i | VREF | R | [5:0] tap A, [13:8] tap B |
+| 0x30+i | CAPTURE | R | [7:0] clk250 edge per deser4 output, [10:8] phase bin |
+| 0x38+i | READ | R | [3:0] bit-slip, [5:4] word delay, [12:8] this DQ's latency |
+| 0x40+i | PRBS_ERRORS | R | read checker's error count, saturating |
+
+## The model
+
+`mulstro/model/` builds the read lane from block runs at the corner: edge responses of the DRAM
+model through the channel into the receiver's front end with both neighbours, slicer offset,
+aperture and clock-to-output, the deser4's timing, the strobe path's delay and duty cycle, and
+the delay per code. It builds a statistical eye with the stated noise and jitter and the aligner's
+±1-step dither, and mirrors the logic's aligner with its exact cycle latency (`aligner.py`). The
+receiver API (`Receiver.decide`) is what the logic bench's analog side calls. The parameters of
+the typical corner that the logic bench uses are in `mulstro/model/data/tt.json`, written by
+`python3 -m mulstro.model.parameters --corner tt`.
 
 ## The channel and the DRAM model
 
@@ -135,14 +258,26 @@ count toward it). DQ is the middle conductor and its neighbours carry PRBS7 of o
 ways. The DQS pair runs on its own copy. `tests/test_channel.py` compares the ladder's ngspice
 pulse response with an FFT of its S21 from the same model in scikit-rf.
 
-The DRAM is a bench model in the lane script: a 40 Ω driver with 60 ps edges, 60 Ω termination to
-VDDQ while the slice writes, and DQS edge-aligned with one static-low and one toggling preamble
-cycle and a one-cycle postamble. The write sampler decides at the centre of the eye that it sees
-at its own pad.
+The DRAM is a bench model, `benches/lane/dram.sp`: a 40 Ω driver with 60 ps edges, 60 Ω
+termination to VDDQ while the slice writes, and DQS edge-aligned with one static-low and one
+toggling preamble cycle and a one-cycle postamble. Its write sampler decides at the centre of
+the eye that it sees at its own pad, against its own reference at 0.7 VDDQ.
+
+The lane recovers read bits as the logic does (`benches/lane/recovery.py`): each deser4 output
+holds a fixed place in the word, is read on the clk250 edge at least 1 ns from its change, is
+realigned to its word, and the stream is only shifted as a whole. Both eyes class every sample by
+the bit that was sent, about the trained reference tap's voltage at the slicer and about the
+DRAM's reference at its pad.
 
 ![DQ insertion loss](doc/plots/channel_loss.png)
 
-![Read eye at the slicer input](doc/plots/read_eye_tt.png)
+![Read eye at the slicer input, tt](doc/plots/read_eye_tt.png)
+
+![Read eye at the slicer input, ss](doc/plots/read_eye_ss.png)
+
+![Model bathtub, tt](doc/plots/bathtub_tt.png)
+
+![Delay code during training, one DQ](doc/plots/training_tt.png)
 
 ## Further documents
 

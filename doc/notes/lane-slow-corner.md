@@ -10,4 +10,4 @@ The strobe phases. The delay line's last stage could not drive both phase buffer
 
 ## Fix
 
-The leaf cell `strobe_phases` restores the line's output with one inverter and makes both phases from it by paths of equal delay, and the DQS receiver's first inverter was recentred for the duty cycle (strobe-duty-cycle.md). On the strobe bench (schematic) both phases now reach both rails at every corner and code (every low level at or below −0.01 V, every high level at or above VDD), the true phase is high for 47.7% to 52.2% of a period, and both StrongARMs reset, at ss, tt and ff and at delay codes 0, 128 and 255. The whole lane at ss has not been run again with the new cells, so the even slicer's few transitions in the failing run are explained only as far as the even deser4's clock goes, and the slow-corner rows stay open until that run reads its burst.
+The leaf cell `strobe_phases` restores the line's output with one inverter and makes both phases from it by paths of equal delay, and the DQS receiver's first inverter was recentred for the duty cycle (strobe-duty-cycle.md). On the strobe bench (schematic) both phases now reach both rails at every corner and code (every low level at or below −0.01 V, every high level at or above VDD), the true phase is high for 47.7% to 52.2% of a period, and both StrongARMs reset, at ss, tt and ff and at delay codes 0, 128 and 255. The whole lane at ss with the new cells (`benches/lane/lane.py --corner ss`, schematic, run by hand before the CI run) compared 128 write bits and 128 read bits with no error, with a read eye of 361 mV and 0.87 UI at the slicer input, so the slow-corner rows are met.
