@@ -412,7 +412,9 @@ def threshold_deck(header, netlist, vdd):
     50 ps edges into the pad and wire capacitance."""
     tau = SOURCE_EDGE / math.log(9)
     lines = ["* vref slicer thresholds", f".include {header}", f".include {netlist}",
-             ".options reltol=1e-4", "vvdd vdd 0 {vdd}"]
+             # gear integration: trapezoidal steps collapse on the slicer's clock edge at a few
+             # fast-corner ladders (doc/notes on the vref bench's step collapse)
+             ".options reltol=1e-4 method=gear", "vvdd vdd 0 {vdd}"]
     for name in "ab":
         lines += [
             f"* slicer {name}",
@@ -541,16 +543,7 @@ def thresholds(header, netlist, folder, vdd, points, steps, span):
     lines = threshold_deck(header, netlist, vdd)
     text = "\n".join(lines + [".control"] + bisection(points, vdd, steps, span) + [".endc", ".end"]) + "\n"
 
-    # rerun with gear integration where trapezoidal steps collapse on the slicer's clock edge,
-    # which a few fast-corner ladders show; every other session keeps the trapezoidal result
-    try:
-        log = spice.run(text, folder, timeout=SPICE_TIMEOUT)
-    except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        print(f"vref: {error}; rerunning the threshold session with gear integration", file=sys.stderr, flush=True)
-        log = spice.run(text.replace(".options reltol=1e-4", ".options reltol=1e-4 method=gear", 1), folder,
-                        timeout=SPICE_TIMEOUT)
+    log = spice.run(text, folder, timeout=SPICE_TIMEOUT)
     guesses = [{"a": point[2], "b": point[5]} for point in points]
     return parse_thresholds(log, len(points), steps, span, guesses)
 
