@@ -19,10 +19,10 @@ from mulstro import channel, measure  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="plot the read eye of one lane run")
-    parser.add_argument("run", help="the lane's run folder, holding lane/waves.txt")
+    parser.add_argument("run", help="the lane's run folder, holding lane/read/waves.txt")
     parser.add_argument("--corner", required=True, help="corner name for the title and file")
     args = parser.parse_args()
-    waves_path = Path(args.run) / "lane" / "waves.txt"
+    waves_path = Path(args.run) / "lane" / "read" / "waves.txt"
     if not waves_path.is_file():
         print(f"no lane waveforms in {args.run}: run the lane first", file=sys.stderr)
         return 1
@@ -30,7 +30,7 @@ def main():
     # measure the read burst as the lane does
     print(f"reading {waves_path}", flush=True)
     waves = lane.read_waves(waves_path)
-    plan = lane.lane_plan()
+    plan = lane.read_plan()
     sent = measure.prbs7(plan.read_bits, seed=lane.READ_SEED)
     t, v = waves["time"], waves["v(dq_pad)"]
     burst = (t > plan.read_data) & (t < plan.read_end + lane.TAIL)

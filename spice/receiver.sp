@@ -42,4 +42,9 @@ xwsb strobe_b vss cparasitic C=12f
 xws4 strobe4 vss cparasitic C=10f
 xwva vrefa vss cparasitic C=6f
 xwvb vrefb vss cparasitic C=6f
+
+* dummy loads on qb, so both sides of each slicer's output latch see the deser4 input's load
+* (6.5 fF with its slot gates off, 18.6 fF with one on, AC at tt)
+xdqbe even_qb vss cparasitic C=12f
+xdqbo odd_qb vss cparasitic C=12f
 .ends receiver

@@ -160,12 +160,25 @@ def test_read_waves_rejects_a_garbled_file(tmp_path):
         lane.read_waves(path)
 
 
-def test_pick_delay_takes_the_earliest_serving_edge():
-    delays = {code: code * 10e-12 for code in range(256)}
-    assert lane.pick_delay(delays, 0.2e-9) == 5
-    assert lane.pick_delay(delays, 0.3e-9) == 45
+def test_gate_opens_in_the_static_preamble_and_closes_in_the_postamble():
+    plan = lane.read_plan()
+    source_to_rx, latency = 0.9e-9, 1.75e-9
+    on, off = lane.gate_codes(plan, source_to_rx, latency)
+    opens = lane.T_START + on * lane.UI + latency
+    closes = lane.T_START + off * lane.UI + latency
+    print("gate opens", opens, "closes", closes)
+
+    # static preamble at the receiver: from the driver's turn-on to the first rising edge one ns later
+    assert plan.read_start + source_to_rx < opens < plan.read_start + source_to_rx + 1e-9
+    # postamble: the last falling edge, then one half cycle low
+    assert plan.read_end + source_to_rx < closes < plan.read_end + source_to_rx + 1.5e-9
 
 
-def test_pick_delay_prefers_lower_target_in_both_orders():
-    delays = {code: code * 10e-12 for code in reversed(range(256))}
-    assert lane.pick_delay(delays, 0.2e-9) == 5
+def test_write_deck_holds_no_receiver_and_read_deck_no_drive():
+    codes = lane.Codes(pu=32, pd=28, vref_a=35, vref_b=34, delay=57, gate_on=17, gate_off=150)
+    write = lane.write_deck("h.spice", "n.spice", "c.sp", codes, lane.write_plan(), 1.2, 26e-15)
+    read = lane.read_deck("h.spice", "n.spice", "c.sp", codes, lane.read_plan(), 1.2)
+    assert " receiver\n" not in write.text and "xrxload dq_pad 0 cparasitic C=2.6000e-14" in write.text
+    assert " receiver\n" in read.text and "xdrv dq_pad ser_q drive_en" in read.text
+    assert "vdrive drive_s 0 pwl(0.00000e+00 0)" in read.text
+    assert len(write.sent_write) >= 127 and len(read.sent_read) >= 127

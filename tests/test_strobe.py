@@ -25,8 +25,9 @@ def square(t, rises, high_time, low=0.0, high=VDD):
     return v
 
 
-def bench_waves(delay=0.7e-9, first_lag=0.0, duty_true=0.5, duty_complement=0.5, skew=0.0, odd_reset=VDD):
-    """Waves as the bench saves them: pads, both phases, StrongARM outputs and decisions."""
+def bench_waves(delay=0.7e-9, first_lag=0.0, duty_true=0.5, duty_complement=0.5, skew=0.0, odd_reset=VDD,
+                rx_delay=0.15e-9):
+    """Waves as the bench saves them: pads, DQS receiver, both phases, StrongARM outputs and decisions."""
     t = np.arange(0, 12e-9, 2e-12)
     pad_rises = FIRST_RISE + strobe.PERIOD * np.arange(strobe.CYCLES)
     pad_t = square(t, pad_rises, strobe.PERIOD / 2, low=0.45, high=1.15)
@@ -44,7 +45,8 @@ def bench_waves(delay=0.7e-9, first_lag=0.0, duty_true=0.5, duty_complement=0.5,
     return {"time": t, "v(dqs_t_pad)": pad_t, "v(dqs_c_pad)": pad_c, "v(strobe)": true, "v(strobe_b)": complement,
             "v(xeven.op)": np.full_like(t, VDD), "v(xeven.on)": even_on,
             "v(xodd.op)": np.full_like(t, VDD), "v(xodd.on)": odd_on,
-            "v(even_q)": np.full_like(t, VDD), "v(odd_q)": np.zeros_like(t)}
+            "v(even_q)": np.full_like(t, VDD), "v(odd_q)": np.zeros_like(t),
+            "v(xpath.rx_out)": square(t, pad_rises + rx_delay, strobe.PERIOD / 2)}
 
 
 def test_delay_and_first_edge_lag():
@@ -52,6 +54,11 @@ def test_delay_and_first_edge_lag():
     print({name: result[name] for name in ("pad_to_strobe_s", "first_edge_lag_s")})
     assert result["pad_to_strobe_s"] == pytest.approx(0.7e-9, abs=3e-12)
     assert result["first_edge_lag_s"] == pytest.approx(50e-12, abs=3e-12)
+
+
+def test_receiver_delay_from_the_pads():
+    result = strobe.figures(bench_waves(rx_delay=0.21e-9), VDD, FIRST_RISE)
+    assert result["pad_to_rx_s"] == pytest.approx(0.21e-9, abs=3e-12)
 
 
 @pytest.mark.parametrize("duties", [(0.42, 0.58), (0.58, 0.42)])

@@ -5,6 +5,7 @@ import os
 import re
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,10 +15,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches.lane import recovery  # noqa: E402
-from benches.delay import delay  # noqa: E402
 from benches.vref import vref  # noqa: E402
 from benches.zq import zq  # noqa: E402
 from mulstro import channel, measure, spice  # noqa: E402
+from mulstro.model import figures as model_figures  # noqa: E402
+from mulstro.model import parameters, strobe  # noqa: E402
 
 UI = 500e-12
 T_START = 0.2e-9
@@ -34,14 +36,15 @@ BENCH_EDGE = 50e-12
 TRAN_STEP = 20e-12
 LANE_TIMEOUT = 5400
 PROBE_TIMEOUT = 1200
-READ_GAP = 5.5e-9
+READ_LEAD_UI = 8
+CLOCKS_LOW = 0.45e-9
 TAIL = 6e-9
+WRITE_TAIL = 5e-9
 DRIVE_TAIL = 2.5e-9
+RECEIVER_WIRE = 15e-15
 DRAM_VREF = 0.7
 DQS_SHARE = 8
 DRAM_MODEL = ROOT / "benches" / "lane" / "dram.sp"
-COARSE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
-FINE_SPAN = 8
 
 # supplies of the deck: name, value, part of the slice it feeds
 SUPPLIES = [
@@ -231,8 +234,8 @@ def deck_tail(plan, saved):
             f"option numdgt=7\ntran {TRAN_STEP:.3e} {plan.stop:.5e}\nwrdata waves.txt {saved}\nrusage all\n.endc\n.end\n")
 
 
-def lane_deck(header, netlist, channel_file, codes, plan, vdd):
-    """The whole transistor lane: write burst, then read burst, on one wire."""
+def write_deck(header, netlist, channel_file, codes, plan, vdd, receiver_load):
+    """Write burst: serializer and driver into the channel, the DRAM terminating, the idle receiver's load on the pad."""
     word_count = int((plan.stop - T_START) / 4e-9) + 2
     write_bits = measure.prbs7(plan.write_words * WORD_BITS, seed=WRITE_SEED)
 
@@ -240,20 +243,57 @@ def lane_deck(header, netlist, channel_file, codes, plan, vdd):
     stream = [1] * (word_count * WORD_BITS)
     first = plan.write_first_word * WORD_BITS
     stream[first:first + len(write_bits)] = write_bits
-    dram_t0, dq, dqs, read_bits = dram_patterns(plan)
-    dram_drive = [(plan.read_start - 1e-9, plan.read_end + 1e-9)]
-    write_term = [(0.0, plan.read_start - 2e-9)]
     controller_drive = [(T_START + 4e-9, plan.write_end + DRIVE_TAIL)]
 
-    lines = deck_head("Mulstro transistor lane", header, netlist, channel_file)
-    lines += clock_lines(vdd, controller_drive)
+    # Switch the write clocks while clk250, clk500 and clk1g are all low, as the logic's enable
+    # flop does, since an enable that moves on a clock edge races the clock gate.
+    write_clocks = [(T_START + 4e-9 - CLOCKS_LOW, plan.write_end + 4e-9 - CLOCKS_LOW)]
+
+    lines = deck_head("Mulstro transistor lane, write", header, netlist, channel_file)
+    lines += clock_lines(vdd, write_clocks)
 
     # words and drive enable through 50 ohm
     lines.append(word_sources("d", stream, vdd))
-    lines.append(word_sources("g", gate_words(codes, word_count), vdd))
     lines.append(f"vdrive drive_s 0 {windows(controller_drive, vdd)}\nrdrive drive_s drive_en 50\n")
 
-    # write serializer on gated clocks, gate serializer on free-running ones, DQ driver
+    # write serializer on gated clocks, DQ driver
+    pu, pd = code_nodes(codes.pu, 7), code_nodes(codes.pd, 7)
+    lines.append("xser d0 d1 d2 d3 d4 d5 d6 d7 wclk250 wclk500 wclk1g ser_q vdd_tx 0 serializer\n")
+    lines.append(f"xdrv dq_pad ser_q drive_en vdd_code {pu} {pd} vdd_code vddq_dq 0 driver\n")
+
+    # The receiver is idle in a write, with its gate closed, so only its load on the pad takes part:
+    # the pad-to-slicer wire and both slicers' inputs, measured at this corner.
+    lines.append(f"xrxload dq_pad 0 cparasitic C={receiver_load:.4e}\n")
+
+    # DQ between its neighbours, the DRAM terminating, and the neighbours driven from the controller
+    dram_t0 = T_START
+    lines.append("xchdq nb1_pad dq_pad nb2_pad nb1_dram dq_dram nb2_dram channel3\n")
+    lines.append(dram_pin("dq_dram", "dq", dram_t0, [1], [], [(0.0, plan.stop)]))
+    for index, seed in enumerate(NEIGHBOUR_SEEDS, 1):
+        near = measure.prbs7(word_count * WORD_BITS, seed=seed ^ 0x11)
+        lines.append(dram_pin(f"nb{index}_dram", f"nb{index}d", dram_t0, [1], [], [(0.0, plan.stop)]))
+        lines.append(dram_pin(f"nb{index}_pad", f"nb{index}c", T_START + 7 * UI, near, controller_drive,
+                              [(plan.write_end + DRIVE_TAIL, plan.stop)]))
+
+    lines.append(deck_tail(plan, "v(dq_pad) v(dq_dram) v(ser_q) v(clk1g) v(clk250)"))
+    return Deck("".join(lines), plan, write_bits, [])
+
+
+def read_deck(header, netlist, channel_file, codes, plan, vdd):
+    """Read burst: the DRAM drives DQ and DQS, the slice terminates, gates the strobe and samples."""
+    word_count = int((plan.stop - T_START) / 4e-9) + 2
+    dram_t0, dq, dqs, read_bits = dram_patterns(plan)
+    dram_drive = [(plan.read_start - 1e-9, plan.read_end + 1e-9)]
+
+    lines = deck_head("Mulstro transistor lane, read", header, netlist, channel_file)
+    lines += clock_lines(vdd, [])
+
+    # idle write words and no drive enable, gate words on the trained slots
+    lines.append(word_sources("d", [1] * (word_count * WORD_BITS), vdd))
+    lines.append(word_sources("g", gate_words(codes, word_count), vdd))
+    lines.append(f"vdrive drive_s 0 {windows([], vdd)}\nrdrive drive_s drive_en 50\n")
+
+    # write serializer on its gated clocks, gate serializer on free-running ones, DQ driver as termination
     pu, pd = code_nodes(codes.pu, 7), code_nodes(codes.pd, 7)
     lines.append("xser d0 d1 d2 d3 d4 d5 d6 d7 wclk250 wclk500 wclk1g ser_q vdd_tx 0 serializer\n")
     lines.append("xgser g0 g1 g2 g3 g4 g5 g6 g7 clk250 clk500 clk1g gate_en vdd_gate 0 serializer\n")
@@ -264,22 +304,27 @@ def lane_deck(header, netlist, channel_file, codes, plan, vdd):
     lines.append(f"xrcv dq_pad dqs_t_pad dqs_c_pad gate_en {va} {vb} {line} e3 e2 e1 e0 o3 o2 o1 o0 strobe4 "
                  "vdd_dqs vdd_rx vddq_ref 0 receiver\n")
 
-    # DQ between its neighbours, the DRAM model, and the neighbours, which run both ways like DQ
+    # DQ between its neighbours, the DRAM model, and the neighbours, driven from the DRAM
     lines.append("xchdq nb1_pad dq_pad nb2_pad nb1_dram dq_dram nb2_dram channel3\n")
-    lines.append(dram_pin("dq_dram", "dq", dram_t0, dq, dram_drive, write_term))
+    lines.append(dram_pin("dq_dram", "dq", dram_t0, dq, dram_drive, []))
     for index, seed in enumerate(NEIGHBOUR_SEEDS, 1):
         far = measure.prbs7(len(dq), seed=seed)
-        near = measure.prbs7(word_count * WORD_BITS, seed=seed ^ 0x11)
-        lines.append(dram_pin(f"nb{index}_dram", f"nb{index}d", dram_t0, far, dram_drive, write_term))
-        lines.append(dram_pin(f"nb{index}_pad", f"nb{index}c", T_START + 7 * UI, near, controller_drive,
-                              [(plan.write_end + DRIVE_TAIL, plan.stop)]))
+        lines.append(dram_pin(f"nb{index}_dram", f"nb{index}d", dram_t0, far, dram_drive, []))
+        lines.append(dram_pin(f"nb{index}_pad", f"nb{index}c", T_START, [1], [], [(0.0, plan.stop)]))
     lines += strobe_lines([(plan.read_start, plan.read_end + 2e-9)], codes, dram_t0, dqs)
 
     currents = " ".join(f"i(v{name})" for name, _, _ in SUPPLIES)
-    saved = ("v(dq_pad) v(dq_dram) v(dqs_t_pad) v(dqs_c_pad) v(gate_en) v(ser_q) v(strobe4) v(clk1g) v(clk250) "
+    saved = ("v(dq_pad) v(dqs_t_pad) v(dqs_c_pad) v(gate_en) v(strobe4) v(clk1g) v(clk250) "
              f"v(xrcv.vrefa) v(xrcv.vrefb) v(e0) v(e1) v(e2) v(e3) v(o0) v(o1) v(o2) v(o3) {currents}")
     lines.append(deck_tail(plan, saved))
-    return Deck("".join(lines), plan, write_bits, read_bits)
+    return Deck("".join(lines), plan, [], read_bits)
+
+
+def neighbour_read_bits(plan):
+    """The two neighbours' DRAM bits on the grid of the DQ's read bits."""
+    dram_t0, dq, _, _ = dram_patterns(plan)
+    first_data = int(round((plan.read_data - dram_t0) / UI))
+    return [measure.prbs7(len(dq), seed=seed)[first_data:first_data + plan.read_bits] for seed in NEIGHBOUR_SEEDS]
 
 
 def probe_deck(header, netlist, channel_file, codes, plan, vdd):
@@ -300,6 +345,7 @@ def probe_deck(header, netlist, channel_file, codes, plan, vdd):
     lines.append("xdeseven even_q strobe_b div500 div250 e3 e2 e1 e0 vdd_rx 0 deser4\n")
     lines.append("xdesodd odd_q strobe div500 div250 o3 o2 o1 o0 vdd_rx 0 deser4\n")
     lines.append("xwst strobe 0 cparasitic C=12f\nxwsb strobe_b 0 cparasitic C=12f\n")
+    lines.append("xdqbe even_qb 0 cparasitic C=12f\nxdqbo odd_qb 0 cparasitic C=12f\n")
     lines.append(deck_tail(plan, "v(dqs_t_pad) v(dqs_c_pad) v(gate_en) v(strobe) v(xpath.rx_out) v(clk250)"))
     return Deck("".join(lines), plan, [], read_bits)
 
@@ -319,14 +365,27 @@ def crossings(t, v, level, rising=True):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def run_lane(header, netlist, folder, codes, vdd, plan):
+def channel_file_in(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    channel_file = folder / "channel3.sp"
-    channel_file.write_text(channel.spice_subckt("channel3"))
-    deck = lane_deck(header, netlist, channel_file, codes, plan, vdd)
+    path = folder / "channel3.sp"
+    path.write_text(channel.spice_subckt("channel3"))
+    return path
+
+
+def run_deck(deck, folder):
     spice.run(deck.text, folder, timeout=LANE_TIMEOUT)
-    return deck, read_waves(folder / "waves.txt")
+    return read_waves(Path(folder) / "waves.txt")
+
+
+def run_lane(header, netlist, folder, codes, vdd, receiver_load):
+    """Write and read decks side by side, each in its own folder."""
+    folder = Path(folder)
+    write = write_deck(header, netlist, channel_file_in(folder / "write"), codes, write_plan(), vdd, receiver_load)
+    read = read_deck(header, netlist, channel_file_in(folder / "read"), codes, read_plan(), vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        waves = list(pool.map(run_deck, (write, read), (folder / "write", folder / "read")))
+    return write, waves[0], read, waves[1]
 
 
 def burst_eye(t, v, threshold, sent, first_guess, label):
@@ -387,21 +446,27 @@ def energy_figures(deck, waves, vdd, vddq):
     return result
 
 
-def figures(deck, waves, vdd, vddq):
-    result = write_figures(deck, waves, vddq)
-    result.update(read_figures(deck, waves, vdd))
+def figures(write, write_waves, read, read_waves, vdd, vddq):
+    result = write_figures(write, write_waves, vddq)
+    result.update(read_figures(read, read_waves, vdd))
 
     # rate from the slice's 1 GHz clock: two bits a cycle
-    edges = crossings(waves["time"], waves["v(clk1g)"], vdd / 2)
+    edges = crossings(write_waves["time"], write_waves["v(clk1g)"], vdd / 2)
     result["rate_gbps"] = round(2.0 / float(np.mean(np.diff(edges))) / 1e9, 3)
-    result.update(energy_figures(deck, waves, vdd, vddq))
+    result.update(energy_figures(read, read_waves, vdd, vddq))
     return result
 
 
-def lane_plan():
-    """Write burst, a gap, then the read burst with its preamble on the DRAM's own phase."""
-    plan = Plan(write_words=WRITE_WORDS, read_bits=READ_BITS, read_start=0.0, stop=0.0)
-    plan.read_start = T_START + DRAM_PHASE + UI * round((plan.write_end + READ_GAP - T_START) / UI)
+def write_plan():
+    """Write burst from the second clk250 word, with the driver's tail and the flight to the DRAM."""
+    plan = Plan(write_words=WRITE_WORDS, read_bits=0, read_start=0.0, stop=0.0)
+    plan.stop = plan.write_end + WRITE_TAIL
+    return plan
+
+
+def read_plan():
+    """Read burst with its preamble on the DRAM's own phase, once the gate serializer runs."""
+    plan = Plan(write_words=0, read_bits=READ_BITS, read_start=T_START + DRAM_PHASE + READ_LEAD_UI * UI, stop=0.0)
     plan.stop = plan.read_end + TAIL
     return plan
 
@@ -461,8 +526,8 @@ def read_levels(header, netlist, folder, pu_code):
     return float(low[1]), float(high[1])
 
 
-def choose_codes(header, netlist, folder, vdd, plan, sweep=True):
-    """Codes from short block runs at this corner; without sweep, all but the delay code."""
+def choose_codes(header, netlist, folder, vdd, plan):
+    """ZQ, reference and strobe timing from short block runs, for review runs at a code of their own."""
     folder = Path(folder)
     text = header.read_text()
     netlists = [netlist] + levels_of_spice()
@@ -485,47 +550,103 @@ def choose_codes(header, netlist, folder, vdd, plan, sweep=True):
     timing = front_end(header, netlist, folder / "probe", codes.pu, vdd)
     report("strobe probe", **timing)
     codes.notes = {"timing": timing, "calibration": calibration, "low_v": low, "high_v": high}
-    if not sweep:
-        return codes
-
-    # delay: strobe edge at the bit centre, from the earliest edge that can serve
-    # Nine lines with tied codes place the code roughly, then the line steps through the codes
-    # around it, which costs a sixth of stepping through all 256.
-    coarse = delay.sweep(text, netlists, folder / "delay", COARSE_CODES)
-    table = dict(zip(range(256), np.interp(range(256), list(coarse), list(coarse.values()))))
-    rough = pick_delay(table, timing["pad_to_strobe_s"])
-    window = list(range(max(0, rough - FINE_SPAN), min(255, rough + FINE_SPAN) + 1))
-    delays = coarse | delay.sweep(text, netlists, folder / "delay_fine", window)
-    codes.delay = pick_delay(delays, timing["pad_to_strobe_s"])
-    report("delay", code=codes.delay, line_s=delays[codes.delay] - delays[0])
-
-    # gate: open mid static preamble, close mid postamble
-    latency = timing["serializer_latency_s"]
-    open_at = plan.read_start + timing["source_to_rx_s"] + 0.5e-9
-    close_at = plan.read_end + 0.5e-9 + timing["source_to_rx_s"] + 0.5e-9
-    codes.gate_on = int(round((open_at - latency - T_START) / UI))
-    codes.gate_off = int(round((close_at - latency - T_START) / UI))
-    report("gate", on_slot=codes.gate_on, off_slot=codes.gate_off)
     return codes
 
 
-def pick_delay(delays, pad_to_strobe):
-    """Smallest code whose strobe lands a quarter strobe period (one half UI) past a data edge."""
-    base = delays[0]
-    best, best_error = None, None
-    for target in (0.25e-9, 0.75e-9, 1.25e-9, 1.75e-9):
-        wanted = target - pad_to_strobe
-        if wanted < 0:
-            continue
-        for code, value in sorted(delays.items()):
-            error = abs(value - base - wanted)
-            if best_error is None or error < best_error:
-                best, best_error = code, error
-        if best_error is not None and best_error < 30e-12:
-            return best
-    if best is None:
-        raise spice.SimulationError("no delay code puts the strobe at a bit centre")
-    return best
+# block runs of the lane beyond the model's
+
+def receiver_load(header, netlist, folder):
+    """Capacitance at DQ of the idle receiver: the pad-to-slicer wire and both slicers' inputs.
+
+    With the gate closed one phase rests low and one high, so one slicer is held in reset and
+    the other evaluating, as in the model's pulse runs.
+    """
+    deck = (f"* Mulstro receiver input load\n.include {header}\n.include {netlist}\n"
+            "vdd vdd 0 {vdd}\nvin dq 0 dc {0.75 * vddq} ac 1\nvref ref 0 {0.75 * vddq}\n"
+            "vlow low 0 0\nvhigh high 0 {vdd}\n"
+            "xeven dq ref low even_q even_qb vdd 0 slicer\nxodd dq ref high odd_q odd_qb vdd 0 slicer\n"
+            ".control\nset num_threads=1\nac lin 1 1e8 1e8\n"
+            "let slicers = -imag(i(vin)) / (2 * pi * 1e8)\nprint slicers\n.endc\n.end\n")
+    found = spice.measures(spice.run(deck, folder, timeout=PROBE_TIMEOUT))
+    if "slicers" not in found or not 1e-15 < found["slicers"] < 100e-15:
+        raise spice.SimulationError("receiver load: the AC run printed no slicer input capacitance")
+    return RECEIVER_WIRE + found["slicers"]
+
+
+def gate_latency(header, netlist, folder, vdd):
+    """Time from a gate word's slot to the gate enable's rise, through the gate serializer."""
+    slot = 24
+    plan = Plan(write_words=0, read_bits=0, read_start=0.0, stop=T_START + 4e-9 * 6)
+    probe = Codes(gate_on=slot, gate_off=slot + 8)
+    lines = deck_head("Mulstro gate serializer latency", header, netlist, channel_file_in(folder))
+    lines += clock_lines(vdd, [])
+    lines.append(word_sources("g", gate_words(probe, 8), vdd))
+    lines.append("xgser g0 g1 g2 g3 g4 g5 g6 g7 clk250 clk500 clk1g gate_en vdd_gate 0 serializer\n")
+    lines.append(deck_tail(plan, "v(gate_en)"))
+    spice.run("".join(lines), folder, timeout=PROBE_TIMEOUT)
+    waves = read_waves(Path(folder) / "waves.txt")
+    enable = crossings(waves["time"], waves["v(gate_en)"], vdd / 2)
+    if len(enable) != 1:
+        raise spice.SimulationError(f"gate serializer: the enable rose {len(enable)} times for one window")
+    return float(enable[0] - (T_START + slot * UI))
+
+
+def gate_codes(plan, source_to_rx, latency):
+    """Gate slots that open mid static preamble and close mid postamble, at the DQS receiver's output."""
+    open_at = plan.read_start + source_to_rx + 0.5e-9
+    close_at = plan.read_end + 1.0e-9 + source_to_rx
+    return int(round((open_at - latency - T_START) / UI)), int(round((close_at - latency - T_START) / UI))
+
+
+def reference_codes(receiver, sampling_code, folder):
+    """Taps from the logic's reference search in Icarus, each slicer on the model's read at its own phase.
+
+    The thresholds are the taps of this corner plus the slicer's offset from its block run, the
+    same after a 0 and after a 1, and the read is one PRBS7 period after one period of settling.
+    """
+    parameters = receiver.parameters
+    bits = measure.prbs7(2 * vref.PERIOD, seed=READ_SEED)
+    neighbours = receiver.neighbour_bits(len(bits))
+    t0, ui = receiver.data_start(0.0), parameters["ui_s"]
+    found = []
+    for slicer, (name, when) in enumerate(zip("ab", receiver.sampling_times(sampling_code))):
+        phase = (when - t0) % ui
+        levels = receiver.response.voltage(t0 + phase + ui * np.arange(len(bits)), bits, t0, neighbours)
+        table = [float(tap + receiver.offsets[slicer]) for tap in parameters["vref_v"]]
+        result = vref.search(Path(folder) / name, levels[vref.PERIOD:], bits[vref.PERIOD:],
+                             {"a": (table, table), "b": (table, table)})
+        found.append(result[name]["code"])
+    report("reference search", phase_code=sampling_code, code_a=found[0], code_b=found[1])
+    return found
+
+
+def model_codes(corner, header, netlist, folder, vdd):
+    """Block runs, then the training on the model from the logic's reset code."""
+    folder = Path(folder)
+    path = strobe.measure(header, netlist, folder / "strobe", vdd, 0)
+    values = parameters.generate(corner, header, netlist, folder, log=lambda text: print(text, file=sys.stderr, flush=True), path=path)
+    parameters.save(values, folder / "parameters.json")
+    trained = model_figures.train(values, start=0,
+                                  references=lambda receiver, code: reference_codes(receiver, code, folder / "search"))
+    codes = Codes(pu=trained["pu"], pd=trained["pd"], vref_a=trained["vref_a"], vref_b=trained["vref_b"],
+                  delay=trained["delay"])
+    report("training on the model", delay=codes.delay, vref_a=codes.vref_a, vref_b=codes.vref_b,
+           kept_low=trained["kept"][0], kept_high=trained["kept"][1], settle_ui=trained["settle_ui"])
+    source_to_rx = values["pad_delay_s"] - values["dq_minus_dqs_s"] + path["pad_to_rx_s"]
+    codes.notes = {"source_to_rx_s": source_to_rx, "trained": trained}
+    return values, codes
+
+
+def model_eye_figures(values, codes, read, lane):
+    """The model's eye at the slicer input for the lane's read bits and neighbours, against the same tap."""
+    threshold = float(values["vref_v"][codes.vref_a])
+    bits = list(read.sent_read)
+    opening = model_figures.model_eye(values, bits, threshold=threshold,
+                                      neighbours=neighbour_read_bits(read.plan))
+    height, width = 1e3 * opening["height_v"], opening["width_ui"]
+    return {"model_eye_height_mv": height, "model_eye_width_ui": width,
+            "eye_height_error_pct": 100 * abs(height - lane["read_eye_height_mv"]) / lane["read_eye_height_mv"],
+            "eye_width_error_pct": 100 * abs(width - lane["read_eye_width_ui"]) / lane["read_eye_width_ui"]}
 
 
 def report(step, **values):
@@ -549,6 +670,11 @@ def hand_netlist(folder):
     return path
 
 
+def cpu_seconds():
+    now = os.times()
+    return now.user + now.system + now.children_user + now.children_system
+
+
 def main():
     parser = argparse.ArgumentParser(description="Mulstro transistor lane at one corner")
     parser.add_argument("--corner", default=setting("corner", "tt"))
@@ -564,21 +690,34 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]) if "SIGNOFF_NETLIST" in os.environ else hand_netlist(folder)
 
     try:
-        plan = lane_plan()
-        codes = choose_codes(header, netlist, folder / "blocks", vdd, plan)
+        # codes from the training on the model, gate slots from the block runs
+        values, codes = model_codes(args.corner, header, netlist, folder / "blocks", vdd)
+        latency = gate_latency(header, netlist, folder / "blocks" / "gate", vdd)
+        codes.gate_on, codes.gate_off = gate_codes(read_plan(), codes.notes["source_to_rx_s"], latency)
+        report("gate", on_slot=codes.gate_on, off_slot=codes.gate_off, serializer_ns=latency * 1e9,
+               source_to_rx_ns=codes.notes["source_to_rx_s"] * 1e9)
+        load = receiver_load(header, netlist, folder / "blocks" / "receiver_load")
+        report("receiver load", ff=load * 1e15)
+        blocks_cpu = cpu_seconds()
 
-        # the whole lane: write burst then read burst on one wire
-        report("lane", stop_ns=plan.stop * 1e9)
-        deck, waves = run_lane(header, netlist, folder / "lane", codes, vdd, plan)
-        result = figures(deck, waves, vdd, vddq)
-    except (spice.SimulationError, ValueError) as error:
+        # the transistor lane: write burst and read burst on one wire
+        report("lane", write_stop_ns=write_plan().stop * 1e9, read_stop_ns=read_plan().stop * 1e9)
+        write, write_waves, read, read_waves = run_lane(header, netlist, folder / "lane", codes, vdd, load)
+        result = figures(write, write_waves, read, read_waves, vdd, vddq)
+        result.update(model_eye_figures(values, codes, read, result))
+    except (spice.SimulationError, parameters.ParameterError, vref.BenchError, ValueError,
+            FileNotFoundError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
 
-    # figures for signoff, codes for the record
+    # figures for signoff, codes and CPU time for the record
     for name, value in {"pu_code": codes.pu, "pd_code": codes.pd, "vref_code_a": codes.vref_a,
-                        "vref_code_b": codes.vref_b, "delay_code": codes.delay}.items():
+                        "vref_code_b": codes.vref_b, "delay_code": codes.delay, "gate_on_slot": codes.gate_on,
+                        "gate_off_slot": codes.gate_off}.items():
         print(f"{name} = {value}")
+    result["receiver_load_ff"] = load * 1e15
+    result["cpu_s_blocks"] = blocks_cpu
+    result["cpu_s"] = cpu_seconds()
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -134,8 +134,8 @@ def main():
     netlists = [netlist] + lane.levels_of_spice()
 
     # codes and strobe timing from the same block runs as the lane
-    plan = lane.lane_plan()
-    codes = lane.choose_codes(header, netlist, folder / "blocks", vdd, plan, sweep=False)
+    plan = lane.read_plan()
+    codes = lane.choose_codes(header, netlist, folder / "blocks", vdd, plan)
     timing = codes.notes["timing"]
     # one short sweep per code, since a sweep steps through every code between its lowest and highest
     delays = {}

@@ -122,6 +122,7 @@ def deck(header_text, netlist_path, code, vdd, channel_file):
               "xodd dq_low ref strobe_b odd_q odd_qb vdd 0 slicer",
               "xdeseven even_q strobe_b clk500 clk250 e3 e2 e1 e0 vdd 0 deser4",
               "xdesodd odd_q strobe clk500 clk250 o3 o2 o1 o0 vdd 0 deser4",
+              "xdqbe even_qb 0 cparasitic C=12f", "xdqbo odd_qb 0 cparasitic C=12f",
               "xwst strobe 0 cparasitic C=12f", "xwsb strobe_b 0 cparasitic C=12f"]
 
     lines += [".options reltol=2e-3 klu", ".control", "set num_threads=1", "set wr_singlescale",
@@ -195,6 +196,14 @@ def figures(waves, vdd, first_rise):
         "swing_low_v_complement": complement["low_v"], "swing_high_v_complement": complement["high_v"],
         "strobe_period_s": strobe["period_s"],
     }
+    # DQS receiver output against the pads, ahead of the gate
+    rx = crossings(t, waves["v(xpath.rx_out)"], vdd / 2)
+    rx = rx[rx > pad[0]]
+    count = min(len(rx), len(pad), CYCLES)
+    if count <= SETTLED:
+        raise ValueError(f"the DQS receiver output rose {len(rx)} times after the first pad crossing")
+    result["pad_to_rx_s"] = float(np.mean(rx[SETTLED:count] - pad[SETTLED:count]))
+
     result["swing_low_v"] = max(strobe["low_v"], complement["low_v"])
     result["swing_high_v"] = min(strobe["high_v"], complement["high_v"])
 

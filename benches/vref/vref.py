@@ -434,6 +434,8 @@ def threshold_deck(header, netlist, vdd):
             f"* deser4 input on q",
             f"xloadp{name} load{name} q{name} vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
             f"xloadn{name} load{name} q{name} 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+            f"* the receiver's dummy load on qb",
+            f"xdummy{name} qb{name} 0 cparasitic C=12f",
         ]
     return lines
 

@@ -143,15 +143,50 @@ def read_latency(receiver, sampling_code, logic_s=None):
     return word + logic_s, parts
 
 
-def model_eye(parameters, bits=None):
+def model_eye(parameters, bits=None, threshold=None, neighbours=None):
     """The model's own PRBS7 read eye at the slicer input, noise and jitter off, by the lane's eye code."""
     bits = bits or measure.prbs7(144, seed=0x35)
+    if threshold is None:
+        threshold = (parameters["high_v"] + parameters["low_v"]) / 2
     ui = parameters["ui_s"]
     t = np.arange(0, len(bits) * ui, 2e-12)
-    v = eye.waveform(parameters, bits, t)
+    v = eye.waveform(parameters, bits, t, neighbour_bits=neighbours)
     span = (t >= 2 * ui) & (t <= (len(bits) - 2) * ui)
-    return measure.eye(t[span], v[span], ui, t[span][0], threshold=(parameters["high_v"] + parameters["low_v"]) / 2,
-                       bits=bits[2:])
+    return measure.eye(t[span], v[span], ui, t[span][0], threshold=threshold, bits=bits[2:])
+
+
+def final_training(receiver, statistical, training, references=None):
+    """References trained at a deskew's sampling code, then the final locks again on those references.
+
+    references, where given, maps (receiver, sampling code) to the two taps in place of the
+    model's own reference training.
+    """
+    if references is None:
+        vref_codes = train_references(receiver, statistical, training.sampling_code)
+    else:
+        vref_codes = tuple(references(receiver, training.sampling_code))
+    sampler = BatchSampler(receiver, vref_codes=vref_codes, seed=2)
+    loop = aligner.Loop(sampler, 0, RISING)
+    finals = [loop.lock(int(round(lock.mean)), lock.final_kind) for lock in training.locks[-2:]]
+    if any(lock.mean is None for lock in finals):
+        raise ValueError("a final lock on the trained references timed out")
+    sampling_code = int(np.floor((finals[0].mean + finals[1].mean) / 2 + 0.5))
+    return vref_codes, sampling_code, finals
+
+
+def train(parameters, start=0, references=None):
+    """Codes that the training leaves from one start code with no DQ skew, as the lane uses them."""
+    receiver = Receiver(parameters, seed=1)
+    sampler = BatchSampler(receiver, vref_codes=(MIDDLE_VREF, MIDDLE_VREF), seed=1)
+    training = aligner.train(sampler, start)
+    if training.error:
+        raise ValueError(f"the deskew from code {start} failed: {training.error}")
+    vref_codes, sampling_code, finals = final_training(receiver, eye.statistical_eye(parameters), training,
+                                                       references)
+    return {"delay": sampling_code, "vref_a": vref_codes[0], "vref_b": vref_codes[1],
+            "first_sampling_code": training.sampling_code,
+            "kept": (finals[0].mean, finals[1].mean), "settle_ui": training.settle_ui,
+            "pu": parameters["pu_code"], "pd": parameters["pd_code"]}
 
 
 def run(parameters, log=print, logic_latency_s=None):
@@ -177,11 +212,7 @@ def run(parameters, log=print, logic_latency_s=None):
     if typical.error:
         typical = next(run for run in first["runs"].values() if not run.error)
     statistical = eye.statistical_eye(parameters)
-    vref_codes = train_references(receiver, statistical, typical.sampling_code)
-    sampler = BatchSampler(receiver, vref_codes=vref_codes, seed=2)
-    loop = aligner.Loop(sampler, 0, RISING)
-    finals = [loop.lock(int(round(lock.mean)), lock.final_kind) for lock in typical.locks[-2:]]
-    sampling_code = int(np.floor((finals[0].mean + finals[1].mean) / 2 + 0.5))
+    vref_codes, sampling_code, finals = final_training(receiver, statistical, typical)
     kept = (finals[0].mean, finals[1].mean)
     log(f"references: codes {vref_codes}, sampling code {sampling_code}, kept edges {kept}")
 

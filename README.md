@@ -87,13 +87,27 @@ Read energy per supply over the read burst (pJ/bit, schematic, `lane` in the CI 
 | vdd_dqs (VDD) | DQS receiver and gate | DQS, one eighth | 0.175 | 0.130 | 0.234 |
 | vddq_dqs (VDDQ) | DQS pair termination | DQS, one eighth | 7.114 | 6.415 | 7.827 |
 
-The lane's codes come from block runs that the lane script makes at its corner before the deck:
-the ZQ codes from the logic's own ZQ state machine (`rtl/zq_cal.sv` in Icarus) on the
-comparator and replica legs of that corner, the reference code from the read levels and the
-ladder's taps, and the delay and gate codes from a strobe probe and a delay sweep. The delay
-and reference codes do not yet come from the logic trained on the model, and the lane and model
-benches are still two scripts, so the model-against-transistor rows are not measured; both wait
-in `signoff/pending`.
+The lane bench runs the model's block runs at its corner, trains on the model, and only then
+runs the transistor decks with the codes that the training left. The ZQ codes come from the
+logic's ZQ state machine (`rtl/zq_cal.sv` in Icarus) on the comparator and replica legs of that
+corner. The delay code is the sampling code that the model's aligner (`mulstro/model/aligner.py`,
+which follows the logic's step, lock and midpoint rules and cycle latency) leaves from the
+logic's reset code 0, after the final locks on the trained references. The reference taps come
+from the logic's reference search (`rtl/vref_search.sv` in Icarus), run on the model's
+read at each slicer's own sampling phase against the taps and slicer offset of that corner. The
+gate slots are placed from block-run timing, to open in the middle of the static preamble and
+close in the middle of the postamble at the DQS receiver's output; they do not come from the
+logic's gate training, which is listed in `signoff/pending` (`lane-codes`).
+
+The lane runs its write burst and its read burst as two decks side by side. The write deck
+holds the clocks, the write serializer, the driver, the channel with both neighbours and the
+terminating DRAM; the receiver, idle with its gate closed, takes part only through its load on
+the pad (the 15 fF pad-to-slicer wire and both slicers' inputs, from an AC run at the corner).
+The read deck holds every transistor of the slice: the write serializer with its clocks gated,
+the driver's legs as termination, the gate serializer, the receiver and the DQS pair's
+termination. The model-against-transistor rows compare the lane's read eye at the slicer input
+with the model's eye for the same bits, neighbours and tap, both measured by the lane's eye code
+(noise and jitter off in the model).
 
 ## Sign-off
 

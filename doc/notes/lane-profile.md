@@ -23,3 +23,25 @@ The cost is device evaluations times iterations. The time step is set by the 1 G
 ## Fix
 
 The deck was shortened to what the rows need: 128 write bits and 128 read bits (16 words each way), a 4 ns turn-around instead of 6 ns and a 4 ns tail, 142 ns in all (9% less). The block runs that pick the lane's codes were the other half of the bench's cost (about 23 minutes at tt on the loaded machine, most of it the delay sweep of 58 codes in four sessions) and move to one ngspice session per block. The deck itself stays above the 15-minute aim, because no transistor of the data path is removed; see the README for the CPU time of each bench in the CI run.
+
+## Second cut: write and read as two decks
+
+The first cut left the deck at about 36 CPU minutes a corner in CI, because every transistor of
+the receiver (1,818 of the 2,568) was evaluated at every iteration of the write burst too, where
+it only loads the pad. The lane now runs two decks side by side. The write deck holds the
+clocks, the write serializer, the driver, the channel and the DRAM, with the idle receiver's pad
+load (wire and both slicers' inputs, 25.8 fF at tt from an AC run) as a kit capacitor. The read
+deck holds the whole slice and starts its preamble 4 ns after the clocks, since it no longer
+waits for a write. At tt, run by hand through `signoff sim` with three model runs beside it on
+this machine:
+
+| Deck | Simulated | Time points | Iterations | Device load | CPU |
+|---|---|---|---|---|---|
+| Write | 73 ns | 5,794 | 20,702 | 135 s, 6.5 ms an iteration | 166 s |
+| Read (16 UI lead) | 80 ns | 8,427 | 34,706 | 1,133 s, 32.6 ms an iteration | 1,339 s |
+
+The read deck still costs more than the 15 minutes that the budget allows, because nothing of
+the read path can leave it: the two reference selectors, the delay-line pair and the DQS pair's
+termination are static during the burst but are evaluated at every iteration. The lead before
+the read was then cut from 16 UI to 8 UI. The CPU time of each deck in the CI run is in the
+README.
