@@ -285,8 +285,9 @@ Minor findings, each with its state:
 - Sizes without reasons: the slicer's and predriver's sizes now carry reasons in their
   schematics, and the phase inverters are replaced by ``strobe_phases``, whose sizes carry
   reasons.
-- The slicer's qb is still unloaded while q drives the deser4; it waits in
-  ``review-minor-qb``.
+- The slicer's qb now carries a dummy load of 12 fF in the receiver, the strobe bench and the
+  reference bench's threshold deck, near the middle of the deser4 input's 6.5 to 18.6 fF on q
+  (an ac run at tt with its slot gates off and with one on).
 - The energy window started at the DRAM's launch; it now starts at the pad (the channel's delay
   is added).
 - The slicer and deser4 figures at ss come from ideal clocks in ``benches/rx/overdrive.py``, as
@@ -316,10 +317,16 @@ Review of the changed plan
        lock's dither; ties decided by the even slicer on both edges left the duty-cycle error to
        the odd slicer.
      - serious
-     - Final locks around the predicted code, their midpoint as the sampling code, a lock is the
-       mean of its dither over 16 votes, ties split between the slicers by edge kind.
-     - Model bench: ``aligner_centre_error_steps`` at every corner. Logic bench: "sampling code
-       at bit centre" and "retrain without drift".
+     - Final locks around the predicted code, a lock is the mean of its dither over 16 votes,
+       ties split between the slicers by edge kind. Each final lock settles on one slicer's
+       crossing, so the midpoint kept half of the data's rise-fall skew at the middle tap (up to
+       2.2 codes at ff). Both final edges are now locked again with the ties handed to the other
+       slicer, and the sampling code is the mean of the four locks; the kept edges stay the
+       first pair, and a retrain applies the stored difference between the pairs
+       (``doc/notes/model-p1-centre.md``).
+     - Model bench: ``aligner_centre_error_steps`` at every corner (0.13, 0.33 and 0.61 steps at
+       tt, ss and ff in the runs of that note, from 1.13, 0.67 and 2.39). Logic bench: "sampling
+       code at bit centre" and "retrain without drift".
    * - P2
      - A kept edge at 253 at ff reached 255 after a +3-step drift.
      - serious

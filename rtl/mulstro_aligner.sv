@@ -12,6 +12,7 @@ module mulstro_aligner (
   input  logic       run_i,
   input  logic       retrain_i,
   input  logic       falling_i,
+  input  logic       swap_i,
   input  logic [7:0] preset_i,
   input  logic [3:0] rx_even_i,
   input  logic [3:0] rx_odd_i,
@@ -93,6 +94,7 @@ module mulstro_aligner (
   end
 
   // majority vote, ties to the even slicer on rising data edges and the odd one on falling
+  // swap_i hands each tie to the other slicer, for the second lock on a final edge.
   always_comb begin
     up   = 1'b0;
     down = 1'b0;
@@ -100,7 +102,7 @@ module mulstro_aligner (
       up = 1'b1;
     end else if (early < 5'd8) begin
       down = 1'b1;
-    end else if (!falling) begin
+    end else if (falling == swap_i) begin
       up   = early_even > 4'd4;
       down = early_even < 4'd4;
     end else begin

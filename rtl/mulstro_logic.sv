@@ -88,7 +88,7 @@ module mulstro_logic #(
   logic [NumDq-1:0][7:0]  preset, aligner_code;
   logic [NumDq-1:0][8:0]  mean_half, retrain_half;
   logic [NumDq-1:0][2:0]  edges;
-  logic burst_n, run, retrain_mode;
+  logic burst_n, run, retrain_mode, swap;
 
   // reference search
   logic vref_start, vref_search, vref_valid;
@@ -177,6 +177,7 @@ module mulstro_logic #(
     .run_o          (run),
     .retrain_mode_o (retrain_mode),
     .falling_o      (falling),
+    .swap_o         (swap),
     .preset_o       (preset),
     .done_i         (aligner_done),
     .mean_half_i    (mean_half),
@@ -265,6 +266,7 @@ module mulstro_logic #(
       .run_i      (run),
       .retrain_i  (retrain_mode),
       .falling_i  (falling[i]),
+      .swap_i     (swap),
       .preset_i   (preset[i]),
       .rx_even_i  (rx_even_i[i]),
       .rx_odd_i   (rx_odd_i[i]),

@@ -48,6 +48,7 @@ module mulstro_sequencer #(
   output logic                        run_o,
   output logic                        retrain_mode_o,
   output logic [NumDq-1:0]            falling_o,
+  output logic                        swap_o,
   output logic [NumDq-1:0][7:0]       preset_o,
   input  logic [NumDq-1:0]            done_i,
   input  logic [NumDq-1:0][8:0]       mean_half_i,
@@ -116,11 +117,11 @@ module mulstro_sequencer #(
   typedef enum logic [4:0] {
     Idle, ZqRun, GateProbe, GateCheck, LockSetup, LockBurst, LockCheck, Predict, SampleSet,
     CaptureBurst, CapturePick, SlipBurst, SlipCheck, VerifyBurst, VerifyCheck, VrefStart,
-    VrefBurst, VrefCheck, RetrainSetup, RetrainBurst, RetrainCheck, BurstWait
+    VrefBurst, VrefCheck, RetrainSetup, RetrainBurst, RetrainCheck, BurstWait, CentreSet
   } state_e;
 
-  // lock being run: first, second, final on edge A, final on edge B
-  typedef enum logic [1:0] {LockFirst, LockSecond, LockEdgeA, LockEdgeB} lock_e;
+  // lock being run: first, second, final on edge A and B, then A and B with swapped ties
+  typedef enum logic [2:0] {LockFirst, LockSecond, LockEdgeA, LockEdgeB, LockSwapA, LockSwapB} lock_e;
 
   state_e state_q, state_d, resume_q, resume_d;
   lock_e  lock_q, lock_d;
@@ -137,7 +138,7 @@ module mulstro_sequencer #(
   logic [4:0]  latency_q, latency_d;
   logic [6:0]  flags_q, flags_d;
   logic        busy_q, busy_d, trained_q, trained_d;
-  logic        burst_nq, burst_nd, run_q, run_d, retrain_q, retrain_d, edge_q, edge_d;
+  logic        burst_nq, burst_nd, run_q, run_d, retrain_q, retrain_d, edge_q, edge_d, swap_q, swap_d;
   logic        count_en_q, count_en_d, count_clear_q, count_clear_d, pick_q, pick_d;
   logic        slip_clear_q, slip_clear_d, slip_train_q, slip_train_d;
   logic        vref_start_q, vref_start_d, vref_search_q, vref_search_d;
@@ -147,7 +148,8 @@ module mulstro_sequencer #(
   logic [NumDq-1:0]       timeout_q, timeout_d, range_q, range_d, end_q, end_d, settled_q, settled_d;
   logic [NumDq-1:0][7:0]  preset_q, preset_d;
   logic [NumDq-1:0][8:0]  first_q, first_d, second_q, second_d, spacing_q, spacing_d;
-  logic [NumDq-1:0][8:0]  edge_a_q, edge_a_d, edge_b_q, edge_b_d;
+  logic [NumDq-1:0][8:0]  edge_a_q, edge_a_d, edge_b_q, edge_b_d, swap_a_q, swap_a_d, swap_b_q, swap_b_d;
+  logic [NumDq-1:0][10:0] split_q, split_d;
   logic [NumDq-1:0]       kind_a_q, kind_a_d, kind_b_q, kind_b_d;
   logic [NumDq-1:0][1:0]  word_delay_q, word_delay_d;
 
@@ -167,6 +169,17 @@ module mulstro_sequencer #(
     logic [9:0] rounded;
     rounded = (half + 10'd1) >> 1;
     return rounded > 10'd255 ? 8'd255 : rounded[7:0];
+  endfunction
+
+  // sampling code from the kept edges and the swapped locks' split, all in half codes
+  function automatic logic [7:0] centre_code(logic [8:0] low, logic [8:0] high, logic [10:0] split);
+    logic signed [12:0] edges, total;
+    edges = 13'(low) + 13'(high);
+    total = (13'sd2 * edges + 13'($signed(split)) + 13'sd4) >>> 3;
+    if (total < 13'sd0) begin
+      return 8'd0;
+    end
+    return total > 13'sd255 ? 8'd255 : total[7:0];
   endfunction
 
   function automatic logic [7:0] toward_middle(logic [8:0] half);
@@ -202,6 +215,7 @@ module mulstro_sequencer #(
     run_d            = run_q;
     retrain_d        = retrain_q;
     edge_d           = edge_q;
+    swap_d           = swap_q;
     count_en_d       = count_en_q;
     count_clear_d    = 1'b0;
     pick_d           = 1'b0;
@@ -224,6 +238,9 @@ module mulstro_sequencer #(
     spacing_d        = spacing_q;
     edge_a_d         = edge_a_q;
     edge_b_d         = edge_b_q;
+    swap_a_d         = swap_a_q;
+    swap_b_d         = swap_b_q;
+    split_d          = split_q;
     kind_a_d         = kind_a_q;
     kind_b_d         = kind_b_q;
     word_delay_d     = word_delay_q;
@@ -332,7 +349,7 @@ module mulstro_sequencer #(
               preset_d[i]  = toward_middle(first_q[i]);
               falling_d[i] = ~kind_a_q[i];
             end
-            LockEdgeA: begin
+            LockEdgeA, LockSwapA: begin
               preset_d[i]  = half_to_code({1'b0, edge_a_q[i]});
               falling_d[i] = kind_a_q[i];
             end
@@ -342,6 +359,7 @@ module mulstro_sequencer #(
             end
           endcase
         end
+        swap_d    = lock_q == LockSwapA || lock_q == LockSwapB;
         load_nd   = '0;
         run_d     = 1'b1;
         retrain_d = 1'b0;
@@ -388,8 +406,20 @@ module mulstro_sequencer #(
                   range_d[i] = 1'b1;
                 end
               end
-              default: begin
+              LockEdgeB: begin
                 edge_b_d[i] = mean_half_i[i];
+                if (falling_i[i] != kind_b_q[i]) begin
+                  range_d[i] = 1'b1;
+                end
+              end
+              LockSwapA: begin
+                swap_a_d[i] = mean_half_i[i];
+                if (falling_i[i] != kind_a_q[i]) begin
+                  range_d[i] = 1'b1;
+                end
+              end
+              default: begin
+                swap_b_d[i] = mean_half_i[i];
                 if (falling_i[i] != kind_b_q[i]) begin
                   range_d[i] = 1'b1;
                 end
@@ -410,7 +440,14 @@ module mulstro_sequencer #(
               state_d = LockSetup;
             end
             default: begin
-              state_d = SampleSet;
+              if (lock_q == LockSwapA) begin
+                lock_d  = LockSwapB;
+                state_d = LockSetup;
+              end else if (lock_q == LockEdgeB) begin
+                state_d = SampleSet;
+              end else begin
+                state_d = CentreSet;
+              end
             end
           endcase
         end
@@ -473,18 +510,30 @@ module mulstro_sequencer #(
           lock_d  = LockEdgeA;
           state_d = LockSetup;
         end else begin
-          // set the sampling code to the midpoint of the two kept edges
+          // keep the two edges, then lock each again with ties to the other slicer
           for (int i = 0; i < NumDq; i++) begin
-            preset_d[i] = half_to_code((10'(edge_a_q[i]) + 10'(edge_b_q[i])) >> 1);
             if (edge_a_q[i] < LowHalf || edge_b_q[i] > HighHalf) begin
               range_d[i] = 1'b1;
             end
           end
-          load_nd       = '0;
-          flags_d[2]    = (range_d | timeout_q) != '0;
-          count_clear_d = 1'b1;
-          state_d       = CaptureBurst;
+          lock_d  = LockSwapA;
+          state_d = LockSetup;
         end
+      end
+
+      // Set the sampling code to the mean of all four final locks. A tie rule holds each lock on
+      // one slicer's crossing, so the kept pair alone would leave half the data's rise-fall skew
+      // between the slicers in the code, about two steps at the fast corner.
+      CentreSet: begin
+        for (int i = 0; i < NumDq; i++) begin
+          split_d[i]  = 11'(swap_a_q[i]) + 11'(swap_b_q[i]) - 11'(edge_a_q[i]) - 11'(edge_b_q[i]);
+          preset_d[i] = centre_code(edge_a_q[i], edge_b_q[i], split_d[i]);
+        end
+        swap_d        = 1'b0;
+        load_nd       = '0;
+        flags_d[2]    = (range_q | timeout_q) != '0;
+        count_clear_d = 1'b1;
+        state_d       = CaptureBurst;
       end
 
       // classify each deser4 output's change on PRBS at the final code
@@ -593,6 +642,7 @@ module mulstro_sequencer #(
         load_nd   = '0;
         run_d     = 1'b1;
         retrain_d = 1'b1;
+        swap_d    = 1'b0;
         state_d   = RetrainBurst;
       end
 
@@ -628,8 +678,8 @@ module mulstro_sequencer #(
             end else begin
               edge_a_d[i] = retrain_half_i[i];
             end
-            preset_d[i] = half_to_code((10'(edge_q ? edge_a_q[i] : retrain_half_i[i]) +
-                                        10'(edge_q ? retrain_half_i[i] : edge_b_q[i])) >> 1);
+            preset_d[i] = centre_code(edge_q ? edge_a_q[i] : retrain_half_i[i],
+                                      edge_q ? retrain_half_i[i] : edge_b_q[i], split_q[i]);
           end
           load_nd = '0;
           edge_d  = ~edge_q;
@@ -682,6 +732,7 @@ module mulstro_sequencer #(
       run_q            <= 1'b0;
       retrain_q        <= 1'b0;
       edge_q           <= 1'b0;
+      swap_q           <= 1'b0;
       count_en_q       <= 1'b0;
       count_clear_q    <= 1'b0;
       pick_q           <= 1'b0;
@@ -704,6 +755,9 @@ module mulstro_sequencer #(
       spacing_q        <= '0;
       edge_a_q         <= '0;
       edge_b_q         <= '0;
+      swap_a_q         <= '0;
+      swap_b_q         <= '0;
+      split_q          <= '0;
       kind_a_q         <= '0;
       kind_b_q         <= '0;
       word_delay_q     <= '0;
@@ -731,6 +785,7 @@ module mulstro_sequencer #(
       run_q            <= run_d;
       retrain_q        <= retrain_d;
       edge_q           <= edge_d;
+      swap_q           <= swap_d;
       count_en_q       <= count_en_d;
       count_clear_q    <= count_clear_d;
       pick_q           <= pick_d;
@@ -753,6 +808,9 @@ module mulstro_sequencer #(
       spacing_q        <= spacing_d;
       edge_a_q         <= edge_a_d;
       edge_b_q         <= edge_b_d;
+      swap_a_q         <= swap_a_d;
+      swap_b_q         <= swap_b_d;
+      split_q          <= split_d;
       kind_a_q         <= kind_a_d;
       kind_b_q         <= kind_b_d;
       word_delay_q     <= word_delay_d;
@@ -770,6 +828,7 @@ module mulstro_sequencer #(
   assign run_o           = run_q;
   assign retrain_mode_o  = retrain_q;
   assign falling_o       = falling_q;
+  assign swap_o          = swap_q;
   assign preset_o        = preset_q;
   assign count_en_o      = count_en_q;
   assign count_clear_o   = count_clear_q;

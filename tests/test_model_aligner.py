@@ -31,6 +31,25 @@ class EdgeSampler:
         return [even, 1 - even]
 
 
+class ApartSampler(EdgeSampler):
+    """EdgeSampler whose odd slicer crosses rising_apart codes later on rising edges, falling_apart on falling."""
+
+    def __init__(self, rising, spacing, rising_apart, falling_apart, width=0.0, seed=3):
+        super().__init__(rising, spacing, width, seed)
+        self.apart = (rising_apart, falling_apart)
+
+    def odd_level(self, code):
+        position = (code - self.rising + 0.5) % (2 * self.spacing)
+        if position < self.spacing:
+            return 1.0 if position >= self.apart[0] else 0.0
+        return 0.0 if position >= self.spacing + self.apart[1] else 1.0
+
+    def capture(self, code, cycle):
+        even = (self.random.random(4) < self.level(code)).astype(int)
+        odd = (self.random.random(4) >= self.odd_level(code)).astype(int)
+        return [even, odd]
+
+
 def test_vote_counts_early_and_late_by_edge_kind():
     zeros, ones = np.zeros(8, int), np.ones(8, int)
     assert aligner.vote((zeros, ones), RISING) == 1
@@ -51,6 +70,10 @@ def test_tied_vote_follows_the_even_slicer_on_rising_and_the_odd_on_falling():
     assert aligner.vote((even, odd), FALLING) == 1
     swapped = (np.array([1, 1, 1, 1, 1, 1, 0, 0]), np.array([0, 0, 1, 1, 1, 1, 1, 1]))
     assert aligner.vote(swapped, FALLING) == -1
+
+    # swapped ties go to the other slicer
+    assert aligner.vote((even, odd), RISING, swap=True) == -1
+    assert aligner.vote(swapped, FALLING, swap=True) == 1
 
     # both slicers tied as well: the code holds
     even = np.array([0, 0, 0, 0, 1, 1, 1, 1])
@@ -119,6 +142,21 @@ def test_training_centres_between_the_final_edges(start):
     assert low >= aligner.END_MARGIN and high <= aligner.TOP - aligner.END_MARGIN
     assert abs(training.sampling_code - 129.5) <= 1
     assert abs(high - low - 100) <= 1.5
+
+
+@pytest.mark.parametrize("start", [0, 90, 200])
+def test_training_centres_between_both_slicers_crossings(start):
+    # the odd slicer crosses 8 codes after the even one on falling edges only
+    sampler = ApartSampler(rising=80, spacing=100, rising_apart=0, falling_apart=8)
+    training = aligner.train(sampler, start)
+    assert not training.error
+
+    # the kept falling edge is the odd slicer's crossing, and both slicers' crossings lie 4 codes before it
+    centre = np.mean([lock.mean - 4 if lock.final_kind == FALLING else lock.mean for lock in training.pair])
+    print("start", start, "kept", training.kept, "split", training.split, "sampling", training.sampling_code,
+          "centre", centre)
+    assert abs(training.split + 8) <= 1
+    assert abs(training.sampling_code - centre) <= 1
 
 
 def test_prediction_moves_by_whole_spacings_clear_of_both_ends():

@@ -547,7 +547,7 @@ async def scenarios(bench):
     # settling: training pattern spent on the locks of the first deskew
     lock_ui = bench.lock_ui(started)
     bench.figures["settle_ui"] = lock_ui
-    checks.add("first deskew within 8192 UI", 0 < lock_ui <= 8192, f"{lock_ui} UI of 1010 in four locks")
+    checks.add("first deskew within 8192 UI", 0 < lock_ui <= 8192, f"{lock_ui} UI of 1010 in six locks")
 
     codes, edges_a, edges_b = await bench.after_training("trained")
     vrefs = await bench.dq_registers(VREF)

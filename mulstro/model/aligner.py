@@ -95,19 +95,20 @@ def early_count(samples, kind):
     return int(np.sum(np.asarray(even) == previous_even)), int(np.sum(np.asarray(odd) == 1 - previous_even))
 
 
-def vote(samples, kind):
+def vote(samples, kind, swap=False):
     """+1 (strobe early, more delay), -1 (late) or 0 from one 16-bit word.
 
     A tie follows the even slicer's own majority while locking on a rising data edge and the odd
-    slicer's on a falling one. A tie of that slicer too holds the code.
+    slicer's on a falling one, or the other slicer's with swap. A tie of that slicer too holds the code.
     """
     even_early, odd_early = early_count(samples, kind)
     early = even_early + odd_early
     total = len(samples[0]) + len(samples[1])
     if 2 * early != total:
         return 1 if 2 * early > total else -1
-    own = even_early if kind == RISING else odd_early
-    own_total = len(samples[0]) if kind == RISING else len(samples[1])
+    even_decides = (kind == RISING) != swap
+    own = even_early if even_decides else odd_early
+    own_total = len(samples[0]) if even_decides else len(samples[1])
     return 0 if 2 * own == own_total else (1 if 2 * own > own_total else -1)
 
 
@@ -115,6 +116,7 @@ def vote(samples, kind):
 class Lock:
     start: int
     kind: str
+    swap: bool = False
     mean: float = None
     final_kind: str = None
     words: int = 0
@@ -132,6 +134,7 @@ class Loop:
         self.second_capture_rule = second_capture_rule
         self.code = code
         self.kind = kind
+        self.swap = False
         self.cycle = cycle
         self.sampled_code = code
         self.words = 0
@@ -157,9 +160,10 @@ class Loop:
 
         # judge a partly old word on its second capture (a proposed rule, not the contract's)
         if mixed and self.second_capture_rule:
-            direction = vote(second, self.kind)
+            direction = vote(second, self.kind, self.swap)
         else:
-            direction = vote((np.concatenate((first[0], second[0])), np.concatenate((first[1], second[1]))), self.kind)
+            direction = vote((np.concatenate((first[0], second[0])), np.concatenate((first[1], second[1]))),
+                             self.kind, self.swap)
 
         # skip a word sampled partly at the old code after the first reversal
         if self.reversed and self.skip:
@@ -183,7 +187,7 @@ class Loop:
             self.skip = self.reversed
         return judged_at if self.reversed else None
 
-    def lock(self, start, kind):
+    def lock(self, start, kind, swap=False):
         """Run to a lock: the mean of the last 16 judged codes once they dither within one step either way.
 
         A reversal can come from noise at the start (a start code on the other kind's edge), and the
@@ -191,8 +195,9 @@ class Loop:
         """
         self.code = self.sampled_code = start
         self.kind = kind
+        self.swap = swap
         self.clear()
-        lock = Lock(start=start, kind=kind)
+        lock = Lock(start=start, kind=kind, swap=swap)
         begin = self.words
         trail, window = [], []
         while len(window) < LOCK_VOTES or max(window) - min(window) > LOCK_SPREAD:
@@ -226,6 +231,8 @@ class Training:
     locks: list
     sampling_code: int = None
     kept: tuple = None
+    pair: tuple = None
+    split: float = 0.0
     words: int = 0
     settle_ui: int = 0
     error: str = ""
@@ -249,8 +256,26 @@ def predict(first, second):
     return centre, edges
 
 
+def preset(position):
+    """Start code of a lock from a position in half codes, rounded half up as the sequencer does."""
+    return int(min(TOP, max(0, np.floor(position + 0.5))))
+
+
+def centre_code(pair, swapped, split=None):
+    """Sampling code from the final pair and the same two edges locked with swapped ties.
+
+    Each tie rule puts a lock on one slicer's crossing, so the mean of the four locks lies between
+    both slicers' crossings on both edges. The split (swapped pair less final pair, in codes) is
+    kept for a retrain, which moves only the final pair.
+    """
+    if split is None:
+        split = sum(lock.mean for lock in swapped) - sum(lock.mean for lock in pair)
+    total = 2 * (pair[0].mean + pair[1].mean) + split
+    return int(min(TOP, max(0, np.floor(total / 4 + 0.5)))), split
+
+
 def train(sampler, start, kind=RISING):
-    """Full deskew from a start code: two locks, the prediction, two final locks and their midpoint."""
+    """Full deskew from a start code: two locks, the prediction, two final locks, both again with ties swapped."""
     loop = Loop(sampler, start, kind)
     first = loop.lock(start, kind)
     if first.mean is None:
@@ -294,9 +319,16 @@ def train(sampler, start, kind=RISING):
     if any(lock.mean is None for lock in pair):
         return Training(locks, words=loop.words, error="a final lock timed out")
 
+    # lock both final edges again with ties to the other slicer
+    swapped = [loop.lock(preset(lock.mean), lock.final_kind, swap=True) for lock in pair]
+    locks += swapped
+    if any(lock.mean is None for lock in swapped):
+        return Training(locks, words=loop.words, error="a swapped lock timed out")
+
     training = Training(locks, words=loop.words, history=loop.history)
     training.kept = (pair[0].mean, pair[1].mean)
-    training.sampling_code = int(np.floor((pair[0].mean + pair[1].mean) / 2 + 0.5))
+    training.pair = tuple(pair)
+    training.sampling_code, training.split = centre_code(pair, swapped)
     training.settle_ui = WORD_BITS * (sum(lock.words for lock in locks[:-1]) + locks[-1].settled_word)
     ends = [lock.mean for lock in locks]
     if min(ends) <= 0 or max(ends) >= TOP:

@@ -42,7 +42,7 @@ def deskew_all(receiver, vref_codes=(MIDDLE_VREF, MIDDLE_VREF), starts=range(256
 
 def centre_error(sampler, run):
     """Distance in steps from the trained sampling code to the middle of the two final edges' true codes."""
-    truths = [true_edge(sampler, lock.final_kind, lock.mean) for lock in run.locks[-2:]]
+    truths = [true_edge(sampler, lock.final_kind, lock.mean) for lock in run.pair]
     return abs(run.sampling_code - np.mean(truths))
 
 
@@ -167,10 +167,13 @@ def final_training(receiver, statistical, training, references=None):
         vref_codes = tuple(references(receiver, training.sampling_code))
     sampler = BatchSampler(receiver, vref_codes=vref_codes, seed=2)
     loop = aligner.Loop(sampler, 0, RISING)
-    finals = [loop.lock(int(round(lock.mean)), lock.final_kind) for lock in training.locks[-2:]]
+    finals = [loop.lock(int(round(lock.mean)), lock.final_kind) for lock in training.pair]
     if any(lock.mean is None for lock in finals):
         raise ValueError("a final lock on the trained references timed out")
-    sampling_code = int(np.floor((finals[0].mean + finals[1].mean) / 2 + 0.5))
+    swapped = [loop.lock(aligner.preset(lock.mean), lock.final_kind, swap=True) for lock in finals]
+    if any(lock.mean is None for lock in swapped):
+        raise ValueError("a swapped lock on the trained references timed out")
+    sampling_code, _ = aligner.centre_code(finals, swapped)
     return vref_codes, sampling_code, finals
 
 
