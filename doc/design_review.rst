@@ -244,10 +244,13 @@ project's own test waveforms, by the figures of its runs, or by a clean-clone CI
    * - L6
      - The lane took about 35 CPU minutes a corner against a 40-minute time-out.
      - serious
-     - The deck was profiled (``doc/notes/lane-profile.md``) and shortened to 128 bits each way;
-       the block runs use one session each, and the delay line is placed by nine tied lines and a
-       17-code stepped window instead of all 256 codes. The deck itself is still above the
-       15-minute aim, and the bench's ``minutes`` was raised to 100.
+     - The deck was profiled (``doc/notes/lane-profile.md``) and shortened to 128 bits each way,
+       and the block runs use one session each. The lane now takes its codes from the model's
+       block runs and training, so its own strobe probe and delay sweep are gone, and it runs the
+       write and read bursts as two decks side by side; the write deck carries the idle
+       receiver only as its pad load. The read deck (about 25 CPU minutes a corner) is still
+       above the 15-minute aim and the whole sign-off (153.6 CPU minutes) above 150, which
+       ``cost-lane`` lists.
      - CPU time of every bench from the CI run, in the README.
    * - L7
      - Of two isolated 16-bit reads, the second had 3 errors at delay codes 0 and 255; the first

@@ -36,7 +36,7 @@ def main():
     # plot the code of each lock
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=110)
     begin = 0
-    names = ["first lock", "second lock"] + ["final lock"] * (len(training.locks) - 2)
+    names = ["first lock", "second lock"] + ["final lock"] * (len(training.locks) - 4) + ["swapped ties"] * 2
     for name, lock in zip(names, training.locks):
         part = training.history[begin:begin + lock.words]
         axes.plot([aligner.WORD_BITS * words for words, _, _ in part], [code for _, code, _ in part],

@@ -34,11 +34,13 @@ clean clone with an empty HOME, 2026-12-20), read from each bench's output in
 | PRBS7 write burst, bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 | ≥127 / 0 | schematic, `lane` |
 | PRBS7 read burst, bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 | ≥127 / 0 | schematic, `lane` |
 | Bit rate (Gb/s) | 2.000 | 2.000 | 2.000 | ≥2 | schematic, `lane` |
-| Read eye at the slicer input, height (mV) | 383 | 361 | 394 | ≥180 at ss | schematic, `lane` |
-| Read eye at the slicer input, width (UI) | 0.87 | 0.87 | 0.86 | ≥0.55 at ss | schematic, `lane` |
-| Write eye at the DRAM pad, height (mV) / width (UI) | 391 / 0.77 | 350 / 0.73 | 431 / 0.82 | | schematic, `lane` |
-| Read energy, DQ path and one eighth of the DQS pair (pJ/bit) | 5.14 | 4.62 | 5.68 | ≤6 at tt (stretch) | schematic, `lane` |
-| Read energy, single lane with the DQS pair whole (pJ/bit) | 11.55 | 10.37 | 12.76 | | schematic, `lane` |
+| Read eye at the slicer input, height (mV) | 404 | 367 | 431 | ≥180 at ss | schematic, `lane` |
+| Read eye at the slicer input, width (UI) | 0.89 | 0.88 | 0.89 | ≥0.55 at ss | schematic, `lane` |
+| Write eye at the DRAM pad, height (mV) / width (UI) | 395 / 0.77 | 351 / 0.73 | 431 / 0.82 | | schematic, `lane` |
+| Model's read eye for the same bits and tap, height (mV) / width (UI) | 413 / 0.89 | 377 / 0.89 | 437 / 0.89 | | model, `lane` |
+| Model against lane, eye height / width error (%) | 2.0 / 0.09 | 2.5 / 0.78 | 1.3 / 0.37 | ≤20 / ≤20 | model and schematic, `lane` |
+| Read energy, DQ path and one eighth of the DQS pair (pJ/bit) | 5.15 | 4.63 | 5.69 | ≤6 at tt (stretch) | schematic, `lane` |
+| Read energy, single lane with the DQS pair whole (pJ/bit) | 11.55 | 10.38 | 12.77 | | schematic, `lane` |
 | ZQ codes, pull-up / pull-down | 32 / 28 | 66 / 64 | 8 / 10 | | schematic and RTL, `zq` |
 | Pull-down, pull-up = termination after calibration (Ω) | 39.93, 60.08 | 39.92, 59.96 | 39.99, 60.69 | 36–44, 54–66 | schematic and RTL, `zq` |
 | Pull-down / termination over 8 mismatch samples at tt (Ω) | 39.24–40.35 / 59.11–60.56 | | | 36–44 / 54–66 | schematic and RTL, `zq` |
@@ -46,14 +48,17 @@ clean clone with an empty HOME, 2026-12-20), read from each bench's output in
 | Largest reference step (mV) | 7.19 | 6.83 | 7.55 | ≤8 | schematic, `vref` |
 | Receiver offset after reference training, worst of 16 samples (mV) | 5.90 | | | ≤12 | schematic and RTL, `vref` |
 | Read latency, pad to 16-bit word (ns) | 29.59 | 29.77 | 29.49 | ≤40 | schematic delays and RTL cycles, `model` |
-| Aligner settling, worst start code (UI) | 4336 | 3360 | 5376 | ≤8192 | model, `model` |
-| Error after a 3-step drift and one 64-UI preamble (steps) | 1.04 | 1.03 | 2.46 | ≤1, not met | model, `model` |
-| Timing margin at an estimated 1e-12 (UI) | 0.372 | 0.375 | 0.371 | ≥0.25 (stretch) | model, `model` |
+| Aligner settling, worst start code (UI) | 5856 | 4480 | 7072 | ≤8192 | model, `model` |
+| Sampling code from the bit centre, worst start code and skew (steps) | 0.13 | 0.33 | 0.61 | ≤1 (design review, P1) | model, `model` |
+| Error after a 3-step drift and one 64-UI preamble (steps) | 1.05 | 1.03 | 2.46 | ≤1, not met | model, `model` |
+| Timing margin at an estimated 1e-12 (UI) | 0.370 | 0.375 | 0.371 | ≥0.25 (stretch) | model, `model` |
 | Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset | 0 / 31 / 1 / 0 | | | 0 / ≥8 / 1 / 0 | RTL around the model, `logic` |
 
-The lane's codes (delay, reference, ZQ pull-up and pull-down) were 3, 33, 32 and 28 at tt, 16, 33, 66 and 64 at ss, 40, 32, 8 and 10 at ff. The model's figures come from block runs on
-the schematic at the same corner. The delay line's rows judge the drawn layout, which is not
-drawn yet, so `benches/delay/delay.py` runs outside sign-off. By hand on the schematic it gave
+The lane's codes, as the training on the model left them, were: delay 57, 52 and 118; reference
+taps 34 and 33, 33 and 33, 34 and 34; ZQ pull-up and pull-down 32 and 28, 66 and 64, 8 and 10;
+gate slots 7 to 140 at every corner (tt, ss and ff in that order). The model's figures come
+from block runs on the schematic at the same corner. The delay line's rows judge the drawn
+layout, which is not drawn yet, so `benches/delay/delay.py` runs outside sign-off. By hand on the schematic it gave
 the largest step 16.5 ps at ss and 10.3 ps at ff, range 3115 ps at ss and 1444 ps at ff, and no
 negative boundary step at either corner without mismatch.
 
@@ -80,10 +85,10 @@ Read energy per supply over the read burst (pJ/bit, schematic, `lane` in the CI 
 | Supply | Feeds | Counted as | tt | ss | ff |
 |---|---|---|---|---|---|
 | vdd_tx (VDD) | write clocks, clock gates and write serializer | DQ | 0.081 | 0.071 | 0.091 |
-| vdd_rx (VDD) | receiver: selectors, slicers, deser4, delay line, phases, divider | DQ | 0.593 | 0.521 | 0.670 |
-| vddq_dq (VDDQ) | DQ driver legs as termination | DQ | 3.453 | 3.120 | 3.788 |
+| vdd_rx (VDD) | receiver: selectors, slicers, deser4, delay line, phases, divider | DQ | 0.594 | 0.525 | 0.676 |
+| vddq_dq (VDDQ) | DQ driver legs as termination | DQ | 3.457 | 3.124 | 3.793 |
 | vddq_ref (VDDQ) | reference ladder | DQ | 0.100 | 0.086 | 0.117 |
-| vdd_gate (VDD) | gate serializer | DQS, one eighth | 0.029 | 0.026 | 0.034 |
+| vdd_gate (VDD) | gate serializer | DQS, one eighth | 0.031 | 0.027 | 0.034 |
 | vdd_dqs (VDD) | DQS receiver and gate | DQS, one eighth | 0.175 | 0.130 | 0.234 |
 | vddq_dqs (VDDQ) | DQS pair termination | DQS, one eighth | 7.114 | 6.415 | 7.827 |
 
@@ -95,9 +100,12 @@ which follows the logic's step, lock and midpoint rules and cycle latency) leave
 logic's reset code 0, after the final locks on the trained references. The reference taps come
 from the logic's reference search (`rtl/vref_search.sv` in Icarus), run on the model's
 read at each slicer's own sampling phase against the taps and slicer offset of that corner. The
-gate slots are placed from block-run timing, to open in the middle of the static preamble and
-close in the middle of the postamble at the DQS receiver's output; they do not come from the
-logic's gate training, which is listed in `signoff/pending` (`lane-codes`).
+gate slots are placed from block-run timing (the gate serializer's latency in a short run, and
+the DQS path's delay to its receiver output from the model's pulse and strobe runs), to open in
+the middle of the static preamble and close in the middle of the postamble at the receiver's
+output. The window is then 133 UI for 128 bits, as the logic's read control opens it, but the
+opening slot does not come from the logic's gate training, which is listed in `signoff/pending`
+(`lane-codes`).
 
 The lane runs its write burst and its read burst as two decks side by side. The write deck
 holds the clocks, the write serializer, the driver, the channel with both neighbours and the
@@ -119,36 +127,32 @@ parts of the specification that are not built yet, which signoff does not print,
 file after the verdict.
 
 The CI run named above (`.ci/run` on a clean clone with an empty HOME, this machine, 8 cores)
-took 50.5 minutes of wall time and ended in `SIGNOFF FAIL`. Its spec check was OPEN, with 26 of
-37 items met and every failing item listed in `signoff/pending`: the delay rows, which judge the
-drawn cells; the aligner's drift row, unmet after three recorded attempts; the two
-model-against-transistor rows, which the lane does not print yet; and the six flow rows. Its
-faults check failed on one of three faults: under the reference-ladder fault the vref bench's
-threshold session at ff stopped with a time step too small, which signoff counts as a crash, not
-a catch. The bench now reruns such a session with gear integration; applied by hand to a copy,
-the fault then gives a 8.53 mV step at ff, over the 8 mV limit. The commit after that run
-changes only that retry, the lane bench's `minutes` (90 to 100), this README and
-`signoff/pending`'s rows without a colon, so the spec figures above stand for it, but its whole
-CI run was not repeated.
+took 46.7 minutes of wall time and ended in `SIGNOFF OPEN`. Its spec check met 28 of 37 items,
+and every failing item is listed in `signoff/pending`: the two delay rows, which judge the drawn
+cells; the aligner's drift row, unmet after three recorded attempts; and the six flow rows. Its
+faults check caught all four planted faults (the ZQ divider, the reference ladder, the logic's
+capture window and the true strobe phase's pull-up, which moves the model's settling row). The
+commit after that run changes only this README, `doc/design_review.rst`, the notes and
+`signoff/pending`, so the figures above stand for it.
 
-CPU time of each bench in that CI run, taken as the wall time of each run folder, single-threaded
-ngspice and Python on a machine with free cores:
+CPU time of each bench in that CI run, as each bench printed it (`cpu_s`, or the CPU seconds in
+its log), single-threaded ngspice, Icarus and Python:
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| lane | tt, ss, ff | 45.4, 43.4, 46.5 (block runs about 9, deck about 36) | 135.3 |
-| model | tt, ss, ff | 5.9, 5.5, 6.1 | 17.5 |
-| vref | 3 corners and 16 mismatch samples | 0.3 | 5.8 |
-| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.2 to 0.3 | 2.9 |
-| logic | one | 1.9 | 1.9 |
-| faults | zq, vref and logic, each at its row's corners | | 1.8 of wall time |
-| signoff in all | | | about 165 |
+| lane | tt, ss, ff | 33.4, 32.7, 33.6: block runs and training 6.0, 5.5, 6.2; write deck 3.1, 3.2, 3.2; read deck 25.1, 24.9, 25.1 | 99.7 |
+| model | tt, ss, ff | 6.5, 6.0, 6.8 | 19.2 |
+| vref | 3 corners and 16 mismatch samples | 0.3 to 0.4 | 7.0 |
+| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.3 | 3.4 |
+| logic | one | 2.0 | 2.0 |
+| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.9, 1.0, 1.9 and 18.4 | 22.3 (12.7 of wall time) |
+| signoff in all | | | 153.6 |
 
-The whole sign-off takes about 165 CPU minutes, over the 150 that the CPU budget allows, and the
-lane's transistor deck takes about 36 minutes a corner against an aim of 15; both are listed in
-`signoff/pending` (`cost-lane`). `doc/notes/lane-profile.md` has the deck's profile. `.ci/run`
-as a whole, with the netlists, the logic's lint and synthesis and pytest, used 167.5 minutes of
-user CPU.
+The whole sign-off took 153.6 CPU minutes, over the 150 that the CPU budget allows. The lane's
+two decks take about 28 minutes a corner against an aim of 15, and its block runs about 6
+against 2; all three are listed in `signoff/pending` (`cost-lane`). `doc/notes/lane-profile.md`
+has the decks' profile. `.ci/run` as a whole, with the netlists, the logic's lint and synthesis
+and pytest, used 156.1 minutes of user CPU.
 
 ## Getting started
 
@@ -257,10 +261,15 @@ The register map has one 16-bit register per address.
 model through the channel into the receiver's front end with both neighbours, slicer offset,
 aperture and clock-to-output, the deser4's timing, the strobe path's delay and duty cycle, and
 the delay per code. It builds a statistical eye with the stated noise and jitter and the aligner's
-±1-step dither, and mirrors the logic's aligner with its exact cycle latency (`aligner.py`). The
-receiver API (`Receiver.decide`) is what the logic bench's analog side calls. The parameters of
+±1-step dither, and mirrors the logic's aligner with its exact cycle latency (`aligner.py`). A
+deskew ends with both final edges locked twice, once with ties following the usual slicer and
+once with them handed to the other, and the sampling code is the mean of the four locks, because
+each lock settles on one slicer's crossing and a midpoint of two would keep half of the data's
+rise-fall skew (`doc/notes/model-p1-centre.md`). The receiver API (`Receiver.decide`) is what the logic bench's analog side calls. The parameters of
 the typical corner that the logic bench uses are in `mulstro/model/data/tt.json`, written by
-`python3 -m mulstro.model.parameters --corner tt`.
+`python3 -m mulstro.model.parameters --corner tt`. The file was written before the dummy loads on
+the slicers' qb went in; the same command rerun on the current cells gave the same figures to
+within 0.01 fs and 1e-7 of a duty cycle.
 
 ## The channel and the DRAM model
 
@@ -282,6 +291,10 @@ holds a fixed place in the word, is read on the clk250 edge at least 1 ns from i
 realigned to its word, and the stream is only shifted as a whole. Both eyes class every sample by
 the bit that was sent, about the trained reference tap's voltage at the slicer and about the
 DRAM's reference at its pad.
+
+The plots are written by the scripts in `scripts/`. The read eyes come from the read decks of
+the CI run named above (schematic), the bathtub and the training trace from the model on
+`mulstro/model/data/tt.json`, and the insertion loss from the channel model.
 
 ![DQ insertion loss](doc/plots/channel_loss.png)
 
