@@ -400,31 +400,17 @@ module mulstro_sequencer #(
                 edge_a_d[i]  = first_q[i];
                 settled_d[i] = 1'b0;
               end
-              LockEdgeA: begin
-                edge_a_d[i] = mean_half_i[i];
-                if (falling_i[i] != kind_a_q[i]) begin
-                  range_d[i] = 1'b1;
-                end
-              end
-              LockEdgeB: begin
-                edge_b_d[i] = mean_half_i[i];
-                if (falling_i[i] != kind_b_q[i]) begin
-                  range_d[i] = 1'b1;
-                end
-              end
-              LockSwapA: begin
-                swap_a_d[i] = mean_half_i[i];
-                if (falling_i[i] != kind_a_q[i]) begin
-                  range_d[i] = 1'b1;
-                end
-              end
-              default: begin
-                swap_b_d[i] = mean_half_i[i];
-                if (falling_i[i] != kind_b_q[i]) begin
-                  range_d[i] = 1'b1;
-                end
-              end
+              LockEdgeA: edge_a_d[i] = mean_half_i[i];
+              LockEdgeB: edge_b_d[i] = mean_half_i[i];
+              LockSwapA: swap_a_d[i] = mean_half_i[i];
+              default:   swap_b_d[i] = mean_half_i[i];
             endcase
+
+            // a final lock must settle on the kind of edge it was started on
+            if (((lock_q == LockEdgeA || lock_q == LockSwapA) && falling_i[i] != kind_a_q[i]) ||
+                ((lock_q == LockEdgeB || lock_q == LockSwapB) && falling_i[i] != kind_b_q[i])) begin
+              range_d[i] = 1'b1;
+            end
           end
           unique case (lock_q)
             LockFirst: begin

@@ -474,9 +474,7 @@ def read_plan():
 def front_end(header, netlist, folder, pu_code, vdd):
     """Short read through the strobe path at delay code 0: delays and gate timing."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    channel_file = folder / "channel3.sp"
-    channel_file.write_text(channel.spice_subckt("channel3"))
+    channel_file = channel_file_in(folder)
     plan = Plan(write_words=0, read_bits=16, read_start=T_START + DRAM_PHASE + 16 * UI, stop=0)
     plan.stop = plan.read_end + 4e-9
     probe = Codes(pu=pu_code, delay=0)
@@ -509,9 +507,7 @@ def front_end(header, netlist, folder, pu_code, vdd):
 def read_levels(header, netlist, folder, pu_code):
     """DQ levels at the pad while reading: DRAM 40 ohm pull-down or idle, against the pull-up legs."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    channel_file = folder / "channel3.sp"
-    channel_file.write_text(channel.spice_subckt("channel3"))
+    channel_file = channel_file_in(folder)
     pu = code_nodes(pu_code, 7)
     deck = (f"* Mulstro read levels\n.include {header}\n.include {netlist}\n.include {ROOT / 'spice/driver.sp'}\n"
             f".include {channel_file}\nvdd_code vdd_code 0 {{vdd}}\nvddq vddq 0 {{vddq}}\n"

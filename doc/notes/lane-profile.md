@@ -45,3 +45,11 @@ the read path can leave it: the two reference selectors, the delay-line pair and
 termination are static during the burst but are evaluated at every iteration. The lead before
 the read was then cut from 16 UI to 8 UI. The CPU time of each deck in the CI run is in the
 README.
+
+## A cut that was not kept
+
+The model's block runs step the delay line through codes 0 to 16 and 246 to 255. Stepping only
+the first cell (codes 0 to 8) cut the sweep from 164 to 126 CPU s at tt, but it moved the
+model's delay table by up to 3 ps at code 16, where the drift row keeps an edge, and the
+model's drift error at tt went from 1.05 to 1.30 steps (model bench run by hand at tt, ss and
+ff). The second cell stays in the sweep.
