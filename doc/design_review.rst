@@ -248,9 +248,8 @@ project's own test waveforms, by the figures of its runs, or by a clean-clone CI
        and the block runs use one session each. The lane now takes its codes from the model's
        block runs and training, so its own strobe probe and delay sweep are gone, and it runs the
        write and read bursts as two decks side by side; the write deck carries the idle
-       receiver only as its pad load. The read deck (about 25 CPU minutes a corner) is still
-       above the 15-minute aim and the whole sign-off (153.6 CPU minutes) above 150, which
-       ``cost-lane`` lists.
+       receiver only as its pad load. The read deck (about 24 CPU minutes a corner) is still
+       above the 15-minute aim, which ``cost-lane`` lists.
      - CPU time of every bench from the CI run, in the README.
    * - L7
      - Of two isolated 16-bit reads, the second had 3 errors at delay codes 0 and 255; the first
@@ -339,8 +338,11 @@ Review of the changed plan
    * - P3
      - The CPU budget came to about 203 CPU minutes without faults.
      - serious
-     - One ngspice session per block, short benches for the faults.
-     - CPU time of every bench from the CI run, in the README.
+     - One ngspice session per block, short benches for the faults, the lane's codes from the
+       model's block runs, and the write and read bursts as two decks.
+     - CPU time of every bench from the CI run, in the README: 148.1 CPU minutes, with little
+       margin, and the lane's decks still above their aim, which ``cost-lane`` in
+       ``signoff/pending`` lists.
    * - P4
      - Stepping every second word after the first reversal slowed the rest of training past
        8,192 UI.

@@ -127,32 +127,37 @@ parts of the specification that are not built yet, which signoff does not print,
 file after the verdict.
 
 The CI run named above (`.ci/run` on a clean clone with an empty HOME, this machine, 8 cores)
-took 46.7 minutes of wall time and ended in `SIGNOFF OPEN`. Its spec check met 28 of 37 items,
-and every failing item is listed in `signoff/pending`: the two delay rows, which judge the drawn
-cells; the aligner's drift row, unmet after three recorded attempts; and the six flow rows. Its
-faults check caught all four planted faults (the ZQ divider, the reference ladder, the logic's
-capture window and the true strobe phase's pull-up, which moves the model's settling row). The
-commit after that run changes only this README, `doc/design_review.rst`, the notes and
-`signoff/pending`, so the figures above stand for it.
+took 44.1 minutes of wall time, exited 0 and ended in `SIGNOFF OPEN`. Its spec check met 28 of
+37 items, and every failing item is listed in `signoff/pending`: the two delay rows, which judge
+the drawn cells; the aligner's drift row, unmet after three recorded attempts; and the six flow
+rows. Its faults check caught all four planted faults (the ZQ divider, the reference ladder, the
+logic's capture window and the true strobe phase's pull-up, which moves the model's settling
+row). The commit after that run changes only this README, `doc/design_review.rst` and
+`signoff/pending`, so the figures above stand for it. An earlier CI run of the same design,
+before the sequencer's four range checks were folded into one, gave the same figures to the
+last printed digit.
 
 CPU time of each bench in that CI run, as each bench printed it (`cpu_s`, or the CPU seconds in
-its log), single-threaded ngspice, Icarus and Python:
+its log), single-threaded ngspice, Icarus and Python. Every bench finished in under half of its
+`minutes` (the lane in 28 to 29 minutes of wall time against 100, the model in 6 to 7 against
+20).
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| lane | tt, ss, ff | 33.4, 32.7, 33.6: block runs and training 6.0, 5.5, 6.2; write deck 3.1, 3.2, 3.2; read deck 25.1, 24.9, 25.1 | 99.7 |
-| model | tt, ss, ff | 6.5, 6.0, 6.8 | 19.2 |
+| lane | tt, ss, ff | 31.8, 31.3, 32.3: block runs and training 5.7, 5.2, 5.9; write deck 3.3, 3.2, 3.2; read deck 23.6, 23.6, 23.9 | 95.5 |
+| model | tt, ss, ff | 6.3, 5.9, 6.6 | 18.8 |
 | vref | 3 corners and 16 mismatch samples | 0.3 to 0.4 | 7.0 |
-| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.3 | 3.4 |
-| logic | one | 2.0 | 2.0 |
-| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.9, 1.0, 1.9 and 18.4 | 22.3 (12.7 of wall time) |
-| signoff in all | | | 153.6 |
+| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.3 | 3.3 |
+| logic | one | 1.9 | 1.9 |
+| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.8, 1.0, 1.7 and 18.2 | 21.6 (11.8 of wall time) |
+| signoff in all | | | 148.1 |
 
-The whole sign-off took 153.6 CPU minutes, over the 150 that the CPU budget allows. The lane's
-two decks take about 28 minutes a corner against an aim of 15, and its block runs about 6
-against 2; all three are listed in `signoff/pending` (`cost-lane`). `doc/notes/lane-profile.md`
-has the decks' profile. `.ci/run` as a whole, with the netlists, the logic's lint and synthesis
-and pytest, used 156.1 minutes of user CPU.
+The whole sign-off took 148.1 CPU minutes, under the 150 that the CPU budget allows, but with
+little margin: the earlier CI run of the same design took 153.6. The lane's two decks take about
+27 minutes a corner against an aim of 15, and its block runs about 5.5 against 2; both are listed
+in `signoff/pending` (`cost-lane`). `doc/notes/lane-profile.md` has the decks' profile.
+`.ci/run` as a whole, with the netlists, the logic's lint and synthesis and pytest, used 150.5
+minutes of user CPU.
 
 ## Getting started
 
