@@ -160,18 +160,37 @@ def test_read_waves_rejects_a_garbled_file(tmp_path):
         lane.read_waves(path)
 
 
-def test_gate_opens_in_the_static_preamble_and_closes_in_the_postamble():
+def trained_gate(edge_at, latency, setup):
+    """Where the logic's search leaves the gate: the latest slot that opens a setup time before the edge."""
+    latest = (edge_at - setup - latency - lane.T_START) / lane.UI
+    slot = int(np.ceil(latest)) - 1
+    return {"gate_delay": 26, "probes": 6, "flag": False,
+            "opens_ps": round((lane.T_START + slot * lane.UI + latency - edge_at) * 1e12)}
+
+
+def test_trained_gate_opens_in_the_static_preamble_and_closes_after_the_postamble():
     plan = lane.read_plan()
-    source_to_rx, latency = 0.9e-9, 1.75e-9
-    on, off = lane.gate_codes(plan, source_to_rx, latency)
+    source_to_rx, latency, setup = 0.9e-9, 1.75e-9, 90e-12
+    edge_at = plan.read_start + 1e-9 + source_to_rx
+    on, off = lane.gate_codes(plan, edge_at, latency, trained_gate(edge_at, latency, setup), 8)
     opens = lane.T_START + on * lane.UI + latency
     closes = lane.T_START + off * lane.UI + latency
     print("gate opens", opens, "closes", closes)
 
     # static preamble at the receiver: from the driver's turn-on to the first rising edge one ns later
-    assert plan.read_start + source_to_rx < opens < plan.read_start + source_to_rx + 1e-9
-    # postamble: the last falling edge, then one half cycle low
-    assert plan.read_end + source_to_rx < closes < plan.read_end + source_to_rx + 1.5e-9
+    assert plan.read_start + source_to_rx < opens < edge_at - setup
+    # after the postamble, while the DRAM still drives the strobe low
+    assert plan.read_end + 1e-9 + source_to_rx < closes < plan.read_end + 2e-9 + source_to_rx
+    assert off - on == 21 + 16 * 7
+
+
+def test_gate_off_the_slot_grid_is_refused():
+    plan = lane.read_plan()
+    edge_at = plan.read_start + 1.9e-9
+    found = trained_gate(edge_at, 1.75e-9, 90e-12)
+    found["opens_ps"] += 100
+    with pytest.raises(spice.SimulationError):
+        lane.gate_codes(plan, edge_at, 1.75e-9, found, 8)
 
 
 def test_write_deck_holds_no_receiver_and_read_deck_no_drive():

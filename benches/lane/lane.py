@@ -1,6 +1,7 @@
 """Transistor lane bench"""
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -11,10 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.lane import recovery  # noqa: E402
+from benches.logic import run as logic_run  # noqa: E402
 from benches.vref import vref  # noqa: E402
 from benches.zq import zq  # noqa: E402
 from mulstro import channel, measure, spice  # noqa: E402
@@ -569,29 +572,137 @@ def receiver_load(header, netlist, folder):
     return RECEIVER_WIRE + found["slicers"]
 
 
-def gate_latency(header, netlist, folder, vdd):
-    """Time from a gate word's slot to the gate enable's rise, through the gate serializer."""
-    slot = 24
-    plan = Plan(write_words=0, read_bits=0, read_start=0.0, stop=T_START + 4e-9 * 6)
-    probe = Codes(gate_on=slot, gate_off=slot + 8)
-    lines = deck_head("Mulstro gate serializer latency", header, netlist, channel_file_in(folder))
-    lines += clock_lines(vdd, [])
-    lines.append(word_sources("g", gate_words(probe, 8), vdd))
+GATE_PROBE_SLOT = 8
+GATE_LEADS = [10e-12 * n for n in range(4, 16)]
+GATE_STROBE_AT = 3e-9
+
+
+def gate_deck(vdd):
+    """Gate serializer latency into the gate's real loads, and copies of the gate for its setup time.
+
+    Each copy's enable rises its own lead before the first of three strobe pulses, and its output
+    drives the first coarse cell of a delay chain, as in the strobe path.
+    """
+    probe = Codes(gate_on=GATE_PROBE_SLOT, gate_off=GATE_PROBE_SLOT + 8)
+    lines = clock_lines(vdd, [])
+    lines.append(word_sources("g", gate_words(probe, 3), vdd))
     lines.append("xgser g0 g1 g2 g3 g4 g5 g6 g7 clk250 clk500 clk1g gate_en vdd_gate 0 serializer\n")
-    lines.append(deck_tail(plan, "v(gate_en)"))
+    lines.append("xgload 0 gate_en gate_idle vdd_dqs 0 dqs_gate\n"
+                 "xlload gate_en line_idle 0 line_back 0 vdd_code vdd_dqs 0 delay_coarse\n")
+
+    # three strobe pulses after a static low, as in the read preamble
+    half = 0.5e-9
+    points = [(0.0, 0)]
+    for pulse in range(3):
+        rise = GATE_STROBE_AT + pulse * 2 * half
+        points += [(rise - BENCH_EDGE / 2, 0), (rise + BENCH_EDGE / 2, vdd),
+                   (rise + half - BENCH_EDGE / 2, vdd), (rise + half + BENCH_EDGE / 2, 0)]
+    lines.append(f"vstrobe strobe_s 0 {pwl(points)}\nrstrobe strobe_s strobe 50\n")
+    for n, lead in enumerate(GATE_LEADS):
+        at = GATE_STROBE_AT - lead
+        enable = pwl([(0.0, 0), (at - BENCH_EDGE / 2, 0), (at + BENCH_EDGE / 2, vdd)])
+        lines.append(f"ven{n} en{n}_s 0 {enable}\nren{n} en{n}_s en{n} 50\n"
+                     f"xgate{n} strobe en{n} gated{n} vdd_dqs 0 dqs_gate\n"
+                     f"xline{n} gated{n} next{n} 0 back{n} 0 vdd_code vdd_dqs 0 delay_coarse\n")
+    return lines
+
+
+def gate_timing(header, netlist, folder, vdd):
+    """Gate serializer latency from a slot to the enable at the gate, and the gate's setup time.
+
+    The setup time is the least lead of the enable over the strobe's rising edge, on a 10 ps grid,
+    from which on every copy passes a whole first pulse, at least 90% as wide as its third.
+    """
+    stop = T_START + GATE_PROBE_SLOT * UI + 2.5e-9
+    plan = Plan(write_words=0, read_bits=0, read_start=0.0, stop=stop)
+    lines = deck_head("Mulstro gate serializer latency and gate setup", header, netlist, channel_file_in(folder))
+    lines += gate_deck(vdd)
+    saved = "v(gate_en) v(strobe) " + " ".join(f"v(gated{n})" for n in range(len(GATE_LEADS)))
+    lines.append(deck_tail(plan, saved))
     spice.run("".join(lines), folder, timeout=PROBE_TIMEOUT)
     waves = read_waves(Path(folder) / "waves.txt")
-    enable = crossings(waves["time"], waves["v(gate_en)"], vdd / 2)
+    t = waves["time"]
+
+    # latency from the slot to the enable's rise
+    enable = crossings(t, waves["v(gate_en)"], vdd / 2)
     if len(enable) != 1:
         raise spice.SimulationError(f"gate serializer: the enable rose {len(enable)} times for one window")
-    return float(enable[0] - (T_START + slot * UI))
+    latency = float(enable[0] - (T_START + GATE_PROBE_SLOT * UI))
+
+    # whole first pulses by lead
+    strobe_rises = crossings(t, waves["v(strobe)"], vdd / 2)
+    if len(strobe_rises) != 3:
+        raise spice.SimulationError(f"gate setup: the strobe rose {len(strobe_rises)} times, not 3")
+    passed = []
+    for n in range(len(GATE_LEADS)):
+        wave = waves[f"v(gated{n})"]
+        rises, falls = crossings(t, wave, vdd / 2), crossings(t, wave, vdd / 2, rising=False)
+        last_rise = rises[rises > strobe_rises[2] - 0.2e-9]
+        last_fall = falls[falls > strobe_rises[2]]
+        if len(last_rise) != 1 or len(last_fall) != 1:
+            raise spice.SimulationError(f"gate setup: copy {n} did not pass its third pulse")
+        width = last_fall[0] - last_rise[0]
+        first_rise = rises[(rises > strobe_rises[0] - 0.2e-9) & (rises < strobe_rises[1] - 0.2e-9)]
+        first_fall = falls[(falls > strobe_rises[0]) & (falls < strobe_rises[1])]
+        whole = len(first_rise) == 1 and len(first_fall) == 1 and first_fall[0] - first_rise[0] >= 0.9 * width
+        passed.append(whole)
+    if not passed[-1]:
+        raise spice.SimulationError(f"gate setup: no whole first pulse with a lead of {GATE_LEADS[-1] * 1e12:.0f} ps")
+    least = len(passed) - 1
+    while least > 0 and passed[least - 1]:
+        least -= 1
+    return latency, GATE_LEADS[least]
 
 
-def gate_codes(plan, source_to_rx, latency):
-    """Gate slots that open mid static preamble and close mid postamble, at the DQS receiver's output."""
-    open_at = plan.read_start + source_to_rx + 0.5e-9
-    close_at = plan.read_end + 1.0e-9 + source_to_rx
-    return int(round((open_at - latency - T_START) / UI)), int(round((close_at - latency - T_START) / UI))
+def logic_gate(folder, latency, setup, edge_at):
+    """The logic's gate training in Icarus, on the lane's strobe timing.
+
+    The logic bench's testbench and DRAM stand-in run with the gate serializer's latency, the
+    gate's setup time and the phase of the first strobe edge at the gate that the block runs give.
+    The answer is the trained gate delay and where the gate then opens before that edge.
+    """
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    edge_ps = round((edge_at - T_START) * 1e12) % round(UI * 1e12)
+    timing = folder / "timing.json"
+    timing.write_text(json.dumps({"read_latency_ps": 24000 + edge_ps, "setup_ps": round(setup * 1e12)}))
+    results = folder / "gate.json"
+    if results.exists():
+        results.unlink()
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "benches" / "logic" / "tb_logic.sv", *logic_run.sources()], hdl_toplevel="tb_logic",
+                 build_dir=folder / "sim", timescale=("1ps", "1ps"), always=True, build_args=["-g2012"],
+                 parameters={"GateLatencyPs": round(latency * 1e12)}, log_file=folder / "build.log")
+    # The search counts strobe/4 edges only and reads no DQ bit, so the logic bench's stand-in
+    # receivers carry the probes' bits, which saves the model's set-up of eight receivers.
+    env = {"MULSTRO_GATE_TIMING": str(timing), "MULSTRO_GATE_RESULTS": str(results), "COCOTB_RANDOM_SEED": "1",
+           "MULSTRO_LOGIC_STANDIN": "1",
+           "PYTHONPATH": os.pathsep.join([str(ROOT), str(ROOT / "benches" / "logic"), str(HERE)])}
+    runner.test(hdl_toplevel="tb_logic", test_module="gate_training", test_dir=HERE, build_dir=folder / "sim",
+                extra_env=env, log_file=folder / "gate.log", results_xml=str(folder / "results.xml"))
+    if not results.exists():
+        raise spice.SimulationError(f"the logic's gate training wrote no result; see {folder / 'gate.log'}")
+    found = json.loads(results.read_text())
+    if found.get("error"):
+        raise spice.SimulationError(f"the logic's gate training: {found['error']}")
+    return found
+
+
+def gate_codes(plan, edge_at, latency, found, words):
+    """Gate slots of a read of the given 16-bit words, from the logic's trained gate.
+
+    The gate opens where the logic's training left it before the first strobe edge at the gate,
+    and stays open for the read control's window of 21 UI and 16 UI a further word.
+    """
+    open_at = edge_at + found["opens_ps"] * 1e-12
+    slot = (open_at - latency - T_START) / UI
+    if abs(slot - round(slot)) > 0.02:
+        raise spice.SimulationError(f"the trained gate lies {slot:.3f} slots from the lane's first slot, "
+                                    "not on the slot grid")
+    on = int(round(slot))
+    return on, on + 21 + 16 * (words - 1)
 
 
 def reference_codes(receiver, sampling_code, folder):
@@ -686,11 +797,14 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]) if "SIGNOFF_NETLIST" in os.environ else hand_netlist(folder)
 
     try:
-        # codes from the training on the model, gate slots from the block runs
+        # codes from the training on the model, gate slots from the logic's gate training
         values, codes = model_codes(args.corner, header, netlist, folder / "blocks", vdd)
-        latency = gate_latency(header, netlist, folder / "blocks" / "gate", vdd)
-        codes.gate_on, codes.gate_off = gate_codes(read_plan(), codes.notes["source_to_rx_s"], latency)
-        report("gate", on_slot=codes.gate_on, off_slot=codes.gate_off, serializer_ns=latency * 1e9,
+        latency, setup = gate_timing(header, netlist, folder / "blocks" / "gate", vdd)
+        edge_at = read_plan().read_start + 1e-9 + codes.notes["source_to_rx_s"]
+        found = logic_gate(folder / "blocks" / "gate" / "logic", latency, setup, edge_at)
+        codes.gate_on, codes.gate_off = gate_codes(read_plan(), edge_at, latency, found, READ_BITS // 16)
+        report("gate", delay_ui=found["gate_delay"], probes=found["probes"], lead_ps=found["opens_ps"],
+               on_slot=codes.gate_on, off_slot=codes.gate_off, serializer_ns=latency * 1e9, setup_ps=setup * 1e12,
                source_to_rx_ns=codes.notes["source_to_rx_s"] * 1e9)
         load = receiver_load(header, netlist, folder / "blocks" / "receiver_load")
         report("receiver load", ff=load * 1e15)
@@ -708,8 +822,8 @@ def main():
 
     # figures for signoff, codes and CPU time for the record
     for name, value in {"pu_code": codes.pu, "pd_code": codes.pd, "vref_code_a": codes.vref_a,
-                        "vref_code_b": codes.vref_b, "delay_code": codes.delay, "gate_on_slot": codes.gate_on,
-                        "gate_off_slot": codes.gate_off}.items():
+                        "vref_code_b": codes.vref_b, "delay_code": codes.delay, "gate_delay_ui": found["gate_delay"],
+                        "gate_on_slot": codes.gate_on, "gate_off_slot": codes.gate_off}.items():
         print(f"{name} = {value}")
     result["receiver_load_ff"] = load * 1e15
     result["cpu_s_blocks"] = blocks_cpu

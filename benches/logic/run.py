@@ -93,7 +93,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
     parser.add_argument("--stand-in", action="store_true",
-                        help="use benches/logic/standin.py instead of mulstro.model (development only)")
+                        help="use benches/logic/standin.py instead of mulstro.model (development, and runs that read no DQ bit)")
     args = parser.parse_args()
     folder = args.dir.resolve()
     folder.mkdir(parents=True, exist_ok=True)

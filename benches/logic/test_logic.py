@@ -18,6 +18,8 @@ NUM_DQ = 8
 UI = 500
 DQS_PHASE = 1300
 READ_LATENCY = 24000 + DQS_PHASE
+# the transistor gate passes a whole first strobe pulse only with this much enable lead at ss
+GATE_SETUP = 140
 MM_PS = 5.6
 SEED = 20240611
 DEBUG = bool(os.environ.get("MULSTRO_LOGIC_DEBUG"))
@@ -191,7 +193,7 @@ class Analog:
             await RisingEdge(dut.gate_en)
             opened = now_ps()
             first = -2
-            while zero + first * UI - 20 < opened:
+            while zero + first * UI - GATE_SETUP < opened:
                 first += 2
         self.gate_offset = self.gate_opened - zero if first == -2 else None
         if DEBUG:

@@ -100,12 +100,16 @@ which follows the logic's step, lock and midpoint rules and cycle latency) leave
 logic's reset code 0, after the final locks on the trained references. The reference taps come
 from the logic's reference search (`rtl/vref_search.sv` in Icarus), run on the model's
 read at each slicer's own sampling phase against the taps and slicer offset of that corner. The
-gate slots are placed from block-run timing (the gate serializer's latency in a short run, and
-the DQS path's delay to its receiver output from the model's pulse and strobe runs), to open in
-the middle of the static preamble and close in the middle of the postamble at the receiver's
-output. The window is then 133 UI for 128 bits, as the logic's read control opens it, but the
-opening slot does not come from the logic's gate training, which is listed in `signoff/pending`
-(`lane-codes`).
+gate slots come from the logic's gate training. A short run at the corner gives the gate
+serializer's latency into the gate's real loads (the DQS gate and the first cell of the delay
+line's second chain) and the gate's setup time, the least lead of the enable over the strobe's
+rising edge at which the gate still passes a first pulse at least 90% as wide as the later ones
+(on a 10 ps grid: 90, 140 and 60 ps at tt, ss and ff). The logic bench's testbench then runs the
+whole logic in Icarus with that latency and setup and with the first strobe edge at the gate on
+the lane's phase (`benches/lane/gate_training.py`), and the sequencer's gate search picks the
+delay. The search counts strobe/4 edges and reads no DQ bit, so the testbench's stand-in
+receivers carry the probes' bits there. The lane opens the gate in the slot that the trained
+delay gives and keeps it open for the read control's window of 133 UI for eight 16-bit words.
 
 The lane runs its write burst and its read burst as two decks side by side. The write deck
 holds the clocks, the write serializer, the driver, the channel with both neighbours and the
