@@ -19,13 +19,18 @@ from mulstro import spice  # noqa: E402
 LEVELS = ["spice/delay_line.sp"]
 PERIOD = 1e-9
 EDGE = 50e-12
-START = 2e-9
+START = 0.5e-9
 STEP = "20p"
 
 # half periods each code is held, by the part of the line that a step moves
 HOLD_FINE = 3
 HOLD_HALF = 8
 HOLD_COARSE = 12
+
+# holds and fill of a sweep with at most one coarse step, in half periods and half periods a code
+SHORT_HOLDS = (3, 6, 6)
+SHORT_FILL = 6
+SHORT_FILL_PER_CODE = 0.05
 
 # strobe periods of the fixed-code run: the longest line fills in under 4 ns at ss
 FIXED_PERIODS = 7
@@ -87,19 +92,20 @@ def initial(instance, code, vdd, chains=("xchain",)):
     return ".ic " + " ".join(f"v({node})={vdd if high else 0}" for node, high in levels)
 
 
-def hold(before, after):
+def hold(before, after, holds=None):
     """Half periods to hold after a single step, long enough for the part of the line it moves."""
+    fine, half_cell, coarse = holds or (HOLD_FINE, HOLD_HALF, HOLD_COARSE)
     if abs(after - before) != 1:
         raise ValueError(f"codes {before} and {after} are not one step apart")
     moved = before ^ after
     if moved >> 4:
-        return HOLD_COARSE
+        return coarse
     if moved >> 3:
-        return HOLD_HALF
-    return HOLD_FINE
+        return half_cell
+    return fine
 
 
-def schedule(codes):
+def schedule(codes, holds=None, fill=None):
     """Codes in single steps with the half period at which each starts; the first also fills the line."""
     codes = list(codes)
     if not codes:
@@ -107,10 +113,10 @@ def schedule(codes):
     if any(not 0 <= code <= 255 for code in codes):
         raise ValueError("codes run from 0 to 255")
     plan = [(codes[0], 0)]
-    half = 8 + HOLD_COARSE
+    half = 8 + HOLD_COARSE if fill is None else fill
     for before, after in zip(codes, codes[1:]):
         plan.append((after, half))
-        half += hold(before, after)
+        half += hold(before, after, holds)
     return plan, half
 
 
@@ -157,7 +163,8 @@ def deck(header, netlists, plan, halves):
               "Xload out strobe vdd vss delay_load", initial("xline", first, vdd)]
 
     # start from the .ic levels, which is far cheaper than an operating point
-    lines += [f".tran {STEP} {stop:.6g} uic", ".control", "run", "wrdata wave.txt v(in) v(strobe)",
+    lines += [".options klu", f".tran {STEP} {stop:.6g} uic", ".control", "set num_threads=1", "run",
+              "wrdata wave.txt v(in) v(strobe)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -272,9 +279,9 @@ def summary(delays):
     return result
 
 
-def stepped(header, netlists, folder, first, last):
+def stepped(header, netlists, folder, first, last, holds=None, fill=None):
     """Rising and falling delay at every code from first to last, one stepped transient."""
-    plan, halves = schedule(range(first, last + 1))
+    plan, halves = schedule(range(first, last + 1), holds, fill)
     folder = Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck(header, netlists, plan, halves), folder, timeout=7200)
@@ -361,10 +368,17 @@ def sweep(header: str, netlists: list[Path], folder: Path, codes: list[int]) -> 
     The line runs on a 1 GHz strobe in one ngspice session. Codes that run without a gap are
     stepped one at a time on one line, as the aligner steps them; scattered codes each get a line of
     their own with the code tied, which costs far less than stepping through every code between them.
+    A run with at most one coarse step gets the short holds and a fill that grows with its first
+    code, which give the same delays as the bench's own holds within 0.3 ps.
     """
     codes = sorted(set(codes))
     if codes == list(range(codes[0], codes[-1] + 1)):
-        found, _ = stepped(header, netlists, folder, codes[0], codes[-1])
+        coarse_steps = sum(1 for code in codes[:-1] if (code ^ (code + 1)) >> 4)
+        if coarse_steps <= 1:
+            fill = SHORT_FILL + int(SHORT_FILL_PER_CODE * codes[0])
+            found, _ = stepped(header, netlists, folder, codes[0], codes[-1], SHORT_HOLDS, fill)
+        else:
+            found, _ = stepped(header, netlists, folder, codes[0], codes[-1])
     else:
         found = fixed(header, netlists, folder, codes)
     return {code: (found[code][0] + found[code][1]) / 2 for code in codes}

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -36,6 +37,7 @@ DRAM_EDGE = 60e-12
 DRAM_PHASE = 0.13e-9
 SERIALIZER_SLOTS = 3
 BENCH_EDGE = 50e-12
+WINDOW_EDGE = 10e-12
 TRAN_STEP = 20e-12
 LANE_TIMEOUT = 5400
 PROBE_TIMEOUT = 1200
@@ -119,31 +121,56 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5e} {v}" for t, v in points) + ")"
 
 
-def levels(t0, values, high, low, edge, step=UI):
-    """Piecewise-linear wave that takes values[n] at t0 + n step, moving with the given edge."""
-    points, level = [(0.0, high if values[0] else low)], values[0]
+def bench_source(name, node, high, start, changes, rise):
+    """Stimulus between 0 and high that starts at start (0 or 1) and steps at each (time, value) change.
+
+    Every step is a tanh whose 50% crossing and 10 to 90% time are those of the linear edge it
+    replaces. A constant is a plain source.
+    """
+    if not changes:
+        return f"v{name} {node} 0 {pwl([(0.0, high if start else 0)])}\n"
+
+    # Use a B source, because it sets no breakpoints. Every PWL or PULSE corner is one, and ngspice
+    # cuts its step to a tenth of the gap to the next one there, which cost the read deck about 30%
+    # of its time points.
+    scale = rise / (2 * math.atanh(0.8))
+    terms = [f"{'+' if value else '-'} (1+tanh((time-{time:.5e})/{scale:.4e}))/2" for time, value in changes]
+    rows = [" ".join(terms[n:n + 6]) for n in range(0, len(terms), 6)]
+    return f"b{name} {node} 0 v={high}*({start}\n" + "".join(f"+ {row}\n" for row in rows) + "+ )\n"
+
+
+def levels(t0, values, edge, step=UI):
+    """Changes that take values[n] at t0 + n step, each crossing 50% half a linear edge after its slot."""
+    changes, level = [], values[0]
     for n, value in enumerate(values):
         if value != level:
-            time = t0 + n * step
-            points += [(time, high if level else low), (time + edge, high if value else low)]
+            changes.append((t0 + n * step + edge / 2, value))
             level = value
-    return pwl(points)
+    return values[0], changes
 
 
-def windows(spans, high=1):
-    """0 outside the spans, high inside them."""
-    points = [(0.0, 0)]
-    for start, stop in spans:
-        points += [(start, 0), (start + 10e-12, high)] if start > 0 else [(0.0, high)]
-        points += [(stop, high), (stop + 10e-12, 0)]
-    if len(points) > 1 and points[1][0] == 0.0:
-        points.pop(0)
-    return pwl(points)
+def windows(spans):
+    """Changes that are 1 inside the spans and 0 outside, with the 10 ps edges of the bench's enables.
+
+    A span that ends at infinity stays on to the end of the run. Ending it at the stop time instead
+    would start the tanh edge falling a few ps before the run ends.
+    """
+    changes, start = [], 0
+    for begin, end in spans:
+        if begin > 0:
+            changes.append((begin + WINDOW_EDGE / 2, 1))
+        else:
+            start = 1
+        if math.isfinite(end):
+            changes.append((end + WINDOW_EDGE / 2, 0))
+    return start, changes
 
 
 def bench_clock(name, period, vdd):
-    half = period / 2 - BENCH_EDGE
-    return (f"v{name} {name}_s 0 pulse(0 {vdd} {T_START:.5e} {BENCH_EDGE:.5e} {BENCH_EDGE:.5e} {half:.5e} {period:.5e})\n"
+    """Clock through 50 ohm, low until its first rise at T_START, with the edges of a PULSE source."""
+    first = T_START + BENCH_EDGE / 2
+    gain = 2 * math.atanh(0.8) * period / (2 * math.pi * 0.8 * BENCH_EDGE)
+    return (f"b{name} {name}_s 0 v={vdd}*(1+tanh({gain:.5g}*sin({2 * math.pi / period:.6e}*(time-{first:.5e}))))/2\n"
             f"r{name} {name}_s {name}_in 50\n")
 
 
@@ -154,8 +181,9 @@ def word_sources(prefix, stream, vdd):
         values = stream[bit::WORD_BITS]
 
         # change words 150 ps after each clk250 rising edge, as the logic's register would
-        wave = levels(T_START + 150e-12, values, vdd, 0, BENCH_EDGE, step=4e-9)
-        lines.append(f"v{prefix}{bit} {prefix}{bit}_s 0 {wave}\nr{prefix}{bit} {prefix}{bit}_s {prefix}{bit} 50\n")
+        start, changes = levels(T_START + 150e-12, values, BENCH_EDGE, step=4e-9)
+        lines.append(bench_source(f"{prefix}{bit}", f"{prefix}{bit}_s", vdd, start, changes, 0.8 * BENCH_EDGE))
+        lines.append(f"r{prefix}{bit} {prefix}{bit}_s {prefix}{bit} 50\n")
     return "".join(lines)
 
 
@@ -165,11 +193,11 @@ def code_nodes(value, width):
 
 def dram_pin(node, name, t0, pattern, drive_spans, term_spans):
     """One DRAM-side pin of the bench model: 40 ohm driver in the drive spans, 60 ohm termination in the others."""
-    wave = levels(t0, pattern, "{vddq}", 0, DRAM_EDGE)
-    return (f"v{name}_data {name}_data 0 {wave}\n"
-            f"v{name}_drive {name}_drive 0 {windows(drive_spans)}\n"
-            f"v{name}_term {name}_term 0 {windows(term_spans)}\n"
-            f"x{name} {node} {name}_data {name}_drive {name}_term vddq_dram 0 dram_pin\n")
+    window = 0.8 * WINDOW_EDGE
+    return (bench_source(f"{name}_data", f"{name}_data", "{vddq}", *levels(t0, pattern, DRAM_EDGE), 0.8 * DRAM_EDGE)
+            + bench_source(f"{name}_drive", f"{name}_drive", 1, *windows(drive_spans), window)
+            + bench_source(f"{name}_term", f"{name}_term", 1, *windows(term_spans), window)
+            + f"x{name} {node} {name}_data {name}_drive {name}_term vddq_dram 0 dram_pin\n")
 
 
 def dram_patterns(plan):
@@ -216,7 +244,8 @@ def deck_head(title, header, netlist, channel_file):
 def clock_lines(vdd, write_spans):
     """Bench clocks through 50 ohm into the slice's clock buffers, write clocks gated outside writes."""
     lines = [bench_clock(name, period, vdd) for name, period in (("clk250", 4e-9), ("clk500", 2e-9), ("clk1g", 1e-9))]
-    lines.append(f"vwrite write_s 0 {windows(write_spans, vdd)}\nrwrite write_s write_en 50\n")
+    lines.append(bench_source("write", "write_s", vdd, *windows(write_spans), 0.8 * WINDOW_EDGE))
+    lines.append("rwrite write_s write_en 50\n")
     lines.append("xclocks clk250_in clk500_in clk1g_in write_en clk250 clk500 clk1g wclk250 wclk500 wclk1g vdd_tx 0 tx_clocks\n")
     return lines
 
@@ -257,7 +286,8 @@ def write_deck(header, netlist, channel_file, codes, plan, vdd, receiver_load):
 
     # words and drive enable through 50 ohm
     lines.append(word_sources("d", stream, vdd))
-    lines.append(f"vdrive drive_s 0 {windows(controller_drive, vdd)}\nrdrive drive_s drive_en 50\n")
+    lines.append(bench_source("drive", "drive_s", vdd, *windows(controller_drive), 0.8 * WINDOW_EDGE))
+    lines.append("rdrive drive_s drive_en 50\n")
 
     # write serializer on gated clocks, DQ driver
     pu, pd = code_nodes(codes.pu, 7), code_nodes(codes.pd, 7)
@@ -271,12 +301,12 @@ def write_deck(header, netlist, channel_file, codes, plan, vdd, receiver_load):
     # DQ between its neighbours, the DRAM terminating, and the neighbours driven from the controller
     dram_t0 = T_START
     lines.append("xchdq nb1_pad dq_pad nb2_pad nb1_dram dq_dram nb2_dram channel3\n")
-    lines.append(dram_pin("dq_dram", "dq", dram_t0, [1], [], [(0.0, plan.stop)]))
+    lines.append(dram_pin("dq_dram", "dq", dram_t0, [1], [], [(0.0, math.inf)]))
     for index, seed in enumerate(NEIGHBOUR_SEEDS, 1):
         near = measure.prbs7(word_count * WORD_BITS, seed=seed ^ 0x11)
-        lines.append(dram_pin(f"nb{index}_dram", f"nb{index}d", dram_t0, [1], [], [(0.0, plan.stop)]))
+        lines.append(dram_pin(f"nb{index}_dram", f"nb{index}d", dram_t0, [1], [], [(0.0, math.inf)]))
         lines.append(dram_pin(f"nb{index}_pad", f"nb{index}c", T_START + 7 * UI, near, controller_drive,
-                              [(plan.write_end + DRIVE_TAIL, plan.stop)]))
+                              [(plan.write_end + DRIVE_TAIL, math.inf)]))
 
     lines.append(deck_tail(plan, "v(dq_pad) v(dq_dram) v(ser_q) v(clk1g) v(clk250)"))
     return Deck("".join(lines), plan, write_bits, [])
@@ -294,7 +324,8 @@ def read_deck(header, netlist, channel_file, codes, plan, vdd):
     # idle write words and no drive enable, gate words on the trained slots
     lines.append(word_sources("d", [1] * (word_count * WORD_BITS), vdd))
     lines.append(word_sources("g", gate_words(codes, word_count), vdd))
-    lines.append(f"vdrive drive_s 0 {windows([], vdd)}\nrdrive drive_s drive_en 50\n")
+    lines.append(bench_source("drive", "drive_s", vdd, *windows([]), 0.8 * WINDOW_EDGE))
+    lines.append("rdrive drive_s drive_en 50\n")
 
     # write serializer on its gated clocks, gate serializer on free-running ones, DQ driver as termination
     pu, pd = code_nodes(codes.pu, 7), code_nodes(codes.pd, 7)
@@ -313,7 +344,7 @@ def read_deck(header, netlist, channel_file, codes, plan, vdd):
     for index, seed in enumerate(NEIGHBOUR_SEEDS, 1):
         far = measure.prbs7(len(dq), seed=seed)
         lines.append(dram_pin(f"nb{index}_dram", f"nb{index}d", dram_t0, far, dram_drive, []))
-        lines.append(dram_pin(f"nb{index}_pad", f"nb{index}c", T_START, [1], [], [(0.0, plan.stop)]))
+        lines.append(dram_pin(f"nb{index}_pad", f"nb{index}c", T_START, [1], [], [(0.0, math.inf)]))
     lines += strobe_lines([(plan.read_start, plan.read_end + 2e-9)], codes, dram_t0, dqs)
 
     currents = " ".join(f"i(v{name})" for name, _, _ in SUPPLIES)

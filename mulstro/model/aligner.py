@@ -88,11 +88,30 @@ class TrainingSampler:
         return best
 
 
+def count(bits, value):
+    """Number of bits equal to value, in a list or an array."""
+    if isinstance(bits, list):
+        return bits.count(value)
+    return int(np.sum(np.asarray(bits) == value))
+
+
 def early_count(samples, kind):
     """Samples still showing the previous bit. On a rising data edge the even slicer's previous bit is 0."""
     even, odd = samples
     previous_even = 0 if kind == RISING else 1
-    return int(np.sum(np.asarray(even) == previous_even)), int(np.sum(np.asarray(odd) == 1 - previous_even))
+    return count(even, previous_even), count(odd, 1 - previous_even)
+
+
+def decide(even_early, odd_early, even_total, odd_total, kind, swap=False):
+    """Vote from the early counts and sample counts of each slicer."""
+    early = even_early + odd_early
+    total = even_total + odd_total
+    if 2 * early != total:
+        return 1 if 2 * early > total else -1
+    even_decides = (kind == RISING) != swap
+    own = even_early if even_decides else odd_early
+    own_total = even_total if even_decides else odd_total
+    return 0 if 2 * own == own_total else (1 if 2 * own > own_total else -1)
 
 
 def vote(samples, kind, swap=False):
@@ -101,15 +120,7 @@ def vote(samples, kind, swap=False):
     A tie follows the even slicer's own majority while locking on a rising data edge and the odd
     slicer's on a falling one, or the other slicer's with swap. A tie of that slicer too holds the code.
     """
-    even_early, odd_early = early_count(samples, kind)
-    early = even_early + odd_early
-    total = len(samples[0]) + len(samples[1])
-    if 2 * early != total:
-        return 1 if 2 * early > total else -1
-    even_decides = (kind == RISING) != swap
-    own = even_early if even_decides else odd_early
-    own_total = len(samples[0]) if even_decides else len(samples[1])
-    return 0 if 2 * own == own_total else (1 if 2 * own > own_total else -1)
+    return decide(*early_count(samples, kind), len(samples[0]), len(samples[1]), kind, swap)
 
 
 @dataclass
@@ -159,11 +170,13 @@ class Loop:
         self.sampled_code = self.code
 
         # judge a partly old word on its second capture (a proposed rule, not the contract's)
+        first_even, first_odd = early_count(first, self.kind)
+        second_even, second_odd = early_count(second, self.kind)
         if mixed and self.second_capture_rule:
-            direction = vote(second, self.kind, self.swap)
+            direction = decide(second_even, second_odd, len(second[0]), len(second[1]), self.kind, self.swap)
         else:
-            direction = vote((np.concatenate((first[0], second[0])), np.concatenate((first[1], second[1]))),
-                             self.kind, self.swap)
+            direction = decide(first_even + second_even, first_odd + second_odd, len(first[0]) + len(second[0]),
+                               len(first[1]) + len(second[1]), self.kind, self.swap)
 
         # skip a word sampled partly at the old code after the first reversal
         if self.reversed and self.skip:
@@ -178,8 +191,7 @@ class Loop:
             self.clear()
             return None
         # keep each applied vote with its word's mean code in half codes, for a retrain's result
-        early = sum(early_count((np.concatenate((first[0], second[0])), np.concatenate((first[1], second[1]))),
-                                self.kind))
+        early = first_even + first_odd + second_even + second_odd
         self.applied.append((direction, self.sampled_code_before + self.code, early in (0, WORD_BITS)))
         if direction:
             self.code += direction

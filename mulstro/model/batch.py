@@ -55,8 +55,8 @@ class BatchSampler(TrainingSampler):
             crosstalk = self._crosstalk[slicer][code][first:first + CYCLES_PER_CAPTURE]
             slope = self._slope_jitter[slicer][code]
             threshold = self.thresholds[slicer]
-            out.append(np.array([int(level + x + n + slope * j > threshold)
-                                 for x, n, j in zip(crosstalk, noise[slicer], jitter[slicer])]))
+            out.append([int(level + x + n + slope * j > threshold)
+                        for x, n, j in zip(crosstalk, noise[slicer], jitter[slicer])])
         return out
 
     def edge_code(self, slicer, kind, near):

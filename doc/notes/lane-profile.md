@@ -53,3 +53,35 @@ the first cell (codes 0 to 8) cut the sweep from 164 to 126 CPU s at tt, but it 
 model's delay table by up to 3 ps at code 16, where the drift row keeps an edge, and the
 model's drift error at tt went from 1.05 to 1.30 steps (model bench run by hand at tt, ss and
 ff). The second cell stays in the sweep.
+
+## Third cut: sources without breakpoints
+
+Every corner of a PWL or PULSE source is a breakpoint, and ngspice cuts its step at each one and
+grows it again over the next few points. The read deck had about 1,450 of them (words, windows,
+the DRAM's patterns and the three bench clocks). The bench's steps are now sums of tanh edges
+with the same 50% times and 10 to 90% times, the clocks are tanh of a sine, and the DRAM pin's
+driver and termination are conductances scaled by their windows. The same read deck at tt with
+fixed codes (pull-up 32, pull-down 28, taps 34 and 33, delay 57, gate slots 7 to 140), run by
+hand beside five other simulations:
+
+| Read deck | Time points (rejected) | Iterations | CPU | Read errors | Eye |
+|---|---|---|---|---|---|
+| PWL and PULSE sources | 8,179 (1,111) | 34,856 | 1,369 s | 0 of 128 | 404.5 mV, 0.894 UI |
+| Sources without breakpoints | 5,752 (936) | 27,396 | 1,084 s | 0 of 128 | 399.8 mV, 0.896 UI |
+
+The step is now mostly held by the 20 ps maximum that the `tran` line sets. A longer maximum was
+tried on the delay sweep's first run at tt (100 ps): it halved the time points and cut the CPU
+time by 27%, but it moved the measured delays by 17 to 49 ps, so the maximum stays at 20 ps in
+every deck.
+
+## Block runs
+
+The block runs at tt took 354 CPU s in the model bench (delay sweep 149, strobe bench 61,
+responses 30, slicer 26, ZQ 18, deser4 14, reference 5, the model and its training 50). Two
+cuts were kept. The delay sweep's two short runs (codes 0 to 16 and 246 to 255) hold each code
+for the part of the line that it moves and fill the line for a time that grows with the first
+code, instead of the holds that the whole line's sweep needs. By hand at tt, ss and ff this cut
+the sweep from 132 to 107, 131 to 95 and 149 to 111 CPU s, and every delay moved by 0.26 ps or
+less. The
+model's aligner counts each word's early samples in plain Python instead of NumPy arrays, which
+took its training at tt from 52 to 31 CPU s with exactly the same figures.
