@@ -6,7 +6,7 @@ import numpy as np
 
 from mulstro.model.aligner import CYCLES_PER_CAPTURE, PRBS_PERIOD, RISING, TrainingSampler
 
-BATCH_CAPTURES = 4096
+BATCH_CAPTURES = 512
 DRAWS = 4 * CYCLES_PER_CAPTURE
 
 

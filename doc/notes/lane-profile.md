@@ -84,4 +84,5 @@ code, instead of the holds that the whole line's sweep needs. By hand at tt, ss 
 the sweep from 132 to 107, 131 to 95 and 149 to 111 CPU s, and every delay moved by 0.26 ps or
 less. The
 model's aligner counts each word's early samples in plain Python instead of NumPy arrays, which
-took its training at tt from 52 to 31 CPU s with exactly the same figures.
+took its training at tt from 52 to 25 CPU s with exactly the same figures (with draws taken
+512 captures ahead instead of 4,096, since a training used about 600).
