@@ -248,7 +248,8 @@ project's own test waveforms, by the figures of its runs, or by a clean-clone CI
        and the block runs use one session each. The lane now takes its codes from the model's
        block runs and training, so its own strobe probe and delay sweep are gone, and it runs the
        write and read bursts as two decks side by side; the write deck carries the idle
-       receiver only as its pad load. The read deck (about 24 CPU minutes a corner) is still
+       receiver only as its pad load. The bench's sources set no breakpoints, which cut the
+       read deck's time points by 30%. The read deck (about 19 CPU minutes a corner) is still
        above the 15-minute aim, which ``cost-lane`` lists.
      - CPU time of every bench from the CI run, in the README.
    * - L7
@@ -280,7 +281,10 @@ project's own test waveforms, by the figures of its runs, or by a clean-clone CI
        ps at ss and +2.2 to +10.3 ps at ff, largest step 16.5 ps at ss. The fine-to-coarse ratio
        is 0.87 to 0.93 at ss but 0.78 to 0.95 at ff and up to 0.954 at tt, and one mismatch seed
        gave a boundary step of −0.04 ps at ss and −0.25 ps at ff; both wait in
-       ``mulstro:spec:delay_step`` with the layout.
+       ``mulstro:spec:delay_step`` with the layout. Three more sizings of the turn gate were
+       run by hand (``doc/notes/delay-fine-share.md``); none met the window over the whole line
+       at every corner, so the cells stay as they are and ``review-delay-ratio`` in
+       ``signoff/pending`` keeps the best figures.
 
 Minor findings, each with its state:
 
@@ -340,8 +344,8 @@ Review of the changed plan
      - serious
      - One ngspice session per block, short benches for the faults, the lane's codes from the
        model's block runs, and the write and read bursts as two decks.
-     - CPU time of every bench from the CI run, in the README: 148.1 CPU minutes, with little
-       margin, and the lane's decks still above their aim, which ``cost-lane`` in
+     - CPU time of every bench from the CI run, in the README: 122.9 CPU minutes, with the
+       lane's read deck and block runs still above their aim, which ``cost-lane`` in
        ``signoff/pending`` lists.
    * - P4
      - Stepping every second word after the first reversal slowed the rest of training past

@@ -34,11 +34,11 @@ clean clone with an empty HOME, 2026-12-20), read from each bench's output in
 | PRBS7 write burst, bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 | ≥127 / 0 | schematic, `lane` |
 | PRBS7 read burst, bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 | ≥127 / 0 | schematic, `lane` |
 | Bit rate (Gb/s) | 2.000 | 2.000 | 2.000 | ≥2 | schematic, `lane` |
-| Read eye at the slicer input, height (mV) | 404 | 367 | 431 | ≥180 at ss | schematic, `lane` |
-| Read eye at the slicer input, width (UI) | 0.89 | 0.88 | 0.89 | ≥0.55 at ss | schematic, `lane` |
-| Write eye at the DRAM pad, height (mV) / width (UI) | 395 / 0.77 | 351 / 0.73 | 431 / 0.82 | | schematic, `lane` |
+| Read eye at the slicer input, height (mV) | 400 | 363 | 426 | ≥180 at ss | schematic, `lane` |
+| Read eye at the slicer input, width (UI) | 0.90 | 0.88 | 0.90 | ≥0.55 at ss | schematic, `lane` |
+| Write eye at the DRAM pad, height (mV) / width (UI) | 394 / 0.78 | 350 / 0.73 | 430 / 0.82 | | schematic, `lane` |
 | Model's read eye for the same bits and tap, height (mV) / width (UI) | 413 / 0.89 | 377 / 0.89 | 437 / 0.89 | | model, `lane` |
-| Model against lane, eye height / width error (%) | 2.0 / 0.09 | 2.5 / 0.78 | 1.3 / 0.37 | ≤20 / ≤20 | model and schematic, `lane` |
+| Model against lane, eye height / width error (%) | 3.2 / 0.19 | 3.8 / 0.45 | 2.6 / 0.56 | ≤20 / ≤20 | model and schematic, `lane` |
 | Read energy, DQ path and one eighth of the DQS pair (pJ/bit) | 5.15 | 4.63 | 5.69 | ≤6 at tt (stretch) | schematic, `lane` |
 | Read energy, single lane with the DQS pair whole (pJ/bit) | 11.55 | 10.38 | 12.77 | | schematic, `lane` |
 | ZQ codes, pull-up / pull-down | 32 / 28 | 66 / 64 | 8 / 10 | | schematic and RTL, `zq` |
@@ -48,9 +48,9 @@ clean clone with an empty HOME, 2026-12-20), read from each bench's output in
 | Largest reference step (mV) | 7.19 | 6.83 | 7.55 | ≤8 | schematic, `vref` |
 | Receiver offset after reference training, worst of 16 samples (mV) | 5.90 | | | ≤12 | schematic and RTL, `vref` |
 | Read latency, pad to 16-bit word (ns) | 29.59 | 29.77 | 29.49 | ≤40 | schematic delays and RTL cycles, `model` |
-| Aligner settling, worst start code (UI) | 5856 | 4480 | 7072 | ≤8192 | model, `model` |
-| Sampling code from the bit centre, worst start code and skew (steps) | 0.13 | 0.33 | 0.61 | ≤1 (design review, P1) | model, `model` |
-| Error after a 3-step drift and one 64-UI preamble (steps) | 1.05 | 1.03 | 2.46 | ≤1, not met | model, `model` |
+| Aligner settling, worst start code (UI) | 5776 | 4480 | 7072 | ≤8192 | model, `model` |
+| Sampling code from the bit centre, worst start code and skew (steps) | 0.14 | 0.33 | 0.61 | ≤1 (design review, P1) | model, `model` |
+| Error after a 3-step drift and one 64-UI preamble (steps) | 1.05 | 1.02 | 2.46 | ≤1, not met | model, `model` |
 | Timing margin at an estimated 1e-12 (UI) | 0.370 | 0.375 | 0.371 | ≥0.25 (stretch) | model, `model` |
 | Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset | 0 / 31 / 1 / 0 | | | 0 / ≥8 / 1 / 0 | RTL around the model, `logic` |
 
@@ -104,7 +104,7 @@ gate slots come from the logic's gate training. A short run at the corner gives 
 serializer's latency into the gate's real loads (the DQS gate and the first cell of the delay
 line's second chain) and the gate's setup time, the least lead of the enable over the strobe's
 rising edge at which the gate still passes a first pulse at least 90% as wide as the later ones
-(on a 10 ps grid: 90, 140 and 60 ps at tt, ss and ff). The logic bench's testbench then runs the
+(on a 10 ps grid, 90, 140 and 60 ps at tt, ss and ff in the CI run). The logic bench's testbench then runs the
 whole logic in Icarus with that latency and setup and with the first strobe edge at the gate on
 the lane's phase (`benches/lane/gate_training.py`), and the sequencer's gate search picks the
 delay. The search counts strobe/4 edges and reads no DQ bit, so the testbench's stand-in
@@ -131,37 +131,34 @@ parts of the specification that are not built yet, which signoff does not print,
 file after the verdict.
 
 The CI run named above (`.ci/run` on a clean clone with an empty HOME, this machine, 8 cores)
-took 44.1 minutes of wall time, exited 0 and ended in `SIGNOFF OPEN`. Its spec check met 28 of
+took 37.1 minutes of wall time, exited 0 and ended in `SIGNOFF OPEN`. Its spec check met 28 of
 37 items, and every failing item is listed in `signoff/pending`: the two delay rows, which judge
 the drawn cells; the aligner's drift row, unmet after three recorded attempts; and the six flow
 rows. Its faults check caught all four planted faults (the ZQ divider, the reference ladder, the
 logic's capture window and the true strobe phase's pull-up, which moves the model's settling
 row). The commit after that run changes only this README, `doc/design_review.rst` and
-`signoff/pending`, so the figures above stand for it. An earlier CI run of the same design,
-before the sequencer's four range checks were folded into one, gave the same figures to the
-last printed digit.
+`signoff/pending`, so the figures above stand for it.
 
 CPU time of each bench in that CI run, as each bench printed it (`cpu_s`, or the CPU seconds in
-its log), single-threaded ngspice, Icarus and Python. Every bench finished in under half of its
-`minutes` (the lane in 28 to 29 minutes of wall time against 100, the model in 6 to 7 against
-20).
+its log), single-threaded ngspice, Icarus and Python, with the rest of the sign-off running
+beside it on eight cores. Every bench finished in under half of its `minutes` (the lane in 23 to
+25 minutes of wall time against 100, the model in 5 to 6 against 20).
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| lane | tt, ss, ff | 31.8, 31.3, 32.3: block runs and training 5.7, 5.2, 5.9; write deck 3.3, 3.2, 3.2; read deck 23.6, 23.6, 23.9 | 95.5 |
-| model | tt, ss, ff | 6.3, 5.9, 6.6 | 18.8 |
-| vref | 3 corners and 16 mismatch samples | 0.3 to 0.4 | 7.0 |
-| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.3 | 3.3 |
-| logic | one | 1.9 | 1.9 |
-| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.8, 1.0, 1.7 and 18.2 | 21.6 (11.8 of wall time) |
-| signoff in all | | | 148.1 |
+| lane | tt, ss, ff | 26.4, 25.3, 27.9: block runs, gate runs and training 5.2, 4.9, 5.4; write deck 2.6, 2.5, 2.7; read deck 19.2, 18.5, 20.5 | 79.6 |
+| model | tt, ss, ff | 5.2, 4.9, 5.5 | 15.7 |
+| vref | 3 corners and 16 mismatch samples | 0.3 to 0.4 | 6.7 |
+| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.3 to 0.4 | 3.3 |
+| logic | one | 2.0 | 2.0 |
+| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.7, 0.9, 1.7 and 12.4 | 15.7 |
+| signoff in all | | | 122.9 |
 
-The whole sign-off took 148.1 CPU minutes, under the 150 that the CPU budget allows, but with
-little margin: the earlier CI run of the same design took 153.6. The lane's two decks take about
-27 minutes a corner against an aim of 15, and its block runs about 5.5 against 2; both are listed
-in `signoff/pending` (`cost-lane`). `doc/notes/lane-profile.md` has the decks' profile.
-`.ci/run` as a whole, with the netlists, the logic's lint and synthesis and pytest, used 150.5
-minutes of user CPU.
+The whole sign-off took 122.9 CPU minutes, under the 150 that the CPU budget allows (148.1 in
+the CI run before the bench sources, the delay sweep's holds and the model's counting were
+changed, as `doc/notes/lane-profile.md` describes). The lane's read deck still takes about 19
+minutes a corner against an aim of 15, and its block runs about 5 against 2; both are listed in
+`signoff/pending` (`cost-lane`).
 
 ## Getting started
 
