@@ -121,11 +121,11 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5e} {v}" for t, v in points) + ")"
 
 
-def bench_source(name, node, high, start, changes, rise):
+def bench_source(name, node, high, start, changes, edge):
     """Stimulus between 0 and high that starts at start (0 or 1) and steps at each (time, value) change.
 
-    Every step is a tanh whose 50% crossing and 10 to 90% time are those of the linear edge it
-    replaces. A constant is a plain source.
+    Every step is a tanh whose 50% crossing and 10 to 90% time are those of a linear edge of the
+    given length. A constant is a plain source.
     """
     if not changes:
         return f"v{name} {node} 0 {pwl([(0.0, high if start else 0)])}\n"
@@ -133,10 +133,15 @@ def bench_source(name, node, high, start, changes, rise):
     # Use a B source, because it sets no breakpoints. Every PWL or PULSE corner is one, and ngspice
     # cuts its step to a tenth of the gap to the next one there, which cost the read deck about 30%
     # of its time points.
-    scale = rise / (2 * math.atanh(0.8))
+    scale = 0.8 * edge / (2 * math.atanh(0.8))
     terms = [f"{'+' if value else '-'} (1+tanh((time-{time:.5e})/{scale:.4e}))/2" for time, value in changes]
     rows = [" ".join(terms[n:n + 6]) for n in range(0, len(terms), 6)]
     return f"b{name} {node} 0 v={high}*({start}\n" + "".join(f"+ {row}\n" for row in rows) + "+ )\n"
+
+
+def driven(name, node, vdd, start, changes, edge):
+    """Bench stimulus on name_s, into node through 50 ohm."""
+    return bench_source(name, f"{name}_s", vdd, start, changes, edge) + f"r{name} {name}_s {node} 50\n"
 
 
 def levels(t0, values, edge, step=UI):
@@ -182,8 +187,7 @@ def word_sources(prefix, stream, vdd):
 
         # change words 150 ps after each clk250 rising edge, as the logic's register would
         start, changes = levels(T_START + 150e-12, values, BENCH_EDGE, step=4e-9)
-        lines.append(bench_source(f"{prefix}{bit}", f"{prefix}{bit}_s", vdd, start, changes, 0.8 * BENCH_EDGE))
-        lines.append(f"r{prefix}{bit} {prefix}{bit}_s {prefix}{bit} 50\n")
+        lines.append(driven(f"{prefix}{bit}", f"{prefix}{bit}", vdd, start, changes, BENCH_EDGE))
     return "".join(lines)
 
 
@@ -193,10 +197,9 @@ def code_nodes(value, width):
 
 def dram_pin(node, name, t0, pattern, drive_spans, term_spans):
     """One DRAM-side pin of the bench model: 40 ohm driver in the drive spans, 60 ohm termination in the others."""
-    window = 0.8 * WINDOW_EDGE
-    return (bench_source(f"{name}_data", f"{name}_data", "{vddq}", *levels(t0, pattern, DRAM_EDGE), 0.8 * DRAM_EDGE)
-            + bench_source(f"{name}_drive", f"{name}_drive", 1, *windows(drive_spans), window)
-            + bench_source(f"{name}_term", f"{name}_term", 1, *windows(term_spans), window)
+    return (bench_source(f"{name}_data", f"{name}_data", "{vddq}", *levels(t0, pattern, DRAM_EDGE), DRAM_EDGE)
+            + bench_source(f"{name}_drive", f"{name}_drive", 1, *windows(drive_spans), WINDOW_EDGE)
+            + bench_source(f"{name}_term", f"{name}_term", 1, *windows(term_spans), WINDOW_EDGE)
             + f"x{name} {node} {name}_data {name}_drive {name}_term vddq_dram 0 dram_pin\n")
 
 
@@ -244,8 +247,7 @@ def deck_head(title, header, netlist, channel_file):
 def clock_lines(vdd, write_spans):
     """Bench clocks through 50 ohm into the slice's clock buffers, write clocks gated outside writes."""
     lines = [bench_clock(name, period, vdd) for name, period in (("clk250", 4e-9), ("clk500", 2e-9), ("clk1g", 1e-9))]
-    lines.append(bench_source("write", "write_s", vdd, *windows(write_spans), 0.8 * WINDOW_EDGE))
-    lines.append("rwrite write_s write_en 50\n")
+    lines.append(driven("write", "write_en", vdd, *windows(write_spans), WINDOW_EDGE))
     lines.append("xclocks clk250_in clk500_in clk1g_in write_en clk250 clk500 clk1g wclk250 wclk500 wclk1g vdd_tx 0 tx_clocks\n")
     return lines
 
@@ -286,8 +288,7 @@ def write_deck(header, netlist, channel_file, codes, plan, vdd, receiver_load):
 
     # words and drive enable through 50 ohm
     lines.append(word_sources("d", stream, vdd))
-    lines.append(bench_source("drive", "drive_s", vdd, *windows(controller_drive), 0.8 * WINDOW_EDGE))
-    lines.append("rdrive drive_s drive_en 50\n")
+    lines.append(driven("drive", "drive_en", vdd, *windows(controller_drive), WINDOW_EDGE))
 
     # write serializer on gated clocks, DQ driver
     pu, pd = code_nodes(codes.pu, 7), code_nodes(codes.pd, 7)
@@ -324,8 +325,7 @@ def read_deck(header, netlist, channel_file, codes, plan, vdd):
     # idle write words and no drive enable, gate words on the trained slots
     lines.append(word_sources("d", [1] * (word_count * WORD_BITS), vdd))
     lines.append(word_sources("g", gate_words(codes, word_count), vdd))
-    lines.append(bench_source("drive", "drive_s", vdd, *windows([]), 0.8 * WINDOW_EDGE))
-    lines.append("rdrive drive_s drive_en 50\n")
+    lines.append(driven("drive", "drive_en", vdd, *windows([]), WINDOW_EDGE))
 
     # write serializer on its gated clocks, gate serializer on free-running ones, DQ driver as termination
     pu, pd = code_nodes(codes.pu, 7), code_nodes(codes.pd, 7)
