@@ -249,7 +249,7 @@ project's own test waveforms, by the figures of its runs, or by a clean-clone CI
        block runs and training, so its own strobe probe and delay sweep are gone, and it runs the
        write and read bursts as two decks side by side; the write deck carries the idle
        receiver only as its pad load. The bench's sources set no breakpoints, which cut the
-       read deck's time points by 30%. The read deck (about 19 CPU minutes a corner) is still
+       read deck's time points by 30%. The read deck (about 17 CPU minutes a corner) is still
        above the 15-minute aim, which ``cost-lane`` lists.
      - CPU time of every bench from the CI run, in the README.
    * - L7
@@ -344,7 +344,7 @@ Review of the changed plan
      - serious
      - One ngspice session per block, short benches for the faults, the lane's codes from the
        model's block runs, and the write and read bursts as two decks.
-     - CPU time of every bench from the CI run, in the README: 122.9 CPU minutes, with the
+     - CPU time of every bench from the CI run, in the README: 110.5 CPU minutes, with the
        lane's read deck and block runs still above their aim, which ``cost-lane`` in
        ``signoff/pending`` lists.
    * - P4

@@ -131,33 +131,36 @@ parts of the specification that are not built yet, which signoff does not print,
 file after the verdict.
 
 The CI run named above (`.ci/run` on a clean clone with an empty HOME, this machine, 8 cores)
-took 37.1 minutes of wall time, exited 0 and ended in `SIGNOFF OPEN`. Its spec check met 28 of
+took 33.2 minutes of wall time, exited 0 and ended in `SIGNOFF OPEN`. Its spec check met 28 of
 37 items, and every failing item is listed in `signoff/pending`: the two delay rows, which judge
 the drawn cells; the aligner's drift row, unmet after three recorded attempts; and the six flow
 rows. Its faults check caught all four planted faults (the ZQ divider, the reference ladder, the
 logic's capture window and the true strobe phase's pull-up, which moves the model's settling
 row). The commit after that run changes only this README, `doc/design_review.rst` and
-`signoff/pending`, so the figures above stand for it.
+`signoff/pending`, so the figures above stand for it. Two earlier CI runs of the same design,
+before the lane's bench stimuli were written through one helper (which left every deck's text
+unchanged), gave the same figures to the last printed digit.
 
 CPU time of each bench in that CI run, as each bench printed it (`cpu_s`, or the CPU seconds in
 its log), single-threaded ngspice, Icarus and Python, with the rest of the sign-off running
-beside it on eight cores. Every bench finished in under half of its `minutes` (the lane in 23 to
-25 minutes of wall time against 100, the model in 5 to 6 against 20).
+beside it on eight cores. Every bench finished in under half of its `minutes` (the lane in 20 to
+22 minutes of wall time against 100, the model in 4 to 5 against 20).
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| lane | tt, ss, ff | 26.4, 25.3, 27.9: block runs, gate runs and training 5.2, 4.9, 5.4; write deck 2.6, 2.5, 2.7; read deck 19.2, 18.5, 20.5 | 79.6 |
-| model | tt, ss, ff | 5.2, 4.9, 5.5 | 15.7 |
-| vref | 3 corners and 16 mismatch samples | 0.3 to 0.4 | 6.7 |
-| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.3 to 0.4 | 3.3 |
-| logic | one | 2.0 | 2.0 |
-| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.7, 0.9, 1.7 and 12.4 | 15.7 |
-| signoff in all | | | 122.9 |
+| lane | tt, ss, ff | 23.2, 22.0, 23.9: block runs, gate runs and training 4.7, 4.2, 4.8; write deck 2.1, 2.1, 2.2; read deck 16.7, 16.1, 17.2 | 69.0 |
+| model | tt, ss, ff | 4.4, 4.1, 4.5 | 13.1 |
+| vref | 3 corners and 16 mismatch samples | 0.3 to 0.4 | 6.3 |
+| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.2 to 0.3 | 3.1 |
+| logic | one | 1.9 | 1.9 |
+| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.8, 1.0, 1.8 and 13.5 | 17.1 |
+| signoff in all | | | 110.5 |
 
-The whole sign-off took 122.9 CPU minutes, under the 150 that the CPU budget allows (148.1 in
-the CI run before the bench sources, the delay sweep's holds and the model's counting were
-changed, as `doc/notes/lane-profile.md` describes). The lane's read deck still takes about 19
-minutes a corner against an aim of 15, and its block runs about 5 against 2; both are listed in
+The whole sign-off took 110.5 CPU minutes, under the 150 that the CPU budget allows. The two
+earlier CI runs of the same design took 122.9 and 120.3, with more of the machine busy, and the
+run before the bench sources, the delay sweep's holds and the model's counting were changed took
+148.1 (`doc/notes/lane-profile.md`). The lane's read deck still takes about 17 minutes a corner
+against an aim of 15, and its block runs about 4.5 against 2; both are listed in
 `signoff/pending` (`cost-lane`).
 
 ## Getting started
