@@ -1,13 +1,17 @@
 # Mulstro DQ slice build
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := delay_coarse delay_fine
+LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists wrapped corners lane-tt test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean
+.PHONY: all setup netlists layout wrapped corners lane-tt test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean
 
-all: netlists wrapped corners
+all: netlists wrapped corners layout
 
 netlists: $(NETLISTS)
 
@@ -17,6 +21,15 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath build/netlist) $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 	$(PYTHON) -m mulstro.subckt --ports $@
+
+# drawn cells: each Magic script writes its own GDS
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "no GDS from $<"; exit 1; }
 
 # real .subckt lines for decks run outside signoff
 wrapped: netlists
@@ -38,9 +51,11 @@ test: all logic-lint logic-synth
 
 # signoff's verdict, then the open items it does not print
 signoff: all
-	signoff run signoff/mulstro.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	status=0; \
+	signoff run signoff/mulstro.toml || status=1; \
+	signoff run signoff/delay_cells.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 check: setup
 	$(MAKE) test
@@ -94,6 +109,7 @@ plots:
 	$(PYTHON) scripts/plot_eye.py build/lane/ff --corner ff
 	$(PYTHON) scripts/plot_bathtub.py
 	$(PYTHON) scripts/plot_training.py
+	$(PYTHON_EXE) scripts/plot_layout.py doc/plots $(LAYOUTS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,87 @@
+* Drawn delay cells across the coarse-to-fine boundaries
+
+* strobe, code schedule and select overlap
+.param period=1n start=0.5n edge=50p hold=2n fill=2n first=224 last=255
+.param lead={start + fill + period/4 - hold}
+.param overlap=100p
+
+* supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* strobe through the source impedance
+Vin source 0 pulse(0 {vdd} {start - edge/2} {edge} {edge} {period/2 - edge} {period})
+Rin source in 50
+
+* code bits 0 to 4 count up from the first code, one count a hold; bits 5 to 7 stay high
+Vc0 code0 0 pulse(0 {vdd} {lead + hold - edge/2} {edge} {edge} {hold - edge} {2*hold})
+Vc1 code1 0 pulse(0 {vdd} {lead + 2*hold - edge/2} {edge} {edge} {2*hold - edge} {4*hold})
+Vc2 code2 0 pulse(0 {vdd} {lead + 4*hold - edge/2} {edge} {edge} {4*hold - edge} {8*hold})
+Rc0 code0 c0 50
+Rc1 code1 c1 50
+Rc2 code2 c2 50
+
+* half cell selects: the select that makes the new path moves first, the one that breaks the old
+* path follows by the overlap, as the line's decoder does
+Vph pass_source 0 pulse(0 {vdd} {lead + 8*hold - edge/2} {edge} {edge} {8*hold + overlap - edge} {16*hold})
+Vth turn_source 0 pulse({vdd} 0 {lead + 8*hold + overlap - edge/2} {edge} {edge} {8*hold - overlap - edge} {16*hold})
+Rph pass_source pass_half 50
+Rth turn_source turn_half 50
+
+* cell 14 turns for the first 16 codes, then passes and cell 15 turns
+Vp14 pass14_source 0 pulse(0 {vdd} {lead + 16*hold - edge/2} {edge} {edge} {100*hold} {200*hold})
+Vt14 turn14_source 0 pulse({vdd} 0 {lead + 16*hold + overlap - edge/2} {edge} {edge} {100*hold} {200*hold})
+Rp14 pass14_source pass14 50
+Rt14 turn14_source turn14 50
+
+* cells 12 and 13 pass, as every cell before the turn point does
+X12 in x13 r13 r12 vdd vss vdd vss delay_coarse
+X13 x13 x14 r14 r13 vdd vss vdd vss delay_coarse
+
+* last two double cells, the last one always turns
+X14 x14 x15 r15 r14 pass14 turn14 vdd vss delay_coarse
+X15 x15 x16 vss r15 vss vdd vdd vss delay_coarse
+
+* half cell, its turning neighbour as the load on h, and the fine stage
+Xhalf r12 h h hout pass_half turn_half vdd vss delay_coarse
+Xdummy h dummy_next vss dummy_back vss vdd vdd vss delay_coarse
+Xfine hout out c2 c1 c0 vdd vss delay_fine
+
+* restoring buffer and the two phase stages behind it
+XMN strobe out vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMP strobe out vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XMTN true strobe vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
+XMTP true strobe vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1
+XMCN complement strobe vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMCP complement strobe vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+
+* line wires: 6 um between cells, 20 um select lines, 1.5 um on h, 50 um output
+XCx13 x13 vss cparasitic C=0.6f
+XCx14 x14 vss cparasitic C=0.6f
+XCx15 x15 vss cparasitic C=0.6f
+XCx16 x16 vss cparasitic C=0.6f
+XCr12 r12 vss cparasitic C=0.6f
+XCr13 r13 vss cparasitic C=0.6f
+XCr14 r14 vss cparasitic C=0.6f
+XCr15 r15 vss cparasitic C=0.6f
+XCh h vss cparasitic C=0.15f
+XCp14 pass14 vss cparasitic C=2f
+XCt14 turn14 vss cparasitic C=2f
+XCph pass_half vss cparasitic C=2f
+XCth turn_half vss cparasitic C=2f
+XCc0 c0 vss cparasitic C=2f
+XCc1 c1 vss cparasitic C=2f
+XCc2 c2 vss cparasitic C=2f
+XCout out vss cparasitic C=3f
+XCstrobe strobe vss cparasitic C=3f
+XCtrue true vss cparasitic C=2f
+XCcomplement complement vss cparasitic C=2f
+
+.tran 10p 64.8n
+
+.control
+set num_threads=1
+run
+wrdata drawn.txt v(in) v(strobe)
+.endc
+.end

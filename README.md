@@ -57,14 +57,16 @@ clean clone with an empty HOME, 2026-12-20), read from each bench's output in
 The lane's codes, as the training on the model left them, were: delay 57, 52 and 118; reference
 taps 34 and 33, 33 and 33, 34 and 34; ZQ pull-up and pull-down 32 and 28, 66 and 64, 8 and 10;
 gate slots 7 to 140 at every corner (tt, ss and ff in that order). The model's figures come
-from block runs on the schematic at the same corner. The delay line's rows judge the drawn
-layout, which is not drawn yet, so `benches/delay/delay.py` runs outside sign-off. By hand on the schematic it gave
+from block runs on the schematic at the same corner. The delay line's rows judge the whole
+extracted line, which is not back in the slice yet (see Drawn cells), so `benches/delay/delay.py`
+runs outside sign-off. By hand on the schematic it gave
 the largest step 16.5 ps at ss and 10.3 ps at ff, range 3115 ps at ss and 1444 ps at ff, and no
 negative boundary step at either corner without mismatch.
 
 Every figure comes from ngspice 45 with the kit's models on the schematic (xschem leaf cells with
 the kit's junction areas and estimated wire loads, SPICE levels above them), from the model, or
-from RTL simulation, as the last column says. None comes from a drawn layout yet. The runs are
+from RTL simulation, as the last column says. Only the drawn cells' own figures (see Drawn cells)
+come from an extracted layout. The runs are
 those of signoff in the CI run named under Sign-off, unless the row names another.
 
 A transistor run proves no low error rate. The lane compares every bit of one PRBS7 write burst
@@ -121,6 +123,43 @@ termination. The model-against-transistor rows compare the lane's read eye at th
 with the model's eye for the same bits, neighbours and tap, both measured by the lane's eye code
 (noise and jitter off in the model).
 
+## Drawn cells
+
+The coarse cell and the fine stage of the delay line are drawn by one Magic Tcl script each
+(`layout/delay_coarse.tcl`, `layout/delay_fine.tcl`), which places the kit's devices with Magic's
+SG13G2 generators, draws the wires and labels every port on Metal1. `make layout` writes the GDS
+into `build/gds/`, and `make plots` draws the pictures below with KLayout's Python module. Their own
+configuration, `signoff/delay_cells.toml`, checks both cells against the kit's KLayout DRC deck,
+matches them with Magic and netgen, extracts their capacitance, and runs the bench `drawn`
+(`benches/drawn/drawn.sp`): the last two double cells driven by a passing coarse cell, the half
+cell with its turning neighbour and the fine stage, loaded by the restoring buffer and its two
+phase stages, on a running 1 GHz strobe, stepping codes 224 to 255 one at a time across three
+coarse-to-fine boundaries. `benches/drawn/post.py` prints `step_ps` and the sign of each boundary
+step.
+
+| Cell | Area (µm²) | Wiring capacitance (fF) | DRC | LVS | Largest step, tt / ss / ff (ps) |
+|---|---|---|---|---|---|
+| delay_coarse | 34.9 | 9.8 | clean | match | |
+| delay_fine | 60.3 | 11.0 | clean | open: the schematic keeps its estimated wire loads | |
+| bench `drawn`, both cells extracted | | | | | 51.8 / 82.3 / 35.2, limit 25 |
+
+These figures come from the extracted layout, in the CI run named under Sign-off. The drawn coarse
+cell carries 0.3 to 1.2 fF of wiring on each node, which its schematic did not have, and its half
+step grew from 98 to 145 ps at ss. Against it the drawn fine stage covers only 0.43 to 0.49 of a
+step, so the row `drawn_step` is open. A fine stage of two loaded halves in series, drawn and
+LVS-clean, meets the row (12.7, 24.1 and 8.5 ps), but it lengthens the line at code 0 from 556 to
+905 ps at ss, and with it the transistor lane at ss lost the first two read bits, because the
+strobe then reaches the slicers after the preamble's only toggling cycle
+(`doc/notes/delay-fine-drawn.md`, `doc/notes/lane-first-bit-drawn.md`). The slice's benches
+therefore still simulate the schematics of both cells, and every other figure in this README comes
+from the schematic. The whole line's sweep over 256 codes costs far more than the CPU budget
+allows a sample (`doc/notes/delay-bench-cost.md`), so the delay rows and the delay bench stay in
+`signoff/pending`.
+
+![Drawn coarse cell](doc/plots/delay_coarse.png)
+
+![Drawn fine stage](doc/plots/delay_fine.png)
+
 ## Sign-off
 
 `signoff` is a required tool: it judges the project against the locked limits in
@@ -165,19 +204,21 @@ against an aim of 15, and its block runs about 4.5 against 2; both are listed in
 
 ## Getting started
 
-You need the machine's ngspice 45, xschem, signoff, Icarus Verilog, Verilator, Yosys, GNU make,
+You need the machine's ngspice 45, xschem, Magic, netgen, KLayout (with its Python module in
+`$PYTHON_EXE` for the layout pictures), signoff, Icarus Verilog, Verilator, Yosys, GNU make,
 Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. scikit-rf, NumPy, SciPy, matplotlib,
 pytest and cocotb come from pip, which `make check` installs first.
 
 | Command | What it runs |
 |---|---|
-| `make check` | Netlists from source, RTL lint and synthesis check, pytest, `signoff run signoff/mulstro.toml`, then `signoff/pending` (what `.ci/run` calls) |
+| `make check` | Netlists and the drawn cells' GDS from source, RTL lint and synthesis check, pytest, `signoff run` on `signoff/mulstro.toml` and `signoff/delay_cells.toml`, then `signoff/pending` (what `.ci/run` calls) |
+| `make layout` | The drawn cells' GDS in `build/gds/`, each from its Magic script in `layout/` |
 | `make lane-tt` | The transistor lane at the typical corner through `signoff sim` |
 | `make logic-bench` | The logic's reset test and self-checking bench around the model |
 | `make blocks` | Serializer, reference, delay-line and strobe-path benches |
 | `make review` | Isolated reads at tt, ss and ff, the code-step glitch run, overdrive and ZQ runs |
 | `make crossed` | ZQ, reference, strobe and delay benches at the four crossings of the ranges |
-| `make plots` | Channel loss, read eyes, bathtub and training trace, from runs already made |
+| `make plots` | Channel loss, read eyes, bathtub, training trace and the drawn cells, from runs and GDS already made |
 
 ## Blocks
 
@@ -202,8 +243,8 @@ pytest and cocotb come from pip, which `make check` installs first.
 | deser4 | leaf | cells/deser4.sch | d clk clk500 clk250 q[3]..q[0] vdd vss |
 | dqs_rx | leaf | cells/dqs_rx.sch | dqs_t dqs_c out vdd vss |
 | dqs_gate | leaf | cells/dqs_gate.sch | strobe enable gated vdd vss |
-| delay_coarse | leaf | cells/delay_coarse.sch | see the schematic |
-| delay_fine | leaf | cells/delay_fine.sch | in out code[2]..code[0] vdd vss |
+| delay_coarse | leaf, drawn | cells/delay_coarse.sch, layout/delay_coarse.tcl | in next back_in back_out pass turn vdd vss |
+| delay_fine | leaf, drawn | cells/delay_fine.sch, layout/delay_fine.tcl | in out code[2]..code[0] vdd vss |
 | delay_early, delay_select, delay_turn0..14 | leaf | cells/delay_*.sch | the decoder's gates |
 | delay_line | SPICE | spice/delay_line.sp | in out c7..c0 vdd vss (and delay_line_pair) |
 | strobe_phases | leaf | cells/strobe_phases.sch | in strobe strobe_b vdd vss |
