@@ -284,7 +284,11 @@ project's own test waveforms, by the figures of its runs, or by a clean-clone CI
        ``mulstro:spec:delay_step`` with the layout. Three more sizings of the turn gate were
        run by hand (``doc/notes/delay-fine-share.md``); none met the window over the whole line
        at every corner, so the cells stay as they are and ``review-delay-ratio`` in
-       ``signoff/pending`` keeps the best figures.
+       ``signoff/pending`` keeps the best figures. Drawn and extracted, the coarse cell's wiring
+       makes its step 45% longer and the fine stage covers only 0.43 to 0.49 of it; a fine stage
+       of two loaded halves restores 0.84 to 0.99 but delays the strobe past the preamble at ss
+       (``doc/notes/delay-fine-drawn.md``, ``doc/notes/lane-first-bit-drawn.md``), so the slice
+       keeps the schematics and ``layout`` stays open.
 
 Minor findings, each with its state:
 

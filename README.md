@@ -26,8 +26,8 @@ frames a byte of eight DQ, and a Python model of the lane closes the training lo
 ## Results
 
 The figures below come from the CI run of the commit that this README describes (`.ci/run` on a
-clean clone with an empty HOME, 2026-12-20), read from each bench's output in
-`build/signoff/mulstro/spec/`. Limits are the specification's.
+clean clone with an empty HOME, 2026-12-20, named under Sign-off), read from each bench's output
+in `build/signoff/mulstro/spec/`. Limits are the specification's.
 
 | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
@@ -162,45 +162,50 @@ allows a sample (`doc/notes/delay-bench-cost.md`), so the delay rows and the del
 
 ## Sign-off
 
-`signoff` is a required tool: it judges the project against the locked limits in
-`signoff/mulstro.limits.toml`, from `signoff/mulstro.toml`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows that
+`signoff` is a required tool: it judges the slice against the locked limits in
+`signoff/mulstro.limits.toml`, from `signoff/mulstro.toml`, and the drawn cells against
+`signoff/delay_cells.limits.toml`, from `signoff/delay_cells.toml`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items that
 `signoff/pending` lists, each with its reason. The rows of that file whose key has no colon are
 parts of the specification that are not built yet, which signoff does not print, so CI prints the
-file after the verdict.
+file after both verdicts.
 
-The CI run named above (`.ci/run` on a clean clone with an empty HOME, this machine, 8 cores)
-took 33.2 minutes of wall time, exited 0 and ended in `SIGNOFF OPEN`. Its spec check met 28 of
-37 items, and every failing item is listed in `signoff/pending`: the two delay rows, which judge
-the drawn cells; the aligner's drift row, unmet after three recorded attempts; and the six flow
-rows. Its faults check caught all four planted faults (the ZQ divider, the reference ladder, the
-logic's capture window and the true strobe phase's pull-up, which moves the model's settling
-row). The commit after that run changes only this README, `doc/design_review.rst` and
-`signoff/pending`, so the figures above stand for it. Two earlier CI runs of the same design,
-before the lane's bench stimuli were written through one helper (which left every deck's text
-unchanged), gave the same figures to the last printed digit.
+The CI run named above is `.ci/run` on a clean clone of commit 815ac5e with an empty HOME, on this
+machine with 8 cores. It took 28.6 minutes of wall time and exited 0. The slice's configuration
+ended in `SIGNOFF OPEN`: its spec check met 28 of 37 items, and every failing item is listed in
+`signoff/pending` (the two delay rows, the aligner's drift row, unmet after three recorded
+attempts, and the six flow rows). Its faults check caught all four planted faults (the ZQ
+divider, the reference ladder, the logic's capture window and the true strobe phase's pull-up,
+which moves the model's settling row). The drawn cells' configuration also ended in
+`SIGNOFF OPEN`: DRC and extraction passed for both cells, LVS matched the coarse cell and is open
+for the fine stage, the row `drawn_step` is open, and its fault (a coarse-cell NMOS source left
+off the vss rail in the layout script) was caught by LVS. Every figure of the slice matched the
+previous CI run to the last printed digit. The commit after that run changes only this README,
+`doc/design_review.rst` and `signoff/pending`, so the figures above stand for it.
 
 CPU time of each bench in that CI run, as each bench printed it (`cpu_s`, or the CPU seconds in
 its log), single-threaded ngspice, Icarus and Python, with the rest of the sign-off running
-beside it on eight cores. Every bench finished in under half of its `minutes` (the lane in 20 to
-22 minutes of wall time against 100, the model in 4 to 5 against 20).
+beside it on eight cores. The drawn bench prints no CPU time, so its row gives the wall time of
+each single-threaded run from its folder's file times. Every bench finished in under half of its
+`minutes`.
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| lane | tt, ss, ff | 23.2, 22.0, 23.9: block runs, gate runs and training 4.7, 4.2, 4.8; write deck 2.1, 2.1, 2.2; read deck 16.7, 16.1, 17.2 | 69.0 |
-| model | tt, ss, ff | 4.4, 4.1, 4.5 | 13.1 |
-| vref | 3 corners and 16 mismatch samples | 0.3 to 0.4 | 6.3 |
-| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.2 to 0.3 | 3.1 |
-| logic | one | 1.9 | 1.9 |
-| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.8, 1.0, 1.8 and 13.5 | 17.1 |
-| signoff in all | | | 110.5 |
+| lane | tt, ss, ff | 19.5, 18.4, 20.5: block runs, gate runs and training 3.5, 3.3, 3.7; write deck 2.1, 2.0, 2.1; read deck 14.2, 13.5, 15.0 | 58.4 |
+| model | tt, ss, ff | 3.8, 3.5, 3.9 | 11.1 |
+| vref | 3 corners and 16 mismatch samples | 0.2 to 0.3 | 4.2 |
+| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.2 | 2.2 |
+| logic | one | 1.2 | 1.2 |
+| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.8, 0.9, 1.7 and 10.9 | 14.2 |
+| drawn (delay_cells) | tt, ss, ff, with DRC, LVS, extraction and the layout fault | 0.9, 0.9, 1.0 and 0.3 | 2.9 |
+| signoff in all | | | 94.3 |
 
-The whole sign-off took 110.5 CPU minutes, under the 150 that the CPU budget allows. The two
-earlier CI runs of the same design took 122.9 and 120.3, with more of the machine busy, and the
-run before the bench sources, the delay sweep's holds and the model's counting were changed took
-148.1 (`doc/notes/lane-profile.md`). The lane's read deck still takes about 17 minutes a corner
-against an aim of 15, and its block runs about 4.5 against 2; both are listed in
-`signoff/pending` (`cost-lane`).
+The whole sign-off took 94.3 CPU minutes, under the 150 that the CPU budget allows. The same
+slice took 110.5, 120.3 and 122.9 CPU minutes in the three CI runs before, with the read deck at
+16.1 to 17.2 minutes a corner, so these times move by 15% or more with the load on the machine.
+The lane's block runs still take about 3.5 minutes a corner against an aim of 2, and the read deck
+is at the 15 minutes that the budget allows at ff; both are listed in `signoff/pending`
+(`cost-lane`).
 
 ## Getting started
 
