@@ -69,7 +69,10 @@ First review
        step at 8 phases of a running 1 GHz strobe and seven other steps at 4 phases), 20 edges
        each, no edge cut or repeated (schematic). Not run at ss and ff. The delay bench steps the
        code by one between strobe edges through all 256 codes at ss and ff with no lost edge.
-       The lane run of a retrain burst waits in ``retraining``.
+       The lane run of a retrain burst waits in ``retraining``. The drawn-cell bench, with the
+       line's own decoder, shows that a step from x7 to x8 sends one to seven edges through early
+       before it settles (``doc/notes/delay-boundary-dip.md``); that waits in
+       ``review-code-step-dip``.
    * - 6
      - The even slicer and the divider both started on the rising edge, so at the slow corner the
        divider's output fell inside the slicer's output transition.

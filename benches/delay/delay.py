@@ -384,7 +384,8 @@ def sweep(header: str, netlists: list[Path], folder: Path, codes: list[int]) -> 
     return {code: (found[code][0] + found[code][1]) / 2 for code in codes}
 
 
-def report(found, seconds):
+def listing(found):
+    """Print every code's delay, boundary step and fine share; return the mean delays and their summary."""
     delays = {code: (rise + fall) / 2 for code, (rise, fall) in found.items()}
     figures = summary(delays)
     for code, (rise, fall) in sorted(found.items()):
@@ -393,6 +394,11 @@ def report(found, seconds):
         print(f"boundary {code:3d} to {code + 1:3d}: {value:+7.2f} ps  {'negative' if value < 0 else 'positive'}")
     for code, share in sorted(figures["shares"].items()):
         print(f"fine share at code {code:3d}: {share:.3f}")
+    return delays, figures
+
+
+def report(found, seconds):
+    delays, figures = listing(found)
     codes = sorted(found)
     print(f"delay_0_ps = {delays[codes[0]] * 1e12:.1f}")
     print(f"range_ps = {figures['range_ps']:.2f}")

@@ -1,9 +1,14 @@
 * Drawn delay cells across the coarse-to-fine boundaries
 
-* strobe, code schedule and select overlap
-.param period=1n start=0.5n edge=50p hold=2n fill=2n first=224 last=255
+* strobe and code schedule
+.param period=1n start=0.5n edge=50p hold=6n fill=2n first=224 last=255
 .param lead={start + fill + period/4 - hold}
-.param overlap=100p
+
+* decoder gates, which stay schematic
+.include $ROOT/build/wrapped/delay_early.spice
+.include $ROOT/build/wrapped/delay_turn14.spice
+.include $ROOT/build/wrapped/delay_turn7.spice
+.include $ROOT/build/wrapped/delay_select.spice
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -13,7 +18,7 @@ Vss vss 0 0
 Vin source 0 pulse(0 {vdd} {start - edge/2} {edge} {edge} {period/2 - edge} {period})
 Rin source in 50
 
-* code bits 0 to 4 count up from the first code, one count a hold; bits 5 to 7 stay high
+* code bits 0 to 2 count up from the first code, one count a hold
 Vc0 code0 0 pulse(0 {vdd} {lead + hold - edge/2} {edge} {edge} {hold - edge} {2*hold})
 Vc1 code1 0 pulse(0 {vdd} {lead + 2*hold - edge/2} {edge} {edge} {2*hold - edge} {4*hold})
 Vc2 code2 0 pulse(0 {vdd} {lead + 4*hold - edge/2} {edge} {edge} {4*hold - edge} {8*hold})
@@ -21,18 +26,19 @@ Rc0 code0 c0 50
 Rc1 code1 c1 50
 Rc2 code2 c2 50
 
-* half cell selects: the select that makes the new path moves first, the one that breaks the old
-* path follows by the overlap, as the line's decoder does
-Vph pass_source 0 pulse(0 {vdd} {lead + 8*hold - edge/2} {edge} {edge} {8*hold + overlap - edge} {16*hold})
-Vth turn_source 0 pulse({vdd} 0 {lead + 8*hold + overlap - edge/2} {edge} {edge} {8*hold - overlap - edge} {16*hold})
-Rph pass_source pass_half 50
-Rth turn_source turn_half 50
-
-* cell 14 turns for the first 16 codes, then passes and cell 15 turns
-Vp14 pass14_source 0 pulse(0 {vdd} {lead + 16*hold - edge/2} {edge} {edge} {100*hold} {200*hold})
-Vt14 turn14_source 0 pulse({vdd} 0 {lead + 16*hold + overlap - edge/2} {edge} {edge} {100*hold} {200*hold})
-Rp14 pass14_source pass14 50
-Rt14 turn14_source turn14 50
+* the line's own decoder for cell 14 and the half cell; code bits 5 to 7 stay high
+Vc3 code3 0 pulse(0 {vdd} {lead + 8*hold - edge/2} {edge} {edge} {8*hold - edge} {16*hold})
+Vc4 code4 0 pulse(0 {vdd} {lead + 16*hold - edge/2} {edge} {edge} {100*hold} {200*hold})
+Rc3 code3 c3 50
+Rc4 code4 c4 50
+Xearly0 c4 early0 vdd vss delay_early
+Xearly1 vdd early1 vdd vss delay_early
+Xearly2 vdd early2 vdd vss delay_early
+Xearly3 vdd early3 vdd vss delay_early
+Xturn14 early3 early2 early1 early0 select14 vdd vss delay_turn14
+Xselect14 select14 pass14 turn14 vdd vss delay_select
+Xturn_half c3 select_half vdd vss delay_turn7
+Xselect_half select_half pass_half turn_half vdd vss delay_select
 
 * cells 12 and 13 pass, as every cell before the turn point does
 X12 in x13 r13 r12 vdd vss vdd vss delay_coarse
@@ -69,6 +75,12 @@ XCp14 pass14 vss cparasitic C=2f
 XCt14 turn14 vss cparasitic C=2f
 XCph pass_half vss cparasitic C=2f
 XCth turn_half vss cparasitic C=2f
+XCe0 early0 vss cparasitic C=6f
+XCe1 early1 vss cparasitic C=6f
+XCe2 early2 vss cparasitic C=6f
+XCe3 early3 vss cparasitic C=6f
+XCc4 c4 vss cparasitic C=2f
+XCc3 c3 vss cparasitic C=2f
 XCc0 c0 vss cparasitic C=2f
 XCc1 c1 vss cparasitic C=2f
 XCc2 c2 vss cparasitic C=2f
@@ -77,7 +89,7 @@ XCstrobe strobe vss cparasitic C=3f
 XCtrue true vss cparasitic C=2f
 XCcomplement complement vss cparasitic C=2f
 
-.tran 10p 64.8n
+.tran 10p 188.8n
 
 .control
 set num_threads=1

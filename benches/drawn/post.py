@@ -62,10 +62,7 @@ def main():
         return 1
 
     # every code's delay, then the boundary signs and the figures
-    means = {code: (rise + fall) / 2 for code, (rise, fall) in found.items()}
-    figures = delay.summary(means)
-    for code, (rise, fall) in sorted(found.items()):
-        print(f"code {code:3d} delay {means[code] * 1e12:8.1f} ps  rise {rise * 1e12:8.1f}  fall {fall * 1e12:8.1f}")
+    _, figures = delay.listing(found)
     for code, value in sorted(figures["boundaries"].items()):
         print(f"boundary_{code}_ps = {value:.2f}")
         print(f"boundary_{code}_sign = {1 if value > 0 else -1}")

@@ -133,8 +133,9 @@ configuration, `signoff/delay_cells.toml`, checks both cells against the kit's K
 matches them with Magic and netgen, extracts their capacitance, and runs the bench `drawn`
 (`benches/drawn/drawn.sp`): the last two double cells driven by a passing coarse cell, the half
 cell with its turning neighbour and the fine stage, loaded by the restoring buffer and its two
-phase stages, on a running 1 GHz strobe, stepping codes 224 to 255 one at a time across three
-coarse-to-fine boundaries. `benches/drawn/post.py` prints `step_ps` and the sign of each boundary
+phase stages, with the selects of cell 14 and the half cell made by the line's own decoder gates
+(schematic), on a running 1 GHz strobe, stepping codes 224 to 255 one at a time across three
+coarse-to-fine boundaries and holding each code for 6 ns. `benches/drawn/post.py` prints `step_ps` and the sign of each boundary
 step.
 
 | Cell | Area (µm²) | Wiring capacitance (fF) | DRC | LVS | Largest step, tt / ss / ff (ps) |
@@ -143,13 +144,15 @@ step.
 | delay_fine | 60.3 | 11.0 | clean | open: the schematic keeps its estimated wire loads | |
 | bench `drawn`, both cells extracted | | | | | 51.8 / 82.3 / 35.2, limit 25 |
 
-These figures come from the extracted layout, in the CI run named under Sign-off. The drawn coarse
-cell carries 0.3 to 1.2 fF of wiring on each node, which its schematic did not have, and its half
-step grew from 98 to 145 ps at ss. Against it the drawn fine stage covers only 0.43 to 0.49 of a
-step, so the row `drawn_step` is open. A fine stage of two loaded halves in series, drawn and
-LVS-clean, meets the row (12.7, 24.1 and 8.5 ps), but it lengthens the line at code 0 from 556 to
-905 ps at ss, and with it the transistor lane at ss lost the first two read bits, because the
-strobe then reaches the slicers after the preamble's only toggling cycle
+The table's figures come from the extracted layout, in the CI run named under Sign-off. The rest
+of this paragraph comes from runs by hand on the extracted cells. The drawn coarse cell carries
+0.3 to 1.2 fF of wiring on each node, which its schematic did not have, and its half step grew from
+98 to 145 ps at ss (stepped sweep of the whole line, codes 0 to 16). Against it the drawn fine stage
+covers only 0.43 to 0.49 of a step, so the row `drawn_step` is open. A fine stage of two loaded
+halves in series, drawn and LVS-clean, meets the row (12.7, 24.1 and 8.5 ps at tt, ss and ff, on
+this bench before its selects came from the decoder gates), but it lengthens the line at code 0
+from 556 to 905 ps at ss, and with it the transistor lane at ss lost the first two of 128 read
+bits, because the strobe then reaches the slicers after the preamble's only toggling cycle
 (`doc/notes/delay-fine-drawn.md`, `doc/notes/lane-first-bit-drawn.md`). The slice's benches
 therefore still simulate the schematics of both cells, and every other figure in this README comes
 from the schematic. The whole line's sweep over 256 codes costs far more than the CPU budget

@@ -6,7 +6,7 @@ The delay rows judge the whole line (32 coarse cells, the half cell, the fine st
 
 The stepped sweep holds a fine step for 3 half periods, a half-cell step for 8 and a double-cell step for 12, which is 500 ns of simulated time in all. On the schematic at ss it took 931 CPU s (about 1.8 CPU s a nanosecond). ngspice takes about 64 time points a nanosecond there: the 20 ps maximum step sets 50 of them, and the edges that are always running through the 32 forward stages set the rest. Each point costs about 28 ms, three iterations of the line's 580 PSP transistors.
 
-Even one strobe period a code (256 ns, with code changes placed exactly between edges) would need more than 16,000 points, or about 460 CPU s on the schematic. The extracted cells make it worse: Magic extracts every finger as a device of its own, so a coarse cell has 34 devices instead of 18, and a sweep of codes 0 to 16 went from 63 to 90 to 104 CPU s (tt, ss, ff).
+Even one strobe period a code (256 ns, with code changes placed exactly between edges) would need more than 16,000 points, or about 460 CPU s on the schematic. The extracted cells make it worse: Magic extracts every finger as a device of its own, so a coarse cell has 34 devices instead of 18, and a sweep of codes 0 to 16 went from 63 to 97 CPU s at tt, from 63 to 91 at ss and from 72 to 104 at ff (by hand, both cells extracted).
 
 ## Attempts
 

@@ -24,6 +24,8 @@ The heavier single-node loads also showed a hazard of the stepped sweep itself: 
 
 The two-half stage still sat 8 to 9% lower at ss than at tt and ff, and its share at code 8 sat 6 to 8% above its share at code 0 at every corner. Edits of the extracted netlist moved every corner by about the same fraction: more junction on the load ends, wider load gates, a wider PMOS or more wire to vss all raised ss no more than tt and ff, so the window cannot be met from the fine stage alone. The spread between codes 0 and 8, and between the boundaries at codes 239 and 247, comes from the coarse line.
 
+The drawn bench figures below were run by hand before the bench's selects came from the line's own decoder gates.
+
 | Drawn variant (extra diffusion on every load end) | tt | ss | ff | Drawn bench step at tt, ss, ff |
 |---|---|---|---|---|
 | none | 0.898 / 0.959 | 0.820 / 0.869 | 0.878 / 0.952 | 12.3, 27.6, 8.3 ps |
@@ -35,4 +37,4 @@ The 0.04 µm variant meets the drawn cells' row at every corner with every bound
 
 ## Not adopted
 
-The two-half stage is not in the slice. It adds 140 ps at tt, 214 ps at ss and 94 ps at ff to the line's delay at code 0, and with it the transistor lane at ss loses the first bits of a read (see the note on the first read bit with the drawn line). Its schematic also cannot run against the coarse cell's schematic, where its range is 1.3 times a coarse step and every boundary step is negative. The slice therefore keeps the fine stage's schematic with its estimated wire loads, and the drawn single-loaded-node stage is the one in `layout/delay_fine.tcl`. That keeps the slice's benches on the schematic and leaves LVS of the fine stage and the drawn cells' row open in `signoff/pending`.
+The two-half stage is not in the slice. It adds 140 ps at tt, 214 ps at ss and 94 ps at ff to the line's delay at code 0, and with it the transistor lane at ss loses the first bits of a read (see the note on the first read bit with the drawn line). Its schematic also cannot run against the coarse cell's schematic, where its range is 1.3 times a coarse step and every boundary step is negative. The slice therefore keeps the fine stage's schematic with its estimated wire loads, and the drawn single-loaded-node stage is the one in `layout/delay_fine.tcl`. That keeps the slice's benches on the schematic. LVS refuses the schematic's estimated wire loads (CF0 to CF2) as ideal elements, so LVS of the fine stage stays open in `signoff/pending` with the drawn cells' row.
