@@ -142,7 +142,7 @@ step.
 |---|---|---|---|---|---|
 | delay_coarse | 34.9 | 9.8 | clean | match | |
 | delay_fine | 60.3 | 11.0 | clean | open: the schematic keeps its estimated wire loads | |
-| bench `drawn`, both cells extracted | | | | | 51.8 / 82.3 / 35.2, limit 25 |
+| bench `drawn`, both cells extracted | | | | | 51.7 / 82.2 / 35.2, limit 25 |
 
 The table's figures come from the extracted layout, in the CI run named under Sign-off. The rest
 of this paragraph comes from runs by hand on the extracted cells. The drawn coarse cell carries
@@ -173,8 +173,8 @@ allows a sample (`doc/notes/delay-bench-cost.md`), so the delay rows and the del
 parts of the specification that are not built yet, which signoff does not print, so CI prints the
 file after both verdicts.
 
-The CI run named above is `.ci/run` on a clean clone of commit 815ac5e with an empty HOME, on this
-machine with 8 cores. It took 28.6 minutes of wall time and exited 0. The slice's configuration
+The CI run named above is `.ci/run` on a clean clone of commit 8506fd0 with an empty HOME, on this
+machine with 8 cores. It took 30.6 minutes of wall time and exited 0. The slice's configuration
 ended in `SIGNOFF OPEN`: its spec check met 28 of 37 items, and every failing item is listed in
 `signoff/pending` (the two delay rows, the aligner's drift row, unmet after three recorded
 attempts, and the six flow rows). Its faults check caught all four planted faults (the ZQ
@@ -183,8 +183,8 @@ which moves the model's settling row). The drawn cells' configuration also ended
 `SIGNOFF OPEN`: DRC and extraction passed for both cells, LVS matched the coarse cell and is open
 for the fine stage, the row `drawn_step` is open, and its fault (a coarse-cell NMOS source left
 off the vss rail in the layout script) was caught by LVS. Every figure of the slice matched the
-previous CI run to the last printed digit. The commit after that run changes only this README,
-`doc/design_review.rst` and `signoff/pending`, so the figures above stand for it.
+previous CI run to the last printed digit. The commit after that run changes only this README
+and `signoff/pending`, so the figures above stand for it.
 
 CPU time of each bench in that CI run, as each bench printed it (`cpu_s`, or the CPU seconds in
 its log), single-threaded ngspice, Icarus and Python, with the rest of the sign-off running
@@ -194,21 +194,20 @@ each single-threaded run from its folder's file times. Every bench finished in u
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| lane | tt, ss, ff | 19.5, 18.4, 20.5: block runs, gate runs and training 3.5, 3.3, 3.7; write deck 2.1, 2.0, 2.1; read deck 14.2, 13.5, 15.0 | 58.4 |
-| model | tt, ss, ff | 3.8, 3.5, 3.9 | 11.1 |
-| vref | 3 corners and 16 mismatch samples | 0.2 to 0.3 | 4.2 |
-| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.2 | 2.2 |
-| logic | one | 1.2 | 1.2 |
-| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.8, 0.9, 1.7 and 10.9 | 14.2 |
-| drawn (delay_cells) | tt, ss, ff, with DRC, LVS, extraction and the layout fault | 0.9, 0.9, 1.0 and 0.3 | 2.9 |
-| signoff in all | | | 94.3 |
+| lane | tt, ss, ff | 18.9, 17.8, 19.6: block runs, gate runs and training 3.6, 3.4, 3.8; write deck 1.7, 1.7, 1.8; read deck 13.8, 13.0, 14.3 | 56.2 |
+| model | tt, ss, ff | 3.4, 3.2, 3.6 | 10.3 |
+| vref | 3 corners and 16 mismatch samples | 0.2 to 0.3 | 5.0 |
+| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.2 to 0.3 | 2.8 |
+| logic | one | 1.3 | 1.3 |
+| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.6, 0.8, 1.2 and 10.6 | 13.2 |
+| drawn (delay_cells) | tt, ss, ff, with DRC, LVS, extraction and the layout fault | 3.0, 2.7, 3.1 and 0.3 | 9.0 |
+| signoff in all | | | 97.9 |
 
-The whole sign-off took 94.3 CPU minutes, under the 150 that the CPU budget allows. The same
-slice took 110.5, 120.3 and 122.9 CPU minutes in the three CI runs before, with the read deck at
-16.1 to 17.2 minutes a corner, so these times move by 15% or more with the load on the machine.
-The lane's block runs still take about 3.5 minutes a corner against an aim of 2, and the read deck
-is at the 15 minutes that the budget allows at ff; both are listed in `signoff/pending`
-(`cost-lane`).
+The whole sign-off took 97.9 CPU minutes, under the 150 that the CPU budget allows. The same
+slice took 110.5, 120.3 and 122.9 CPU minutes in earlier CI runs, with the read deck at 16.1 to
+17.2 minutes a corner, so these times move by 15% or more with the load on the machine. The
+lane's block runs still take about 3.6 minutes a corner against an aim of 2; that is listed in
+`signoff/pending` (`cost-lane`).
 
 ## Getting started
 
