@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from mulstro import delay as stepped
+
 _PATH = Path(__file__).resolve().parent.parent / "benches" / "delay" / "delay.py"
 _SPEC = importlib.util.spec_from_file_location("delay_bench", _PATH)
 bench = importlib.util.module_from_spec(_SPEC)
@@ -61,7 +63,7 @@ def test_edges_known_delays():
     rise = [300e-12, 310e-12, 2300e-12]
     fall = [340e-12, 350e-12, 2340e-12]
     t, source, output = strobe_pair(rise, fall)
-    inputs, rising, delays = bench.edge_delays(t, source, output, VDD / 2)
+    inputs, rising, delays = stepped.edge_delays(t, source, output, VDD / 2)
     print("edge delays (ps)", np.round(delays * 1e12, 2), rising)
     assert list(rising) == [True, False] * 3
     assert delays[0::2] == pytest.approx(rise, abs=0.2e-12)
@@ -76,47 +78,47 @@ def test_edges_lost_or_wrong_way():
     window = (t > 2.0e-9) & (t < 2.1e-9)
     runt[window] = VDD - runt[window]
     with pytest.raises(ValueError):
-        bench.edge_delays(t, source, runt, VDD / 2)
+        stepped.edge_delays(t, source, runt, VDD / 2)
 
     # a non-inverting output is the wrong way round
     with pytest.raises(ValueError, match="wrong way"):
-        bench.edge_delays(t, source, VDD - output, VDD / 2)
+        stepped.edge_delays(t, source, VDD - output, VDD / 2)
 
     # missing, short or garbled waves
     with pytest.raises(ValueError):
-        bench.edge_delays(t, source, output[:-3], VDD / 2)
+        stepped.edge_delays(t, source, output[:-3], VDD / 2)
     broken = output.copy()
     broken[10] = math.nan
     with pytest.raises(ValueError, match="non-finite"):
-        bench.edge_delays(t, source, broken, VDD / 2)
+        stepped.edge_delays(t, source, broken, VDD / 2)
     with pytest.raises(ValueError, match="no edge"):
-        bench.edge_delays(t, source, np.full_like(output, VDD), VDD / 2)
+        stepped.edge_delays(t, source, np.full_like(output, VDD), VDD / 2)
 
 
 def test_code_windows():
-    plan, halves = bench.schedule(range(6, 10))
+    plan, halves = stepped.schedule(range(6, 10))
     print("plan", plan, halves)
     assert [code for code, _ in plan] == [6, 7, 8, 9]
-    assert plan[2][1] - plan[1][1] == bench.HOLD_FINE
-    assert plan[3][1] - plan[2][1] == bench.HOLD_HALF
+    assert plan[2][1] - plan[1][1] == stepped.HOLD_FINE
+    assert plan[3][1] - plan[2][1] == stepped.HOLD_HALF
 
     # each edge takes the delay of the code in force when it leaves, rising 5 ps later than falling
     per_code = {6: 400e-12, 7: 410e-12, 8: 425e-12, 9: 433e-12}
-    changes = [bench.change_time(half) for _, half in plan]
+    changes = [stepped.change_time(half) for _, half in plan]
     inputs, rising, delays = [], [], []
     cycle = 0
     while True:
-        for offset, up in ((0.0, True), (bench.PERIOD / 2, False)):
-            when = bench.START + cycle * bench.PERIOD + offset
+        for offset, up in ((0.0, True), (stepped.PERIOD / 2, False)):
+            when = stepped.START + cycle * stepped.PERIOD + offset
             guess = when + 420e-12
             code = [code for (code, _), change in zip(plan, changes) if change <= guess][-1]
             inputs.append(when)
             rising.append(up)
             delays.append(per_code[code] + (5e-12 if up else 0.0))
         cycle += 1
-        if bench.START + cycle * bench.PERIOD > bench.change_time(halves):
+        if stepped.START + cycle * stepped.PERIOD > stepped.change_time(halves):
             break
-    found = bench.code_delays(inputs, rising, delays, plan, halves)
+    found = stepped.code_delays(inputs, rising, delays, plan, halves)
     print("found (ps)", {code: (round(r * 1e12, 1), round(f * 1e12, 1)) for code, (r, f) in found.items()})
     for code, value in per_code.items():
         assert found[code][0] == pytest.approx(value + 5e-12)
@@ -124,12 +126,12 @@ def test_code_windows():
 
     # a code with no edge in its window fails
     with pytest.raises(ValueError, match="edges in its window"):
-        bench.code_delays(inputs[:10], rising[:10], delays[:10], plan, halves)
+        stepped.code_delays(inputs[:10], rising[:10], delays[:10], plan, halves)
 
 
 def test_staircase_with_negative_boundary():
     delays = staircase(negative_at=15)
-    figures = bench.summary(delays)
+    figures = stepped.summary(delays)
     print("figures", {key: value for key, value in figures.items() if key not in ("boundaries", "shares")})
     assert figures["boundary_negative"] == 1
     assert figures["boundaries"][15] == pytest.approx(-2.0)
@@ -145,7 +147,7 @@ def test_staircase_with_negative_boundary():
     assert figures["share_max"] == pytest.approx(70 / 68)
     assert figures["share_min"] == pytest.approx(70 / 80)
 
-    clean = bench.summary(staircase())
+    clean = stepped.summary(staircase())
     assert clean["boundary_negative"] == 0
     assert clean["min_step_ps"] == pytest.approx(10.0)
 
@@ -155,7 +157,7 @@ def test_worst_step_in_either_order(where):
     delays = staircase()
     for code in range(where + 1, 32):
         delays[code] += 14e-12
-    figures = bench.summary(delays)
+    figures = stepped.summary(delays)
     assert figures["step_ps"] == pytest.approx(24.0)
     assert figures["step_code"] == where
 
@@ -163,27 +165,231 @@ def test_worst_step_in_either_order(where):
     delays = staircase()
     for code in range(where + 1, 32):
         delays[code] -= 7e-12
-    figures = bench.summary(delays)
+    figures = stepped.summary(delays)
     assert figures["min_step_ps"] == pytest.approx(3.0)
     assert figures["min_step_code"] == where
 
 
 def test_summary_rejects_bad_input():
     with pytest.raises(ValueError):
-        bench.summary({})
+        stepped.summary({})
     with pytest.raises(ValueError, match="contiguous"):
-        bench.summary({0: 1e-10, 1: 2e-10, 3: 3e-10})
+        stepped.summary({0: 1e-10, 1: 2e-10, 3: 3e-10})
     with pytest.raises(ValueError, match="finite"):
-        bench.summary({0: 1e-10, 1: math.nan})
+        stepped.summary({0: 1e-10, 1: math.nan})
     with pytest.raises(ValueError):
-        bench.summary({0: 1e-10})
+        stepped.summary({0: 1e-10})
     with pytest.raises(ValueError, match="not one step"):
-        bench.schedule([3, 5])
+        stepped.schedule([3, 5])
     with pytest.raises(ValueError):
-        bench.schedule([])
+        stepped.schedule([])
 
 
 def test_supply_from_header():
-    assert bench.supply("* corner\n.param vdd=1.14\n") == pytest.approx(1.14)
+    assert stepped.supply("* corner\n.param vdd=1.14\n") == pytest.approx(1.14)
     with pytest.raises(ValueError):
-        bench.supply("* corner without a supply\n")
+        stepped.supply("* corner without a supply\n")
+
+
+# composed bench: a synthetic line with known segment delays
+
+PS = 1e-12
+CELLS = 16
+
+
+def segments():
+    """Rising delays of the synthetic line in picoseconds; every falling hop is 1 ps shorter."""
+    return {
+        "forward_pass": [80.0] * CELLS,
+        "forward_turn": [85.0] * (CELLS - 1) + [80.0],
+        "turn": [100.0 + cell for cell in range(CELLS)],
+        "turn_top": 120.0,
+        "return": [90.0] * (CELLS - 1),
+        "tail_pass": [(150.0, 285.0 + 10 * fine, 150.0) for fine in range(8)],
+        "tail_turn": [(100.0, 250.0 + 10 * fine, 150.0) for fine in range(8)],
+    }
+
+
+def node_times(when, up, jumped, code_at):
+    """Crossing time at every probed node for one input edge, with in-flight tails spoiled by 25 ps."""
+    line = segments()
+    slower = 0.0 if up else 1.0
+    hop = lambda value: (value - slower) * PS  # noqa: E731
+    forward = [when]
+    for cell in range(CELLS):
+        forward.append(forward[-1] + hop(line["forward_turn" if jumped else "forward_pass"][cell]))
+    if jumped:
+        back = [forward[cell] + hop(line["turn"][cell]) for cell in range(CELLS)]
+    else:
+        back = [0.0] * CELLS
+        back[CELLS - 1] = forward[CELLS - 1] + hop(line["turn_top"])
+        for cell in range(CELLS - 2, -1, -1):
+            back[cell] = back[cell + 1] + hop(line["return"][cell])
+    code = code_at(back[0])
+    tail = line["tail_pass" if code >> 3 & 1 else "tail_turn"][code & 7]
+    hout = back[0] + hop(tail[0])
+    out = hout + hop(tail[1])
+    strobe = out + hop(tail[2])
+    if code_at(strobe) != code:
+        hout, out, strobe = hout + 25 * PS, out + 25 * PS, strobe + 25 * PS
+    times = {"in": when, "xline.xchain.hout": hout, "out": out, "strobe": strobe}
+    times |= {f"xline.xchain.x{cell}": forward[cell] for cell in range(1, CELLS + 1)}
+    times |= {f"xline.xchain.r{cell}": back[cell] for cell in range(CELLS)}
+    return times
+
+
+def synthetic_run(folder, drop=None, spoil=None):
+    """wave.txt of a run of the bench's plan on the synthetic line; the plan and run end."""
+    steps, halves = bench.plan()
+    changes = [(bench.change_time(half), code) for code, half in steps]
+    jump = dict((code, when) for when, code in changes)[0]
+    stop = bench.change_time(halves) + 0.2e-9
+
+    def code_at(when):
+        return [code for change, code in changes if change - bench.EDGE / 2 <= when][-1] \
+            if when >= changes[0][0] else steps[0][0]
+
+    # every node's crossings; edges in flight at the jump are dropped, and a first one after it where
+    # needed to keep the directions alternating
+    nodes = bench.chain_nodes()
+    edges = {node: [] for node in nodes}
+    count = int((stop - bench.START) / (bench.PERIOD / 2))
+    for index in range(count):
+        when = bench.START + index * bench.PERIOD / 2
+        times = node_times(when, index % 2 == 0, when >= jump, code_at)
+        for node in nodes:
+            if times[node] < stop:
+                edges[node].append((times[node], index % 2 == 0, when >= jump))
+    for node in nodes:
+        before = [edge for edge in edges[node] if not edge[2] and edge[0] < jump]
+        after = [edge for edge in edges[node] if edge[2]]
+        if before and after and before[-1][1] == after[0][1]:
+            after.pop(0)
+        edges[node] = before + after
+
+    # square waves with 40 ps edges centred on each crossing
+    corners = {}
+    for node in nodes:
+        t, v, level = [0.0], [0.0], 0.0
+        for when, up, _ in edges[node]:
+            t += [when - 20 * PS, when + 20 * PS]
+            v += [level, 1.2 - level]
+            level = 1.2 - level
+        t.append(stop)
+        v.append(level)
+        corners[node] = (np.array(t), np.array(v))
+    axis = np.unique(np.round(np.concatenate([t for t, _ in corners.values()]), 16))
+    columns = [axis] + [np.interp(axis, *corners[node]) for node in nodes]
+    names = ["time"] + [f"v({node})" for node in nodes]
+    if drop:
+        index = names.index(f"v({drop})")
+        del names[index], columns[index]
+    data = np.column_stack(columns)
+    if spoil:
+        data[len(axis) // 2, 3] = math.nan
+    path = Path(folder) / "wave.txt"
+    with path.open("w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.12e")
+    return path, steps, halves
+
+
+def composed(tmp_path, **spoilers):
+    path, steps, halves = synthetic_run(tmp_path, **spoilers)
+    time_axis, waves = bench.read_waves(path, bench.chain_nodes())
+    found = bench.measure(time_axis, waves, 1.2, steps, halves)
+    return found, bench.compose(found)
+
+
+def test_composed_known_answer(tmp_path):
+    found, delays = composed(tmp_path)
+    print("forward with the next cell turning (ps)", [round(pair[0] / PS, 2) for pair in found["forward_turn"]])
+
+    # sums worked by hand, rising then falling
+    known = {0: (600, 596), 16: (776, 770), 37: (997, 989), 232: (3084, 3052), 249: (3265, 3231),
+             255: (3325, 3291)}
+    for code, (rise, fall) in known.items():
+        print(f"code {code}: {delays[code][0] / PS:.2f} and {delays[code][1] / PS:.2f} ps")
+        assert delays[code][0] / PS == pytest.approx(rise, abs=0.05)
+        assert delays[code][1] / PS == pytest.approx(fall, abs=0.05)
+    assert sorted(delays) == list(range(256))
+
+
+def base_found():
+    line = segments()
+
+    def pair(value, hops=1):
+        return (value * PS, (value - hops) * PS)
+
+    return {
+        "forward_pass": [pair(value) for value in line["forward_pass"][:CELLS - 1]],
+        "forward_turn": [pair(value) for value in line["forward_turn"][:CELLS - 1]],
+        "turn": [pair(value) for value in line["turn"]],
+        "turn_top": pair(line["turn_top"]),
+        "return": [pair(value) for value in line["return"]],
+        "tail_pass": {fine: pair(sum(parts), 3) for fine, parts in enumerate(line["tail_pass"])},
+        "tail_turn": {fine: pair(sum(parts), 3) for fine, parts in enumerate(line["tail_turn"])},
+    }
+
+
+@pytest.mark.parametrize("cell, code", [(1, 15), (14, 223)])
+def test_composed_worst_step_either_end(cell, code):
+    found = base_found()
+    rise, fall = found["turn"][cell]
+    found["turn"][cell] = (rise + 30 * PS, fall + 30 * PS)
+    delays = bench.compose(found)
+    figures = bench.summary({key: (value[0] + value[1]) / 2 for key, value in delays.items()})
+    print(f"turn of cell {cell} 30 ps long: step {figures['step_ps']:.2f} ps at code {figures['step_code']}")
+    assert figures["step_code"] == code
+    assert figures["step_ps"] > 40
+
+
+def test_composed_turn_run_forward_delay():
+    found = base_found()
+    plain = bench.compose(found)
+    found["forward_turn"][0] = (95 * PS, 94 * PS)
+    moved = bench.compose(found)
+
+    # only the codes that turn in cell 1 take cell 0's forward delay from the turning run
+    changed = [code for code in range(256) if abs(moved[code][0] - plain[code][0]) > 1e-15]
+    assert changed == list(range(16, 32))
+
+
+def test_composed_bad_input(tmp_path):
+    with pytest.raises(ValueError, match="no column"):
+        composed(tmp_path, drop="xline.xchain.r7")
+    with pytest.raises(ValueError, match="non-finite"):
+        composed(tmp_path, spoil=True)
+    found = base_found()
+    del found["tail_turn"][3]
+    with pytest.raises(ValueError, match="fine codes"):
+        bench.compose(found)
+    found = base_found()
+    found["return"][4] = (math.nan, 90 * PS)
+    with pytest.raises(ValueError, match="not finite"):
+        bench.compose(found)
+    with pytest.raises(ValueError, match="needs"):
+        bench.compose({**base_found(), "turn": base_found()["turn"][:-1]})
+    with pytest.raises(OSError):
+        bench.read_waves(tmp_path / "none.txt", bench.chain_nodes())
+
+
+def test_follow_edges():
+    period = bench.PERIOD
+    source = (np.arange(8) * period / 2 + 1e-9, np.arange(8) % 2 == 0)
+    delays = np.where(source[1], 100 * PS, 90 * PS)
+    target = (source[0] + delays, source[1])
+    rise, fall = bench.follow([source, target], 0.0, 10e-9, steady=bench.STEADY)
+    assert rise / PS == pytest.approx(100)
+    assert fall / PS == pytest.approx(90)
+
+    # an inverting node goes the wrong way
+    with pytest.raises(ValueError, match="wrong way"):
+        bench.follow([source, (target[0], ~target[1])], 0.0, 10e-9)
+
+    # a delay that still moves, or too few edges in the window
+    moving = (source[0] + delays + np.arange(8) * 3 * PS, source[1])
+    with pytest.raises(ValueError, match="still moves"):
+        bench.follow([source, moving], 0.0, 10e-9, steady=bench.STEADY)
+    with pytest.raises(ValueError, match="edges between"):
+        bench.follow([source, target], 3.6e-9, 10e-9, steady=bench.STEADY)

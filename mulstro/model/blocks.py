@@ -1,6 +1,5 @@
 """Block runs for the lane model"""
 
-import importlib.util
 import re
 from pathlib import Path
 
@@ -264,27 +263,22 @@ def slicer(header, netlist, folder, centre_v):
 
 # delay line: the first cell code by code, coarse codes every 64 and the top cell
 
-def delay_codes(source="mulstro/delay.py"):
+def delay_codes():
     """Runs of codes to sweep, one list a run.
 
-    The delay bench steps through every code from the lowest to the highest it is asked for, so it
+    The stepped sweep goes through every code from the lowest to the highest it is asked for, so it
     gets the first two cells and the last cell (with one code before it to fill the line), each
-    as its own short run. The project's delay
-    module runs one line a code, so it gets one batch: the first cell code by code and a few
-    coarse codes. Either way the coarse cells between are alike and are placed by interpolation
+    as its own short run. The coarse cells between are alike and are placed by interpolation
     (within about 2 ps at tt).
     """
-    if source == "benches/delay/delay.py":
-        return [list(range(0, 17)), list(range(246, 256))]
-    return [sorted(set(range(0, 9)) | {64, 128, 192, 248, 255})]
+    return [list(range(0, 17)), list(range(246, 256))]
 
 
 def delay_sweep(header, netlists, folder):
     """Measured delays at the codes of delay_codes(), and the name of the sweep that gave them."""
-    sweep, source = sweep_function()
-    runs = [sweep(header, netlists, Path(folder) / f"run{index}", codes)
-            for index, codes in enumerate(delay_codes(source))]
-    return unwrap(runs), source
+    runs = [delay.sweep(header, netlists, Path(folder) / f"run{index}", codes)
+            for index, codes in enumerate(delay_codes())]
+    return unwrap(runs), "mulstro/delay.py"
 
 
 def unwrap(runs, period=STROBE_PERIOD):
@@ -313,18 +307,6 @@ def unwrap(runs, period=STROBE_PERIOD):
             fixed = {code: value - shift for code, value in fixed.items()}
         joined.update(fixed)
     return joined
-
-
-def sweep_function():
-    """The delay bench's sweep where it exists, else the project's delay module."""
-    path = ROOT / "benches" / "delay" / "delay.py"
-    if path.exists():
-        spec = importlib.util.spec_from_file_location("delay_bench", path)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        if hasattr(module, "sweep"):
-            return module.sweep, "benches/delay/delay.py"
-    return delay.sweep, "mulstro/delay.py"
 
 
 def delay_table(measured):
