@@ -9,7 +9,7 @@ LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists layout wrapped corners lane-tt test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean
+.PHONY: all setup netlists layout wrapped corners lane-tt test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean delay-compare
 
 all: netlists wrapped corners layout
 
@@ -113,3 +113,8 @@ plots:
 
 clean:
 	rm -rf build
+
+# composed delay bench beside a stepped sweep of codes 0 to 16 and 240 to 255, two runs at a time
+delay-compare: wrapped corners
+	$(PYTHON) benches/delay/compare.py --corner ss --dir build/delay-compare/ss
+	$(PYTHON) benches/delay/compare.py --corner ff --dir build/delay-compare/ff

@@ -376,20 +376,20 @@ def test_composed_bad_input(tmp_path):
 
 def test_follow_edges():
     period = bench.PERIOD
-    source = (np.arange(8) * period / 2 + 1e-9, np.arange(8) % 2 == 0)
+    source = (np.arange(24) * period / 2 + 1e-9, np.arange(24) % 2 == 0)
     delays = np.where(source[1], 100 * PS, 90 * PS)
     target = (source[0] + delays, source[1])
-    rise, fall = bench.follow([source, target], 0.0, 10e-9, steady=bench.STEADY)
+    rise, fall = bench.follow([source, target], 0.0, 20e-9, steady=bench.STEADY)
     assert rise / PS == pytest.approx(100)
     assert fall / PS == pytest.approx(90)
 
     # an inverting node goes the wrong way
     with pytest.raises(ValueError, match="wrong way"):
-        bench.follow([source, (target[0], ~target[1])], 0.0, 10e-9)
+        bench.follow([source, (target[0], ~target[1])], 0.0, 20e-9)
 
     # a delay that still moves, or too few edges in the window
-    moving = (source[0] + delays + np.arange(8) * 3 * PS, source[1])
+    moving = (source[0] + delays + np.arange(24) * 1 * PS, source[1])
     with pytest.raises(ValueError, match="still moves"):
-        bench.follow([source, moving], 0.0, 10e-9, steady=bench.STEADY)
+        bench.follow([source, moving], 0.0, 20e-9, steady=bench.STEADY)
     with pytest.raises(ValueError, match="edges between"):
-        bench.follow([source, target], 3.6e-9, 10e-9, steady=bench.STEADY)
+        bench.follow([source, target], 9.6e-9, 20e-9, steady=bench.STEADY)

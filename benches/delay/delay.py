@@ -34,12 +34,12 @@ HOLD_ZERO = 11
 GUARD = 0.15e-9
 SETTLE = 2.0e-9
 
-# Edges of a hold must agree this closely: pairs of edges on a segment, single edges on the tail
-# through the fine stage. The 20 ps time step alone moves single edges by up to about 2 ps from
-# one edge to the next, and the jump spoils an edge by tens of picoseconds.
-STEADY = 1e-12
+# Edges of a hold must agree this closely: groups of four edges on a segment, single edges on the
+# tail through the fine stage. The 20 ps time step alone moves single edges by up to about 3 ps,
+# and the jump spoils an edge by tens of picoseconds.
+STEADY = 1.5e-12
 TAIL_STEADY = 5e-12
-AVERAGE = 4
+AVERAGE = 8
 
 TOP_CODES = list(range(255, 247, -1))
 LOW_CODES = list(range(0, 8))
@@ -128,15 +128,15 @@ def read_waves(path, nodes):
     return data[:, 0], waves
 
 
-def follow(edges, start, end, steady=None, needed=4):
+def follow(edges, start, end, steady=None, needed=8):
     """Rising and falling delay along a path of probed nodes, from edges that enter after start and leave before end.
 
     edges holds the (times, rising) crossings of each node along the path, none of which inverts.
     Each edge is followed hop by hop to the next crossing of the next node, which must go the same
     way and come within half a strobe period. The result is the mean of the last AVERAGE edges of
     each direction, which evens out the time step's scatter. With steady, the path needs at least
-    needed edges of each direction, and the mean of the last two must agree within steady with the
-    two before them (or the last edge with the one before, where only two or three are needed).
+    needed edges of each direction, and the mean of the last needed/2 must agree within steady with
+    the needed/2 before them.
     """
     if len(edges) < 2:
         raise ValueError("a path needs two nodes")
@@ -162,7 +162,7 @@ def follow(edges, start, end, steady=None, needed=4):
         raise ValueError(f"{len(delays[True])} rising and {len(delays[False])} falling edges "
                          f"between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
     if steady is not None:
-        span = 2 if least >= 4 else 1
+        span = max(least // 2, 1)
         for up in (True, False):
             last = np.mean(delays[up][-span:])
             before = np.mean(delays[up][-2 * span:-span])
@@ -188,7 +188,7 @@ def measure(time_axis, waves, vdd, steps, halves):
     forward = ["in"] + [f"xline.xchain.x{index}" for index in range(1, CELLS)]
     back = [f"xline.xchain.r{index}" for index in range(CELLS)]
 
-    def between(first, second, start, end, steady=STEADY, through=(), needed=4):
+    def between(first, second, start, end, steady=STEADY, through=(), needed=8):
         try:
             return follow([edges[node] for node in (first, *through, second)], start, end, steady, needed)
         except ValueError as error:
