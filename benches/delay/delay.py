@@ -26,7 +26,7 @@ STEP = "20p"
 
 # holds in half periods: the top code fills the longest line, each fine code passes at least one
 # edge of each direction through the tail, and code 0 lets the selects settle after the jump
-HOLD_TOP = 14
+HOLD_TOP = 16
 HOLD_FINE = 4
 HOLD_ZERO = 11
 
@@ -205,8 +205,15 @@ def measure(time_axis, waves, vdd, steps, halves):
     }
 
     # tail of each fine code in its own hold, the holds steady at 255 and after the jump
+    first = edges[back[0]][0]
+    if len(first) < 3:
+        raise ValueError(f"{back[0]} has {len(first)} edges")
     for code, _ in steps:
         start = changes[code] + (SETTLE if code == 0 else GUARD)
+
+        # Skip the first edge of each direction: after the static start it can run 2 ps slow.
+        if code == steps[0][0]:
+            start = max(start, first[2])
         steady = TAIL_STEADY if code in (0, 255) else None
         tail = between(back[0], "strobe", start, ends[code], steady, ("xline.xchain.hout", "out"), needed=2)
         found["tail_pass" if code >> 3 & 1 else "tail_turn"][code & 7] = tail

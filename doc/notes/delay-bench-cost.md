@@ -1,6 +1,6 @@
 # Delay bench: CPU time of a whole-line sweep
 
-The delay rows judge the whole line (32 coarse cells, the half cell, the fine stage and the decoder) stepped through all 256 codes on a running 1 GHz strobe, with 8 mismatch samples for the step at ss and at ff. The architecture's budget is about 40 CPU s a sample. The sweep costs more than twenty times that, so the bench stays out of `signoff/mulstro.toml` and runs as `make delay-sweep`.
+The delay rows judge the whole line (32 coarse cells, the half cell, the fine stage and the decoder) on a running 1 GHz strobe, with 8 mismatch samples for the step at ss and at ff. The first budget was about 40 CPU s a sample. A stepped sweep through all 256 codes costs more than twenty times that, so the delay bench now composes every code's delay from one shorter transient (see the last section).
 
 ## Where the time goes
 
@@ -20,4 +20,6 @@ A 10 ps maximum step gives smooth steps (12.4 to 13.5 ps at ss on codes 224 to 2
 
 ## What runs instead
 
-The delay rows stay in `signoff/pending` until the drawn cells are back in the slice and the sweep fits the budget. `benches/delay/delay.py` runs by hand (`make blocks` runs it at tt on the schematic), and the drawn cells' own configuration, `signoff/delay_cells.toml`, judges the last two double cells, the half cell and the fine stage in CI at every corner for about a minute of CPU a corner.
+`benches/delay/delay.py` is the bench `delay` in `signoff/mulstro.toml`. It runs the line with the strobe phases as its load in one transient of 41 ns: a hold at code 255, fine steps down to 248, a jump to code 0 and fine steps up to 7. From the edges at the chain's nodes (in, x1 to x15, r0 to r15, hout, out and the true strobe phase) it takes every cell's forward, return and turn delay and each fine code's tail, and adds them up for every code. The forward delay of the cell before the turn point comes from the run at code 0, where every next cell turns, because a turning next cell loads the forward output more (1.7 to 5.5 ps at ss on the schematic, the mean of both edges).
+
+The composed bench took 61 CPU s at ss and 75 CPU s at ff on the schematic (`make delay-compare`, run folders `build/delay-compare/ss/composed` and `build/delay-compare/ff/composed`). Its agreement with the stepped sweep is in `doc/notes/delay-composed-accuracy.md`. The stepped sweep itself stays in `mulstro/delay.py`, which the model's block runs use, and `python3 -m mulstro.delay` runs it by hand.

@@ -1,0 +1,43 @@
+# Delay bench: composed delays against the stepped sweep
+
+The delay bench (`benches/delay/delay.py`) adds up every code's delay from segment delays that it measures in one transient (see `doc/notes/delay-bench-cost.md`). `make delay-compare` runs the stepped sweep of codes 0 to 16 and 240 to 255 on the same line and load beside it and prints the difference of every adjacent step. You can compare other codes or a mismatch sample with `benches/delay/compare.py --header FILE --runs FIRST-LAST`.
+
+## What was seen
+
+All runs below are on the schematic, by hand on this machine.
+
+| Run | 28 fine steps | 7 to 8 | 15 to 16 | 247 to 248 |
+|---|---|---|---|---|
+| ss (`build/delay-compare/ss`) | −1.17 to +1.09 ps | +1.19 ps | −5.33 ps | +1.34 ps |
+| ff (`build/delay-compare/ff`) | −1.30 to +0.80 ps | −1.46 ps | −0.56 ps | −0.88 ps |
+
+The differences are composed less stepped. At ss the stepped sweep gives 12.48 ps from 15 to 16 where the composed bench gives 7.15 ps. The delays themselves agree within −3.3 to +2.0 ps at ss and −2.5 to 0 ps at ff.
+
+Two mismatch samples at ss were compared over coarse boundaries with their own headers (signoff's samples 1 and 5, `build/delay-compare/ss_sample_1` and `ss_sample_5`):
+
+| Sample, boundary | Stepped | Composed |
+|---|---|---|
+| 1, 63 to 64 | −8.61 ps | −8.98 ps |
+| 1, 71 to 72 | +21.39 ps | +20.37 ps |
+| 5, 127 to 128 | +22.78 ps | +25.19 ps |
+| 5, 135 to 136 | +2.87 ps | +2.04 ps |
+
+In sample 5 the composed bench puts the largest step at 25.19 ps, above the 25 ps row, while the stepped sweep gives 22.78 ps at that boundary. The sample's next largest composed step is 24.76 ps (95 to 96), so the verdict of the row `delay_step` on this sample turns on the composition's error. The negative boundary of sample 1 is real: the stepped sweep finds it too.
+
+## Cause
+
+Inside a coarse cell the composed and stepped steps differ by about 1 ps, which is the scatter of single edges under the 20 ps time step. The stepped sweep takes one edge a code, and the composed bench takes the mean of eight edges for each segment, so most of that scatter is the reference's.
+
+At a coarse boundary the path changes its turning cell, and three segments are taken under conditions that differ from those at the code itself:
+
+- The turn delay of cell k comes from the run at code 0, where its return output r_k loads the return gate of cell k−1 while that gate is not passing. At code 16k it is passing.
+- The return delay of cell k−1 comes from the hold at 255, where r_k is driven through the return input of cell k's output gate. At code 16k it is driven through the turn input, by other transistors of that gate.
+- The return delay into r0 and the tail behind it come from runs with the half cell in the other state for half of the codes.
+
+Mismatch changes each cell's own transistors, so these errors differ from cell to cell and no single correction measured on one cell removes them.
+
+## Attempts
+
+The stepped sweep with the strobe phases as load, held 3 half periods a fine code as the model's runs hold it, took edges that were still in the fine stage at the code change and gave steps from −3.3 to 28.4 ps at ss. The phases add about 200 ps behind the fine stage, so the compare holds each fine code 4 half periods, after which no measured edge is in flight.
+
+Not fixed. Holding each coarse code 16k for a few nanoseconds would measure every boundary path directly, but it would double the bench's time. You can check a boundary that decides the row with a stepped run of the codes around it (`--runs`), as was done for sample 5.
