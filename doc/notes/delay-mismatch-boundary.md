@@ -1,13 +1,29 @@
-# Delay line: boundary step turns negative under mismatch at ss
+# Delay line: boundary steps under mismatch
 
 ## What was seen
 
-The stepped delay bench at ss with the kit's mismatch models (mos_ss_mismatch, codes 0 to 23, seeds 1 to 4) gave boundary steps of +21.5 and -0.04 ps at codes 7 to 8 and 15 to 16 for seed 1, against +8.6 to +12.3 ps for seeds 2 to 4 and +9.0 and +13.2 ps without mismatch. One of the four samples is therefore not monotonic, although its largest step (21.5 ps) is still below the 25 ps limit. At ff (mos_ff_mismatch, codes 0 to 23) seed 1 gave +11.3 and -0.25 ps against +6.0 and +5.9 ps without mismatch; only that seed was run at ff.
+The delay bench composes every code's delay of the whole line (schematic, strobe phases as load) at each mismatch sample. `signoff sim signoff/mulstro.toml delay --corner ss -j 1` (run folders under `build/signoff/delay-ss/spec/delay`) gave these figures at ss:
+
+| Sample | Largest step (ps), at code | Least boundary step (ps) | Negative boundary steps, of 31 | Range (ps) |
+|---|---|---|---|---|
+| none | 13.43, 11 | +3.88 | 0 | 3118.9 |
+| 1 | 20.37, 7 | −8.78 | 9 | 3131.1 |
+| 2 | 14.61, 175 | −0.28 | 2 | 3127.9 |
+| 3 | 13.93, 8 | −1.00 | 3 | 3104.6 |
+| 4 | 13.98, 8 | −2.61 | 2 | 3094.8 |
+| 5 | 25.59, 127 | +2.04 | 0 | 3097.4 |
+| 6 | 17.03, 111 | −4.84 | 2 | 3103.8 |
+| 7 | 23.46, 175 | +4.29 | 0 | 3119.1 |
+| 8 | 16.44, 7 | −4.82 | 3 | 3122.3 |
+
+Six of the eight samples are not monotonic, and sample 5 misses the 25 ps row. Stepped sweeps with the same samples' headers confirm both: −8.61 ps from 63 to 64 in sample 1, and 25.10 ps from 95 to 96 in sample 5. The composed bench's own worst step of sample 5 (25.59 ps from 127 to 128) is 22.78 ps in the stepped sweep (`doc/notes/delay-composed-accuracy.md`).
+
+An earlier stepped run over codes 0 to 23 at ss (seeds 1 to 4 of the kit's mismatch models, by hand) gave +21.5 and −0.04 ps at 7 to 8 and 15 to 16 for seed 1, and seed 1 at ff gave +11.3 and −0.25 ps.
 
 ## Cause
 
-The two boundary steps of seed 1 move by the same amount in opposite directions, so the half step is about 10 ps longer than half of the double-cell step in that sample, while the fine range is unchanged. The half cell, its dummy load and the turn paths of the first double cells are built from NAND gates of 0.35 and 0.4 µm, and mismatch between the half cell and a double cell moves the boundary steps by several picoseconds.
+In sample 1 every boundary where c3 rises (x7 to x8) is +20.37 ps and nine of the fifteen boundaries where a double cell steps (x15 to x16) are negative, down to −8.78 ps. The half cell's step is about 10 ps longer than half of a double cell's step in that sample, and each double cell's own step differs from the next by several picoseconds, while the fine range is one for the whole line. A boundary step is the coarse step there less the fine range, so the nominal margin of about 4 ps at the double-cell boundaries at ss is smaller than the spread that mismatch gives. The half cell, its dummy load and the turn and return gates are NAND gates of 0.35 and 0.4 µm.
 
 ## Fix
 
-Not fixed. The fine range is set at about 0.90 of a coarse step, which leaves about 10 ps of margin at ss. Larger gates in the half cell and its dummy, or a fine range near 0.85 at every corner, would widen the margin; neither was tried. Only four samples at ss and one at ff were run, each over codes 0 to 23.
+Not fixed. Larger gates in the coarse cells, the half cell and its dummy reduce the spread of each step, and a fine range near 0.85 of a coarse step moves every boundary step up; neither was tried here. The coarse cell and the fine stage are being redrawn, so the samples must be run again on the drawn cells.
