@@ -427,7 +427,7 @@ def report(found, seconds):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="delay of every code on a running strobe, one transient")
+    parser = argparse.ArgumentParser(description="stepped sweep of the delay line on a running strobe, one transient")
     parser.add_argument("corner", nargs="?", default="tt", help="corner header under build/corner")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="corner header file")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
@@ -439,7 +439,7 @@ def main():
     parser.add_argument("--phases", action="store_true", help="load the line with the strobe_phases cell")
     args = parser.parse_args()
     header = Path(args.header) if args.header else ROOT / "build" / "corner" / f"{args.corner}.spice"
-    folder = Path(args.dir or f"/tmp/delay_{args.corner}")
+    folder = Path(args.dir or ROOT / "build" / "delay-stepped" / args.corner)
     if args.netlist:
         files = [Path(args.netlist)] + [ROOT / level for level in LEVELS]
     else:
