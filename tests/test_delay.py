@@ -198,7 +198,7 @@ CELLS = 16
 
 
 def segments():
-    """Rising delays of the synthetic line in picoseconds; every falling hop is 1 ps shorter."""
+    """Rising delays of the synthetic line in picoseconds. Every falling hop is 1 ps shorter."""
     return {
         "forward_pass": [80.0] * CELLS,
         "forward_turn": [85.0] * (CELLS - 1) + [80.0],
@@ -239,7 +239,7 @@ def node_times(when, up, jumped, code_at):
 
 
 def synthetic_run(folder, drop=None, spoil=None):
-    """wave.txt of a run of the bench's plan on the synthetic line; the plan and run end."""
+    """wave.txt of a run of the bench's plan on the synthetic line, with the plan and the run's end."""
     steps, halves = bench.plan()
     changes = [(bench.change_time(half), code) for code, half in steps]
     jump = dict((code, when) for when, code in changes)[0]
@@ -249,8 +249,8 @@ def synthetic_run(folder, drop=None, spoil=None):
         return [code for change, code in changes if change - bench.EDGE / 2 <= when][-1] \
             if when >= changes[0][0] else steps[0][0]
 
-    # every node's crossings; edges in flight at the jump are dropped, and a first one after it where
-    # needed to keep the directions alternating
+    # every node's crossings without the edges in flight at the jump
+    # The first edge after the jump is dropped too where the directions would not alternate.
     nodes = bench.chain_nodes()
     edges = {node: [] for node in nodes}
     count = int((stop - bench.START) / (bench.PERIOD / 2))

@@ -34,9 +34,9 @@ HOLD_ZERO = 11
 GUARD = 0.15e-9
 SETTLE = 2.0e-9
 
-# Edges of a hold must agree this closely: groups of four edges on a segment, single edges on the
-# tail through the fine stage. The 20 ps time step alone moves single edges by up to about 3 ps,
-# and the jump spoils an edge by tens of picoseconds.
+# Within a hold, the means of the last two groups of four edges on a segment, or the last two
+# edges on the tail, must agree this closely. The 20 ps time step alone moves single edges by up
+# to about 3 ps, and the jump spoils an edge by tens of picoseconds.
 STEADY = 1.5e-12
 TAIL_STEADY = 5e-12
 AVERAGE = 8
@@ -211,7 +211,7 @@ def measure(time_axis, waves, vdd, steps, halves):
     for code, _ in steps:
         start = changes[code] + (SETTLE if code == 0 else GUARD)
 
-        # Skip the first edge of each direction: after the static start it can run 2 ps slow.
+        # Skip the first edge of each direction, which can run 2 ps slow after the static start.
         if code == steps[0][0]:
             start = max(start, first[2])
         steady = TAIL_STEADY if code in (0, 255) else None
