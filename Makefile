@@ -115,6 +115,7 @@ clean:
 	rm -rf build
 
 # composed delay bench beside a stepped sweep of codes 0 to 16 and 240 to 255, two runs at a time
+DELAY_JOBS ?= 2
 delay-compare: wrapped corners
-	$(PYTHON) benches/delay/compare.py --corner ss --dir build/delay-compare/ss
-	$(PYTHON) benches/delay/compare.py --corner ff --dir build/delay-compare/ff
+	$(PYTHON) benches/delay/compare.py --corner ss --jobs $(DELAY_JOBS) --dir build/delay-compare/ss
+	$(PYTHON) benches/delay/compare.py --corner ff --jobs $(DELAY_JOBS) --dir build/delay-compare/ff

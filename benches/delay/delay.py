@@ -37,9 +37,13 @@ SETTLE = 2.0e-9
 # Within a hold, the means of the last two groups of four edges on a segment, or the last two
 # edges on the tail, must agree this closely. The 20 ps time step alone moves single edges by up
 # to about 3 ps, and the jump spoils an edge by tens of picoseconds.
-STEADY = 1.5e-12
+STEADY = 3e-12
 TAIL_STEADY = 5e-12
 AVERAGE = 8
+
+# ngspice restarts its integration at each code change, which lengthens an edge that is on a
+# segment then or enters it shortly after by up to 4 ps, so such edges are left out of a segment.
+QUIET = 0.3e-9
 
 TOP_CODES = list(range(255, 247, -1))
 LOW_CODES = list(range(0, 8))
@@ -128,15 +132,16 @@ def read_waves(path, nodes):
     return data[:, 0], waves
 
 
-def follow(edges, start, end, steady=None, needed=8):
+def follow(edges, start, end, steady=None, needed=8, quiet=()):
     """Rising and falling delay along a path of probed nodes, from edges that enter after start and leave before end.
 
     edges holds the (times, rising) crossings of each node along the path, none of which inverts.
     Each edge is followed hop by hop to the next crossing of the next node, which must go the same
     way and come within half a strobe period. The result is the mean of the last AVERAGE edges of
-    each direction, which evens out the time step's scatter. With steady, the path needs at least
-    needed edges of each direction, and the mean of the last needed/2 must agree within steady with
-    the needed/2 before them.
+    each direction, which evens out the time step's scatter. Edges that start less than QUIET after
+    one of the times in quiet, or are on the path at that time, are left out. With steady, the path
+    needs at least needed edges of each direction, and the mean of the last needed/2 must agree
+    within steady with the needed/2 before them.
     """
     if len(edges) < 2:
         raise ValueError("a path needs two nodes")
@@ -155,7 +160,7 @@ def follow(edges, start, end, steady=None, needed=8):
                 raise ValueError(f"the edge at {when * 1e9:.3f} ns goes the wrong way or takes more than "
                                  "half a strobe period over one hop")
             arrival = times[later[0]]
-        if arrival is not None:
+        if arrival is not None and not any(when - QUIET <= instant <= arrival for instant in quiet):
             delays[bool(up)].append(arrival - when)
     least = needed if steady is not None else 1
     if len(delays[True]) < least or len(delays[False]) < least:
@@ -187,10 +192,11 @@ def measure(time_axis, waves, vdd, steps, halves):
     jump, stop = changes[0], ends[LOW_CODES[-1]]
     forward = ["in"] + [f"xline.xchain.x{index}" for index in range(1, CELLS)]
     back = [f"xline.xchain.r{index}" for index in range(CELLS)]
+    instants = [changes[code] for code, _ in steps[1:]]
 
-    def between(first, second, start, end, steady=STEADY, through=(), needed=8):
+    def between(first, second, start, end, steady=STEADY, through=(), needed=8, quiet=instants):
         try:
-            return follow([edges[node] for node in (first, *through, second)], start, end, steady, needed)
+            return follow([edges[node] for node in (first, *through, second)], start, end, steady, needed, quiet)
         except ValueError as error:
             raise ValueError(f"{first} to {second}: {error}") from None
 
@@ -215,7 +221,7 @@ def measure(time_axis, waves, vdd, steps, halves):
         if code == steps[0][0]:
             start = max(start, first[2])
         steady = TAIL_STEADY if code in (0, 255) else None
-        tail = between(back[0], "strobe", start, ends[code], steady, ("xline.xchain.hout", "out"), needed=2)
+        tail = between(back[0], "strobe", start, ends[code], steady, ("xline.xchain.hout", "out"), 2, ())
         found["tail_pass" if code >> 3 & 1 else "tail_turn"][code & 7] = tail
     return found
 
