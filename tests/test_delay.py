@@ -393,3 +393,21 @@ def test_follow_edges():
         bench.follow([source, moving], 0.0, 20e-9, steady=bench.STEADY)
     with pytest.raises(ValueError, match="edges between"):
         bench.follow([source, target], 9.6e-9, 20e-9, steady=bench.STEADY)
+
+
+def test_follow_leaves_out_edges_at_a_code_change():
+    period = bench.PERIOD
+    source = (np.arange(24) * period / 2 + 1e-9, np.arange(24) % 2 == 0)
+    delays = np.where(source[1], 100 * PS, 90 * PS)
+
+    # the last rising edge starts 50 ps after a code change and comes out 4 ps late
+    spoiled = delays.copy()
+    spoiled[22] += 4 * PS
+    target = (source[0] + spoiled, source[1])
+    change = source[0][22] - 50 * PS
+    rise, _ = bench.follow([source, target], 0.0, 20e-9)
+    print(f"rising delay with the spoiled edge {rise / PS:.3f} ps")
+    assert rise / PS == pytest.approx(100.5)
+    rise, fall = bench.follow([source, target], 0.0, 20e-9, quiet=[change])
+    assert rise / PS == pytest.approx(100)
+    assert fall / PS == pytest.approx(90)
