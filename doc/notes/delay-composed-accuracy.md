@@ -8,27 +8,27 @@ All runs below are on the schematic, by hand on this machine.
 
 | Run | 28 fine steps | 7 to 8 | 15 to 16 | 247 to 248 |
 |---|---|---|---|---|
-| ss (`build/delay-compare/ss`) | −1.17 to +0.87 ps | +1.19 ps | −5.09 ps | +1.34 ps |
-| ff (`build/delay-compare/ff`) | −1.28 to +0.81 ps | −1.46 ps | −0.56 ps | −0.88 ps |
+| ss (`build/delay-compare/ss`) | −1.17 to +0.87 ps | +1.19 ps | −5.28 ps | +1.34 ps |
+| ff (`build/delay-compare/ff`) | −1.28 to +0.81 ps | −1.46 ps | −0.64 ps | −0.88 ps |
 
-The differences are composed less stepped. At ss the stepped sweep gives 12.48 ps from 15 to 16 where the composed bench gives 7.39 ps. The delays themselves agree within −3.3 to +1.8 ps at ss and −2.5 to 0 ps at ff. The composed run took 43 CPU s at ss and 76 CPU s at ff in this comparison, each stepped sweep 44 to 70 CPU s.
+The differences are composed less stepped. At ss the stepped sweep gives 12.48 ps from 15 to 16 where the composed bench gives 7.20 ps. The delays themselves agree within −3.5 to +1.8 ps at ss and −2.5 to +1.4 ps at ff. The composed run took 65 and 68 CPU s at ss and ff in this comparison, and each stepped sweep 65 to 80 CPU s.
 
-Two mismatch samples at ss were compared over coarse boundaries with their own headers (signoff's samples 1 and 5, `build/delay-compare/ss_sample_1`, `ss_sample_5` and `ss_sample_5_96`):
+Two mismatch samples at ss were compared over coarse boundaries with their own headers (signoff's samples 1 and 5, `build/delay-compare/ss_sample_1`, `ss_sample_5` and `ss_sample_5_96`). The composed figures are those of the signoff run in `build/signoff/delay-ss`:
 
 | Sample, boundary | Stepped | Composed |
 |---|---|---|
-| 1, 63 to 64 | −8.61 ps | −8.78 ps |
+| 1, 63 to 64 | −8.61 ps | −8.72 ps |
 | 1, 71 to 72 | +21.39 ps | +20.37 ps |
-| 5, 95 to 96 | +25.10 ps | +25.15 ps |
+| 5, 95 to 96 | +25.10 ps | +24.93 ps |
 | 5, 103 to 104 | +2.28 ps | +2.04 ps |
-| 5, 127 to 128 | +22.78 ps | +25.59 ps |
+| 5, 127 to 128 | +22.78 ps | +24.91 ps |
 | 5, 135 to 136 | +2.87 ps | +2.04 ps |
 
-In sample 5 the composed bench puts the largest step at 25.59 ps (127 to 128), where the stepped sweep gives 22.78 ps, so a single boundary can be 2.8 ps off. The verdict of the row `delay_step` on this sample still stands, because the stepped sweep gives 25.10 ps from 95 to 96, above the 25 ps row. The negative boundary of sample 1 is real as well.
+In sample 5 the composed bench gives 24.91 ps from 127 to 128, where the stepped sweep gives 22.78 ps, so a single boundary can be 2 ps off. Its largest step, 24.93 ps from 95 to 96, meets the 25 ps row, but the stepped sweep gives 25.10 ps there, so the verdict of the row `delay_step` on this sample lies inside the composition's error. The negative boundary of sample 1 is real.
 
 ## Cause
 
-Inside a coarse cell the composed and stepped steps differ by about 1 ps, which is the scatter of single edges under the 20 ps time step. The stepped sweep takes one edge a code, and the composed bench takes the mean of eight edges for each segment, so most of that scatter is the reference's.
+Inside a coarse cell the composed and stepped steps differ by about 1 ps, which is the scatter of single edges under the 20 ps time step. The stepped sweep takes one edge a code, and the composed bench takes the mean of eight edges for each segment, so most of that scatter is the reference's. ngspice restarts its integration at every corner of a code source, and an edge that passes a segment within about 0.1 ns after a code change came out up to 4 ps late (r2 to r1 at ff, sample 1, 44.1 ps otherwise). The bench leaves out of its segments every edge that starts less than 0.3 ns after a change or is on the segment then.
 
 At a coarse boundary the path changes its turning cell, and three segments are taken under conditions that differ from those at the code itself:
 
