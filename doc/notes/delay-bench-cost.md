@@ -20,6 +20,6 @@ A 10 ps maximum step gives smooth steps (12.4 to 13.5 ps at ss on codes 224 to 2
 
 ## What runs instead
 
-`benches/delay/delay.py` is the bench `delay` in `signoff/mulstro.toml`. It runs the line with the strobe phases as its load in one transient of 41 ns: a hold at code 255, fine steps down to 248, a jump to code 0 and fine steps up to 7. From the edges at the chain's nodes (in, x1 to x15, r0 to r15, hout, out and the true strobe phase) it takes every cell's forward, return and turn delay and each fine code's tail, and adds them up for every code. The forward delay of the cell before the turn point comes from the run at code 0, where every next cell turns, because a turning next cell loads the forward output more (1.7 to 5.5 ps at ss on the schematic, the mean of both edges).
+`benches/delay/delay.py` is the bench `delay` in `signoff/mulstro.toml`. It runs the line with the strobe phases as its load in one transient of 42 ns: a hold at code 255, fine steps down to 248, a jump to code 0 and fine steps up to 7. From the edges at the chain's nodes (in, x1 to x15, r0 to r15, hout, out and the true strobe phase) it takes every cell's forward, return and turn delay and each fine code's tail, and adds them up for every code. The forward delay of the cell before the turn point comes from the run at code 0, where every next cell turns, because a turning next cell loads the forward output more (1.7 to 5.6 ps at ss on the schematic, the mean of both edges).
 
-The composed bench took 61 CPU s at ss and 75 CPU s at ff on the schematic (`make delay-compare`, run folders `build/delay-compare/ss/composed` and `build/delay-compare/ff/composed`). Its agreement with the stepped sweep is in `doc/notes/delay-composed-accuracy.md`. The stepped sweep itself stays in `mulstro/delay.py`, which the model's block runs use, and `python3 -m mulstro.delay` runs it by hand.
+On the schematic the composed bench took 53 to 72 CPU s a run at ss and 51 to 77 CPU s at ff, over the nominal run and 8 samples at each corner (`signoff sim signoff/mulstro.toml delay --corner ss -j 1`, and `--corner ff`, in `build/signoff/delay-ss` and `build/signoff/delay-ff`, with other work on the machine). Each corner's nine runs took about 10 minutes on one core. The extracted cells were not run, and the stepped sweep of codes 0 to 16 cost 43 to 54% more with them. The composed bench's agreement with the stepped sweep is in `doc/notes/delay-composed-accuracy.md`. The stepped sweep itself stays in `mulstro/delay.py`, which the model's block runs use, and `python3 -m mulstro.delay` runs it by hand.

@@ -16,7 +16,21 @@ The delay bench composes every code's delay of the whole line (schematic, strobe
 | 7 | 23.33, 175 | +4.29 | 0 | 3119.2 |
 | 8 | 16.44, 7 | −4.87 | 3 | 3122.8 |
 
-Six of the eight samples are not monotonic, and sample 5 comes within 0.1 ps of the 25 ps row. Stepped sweeps with the same samples' headers confirm both: −8.61 ps from 63 to 64 in sample 1, and 25.10 ps from 95 to 96 in sample 5, which misses the row where the composed bench gives 24.93 ps (`doc/notes/delay-composed-accuracy.md`).
+At ff (`build/signoff/delay-ff`) every sample meets the row:
+
+| Sample | Largest step (ps), at code | Least boundary step (ps) | Negative boundary steps, of 31 | Range (ps) |
+|---|---|---|---|---|
+| none | 7.88, 111 | +1.50 | 0 | 1443.0 |
+| 1 | 10.06, 7 | −4.14 | 5 | 1448.5 |
+| 2 | 8.43, 31 | +1.63 | 0 | 1448.8 |
+| 3 | 7.35, 79 | −1.32 | 1 | 1443.5 |
+| 4 | 10.94, 223 | +0.25 | 0 | 1435.1 |
+| 5 | 12.91, 239 | +3.09 | 0 | 1436.9 |
+| 6 | 13.46, 111 | −0.60 | 1 | 1439.3 |
+| 7 | 13.79, 191 | +3.18 | 0 | 1448.4 |
+| 8 | 8.08, 110 | −1.21 | 2 | 1443.7 |
+
+At ss six of the eight samples are not monotonic, and sample 5 comes within 0.1 ps of the 25 ps row. At ff four samples are not monotonic. Stepped sweeps with the same samples' headers confirm both: −8.61 ps from 63 to 64 in sample 1, and 25.10 ps from 95 to 96 in sample 5, which misses the row where the composed bench gives 24.93 ps (`doc/notes/delay-composed-accuracy.md`).
 
 An earlier stepped run over codes 0 to 23 at ss (seeds 1 to 4 of the kit's mismatch models, by hand) gave +21.5 and −0.04 ps at 7 to 8 and 15 to 16 for seed 1, and seed 1 at ff gave +11.3 and −0.25 ps.
 
