@@ -9,7 +9,7 @@ LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists layout wrapped corners lane-tt test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean
+.PHONY: all setup netlists layout wrapped corners lane-tt channels channel-short channel-long test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean
 
 all: netlists wrapped corners layout
 
@@ -45,6 +45,22 @@ setup:
 # the transistor lane at the typical corner, through signoff
 lane-tt: setup all
 	signoff sim signoff/mulstro.toml lane --corner tt
+
+# the transistor lane at tt on two channels besides the specification's, each in its own folder;
+# make -j2 runs them side by side
+channels: channel-short channel-long
+
+channel-short: setup all
+	@mkdir -p build/channels/short
+	$(PYTHON) benches/lane/lane.py --corner tt --trace-mm 30 --package-nh 0.5 --dir build/channels/short \
+	  > build/channels/short/figures.txt
+	cat build/channels/short/figures.txt
+
+channel-long: setup all
+	@mkdir -p build/channels/long
+	$(PYTHON) benches/lane/lane.py --corner tt --trace-mm 90 --package-nh 1.5 --dir build/channels/long \
+	  > build/channels/long/figures.txt
+	cat build/channels/long/figures.txt
 
 test: all logic-lint logic-synth
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,8 @@
 """Mulstro channel model"""
 
+import argparse
 import math
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +17,9 @@ L_LINE = Z0 * DELAY        # H/mm at 1 GHz
 C_LINE = DELAY / Z0        # F/mm at 1 GHz
 K_L = 0.04                 # inductive coupling to each neighbour
 K_C = 0.03                 # mutual C as a fraction of C_LINE
-L_BOND = 1e-9
+TRACE_MM = float(os.environ.get("MULSTRO_TRACE_MM", 60.0))
+PACKAGE_NH = float(os.environ.get("MULSTRO_PACKAGE_NH", 1.0))
+L_BOND = PACKAGE_NH * 1e-9
 PAD = 200e-15
 F_REF = 1e9
 
@@ -85,9 +89,39 @@ def line(rs, tand):
     return made
 
 
-PARTS = [(8.0, line(PACKAGE_RS, PACKAGE_TAND)),
-         (60.0, line(TRACE_RS, TRACE_TAND)),
-         (5.0, line(PACKAGE_RS, PACKAGE_TAND))]
+def parts(trace_mm):
+    return [(8.0, line(PACKAGE_RS, PACKAGE_TAND)),
+            (trace_mm, line(TRACE_RS, TRACE_TAND)),
+            (5.0, line(PACKAGE_RS, PACKAGE_TAND))]
+
+
+def configure(trace_mm=60.0, package_nh=1.0):
+    """Board trace length and each package's lumped inductance for every later call.
+
+    The package lines and the trace's loss per mm stay, so the insertion loss scales with the
+    trace. The setting goes into the environment too, so child processes build the same channel.
+    """
+    global TRACE_MM, PACKAGE_NH, L_BOND, PARTS
+    trace_mm, package_nh = float(trace_mm), float(package_nh)
+    if not (math.isfinite(trace_mm) and trace_mm >= SECTION):
+        raise ValueError(f"trace_mm must be at least {SECTION:g} mm, got {trace_mm}")
+    if not (math.isfinite(package_nh) and package_nh > 0):
+        raise ValueError(f"package_nh must be positive, got {package_nh}")
+    TRACE_MM, PACKAGE_NH, L_BOND = trace_mm, package_nh, package_nh * 1e-9
+    PARTS = parts(trace_mm)
+    os.environ["MULSTRO_TRACE_MM"] = f"{trace_mm:g}"
+    os.environ["MULSTRO_PACKAGE_NH"] = f"{package_nh:g}"
+
+
+def add_options(parser):
+    """--trace-mm and --package-nh on a bench's command line, by default from the environment or 60 mm and 1 nH."""
+    parser.add_argument("--trace-mm", type=float, default=TRACE_MM,
+                        help="board trace length in mm (MULSTRO_TRACE_MM, 60 by default)")
+    parser.add_argument("--package-nh", type=float, default=PACKAGE_NH,
+                        help="lumped inductance of each package in nH (MULSTRO_PACKAGE_NH, 1 by default)")
+
+
+PARTS = parts(TRACE_MM)
 
 NEIGHBOURS = np.array([[0, 1, 0], [1, 0, 1], [0, 1, 0]])
 
@@ -118,7 +152,8 @@ ESD_FF = 52.0
 def spice_subckt(name="channel3", esd_ff=ESD_FF, pads=True):
     """Subcircuit NAME a1 a2 a3 b1 b2 b3: a is the controller, b the DRAM, conductor 2 the DQ."""
     pad_a, pad_b = pad_capacitances(esd_ff)
-    out = [f"* {name}: 1 nH + 8 mm package, 60 mm trace, 5 mm package + 1 nH, three coupled conductors",
+    out = [f"* {name}: {PACKAGE_NH:g} nH + 8 mm package, {TRACE_MM:g} mm trace, 5 mm package + {PACKAGE_NH:g} nH, "
+           "three coupled conductors",
            f".subckt {name} a1 a2 a3 b1 b2 b3"]
 
     # pads and bond wires at the controller
@@ -242,6 +277,10 @@ def delay_s(freq=F_REF):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Mulstro channel subcircuit and its loss")
+    add_options(parser)
+    args = parser.parse_args()
+    configure(args.trace_mm, args.package_nh)
     root = Path(__file__).resolve().parent.parent
     target = root / "build" / "channel" / "channel3.sp"
     target.parent.mkdir(parents=True, exist_ok=True)

@@ -29,17 +29,18 @@ module mulstro_read_control (
   assign start = rd_en_i && !en_q;
 
   // extend the burst while words are requested
-  // The gate stays open for the data, the toggling preamble and the postamble, 5 UI in all.
-  // A probe keeps it open for 40 UI from any delay, so that every delay up to the latest one
-  // that passes the preamble's first edge passes it too; it counts strobe/4 edges only, which
-  // an idle strobe after the burst cannot add to.
+  // Beyond the data the gate stays open for the two toggling preamble cycles, the postamble
+  // and the lead in the static preamble, 7 UI in all. A probe of one word keeps it open for
+  // 64 UI from any delay, so that every delay up to the latest one that passes the preamble's
+  // first edge passes the whole probe too; it counts strobe/4 edges only, which an idle strobe
+  // after the burst cannot add to.
   always_comb begin
     close = close_q;
     if (start) begin
       unique case (pattern_i)
-        PatternProbe:   close = 12'(gate_delay_i) + 12'd40;
-        PatternRetrain: close = 12'(gate_delay_i) + 12'd69;
-        default:        close = 12'(gate_delay_i) + 12'd21;
+        PatternProbe:   close = 12'(gate_delay_i) + 12'd64;
+        PatternRetrain: close = 12'(gate_delay_i) + 12'd71;
+        default:        close = 12'(gate_delay_i) + 12'd23;
       endcase
     end else if (rd_en_i && pattern_i != PatternProbe && pattern_i != PatternRetrain) begin
       close = close_q + 12'd16;

@@ -92,6 +92,7 @@ module mulstro_sequencer #(
   localparam logic [1:0] PatternPrbs    = 2'd1;
   localparam logic [1:0] PatternRetrain = 2'd2;
   localparam logic [1:0] PatternProbe   = 2'd3;
+  localparam logic [2:0] ProbeEdges     = 3'd3;
 
   localparam logic [8:0] LowHalf  = 9'(2 * MarginCodes);
   localparam logic [8:0] HighHalf = 9'(2 * (255 - MarginCodes));
@@ -313,12 +314,14 @@ module mulstro_sequencer #(
       end
 
       // gate_low_q is one above the latest passing delay, gate_high_q the earliest failing one
+      // The one-word probe after two toggling preamble cycles gives three strobe/4 edges only
+      // when the gate passes the preamble's first edge, and two when it opens one cycle later.
       GateCheck: begin
         logic       pass;
         logic [6:0] low, high;
         pass = 1'b1;
         for (int i = 0; i < NumDq; i++) begin
-          if (edges_i[i] != 3'd1) begin
+          if (edges_i[i] != ProbeEdges) begin
             pass = 1'b0;
           end
         end

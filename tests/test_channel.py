@@ -1,6 +1,8 @@
 """Channel model checks"""
 
+import argparse
 import math
+import os
 
 import numpy as np
 import pytest
@@ -119,3 +121,54 @@ def test_pulse_response(tmp_path):
           f"worst difference {100 * error:.2f}% of the peak, peak {arrival * 1e12:.0f} ps after the pulse centre")
     assert v_model.max() == pytest.approx(peak, rel=0.03)
     assert error < 0.03
+
+
+@pytest.fixture
+def restore_channel(monkeypatch):
+    monkeypatch.delenv("MULSTRO_TRACE_MM", raising=False)
+    monkeypatch.delenv("MULSTRO_PACKAGE_NH", raising=False)
+    yield
+    channel.configure()
+
+
+def test_default_channel_is_the_specification_one(restore_channel):
+    default = channel.spice_subckt()
+    channel.configure(60, 1)
+    assert channel.spice_subckt() == default
+    assert default.splitlines()[0].startswith("* channel3: 1 nH + 8 mm package, 60 mm trace, 5 mm package + 1 nH")
+    assert "Lba2 a2 n2_0 1e-09" in default.splitlines()
+
+
+def test_trace_and_package_options_change_the_channel(restore_channel):
+    base_loss, base_delay = channel.loss_db(1e9), channel.delay_s()
+
+    # a longer trace adds its own share of loss and about its flight time
+    channel.configure(90, 1)
+    longer_loss, longer_delay = channel.loss_db(1e9), channel.delay_s()
+    print(f"60 mm: {base_loss:.2f} dB {base_delay * 1e12:.0f} ps, 90 mm: {longer_loss:.2f} dB {longer_delay * 1e12:.0f} ps")
+    assert longer_loss - base_loss == pytest.approx(30 * 4.75 / 60, rel=0.1)
+    assert 0.7 < (longer_delay - base_delay) / (30 * channel.DELAY) < 1.2
+    assert len(channel.sections()) == 8 + 90 + 5
+
+    # a smaller package inductance, in the text and carried to child processes
+    channel.configure(30, 0.5)
+    text = channel.spice_subckt()
+    assert "Lbb2 n2_43 b2 5e-10" in text.splitlines()
+    assert text.splitlines()[0].startswith("* channel3: 0.5 nH + 8 mm package, 30 mm trace")
+    assert os.environ["MULSTRO_TRACE_MM"] == "30" and os.environ["MULSTRO_PACKAGE_NH"] == "0.5"
+    assert channel.loss_db(1e9) < base_loss
+
+
+@pytest.mark.parametrize("trace_mm, package_nh", [(0.0, 1.0), (-5.0, 1.0), (60.0, 0.0), (float("nan"), 1.0)])
+def test_channel_options_refuse_bad_values(restore_channel, trace_mm, package_nh):
+    with pytest.raises(ValueError):
+        channel.configure(trace_mm, package_nh)
+
+
+def test_channel_options_on_the_command_line():
+    parser = argparse.ArgumentParser()
+    channel.add_options(parser)
+    args = parser.parse_args(["--trace-mm", "90", "--package-nh", "1.5"])
+    assert (args.trace_mm, args.package_nh) == (90.0, 1.5)
+    args = parser.parse_args([])
+    assert (args.trace_mm, args.package_nh) == (channel.TRACE_MM, channel.PACKAGE_NH)

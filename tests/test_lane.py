@@ -54,7 +54,7 @@ def test_recover_reads_every_bit_at_any_clock_phase(clock_phase):
     bits = measure.prbs7(96, seed=0x35)
     waves = deserialised_waves(bits, clock_phase=clock_phase)
     got = recovery.recover(waves, VDD, 3e-9, waves["time"][-1])
-    found = measure.compare_bits(bits, got, max_shift=recovery.max_shift(got, bits))
+    found = recovery.compare(bits, got)
     print("clock phase", clock_phase, "recovered", len(got), "bits:", found)
     assert found["errors"] == 0
     assert found["bits"] == len(bits)
@@ -64,7 +64,7 @@ def test_recover_shifts_the_stream_as_a_whole():
     bits = measure.prbs7(96, seed=0x35)
     waves = deserialised_waves([1, 0, 1] + bits)
     got = recovery.recover(waves, VDD, 3e-9, waves["time"][-1])
-    found = measure.compare_bits(bits, got, max_shift=recovery.max_shift(got, bits))
+    found = recovery.compare(bits, got)
     print("recovered after a three-bit lead:", found)
     assert found["errors"] == 0 and found["shift"] % 8 == 3
 
@@ -77,9 +77,69 @@ def test_recover_catches_a_swapped_pair(pair):
     names[first], names[second] = names[second], names[first]
     waves = deserialised_waves(bits, names=names)
     got = recovery.recover(waves, VDD, 3e-9, waves["time"][-1])
-    found = measure.compare_bits(bits, got, max_shift=recovery.max_shift(got, bits))
+    found = recovery.compare(bits, got)
     print("swapped", pair, found)
     assert found["errors"] > 0
+
+
+def test_read_data_begin_unlike_the_idle_line():
+    bits = lane.read_data_bits(128)
+    print("first read bits", bits[:8])
+    assert bits[0] == 0
+    assert [1 - bit for bit in bits] == measure.prbs7(128, seed=lane.READ_SEED)
+
+
+@pytest.mark.parametrize("lost", [2, 4])
+def test_recover_counts_a_lost_first_bit(lost):
+    bits = lane.read_data_bits(96)
+
+    # the preamble's decisions of the idle line fill a word with ones; a strobe that comes a
+    # cycle or two too late never loads the first bits, whose places keep the ones
+    shown = [1] * 8 + bits
+    for n in range(8, 8 + lost):
+        shown[n] = shown[n - 8]
+    waves = deserialised_waves(shown)
+    got = recovery.recover(waves, VDD, 3e-9, waves["time"][-1])
+    found = recovery.compare(bits, got)
+    print(f"first {lost} bits lost:", found)
+    assert found["bits"] == len(bits)
+    assert found["errors"] >= 1
+
+
+def test_recover_reads_the_first_bit_behind_the_preamble():
+    bits = lane.read_data_bits(96)
+    waves = deserialised_waves([1] * 8 + bits)
+    got = recovery.recover(waves, VDD, 3e-9, waves["time"][-1])
+    found = recovery.compare(bits, got)
+    print("whole read:", found)
+    assert found == {"bits": len(bits), "errors": 0, "shift": 8}
+
+
+def test_compare_takes_the_fewest_errors_in_either_order():
+    sent = [0, 1, 1, 0]
+    assert recovery.compare(sent, [1, 0, 1, 1, 0, 0]) == {"bits": 4, "errors": 0, "shift": 1}
+    assert recovery.compare(sent, [0, 1, 1, 0, 1, 1]) == {"bits": 4, "errors": 0, "shift": 0}
+    assert recovery.compare(sent, [1, 1, 1, 0]) == {"bits": 4, "errors": 1, "shift": 0}
+
+
+def test_compare_refuses_a_short_stream():
+    with pytest.raises(ValueError):
+        recovery.compare([0, 1, 1, 0], [1, 1, 0])
+    with pytest.raises(ValueError):
+        recovery.compare([], [1, 1, 0])
+
+
+def test_dram_sends_the_four_cycle_preamble():
+    plan = lane.read_plan()
+    dram_t0, dq, dqs, bits = lane.dram_patterns(plan)
+    start = int(round((plan.read_start - dram_t0) / lane.UI))
+    data = int(round((plan.read_data - dram_t0) / lane.UI))
+    end = data + len(bits)
+    print("DQS from the read start", dqs[start:data + 4], "DQ", dq[start - 2:data + 4])
+    assert data - start == 8
+    assert dqs[start:start + 4] == [0] * 4 and dqs[start + 4:data] == [1, 0, 1, 0]
+    assert dqs[data:data + 2] == [1, 0] and dqs[end:end + 2] == [1, 0] and dqs[end + 2:end + 4] == [0, 0]
+    assert dq[:data] == [1] * data and dq[data:end] == bits and dq[data] == 0
 
 
 def test_recover_fails_on_a_dead_output():
@@ -171,22 +231,22 @@ def trained_gate(edge_at, latency, setup):
 def test_trained_gate_opens_in_the_static_preamble_and_closes_after_the_postamble():
     plan = lane.read_plan()
     source_to_rx, latency, setup = 0.9e-9, 1.75e-9, 90e-12
-    edge_at = plan.read_start + 1e-9 + source_to_rx
+    edge_at = plan.first_strobe + source_to_rx
     on, off = lane.gate_codes(plan, edge_at, latency, trained_gate(edge_at, latency, setup), 8)
     opens = lane.T_START + on * lane.UI + latency
     closes = lane.T_START + off * lane.UI + latency
     print("gate opens", opens, "closes", closes)
 
-    # static preamble at the receiver: from the driver's turn-on to the first rising edge one ns later
+    # static preamble at the receiver: from the driver's turn-on to the first rising edge two ns later
     assert plan.read_start + source_to_rx < opens < edge_at - setup
     # after the postamble, while the DRAM still drives the strobe low
     assert plan.read_end + 1e-9 + source_to_rx < closes < plan.read_end + 2e-9 + source_to_rx
-    assert off - on == 21 + 16 * 7
+    assert off - on == 23 + 16 * 7
 
 
 def test_gate_off_the_slot_grid_is_refused():
     plan = lane.read_plan()
-    edge_at = plan.read_start + 1.9e-9
+    edge_at = plan.first_strobe + 0.9e-9
     found = trained_gate(edge_at, 1.75e-9, 90e-12)
     found["opens_ps"] += 100
     with pytest.raises(spice.SimulationError):
@@ -200,4 +260,5 @@ def test_write_deck_holds_no_receiver_and_read_deck_no_drive():
     assert " receiver\n" not in write.text and "xrxload dq_pad 0 cparasitic C=2.6000e-14" in write.text
     assert " receiver\n" in read.text and "xdrv dq_pad ser_q drive_en" in read.text
     assert "vdrive drive_s 0 pwl(0.00000e+00 0)" in read.text
+    assert ".options reltol=2e-3 klu rshunt=1e12" in read.text and ".options reltol=2e-3 klu rshunt=1e12" in write.text
     assert len(write.sent_write) >= 127 and len(read.sent_read) >= 127

@@ -49,9 +49,9 @@ async def gate_training(dut):
     flagged = bench.flags(status)["gate"]
     offset = analog.gate_offset
     found = {"gate_delay": gate, "probes": probes, "flag": flagged,
-             "opens_ps": None if offset is None else offset + 2 * logic.UI}
+             "opens_ps": None if offset is None else offset + logic.TOGGLING_BITS * logic.UI}
     if flagged or offset is None:
         found["error"] = f"gate flag {flagged}, gate opened {offset} ps from the first data edge"
     dut._log.info("gate delay %d UI after %d probes, opens %s ps before the first strobe edge",
-                  gate, probes, None if offset is None else -(offset + 2 * logic.UI))
+                  gate, probes, None if offset is None else -(offset + logic.TOGGLING_BITS * logic.UI))
     results.write_text(json.dumps(found))

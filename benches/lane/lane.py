@@ -32,6 +32,8 @@ WRITE_WORDS = 16
 READ_BITS = 128
 WRITE_SEED = 0x7F
 READ_SEED = 0x35
+STATIC_PREAMBLE = 2e-9
+TOGGLING_PREAMBLE = 2e-9
 NEIGHBOUR_SEEDS = (0x5A, 0x2B)
 DRAM_EDGE = 60e-12
 DRAM_PHASE = 0.13e-9
@@ -50,6 +52,11 @@ RECEIVER_WIRE = 15e-15
 DRAM_VREF = 0.7
 DQS_SHARE = 8
 DRAM_MODEL = ROOT / "benches" / "lane" / "dram.sp"
+READ_WINDOW_UI = 23
+
+# Give every node 1 Tohm to ground. On channels other than the default the read deck's operating
+# point failed at the ESD diodes without it; over about 20,000 nodes it leaks some 24 nA.
+CONVERGENCE = "rshunt=1e12"
 
 # supplies of the deck: name, value, part of the slice it feeds
 SUPPLIES = [
@@ -97,8 +104,12 @@ class Plan:
         return T_START + 4e-9 * (self.write_first_word + self.write_words)
 
     @property
+    def first_strobe(self):
+        return self.read_start + STATIC_PREAMBLE
+
+    @property
     def read_data(self):
-        return self.read_start + 2e-9
+        return self.first_strobe + TOGGLING_PREAMBLE
 
     @property
     def read_end(self):
@@ -203,8 +214,13 @@ def dram_pin(node, name, t0, pattern, drive_spans, term_spans):
             + f"x{name} {node} {name}_data {name}_drive {name}_term vddq_dram 0 dram_pin\n")
 
 
+def read_data_bits(count):
+    """Complement of the PRBS7, so the read begins with 0 where DQ and the deser4 outputs idle at 1."""
+    return [1 - bit for bit in measure.prbs7(count, seed=READ_SEED)]
+
+
 def dram_patterns(plan):
-    """DRAM grid from four UI before the read: static preamble, toggling preamble, data, one postamble cycle."""
+    """DRAM grid from four UI before the read: two static and two toggling preamble cycles, data, one postamble cycle."""
     dram_t0 = plan.read_start - 4 * UI
     slots = int(round((plan.stop - dram_t0) / UI)) + 2
     dq, dqs = [1] * slots, [1] * slots
@@ -212,12 +228,12 @@ def dram_patterns(plan):
         t = dram_t0 + n * UI + 1e-13
         if t < plan.read_start:
             continue
-        if t < plan.read_start + 1e-9 or t >= plan.read_end + 1e-9:
+        if t < plan.first_strobe or t >= plan.read_end + 1e-9:
             dqs[n] = 0
         else:
             dqs[n] = 1 - (n % 2)
     first_data = int(round((plan.read_data - dram_t0) / UI))
-    read_bits = measure.prbs7(plan.read_bits, seed=READ_SEED)
+    read_bits = read_data_bits(plan.read_bits)
     dq[first_data:first_data + plan.read_bits] = read_bits
     return dram_t0, dq, dqs, read_bits
 
@@ -264,7 +280,7 @@ def strobe_lines(drive, codes, dram_t0, dqs):
 
 
 def deck_tail(plan, saved):
-    return (f".options reltol=2e-3 klu\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    return (f".options reltol=2e-3 klu {CONVERGENCE}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             f"option numdgt=7\ntran {TRAN_STEP:.3e} {plan.stop:.5e}\nwrdata waves.txt {saved}\nrusage all\n.endc\n.end\n")
 
 
@@ -456,7 +472,7 @@ def read_figures(deck, waves, vdd):
     plan, t = deck.plan, waves["time"]
     burst = (t > plan.read_data) & (t < plan.read_end + TAIL)
     received = recovery.recover(waves, vdd, plan.read_data, plan.read_end + TAIL)
-    read = measure.compare_bits(deck.sent_read, received, max_shift=recovery.max_shift(received, deck.sent_read))
+    read = recovery.compare(deck.sent_read, received)
     threshold = float(np.mean(waves["v(xrcv.vrefa)"][burst]))
     guess = plan.read_data + channel.delay_s()
     opening, _ = burst_eye(t, waves["v(dq_pad)"], threshold, deck.sent_read, guess, "read")
@@ -522,7 +538,7 @@ def front_end(header, netlist, folder, pu_code, vdd):
     t = waves["time"]
 
     # strobe at the pads and after the line, the gate's input, and the gate enable
-    first_rise = plan.read_start + 1e-9
+    first_rise = plan.first_strobe
     pad = crossings(t, waves["v(dqs_t_pad)"] - waves["v(dqs_c_pad)"], 0.0)
     strobe = crossings(t, waves["v(strobe)"], vdd / 2)
     rx_rise = crossings(t, waves["v(xpath.rx_out)"], vdd / 2)
@@ -725,7 +741,7 @@ def gate_codes(plan, edge_at, latency, found, words):
     """Gate slots of a read of the given 16-bit words, from the logic's trained gate.
 
     The gate opens where the logic's training left it before the first strobe edge at the gate,
-    and stays open for the read control's window of 21 UI and 16 UI a further word.
+    and stays open for the read control's window of 23 UI and 16 UI a further word.
     """
     open_at = edge_at + found["opens_ps"] * 1e-12
     slot = (open_at - latency - T_START) / UI
@@ -733,7 +749,7 @@ def gate_codes(plan, edge_at, latency, found, words):
         raise spice.SimulationError(f"the trained gate lies {slot:.3f} slots from the lane's first slot, "
                                     "not on the slot grid")
     on = int(round(slot))
-    return on, on + 21 + 16 * (words - 1)
+    return on, on + READ_WINDOW_UI + 16 * (words - 1)
 
 
 def reference_codes(receiver, sampling_code, folder):
@@ -816,11 +832,16 @@ def cpu_seconds():
 def main():
     parser = argparse.ArgumentParser(description="Mulstro transistor lane at one corner")
     parser.add_argument("--corner", default=setting("corner", "tt"))
+    parser.add_argument("--dir", default=setting("dir", None), help="run folder, build/lane/CORNER by default")
+    channel.add_options(parser)
     args = parser.parse_args()
+    channel.configure(args.trace_mm, args.package_nh)
+    report("channel", trace_mm=channel.TRACE_MM, package_nh=channel.PACKAGE_NH, loss_db=channel.loss_db(1e9),
+           delay_ns=channel.delay_s() * 1e9)
     corner = corners()[args.corner]
     vdd = float(setting("vdd", corner["vdd"]))
     vddq = float(setting("vddq", corner["params"]["vddq"]))
-    folder = Path(setting("dir", ROOT / "build" / "lane" / args.corner)).resolve()
+    folder = Path(args.dir or ROOT / "build" / "lane" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     # corner header and leaf cells: signoff's, or the build's when run by hand
@@ -831,7 +852,7 @@ def main():
         # codes from the training on the model, gate slots from the logic's gate training
         values, codes = model_codes(args.corner, header, netlist, folder / "blocks", vdd)
         latency, setup = gate_timing(header, netlist, folder / "blocks" / "gate", vdd)
-        edge_at = read_plan().read_start + 1e-9 + codes.notes["source_to_rx_s"]
+        edge_at = read_plan().first_strobe + codes.notes["source_to_rx_s"]
         found = logic_gate(folder / "blocks" / "gate" / "logic", latency, setup, edge_at)
         codes.gate_on, codes.gate_off = gate_codes(read_plan(), edge_at, latency, found, READ_BITS // 16)
         report("gate", delay_ui=found["gate_delay"], probes=found["probes"], lead_ps=found["opens_ps"],
@@ -857,6 +878,7 @@ def main():
                         "gate_on_slot": codes.gate_on, "gate_off_slot": codes.gate_off}.items():
         print(f"{name} = {value}")
     result["receiver_load_ff"] = load * 1e15
+    result["strobe_delay_ns"] = 1e9 * (values["pad_to_strobe_s"] + values["delay_s"][codes.delay] - values["delay_s"][0])
     result["cpu_s_blocks"] = blocks_cpu
     result["cpu_s"] = cpu_seconds()
     for name, value in result.items():

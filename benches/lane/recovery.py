@@ -98,3 +98,20 @@ def recover(waves, vdd, start, stop):
 def max_shift(received, sent):
     """Widest shift of the whole stream that still overlaps every sent bit."""
     return max(1, min(len(received) - len(sent), len(received) - 1, len(sent) - 1))
+
+
+def compare(sent, received):
+    """Errors at the delay of the received stream with fewest, every sent bit compared.
+
+    No shift may leave a sent bit out, so a first bit that no strobe edge reached counts as an
+    error instead of shortening the comparison.
+    """
+    sent, received = [int(bit) for bit in sent], [int(bit) for bit in received]
+    if not sent or len(received) < len(sent):
+        raise ValueError(f"{len(received)} bits received cannot hold all {len(sent)} sent bits")
+    best = None
+    for shift in range(len(received) - len(sent) + 1):
+        errors = sum(a != b for a, b in zip(sent, received[shift:]))
+        if best is None or errors < best["errors"]:
+            best = {"bits": len(sent), "errors": errors, "shift": shift}
+    return best

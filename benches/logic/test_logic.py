@@ -17,6 +17,8 @@ sys.path.insert(0, str(HERE))
 NUM_DQ = 8
 UI = 500
 DQS_PHASE = 1300
+# two toggling preamble cycles ahead of the first data edge, after two static-low ones
+TOGGLING_BITS = 4
 READ_LATENCY = 24000 + DQS_PHASE
 # the transistor gate passes a whole first strobe pulse only with this much enable lead at ss
 GATE_SETUP = 140
@@ -122,7 +124,7 @@ class Analog:
         entry = (key, code, vref_a, vref_b, self.drift_ps)
         found = self.cache[i].get(entry)
         if found is None:
-            first = -2 * UI * 1e-12 - self.drift_ps * 1e-12
+            first = -TOGGLING_BITS * UI * 1e-12 - self.drift_ps * 1e-12
             found = self.receivers[i].decide(bits, code, vref_a, vref_b, first)
             self.cache[i][entry] = found
         return found
@@ -172,13 +174,13 @@ class Analog:
     async def burst(self, start, pattern, words):
         dut = self.dut
         if pattern == PATTERN_PROBE:
-            data, prefix = [1, 1], [1, 1]
+            data, prefix = [1] * (16 * words), [1] * TOGGLING_BITS
         elif pattern == PATTERN_RETRAIN:
-            data, prefix = [1, 0] * 32, [1, 0]
+            data, prefix = [1, 0] * 32, [1, 0] * (TOGGLING_BITS // 2)
         elif pattern == PATTERN_1010:
-            data, prefix = [1, 0] * (8 * words), [1, 0]
+            data, prefix = [1, 0] * (8 * words), [1, 0] * (TOGGLING_BITS // 2)
         else:
-            data, prefix = prbs7(16 * words), [1, 1]
+            data, prefix = prbs7(16 * words), [1] * TOGGLING_BITS
         bits = prefix + data
         key = (pattern, len(data))
         self.bursts.append((pattern, len(data)))
@@ -186,16 +188,14 @@ class Analog:
         last = len(data) + 1
 
         # the gate passes rising strobe edges after it opens, while the strobe is low
-        await Timer(zero - 2 * UI - 60 - now_ps(), "ps")
-        if int(dut.gate_en.value):
-            first = -2
-        else:
+        await Timer(zero - TOGGLING_BITS * UI - 60 - now_ps(), "ps")
+        first = -TOGGLING_BITS
+        if not int(dut.gate_en.value):
             await RisingEdge(dut.gate_en)
             opened = now_ps()
-            first = -2
             while zero + first * UI - GATE_SETUP < opened:
                 first += 2
-        self.gate_offset = self.gate_opened - zero if first == -2 else None
+        self.gate_offset = self.gate_opened - zero if first == -TOGGLING_BITS else None
         if DEBUG:
             self.log.info("burst pattern %d, %d bits, first strobe edge %d, gate at %s ps", pattern,
                           len(data), first, self.gate_opened - zero)
@@ -234,7 +234,7 @@ class Analog:
             values = mask = command = 0
             for j in range(low, min(edge_at, last + 1)):
                 m = (j - first) % 8
-                cycle = j // 2 + 1
+                cycle = (j + TOGGLING_BITS) // 2
                 value = even[cycle] if (j - first) % 2 == 0 else odd[cycle]
                 change = zero + j * UI + strobe + 500
                 values |= value << m
@@ -543,8 +543,9 @@ async def scenarios(bench):
 
     # the gate opened inside the static part of the preamble
     offset = analog.gate_offset
-    checks.add("gate inside static preamble", offset is not None and -4 * UI <= offset < -2 * UI,
-               f"gate opens {offset} ps from the first data edge, static part -2000 to -1000 ps")
+    static = (-2 * TOGGLING_BITS * UI, -TOGGLING_BITS * UI)
+    checks.add("gate inside static preamble", offset is not None and static[0] <= offset < static[1],
+               f"gate opens {offset} ps from the first data edge, static part {static[0]} to {static[1]} ps")
 
     # settling: training pattern spent on the locks of the first deskew
     lock_ui = bench.lock_ui(started)

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from mulstro import spice  # noqa: E402
+from mulstro import channel, spice  # noqa: E402
 from mulstro.model import blocks, figures, parameters  # noqa: E402
 
 
@@ -58,7 +58,9 @@ def logic_latency(folder):
 def main():
     parser = argparse.ArgumentParser(description="Mulstro lane model at one corner")
     parser.add_argument("--corner", default=setting("corner", "tt"))
+    channel.add_options(parser)
     args = parser.parse_args()
+    channel.configure(args.trace_mm, args.package_nh)
     if args.corner not in corners():
         print(f"model failed: no corner {args.corner}", file=sys.stderr)
         return 1

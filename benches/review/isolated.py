@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches.delay import delay  # noqa: E402
-from benches.lane import lane  # noqa: E402
+from benches.lane import lane, recovery  # noqa: E402
 from benches.lane.lane import T_START, UI, WORD_BITS  # noqa: E402
 from mulstro import channel, measure, spice  # noqa: E402
 
@@ -28,30 +28,39 @@ PLACES = ("o0", "e0", "o1", "e1", "o2", "e2", "o3", "e3")
 FIRST_LOAD = 1.3e-9
 READ_AFTER_LOAD = 2e-9
 
-# from the falling edge of the toggling preamble at the pads to the centre of the first bit
+# from the last falling edge of the toggling preamble at the pads to the centre of the first bit
 FIRST_EDGE_TO_BIT = 0.75e-9
+
+# two static-low and two toggling preamble cycles, in UI
+STATIC_SLOTS = round(lane.STATIC_PREAMBLE / UI)
+PREAMBLE_SLOTS = STATIC_SLOTS + round(lane.TOGGLING_PREAMBLE / UI)
+PREAMBLE = PREAMBLE_SLOTS * UI
 
 
 def bursts():
     """Read start times of the two bursts, on the DRAM's own phase."""
     first = T_START + lane.DRAM_PHASE + 12 * UI
-    second = first + 2e-9 + BURST_BITS * UI + BURST_GAP
+    second = first + PREAMBLE + BURST_BITS * UI + BURST_GAP
     return [first, second]
 
 
 def patterns(starts, skew):
-    """DRAM DQ and DQS levels from a common grid; DQ lags by whole grid slots plus skew."""
+    """DRAM DQ and DQS levels from a common grid; DQ lags by whole grid slots plus skew.
+
+    Each burst's data are the complement of a PRBS7, so they begin with 0 where DQ idles at 1.
+    """
     t0 = T_START + lane.DRAM_PHASE
-    slots = int((starts[-1] + 2e-9 + BURST_BITS * UI + 6e-9 - t0) / UI)
+    slots = int((starts[-1] + PREAMBLE + BURST_BITS * UI + 6e-9 - t0) / UI)
     dq, dqs, sent = [1] * slots, [1] * slots, []
     for start, seed in zip(starts, SEEDS):
         first = int(round((start - t0) / UI))
-        bits = measure.prbs7(BURST_BITS, seed=seed)
+        data = first + PREAMBLE_SLOTS
+        bits = [1 - bit for bit in measure.prbs7(BURST_BITS, seed=seed)]
         sent.append(bits)
-        dq[first + 4:first + 4 + BURST_BITS] = bits
-        for n in range(first, first + 4 + BURST_BITS + 2):
-            dqs[n] = 0 if n < first + 2 or n >= first + 4 + BURST_BITS + 2 else 1 - ((n - first) % 2)
-        for n in range(first + 4 + BURST_BITS + 2, first + 4 + BURST_BITS + 4):
+        dq[data:data + BURST_BITS] = bits
+        for n in range(first, data + BURST_BITS + 2):
+            dqs[n] = 0 if n < first + STATIC_SLOTS else 1 - ((n - first) % 2)
+        for n in range(data + BURST_BITS + 2, data + BURST_BITS + 4):
             dqs[n] = 0
     return t0, dq, dqs, sent
 
@@ -59,14 +68,15 @@ def patterns(starts, skew):
 def deck(header, netlist, channel_file, codes, skew, timing, vdd):
     starts = bursts()
     t0, dq, dqs, sent = patterns(starts, skew)
-    stop = starts[-1] + 2e-9 + BURST_BITS * UI + 6e-9 + 2 * skew
+    stop = starts[-1] + PREAMBLE + BURST_BITS * UI + 6e-9 + 2 * skew
     word_count = int((stop - T_START) / 4e-9) + 2
 
     # gate: open mid static preamble, close mid postamble, for each burst
     gate = [0] * (word_count * WORD_BITS)
     for start in starts:
-        end = start + 2e-9 + BURST_BITS * UI
-        on = int(round((start + timing["source_to_rx_s"] + 0.5e-9 - timing["serializer_latency_s"] - T_START) / UI))
+        end = start + PREAMBLE + BURST_BITS * UI
+        middle = start + lane.STATIC_PREAMBLE / 2
+        on = int(round((middle + timing["source_to_rx_s"] - timing["serializer_latency_s"] - T_START) / UI))
         off = int(round((end + 1e-9 + timing["source_to_rx_s"] - timing["serializer_latency_s"] - T_START) / UI))
         gate[on:off] = [1] * (off - on)
 
@@ -83,16 +93,16 @@ def deck(header, netlist, channel_file, codes, skew, timing, vdd):
     # DQ lags DQS by the skew, as a longer DQ trace would
     lines.append("xchdq nb1_pad dq_pad nb2_pad nb1_dram dq_dram nb2_dram channel3\n")
     lines.append("rnb1a nb1_pad vddq_dram 60\nrnb2a nb2_pad vddq_dram 60\nrnb1b nb1_dram vddq_dram 60\nrnb2b nb2_dram vddq_dram 60\n")
-    drive = [(start - 1e-9, start + 2e-9 + BURST_BITS * UI + 1e-9 + skew) for start in starts]
+    drive = [(start - 1e-9, start + PREAMBLE + BURST_BITS * UI + 1e-9 + skew) for start in starts]
     lines.append(lane.dram_pin("dq_dram", "dq", t0 + skew, dq, drive, []))
-    spans = [(start, start + 2e-9 + BURST_BITS * UI + 2e-9) for start in starts]
+    spans = [(start, start + PREAMBLE + BURST_BITS * UI + 2e-9) for start in starts]
     lines += lane.strobe_lines(spans, codes, t0, dqs)
     lines.append(lane.deck_tail(lane.Plan(0, 0, 0.0, stop), "v(dq_pad) v(strobe4) v(xrcv.strobe) v(e0) v(e1) v(e2) v(e3) "
                                 "v(o0) v(o1) v(o2) v(o3) v(xrcv.even_q) v(xrcv.odd_q) v(xrcv.clk500) "
                                 "v(xrcv.clk250) v(xrcv.xstrobe.div_rst) v(xrcv.vrefa)"))
     # give every node 1 Gohm to ground and the first Newton run more iterations, without which the
     # whole deck's operating point fails at tt and code 255
-    text = "".join(lines).replace(".options reltol=2e-3 klu", ".options reltol=2e-3 klu rshunt=1e9 itl1=400", 1)
+    text = "".join(lines).replace(f"klu {lane.CONVERGENCE}", "klu rshunt=1e9 itl1=400", 1)
     if "rshunt=1e9" not in text:
         raise spice.SimulationError("the lane's deck tail no longer holds the options line that the run extends")
     return text, sent
@@ -163,7 +173,7 @@ def main():
             # each burst alone, since the divider restarts at every burst
             keep = (waves["time"] >= starts[index] - 1e-9) & (waves["time"] < starts[index + 1] - 1e-9)
             received = recover({name: wave[keep] for name, wave in waves.items()}, vdd)
-            found = measure.compare_bits(bits, received, max_shift=max(1, len(received) - len(bits)))
+            found = recovery.compare(bits, received)
             whole = found["bits"] == BURST_BITS and found["errors"] == 0
             failures += not whole
             shifts.add(found["shift"])
