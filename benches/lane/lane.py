@@ -45,6 +45,8 @@ LANE_TIMEOUT = 5400
 PROBE_TIMEOUT = 1200
 READ_LEAD_UI = 8
 CLOCKS_LOW = 0.45e-9
+# The read deck runs a whole clk250 period past the last word's loads, because the word's last
+# places are captured up to about 6 ns after the burst at the pads, by the burst's phase.
 TAIL = 10e-9
 WRITE_TAIL = 5e-9
 DRIVE_TAIL = 2.5e-9
@@ -280,7 +282,8 @@ def strobe_lines(drive, codes, dram_t0, dqs):
 
 
 def deck_tail(plan, saved):
-    return (f".options reltol=2e-3 klu {CONVERGENCE}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    return (f".options reltol=2e-3 klu {CONVERGENCE}\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             f"option numdgt=7\ntran {TRAN_STEP:.3e} {plan.stop:.5e}\nwrdata waves.txt {saved}\nrusage all\n.endc\n.end\n")
 
 
