@@ -52,7 +52,7 @@ channels: channel-short channel-long
 
 channel-short: setup all
 	@mkdir -p build/channels/short
-	$(PYTHON) benches/lane/lane.py --corner tt --trace-mm 30 --package-nh 0.5 --dir build/channels/short \
+	$(PYTHON) benches/lane/lane.py --corner tt --trace-mm 45 --package-nh 0.75 --dir build/channels/short \
 	  > build/channels/short/figures.txt
 	cat build/channels/short/figures.txt
 
