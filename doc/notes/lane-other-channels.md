@@ -21,3 +21,23 @@ Every deck of the lane gets `.options rshunt=1e12`, 1 TΩ from every node to gro
 | CPU time (s) | 1,151.7 | 1,146.0 |
 
 The eyes move by 2 µV and 2e-5 UI, and the energies not at all in the printed digits.
+
+## Other channels
+
+`make channels` runs the lane at tt on two channels besides the default, each in its own folder under `build/channels/`. Figures from the schematic, commit 230e8f6 (the 90 mm run on commit 2025eae with the same code), with the model's eye for the same bits and tap:
+
+| Channel | Default | Short | Long |
+|---|---|---|---|
+| Trace (mm) / package (nH) | 60 / 1 | 45 / 0.75 | 90 / 1.5 |
+| Insertion loss at 1 GHz (dB) / DQ delay (ns) | 5.00 / 0.391 | 3.75 / 0.315 | 7.46 / 0.543 |
+| Delay code / strobe delay (ns) | 57 / 1.183 | 61 / 1.204 | 110 / 1.640 |
+| Write bits / errors | 128 / 0 | 128 / 0 | 128 / 0 |
+| Read bits / errors | 128 / 0 | 128 / 0 | 128 / 0 |
+| Read eye, height (mV) / width (UI) | 404.4 / 0.898 | 487.2 / 0.949 | 232.6 / 0.704 |
+| Write eye, height (mV) / width (UI) | 393.6 / 0.778 | 469.8 / 0.821 | 243.0 / 0.627 |
+| Model's eye, height (mV) / width (UI) | 426.0 / 0.907 | 494.4 / 0.949 | 291.3 / 0.789 |
+| Model against lane, height / width error (%) | 5.4 / 1.0 | 1.5 / 0.01 | 25.3 / 12.1 |
+| Read energy, DQ path (pJ/bit) | 5.23 | 5.26 | 5.19 |
+| CPU time (s) | 1,146 | 1,172 | 1,264 |
+
+Both read decks found their operating point with the option. On the 90 mm trace the model's eye is 25% taller than the lane's, beyond the 20% that the specification allows on the default channel, so the model's agreement does not carry over to a lossier channel. Its cause has not been looked for. It is likely related to the tails of the edge responses that the statistical eye drops after 8 UI, which grow with the trace. A 30 mm trace with 0.5 nH packages did not reach its transistor decks (see the note on the short channel's reference search).
