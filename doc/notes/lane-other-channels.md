@@ -1,0 +1,43 @@
+# Lane on channels other than the default
+
+## What was seen
+
+On a channel other than the specification's (60 mm of trace and 1 nH per package) the lane's read deck found no operating point. The transient's operating point failed at the kit's ESD diode (`diodevdd_2kv`), and gmin and source stepping failed too. The trace length and the package inductance were fixed in `mulstro/channel.py`, so the lane and the model could not be run on another channel without editing it.
+
+## Fix
+
+`mulstro/channel.py` takes both as settings (`channel.configure`), and the lane and model commands take them as options, `--trace-mm` and `--package-nh`. Without options they come from `MULSTRO_TRACE_MM` and `MULSTRO_PACKAGE_NH`, or else 60 mm and 1 nH. The package lines (8 mm and 5 mm) and the trace's loss per mm stay as they are, so the insertion loss scales with the trace. At the default the channel subcircuit is the same text as before, byte for byte.
+
+Every deck of the lane gets `.options rshunt=1e12`, 1 TΩ from every node to ground, which converged the failing deck. Over about 20,000 nodes it leaks some 24 nA. The default channel's figures at tt with and without it, both on commit 2025eae with the four-cycle preamble (`signoff sim signoff/mulstro.toml lane --corner tt`, schematic, the second run with the option taken out by hand):
+
+| Figure | Without | With |
+|---|---|---|
+| Write bits / errors | 128 / 0 | 128 / 0 |
+| Write eye, height (mV) / width (UI) | 393.601 / 0.777556 | 393.603 / 0.777540 |
+| Read bits / errors | 128 / 0 | 128 / 0 |
+| Read eye, height (mV) / width (UI) | 404.389 / 0.897734 | 404.391 / 0.897733 |
+| Model against lane, height / width error (%) | 5.35156 / 1.01637 | 5.35089 / 1.01645 |
+| Read energy, DQ path / single lane (pJ/bit) | 5.2334 / 11.6477 | 5.2334 / 11.6477 |
+| CPU time (s) | 1,151.7 | 1,146.0 |
+
+The eyes move by 2 µV and 2e-5 UI, and the energies not at all in the printed digits.
+
+## Other channels
+
+`make channels` runs the lane at tt on two channels besides the default, each in its own folder under `build/channels/`. Figures from the schematic, commit 230e8f6 (the 90 mm run on commit 2025eae with the same code), with the model's eye for the same bits and tap:
+
+| Channel | Default | Short | Long |
+|---|---|---|---|
+| Trace (mm) / package (nH) | 60 / 1 | 45 / 0.75 | 90 / 1.5 |
+| Insertion loss at 1 GHz (dB) / DQ delay (ns) | 5.00 / 0.391 | 3.75 / 0.315 | 7.46 / 0.543 |
+| Delay code / strobe delay (ns) | 57 / 1.183 | 61 / 1.204 | 110 / 1.640 |
+| Write bits / errors | 128 / 0 | 128 / 0 | 128 / 0 |
+| Read bits / errors | 128 / 0 | 128 / 0 | 128 / 0 |
+| Read eye, height (mV) / width (UI) | 404.4 / 0.898 | 487.2 / 0.949 | 232.6 / 0.704 |
+| Write eye, height (mV) / width (UI) | 393.6 / 0.778 | 469.8 / 0.821 | 243.0 / 0.627 |
+| Model's eye, height (mV) / width (UI) | 426.0 / 0.907 | 494.4 / 0.949 | 291.3 / 0.789 |
+| Model against lane, height / width error (%) | 5.4 / 1.0 | 1.5 / 0.01 | 25.3 / 12.1 |
+| Read energy, DQ path (pJ/bit) | 5.23 | 5.26 | 5.19 |
+| CPU time (s) | 1,146 | 1,172 | 1,264 |
+
+Both read decks found their operating point with the option. On the 90 mm trace the model's eye is 25% taller than the lane's, beyond the 20% that the specification allows on the default channel, so the model's agreement does not carry over to a lossier channel. Its cause has not been looked for. It is likely related to the tails of the edge responses that the statistical eye drops after 8 UI, which grow with the trace. A 30 mm trace with 0.5 nH packages did not reach its transistor decks (see the note on the short channel's reference search).
