@@ -10,7 +10,7 @@ module mulstro_sequencer #(
   parameter int VrefChunks   = 48,
   parameter int VrefWords    = 64,
   parameter int NearCodes    = 12,
-  parameter int MarginCodes  = 16,
+  parameter int MarginCodes  = 8,
   parameter int GuardCodes   = 4,
   parameter int MoveTries    = 2
 ) (

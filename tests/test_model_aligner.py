@@ -165,6 +165,10 @@ def test_prediction_moves_by_whole_spacings_clear_of_both_ends():
     centre, edges = aligner.predict(first, second)
     assert centre == 85.0
     assert edges == [(60.0, FALLING), (110.0, RISING)]
+    # an edge inside the prediction's spare codes but outside the margin still moves one spacing
+    near = aligner.Lock(start=14, kind=FALLING, mean=40.0, final_kind=FALLING)
+    assert aligner.END_MARGIN <= 10 < aligner.END_MARGIN + aligner.PREDICTION_SPARE
+    assert aligner.predict(first, near) == (55.0, [(40.0, FALLING), (70.0, RISING)])
     crowded = aligner.Lock(start=0, kind=FALLING, mean=250.0, final_kind=FALLING)
     assert aligner.predict(aligner.Lock(0, RISING, mean=10.0, final_kind=RISING), crowded) is None
 
@@ -226,14 +230,14 @@ class ListedEdgeSampler(EdgeSampler):
 
 def test_final_edge_too_near_the_end_moves_one_ui_in():
     # spacing 38 codes where the first locks settle, 41 near the bottom: the prediction lands low
-    sampler = ListedEdgeSampler([14, 55, 96, 137, 178, 216, 254])
-    training = aligner.train(sampler, 210)
+    sampler = ListedEdgeSampler([6, 47, 88, 129, 170, 208, 246])
+    training = aligner.train(sampler, 202)
     print("locks", [(lock.start, lock.mean, lock.final_kind) for lock in training.locks], "kept", training.kept,
           "sampling", training.sampling_code, training.error)
     assert not training.error
     assert training.kept[0] >= aligner.END_MARGIN
-    assert abs(training.kept[0] - 54.5) <= 1 and abs(training.kept[1] - 95.5) <= 1
-    assert abs(training.sampling_code - 75) <= 1
+    assert abs(training.kept[0] - 46.5) <= 1 and abs(training.kept[1] - 87.5) <= 1
+    assert abs(training.sampling_code - 67) <= 1
 
 
 def test_batch_sampler_decides_exactly_as_the_training_sampler():

@@ -20,6 +20,7 @@ DQS_PHASE = 1300
 READ_LATENCY = 24000 + DQS_PHASE
 # the transistor gate passes a whole first strobe pulse only with this much enable lead at ss
 GATE_SETUP = 140
+MARGIN_CODES = 8
 MM_PS = 5.6
 SEED = 20240611
 DEBUG = bool(os.environ.get("MULSTRO_LOGIC_DEBUG"))
@@ -389,9 +390,11 @@ class Bench:
             return receiver.decide(bits, c, vref_a, vref_b, first)[slicer][3]
 
         # 0.8 UI either side samples the neighbouring bits, which 1010 gives the other value
-        below = max((c for c in range(code) if table[code] - table[c] >= 0.8 * UI), default=None)
-        above = min((c for c in range(code + 1, 256) if table[c] - table[code] >= 0.8 * UI), default=None)
-        if below is None or above is None:
+        # A kept edge may lie 8 codes from an end, less than 0.8 UI from the sampling code, so the
+        # line's end stands in where it already samples the neighbouring bit.
+        below = max((c for c in range(code) if table[code] - table[c] >= 0.8 * UI), default=0)
+        above = min((c for c in range(code + 1, 256) if table[c] - table[code] >= 0.8 * UI), default=255)
+        if below == code or above == code:
             return None
         centres = []
         for slicer in (0, 1):
@@ -462,8 +465,8 @@ class Bench:
                         f"worst {min(margins)} ps at codes {codes}")
         edges_a = await self.dq_registers(EDGE_A)
         edges_b = await self.dq_registers(EDGE_B)
-        inside = all(32 <= e & 0x1FF <= 478 for e in edges_a + edges_b)
-        self.checks.add(f"{label}: kept edges 16 from ends", inside,
+        inside = all(2 * MARGIN_CODES <= e & 0x1FF <= 2 * (255 - MARGIN_CODES) for e in edges_a + edges_b)
+        self.checks.add(f"{label}: kept edges {MARGIN_CODES} from ends", inside,
                         f"A {[e & 0x1FF for e in edges_a]} B {[e & 0x1FF for e in edges_b]} (half codes)")
         errors = await self.prbs_read(16)
         self.checks.add(f"{label}: PRBS read", sum(errors) == 0, f"bit errors per DQ {errors} of 256 each")

@@ -11,7 +11,8 @@ CYCLES_PER_CAPTURE = 4
 LOCK_VOTES = 16
 LOCK_SPREAD = 2
 SECOND_LOCK_OFFSET = 12
-END_MARGIN = 16
+END_MARGIN = 8
+PREDICTION_SPARE = 4
 FINAL_MOVES = 3
 LOCK_WORDS = 1024
 PRBS_PERIOD = 127
@@ -257,9 +258,10 @@ def predict(first, second):
     if spacing < 2:
         return None
     middle = (first.mean + second.mean) / 2
-    lowest = END_MARGIN + spacing / 2
+    # keep a few codes more than the margin, for the final locks to settle away from the prediction
+    lowest = END_MARGIN + PREDICTION_SPARE + spacing / 2
     centre = middle + spacing * np.ceil((lowest - middle) / spacing)
-    if centre + spacing / 2 > TOP - END_MARGIN:
+    if centre + spacing / 2 > TOP - END_MARGIN - PREDICTION_SPARE:
         return None
     edges = []
     for position in (centre - spacing / 2, centre + spacing / 2):
