@@ -158,7 +158,6 @@ XCt14 turn14 vss cparasitic C=2f
 XCph pass_half vss cparasitic C=2f
 XCth turn_half vss cparasitic C=2f
 XCh hout vss cparasitic C=1f
-XCout out vss cparasitic C=5f
 .ends delay_chain
 
 * c7..c3 coarse, c2..c0 fine

@@ -25,8 +25,12 @@ def square(t, rises, high_time, low=0.0, high=VDD):
     return v
 
 
+SHARES = {"gate": 0.10e-9, "distribution": 0.08e-9, "cell0_half": 0.17e-9, "fine": 0.12e-9}
+INVERTED = {"cell0_half"}
+
+
 def bench_waves(delay=0.7e-9, first_lag=0.0, duty_true=0.5, duty_complement=0.5, skew=0.0, odd_reset=VDD,
-                rx_delay=0.15e-9):
+                rx_delay=0.15e-9, shares=None):
     """Waves as the bench saves them: pads, DQS receiver, both phases, StrongARM outputs and decisions."""
     t = np.arange(0, 12e-9, 2e-12)
     pad_rises = FIRST_RISE + strobe.PERIOD * np.arange(strobe.CYCLES)
@@ -46,7 +50,19 @@ def bench_waves(delay=0.7e-9, first_lag=0.0, duty_true=0.5, duty_complement=0.5,
             "v(xeven.op)": np.full_like(t, VDD), "v(xeven.on)": even_on,
             "v(xodd.op)": np.full_like(t, VDD), "v(xodd.on)": odd_on,
             "v(even_q)": np.full_like(t, VDD), "v(odd_q)": np.zeros_like(t),
-            "v(xpath.rx_out)": square(t, pad_rises + rx_delay, strobe.PERIOD / 2)}
+            **block_waves(t, pad_rises, rx_delay, shares or SHARES)}
+
+
+def block_waves(t, pad_rises, rx_delay, shares):
+    """Each block's end node, the cell's output inverted, with the pads' edges delayed by the sums so far."""
+    nodes = dict(strobe.BLOCKS)
+    waves = {nodes["rx"]: square(t, pad_rises + rx_delay, strobe.PERIOD / 2)}
+    lag = rx_delay
+    for name in ("gate", "distribution", "cell0_half", "fine"):
+        lag += shares[name]
+        wave = square(t, pad_rises + lag, strobe.PERIOD / 2)
+        waves[nodes[name]] = VDD - wave if name in INVERTED else wave
+    return waves
 
 
 def test_delay_and_first_edge_lag():
@@ -167,3 +183,62 @@ def test_isolated_read_recovery_catches_a_swapped_pair():
     found = measure.compare_bits(bits, received, max_shift=len(received) - 16)
     print("received", "".join(map(str, received)), found)
     assert found["errors"] > 0
+
+
+@pytest.mark.parametrize("shares", [SHARES, {"gate": 0.05e-9, "distribution": 0.2e-9, "cell0_half": 0.09e-9,
+                                             "fine": 0.21e-9}])
+def test_block_split_adds_up_to_the_path(shares):
+    result = strobe.figures(bench_waves(delay=0.9e-9, rx_delay=0.19e-9, shares=shares), VDD, FIRST_RISE)
+    found = {name: result[f"block_{name}_s"] for name, _ in strobe.BLOCKS}
+    print(found)
+    assert found["rx"] == pytest.approx(0.19e-9, abs=3e-12)
+    for name, share in shares.items():
+        assert found[name] == pytest.approx(share, abs=3e-12)
+    assert found["phases"] == pytest.approx(0.9e-9 - 0.19e-9 - sum(shares.values()), abs=3e-12)
+    assert sum(found.values()) == pytest.approx(result["pad_to_strobe_s"], abs=1e-12)
+
+
+def test_block_split_with_a_missing_or_stuck_node_fails():
+    waves = bench_waves()
+    del waves["v(xpath.line_in)"]
+    with pytest.raises(ValueError):
+        strobe.figures(waves, VDD, FIRST_RISE)
+    stuck = bench_waves()
+    stuck["v(xpath.delayed)"] = np.full_like(stuck["time"], VDD)
+    with pytest.raises(ValueError):
+        strobe.figures(stuck, VDD, FIRST_RISE)
+
+
+CELLS = """** sch_path: a.sch
+.subckt delay_coarse in next vdd vss
+XM1 next in vss vss sg13_lv_nmos w=0.4u l=0.13u
+.ends
+** sch_path: b.sch
+.subckt delay_fine in out vdd vss
+XM1 out in vss vss sg13_lv_nmos w=0.4u l=0.13u
+.ends
+"""
+
+
+def test_extracted_cell_replaces_its_schematic(tmp_path):
+    drawn = tmp_path / "delay_coarse.spice"
+    drawn.write_text("* delay_coarse, extracted\n.subckt delay_coarse in next vdd vss\nX0 next in vss vss "
+                     "sg13_lv_nmos w=0.2u l=0.13u\nCw0 next vss 1e-16\n.ends delay_coarse\n")
+    text = strobe.swap_cells(CELLS, [drawn])
+    print(text)
+    assert strobe.subckt_names(text) == ["delay_fine", "delay_coarse"]
+    assert "w=0.4u" in text.split(".subckt delay_fine")[1] and "Cw0 next vss" in text
+    assert "XM1 next in" not in text
+
+
+def test_missing_or_unknown_extracted_cell_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        strobe.swap_cells(CELLS, [tmp_path / "delay_coarse.spice"])
+    other = tmp_path / "slicer.spice"
+    other.write_text(".subckt slicer a b\n.ends\n")
+    with pytest.raises(ValueError):
+        strobe.swap_cells(CELLS, [other])
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    with pytest.raises(ValueError):
+        strobe.swap_cells(CELLS, [empty])

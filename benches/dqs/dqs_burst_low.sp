@@ -3,6 +3,8 @@
 .include $ROOT/build/wrapped/dqs_rx.spice
 .include $ROOT/build/wrapped/dqs_gate.spice
 .include $ROOT/build/wrapped/divider.spice
+.include $ROOT/build/wrapped/strobe_distribution.spice
+.include $ROOT/build/wrapped/delay_coarse.spice
 
 * Source levels give 0.4 V differential peak at a 0.85 V common mode with 150 ps edges, a stand-in
 * for the channel's loss on the toggling strobe. Idle stays at VDDQ.
@@ -64,8 +66,17 @@ Xgate strobe enable gated vdd_gate 0 dqs_gate
 Xreset enable rst vdd 0 bench_inverter
 Xdiv gated rst clk500 clk250 vdd_div 0 divider
 
-* next stages: delay line input and two deser4 per divider output
-Xline gated line_in vdd 0 bench_inverter
+* next stages: the byte's distribution buffer with its wire and eight first cells, two deser4 per divider output
+Xline gated line_in vdd 0 strobe_distribution
+Xwline line_in 0 cparasitic C=64f
+Xcell0 line_in next0 0 back0 0 vdd vdd 0 delay_coarse
+Xcell1 line_in next1 0 back1 0 vdd vdd 0 delay_coarse
+Xcell2 line_in next2 0 back2 0 vdd vdd 0 delay_coarse
+Xcell3 line_in next3 0 back3 0 vdd vdd 0 delay_coarse
+Xcell4 line_in next4 0 back4 0 vdd vdd 0 delay_coarse
+Xcell5 line_in next5 0 back5 0 vdd vdd 0 delay_coarse
+Xcell6 line_in next6 0 back6 0 vdd vdd 0 delay_coarse
+Xcell7 line_in next7 0 back7 0 vdd vdd 0 delay_coarse
 Xload500a clk500 load500a vdd 0 bench_inverter
 Xload500b clk500 load500b vdd 0 bench_inverter
 Xload250a clk250 load250a vdd 0 bench_inverter

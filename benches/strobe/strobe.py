@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 from mulstro import channel, corner, spice  # noqa: E402
 
 SPICE_LEVELS = ["spice/driver.sp", "spice/delay_line.sp", "spice/strobe_path.sp"]
-CODES = [0, 128, 255]
+CODES = [0, 8, 128, 255]
+MARGIN_CODES = 8
 TERMINATION_CODE = 40
 PERIOD = 1e-9
 DRAM_EDGE = 60e-12
@@ -37,7 +38,12 @@ DUTY_LIMITS = (0.45, 0.55)
 
 SAVED = ["v(dqs_t_pad)", "v(dqs_c_pad)", "v(strobe)", "v(strobe_b)", "v(clk500)", "v(clk250)",
          "v(xeven.op)", "v(xeven.on)", "v(xodd.op)", "v(xodd.on)", "v(even_q)", "v(odd_q)",
-         "v(xpath.rx_out)", "v(xpath.gated)", "v(xpath.delayed)", "v(xpath.div_rst)"]
+         "v(xpath.rx_out)", "v(xpath.gated)", "v(xpath.line_in)", "v(xpath.xline.xchain_a.hout)",
+         "v(xpath.delayed)", "v(xpath.div_rst)"]
+
+# strobe path blocks, each ending at its node
+BLOCKS = [("rx", "v(xpath.rx_out)"), ("gate", "v(xpath.gated)"), ("distribution", "v(xpath.line_in)"),
+          ("cell0_half", "v(xpath.xline.xchain_a.hout)"), ("fine", "v(xpath.delayed)"), ("phases", "v(strobe)")]
 
 
 def bits_msb(value, width):
@@ -175,6 +181,36 @@ def reset_level(t, clock, outputs, vdd, after, cycles):
     return worst
 
 
+def node_lag(t, v, vdd, pad):
+    """Settled delay from the pads' rising crossings to the node's edges that follow them.
+
+    A node that rests high before the first pad crossing inverts the strobe, so its falling
+    edges are the ones that follow the pads' rising edges.
+    """
+    before = v[t <= pad[0]]
+    if not len(before):
+        raise ValueError("no samples before the first pad crossing")
+    edges = crossings(t, v, vdd / 2, rising=bool(before[-1] < vdd / 2))
+    edges = edges[edges > pad[0]]
+    count = min(len(edges), len(pad), CYCLES)
+    if count <= SETTLED:
+        raise ValueError(f"the node switched {len(edges)} times after the first pad crossing")
+    return float(np.mean(edges[SETTLED:count] - pad[SETTLED:count]))
+
+
+def split(waves, vdd, pad):
+    """Each block's share of the delay from the pads to the true phase."""
+    t = waves["time"]
+    shares, before = {}, 0.0
+    for name, node in BLOCKS:
+        if node not in waves:
+            raise ValueError(f"the waves hold no {node}")
+        lag = node_lag(t, waves[node], vdd, pad)
+        shares[f"block_{name}_s"] = lag - before
+        before = lag
+    return shares
+
+
 def figures(waves, vdd, first_rise):
     """Bench figures from the saved waves."""
     t = waves["time"]
@@ -203,6 +239,7 @@ def figures(waves, vdd, first_rise):
     if count <= SETTLED:
         raise ValueError(f"the DQS receiver output rose {len(rx)} times after the first pad crossing")
     result["pad_to_rx_s"] = float(np.mean(rx[SETTLED:count] - pad[SETTLED:count]))
+    result.update(split(waves, vdd, pad))
 
     result["swing_low_v"] = max(strobe["low_v"], complement["low_v"])
     result["swing_high_v"] = min(strobe["high_v"], complement["high_v"])
@@ -258,6 +295,28 @@ def passes(result, vdd):
             and result["slicers_reset"])
 
 
+def subckt_names(text):
+    return [match.lower() for match in re.findall(r"(?mi)^\.subckt\s+(\S+)", text)]
+
+
+def swap_cells(text, extracted):
+    """Leaf netlists with the named cells' schematics replaced by their extracted netlists."""
+    for path in extracted:
+        path = Path(path)
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing, run signoff extract first")
+        drawn = path.read_text()
+        names = subckt_names(drawn)
+        if len(names) != 1:
+            raise ValueError(f"{path} holds {len(names)} subcircuits, not one")
+        pattern = re.compile(rf"(?msi)^\.subckt\s+{re.escape(names[0])}\s.*?^\.ends\b[^\n]*\n?")
+        text, found = pattern.subn("", text)
+        if found != 1:
+            raise ValueError(f"the leaf netlists hold {found} subcircuits named {names[0]}, not one")
+        text += "\n" + drawn
+    return text
+
+
 def setting(name, fallback):
     return os.environ.get(f"SIGNOFF_{name.upper()}", fallback)
 
@@ -268,6 +327,8 @@ def main():
     parser.add_argument("--header", help="corner header, for crossed corners")
     parser.add_argument("--vdd", type=float, help="supply of the header, for crossed corners")
     parser.add_argument("--netlist", help="leaf cells in one file")
+    parser.add_argument("--extracted", nargs="+", default=[],
+                        help="drawn cells whose build/extracted/CELL.spice replaces their schematic")
     parser.add_argument("--codes", type=int, nargs="+", default=CODES)
     parser.add_argument("--dir", default=setting("dir", ""))
     args = parser.parse_args()
@@ -281,8 +342,13 @@ def main():
     else:
         netlist = folder / "cells.spice"
         netlist.write_text("".join(part.read_text() for part in sorted((ROOT / "build" / "wrapped").glob("*.spice"))))
+    if args.extracted:
+        text = swap_cells(netlist.read_text(), [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in args.extracted])
+        netlist = folder / "cells_extracted.spice"
+        netlist.write_text(text)
+        print(f"strobe bench: extracted {' '.join(args.extracted)}", file=sys.stderr, flush=True)
 
-    failures = 0
+    failures, delays = 0, {}
     for code in args.codes:
         print(f"strobe bench: {header.name} at code {code}", file=sys.stderr, flush=True)
         try:
@@ -292,10 +358,13 @@ def main():
             return 1
         good = passes(result, vdd)
         failures += not good
+        delays[code] = result["pad_to_strobe_s"]
         for name, value in result.items():
             print(f"code{code}_{name} = {float(value):.6g}")
         print(f"code{code}_pass = {int(good)}", flush=True)
         print(f"strobe bench: code {code} {'meets' if good else 'MISSES'} the limits", file=sys.stderr, flush=True)
+    if 0 in delays and MARGIN_CODES in delays:
+        print(f"code0_plus{MARGIN_CODES}_s = {delays[MARGIN_CODES]:.6g}")
     print(f"failing_codes = {failures}")
     return 1 if failures else 0
 
