@@ -18,6 +18,9 @@ from mulstro import channel, corner, spice  # noqa: E402
 SPICE_LEVELS = ["spice/driver.sp", "spice/delay_line.sp", "spice/strobe_path.sp"]
 CODES = [0, 8, 128, 255]
 MARGIN_CODES = 8
+
+# the delay at code 0 plus the margin must reach the first bit of a burst
+FIRST_BIT_BOUND = 1.42e-9
 TERMINATION_CODE = 40
 PERIOD = 1e-9
 DRAM_EDGE = 60e-12
@@ -364,8 +367,11 @@ def main():
         print(f"code{code}_pass = {int(good)}", flush=True)
         print(f"strobe bench: code {code} {'meets' if good else 'MISSES'} the limits", file=sys.stderr, flush=True)
     if 0 in delays and MARGIN_CODES in delays:
+        inside = delays[MARGIN_CODES] < FIRST_BIT_BOUND
+        failures += not inside
         print(f"code0_plus{MARGIN_CODES}_s = {delays[MARGIN_CODES]:.6g}")
-    print(f"failing_codes = {failures}")
+        print(f"code0_plus{MARGIN_CODES}_pass = {int(inside)}")
+    print(f"failures = {failures}")
     return 1 if failures else 0
 
 
