@@ -3,238 +3,176 @@
 drc off
 load delay_coarse -force
 
-# Build at an x offset, because the generators always draw at the origin
-set offset 20.0
-set first 0.155
-set width 13.75
+# Set the rows: NMOS strip, two input tracks, output track, PMOS strip and rails
+set nbottom 0.65
+set ntop 1.05
+set ncontact 0.85
+set low 1.27
+set high 1.78
+set joint 2.12
+set pbottom 2.35
+set ptop 2.70
+set pcontact 2.525
+set rail 2.84
+set height 3.14
 
-# Set row and track heights
-set nrow 0.76
-set prow 1.98
-set low 1.13
-set high 1.61
+# Place the gates: A gate of each NAND and its side (1 output left, -1 output right)
+set forward2 1.12
+set forward1 [expr {$forward2 + 1.71}]
+set turning [expr {$forward1 + 1.71}]
+set return2 [expr {$turning + 1.90}]
+set return1 [expr {$return2 + 1.71}]
+set width [expr {$return1 + 1.32}]
 
 proc fmt {value} {return [format %.3fum $value]}
 
 proc rect {layer x1 y1 x2 y2} {
-    global offset
-    box values [fmt [expr {$x1 + $offset}]] [fmt $y1] [fmt [expr {$x2 + $offset}]] [fmt $y2]
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
     paint $layer
 }
 
-# Locate contact column j and gate column j of NAND k, where k = 0 to 4 drive
-# next, forward, turned, back_out and returned
-proc col {k j} {
-    global first
-    return [expr {$first + $k * 2.79 + $j * 0.57}]
-}
-
-proc gate {k j} {
-    return [expr {[col $k $j] + 0.285}]
-}
-
-# Locate the diffusion break left of NAND k
-proc gap {k} {
-    return [expr {[col $k 0] - 0.255}]
-}
-
-# Draw one kit device at the origin and move it into place
-proc device {kind w nf x y} {
-    global offset
-    box values 0 0 0 0
-    set parameters [dict merge [sg13g2::sg13_lv_${kind}_defaults] \
-        [list w $w l 0.13 nf $nf guard 0 topc 0 botc 0 doports 0 \
-             viasrc 0 viadrn 0 viagate 0]]
-    sg13g2::sg13_lv_${kind}_draw $parameters
-    box values -2um -2um 2um 2um
-    select area
-    move e [fmt [expr {$x + $offset}]]
-    move n [fmt $y]
-    select clear
-}
-
-# Trim a two-finger PMOS to 0.175 um fingers. The generator centres the
-# gate and rounds half of 0.175 up to the 5 nm grid, which draws 0.18 um.
-proc trim_pmos {x} {
-    global offset prow
-    set bottom [expr {$prow - 0.09}]
-    set top [expr {$bottom + 0.005}]
-    box values [fmt [expr {$x - 0.72 + $offset}]] [fmt $bottom] [fmt [expr {$x + 0.72 + $offset}]] [fmt $top]
-    erase pdiff,pfet
-    foreach j {-1 0 1} {
-        set contact [expr {$x + $j * 0.57}]
-        rect pdiff [expr {$contact - 0.15}] $bottom [expr {$contact + 0.15}] $top
-    }
-    foreach j {-1 1} {
-        set gate [expr {$x + $j * 0.285}]
-        rect poly [expr {$gate - 0.065}] $bottom [expr {$gate + 0.065}] $top
-    }
-}
-
-# Run poly from the NMOS gate end up to a bar or into the PMOS gate
-proc line {x top} {
-    rect poly [expr {$x - 0.065}] 1.0 [expr {$x + 0.065}] $top
-}
-
-proc bar {x1 x2 y} {
-    rect poly $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-}
-
-# Draw a poly contact with its head and Metal1 pad
-proc head {x y} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
-}
-
-# Draw minimum-width Metal1 tracks
-proc htrack {x1 x2 y} {
-    rect m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
 }
 
 proc vtrack {x y1 y2} {
     rect m1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
 }
 
+proc htrack {x1 x2 y} {
+    rect m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+}
+
+proc gateline {x y1 y2} {
+    rect poly [expr {$x - 0.065}] $y1 [expr {$x + 0.065}] $y2
+}
+
+proc head {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    cut pc $x $y
+}
+
+# Draw one NAND. The NMOS pair is one strip, output, A, B, vss, with the
+# node between the gates left bare. The PMOS strip is vdd, A, output, then
+# B and vdd where the NAND has a B PMOS (width pb).
+proc nand {x side pb} {
+    global nbottom ntop ncontact joint pbottom ptop pcontact rail
+
+    # Set the positions across the NAND
+    foreach {name offset} {out -0.285 edge -0.435 b 0.57 vss 0.855 far 1.005 wire -0.57 wedge -0.65 pout 0.285} {
+        set $name [expr {$x + $side * $offset}]
+    }
+
+    # Draw the NMOS stack
+    rect ndiff $edge $nbottom $far $ntop
+    cut ndiffc $out $ncontact
+    cut ndiffc $vss $ncontact
+    gateline $x [expr {$nbottom - 0.18}] [expr {$ptop + 0.18}]
+
+    # Draw the PMOS strip, narrowed under a small B gate
+    rect pdiff $edge $pbottom [expr {$x + $side * 0.435}] $ptop
+    cut pdiffc [expr {$x - $side * 0.285}] $pcontact
+    cut pdiffc $pout $pcontact
+    vtrack [expr {$x - $side * 0.285}] [expr {$pcontact - 0.13}] $rail
+    if {$pb > 0} {
+        rect pdiff [expr {$x + $side * 0.435}] $pbottom [expr {$x + $side * 0.705}] [expr {$pbottom + $pb}]
+        rect pdiff [expr {$x + $side * 0.705}] $pbottom $far $ptop
+        cut pdiffc $vss $pcontact
+        vtrack $vss [expr {$pcontact - 0.13}] $rail
+        gateline $b [expr {$nbottom - 0.18}] [expr {$pbottom + $pb + 0.18}]
+    }
+
+    # Run the output from the NMOS drain up the outer side and over to the PMOS drain
+    htrack $wedge [expr {$out + $side * 0.13}] $ncontact
+    vtrack $wire [expr {$ncontact - 0.08}] [expr {$joint + 0.08}]
+    htrack $wedge [expr {$pout + $side * 0.08}] $joint
+    vtrack $pout [expr {$joint - 0.08}] [expr {$pcontact + 0.13}]
+}
+
 proc label_port {name x1 y1 x2 y2} {
-    global offset
-    box values [fmt [expr {$x1 + $offset}]] [fmt $y1] [fmt [expr {$x2 + $offset}]] [fmt $y2]
+    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
     label $name c m1
     select area label
     port make
     select clear
 }
 
-# Place the NMOS pairs, 0.4 um over two fingers: one NAND size keeps the edges equal
-foreach k {0 1 2 3 4} {
-    device nmos 0.2 2 [col $k 1] $nrow
-    device nmos 0.2 2 [col $k 3] $nrow
+# Place the five NANDs: next, forward, turned, back_out and returned
+nand $forward2 -1 0
+nand $forward1 1 0
+nand $turning -1 0.15
+nand $return2 -1 0.35
+nand $return1 1 0.15
+
+# Drop the NMOS sources to the vss rail, one shared by forward and turned
+foreach x [list [expr {$forward2 - 0.855}] [expr {$forward1 + 0.855}] [expr {$return2 - 0.855}] [expr {$return1 + 0.855}]] {
+    vtrack $x 0.03 [expr {$ncontact + 0.13}]
 }
 
-# Place the signal PMOS, 0.35 um over two fingers to match the NMOS pairs
-foreach x [list [col 0 3] [col 1 3] [col 2 1] [col 3 3] [col 4 1]] {
-    device pmos 0.175 2 $x $prow
+# Tie the forward NANDs' B gates high through heads under the vdd rail
+foreach b [list [expr {$forward2 - 0.57}] [expr {$forward1 + 0.57}]] {
+    gateline $b [expr {$nbottom - 0.18}] [expr {$rail + 0.08}]
+    head $b [expr {$rail + 0.08}]
 }
 
-# Place the select PMOS: 0.15 um on turn and pass, which only hold a node high, and 0.35 um on turned, a signal
-device pmos 0.15 1 [gate 2 2] $prow
-device pmos 0.175 2 [col 3 1] $prow
-device pmos 0.15 1 [gate 4 2] $prow
+# Carry forward in poly from the next NAND's A gate to a head on its wire
+set head [expr {$forward1 - 0.57}]
+rect poly [expr {$forward2 - 0.065}] [expr {$high - 0.065}] $head [expr {$high + 0.065}]
+head $head $high
 
-foreach x [list [col 0 3] [col 1 3] [col 2 1] [col 3 1] [col 3 3] [col 4 1]] {
-    trim_pmos $x
-}
+# Join in to both of its A gates on the upper track
+head $forward1 $high
+head $turning $high
+htrack [expr {$forward1 - 0.13}] [expr {$turning + 0.13}] $high
 
-# Run the shared gates straight from the NMOS into the PMOS
-foreach {k j} {0 2 0 3 1 2 1 3 2 0 2 1 2 2 3 0 3 1 3 2 3 3 4 0 4 1 4 2} {
-    line [gate $k $j] 1.8
-}
+# Bring turn to its B gate on the lower track
+set turn [expr {$turning - 0.57}]
+head $turn $low
+htrack [expr {$turn - 0.31}] [expr {$turn + 0.31}] $low
 
-# Tie the forward pair's lower NMOS high between its own fingers
-foreach k {0 1} {
-    line [gate $k 0] [expr {$high + 0.08}]
-    line [gate $k 1] [expr {$high + 0.08}]
-    rect poly [expr {[gate $k 0] - 0.065}] [expr {$high - 0.15}] [expr {[gate $k 1] + 0.065}] [expr {$high + 0.15}]
-    head [col $k 1] $high
-}
+# Carry turned in poly from the B gate of back_out's NAND to a head on its wire
+set head [expr {$turning + 0.57}]
+rect poly $head [expr {$low - 0.065}] [expr {$return2 - 0.505}] [expr {$low + 0.065}]
+head $head $low
 
-# Join forward and in to their gates in the breaks beside their sources
-bar [expr {[gate 0 2] - 0.065}] [expr {[gap 1] + 0.15}] $low
-head [gap 1] $low
-bar [expr {[gate 1 2] - 0.065}] [expr {[gate 2 1] + 0.065}] $low
-head [gap 2] $low
+# Carry returned in poly from the A gate of back_out's NAND to a head on its wire
+set head [expr {$return1 - 0.57}]
+rect poly [expr {$return2 - 0.065}] [expr {$high - 0.065}] $head [expr {$high + 0.065}]
+head $head $high
 
-# Contact turn and pass between their own two fingers, filled to avoid poly notches
-foreach k {2 4} {
-    line [gate $k 3] [expr {$low + 0.08}]
-    rect poly [expr {[gate $k 2] - 0.065}] [expr {$low - 0.15}] [expr {[gate $k 3] + 0.065}] [expr {$low + 0.15}]
-    head [col $k 3] $low
-}
+# Bring back_in and pass to the returned NAND's gates
+head $return1 $high
+htrack [expr {$return1 - 0.13}] [expr {$return1 + 0.49}] $high
+set pass [expr {$return1 + 0.57}]
+head $pass $low
+htrack [expr {$pass - 0.31}] [expr {$pass + 0.31}] $low
 
-# Bring turned and returned in on the upper track beside their sources
-bar [expr {[gap 3] - 0.15}] [expr {[gate 3 1] + 0.065}] $high
-head [gap 3] $high
-bar [expr {[gate 3 2] - 0.065}] [expr {[gap 4] + 0.15}] $high
-head [gap 4] $high
-
-# Bring back_in in on the lower track
-bar [expr {[gap 4] - 0.15}] [expr {[gate 4 1] + 0.065}] $low
-head [gap 4] $low
-
-# Join the three mid contacts of each NAND in Metal2, over the out and vss contacts between them
-foreach k {0 1 2 3 4} {
-    foreach j {0 2 4} {
-        set x [col $k $j]
-        rect m1 [expr {$x - 0.155}] 0.565 [expr {$x + 0.155}] 0.865
-        rect via1 [expr {$x - 0.10}] 0.615 [expr {$x + 0.10}] 0.815
-    }
-    rect m2 [expr {[col $k 0] - 0.145}] 0.615 [expr {[col $k 4] + 0.145}] 0.815
-}
-
-# Drop the shared NMOS sources to vss
-foreach {k j} {0 1 1 1 2 3 3 1 4 3} {
-    set x [col $k $j]
-    rect m1 [expr {$x - 0.13}] 0.30 [expr {$x + 0.13}] 0.84
-}
-
-# Run each output straight up from its NMOS drain to its PMOS drain
-foreach {k j} {0 3 1 3 2 1 3 3 4 1} {
-    vtrack [col $k $j] 0.68 2.06
-}
-
-# Join the second PMOS drain of each NAND on the upper track, under the vdd straps
-htrack [expr {[col 2 1] - 0.08}] [expr {[gap 3] + 0.13}] $high
-htrack [expr {[col 3 1] - 0.08}] [expr {[col 3 3] + 0.08}] $high
-htrack [expr {[gap 4] - 0.13}] [expr {[col 4 3] + 0.08}] $high
-foreach {k j} {2 3 3 1 4 3} {
-    vtrack [col $k $j] [expr {$high - 0.08}] 2.06
-}
-
-# Carry forward from its drain to the second NAND's gates on the lower track
-htrack [expr {[gap 1] - 0.13}] [expr {[col 1 3] + 0.08}] $low
-
-# Widen the input pads to the Metal1 minimum area
-foreach x [list [gap 2] [col 2 3] [gap 4] [col 4 3]] {
-    htrack [expr {$x - 0.31}] [expr {$x + 0.31}] $low
-}
-
-# Tie the NWell to vdd where the forward pair has no PMOS
-foreach k {0 1} {
-    set x [col $k 1]
-    rect nsd [expr {$x - 0.16}] [expr {$prow - 0.15}] [expr {$x + 0.16}] [expr {$prow + 0.27}]
-    rect nsc [expr {$x - 0.08}] [expr {$prow - 0.08}] [expr {$x + 0.08}] [expr {$prow + 0.08}]
-    vtrack $x [expr {$high - 0.08}] 2.26
-}
-
-# Strap the PMOS sources to the vdd rail
-foreach {k j} {0 2 0 4 1 2 1 4 2 0 2 2 3 0 3 2 3 4 4 0 4 2} {
-    set x [col $k $j]
-    rect m1 [expr {$x - 0.13}] 1.90 [expr {$x + 0.13}] 2.26
-}
+# Tie the NWell to vdd between the forward NANDs
+set tap [expr {$forward2 + 0.855}]
+rect nsd [expr {$tap - 0.15}] [expr {$pcontact - 0.21}] [expr {$tap + 0.15}] [expr {$pcontact + 0.21}]
+cut nsc $tap $pcontact
+vtrack $tap [expr {$pcontact - 0.13}] $rail
 
 # Tie the substrate to vss along the bottom rail
-rect psd 0.03 0.03 [expr {$width - 0.03}] 0.33
-rect psc 0.10 0.10 [expr {$width - 0.10}] 0.26
+rect psd 0.01 0.01 [expr {$width - 0.01}] 0.31
+rect psc 0.08 0.08 [expr {$width - 0.08}] 0.24
 rect m1 0.0 0.03 $width 0.33
 
 # Cover the PMOS row with NWell and run the vdd rail along the top
-rect nwell 0.0 1.40 $width 2.54
-rect m1 0.0 2.24 $width 2.54
+rect nwell 0.0 2.00 $width $height
+rect m1 0.0 $rail $width $height
 
 # Label the ports on Metal1
 label_port vss 0.0 0.03 $width 0.33
-label_port vdd 0.0 2.24 $width 2.54
-label_port in [expr {[gap 2] - 0.31}] [expr {$low - 0.08}] [expr {[gap 2] + 0.31}] [expr {$low + 0.08}]
-label_port turn [expr {[col 2 3] - 0.31}] [expr {$low - 0.08}] [expr {[col 2 3] + 0.31}] [expr {$low + 0.08}]
-label_port back_in [expr {[gap 4] - 0.31}] [expr {$low - 0.08}] [expr {[gap 4] + 0.31}] [expr {$low + 0.08}]
-label_port pass [expr {[col 4 3] - 0.31}] [expr {$low - 0.08}] [expr {[col 4 3] + 0.31}] [expr {$low + 0.08}]
-label_port next [expr {[col 0 3] - 0.08}] 1.25 [expr {[col 0 3] + 0.08}] 1.45
-label_port back_out [expr {[col 3 3] - 0.08}] 1.25 [expr {[col 3 3] + 0.08}] 1.45
+label_port vdd 0.0 $rail $width $height
+label_port in [expr {$forward1 + 0.2}] [expr {$high - 0.08}] [expr {$turning - 0.2}] [expr {$high + 0.08}]
+label_port turn [expr {$turn - 0.31}] [expr {$low - 0.08}] [expr {$turn + 0.31}] [expr {$low + 0.08}]
+label_port back_in [expr {$return1 + 0.1}] [expr {$high - 0.08}] [expr {$return1 + 0.49}] [expr {$high + 0.08}]
+label_port pass [expr {$pass - 0.31}] [expr {$low - 0.08}] [expr {$pass + 0.31}] [expr {$low + 0.08}]
+foreach {name x} [list next [expr {$forward2 + 0.57}] back_out [expr {$return2 + 0.57}]] {
+    label_port $name [expr {$x - 0.08}] [expr {$low - 0.08}] [expr {$x + 0.08}] [expr {$low + 0.08}]
+}
 
-# Move the cell back to the origin and write it
-box values 0 -1um 40um 4um
-select area
-move w [fmt $offset]
-select clear
 gds write build/gds/delay_coarse.gds
 quit -noprompt
