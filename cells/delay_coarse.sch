@@ -112,6 +112,7 @@ C {lab_pin.sym} 620 770 0 0 {name=l69 sig_type=std_logic lab=r2_mid}
 C {lab_pin.sym} 580 800 0 1 {name=l70 sig_type=std_logic lab=turned}
 C {lab_pin.sym} 620 830 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {second stack of each NAND, 0.2 um fingers on the same strip as the first, its own bare mid node} 800 -80 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MF1NA2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l105 sig_type=std_logic lab=forward}
 C {lab_pin.sym} 780 0 0 1 {name=l106 sig_type=std_logic lab=in}

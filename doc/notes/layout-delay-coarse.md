@@ -6,7 +6,7 @@ The schematic draws the two stacks of each NAND as they are drawn (MF1NA and MF1
 
 ## Design failure
 
-The specification's budget is a coarse step of at most 120 ps at ss, extracted (the step for one coarse code LSB, code to code+8 with the fine bits at 0). The first drawn cell, with the generator's devices and its stack mid nodes contacted and joined in Metal2, stepped 144.9 ps (code 0 to 8) and 138.8 ps (code 8 to 16) at ss with 9.8 fF of wiring. The same cell with its wiring removed from the netlist steps 85 to 97 ps, so the wiring, not the devices, breaks the budget.
+The architecture's budget is a coarse step of at most 120 ps at ss, extracted (the step for one coarse code LSB, code to code+8 with the fine bits at 0). The first drawn cell, with the generator's devices and its stack mid nodes contacted and joined in Metal2, stepped 144.9 ps (code 0 to 8) and 138.8 ps (code 8 to 16) at ss with 9.8 fF of wiring. The design review (drawn cells, R3) gives 85 to 97 ps for the same cell with its wiring removed, which was not rerun here, and the present cell with its wiring removed steps 87.3 and 99.4 ps, so the wiring, not the devices, breaks the budget.
 
 The redraw did not meet the budget. The present cell steps 143.0 and 154.0 ps at ss.
 
@@ -25,8 +25,12 @@ Every figure below comes from a stepped sweep of the whole line, codes 0 to 16 (
 | The same, wiring removed (netlist edit) | 87.3 / 99.4 | 0 | |
 | The same, wiring halved (netlist edit) | 114.7 / 127.1 | 4.0 | |
 | The same, every width but the 0.15 µm selects 1.5 times (netlist edit) | 137.9 / 144.5 | 8.0 | |
+| The same, no wiring on turned (netlist edit) | 179.4 / 103.0 | 6.3 | |
+| The same, no wiring on returned (netlist edit) | 106.4 / 152.2 | 6.7 | |
 
 The single-finger version lost its gain to the devices. At ss and 27 °C with 1.14 V on gate and drain (kit models, a DC run by hand), one 0.4 µm NMOS finger drives 101.8 µA against 115.7 µA for two 0.2 µm fingers, and one 0.35 µm PMOS finger 49.9 µA against 58.6 µA for two 0.175 µm fingers. Narrow fingers are worth 14 to 17% of drive here. The two-strip version kept the narrow fingers, but its split drains doubled the output junctions, which cost as much as the wiring saved. The present version has the first cell's small shared drains (87 to 99 ps with no wiring), but its signal nodes carry more wiring than the first cell's (6.8 fF against 6.1 fF, the mid nodes aside): each input drives two poly gate lines, the A bar sits under the NMOS, and the links run up to 3.9 µm in Metal2. The heaviest node is turned (1.7 fF), then returned (1.3 fF) and in (1.3 fF).
+
+The half cell's step (code 0 to 8) is its passing path less its turning path, so wiring on turned shortens the turning path and lengthens that step, while wiring on returned lengthens it. With no wiring on turned, the line's delay at code 0 fell from 670.8 to 586.8 ps at ss. The split between the two steps therefore follows the balance of turned against returned as much as the total.
 
 Removing the mid nodes' 4 fF alone buys little, because a mid node is charged only through its upper device. Halving every wire gives 115 to 127 ps, and upsizing every device by half buys about 10 ps, so the budget needs the signal nodes at about 0.5 fF each. That needs a denser cell than this one, with one gate line per input crossing both fingers of a device and the links kept in Metal1 beside the outputs.
 
@@ -42,6 +46,10 @@ Steps come from the same sweep on the present extracted cell. The delay at code 
 
 The budget for cell 0 and the half cell at code 0 is 230 ps at ss. The first drawn cell gave 307.1 ps there. Both steps and this delay are over their budgets. The fine stage, sized against the first drawn cell, does not match these steps.
 
+## Schematic
+
+LVS needs the schematic to hold each NAND's two NMOS stacks apart, each with its own mid node, so the schematic has four 0.2 µm NMOS per NAND instead of two 0.4 µm ones with two fingers. The kit's model then gives each 0.2 µm device its own source and drain, where the layout shares the output drain between the two stacks, so the schematic is now slower than before. On the schematic (no wiring, the kit's junction estimates), the same sweep at ss gave 98.2 / 102.2 ps and 556.0 ps at code 0 with the former schematic, and 107.8 / 113.2 ps and 577.7 ps with the present one. The slice's benches simulate this schematic, and they were not rerun.
+
 ## Tied-high NANDs
 
-The forward NANDs keep their second NMOS tied to vdd. The half cell's step is its forward pair, and the double cell's step is its forward and return pairs together, so the half cell adds half a double cell only while the forward pair matches the return pair. On the present cell the forward pair is already the faster (143.0 against 154.0 ps at ss), and an inverter would shorten it further and spread the two steps that the fine stage must track.
+The forward NANDs keep their second NMOS tied to vdd. The half cell's step is mostly its forward pair, and the double cell's step is its forward and return pairs together, so the half cell adds half a double cell only while the forward pair matches the return pair. On the present cell the forward pair is already the faster (143.0 against 154.0 ps at ss), and an inverter would shorten it further and spread the two steps that the fine stage must track.
