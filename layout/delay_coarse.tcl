@@ -95,7 +95,7 @@ proc strip {layer contact k from to bottom top contacts} {
 # The PMOS strip runs vdd, A, out, A, vdd, with a B finger beyond the vdd on
 # the listed sides (0 left, 3 right), whose drains join the output on the
 # crossover track.
-proc nand {k bsides bwidth} {
+proc nand {k bsides bwidth {ashift 0}} {
     global ahead nbottom ntop ncontact cross pbottom ptop pcontact rail
 
     # Draw the NMOS strip
@@ -127,8 +127,9 @@ proc nand {k bsides bwidth} {
     foreach j {1 2} {
         gateline [gate $k $j] [expr {$ahead - 0.065}] [expr {$ptop + 0.18}]
     }
-    rect poly [expr {[gate $k 1] - 0.065}] [expr {$ahead - 0.15}] [expr {[gate $k 2] + 0.065}] [expr {$ahead + 0.15}]
-    head [col $k 2] $ahead
+    set x [expr {[col $k 2] + $ashift}]
+    rect poly [expr {[gate $k 1] - 0.065}] [expr {$ahead - 0.15}] [expr {max([gate $k 2] + 0.065, $x)}] [expr {$ahead + 0.15}]
+    head $x $ahead
 
     # Drop the vdd contacts to the rail
     foreach j {1 3} {
@@ -169,10 +170,13 @@ proc label_port {name layer x1 y1 x2 y2} {
 
 # Draw the NANDs: next and forward have no B PMOS, turned and returned a
 # 0.15 um select finger, back_out two fingers for turned
-nand 0 {} 0
+# Shift the A heads of next and back_out off their output column, so the
+# wires that arrive there from the right stay clear of the output's Metal1
+set ashift 0.44
+nand 0 {} 0 $ashift
 nand 1 {} 0
 nand 2 {0} 0.15
-nand 3 {0 3} 0.175
+nand 3 {0 3} 0.175 $ashift
 nand 4 {3} 0.15
 
 # Tie the forward NANDs' B gates high through heads under the vdd rail
@@ -196,25 +200,29 @@ foreach k {0 1 2 3 4 5} {
 }
 
 # Carry forward to the next NAND's A head in Metal2
+set head [expr {[col 0 2] + $ashift}]
 via [col 1 2] $cross
-via [col 0 2] $ahead
-wire2 [list [col 1 2] $cross [col 0 2] $cross [col 0 2] $ahead]
+via $head $ahead
+wire2 [list [col 1 2] $cross $head $cross $head $ahead]
 
 # Join in to both of its A heads in Metal2
 via [col 1 2] $ahead
 via [col 2 2] $ahead
 wire2 [list [col 1 2] $ahead [col 2 2] $ahead]
 
-# Carry turned over to back_out's B head, beside the returned wire
-set bend [expr {[col 3 2] - 0.55}]
-via [col 2 2] $cross
+# Carry turned to back_out's B head above the PMOS, clear of back_out's
+# crossover track, because coupling between the two counts twice
+set over 2.25
+via [col 2 2] $pcontact
 via [col 3 2] $bhead
-wire2 [list [col 2 2] $cross $bend $cross $bend $bhead [col 3 2] $bhead]
+wire2 [list [col 2 2] $pcontact [col 2 2] $over [col 3 2] $over [col 3 2] $bhead]
 
-# Carry returned to back_out's A head
-via [col 4 2] $cross
-via [col 3 2] $ahead
-wire2 [list [col 4 2] $cross [col 3 2] $cross [col 3 2] $ahead]
+# Carry returned to back_out's A head over the NMOS strip
+set low 1.05
+set head [expr {[col 3 2] + $ashift}]
+via [col 4 2] $low
+via $head $ahead
+wire2 [list [col 4 2] $low $head $low $head $ahead]
 
 # Tie the NWell to vdd between the forward NANDs
 set tap [col 1 0]
