@@ -57,3 +57,23 @@ wire gains that stage 22 ps, not the 41 ps that the wire alone cost.
 The receiver is still 6 ps over its row at ss and the gate and the distribution 6 ps each. The
 restoring buffer and phases row is 19 ps under its own, so these four rows together meet their
 650 ps.
+
+## Figures at every corner
+
+Strobe bench at codes 0 and 8 (`benches/strobe/strobe.py --codes 0 8`, with `--extracted
+delay_coarse delay_fine` for the extracted rows), delays in ps. Every run kept both phases within
+0.011 V of the rails and the duty cycle between 48.4% and 51.7%.
+
+| Run | Receiver | Gate | Distribution | Cell 0 and half | Fine | Phases | Code 0 | Code 8 |
+|---|---|---|---|---|---|---|---|---|
+| ss, schematic | 196 | 106 | 106 | 230 | 192 | 241 | 1072 | 1175 |
+| ss, extracted | 196 | 106 | 107 | 317 | 240 | 244 | 1211 | 1358 |
+| tt, schematic | 152 | 77 | 74 | 153 | 128 | 167 | 752 | 820 |
+| tt, extracted | 152 | 77 | 75 | 206 | 158 | 169 | 838 | 933 |
+| ff, schematic | 122 | 57 | 56 | 107 | 89 | 116 | 547 | 594 |
+| ff, extracted | 122 | 57 | 56 | 138 | 109 | 118 | 601 | 664 |
+
+The extracted rows use the drawn cells of the last CI run. With the coarse cell redrawn with bare
+stack mid nodes (extracted again after the merge), the same bench gave 1,236 and 1,375 ps at ss,
+853 and 943 ps at tt and 611 and 672 ps at ff at codes 0 and 8, with cell 0 and the half cell at 341, 221
+and 148 ps. The delay at code 8 stays under the 1.42 ns bound at every corner.
