@@ -12,12 +12,13 @@ C {ipin.sym} -300 160 0 0 {name=p5 lab=pass}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=turn}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
-T {Coarse cell: forward pair, turn gate and return pair, all one NAND size} -300 -240 0 0 0 0.5 0.5 {}
+T {Coarse cell: forward pair of inverters, turn gate and return pair of NANDs} -300 -240 0 0 0 0.5 0.5 {}
 T {pass and turn are never both low. Both high for a moment is the safe overlap while the turn point moves.} -300 -180 0 0 0 0.3 0.3 {}
 T {Every signal enters the upper NMOS, so the two gates of each pair match and the edges stay equal.} -300 -150 0 0 0 0.3 0.3 {}
 T {A PMOS on a static select only holds its node high, so it is minimum size to keep the node light.} -300 -120 0 0 0 0.3 0.3 {}
 T {Each NAND has two NMOS stacks of 0.2 um fingers on one strip (vss, B, mid, A, out, A, mid, B, vss), both mid nodes bare diffusion with no contact or wire. Two 0.2 um fingers drive 14% more than one 0.4 um finger at ss.} -300 -90 0 0 0 0.3 0.3 {}
 T {forward pair, always passing so that back_in is a live copy of in whenever pass rises} 0 -80 0 0 0 0.3 0.3 {}
+T {inverters: a tied-high series NMOS only added delay and input load. One 0.2 um NMOS finger against two 0.175 um PMOS fingers keeps rising and falling edges equal; two NMOS fingers made them 33 ps apart by code 16 at ss.} 0 -50 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MF1PA l=0.13u w=0.35u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=in}
@@ -26,14 +27,8 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MF1NA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=forward}
 C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=in}
-C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=f1_mid}
+C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {tied high: stays a NAND, because the half cell's step is its forward pair and must equal the return pair, half a double cell} 680 -20 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MF1NB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=f1_mid}
-C {lab_pin.sym} 580 0 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MF2PA l=0.13u w=0.35u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 200 0 1 {name=l14 sig_type=std_logic lab=forward}
@@ -42,14 +37,8 @@ C {lab_pin.sym} 20 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MF2NA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l17 sig_type=std_logic lab=next}
 C {lab_pin.sym} 380 200 0 1 {name=l18 sig_type=std_logic lab=forward}
-C {lab_pin.sym} 420 230 0 0 {name=l19 sig_type=std_logic lab=f2_mid}
+C {lab_pin.sym} 420 230 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tied high: stays a NAND, because the half cell's step is its forward pair and must equal the return pair, half a double cell} 680 180 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MF2NB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l21 sig_type=std_logic lab=f2_mid}
-C {lab_pin.sym} 580 200 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 230 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 200 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {turn gate} 0 320 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MTPA l=0.13u w=0.35u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l25 sig_type=std_logic lab=vdd}
@@ -113,26 +102,6 @@ C {lab_pin.sym} 580 800 0 1 {name=l70 sig_type=std_logic lab=turned}
 C {lab_pin.sym} 620 830 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {second stack of each NAND, 0.2 um fingers on the same strip as the first, its own bare mid node} 800 -80 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MF1NA2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l105 sig_type=std_logic lab=forward}
-C {lab_pin.sym} 780 0 0 1 {name=l106 sig_type=std_logic lab=in}
-C {lab_pin.sym} 820 30 0 0 {name=l107 sig_type=std_logic lab=f1_mid2}
-C {lab_pin.sym} 820 0 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MF1NB2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l109 sig_type=std_logic lab=f1_mid2}
-C {lab_pin.sym} 980 0 0 1 {name=l110 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 30 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MF2NA2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l117 sig_type=std_logic lab=next}
-C {lab_pin.sym} 780 200 0 1 {name=l118 sig_type=std_logic lab=forward}
-C {lab_pin.sym} 820 230 0 0 {name=l119 sig_type=std_logic lab=f2_mid2}
-C {lab_pin.sym} 820 200 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MF2NB2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l121 sig_type=std_logic lab=f2_mid2}
-C {lab_pin.sym} 980 200 0 1 {name=l122 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 230 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 200 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MTNA2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l133 sig_type=std_logic lab=turned}
 C {lab_pin.sym} 780 400 0 1 {name=l134 sig_type=std_logic lab=in}

@@ -16,11 +16,12 @@ set bhead 2.555
 set rail 2.84
 set height 3.14
 
-# Place the five NANDs (next, forward, turned, back_out, returned) on a
-# 2.28 um pitch, each sharing its vss contacts with its neighbours
-set pitch 2.28
-set first 0.18
-set width [expr {$first + 5 * $pitch + 0.47}]
+# Place the inverters next and forward, then the NANDs turned, back_out and
+# returned, each sharing its end contacts with its neighbours. The NWell tap
+# sits left of next.
+set first 0.48
+set origins [list $first [expr {$first + 1.14}] [expr {$first + 2.85}] [expr {$first + 5.13}] [expr {$first + 7.41}]]
+set width [expr {$first + 7.41 + 2.28 + 0.47}]
 
 proc fmt {value} {return [format %.3fum $value]}
 
@@ -69,10 +70,10 @@ proc wire2 {points} {
     }
 }
 
-# Locate contact column j (0 to 4) and gate column j (0 to 3) of NAND k
+# Locate contact column j (0 to 4) and gate column j (0 to 3) of gate k
 proc col {k j} {
-    global first pitch
-    return [expr {$first + $k * $pitch + $j * 0.57}]
+    global origins
+    return [expr {[lindex $origins $k] + $j * 0.57}]
 }
 
 proc gate {k j} {
@@ -90,27 +91,30 @@ proc strip {layer contact k from to bottom top contacts} {
     }
 }
 
-# Draw one NAND. The NMOS strip runs vss, B, mid, A, out, A, mid, B, vss
-# with no contact on either mid, so both stack nodes are bare diffusion.
-# The PMOS strip runs vdd, A, out, A, vdd, with a B finger beyond the vdd on
-# the listed sides (0 left, 3 right), whose drains join the output on the
-# crossover track.
-proc nand {k bsides bwidth {ashift 0}} {
+# Draw one gate. A NAND's NMOS strip runs vss, B, mid, A, out, A, mid, B,
+# vss with no contact on either mid, so both stack nodes are bare diffusion.
+# An inverter has one NMOS finger (vss, A, out). The PMOS strip runs vdd, A,
+# out, A, vdd, with a B finger beyond the vdd on the listed sides (0 left,
+# 3 right), whose drains join the output on the crossover track. With split
+# set, the PMOS strip runs vdd, B, out, A, vdd, A, out instead, so its left
+# end is a vdd contact that the neighbour can share.
+proc gate_cell {k kind bsides bwidth {ashift 0} {split 0}} {
     global ahead nbottom ntop ncontact cross pbottom ptop pcontact rail
 
     # Draw the NMOS strip
-    strip ndiff ndiffc $k 0 4 $nbottom $ntop {0 2 4}
+    if {$kind eq "inverter"} {
+        strip ndiff ndiffc $k 1 2 $nbottom $ntop {1 2}
+    } else {
+        strip ndiff ndiffc $k 0 4 $nbottom $ntop {0 2 4}
+    }
 
     # Draw the PMOS strip, narrowed under a small B finger
     set from 1
     set to 3
     if {0 in $bsides} {set from 0}
     if {3 in $bsides} {set to 4}
-    set contacts {1 2 3}
-    if {0 in $bsides} {lappend contacts 0}
-    if {3 in $bsides} {lappend contacts 4}
     rect pdiff [expr {[col $k $from] - 0.15}] $pbottom [expr {[col $k $to] + 0.15}] $ptop
-    foreach j $contacts {
+    for {set j $from} {$j <= $to} {incr j} {
         set x [col $k $j]
         rect pdiff [expr {$x - 0.15}] [expr {$pcontact - 0.15}] [expr {$x + 0.15}] [expr {$pcontact + 0.15}]
         cut pdiffc $x $pcontact
@@ -132,13 +136,24 @@ proc nand {k bsides bwidth {ashift 0}} {
     head $x $ahead
 
     # Drop the vdd contacts to the rail
-    foreach j {1 3} {
+    set out [col $k 2]
+    set supplies {1 3}
+    if {$split} {set supplies {0 2}}
+    foreach j $supplies {
         vtrack [col $k $j] [expr {$pcontact - 0.13}] $rail
     }
 
-    # Run the output straight up from the NMOS drain to the PMOS drain
-    set out [col $k 2]
+    # Run the output up from the NMOS drain, straight to the PMOS drain or,
+    # when split, to a crossover that joins both PMOS drains
     rect m1 [expr {$out - 0.13}] [expr {$ncontact - 0.08}] [expr {$out + 0.13}] [expr {$ncontact + 0.08}]
+    if {$split} {
+        vtrack $out [expr {$ncontact - 0.08}] [expr {$cross + 0.08}]
+        foreach j {1 3} {
+            vtrack [col $k $j] [expr {$cross - 0.08}] [expr {$pcontact + 0.13}]
+        }
+        htrack [expr {[col $k 1] - 0.08}] [expr {[col $k 3] + 0.08}] $cross
+        return
+    }
     rect m1 [expr {$out - 0.13}] [expr {$pcontact - 0.08}] [expr {$out + 0.13}] [expr {$pcontact + 0.08}]
     vtrack $out [expr {$ncontact - 0.08}] [expr {$pcontact + 0.08}]
 
@@ -151,13 +166,18 @@ proc nand {k bsides bwidth {ashift 0}} {
 }
 
 # Join a NAND's B gates on a bar over the PMOS with a head between them
-proc bbar {k top} {
+proc bbar {k {column 2}} {
     global nbottom bhead
     foreach j {0 3} {
         gateline [gate $k $j] [expr {$nbottom - 0.18}] [expr {$bhead + 0.065}]
     }
     rect poly [expr {[gate $k 0] - 0.065}] [expr {$bhead - 0.065}] [expr {[gate $k 3] + 0.065}] [expr {$bhead + 0.065}]
-    head [col $k 2] $bhead
+    head [col $k $column] $bhead
+
+    # Fill the notch between an off-centre head and the B gate beside it
+    if {$column == 1} {
+        rect poly [expr {[gate $k 0] - 0.065}] [expr {$bhead - 0.15}] [col $k 1] [expr {$bhead + 0.065}]
+    }
 }
 
 proc label_port {name layer x1 y1 x2 y2} {
@@ -168,42 +188,31 @@ proc label_port {name layer x1 y1 x2 y2} {
     select clear
 }
 
-# Draw the NANDs: next and forward have no B PMOS, turned and returned a
-# 0.15 um select finger, back_out two fingers for turned
-# Shift the A heads of next and back_out off their output column, so the
-# wires that arrive there from the right stay clear of the output's Metal1
+# Draw the gates. turned and returned have a 0.15 um select finger in their
+# PMOS, back_out two fingers for turned. back_out's A head sits beside its
+# output column, so returned arrives clear of back_out's Metal1.
 set ashift 0.44
-nand 0 {} 0 $ashift
-nand 1 {} 0
-nand 2 {0} 0.15
-nand 3 {0 3} 0.175 $ashift
-nand 4 {3} 0.15
-
-# Tie the forward NANDs' B gates high through heads under the vdd rail
-foreach k {0 1} {
-    foreach j {0 3} {
-        set x [gate $k $j]
-        gateline $x [expr {$nbottom - 0.18}] [expr {$rail + 0.15}]
-        rect poly [expr {$x - 0.15}] $rail [expr {$x + 0.15}] [expr {$rail + 0.30}]
-        cut pc $x [expr {$rail + 0.15}]
-    }
-}
+gate_cell 0 inverter {} 0
+gate_cell 1 inverter {} 0
+gate_cell 2 nand {0} 0.15 0 1
+gate_cell 3 nand {0 3} 0.175 $ashift
+gate_cell 4 nand {3} 0.15
 
 # Join the B gates of turned, back_out and returned over their PMOS
-foreach k {2 3 4} {
-    bbar $k $bhead
-}
+bbar 2 1
+bbar 3
+bbar 4
 
 # Drop the NMOS sources to the vss rail
-foreach k {0 1 2 3 4 5} {
-    vtrack [col $k 0] 0.03 [expr {$ncontact + 0.13}]
+foreach {k j} {0 1 1 1 2 0 3 0 4 0 4 4} {
+    vtrack [col $k $j] 0.03 [expr {$ncontact + 0.13}]
 }
 
-# Carry forward to the next NAND's A head in Metal2
-set head [expr {[col 0 2] + $ashift}]
+# Carry forward to next's A head in Metal2, down beside forward's input
+set drop [col 1 1]
 via [col 1 2] $cross
-via $head $ahead
-wire2 [list [col 1 2] $cross $head $cross $head $ahead]
+via [col 0 2] $ahead
+wire2 [list [col 1 2] $cross $drop $cross $drop $ahead [col 0 2] $ahead]
 
 # Join in to both of its A heads in Metal2
 via [col 1 2] $ahead
@@ -213,9 +222,9 @@ wire2 [list [col 1 2] $ahead [col 2 2] $ahead]
 # Carry turned to back_out's B head above the PMOS, clear of back_out's
 # crossover track, because coupling between the two counts twice
 set over 2.25
-via [col 2 2] $pcontact
+via [col 2 3] $pcontact
 via [col 3 2] $bhead
-wire2 [list [col 2 2] $pcontact [col 2 2] $over [col 3 2] $over [col 3 2] $bhead]
+wire2 [list [col 2 3] $pcontact [col 2 3] $over [col 3 2] $over [col 3 2] $bhead]
 
 # Carry returned to back_out's A head over the NMOS strip
 set low 1.05
@@ -224,8 +233,8 @@ via [col 4 2] $low
 via $head $ahead
 wire2 [list [col 4 2] $low $head $low $head $ahead]
 
-# Tie the NWell to vdd between the forward NANDs
-set tap [col 1 0]
+# Tie the NWell to vdd left of next
+set tap [col 0 0]
 rect nsd [expr {$tap - 0.15}] [expr {$pcontact - 0.21}] [expr {$tap + 0.15}] [expr {$pcontact + 0.21}]
 cut nsc $tap $pcontact
 vtrack $tap [expr {$pcontact - 0.13}] $rail
@@ -242,8 +251,8 @@ rect m1 0.0 $rail $width $height
 # Label the ports on Metal1
 label_port vss m1 0.0 0.03 $width 0.33
 label_port vdd m1 0.0 $rail $width $height
-foreach {name k y} [list in 1 $ahead turn 2 $bhead back_in 4 $ahead pass 4 $bhead] {
-    set x [col $k 2]
+foreach {name k j y} [list in 1 2 $ahead turn 2 1 $bhead back_in 4 2 $ahead pass 4 2 $bhead] {
+    set x [col $k $j]
     label_port $name m1 [expr {$x - 0.23}] [expr {$y - 0.105}] [expr {$x + 0.23}] [expr {$y + 0.105}]
 }
 foreach {name k} {next 0 back_out 3} {
