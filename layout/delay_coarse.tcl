@@ -3,18 +3,23 @@
 drc off
 load delay_coarse -force
 
-# Set the rows: A heads, NMOS, crossover track, PMOS, B heads and rails
+# Set the device widths, then the rows: A heads, NMOS, crossover track,
+# NWell edge, PMOS, B heads and rails. The fingers are wide because the
+# wiring between the gates is fixed, so wider devices dilute it.
+set nwidth 0.5
+set pwidth 0.44
 set ahead 0.66
 set nbottom 0.93
-set ntop 1.13
-set ncontact 1.03
-set cross 1.42
-set pbottom 1.87
-set ptop 2.045
-set pcontact 1.95
-set bhead 2.555
-set rail 2.84
-set height 3.14
+set ntop [expr {$nbottom + $nwidth}]
+set ncontact [expr {$nbottom + $nwidth / 2}]
+set cross [expr {$ntop + 0.29}]
+set well [expr {$ntop + 0.36}]
+set pbottom [expr {$ntop + 0.74}]
+set ptop [expr {$pbottom + $pwidth}]
+set pcontact [expr {$pbottom + $pwidth / 2}]
+set bhead [expr {$ptop + 0.51}]
+set rail [expr {$ptop + 0.795}]
+set height [expr {$rail + 0.3}]
 
 # Place the inverters next and forward, then the NANDs turned, back_out and
 # returned, each sharing its end contacts with its neighbours. The NWell tap
@@ -99,7 +104,7 @@ proc strip {layer contact k from to bottom top contacts} {
 # set, the PMOS strip runs vdd, B, out, A, vdd, A, out instead, so its left
 # end is a vdd contact that the neighbour can share.
 proc gate_cell {k kind bsides bwidth {ashift 0} {split 0}} {
-    global ahead nbottom ntop ncontact cross pbottom ptop pcontact rail
+    global ahead nbottom ntop ncontact cross pbottom ptop pcontact rail pwidth
 
     # Draw the NMOS strip
     if {$kind eq "inverter"} {
@@ -119,7 +124,7 @@ proc gate_cell {k kind bsides bwidth {ashift 0} {split 0}} {
         rect pdiff [expr {$x - 0.15}] [expr {$pcontact - 0.15}] [expr {$x + 0.15}] [expr {$pcontact + 0.15}]
         cut pdiffc $x $pcontact
     }
-    if {$bwidth < 0.175} {
+    if {$bwidth < $pwidth} {
         foreach j $bsides {
             set x [gate $k $j]
             box values [fmt [expr {$x - 0.135}]] [fmt [expr {$pbottom + $bwidth}]] [fmt [expr {$x + 0.135}]] [fmt $ptop]
@@ -195,7 +200,7 @@ set ashift 0.44
 gate_cell 0 inverter {} 0
 gate_cell 1 inverter {} 0
 gate_cell 2 nand {0} 0.15 0 1
-gate_cell 3 nand {0 3} 0.175 $ashift
+gate_cell 3 nand {0 3} $pwidth $ashift
 gate_cell 4 nand {3} 0.15
 
 # Join the B gates of turned, back_out and returned over their PMOS
@@ -221,13 +226,13 @@ wire2 [list [col 1 2] $ahead [col 2 2] $ahead]
 
 # Carry turned to back_out's B head above the PMOS, clear of back_out's
 # crossover track, because coupling between the two counts twice
-set over 2.25
+set over [expr {$ptop + 0.205}]
 via [col 2 3] $pcontact
 via [col 3 2] $bhead
 wire2 [list [col 2 3] $pcontact [col 2 3] $over [col 3 2] $over [col 3 2] $bhead]
 
 # Carry returned to back_out's A head over the NMOS strip
-set low 1.05
+set low [expr {max($ncontact, 1.05)}]
 set head [expr {[col 3 2] + $ashift}]
 via [col 4 2] $low
 via $head $ahead
@@ -245,7 +250,7 @@ rect psc 0.08 0.08 [expr {$width - 0.08}] 0.24
 rect m1 0.0 0.03 $width 0.33
 
 # Cover the PMOS row with NWell and run the vdd rail along the top
-rect nwell 0.0 1.49 $width $height
+rect nwell 0.0 $well $width $height
 rect m1 0.0 $rail $width $height
 
 # Label the ports on Metal1
