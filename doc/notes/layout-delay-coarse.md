@@ -77,7 +77,7 @@ The cell is 39.8 µm² with 7.6 fF of wiring (`signoff run signoff/delay_cells.t
 
 ## Schematic
 
-LVS needs the schematic to hold each NAND's two NMOS stacks apart, each with its own mid node. The kit's model then gives each stacked device its own source and drain, where the layout shares the output drain between the two stacks, so the schematic is slower than the extracted cell without wiring. On the schematic of the first attempt (0.2 µm fingers, no wiring, the kit's junction estimates) the same sweep at ss gave 107.8 / 113.2 ps and 577.7 ps at code 0. The present schematic was not swept, and the slice's benches, which simulate this schematic, were not rerun.
+LVS needs the schematic to hold each NAND's two NMOS stacks apart, each with its own mid node. The kit's model then gives each stacked device its own source and drain, where the layout shares the output drain between the two stacks, so the schematic is slower than the extracted cell without wiring. On the schematic of the first attempt (0.2 µm fingers, no wiring, the kit's junction estimates) the same sweep at ss gave 107.8 / 113.2 ps and 577.7 ps at code 0. The present schematic gave 94.9 / 110.6 ps, 564.1 ps at code 0 and an edge skew of −26.1 ps in the same sweep at ss (run folder `build/runs/sch6_ss`). The slice's benches, which simulate this schematic, were not rerun.
 
 ## Forward pair
 
