@@ -369,3 +369,151 @@ Review of the changed plan
        as a whole.
      - Logic bench: eight DQ with strobe insertions from 250 to 750 ps, every PRBS read without
        error after the bit-slip; ``tests/test_lane.py::test_recover_shifts_the_stream_as_a_whole``.
+
+Review of the drawn cells and the training logic
+------------------------------------------------
+
+The slice with its first drawn delay cells was read as a design review: netlists, layout scripts,
+benches, the RTL and the model, with short runs at the slow corner and a trial of the logic
+through the stock OpenROAD flow. Rows R5 to R8 are not fixed yet and name the rows of
+``signoff/pending`` that wait for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the read data inverted, the lane at ss read bit 0 wrong at code 52: the strobe reached
+       the slicers 1.68 ns after the pads, and the single toggling preamble cycle served the
+       first bit only up to about 1.17 ns. The PRBS7 began with the idle value, so the met row
+       hid the loss.
+     - serious
+     - The DRAM model sends the four-cycle read preamble, which raises the bound to 2.17 ns; the
+       gate search probes a one-word read and the read control's window follows the burst; the
+       read data are the complement of the PRBS7 and begin unlike the idle line
+       (``doc/notes/lane-first-bit-preamble.md``).
+     - ``lane`` at tt, ss and ff in sign-off (``prbs_*`` rows); ``tests/test_lane.py``:
+       ``test_recover_counts_a_lost_first_bit``, ``test_read_data_begin_unlike_the_idle_line``,
+       ``test_dram_sends_the_four_cycle_preamble``; the isolated-read run (``make review``).
+   * - R2
+     - The strobe path's delay at code 0 was 1,177 ps at ss with the drawn cells extracted, the
+       fine stage's output carried the 5 fF wire that belongs after the restoring buffer, and the
+       byte's distribution to eight lines was not built.
+     - serious
+     - A distribution buffer (``strobe_distribution``) loaded by the wire and the seven other
+       lines' first cells, on the strobe and the gate enable alike; the wire moved after the
+       restoring buffer; a faster restoring buffer and a one-stage true phase; the kept-edge
+       margin is 8 codes in the RTL, the model and the logic bench
+       (``doc/notes/strobe-path-budget.md``).
+     - The strobe bench prints the delay at code 0, its split by block and the delay at code 8
+       against the 1.42 ns bound at tt, ss and ff (``make blocks``, and on the extracted cells
+       with ``--extracted``); ``tests/test_strobe.py``.
+   * - R3
+     - The drawn coarse cell stepped 134 to 144 ps at ss extracted, with contacted stack mid nodes
+       and a third of its delay in wiring, so the drawn fine stage covered only 0.43 to 0.49 of a
+       step.
+     - serious
+     - The coarse cell is painted with bare stack mid nodes, inverters for the forward pair and
+       fingers 2.5 times as wide (``doc/notes/layout-delay-coarse.md``); the fine stage's loads
+       are drawn MOS gates sized to the boundary-step window of Q5.
+     - ``drawn_step`` at tt, ss and ff in ``signoff/delay_cells.toml``; the boundary steps of the
+       ``delay`` bench at ss and ff with 8 samples.
+   * - R4
+     - The whole-line stepped sweep cost 931 CPU s a run at ss against 40 s a sample.
+     - serious
+     - The bench ``delay`` composes every code's delay from one transient at the sample's
+       mismatch (``doc/notes/delay-composed-accuracy.md``).
+     - ``delay_step`` and ``delay_range`` at ss and ff in sign-off; ``make delay-compare``
+       against the stepped sweep; ``tests/test_delay.py``.
+   * - R5
+     - The retrain drift row judged the moved edge against the mean of the slicers' crossings,
+       not against a full lock, and a 64-UI burst gave only three 16-bit votes.
+     - serious
+     - Not fixed yet.
+     - ``mulstro:spec:aligner_drift`` in ``signoff/pending``.
+   * - R6
+     - The aligner's count, vote, code and sum miss the 4 ns strobe/4 period by about 3 ns in a
+       trial of the stock flow.
+     - serious
+     - Not fixed yet.
+     - The flow rows and ``bench-flow`` in ``signoff/pending``.
+   * - R7
+     - No reset synchroniser, clk125 and clk250 trees built apart, the capture-pick path
+       undeclared, all eight deser4 outputs taken on one strobe/4 edge, 79,000 cells.
+     - serious
+     - Not fixed yet.
+     - ``review-resets-crossings`` and the flow rows in ``signoff/pending``.
+   * - R8
+     - On inverted read data at ss the model's eye error grew from 3.8 to 14.1%, and the
+       statistical eye drops the tails of bits older than 8 UI.
+     - serious
+     - Not fixed yet. The lane now reads the inverted data, so its model rows are judged on them.
+     - ``model_eye_height`` and ``model_eye_width`` at tt, ss and ff; ``review-model-tails`` in
+       ``signoff/pending``.
+   * - R9
+     - The lane's read deck found no operating point on a channel other than the default, and
+       the trace length and package inductance were not options.
+     - moderate
+     - ``--trace-mm`` and ``--package-nh`` on the lane and model commands; ``.options
+       rshunt=1e12`` in every lane deck, which moved the eyes by 2 µV at tt
+       (``doc/notes/lane-other-channels.md``).
+     - ``make channels`` (45 mm and 90 mm at tt, results in the README);
+       ``tests/test_channel.py``.
+   * - R10
+     - A step across a coarse boundary let up to seven strobe edges through up to 212 ps early
+       at ss, because the fine code bits bypassed the decoder's slow select path.
+     - moderate
+     - A settling window (``delay_settle``, ``delay_hold``) holds the fine code at 7 and the
+       half cell passing until the turn selects have moved (``doc/notes/delay-boundary-dip.md``,
+       ``doc/notes/delay-settle-window.md``).
+     - The code-step run (``benches/delay/glitch.py``) and the ``drawn`` bench flag any edge
+       faster than the faster of a step's two codes; ``tests/test_glitch.py``,
+       ``tests/test_drawn.py``.
+
+Review of the changed plan, third turn
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - A retrain that moves both kept edges by its drift never updates the lock spacing, so the
+       sampling code swings by 2.5 codes at ff after a 6% change of step size.
+     - serious
+     - Not fixed yet.
+     - ``review-retrain-loop`` and ``mulstro:spec:aligner_drift`` in ``signoff/pending``.
+   * - Q2
+     - A code written while strobe/4 is stopped is lost, and loading it on the first strobe/4
+       edge jumps the code with edges in the line.
+     - serious
+     - Not fixed yet.
+     - ``review-retrain-loop`` in ``signoff/pending``.
+   * - Q3
+     - With each output captured on its farther strobe/4 edge and a vote one cycle later, a
+       64-UI burst judges only three words.
+     - serious
+     - Not fixed yet.
+     - ``review-retrain-loop`` and ``mulstro:spec:aligner_drift`` in ``signoff/pending``.
+   * - Q4
+     - The CPU budget's rows, its total and the measured slice disagreed.
+     - serious
+     - One table per bench with runs and measured CPU time, from the CI run.
+     - The README's CPU table.
+   * - Q5
+     - The fine range cannot stay within 0.85 to 0.95 of the coarse step at every corner.
+     - serious
+     - The window is every boundary step between 1 and 22 ps at every corner and mismatch
+       sample; the coarse cell was redrawn first; the fine stage's loads stay on its middle node.
+     - Boundary steps of the ``delay`` bench at ss and ff with 8 samples; ``drawn_step`` at tt,
+       ss and ff.

@@ -81,7 +81,10 @@ def drift(receiver, vref_codes, positions=(aligner.END_MARGIN, aligner.TOP - ali
         for kind in (RISING, FALLING):
             here = true_edge(reference, kind, position)
             base = np.interp(position, np.arange(256), delay) - np.interp(here, np.arange(256), delay)
-            step = delay[position + 1] - delay[position]
+            # take a step as the mean over one coarse step of codes, because a single step at
+            # 239 or 247 crosses a coarse-to-fine boundary and can be three times the mean
+            low, high = max(0, position - 4), min(255, position + 4)
+            step = (delay[high] - delay[low]) / (high - low)
             for steps in DRIFTS:
                 shift = base + steps * step
                 window = range(max(0, position - DRIFT_WINDOW), min(256, position + DRIFT_WINDOW + 1))
