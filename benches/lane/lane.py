@@ -631,14 +631,14 @@ def gate_deck(vdd):
     """Gate serializer latency into the gate's real loads, and copies of the gate for its setup time.
 
     Each copy's enable rises its own lead before the first of three strobe pulses, and its output
-    drives the first coarse cell of a delay chain, as in the strobe path.
+    drives the byte's distribution buffer, as in the strobe path.
     """
     probe = Codes(gate_on=GATE_PROBE_SLOT, gate_off=GATE_PROBE_SLOT + 8)
     lines = clock_lines(vdd, [])
     lines.append(word_sources("g", gate_words(probe, 3), vdd))
     lines.append("xgser g0 g1 g2 g3 g4 g5 g6 g7 clk250 clk500 clk1g gate_en vdd_gate 0 serializer\n")
     lines.append("xgload 0 gate_en gate_idle vdd_dqs 0 dqs_gate\n"
-                 "xlload gate_en line_idle 0 line_back 0 vdd_code vdd_dqs 0 delay_coarse\n")
+                 "xlload gate_en line_idle vdd_dqs 0 strobe_distribution\n")
 
     # three strobe pulses after a static low, as in the read preamble
     half = 0.5e-9
@@ -653,7 +653,7 @@ def gate_deck(vdd):
         enable = pwl([(0.0, 0), (at - BENCH_EDGE / 2, 0), (at + BENCH_EDGE / 2, vdd)])
         lines.append(f"ven{n} en{n}_s 0 {enable}\nren{n} en{n}_s en{n} 50\n"
                      f"xgate{n} strobe en{n} gated{n} vdd_dqs 0 dqs_gate\n"
-                     f"xline{n} gated{n} next{n} 0 back{n} 0 vdd_code vdd_dqs 0 delay_coarse\n")
+                     f"xline{n} gated{n} line{n} vdd_dqs 0 strobe_distribution\n")
     return lines
 
 
