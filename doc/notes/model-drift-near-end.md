@@ -36,8 +36,11 @@ against the moved edge at 232.76), and 3.24 with 8 and 239. With the committed t
 
 ## Fix
 
-Not fixed here. The drift figure's positions need to keep a slicer split and a 3-step drift
-inside the line (for example the kept edge at 255 less the margin for the outer slicer's
-crossing), and its step should not be taken across a coarse-to-fine boundary. Both belong to
-`mulstro/model/figures.py`. The margin itself (8 codes: a 3-step drift, the dither and 4 spare
-codes) does not count the two slicers' split of up to 4.7 steps at ff.
+The figure's step is now the mean step over the eight codes around the kept edge, so a drift of
+3 steps moves the data by 3 fine steps at either position and no longer by 3 boundary steps. The
+ff model bench then ran to its end on the same cells (`signoff sim signoff/mulstro.toml model
+--corner ff`, block runs on the schematic with the drawn cells extracted): read_latency 29.49 ns
+and aligner_settle 6640 UI met, aligner_drift 3 steps. The drift row stays unmet and listed in
+`signoff/pending`, and its loop is reworked with the retrain rules of the architecture. The
+margin itself (8 codes: a 3-step drift, the dither and 4 spare codes) does not count the two
+slicers' split of up to 4.7 steps at ff.
