@@ -41,6 +41,10 @@ Schematic, `signoff sim signoff/mulstro.toml lane` at each corner. The strobe de
 
 At ss the bit 0 is now taken by the odd slicer on the first falling edge of the toggling preamble, 1.5 ns before the first data edge, which samples about 0.18 ns into the bit. Under the old preamble that edge did not exist. At tt, too, the strobe delay of 1.183 ns lay just beyond the old bound.
 
+A second ss run on commit 230e8f6, with the read deck's longer tail, gave the same codes and 128 bits with no error (read eye 367.3 mV and 0.884 UI, model error 11.5% and 2.6%).
+
+The isolated reads at ss (`python3 benches/review/isolated.py --corner ss`, commit 230e8f6, schematic), two 16-bit reads of complemented data with the gate closed between them, read both bursts with no error at codes 0 and 255 (strobe 1,055 and 4,174 ps after the pads), both at the same place in the word.
+
 At every corner the trained gate opened inside the static preamble, 508, 460 and 540 ps before the first strobe edge at the gate (tt, ss, ff). The ss run ended its read deck 6 ns after the burst and the others 10 ns, for the reason below.
 
 The first tt run of the new burst (commit 1bd47f1) read 128 bits with 64 errors. Its stream held every data bit but the last, because the bursts now start 2 ns later against clk250, so the last word's o3 and e3 were captured at 78.37 ns, after the deck had stopped at 78.33 ns. The old comparison would have reported 127 bits with no error for it. The read deck now runs 10 ns past the burst instead of 6 ns.

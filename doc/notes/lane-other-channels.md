@@ -22,6 +22,10 @@ Every deck of the lane gets `.options rshunt=1e12`, 1 TΩ from every node to gro
 
 The eyes move by 2 µV and 2e-5 UI, and the energies not at all in the printed digits.
 
+The failure itself was not met again on the present cells. The read deck at tt with the default channel's codes, run to its operating point and 100 ps beyond without the option, converged on four other channels (30 mm and 0.5 nH, 40 mm and 1 nH, 60 mm and 2 nH, and the 90 mm run's own deck with 1.5 nH), each after ngspice's dynamic gmin stepping, about 110 CPU s each. The option stays because it costs nothing measurable and the channel that failed was not recorded.
+
+The channel settings reach a run through signoff too: `MULSTRO_TRACE_MM=45 MULSTRO_PACKAGE_NH=0.75 signoff sim signoff/mulstro.toml model --corner tt` wrote the 45 mm, 0.75 nH channel into its block runs (stopped after that check).
+
 ## Other channels
 
 `make channels` runs the lane at tt on two channels besides the default, each in its own folder under `build/channels/`. Figures from the schematic, commit 230e8f6 (the 90 mm run on commit 2025eae with the same code), with the model's eye for the same bits and tap:
@@ -40,4 +44,4 @@ The eyes move by 2 µV and 2e-5 UI, and the energies not at all in the printed d
 | Read energy, DQ path (pJ/bit) | 5.23 | 5.26 | 5.19 |
 | CPU time (s) | 1,146 | 1,172 | 1,264 |
 
-Both read decks found their operating point with the option. On the 90 mm trace the model's eye is 25% taller than the lane's, beyond the 20% that the specification allows on the default channel, so the model's agreement does not carry over to a lossier channel. Its cause has not been looked for. It is likely related to the tails of the edge responses that the statistical eye drops after 8 UI, which grow with the trace. A 30 mm trace with 0.5 nH packages did not reach its transistor decks (see the note on the short channel's reference search).
+Both read decks found their operating point with the option. On the 90 mm trace the model's eye is 25% taller than the lane's, beyond the 20% that the specification allows on the default channel, so the model's agreement does not carry over to a lossier channel. Its cause has not been looked for. The tails of the edge responses, which the statistical eye drops after 8 UI and which grow with the trace, are one candidate. A 30 mm trace with 0.5 nH packages did not reach its transistor decks (see the note on the short channel's reference search).
