@@ -28,7 +28,7 @@ The channel settings reach a run through signoff too: `MULSTRO_TRACE_MM=45 MULST
 
 ## Other channels
 
-`make channels` runs the lane at tt on two channels besides the default, each in its own folder under `build/channels/`. Figures from the schematic, commit 230e8f6 (the 90 mm run on commit fd93d5f, whose lane differs only in a comment), with the model's eye for the same bits and tap:
+`make channels` runs the lane at tt on two channels besides the default, each in its own folder under `build/channels/`. Figures from the schematic, commit 230e8f6 (the 90 mm run on commit fd93d5f, with the same lane script), with the model's eye for the same bits and tap:
 
 | Channel | Default | Short | Long |
 |---|---|---|---|
