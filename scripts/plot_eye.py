@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.lane import lane  # noqa: E402
-from mulstro import channel, measure  # noqa: E402
+from mulstro import channel  # noqa: E402
 
 
 def main():
@@ -31,7 +31,7 @@ def main():
     print(f"reading {waves_path}", flush=True)
     waves = lane.read_waves(waves_path)
     plan = lane.read_plan()
-    sent = measure.prbs7(plan.read_bits, seed=lane.READ_SEED)
+    sent = lane.read_data_bits(plan.read_bits)
     t, v = waves["time"], waves["v(dq_pad)"]
     burst = (t > plan.read_data) & (t < plan.read_end + lane.TAIL)
     threshold = float(np.mean(waves["v(xrcv.vrefa)"][burst]))
@@ -47,7 +47,7 @@ def main():
     axes.axhline(threshold, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlabel("time from the bit centre (ps)")
     axes.set_ylabel("DQ at the slicer input (V)")
-    axes.set_title(f"Read eye, {args.corner}, schematic lane: {1e3 * opening['height_v']:.0f} mV, "
+    axes.set_title(f"Read eye, {args.corner}, lane with extracted delay cells: {1e3 * opening['height_v']:.0f} mV, "
                    f"{opening['width_ui']:.2f} UI")
     target = ROOT / "doc" / "plots" / f"read_eye_{args.corner}.png"
     figure.tight_layout()
