@@ -623,7 +623,7 @@ def receiver_load(header, netlist, folder):
 
 
 GATE_PROBE_SLOT = 8
-GATE_LEADS = [10e-12 * n for n in range(4, 16)]
+GATE_LEADS = [10e-12 * n for n in range(4, 26)]
 GATE_STROBE_AT = 3e-9
 
 
