@@ -1,7 +1,7 @@
 * Per-bit strobe delay line
 
 * coarse decoder: one pass and one turn select for each of the first 15 double cells and the half cell
-.subckt delay_decode c7 c6 c5 c4 c3 pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half vdd vss
+.subckt delay_decode c7 c6 c5 c4 c3 c2 c1 c0 fine2 fine1 fine0 pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half vdd vss
 
 * early copies of c7..c4, which rise at once and fall late
 * A code step then passes through the larger of the two codes bit by bit, so a select that is
@@ -45,11 +45,24 @@ Xselect12 select12 pass12 turn12 vdd vss delay_select
 Xselect13 select13 pass13 turn13 vdd vss delay_select
 Xselect14 select14 pass14 turn14 vdd vss delay_select
 
-* half cell selects from c3, the same slow inverter as turn7
-Xturn_half c3 select_half vdd vss delay_turn7
+* half cell selects from late3, which switch at once
+* On a step down across a double cell (240 to 239) the half cell then passes before the double cell turns.
+Xturn_half late3 select_half vdd vss delay_half
 Xselect_half select_half pass_half turn_half vdd vss delay_select
 
-* wire loads: early bits 60 um across the decoder, code inputs 20 um
+* settling window of a coarse step, and late copies of c2..c0 that stay high through it
+* The turn selects take up to 2.7 ns at ss to move, and an edge that turned before the move still has
+* to return. While eq4 or eq3 is low the fine code stays at 7 and the half cell keeps passing, so a
+* boundary step passes through the larger code and no edge comes through early.
+Xsettle c4 c3 late3 eq4 eq3 vdd vss delay_settle
+Xhold0 c0 eq4 eq3 fine0 vdd vss delay_hold
+Xhold1 c1 eq4 eq3 fine1 vdd vss delay_hold
+Xhold2 c2 eq4 eq3 fine2 vdd vss delay_hold
+
+* wire loads: early bits 60 um across the decoder, code inputs 20 um, fine bits 40 um to the fine stages
+XCf0 fine0 vss cparasitic C=4f
+XCf1 fine1 vss cparasitic C=4f
+XCf2 fine2 vss cparasitic C=4f
 XCe0 early0 vss cparasitic C=6f
 XCe1 early1 vss cparasitic C=6f
 XCe2 early2 vss cparasitic C=6f
@@ -163,8 +176,8 @@ XCout out vss cparasitic C=5f
 
 * c7..c3 coarse, c2..c0 fine
 .subckt delay_line in out c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
-Xdecode c7 c6 c5 c4 c3 pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half vdd vss delay_decode
-Xchain in out pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half c2 c1 c0 vdd vss delay_chain
+Xdecode c7 c6 c5 c4 c3 c2 c1 c0 fine2 fine1 fine0 pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half vdd vss delay_decode
+Xchain in out pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half fine2 fine1 fine0 vdd vss delay_chain
 XCc2 c2 vss cparasitic C=2f
 XCc1 c1 vss cparasitic C=2f
 XCc0 c0 vss cparasitic C=2f
@@ -172,9 +185,9 @@ XCc0 c0 vss cparasitic C=2f
 
 * strobe through chain a, gate enable through chain b, one decoder for both
 .subckt delay_line_pair in_a out_a in_b out_b c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
-Xdecode c7 c6 c5 c4 c3 pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half vdd vss delay_decode
-Xchain_a in_a out_a pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half c2 c1 c0 vdd vss delay_chain
-Xchain_b in_b out_b pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half c2 c1 c0 vdd vss delay_chain
+Xdecode c7 c6 c5 c4 c3 c2 c1 c0 fine2 fine1 fine0 pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half vdd vss delay_decode
+Xchain_a in_a out_a pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half fine2 fine1 fine0 vdd vss delay_chain
+Xchain_b in_b out_b pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 pass8 pass9 pass10 pass11 pass12 pass13 pass14 turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 pass_half turn_half fine2 fine1 fine0 vdd vss delay_chain
 XCc2 c2 vss cparasitic C=4f
 XCc1 c1 vss cparasitic C=4f
 XCc0 c0 vss cparasitic C=4f

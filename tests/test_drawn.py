@@ -46,3 +46,73 @@ def test_plan_refuses_a_deck_it_cannot_follow(change):
 def test_plan_needs_every_value():
     with pytest.raises(KeyError):
         post.plan(post.parameters(DECK.replace("hold=2n ", "")))
+
+
+def _steady_edges(schedule, found, offsets=None):
+    """Input edges every half period from 0.5 ns, each with its code's settled delay."""
+    changes = [post.delay.change_time(half) for _, half in schedule[1:]]
+    inputs, rising, delays = [], [], []
+    time, up = 0.5e-9, True
+    while time < changes[-1] + 2e-9:
+        index = sum(change <= time for change in changes)
+        code = schedule[index][0]
+        inputs.append(time)
+        rising.append(up)
+        delays.append(found[code][0 if up else 1])
+        time += 0.5e-9
+        up = not up
+    for position, shift in (offsets or {}).items():
+        delays[position] += shift
+    return inputs, rising, delays
+
+
+SHORT = [(7, 0), (8, 8), (7, 16)]
+FOUND = {7: (900e-12, 880e-12), 8: (950e-12, 930e-12)}
+
+
+def test_settled_edges_are_not_early():
+    inputs, rising, delays = _steady_edges(SHORT, FOUND)
+    assert post.early_edges(inputs, rising, delays, SHORT, FOUND) == []
+
+
+def test_a_planted_early_edge_is_caught():
+    inputs, rising, delays = _steady_edges(SHORT, FOUND)
+    after_step = next(index for index, start in enumerate(inputs)
+                      if start > post.delay.change_time(8) and rising[index])
+    delays[after_step] = 700e-12
+    early = post.early_edges(inputs, rising, delays, SHORT, FOUND)
+    assert len(early) == 1
+    start, value, allowed = early[0]
+    assert value == pytest.approx(700e-12)
+    assert allowed == pytest.approx(900e-12)
+
+
+@pytest.mark.parametrize("schedule", [SHORT, [(8, 0), (7, 8), (8, 16)]])
+def test_the_smaller_code_sets_the_bound_in_either_order(schedule):
+    inputs, rising, delays = _steady_edges(schedule, FOUND)
+    after_step = next(index for index, start in enumerate(inputs)
+                      if start > post.delay.change_time(8) + 1e-9 and not rising[index])
+    delays[after_step] = 905e-12
+    early = post.early_edges(inputs, rising, delays, schedule, FOUND)
+    assert len(early) == 0
+    delays[after_step] = 870e-12
+    early = post.early_edges(inputs, rising, delays, schedule, FOUND)
+    assert len(early) == 1 and early[0][2] == pytest.approx(880e-12)
+
+
+def test_an_edge_within_the_tolerance_passes():
+    inputs, rising, delays = _steady_edges(SHORT, FOUND)
+    delays[3] -= 1.5e-12
+    assert post.early_edges(inputs, rising, delays, SHORT, FOUND) == []
+
+
+def test_early_edges_refuse_a_code_without_delay():
+    inputs, rising, delays = _steady_edges(SHORT, FOUND)
+    with pytest.raises(ValueError):
+        post.early_edges(inputs, rising, delays, SHORT + [(9, 24)], FOUND)
+
+
+def test_early_edges_refuse_unequal_lengths():
+    inputs, rising, delays = _steady_edges(SHORT, FOUND)
+    with pytest.raises(ValueError):
+        post.early_edges(inputs[:-1], rising, delays, SHORT, FOUND)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Code steps on a running strobe: edge count at swept phases."""
+"""Code steps on a running strobe: edge count and early edges at swept phases."""
 
 import argparse
 import sys
@@ -20,10 +20,13 @@ EDGE = 50e-12
 SETTLE = 1.6e-9
 CYCLES = 10
 CHANGE = 4.5e-9
-TAIL = 2.0e-9
+TAIL = 4.0e-9
 LEVELS = (0.2, 0.5, 0.8)
+
+# an edge may beat the faster code's settled delay by this much (the 20 ps time step's scatter)
+EARLY_TOLERANCE = 3e-12
 STEPS = [(0x07, 0x08), (0x08, 0x07), (0x0F, 0x10), (0x10, 0x0F),
-         (0x7F, 0x80), (0x80, 0x7F), (0x30, 0x31), (0x31, 0x30)]
+         (0x7F, 0x80), (0x80, 0x7F), (0x30, 0x31), (0x31, 0x30), (0xEF, 0xF0), (0xF0, 0xEF)]
 
 
 def pwl(points):
@@ -63,6 +66,14 @@ def deck(header, netlists, before, after, phases, stop):
                   delay.initial(f"xline{index}", before, vdd)]
         probes.append(f"v(out{index})")
 
+    # one line held at each end code, for the settled delays
+    for name, code in (("before", before), ("after", after)):
+        pins = ["vdd" if code >> bit & 1 else "vss" for bit in range(7, -1, -1)]
+        lines += [f"Xline_{name} in out_{name} {' '.join(pins)} vdd vss delay_line",
+                  f"Xload_{name} out_{name} strobe_{name} vdd vss delay_load",
+                  delay.initial(f"xline_{name}", code, vdd)]
+        probes.append(f"v(out_{name})")
+
     # start from zero, as the sweep does, and settle before the burst
     lines += [f".tran 20p {stop:.6g} uic", ".control", "run",
               f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end"]
@@ -77,20 +88,55 @@ def crossings(time_axis, wave, level):
     return time_axis[keep][changes + 1]
 
 
+def settled(time_axis, source, output, level):
+    """Last rising and last falling delay of a line whose code is held."""
+    _, rising, delays = delay.edge_delays(time_axis, source, output, level, begin=SETTLE - PERIOD / 4,
+                                          inverted=False)
+    if not rising.any() or rising.all():
+        raise ValueError("a held line passed edges of one direction only")
+    return float(delays[rising][-1]), float(delays[~rising][-1])
+
+
+def early_edges(time_axis, source, output, level, bound, change, tolerance=EARLY_TOLERANCE):
+    """Output edges after change that are faster than bound (rising, falling), as (input time, delay, bound).
+
+    A lost, repeated or wrong-way edge raises ValueError, as in the delay bench.
+    """
+    inputs, rising, delays = delay.edge_delays(time_axis, source, output, level, begin=SETTLE - PERIOD / 4,
+                                               inverted=False)
+    early = []
+    for start, up, value in zip(inputs, rising, delays):
+        if start + value < change:
+            continue
+        allowed = bound[0] if up else bound[1]
+        if value < allowed - tolerance:
+            early.append((float(start), float(value), float(allowed)))
+    return early
+
+
 def case(header, netlists, folder, before, after, phases, stop):
-    """Edge counts at each level and the narrowest pulse, for every phase of one step."""
+    """Edge counts at each level, the narrowest pulse and the early edges, for every phase of one step."""
     spice.run(deck(header, netlists, before, after, phases, stop), folder)
     data = np.loadtxt(folder / "wave.txt")
     vdd = delay.supply(header)
     time_axis = data[:, 0]
+    if data.ndim != 2 or data.shape[1] != 2 * len(phases) + 6:
+        raise ValueError(f"wave.txt in {folder} does not hold every line")
     expected = [len(crossings(time_axis, data[:, 1], level * vdd)) for level in LEVELS]
+    ends = [settled(time_axis, data[:, 1], data[:, 2 * len(phases) + column], vdd / 2) for column in (3, 5)]
+    bound = (min(ends[0][0], ends[1][0]), min(ends[0][1], ends[1][1]))
     results = []
     for index in range(len(phases)):
         wave = data[:, 2 * index + 3]
         counts = [len(crossings(time_axis, wave, level * vdd)) for level in LEVELS]
         middle = crossings(time_axis, wave, vdd / 2)
         narrowest = np.diff(middle).min() if len(middle) > 1 else 0.0
-        results.append((expected, counts, narrowest))
+        try:
+            early = early_edges(time_axis, data[:, 1], wave, vdd / 2, bound, SETTLE + CHANGE + phases[index])
+        except ValueError as error:
+            print(f"step 0x{before:02x} -> 0x{after:02x} line {index}: {error}", flush=True)
+            early = None
+        results.append((expected, counts, narrowest, early, bound))
     return results
 
 
@@ -113,23 +159,34 @@ def main():
     # one run per step, with one line for every phase
     print(f"glitch bench at {args.corner}: {len(steps)} steps x {len(phases)} phases, "
           f"{CYCLES} strobe cycles each", flush=True)
-    misses = 0
+    misses = early_count = 0
+    worst = 0.0
     with ProcessPoolExecutor(args.jobs) as pool:
         netlists = delay.netlists(args.wrapped)
         jobs = {step: pool.submit(case, header, netlists, Path(args.dir) / f"{step[0]:02x}_{step[1]:02x}",
                                   *step, phases, stop) for step in steps}
         for (before, after), job in jobs.items():
-            for phase, (expected, counts, narrowest) in zip(phases, job.result()):
-                miss = counts != expected
+            for phase, (expected, counts, narrowest, early, bound) in zip(phases, job.result()):
+                miss = counts != expected or early is None
                 misses += miss
+                early = early or []
+                early_count += len(early)
+                worst = max([worst] + [allowed - value for _, value, allowed in early])
                 print(f"step 0x{before:02x} -> 0x{after:02x} phase {phase * 1e12:4.0f} ps "
                       f"edges_in = {expected[1]} edges_out_20_50_80 = {counts} "
-                      f"narrowest_ps = {narrowest * 1e12:.0f}{'  MISS' if miss else ''}", flush=True)
+                      f"narrowest_ps = {narrowest * 1e12:.0f} "
+                      f"least_delay_rise_fall_ps = {bound[0] * 1e12:.0f} {bound[1] * 1e12:.0f} "
+                      f"early = {len(early)}{'  MISS' if miss else ''}{'  EARLY' if early else ''}", flush=True)
+                for start, value, allowed in early:
+                    print(f"    early edge: input at {start * 1e9:.3f} ns, {value * 1e12:.1f} ps "
+                          f"against {allowed * 1e12:.1f} ps", flush=True)
 
     print(f"cases = {len(steps) * len(phases)}")
     print(f"misses = {misses}")
+    print(f"early_edges = {early_count}")
+    print(f"early_ps = {worst * 1e12:.2f}")
     print(f"wall_s = {time.time() - began:.0f}")
-    return 1 if misses else 0
+    return 1 if misses or early_count else 0
 
 
 if __name__ == "__main__":

@@ -15,6 +15,9 @@ import delay  # noqa: E402
 DECK = ROOT / "benches" / "drawn" / "drawn.sp"
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
+# an edge may beat a settled delay by this much before it counts as early (the 10 ps time step's scatter)
+EARLY_TOLERANCE = 2e-12
+
 
 def parameters(text):
     """Numeric .param values of the deck; expressions are left out."""
@@ -42,6 +45,32 @@ def plan(values):
     return delay.schedule(range(first, last + 1), (holds, holds, holds), fill)
 
 
+def early_edges(inputs, rising, delays, schedule, found, tolerance=EARLY_TOLERANCE):
+    """Output edges that beat the smaller settled delay of the codes on either side of their step.
+
+    An edge is judged against the last code change before it reached the output and the code in force
+    before that change, in its own direction. Edges out before the first change belong to the line's
+    start and are left out. Returns (input time, delay, allowed) of each early edge.
+    """
+    inputs, rising, delays = (np.asarray(values, dtype=float) for values in (inputs, rising, delays))
+    if not (inputs.shape == rising.shape == delays.shape) or inputs.ndim != 1:
+        raise ValueError("inputs, directions and delays must be one-dimensional and of one length")
+    codes = [code for code, _ in schedule]
+    if any(code not in found for code in codes):
+        raise ValueError("a scheduled code has no settled delay")
+    changes = np.array([delay.change_time(half) for _, half in schedule[1:]])
+    early = []
+    for start, up, value in zip(inputs, rising.astype(bool), delays):
+        index = int(np.searchsorted(changes, start + value, side="right"))
+        if index == 0:
+            continue
+        pair = codes[index - 1], codes[index]
+        allowed = min(found[code][0 if up else 1] for code in pair)
+        if value < allowed - tolerance:
+            early.append((float(start), float(value), float(allowed)))
+    return early
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"drawn cells: edges from {folder / 'drawn.txt'}", flush=True)
@@ -57,6 +86,7 @@ def main():
                                                    begin=delay.START - 25e-12)
         found = delay.code_delays(inputs, rising, delays, schedule, halves)
         delay.check_pairing(found, schedule[0][0], delays[:2], rising[:2])
+        early = early_edges(inputs, rising, delays, schedule, found)
     except (OSError, ValueError, KeyError) as error:
         print(f"drawn bench failed: {error}", file=sys.stderr)
         return 1
@@ -71,6 +101,13 @@ def main():
     print(f"min_step_ps = {figures['min_step_ps']:.2f}")
     print(f"boundary_negative = {figures['boundary_negative']}")
     print(f"range_ps = {figures['range_ps']:.2f}")
+
+    # edges that came through ahead of both codes of their step
+    for start, value, allowed in early:
+        print(f"early edge: input at {start * 1e9:.3f} ns, {value * 1e12:.1f} ps against {allowed * 1e12:.1f} ps")
+    print(f"edges = {len(delays)}")
+    print(f"early_edges = {len(early)}")
+    print(f"early_ps = {max([allowed - value for _, value, allowed in early], default=0.0) * 1e12:.2f}")
     return 0
 
 

@@ -1,0 +1,95 @@
+"""Glitch bench checks"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+_PATH = Path(__file__).resolve().parent.parent / "benches" / "delay" / "glitch.py"
+_SPEC = importlib.util.spec_from_file_location("glitch", _PATH)
+glitch = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(glitch)
+
+STEP = 1e-12
+VDD = 1.2
+
+
+def _square(edges, stop):
+    """Waveform on a 1 ps grid that toggles at each time in edges, starting low, with 20 ps ramps."""
+    time_axis = np.arange(0.0, stop, STEP)
+    wave = np.zeros_like(time_axis)
+    level = 0.0
+    for index, when in enumerate(edges):
+        target = VDD if index % 2 == 0 else 0.0
+        ramp = np.clip((time_axis - when) / 20e-12 + 0.5, 0.0, 1.0)
+        wave = np.where(time_axis >= when - 10e-12, level + (target - level) * ramp, wave)
+        level = target
+    return time_axis, wave
+
+
+def _burst(delays):
+    """Input burst from the settling time and an output with one delay for each edge."""
+    inputs = [glitch.SETTLE + cycle * glitch.PERIOD / 2 for cycle in range(len(delays))]
+    stop = inputs[-1] + 3e-9
+    time_axis, source = _square(inputs, stop)
+    _, output = _square([start + value for start, value in zip(inputs, delays)], stop)
+    return time_axis, source, output
+
+
+def test_settled_delays_of_a_held_line():
+    time_axis, source, output = _burst([700e-12, 650e-12] * 4)
+    rise, fall = glitch.settled(time_axis, source, output, VDD / 2)
+    assert rise == pytest.approx(700e-12, abs=1e-12)
+    assert fall == pytest.approx(650e-12, abs=1e-12)
+
+
+def test_no_edge_is_early_at_or_above_the_bound():
+    time_axis, source, output = _burst([700e-12, 650e-12, 760e-12, 720e-12] * 2)
+    assert glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 650e-12), 0.0) == []
+
+
+def test_a_planted_early_edge_is_caught():
+    delays = [700e-12, 650e-12] * 4
+    delays[4] = 520e-12
+    time_axis, source, output = _burst(delays)
+    early = glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 650e-12), 0.0)
+    assert len(early) == 1
+    start, value, allowed = early[0]
+    assert start == pytest.approx(glitch.SETTLE + 2 * glitch.PERIOD, abs=2e-12)
+    assert value == pytest.approx(520e-12, abs=2e-12)
+    assert allowed == pytest.approx(700e-12)
+
+
+def test_the_bound_follows_the_edge_direction():
+    delays = [700e-12, 650e-12] * 4
+    delays[5] = 660e-12
+    time_axis, source, output = _burst(delays)
+    assert glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 650e-12), 0.0) == []
+    assert len(glitch.early_edges(time_axis, source, output, VDD / 2, (650e-12, 700e-12), 0.0)) == 4
+
+
+def test_a_repeated_edge_fails():
+    inputs = [glitch.SETTLE + cycle * glitch.PERIOD / 2 for cycle in range(6)]
+    time_axis, source = _square(inputs, inputs[-1] + 3e-9)
+    outputs = [start + 700e-12 for start in inputs]
+    outputs[2:2] = [outputs[1] + 100e-12, outputs[1] + 200e-12]
+    _, output = _square(outputs, inputs[-1] + 3e-9)
+    with pytest.raises(ValueError):
+        glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 700e-12), 0.0)
+
+
+def test_a_held_line_with_one_direction_fails():
+    time_axis, source, _ = _burst([700e-12] * 4)
+    output = np.zeros_like(source)
+    with pytest.raises(ValueError):
+        glitch.settled(time_axis, source, output, VDD / 2)
+
+
+def test_edges_out_before_the_change_are_left_out():
+    delays = [700e-12, 650e-12] * 4
+    delays[1] = 600e-12
+    time_axis, source, output = _burst(delays)
+    assert len(glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 650e-12), 0.0)) == 1
+    change = glitch.SETTLE + 1.5 * glitch.PERIOD
+    assert glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 650e-12), change) == []
