@@ -1,14 +1,17 @@
 * Drawn delay cells across the coarse-to-fine boundaries
 
 * strobe and code schedule
-.param period=1n start=0.5n edge=50p hold=6n fill=2n first=224 last=255
+.param period=1n start=0.5n edge=50p hold=8n fill=2n first=224 last=255
 .param lead={start + fill + period/4 - hold}
 
 * decoder gates, which stay schematic
 .include $ROOT/build/wrapped/delay_early.spice
 .include $ROOT/build/wrapped/delay_turn14.spice
-.include $ROOT/build/wrapped/delay_turn7.spice
+.include $ROOT/build/wrapped/delay_half.spice
 .include $ROOT/build/wrapped/delay_select.spice
+.include $ROOT/build/wrapped/delay_hold.spice
+.include $ROOT/build/wrapped/delay_settle.spice
+.include $ROOT/build/wrapped/strobe_phases.spice
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -37,8 +40,12 @@ Xearly2 vdd early2 vdd vss delay_early
 Xearly3 vdd early3 vdd vss delay_early
 Xturn14 early3 early2 early1 early0 select14 vdd vss delay_turn14
 Xselect14 select14 pass14 turn14 vdd vss delay_select
-Xturn_half c3 select_half vdd vss delay_turn7
+Xsettle c4 c3 late3 eq4 eq3 vdd vss delay_settle
+Xturn_half late3 select_half vdd vss delay_half
 Xselect_half select_half pass_half turn_half vdd vss delay_select
+Xhold0 c0 eq4 eq3 fine0 vdd vss delay_hold
+Xhold1 c1 eq4 eq3 fine1 vdd vss delay_hold
+Xhold2 c2 eq4 eq3 fine2 vdd vss delay_hold
 
 * cells 12 and 13 pass, as every cell before the turn point does
 X12 in x13 r13 r12 vdd vss vdd vss delay_coarse
@@ -51,17 +58,12 @@ X15 x15 x16 vss r15 vss vdd vdd vss delay_coarse
 * half cell, its turning neighbour as the load on h, and the fine stage
 Xhalf r12 h h hout pass_half turn_half vdd vss delay_coarse
 Xdummy h dummy_next vss dummy_back vss vdd vdd vss delay_coarse
-Xfine hout out c2 c1 c0 vdd vss delay_fine
+Xfine hout out fine2 fine1 fine0 vdd vss delay_fine
 
-* restoring buffer and the two phase stages behind it
-XMN strobe out vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMP strobe out vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XMTN true strobe vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
-XMTP true strobe vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1
-XMCN complement strobe vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMCP complement strobe vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+* restoring buffer and the two phase stages
+Xphases out strobe strobe_b vdd vss strobe_phases
 
-* line wires: 6 um between cells, 20 um select lines, 1.5 um on h, 50 um output
+* line wires: 6 um between cells, 20 um select lines, 1.5 um on h, 40 um fine bits, 30 um output
 XCx13 x13 vss cparasitic C=0.6f
 XCx14 x14 vss cparasitic C=0.6f
 XCx15 x15 vss cparasitic C=0.6f
@@ -84,16 +86,18 @@ XCc3 c3 vss cparasitic C=2f
 XCc0 c0 vss cparasitic C=2f
 XCc1 c1 vss cparasitic C=2f
 XCc2 c2 vss cparasitic C=2f
+XCf0 fine0 vss cparasitic C=4f
+XCf1 fine1 vss cparasitic C=4f
+XCf2 fine2 vss cparasitic C=4f
 XCout out vss cparasitic C=3f
-XCstrobe strobe vss cparasitic C=3f
-XCtrue true vss cparasitic C=2f
-XCcomplement complement vss cparasitic C=2f
+XCstrobe strobe vss cparasitic C=2f
+XCstrobe_b strobe_b vss cparasitic C=2f
 
-.tran 10p 188.8n
+.tran 10p 250.8n
 
 .control
 set num_threads=1
 run
-wrdata drawn.txt v(in) v(strobe)
+wrdata drawn.txt v(in) v(strobe_b)
 .endc
 .end
