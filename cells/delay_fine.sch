@@ -12,8 +12,8 @@ C {ipin.sym} -300 160 0 0 {name=p5 lab=code[0]}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
 T {Fine stage: two NANDs, binary switched loads on the node between them} -300 -240 0 0 0 0.5 0.5 {}
-T {Each load is the far side of a transmission gate (channel and junctions of both devices) and a metal finger,} -300 -180 0 0 0 0.3 0.3 {}
-T {so it scales with the corners as the coarse chain's gates, junctions and wires do and the fine range stays 0.85 to 0.95 of a coarse step.} -300 -165 0 0 0 0.3 0.3 {}
+T {Each load is the far side of a transmission gate and the gates of an NMOS and a PMOS capacitor, so it is made of the same} -300 -180 0 0 0 0.3 0.3 {}
+T {gates and junctions as the coarse cells' loads. LVS matches them device for device, with no estimated wire load.} -300 -165 0 0 0 0.3 0.3 {}
 T {The first NAND is wider than a coarse NAND, sized so that the loaded node rises and falls alike.} -300 -150 0 0 0 0.3 0.3 {}
 T {driver and output NANDs} 0 -80 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MAPA l=0.13u w=0.45u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1820 370 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 400 0 1 {name=l46 sig_type=std_logic lab=code[2]}
 C {lab_pin.sym} 1820 430 0 0 {name=l47 sig_type=std_logic lab=code_b2}
 C {lab_pin.sym} 1820 400 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {switched loads, weights 1, 2 and 4: 0.25 um gates set the share of junction and channel charge against the finger} 0 520 0 0 0 0.3 0.3 {}
+T {switches, weights 1, 2 and 4: 0.25 um fingers, each load end a strip end so its junction stays binary} 0 520 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MS0N l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l49 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 600 0 1 {name=l50 sig_type=std_logic lab=code[0]}
@@ -108,13 +108,36 @@ C {lab_pin.sym} 1820 570 0 0 {name=l85 sig_type=std_logic lab=load2}
 C {lab_pin.sym} 1780 600 0 1 {name=l86 sig_type=std_logic lab=code_b2}
 C {lab_pin.sym} 1820 630 0 0 {name=l87 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1820 600 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CF0 model=cparasitic C=0.2f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 1 {name=lf0a sig_type=std_logic lab=load0}
-C {lab_pin.sym} 0 830 0 1 {name=lf0b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=CF1 model=cparasitic C=0.4f spiceprefix=X}
-C {lab_pin.sym} 800 770 0 1 {name=lf1a sig_type=std_logic lab=load1}
-C {lab_pin.sym} 800 830 0 1 {name=lf1b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=CF2 model=cparasitic C=0.8f spiceprefix=X}
-C {lab_pin.sym} 1600 770 0 1 {name=lf2a sig_type=std_logic lab=load2}
-C {lab_pin.sym} 1600 830 0 1 {name=lf2b sig_type=std_logic lab=vss}
-T {metal fingers, 0.2 fF a unit: they follow the wire corner, which the gates alone did not (ratio 0.89 at ss, 0.99 at ff)} 0 880 0 0 0 0.2 0.2 {}
+T {load capacitors: MOS gates with source and drain on their own rail, 0.25 um a finger, fingers 1, 2 and 4} 0 720 0 0 0 0.3 0.3 {}
+T {0.25 um (0.77 fF a unit, N and P together): balances the boundary steps between tt (about 0 ps) and ss (about 22 ps); 0.24 um puts ss over 25 ps} 0 740 0 0 0 0.2 0.2 {}
+T {MOS gates load the node alike on both edges, and their range follows the corner to about 1.33 from tt to ss against the coarse cell's 1.55} 0 755 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MC0N l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 800 0 1 {name=l101 sig_type=std_logic lab=load0}
+C {lab_pin.sym} 20 830 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 800 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MC0P l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 770 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 800 0 1 {name=l105 sig_type=std_logic lab=load0}
+C {lab_pin.sym} 220 830 0 0 {name=l106 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 800 0 0 {name=l107 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MC1N l=0.13u w=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 800 0 1 {name=l109 sig_type=std_logic lab=load1}
+C {lab_pin.sym} 820 830 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 800 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MC1P l=0.13u w=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 770 0 0 {name=l112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 800 0 1 {name=l113 sig_type=std_logic lab=load1}
+C {lab_pin.sym} 1020 830 0 0 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 800 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MC2N l=0.13u w=1.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 800 0 1 {name=l117 sig_type=std_logic lab=load2}
+C {lab_pin.sym} 1620 830 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 800 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MC2P l=0.13u w=1.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l120 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 800 0 1 {name=l121 sig_type=std_logic lab=load2}
+C {lab_pin.sym} 1820 830 0 0 {name=l122 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 800 0 0 {name=l123 sig_type=std_logic lab=vdd}

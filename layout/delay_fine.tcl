@@ -3,6 +3,9 @@
 set cell delay_fine
 set width 16.60
 
+# load capacitor finger width, one unit of the fine step (see cells/delay_fine.sch)
+set wcap 0.25
+
 # rows, bottom up: vss rail, code bars, load bars, NMOS, mid bus, PMOS, code_b bars, vdd rail
 set yvss 0.36
 set ycode 0.465
@@ -104,6 +107,20 @@ foreach {name x} [list inv2 $xi2 inv1 $xi1 inv0 $xi0] {
     mos ${name}_p pmos 0.15 1 $x $yp  ;# MI0P..MI2P: minimum, the codes are static
 }
 
+# place the load capacitors below the vss rail and above the vdd rail, each under its own switches
+set ycn [expr {-0.30 - $wcap / 2}]
+set ycp [expr {$ytop + 0.30 + $wcap / 2}]
+set ygn [expr {$ycn - $wcap / 2 - 0.30}]
+set ygp [expr {$ycp + $wcap / 2 + 0.30}]
+set xa2 [expr {[lindex $xt2 1] - 0.675}]
+set xb2 [expr {[lindex $xt2 1] + 0.675}]
+set caps [list 2 [lindex $xt2 1] 4 $xa2 1 [expr {([lindex $xt1 0] + [lindex $xt1 1]) / 2}] 2 \
+    [expr {([lindex $xt1 0] + [lindex $xt1 1]) / 2}] 0 [expr {$xt0 + 0.585}] 1 [expr {$xt0 + 0.585}]]
+foreach {k x nf xv} $caps {
+    mos cap${k}_n nmos $wcap $nf $x $ycn  ;# MC0N..MC2N
+    mos cap${k}_p pmos $wcap $nf $x $ycp  ;# MC0P..MC2P
+}
+
 select top cell
 foreach child [instance list children] {
     flatten -doinplace $child
@@ -125,7 +142,6 @@ for {set x 0.45} {$x < $width - 0.40} {set x [expr {$x + 0.40}]} {
     rect psc [expr {$x - 0.08}] 0.10 [expr {$x + 0.08}] 0.26
     rect nsc [expr {$x - 0.08}] [expr {$yvdd + 0.10}] [expr {$x + 0.08}] [expr {$yvdd + 0.26}]
 }
-rect nwell 0 [expr {$yp - 0.46}] $width [expr {$ytop + 0.24}]
 
 # tie sources to the rails
 foreach x [list [expr {$xb - 1.14}] [expr {$xb + 1.14}] [expr {$xa + 1.02}] \
@@ -217,33 +233,57 @@ foreach xi [list $xi2 $xi1 $xi0] gates [list [list [lindex $xt2 0] [expr {[linde
     vstrap $xo $yn $ybar
 }
 
-# draw the load fingers: join facing load ends in each row and cross the channel between them
-# size them to 0.2, 0.4 and 0.8 fF extracted by the metal1 run above the vss rail
-proc finger {x1 x2 xv stub} {
+# join facing load ends in each row and cross the channel between them
+proc loadjoin {x1 x2 xv} {
     global yn yp ylow
     foreach y [list $yn $yp] {
         rect m1 [expr {$x1 - 0.13}] [expr {$y - 0.08}] [expr {$x2 + 0.13}] [expr {$y + 0.08}]
     }
     vstrap $xv [expr {$ylow - 0.08}] $yp
-    rect m1 [expr {$xv - $stub - 0.08}] [expr {$ylow - 0.08}] [expr {$xv + $stub + 0.08}] [expr {$ylow + 0.08}]
 }
 
 # join the two weight-4 groups under the centre strip
-set xa2 [expr {[lindex $xt2 1] - 0.675}]
-set xb2 [expr {[lindex $xt2 1] + 0.675}]
-finger [expr {[lindex $xt2 0] + 0.285}] [expr {[lindex $xt2 1] - 0.57}] $xa2 0
-finger [expr {[lindex $xt2 1] + 0.57}] [expr {[lindex $xt2 2] - 0.285}] $xb2 0
+loadjoin [expr {[lindex $xt2 0] + 0.285}] [expr {[lindex $xt2 1] - 0.57}] $xa2
+loadjoin [expr {[lindex $xt2 1] + 0.57}] [expr {[lindex $xt2 2] - 0.285}] $xb2
 rect m1 $xa2 [expr {$ylow - 0.08}] $xb2 [expr {$ylow + 0.08}]
+loadjoin [expr {[lindex $xt1 0] + 0.285}] [expr {[lindex $xt1 1] - 0.285}] [lindex $caps 7]
 
-# extend the weight-2 finger along the rail
-finger [expr {[lindex $xt1 0] + 0.285}] [expr {[lindex $xt1 1] - 0.285}] [expr {([lindex $xt1 0] + [lindex $xt1 1]) / 2}] 0.32
-
-# cross the weight-1 finger 0.3 um beyond its load end, clear of the mid contact
+# cross the weight-1 load 0.3 um beyond its load end, clear of the mid contact
 set xl0 [expr {$xt0 + 0.285}]
 foreach y [list $yn $yp] {
     rect m1 [expr {$xl0 - 0.13}] [expr {$y - 0.08}] [expr {$xl0 + 0.38}] [expr {$y + 0.08}]
 }
-vstrap [expr {$xl0 + 0.30}] $yn $yp
+vstrap [expr {$xl0 + 0.30}] [expr {$ylow - 0.08}] $yp
+
+# tie the capacitors' sources and drains to the rails and join their gates on a poly bar
+foreach {k x nf xv} $caps {
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$x + ($i - $nf / 2.0) * 0.57}]
+        vstrap $xs $ycn 0.10
+        vstrap $xs [expr {$ytop - 0.10}] $ycp
+    }
+    set first [expr {$x - ($nf - 1) * 0.285}]
+    set last [expr {$x + ($nf - 1) * 0.285}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set xg [expr {$first + $i * 0.57}]
+        gate $xg [expr {$ygn - 0.065}] [expr {$ycn - $wcap / 2}]
+        gate $xg [expr {$ycp + $wcap / 2}] [expr {$ygp + 0.065}]
+    }
+    set left [expr {min($first - 0.065, $xv - 0.15)}]
+    set right [expr {max($last + 0.065, $xv + 0.15)}]
+    rect poly $left [expr {$ygn - 0.15}] $right [expr {$ygn + 0.15}]
+    rect poly $left [expr {$ygp - 0.15}] $right [expr {$ygp + 0.15}]
+
+    # run each load on metal2 from its capacitor gates across both rails to its switches
+    foreach y [list $ygn $ygp] {
+        pcon $xv $y x
+        via $xv $y x y
+        rect m1 [expr {$xv - 0.20}] [expr {$y - 0.12}] [expr {$xv + 0.20}] [expr {$y + 0.12}]
+    }
+    via $xv $ylow y y
+    rect m2 [expr {$xv - 0.10}] $ygn [expr {$xv + 0.10}] $ygp
+}
+rect nwell 0 [expr {$yp - 0.46}] $width [expr {$ygp + 0.40}]
 
 # label the ports
 proc pin {name layer x1 y1 x2 y2} {
