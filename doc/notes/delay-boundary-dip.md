@@ -1,6 +1,6 @@
 # Delay line: a step up across a boundary dips before it settles
 
-The drawn-cell bench first drove the half cell's and cell 14's selects from bench sources with a fixed make-before-break overlap. With the line's own decoder gates in their place (`delay_early`, `delay_turn14`, `delay_turn7` and `delay_select`, as in `spice/delay_line.sp`), every step from code x7 to x8 sent one or two strobe edges through with about the delay of code x0, and the step from 239 to 240, which also moves the turn point by a double cell, sent three to seven. At ss the dip reached 212 ps below code 239's delay and lasted about 2.5 ns. A 2 ns and a 4 ns hold per code left these edges inside the bench's window at ss, so the bench now holds each code for 6 ns, as the whole-line bench holds a double-cell step.
+The drawn-cell bench first drove the half cell's and cell 14's selects from bench sources with a fixed make-before-break overlap. With the line's own decoder gates in their place (`delay_early`, `delay_turn14`, `delay_turn7` and `delay_select`, as in `spice/delay_line.sp`), every step from code x7 to x8 sent one or two strobe edges through with about the delay of code x0, and the step from 239 to 240, which also moves the turn point by a double cell, sent three to seven. At ss the dip reached 212 ps below code 239's delay and lasted about 2.5 ns.
 
 | Step, drawn cells extracted | tt | ss | ff |
 |---|---|---|---|
@@ -10,8 +10,48 @@ The drawn-cell bench first drove the half cell's and cell 14's selects from benc
 
 ## Cause
 
-The fine code bits reach the fine stage directly, while the half cell's and the double cells' selects pass through the decoder's slow gates and the make-before-break select. When c3 rises and c2 to c0 fall together, the fine stage drops to code 0 at once and the half cell starts passing only later, so for that time the line sits at code x0. The decoder passes a coarse step through the larger of the two coarse codes, but the fine bits are outside it. The same happens with the schematic cells, because the decoder and the fine stage's connection are the line's, not the layout's. The glitch bench (`benches/delay/glitch.py`) counts cut and repeated edges only, so it did not show the dip.
+Three paths move at different speeds when a step crosses a boundary.
+
+- The fine code bits reach the fine stage directly, within tens of picoseconds.
+- The half cell's select comes from c3 through a slow turn-select inverter. It lets go of the turn 1.24 ns after c3 rises at ss, but turns again about 150 ps after c3 falls.
+- A double cell's turn select falls through its long foot. On 239 to 240, turn14 falls 2.7 ns after c4 at ss (decoder run by hand, `build/hold`).
+
+On x7 to x8 the fine code drops to 0 at once and the half cell passes only later, so for that time the line sits at x0. On 239 to 240 the half cell also turns at once while the double cell is still turning, so the line sits at 224. An edge that turned at the old turn point still returns after the move, so the fine code and the half cell must wait for the move plus that return. A first fix that only delayed the falling fine bits by 3.2 ns at ss still left edges 184 ps early at ss on 239 to 240 in the drawn bench, and 246 ps early on the whole schematic line, because of c3 and the return.
 
 ## Fix
 
-None yet. The fine bits need the decoder's delay before they reach the fine stage, or the step must move them only after the select has moved. Data reads do not step the code, but training and the retrain preamble do, and an edge that arrives early there can give a wrong vote. The finding stays open in `signoff/pending` (`review-code-step-dip`).
+`delay_settle` opens a settling window on every toggle of c3 (about 1.2 ns at ss) and of c4 (about 4.4 ns at ss, against 2.7 ns for the slowest turn select and about 1.1 ns of return along the line). Each window is the bit against a slow copy of itself, made by an RC line of two long-channel devices whose gates are static, so no gate kick disturbs the ramp. While a window is open:
+
+- `delay_hold` holds each fine bit at 1, so the fine code stays at 7,
+- late3 holds c3 high, so the half cell keeps passing.
+
+Outside a window a fine bit follows its code bit within about 0.45 ns at ss, a rising bit within 0.13 ns. The half cell's select now comes from late3 through a plain inverter (`delay_half`), so on a step down (240 to 239) the half cell passes 0.5 ns after c3 at ss, before the double cell turns at 0.7 ns. Every step therefore passes through the larger of its two codes.
+
+| Decoder figure at ss, schematic (run by hand, `build/settle`) | ns after the code step |
+|---|---|
+| eq4 falls after c4 toggles | 0.25 |
+| eq4 rises again (c4 window) | 4.1 to 5.0 |
+| eq3 window (c3 toggle) | 0.13 to 1.21 |
+| Fine bit falls on a step within the fine code | 0.45 |
+| Fine bit rises | 0.13 |
+| turn14 falls on 239 to 240 / rises on 240 to 239 | 2.68 / 0.68 |
+
+The glitch testbench (`benches/delay/glitch.py`) now also runs one line held at each end code and flags every edge out after the step that beats the faster code's settled delay by more than 3 ps. The drawn bench (`benches/drawn/post.py`) does the same against the settled delays of its stepped codes with a 2 ps tolerance. It prints `early_edges` and `early_ps`. Both are tested with a planted early edge (`tests/test_glitch.py`, `tests/test_drawn.py`).
+
+## Results
+
+Drawn bench, both drawn cells extracted (coarse cell of the merged redraw, fine stage with MOS gate loads), 8 ns a code, by hand with `signoff sim`:
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| Before the fix, first drawn cells (`build/signoff/A_ss`, `delay_cells.sim.drawn`) | | 5 edges, up to 184 ps | 3 edges, up to 64 ps |
+| After the fix (`build/signoff/B2_*`) | 3 edges, up to 9.2 ps | 3 edges, up to 31.1 ps | RESULT_FF |
+| Edges cut or repeated after the fix | none | none | none |
+
+## Residual early edges
+
+The edges that are still early follow a step inside the fine code on which a switch closes (3 to 4, 251 to 252), not a boundary. A switched load that is off floats at the level that mid had when it opened, or at the supply from the operating point. When it closes while mid sits at the other level, mid jumps toward the middle by charge sharing and the next edge leaves early. The weight-4 load moves an edge by up to 31 ps at ss. Candidate fixes, none tried: a weak path that keeps an open load at mid's mean level (halves the jump), or loads that are never disconnected (switched at their rail side).
+
+## Narrowed pulse on a double-cell move
+
+While a double cell passes and turns at once, its return NAND combines two copies of the strobe that are a double cell apart, so one pulse narrows by that delay. With the first redraw of the coarse cell (half step 176 ps at ss) the pulse at hout was 210 ps wide on 239 to 240 at ss, and the fine stage at code 7 swallowed it (`build/probe`, extracted cells): the bench saw a lost pulse. The fine stage must be at code 7 during that move, because any lower code is early. It passes a pulse only if the pulse is wider than about its range plus 80 ps. With the present coarse cell (142 to 146 ps at ss) no pulse was lost at any corner on the drawn bench. The whole schematic line at ss still lost one pulse in some phases of 239 to 240 and 240 to 239 (`build/glitch3/ss`), so the coarse step bears directly on this margin.

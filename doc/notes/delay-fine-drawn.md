@@ -38,3 +38,33 @@ The 0.04 µm variant meets the drawn cells' row at every corner with every bound
 ## Not adopted
 
 The two-half stage is not in the slice. It adds 140 ps at tt, 214 ps at ss and 94 ps at ff to the line's delay at code 0, and with it the transistor lane at ss loses the first bits of a read (see the note on the first read bit with the drawn line). Its schematic also cannot run against the coarse cell's schematic, where its range is 1.3 times a coarse step and every boundary step is negative. The slice therefore keeps the fine stage's schematic with its estimated wire loads, and the drawn single-loaded-node stage is the one in `layout/delay_fine.tcl`. That keeps the slice's benches on the schematic. LVS refuses the schematic's estimated wire loads (CF0 to CF2) as ideal elements, so LVS of the fine stage stays open in `signoff/pending` with the drawn cells' row.
+
+## MOS gate loads against the redrawn coarse cell
+
+LVS cannot match a plain capacitor, so the estimated wire loads (CF0 to CF2) left the schematic and each load became a kit device that the layout draws: an NMOS gate with its source and drain on vss and a PMOS gate with its source and drain on vdd, 0.25 µm a finger, with 1, 2 and 4 fingers behind the 0.25 µm switches. The capacitors sit in one row below the vss rail and one above the vdd rail, each group under its own switches, and a Metal2 line takes each load across the rails. The stage keeps its two NANDs and all its loads on mid. It is 93.7 µm² (60.3 before) with LVS matched and DRC clean.
+
+A pair of 1 µm gates stores 3.7 fC from 0 to 1.2 V at tt, so one unit of 0.25 µm is about 0.77 fF, close to the 0.76 fF unit of the earlier trial with plain capacitors.
+
+Drawn bench, both cells extracted, present coarse cell (its note gives 143 and 154 ps steps at ss on the whole line), in `signoff run signoff/delay_cells.toml` (`build/signoff/delay_cells`):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Fine range, code x0 to x7 (ps) | 91.2 to 91.5 | 121.5 to 123.3 | 62.5 to 62.9 |
+| Coarse step, x0 to x8 (ps) | 91.3 to 92.4 | 142.2 to 145.7 | 60.7 to 62.7 |
+| Boundary steps at 231, 239, 247 (ps) | 1.08, -0.07, 0.97 | 20.76, 22.58, 20.59 | -0.33, -2.13, -0.16 |
+| Largest step, `step_ps` (ps) | 16.79 | 24.89 | 11.40 |
+
+The window of 1 to 22 ps is missed by up to 1.1 ps at tt, 0.6 ps at ss and 3.1 ps at ff, and it cannot be met at every corner with this cell pair. The fine range grows 1.33 times from tt to ss and 1.94 times from ff to ss, the coarse step 1.55 and 2.34 times. The boundary at 239 needs a range of at most 90.3 ps at tt and 59.7 ps at ff but at least 123.7 ps at ss, a ratio of 2.07 from ff to ss that the stage misses by 6%. A unit of 0.24 µm moves tt to about 3.5 ps and ss to about 26 ps, over the drawn cells' 25 ps row, so 0.25 µm is kept.
+
+The schematic stage alone (driven by two inverters, loaded by the phase stages, `build/captype`) shows where the tracking goes:
+
+| Load variant, schematic | Range at tt (ps) | at ss (ps) | ss / tt |
+|---|---|---|---|
+| NMOS and PMOS gates, 0.25 µm switches (present) | 75.8 | 105.8 | 1.40 |
+| Same capacitors turned around, gates on the rails, channels as the load | 86.3 | 119.5 | 1.38 |
+| NMOS gates only | 76.9 | 106.4 | 1.38 |
+| PMOS gates only | 74.7 | 105.4 | 1.41 |
+| 0.5 µm switches | 106.1 | 132.7 | 1.25 |
+| 0.15 µm switches | 66.4 | 92.3 | 1.39 |
+
+The stage's own delay at code 0 grows 1.49 times, so a load that did not change with the corner would track the first NAND. MOS gates give less charge at ss, where their threshold is higher, and wider switches add junction, which changes less still. No load built from the kit's MOS devices tracked better than 1.41. A load that grows at ss (the MIM capacitor follows the capacitance corner) is too large for a 0.77 fF unit.
