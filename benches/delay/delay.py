@@ -28,7 +28,8 @@ HOLD_HALF = 8
 HOLD_COARSE = 12
 
 # holds and fill of a sweep with at most one coarse step, in half periods and half periods a code
-SHORT_HOLDS = (3, 6, 6)
+# A turn-point step keeps the fine code at 7 for up to 4.4 ns at ss (delay_settle), so it holds 6 ns.
+SHORT_HOLDS = (3, 6, 12)
 SHORT_FILL = 6
 SHORT_FILL_PER_CODE = 0.05
 
