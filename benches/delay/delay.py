@@ -73,12 +73,15 @@ def supply(header):
 def initial(instance, code, vdd, chains=("xchain",)):
     """.ic line for one line at code with its input low.
 
-    The slow turn selects take nanoseconds to settle from zero, and the chain would need one full delay.
+    The slow turn selects and the settling window's RC lines take nanoseconds to settle from zero, and
+    the chain would need one full delay.
     """
     coarse, levels = code >> 4, []
     for bit in range(4):
         levels.append((f"{instance}.xdecode.early{bit}", coarse >> bit & 1))
         levels.append((f"{instance}.xdecode.xearly{bit}.yb", not coarse >> bit & 1))
+    for bit in (3, 4):
+        levels.append((f"{instance}.xdecode.xsettle.ramp{bit}", not code >> bit & 1))
     selects = [(str(cell), coarse > cell) for cell in range(15)] + [("_half", bool(code >> 3 & 1))]
     for name, passing in selects:
         levels += [(f"{instance}.pass{name}", passing), (f"{instance}.turn{name}", not passing),
