@@ -40,12 +40,12 @@ The glitch testbench (`benches/delay/glitch.py`) now also runs one line held at 
 
 ## Results
 
-Drawn bench, both drawn cells extracted (coarse cell of the merged redraw, fine stage with MOS gate loads), 8 ns a code, by hand with `signoff sim`:
+Drawn bench, both drawn cells extracted, 8 ns a code. The runs before the fix used the first drawn cells (by hand with `signoff sim`), the runs after it the present coarse cell and the fine stage with MOS gate loads (`signoff run signoff/delay_cells.toml`, `build/signoff/delay_cells`).
 
 | Run | tt | ss | ff |
 |---|---|---|---|
 | Before the fix, first drawn cells (`build/signoff/A_ss`, `delay_cells.sim.drawn`) | | 5 edges, up to 184 ps | 3 edges, up to 64 ps |
-| After the fix (`build/signoff/B2_*`) | 3 edges, up to 9.2 ps | 3 edges, up to 31.1 ps | RESULT_FF |
+| After the fix | 3 edges, up to 9.2 ps | 3 edges, up to 31.1 ps | none |
 | Edges cut or repeated after the fix | none | none | none |
 
 ## Residual early edges
@@ -54,4 +54,15 @@ The edges that are still early follow a step inside the fine code on which a swi
 
 ## Narrowed pulse on a double-cell move
 
-While a double cell passes and turns at once, its return NAND combines two copies of the strobe that are a double cell apart, so one pulse narrows by that delay. With the first redraw of the coarse cell (half step 176 ps at ss) the pulse at hout was 210 ps wide on 239 to 240 at ss, and the fine stage at code 7 swallowed it (`build/probe`, extracted cells): the bench saw a lost pulse. The fine stage must be at code 7 during that move, because any lower code is early. It passes a pulse only if the pulse is wider than about its range plus 80 ps. With the present coarse cell (142 to 146 ps at ss) no pulse was lost at any corner on the drawn bench. The whole schematic line at ss still lost one pulse in some phases of 239 to 240 and 240 to 239 (`build/glitch3/ss`), so the coarse step bears directly on this margin.
+While the turn-point cell passes and turns at once, its return NAND combines two copies of the strobe that are a double cell apart, so one pulse narrows by that delay. The fine stage has to be at code 7 during that move, because any lower code is early, and at code 7 it passes a pulse only if the pulse is wider than about its range plus 80 ps. A narrowed pulse that does not swing fully leaves the next edge early, and one that does not cross half supply is lost.
+
+| Run | Step | Narrowest pulse (ps) | Early edges, largest (ps) | Lost pulses |
+|---|---|---|---|---|
+| Drawn bench at ss, first redraw of the coarse cell (half step 176 ps), extracted (`build/probe`) | 239 to 240 | 210 at hout | | 1 |
+| Drawn bench at tt, ss, ff, present coarse cell, extracted (`build/signoff/delay_cells`) | 231 to 232, 239 to 240, 247 to 248 | | none from these steps | none |
+| Whole line at ss, present coarse schematic, 4 phases (`build/glitch4/ss`) | 239 to 240 | 160 | 4 of 4 phases, 250 | 1 phase, at 20% only |
+| The same | 240 to 239 | 140 | 4 of 4 phases, 160 | 2 phases, at 20% only |
+| The same | 7 to 8 | 310 | 1 of 4 phases, 6 | none |
+| The same | 8 to 7 | 310 | 4 of 4 phases, 63 | none |
+
+The early edges on 8 to 7 come while the half cell turns, 0.4 to 0.5 ns after the step at ss, with the fine code already at 7. Their cause was not probed. On the whole line the narrowed pulse also crosses 15 return NANDs and the half cell before the fine stage, which the drawn bench (cells 12 to 15) does not. The margin depends directly on the double cell's delay: the architecture's coarse step of at most 120 ps at ss would leave a pulse of about 260 ps, where the present cell (143 to 154 ps) leaves about 200 ps.
