@@ -25,11 +25,11 @@ STEP = "20p"
 # half periods each code is held, by the part of the line that a step moves
 HOLD_FINE = 3
 HOLD_HALF = 8
-HOLD_COARSE = 12
+HOLD_COARSE = 14
 
 # holds and fill of a sweep with at most one coarse step, in half periods and half periods a code
-# A turn-point step keeps the fine code at 7 for up to 4.4 ns at ss (delay_settle), so it holds 6 ns.
-SHORT_HOLDS = (3, 6, 12)
+# A turn-point step keeps the fine code at 7 for up to 5 ns at ss (delay_settle), so it holds 7 ns.
+SHORT_HOLDS = (3, 6, 14)
 SHORT_FILL = 6
 SHORT_FILL_PER_CODE = 0.05
 

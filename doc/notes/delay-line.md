@@ -57,6 +57,6 @@ The glitch testbench at tt kept every edge in all 36 cases that were run (0x07 t
 | `python3 benches/delay/delay.py tt` | one line on a running 1 GHz strobe, code stepped by one from 0 to 255 in one transient, loaded by the restoring inverter and its two phase stages |
 | `python3 benches/delay/glitch.py --corner tt` | one-code steps on a running strobe at swept phases, edges counted at 20%, 50% and 80% of VDD |
 
-The delay bench changes the code a quarter period after a strobe edge at the line's input and holds it 1.5 strobe periods for a fine step, 4 for a half-cell step and 6 for a turn-point step. Each code's delay is the mean of the last rising and falling edges before the next step, from the line's input to the restoring inverter's output. It prints step_ps (the largest signed step between adjacent codes), min_step_ps, range_ps, the sign of every coarse-to-fine boundary step and their count of negative ones (boundary_negative), and the fine range over each following coarse step. It fails on any lost, added or wrong-way edge. With $SIGNOFF_HEADER and $SIGNOFF_NETLIST set, it reads the corner and the cells from them. `sweep()` serves the lane and the model: codes without a gap are stepped on one line, scattered codes each get a line with the code tied, in one ngspice session.
+The delay bench changes the code a quarter period after a strobe edge at the line's input and holds it 1.5 strobe periods for a fine step, 4 for a half-cell step and 7 for a turn-point step. Each code's delay is the mean of the last rising and falling edges before the next step, from the line's input to the restoring inverter's output. It prints step_ps (the largest signed step between adjacent codes), min_step_ps, range_ps, the sign of every coarse-to-fine boundary step and their count of negative ones (boundary_negative), and the fine range over each following coarse step. It fails on any lost, added or wrong-way edge. With $SIGNOFF_HEADER and $SIGNOFF_NETLIST set, it reads the corner and the cells from them. `sweep()` serves the lane and the model: codes without a gap are stepped on one line, scattered codes each get a line with the code tied, in one ngspice session.
 
 Because the selects settle slowly from zero, both benches start from .ic levels for the decoder and chain nodes and run without an operating point.

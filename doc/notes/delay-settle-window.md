@@ -14,4 +14,4 @@ The fine bits must not fall before the window has opened. The window opens (eq4 
 
 ## Cost to the benches
 
-A step that toggles c4 now settles only when its window closes, 4.1 to 4.4 ns after the step at ss in the drawn bench (`build/probe`). The delay bench holds a turn-point step 6 ns, and its short runs (the model's sweeps of codes 0 to 16) now hold it 6 ns as well instead of 3 ns. The drawn bench holds every code 8 ns instead of 6 ns. A line that starts from zero with c3 or c4 low would open a window at the start, so `delay.initial` sets the RC lines to their code.
+A step that toggles c4 now settles only when its window closes, 4.1 ns after a step from 0 to 1 at ss in the drawn bench (`build/probe`) and about 5 ns after a step from 1 to 0 on the whole line (31 to 32, `build/boundary/ss`, where a 7 ns hold still caught the line settling). The delay bench now holds a turn-point step 7 ns instead of 6 ns, and its short runs (the model's sweeps of codes 0 to 16) 7 ns instead of 3 ns. The drawn bench holds every code 8 ns instead of 6 ns. A line that starts from zero with c3 or c4 low would open a window at the start, so `delay.initial` sets the RC lines to their code.
