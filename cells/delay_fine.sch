@@ -12,7 +12,7 @@ C {ipin.sym} -300 160 0 0 {name=p5 lab=code[0]}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
 T {Fine stage: two NANDs, binary switched loads on the node between them} -300 -240 0 0 0 0.5 0.5 {}
-T {Each load is the far side of a transmission gate and the gates of an NMOS and a PMOS capacitor, so it is made of the same} -300 -180 0 0 0 0.3 0.3 {}
+T {Each load is the far side of a transmission gate and the gate of a PMOS capacitor, so it is made of the same} -300 -180 0 0 0 0.3 0.3 {}
 T {gates and junctions as the coarse cells' loads. LVS matches them device for device, with no estimated wire load.} -300 -165 0 0 0 0.3 0.3 {}
 T {The first NAND is wider than a coarse NAND, sized so that the loaded node rises and falls alike.} -300 -150 0 0 0 0.3 0.3 {}
 T {driver and output NANDs} 0 -80 0 0 0 0.3 0.3 {}
@@ -108,35 +108,20 @@ C {lab_pin.sym} 1820 570 0 0 {name=l85 sig_type=std_logic lab=load2}
 C {lab_pin.sym} 1780 600 0 1 {name=l86 sig_type=std_logic lab=code_b2}
 C {lab_pin.sym} 1820 630 0 0 {name=l87 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1820 600 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {load capacitors: MOS gates with source and drain on their own rail, 0.25 um a finger, fingers 1, 2 and 4} 0 720 0 0 0 0.3 0.3 {}
-T {0.25 um (0.77 fF a unit, N and P together): balances the boundary steps between tt (about 0 ps) and ss (about 22 ps); 0.24 um puts ss over 25 ps} 0 740 0 0 0 0.2 0.2 {}
-T {MOS gates load the node alike on both edges, and their range follows the corner to about 1.33 from tt to ss against the coarse cell's 1.55} 0 755 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MC0N l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 800 0 1 {name=l101 sig_type=std_logic lab=load0}
-C {lab_pin.sym} 20 830 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 800 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MC0P l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load capacitors: PMOS gates with source and drain on vdd, 0.15 um a finger, fingers 1, 2 and 4} 0 720 0 0 0 0.3 0.3 {}
+T {0.15 um, the narrowest finger (about 0.25 fF): the switches' junctions and the load wiring already give most of the range against the coarse cell's 73 to 77 ps step at tt} 0 740 0 0 0 0.2 0.2 {}
+T {PMOS only: of the kit's MOS loads the PMOS gate tracks the corner best (range 1.41 times from tt to ss against 1.38 for NMOS)} 0 755 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MC0P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l104 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 800 0 1 {name=l105 sig_type=std_logic lab=load0}
 C {lab_pin.sym} 220 830 0 0 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 800 0 0 {name=l107 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MC1N l=0.13u w=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 770 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 800 0 1 {name=l109 sig_type=std_logic lab=load1}
-C {lab_pin.sym} 820 830 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 800 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MC1P l=0.13u w=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MC1P l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 800 0 1 {name=l113 sig_type=std_logic lab=load1}
 C {lab_pin.sym} 1020 830 0 0 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 800 0 0 {name=l115 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MC2N l=0.13u w=1.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 770 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 800 0 1 {name=l117 sig_type=std_logic lab=load2}
-C {lab_pin.sym} 1620 830 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 800 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MC2P l=0.13u w=1.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MC2P l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 0 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 800 0 1 {name=l121 sig_type=std_logic lab=load2}
 C {lab_pin.sym} 1820 830 0 0 {name=l122 sig_type=std_logic lab=vdd}

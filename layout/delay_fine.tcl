@@ -4,7 +4,7 @@ set cell delay_fine
 set width 16.60
 
 # load capacitor finger width, one unit of the fine step (see cells/delay_fine.sch)
-set wcap 0.25
+set wcap 0.15
 
 # rows, bottom up: vss rail, code bars, load bars, NMOS, mid bus, PMOS, code_b bars, vdd rail
 set yvss 0.36
@@ -107,17 +107,14 @@ foreach {name x} [list inv2 $xi2 inv1 $xi1 inv0 $xi0] {
     mos ${name}_p pmos 0.15 1 $x $yp  ;# MI0P..MI2P: minimum, the codes are static
 }
 
-# place the load capacitors below the vss rail and above the vdd rail, each under its own switches
-set ycn [expr {-0.30 - $wcap / 2}]
+# place the load capacitors above the vdd rail, each group over its own switches
 set ycp [expr {$ytop + 0.30 + $wcap / 2}]
-set ygn [expr {$ycn - $wcap / 2 - 0.30}]
-set ygp [expr {$ycp + $wcap / 2 + 0.30}]
+set ygp [expr {$ycp + $wcap / 2 + 0.40}]
 set xa2 [expr {[lindex $xt2 1] - 0.675}]
 set xb2 [expr {[lindex $xt2 1] + 0.675}]
 set caps [list 2 [lindex $xt2 1] 4 $xa2 1 [expr {([lindex $xt1 0] + [lindex $xt1 1]) / 2}] 2 \
     [expr {([lindex $xt1 0] + [lindex $xt1 1]) / 2}] 0 [expr {$xt0 + 0.585}] 1 [expr {$xt0 + 0.585}]]
 foreach {k x nf xv} $caps {
-    mos cap${k}_n nmos $wcap $nf $x $ycn  ;# MC0N..MC2N
     mos cap${k}_p pmos $wcap $nf $x $ycp  ;# MC0P..MC2P
 }
 
@@ -255,33 +252,28 @@ foreach y [list $yn $yp] {
 }
 vstrap [expr {$xl0 + 0.30}] [expr {$ylow - 0.08}] $yp
 
-# tie the capacitors' sources and drains to the rails and join their gates on a poly bar
+# tie the capacitors' sources and drains to vdd and join their gates on a poly bar
 foreach {k x nf xv} $caps {
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$x + ($i - $nf / 2.0) * 0.57}]
-        vstrap $xs $ycn 0.10
         vstrap $xs [expr {$ytop - 0.10}] $ycp
     }
     set first [expr {$x - ($nf - 1) * 0.285}]
     set last [expr {$x + ($nf - 1) * 0.285}]
     for {set i 0} {$i < $nf} {incr i} {
         set xg [expr {$first + $i * 0.57}]
-        gate $xg [expr {$ygn - 0.065}] [expr {$ycn - $wcap / 2}]
         gate $xg [expr {$ycp + $wcap / 2}] [expr {$ygp + 0.065}]
     }
     set left [expr {min($first - 0.065, $xv - 0.15)}]
     set right [expr {max($last + 0.065, $xv + 0.15)}]
-    rect poly $left [expr {$ygn - 0.15}] $right [expr {$ygn + 0.15}]
     rect poly $left [expr {$ygp - 0.15}] $right [expr {$ygp + 0.15}]
 
-    # run each load on metal2 from its capacitor gates across both rails to its switches
-    foreach y [list $ygn $ygp] {
-        pcon $xv $y x
-        via $xv $y x y
-        rect m1 [expr {$xv - 0.20}] [expr {$y - 0.12}] [expr {$xv + 0.20}] [expr {$y + 0.12}]
-    }
+    # run each load on metal2 from its capacitor gates across the vdd rail to its switches
+    pcon $xv $ygp x
+    via $xv $ygp x y
+    rect m1 [expr {$xv - 0.20}] [expr {$ygp - 0.12}] [expr {$xv + 0.20}] [expr {$ygp + 0.12}]
     via $xv $ylow y y
-    rect m2 [expr {$xv - 0.10}] $ygn [expr {$xv + 0.10}] $ygp
+    rect m2 [expr {$xv - 0.10}] $ylow [expr {$xv + 0.10}] $ygp
 }
 rect nwell 0 [expr {$yp - 0.46}] $width [expr {$ygp + 0.40}]
 
