@@ -40,17 +40,18 @@ The glitch testbench (`benches/delay/glitch.py`) now also runs one line held at 
 
 ## Results
 
-Drawn bench, both drawn cells extracted, 8 ns a code. The runs before the fix used the first drawn cells (by hand with `signoff sim`), the runs after it the present coarse cell and the fine stage with MOS gate loads (`signoff run signoff/delay_cells.toml`, `build/signoff/delay_cells`).
+Drawn bench, both drawn cells extracted, 8 ns a code. The runs before the fix used the first drawn cells (by hand with `signoff sim`). The first runs after it used the second coarse cell with the fine stage's NMOS and PMOS gate loads of 0.25 µm, the last the present coarse cell and the 0.15 µm PMOS gate loads (`signoff run signoff/delay_cells.toml`, `build/signoff/delay_cells`).
 
 | Run | tt | ss | ff |
 |---|---|---|---|
 | Before the fix, first drawn cells (`build/signoff/A_ss`, `delay_cells.sim.drawn`) | | 5 edges, up to 184 ps | 3 edges, up to 64 ps |
-| After the fix | 3 edges, up to 9.2 ps | 3 edges, up to 31.1 ps | none |
+| After the fix, 0.25 µm NMOS and PMOS loads | 3 edges, up to 9.2 ps | 3 edges, up to 31.1 ps | none |
+| After the fix, present cells | none | 7 edges, up to 4.9 ps | none |
 | Edges cut or repeated after the fix | none | none | none |
 
 ## Residual early edges
 
-The edges that are still early follow a step inside the fine code on which a switch closes (3 to 4, 251 to 252), not a boundary. A switched load that is off floats at the level that mid had when it opened, or at the supply from the operating point. When it closes while mid sits at the other level, mid jumps toward the middle by charge sharing and the next edge leaves early. The weight-4 load moves an edge by up to 31 ps at ss. Candidate fixes, none tried: a weak path that keeps an open load at mid's mean level (halves the jump), or loads that are never disconnected (switched at their rail side).
+The edges that are still early follow a step inside the fine code on which a switch closes (3 to 4, 251 to 252), not a boundary. A switched load that is off floats at the level that mid had when it opened, or at the supply from the operating point. When it closes while mid sits at the other level, mid jumps toward the middle by charge sharing and the next edge leaves early. With 0.25 µm NMOS and PMOS gate loads the weight-4 load moved an edge by up to 31 ps at ss, and with the present 0.15 µm PMOS loads by up to 4.9 ps. Candidate fixes, none tried: a weak path that keeps an open load at mid's mean level (halves the jump), or loads that are never disconnected (switched at their rail side).
 
 ## Narrowed pulse on a double-cell move
 
@@ -59,10 +60,10 @@ While the turn-point cell passes and turns at once, its return NAND combines two
 | Run | Step | Narrowest pulse (ps) | Early edges, largest (ps) | Lost pulses |
 |---|---|---|---|---|
 | Drawn bench at ss, first redraw of the coarse cell (half step 176 ps), extracted (`build/probe`) | 239 to 240 | 210 at hout | | 1 |
-| Drawn bench at tt, ss, ff, present coarse cell, extracted (`build/signoff/delay_cells`) | 231 to 232, 239 to 240, 247 to 248 | | none from these steps | none |
-| Whole line at ss, present coarse schematic, 4 phases (`build/glitch4/ss`) | 239 to 240 | 160 | 4 of 4 phases, 250 | 1 phase, at 20% only |
+| Drawn bench at tt, ss, ff, second and present coarse cells, extracted (`build/signoff/delay_cells`) | 231 to 232, 239 to 240, 247 to 248 | | none from these steps | none |
+| Whole line at ss, second coarse cell's schematic, 4 phases (`build/glitch4/ss`) | 239 to 240 | 160 | 4 of 4 phases, 250 | 1 phase, at 20% only |
 | The same | 240 to 239 | 140 | 4 of 4 phases, 160 | 2 phases, at 20% only |
 | The same | 7 to 8 | 310 | 1 of 4 phases, 6 | none |
 | The same | 8 to 7 | 310 | 4 of 4 phases, 63 | none |
 
-The early edges on 8 to 7 come while the half cell turns, 0.4 to 0.5 ns after the step at ss, with the fine code already at 7. Their cause was not probed. On the whole line the narrowed pulse also crosses 15 return NANDs and the half cell before the fine stage, which the drawn bench (cells 12 to 15) does not. The margin depends directly on the double cell's delay: the architecture's coarse step of at most 120 ps at ss would leave a pulse of about 260 ps, where the present cell (143 to 154 ps) leaves about 200 ps.
+The early edges on 8 to 7 come while the half cell turns, 0.4 to 0.5 ns after the step at ss, with the fine code already at 7. Their cause was not probed. On the whole line the narrowed pulse also crosses 15 return NANDs and the half cell before the fine stage, which the drawn bench (cells 12 to 15) does not. The margin depends directly on the double cell's delay. The second coarse cell (143 to 154 ps a step at ss) left a pulse of about 200 ps. The present cell (103 to 112 ps) should leave about 280 ps, but the whole-line glitch runs were not repeated on it.

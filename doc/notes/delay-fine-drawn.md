@@ -41,11 +41,31 @@ The two-half stage is not in the slice. It adds 140 ps at tt, 214 ps at ss and 9
 
 ## MOS gate loads against the redrawn coarse cell
 
-LVS cannot match a plain capacitor, so the estimated wire loads (CF0 to CF2) left the schematic and each load became a kit device that the layout draws: an NMOS gate with its source and drain on vss and a PMOS gate with its source and drain on vdd, 0.25 µm a finger, with 1, 2 and 4 fingers behind the 0.25 µm switches. The capacitors sit in one row below the vss rail and one above the vdd rail, each group under its own switches, and a Metal2 line takes each load across the rails. The stage keeps its two NANDs and all its loads on mid. It is 93.7 µm² (60.3 before) with LVS matched and DRC clean.
+LVS cannot match a plain capacitor, so the estimated wire loads (CF0 to CF2) left the schematic and each load became a kit device that the layout draws. The stage keeps its two NANDs and all its loads on mid.
+
+### Against the present coarse cell
+
+The present coarse cell (fingers 2.5 times as wide, forward pair as inverters) steps 72.9 and 76.9 ps at tt and 103.4 and 111.5 ps at ss on the whole line, codes 0 to 16 (its own note). Against it the switches' load-side junctions and the load wiring alone give most of the range, so each load is now a single PMOS gate of the narrowest finger, 0.15 µm, with 1, 2 and 4 fingers in one row above the vdd rail, and the NMOS row is gone. Of the kit's MOS loads the PMOS gate tracked the corner best (table below). The stage is 77.1 µm² with 12.6 fF of wiring, LVS matched and DRC clean.
+
+Drawn bench, both cells extracted, `signoff run signoff/delay_cells.toml` (`build/signoff/delay_cells`):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Fine range, code x0 to x7 (ps) | 59.9 to 60.1 | 87.6 to 88.1 | 40.3 to 40.5 |
+| Largest fine step (ps) | 11.3 | 16.9 | 7.7 |
+| Coarse step, x0 to x8 (ps) | 70.3 to 72.2 | 103.1 to 103.2 | 50.2 to 51.4 |
+| Boundary steps at 231, 239, 247 (ps) | 11.88, 10.19, 12.12 | 15.61, 15.07, 15.45 | 10.93, 9.85, 10.44 |
+| Largest step, `step_ps` (ps) | 12.12 | 16.94 | 10.93 |
+
+WHOLE_LINE_PRESENT
+
+### Against the previous coarse cell
+
+The coarse cell was redrawn three times during this work. Against its second version (two stacks of 0.2 µm fingers, 143 and 154 ps steps at ss on the whole line) each load was an NMOS gate with its source and drain on vss and a PMOS gate with its source and drain on vdd, 0.25 µm a finger, with 1, 2 and 4 fingers behind the 0.25 µm switches, in one row below the vss rail and one above the vdd rail. That stage was 93.7 µm² with 13.9 fF of wiring, LVS matched and DRC clean.
 
 A pair of 1 µm gates stores 3.7 fC from 0 to 1.2 V at tt, so one unit of 0.25 µm is about 0.77 fF, close to the 0.76 fF unit of the earlier trial with plain capacitors.
 
-Drawn bench, both cells extracted, present coarse cell (its note gives 143 and 154 ps steps at ss on the whole line), in `signoff run signoff/delay_cells.toml` (`build/signoff/delay_cells`):
+Drawn bench, both cells extracted, in `signoff run signoff/delay_cells.toml` at that commit:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -68,3 +88,25 @@ The schematic stage alone (driven by two inverters, loaded by the phase stages, 
 | 0.15 µm switches | 66.4 | 92.3 | 1.39 |
 
 The stage's own delay at code 0 grows 1.49 times, so a load that did not change with the corner would track the first NAND. MOS gates give less charge at ss, where their threshold is higher, and wider switches add junction, which changes less still. No load built from the kit's MOS devices tracked better than 1.41. A load that grows at ss (the MIM capacitor follows the capacitance corner) is too large for a 0.77 fF unit.
+
+Whole line with that pair:
+
+Every boundary step of the whole line (codes 8k+7 to 8k+8, k = 0 to 30) with both drawn cells extracted and the decoder's schematics, stepped across each boundary on a running 1 GHz strobe and jumped within the fine code between boundaries, by hand (`build/boundary`, with `delay.deck` and `delay.code_delays`; a turn-point step is held 7 ns at tt and ff and 10 ns at ss, because 7 ns caught the line still settling at ss):
+
+| Corner | Least boundary step (ps) | Largest (ps) | Inside 1 to 22 ps | CPU (s) |
+|---|---|---|---|---|
+| tt | -2.06 (239) | 4.51 (15) | 2 of 31 | 590 |
+| ss | 15.25 (151) | 35.60 (15) | 4 of 31 | 545 and 620 |
+| ff | -3.04 (31) | 2.59 (215) | 9 of 31 | 586 |
+
+At ss the steps spread over 20.4 ps, so ss alone would fit the window with about 14 ps more range, but tt and ff need 3 to 4 ps less. With the kit's mismatch models (mos_ff_mismatch, boundaries at k = 0 to 3 and 27 to 30 only, because a sample of the whole line costs about 10 CPU minutes at ss) the steps spread further:
+
+| Sample, k = 0 to 3 and 27 to 30 | Least (ps) | Largest (ps) |
+|---|---|---|
+| ff, seed 1 | -7.67 (31) | 0.51 (247) |
+| ff, seed 2 | -2.07 (7) | 10.30 (15) |
+| ff, seed 3 | -3.88 (31) | 4.88 (15) |
+
+The other samples were stopped when the coarse cell changed again.
+
+That stage's delay at code 0 at ss was 262.5 ps (255 ps rising, 270 ps falling), from hout to out with the extracted half cell driving it and the phase stages loading it (`build/stage0`, the drawn bench at code 224), against the architecture's 230 ps.
