@@ -66,4 +66,4 @@ While the turn-point cell passes and turns at once, its return NAND combines two
 | The same | 7 to 8 | 310 | 1 of 4 phases, 6 | none |
 | The same | 8 to 7 | 310 | 4 of 4 phases, 63 | none |
 
-The early edges on 8 to 7 come while the half cell turns, 0.4 to 0.5 ns after the step at ss, with the fine code already at 7. Their cause was not probed. On the whole line the narrowed pulse also crosses 15 return NANDs and the half cell before the fine stage, which the drawn bench (cells 12 to 15) does not. The margin depends directly on the double cell's delay. The second coarse cell (143 to 154 ps a step at ss) left a pulse of about 200 ps. The present cell (103 to 112 ps) should leave about 280 ps, but the whole-line glitch runs were not repeated on it.
+At tt and ff (2 phases each, `build/glitch4/tt`, `build/glitch4/ff`) 239 to 240 and 240 to 239 lost no pulse, and their early edges were at most 6.3 ps (tt) and 3.9 ps (ff), from edges that already ran at the new code, where the stepped line settled a few picoseconds faster than the line held at that code. The early edges on 8 to 7 come while the half cell turns, 0.4 to 0.5 ns after the step at ss, with the fine code already at 7. Their cause was not probed. On the whole line the narrowed pulse also crosses 15 return NANDs and the half cell before the fine stage, which the drawn bench (cells 12 to 15) does not. The margin depends directly on the double cell's delay. The second coarse cell (143 to 154 ps a step at ss) left a pulse of about 200 ps. The present cell (103 to 112 ps) should leave about 280 ps, but the whole-line glitch runs were not repeated on it.
