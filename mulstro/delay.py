@@ -23,10 +23,11 @@ STEP = "20p"
 # half periods each code is held, by the part of the line that a step moves
 HOLD_FINE = 3
 HOLD_HALF = 8
-HOLD_COARSE = 12
+HOLD_COARSE = 14
 
 # holds and fill of a sweep with at most one coarse step, in half periods and half periods a code
-SHORT_HOLDS = (3, 6, 6)
+# A turn-point step keeps the fine code at 7 for up to 5 ns at ss (delay_settle), so it holds 7 ns.
+SHORT_HOLDS = (3, 6, 14)
 SHORT_FILL = 6
 SHORT_FILL_PER_CODE = 0.05
 
@@ -74,12 +75,15 @@ def supply(header):
 def initial(instance, code, vdd, chains=("xchain",)):
     """.ic line for one line at code with its input low.
 
-    The slow turn selects take nanoseconds to settle from zero, and the chain would need one full delay.
+    The slow turn selects and the settling window's RC lines take nanoseconds to settle from zero, and
+    the chain would need one full delay.
     """
     coarse, levels = code >> 4, []
     for bit in range(4):
         levels.append((f"{instance}.xdecode.early{bit}", coarse >> bit & 1))
         levels.append((f"{instance}.xdecode.xearly{bit}.yb", not coarse >> bit & 1))
+    for bit in (3, 4):
+        levels.append((f"{instance}.xdecode.xsettle.ramp{bit}", not code >> bit & 1))
     selects = [(str(cell), coarse > cell) for cell in range(15)] + [("_half", bool(code >> 3 & 1))]
     for name, passing in selects:
         levels += [(f"{instance}.pass{name}", passing), (f"{instance}.turn{name}", not passing),
