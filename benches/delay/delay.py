@@ -28,11 +28,11 @@ STEP = "20p"
 # edge of each direction through the tail, and code 0 lets the selects settle after the jump
 HOLD_TOP = 16
 HOLD_FINE = 4
-HOLD_ZERO = 11
+HOLD_ZERO = 19
 
 # measured edges start this long after their code's change at the source
 GUARD = 0.15e-9
-SETTLE = 2.0e-9
+SETTLE = 6.0e-9
 
 # Within a hold, the means of the last two groups of four edges on a segment, or the last two
 # edges on the tail, must agree this closely. The 20 ps time step alone moves single edges by up

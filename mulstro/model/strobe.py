@@ -25,6 +25,8 @@ def short_bench():
 
     Four cycles are the fewest from which the bench takes the settled lag, both duty cycles and
     one reset of each slicer. Gmin stepping took about 75 of the deck's 125 CPU s at tt.
+    Without gmin stepping the operating point failed at the ESD diodes at ff, and 1 TΩ from
+    every node to ground, as in the lane's decks, converged it.
     """
     module = bench()
     if not hasattr(module, "CYCLES") or not hasattr(module, "deck"):
@@ -36,7 +38,7 @@ def short_bench():
         text = full_deck(*args, **kwargs)
         if "\n.options " not in text:
             raise ValueError("the strobe bench's deck has no .options line")
-        return text.replace("\n.options ", "\n.options gminsteps=0 ", 1)
+        return text.replace("\n.options ", "\n.options gminsteps=0 rshunt=1e12 ", 1)
 
     module.deck = deck
     return module
