@@ -64,6 +64,7 @@ While the turn-point cell passes and turns at once, its return NAND combines two
 | Whole line at ss, second coarse cell's schematic, 4 phases (`build/glitch4/ss`) | 239 to 240 | 160 | 4 of 4 phases, 250 | 1 phase, at 20% only |
 | The same | 240 to 239 | 140 | 4 of 4 phases, 160 | 2 phases, at 20% only |
 | The same | 7 to 8 | 310 | 1 of 4 phases, 6 | none |
+| Whole line, both present cells extracted, one phase a step (`build/boundary/n_*`) | every 8k+7 to 8k+8 | | not judged | ss: 4 of 15 turn-point steps (47, 159, 207, 239), and 239 in each of 4 mismatch samples; tt, ff: none |
 | The same | 8 to 7 | 310 | 4 of 4 phases, 63 | none |
 
-At tt and ff (2 phases each, `build/glitch4/tt`, `build/glitch4/ff`) 239 to 240 and 240 to 239 lost no pulse, and their early edges were at most 6.3 ps (tt) and 3.9 ps (ff), from edges that already ran at the new code, where the stepped line settled a few picoseconds faster than the line held at that code. The early edges on 8 to 7 come while the half cell turns, 0.4 to 0.5 ns after the step at ss, with the fine code already at 7. Their cause was not probed. On the whole line the narrowed pulse also crosses 15 return NANDs and the half cell before the fine stage, which the drawn bench (cells 12 to 15) does not. The margin depends directly on the double cell's delay. The second coarse cell (143 to 154 ps a step at ss) left a pulse of about 200 ps. The present cell (103 to 112 ps) should leave about 280 ps, but the whole-line glitch runs were not repeated on it.
+At tt and ff (2 phases each, `build/glitch4/tt`, `build/glitch4/ff`) 239 to 240 and 240 to 239 lost no pulse, and their early edges were at most 6.3 ps (tt) and 3.9 ps (ff), from edges that already ran at the new code, where the stepped line settled a few picoseconds faster than the line held at that code. The early edges on 8 to 7 come while the half cell turns, 0.4 to 0.5 ns after the step at ss, with the fine code already at 7. Their cause was not probed. On the whole line the narrowed pulse also crosses 15 return NANDs and the half cell before the fine stage, which the drawn bench (cells 12 to 15) does not. The margin depends directly on the double cell's delay. The second coarse cell (143 to 154 ps a step at ss) left a pulse of about 200 ps. The present cell (103 to 112 ps) should leave about 280 ps, yet the whole extracted line still lost a pulse on some turn-point steps at ss. The whole-line glitch runs were not repeated on it.

@@ -57,7 +57,27 @@ Drawn bench, both cells extracted, `signoff run signoff/delay_cells.toml` (`buil
 | Boundary steps at 231, 239, 247 (ps) | 11.88, 10.19, 12.12 | 15.61, 15.07, 15.45 | 10.93, 9.85, 10.44 |
 | Largest step, `step_ps` (ps) | 12.12 | 16.94 | 10.93 |
 
-WHOLE_LINE_PRESENT
+Whole line with both drawn cells extracted and the decoder's schematics, every boundary step (codes 8k+7 to 8k+8, k = 0 to 30) stepped on a running 1 GHz strobe with a jump within the fine code between boundaries, by hand (`build/boundary`, with `delay.deck` and `delay.code_delays`; a turn-point step is held 10 ns, a half-cell step 4 ns):
+
+| Corner | Least boundary step (ps) | Largest (ps) | Inside 1 to 22 ps | Lost pulses | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 10.42 (95) | 16.07 (15) | 31 of 31 | none | 535 |
+| ss | 14.40 (247) | 24.16 (15) | 30 of 31 | 4, on 47, 159, 207 and 239 | 480 |
+| ff | 9.90 (103) | 15.06 (15) | 31 of 31 | none | 719 |
+
+The step from 15 to 16 (the first turn-point move) is the largest at every corner. At ss four of the fifteen turn-point steps lost one strobe pulse each; the table gives those steps less the lost period (19.5, 18.8, 19.1 and 15.1 ps). The pulse narrowed by a double cell's delay while the turn-point cell passes and turns does not survive the return chain, the half cell and the fine stage at code 7 (see the note on the boundary dip).
+
+With the kit's mismatch models (mos_ss_mismatch and mos_ff_mismatch, `.options seed`), boundaries at k = 0 to 3 and 27 to 30 only, because a sample of the whole line costs 8 to 10 CPU minutes at ss. The samples listed are all that ran in the time; the rest of the 8 at each corner were not run.
+
+| Sample | Least boundary step (ps) | Largest (ps) | Lost pulses |
+|---|---|---|---|
+| ss, seed 1 | 10.58 (223) | 20.76 (15) | 239 |
+| ss, seed 2 | 13.99 (31) | 25.46 (15) | 239 |
+| ss, seed 3 | 8.86 (239) | 19.70 (23) | 239 |
+| ss, seed 4 | 13.14 (247) | 25.34 (15) | 223, 239 |
+| ff, seed 1 | 7.00 (223) | 13.69 (15) | none |
+
+The stage's delay at code 0 at ss is 245 ps (240 ps rising, 250 ps falling, 5 ps time step), from hout to out with the extracted half cell driving it and the phase stages loading it (`build/stage0n`, the drawn bench at code 224), against the architecture's 230 ps.
 
 ### Against the previous coarse cell
 
