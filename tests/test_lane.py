@@ -260,5 +260,5 @@ def test_write_deck_holds_no_receiver_and_read_deck_no_drive():
     assert " receiver\n" not in write.text and "xrxload dq_pad 0 cparasitic C=2.6000e-14" in write.text
     assert " receiver\n" in read.text and "xdrv dq_pad ser_q drive_en" in read.text
     assert "vdrive drive_s 0 pwl(0.00000e+00 0)" in read.text
-    assert ".options reltol=2e-3 klu rshunt=1e12" in read.text and ".options reltol=2e-3 klu rshunt=1e12" in write.text
+    assert ".options reltol=2e-3 klu rshunt=1e11" in read.text and ".options reltol=2e-3 klu rshunt=1e11" in write.text
     assert len(write.sent_write) >= 127 and len(read.sent_read) >= 127

@@ -56,9 +56,10 @@ DQS_SHARE = 8
 DRAM_MODEL = ROOT / "benches" / "lane" / "dram.sp"
 READ_WINDOW_UI = 23
 
-# Give every node 1 Tohm to ground. On channels other than the default the read deck's operating
-# point failed at the ESD diodes without it; over about 20,000 nodes it leaks some 24 nA.
-CONVERGENCE = "rshunt=1e12"
+# Give every node 100 Gohm to ground. The read deck's operating point failed at the ESD diodes
+# without it, and with 1 Tohm once the drawn cells went in; over about 20,000 nodes it leaks
+# some 0.24 uA.
+CONVERGENCE = "rshunt=1e11"
 
 # supplies of the deck: name, value, part of the slice it feeds
 SUPPLIES = [

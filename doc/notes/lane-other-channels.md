@@ -26,6 +26,8 @@ The failure itself was not met again on the present cells. The read deck at tt w
 
 The channel settings reach a run through signoff too: `MULSTRO_TRACE_MM=45 MULSTRO_PACKAGE_NH=0.75 signoff sim signoff/mulstro.toml model --corner tt` wrote the 45 mm, 0.75 nH channel into its block runs (stopped after that check).
 
+With the drawn cells extracted and the byte's strobe distribution in the read deck, 1 TΩ no longer found the operating point at tt on the default channel (transient op failed, timestep too small), and neither did 10 GΩ, nor 1 TΩ with 400 iterations for the operating point, nor 1 TΩ without gmin stepping, in runs of the read deck cut to its first 200 ps. 100 GΩ found it, so every lane deck now carries `.options rshunt=1e11`, which leaks some 0.24 µA over the deck. That value was not compared with a run without it on the same deck, because no such run converges.
+
 ## Other channels
 
 `make channels` runs the lane at tt on two channels besides the default, each in its own folder under `build/channels/`. Figures from the schematic, commit 230e8f6 (the 90 mm run on commit fd93d5f, with the same lane script), with the model's eye for the same bits and tap:
