@@ -225,6 +225,8 @@ pytest and cocotb come from pip, which `make check` installs first.
 | `make blocks` | Serializer, reference, delay-line and strobe-path benches |
 | `make review` | Isolated reads at tt, ss and ff, the code-step glitch run, overdrive and ZQ runs |
 | `make crossed` | ZQ, reference, strobe and delay benches at the four crossings of the ranges |
+| `make delay-compare` | The composed delay bench beside a stepped sweep of codes 0 to 16 and 240 to 255 at ss and ff, each step's difference |
+| `make channels` | The transistor lane at tt on a 45 mm trace with 0.75 nH packages and on a 90 mm trace with 1.5 nH |
 | `make plots` | Channel loss, read eyes, bathtub, training trace and the drawn cells, from runs and GDS already made |
 
 ## Blocks
@@ -250,9 +252,11 @@ pytest and cocotb come from pip, which `make check` installs first.
 | deser4 | leaf | cells/deser4.sch | d clk clk500 clk250 q[3]..q[0] vdd vss |
 | dqs_rx | leaf | cells/dqs_rx.sch | dqs_t dqs_c out vdd vss |
 | dqs_gate | leaf | cells/dqs_gate.sch | strobe enable gated vdd vss |
+| strobe_distribution | leaf | cells/strobe_distribution.sch | in out vdd vss (the byte's strobe and enable to eight lines) |
 | delay_coarse | leaf, drawn | cells/delay_coarse.sch, layout/delay_coarse.tcl | in next back_in back_out pass turn vdd vss |
 | delay_fine | leaf, drawn | cells/delay_fine.sch, layout/delay_fine.tcl | in out code[2]..code[0] vdd vss |
-| delay_early, delay_select, delay_turn0..14 | leaf | cells/delay_*.sch | the decoder's gates |
+| delay_early, delay_select, delay_turn0..14, delay_half | leaf | cells/delay_*.sch | the decoder's gates |
+| delay_settle, delay_hold | leaf | cells/delay_settle.sch, cells/delay_hold.sch | the settling window of a coarse step and the fine bits it holds at 7 |
 | delay_line | SPICE | spice/delay_line.sp | in out c7..c0 vdd vss (and delay_line_pair) |
 | strobe_phases | leaf | cells/strobe_phases.sch | in strobe strobe_b vdd vss |
 | reset_buffer | leaf | cells/reset_buffer.sch | in out vdd vss |
@@ -339,9 +343,43 @@ ways. The DQS pair runs on its own copy. `tests/test_channel.py` compares the la
 pulse response with an FFT of its S21 from the same model in scikit-rf.
 
 The DRAM is a bench model, `benches/lane/dram.sp`: a 40 Ω driver with 60 ps edges, 60 Ω
-termination to VDDQ while the slice writes, and DQS edge-aligned with one static-low and one
-toggling preamble cycle and a one-cycle postamble. Its write sampler decides at the centre of
-the eye that it sees at its own pad, against its own reference at 0.7 VDDQ.
+termination to VDDQ while the slice writes, and DQS edge-aligned with the four-cycle read
+preamble (two cycles static low, then two toggling cycles) and a one-cycle postamble. Its write
+sampler decides at the centre of the eye that it sees at its own pad, against its own reference
+at 0.7 VDDQ.
+
+The slice needs that preamble. The strobe path delays every edge by more than one UI, so the
+first bit of a read is taken on a preamble edge. With two toggling cycles the earliest edge
+through the gate leaves the pads 2 ns before the first data edge, and the largest strobe delay
+from the pads to the slicer clock that still reaches the first bit is about 2.17 ns. With one
+toggling cycle that bound falls to about 1.17 ns, which the strobe path exceeds at ss, and the
+first bit of a read is lost (`doc/notes/lane-first-bit-preamble.md`). The gate search probes a
+one-word read and passes a delay only when every DQ counts three strobe/4 edges, so the gate
+opens inside the static part of the preamble.
+
+The read data are the complement of the PRBS7 (seed 0x35), so they begin with 0 where DQ idles
+high and the deser4 outputs hold 1 before the burst, and a first bit that no strobe edge reaches
+counts as an error. The bit comparison only takes shifts that keep every sent bit.
+
+The lane and model commands take the trace length and the package inductance as options
+(`--trace-mm`, `--package-nh`, or `MULSTRO_TRACE_MM` and `MULSTRO_PACKAGE_NH`); without them the
+channel is the one above, to the byte. Every lane deck carries `.options rshunt=1e11`, which its
+read deck needs to find the operating point (`doc/notes/lane-other-channels.md`).
+
+`make channels` ran the lane at tt on two other channels, on the schematic cells before the drawn
+cells went back into the slice (commits 230e8f6 and fd93d5f of the branch that built the
+options, with `rshunt=1e12`). Both read and wrote every bit. On the 90 mm trace the model's eye
+is 25% taller than the lane's, beyond the 20% that the specification sets on its own channel, so
+the model's agreement does not carry over to a lossier channel. A 30 mm trace with 0.5 nH
+packages did not reach its transistor decks, because its eye is wider than the reference
+ladder's range and the reference search flags that (`doc/notes/lane-short-channel-reference.md`).
+
+| Channel, tt, schematic | 60 mm, 1 nH (default) | 45 mm, 0.75 nH | 90 mm, 1.5 nH |
+|---|---|---|---|
+| Insertion loss at 1 GHz (dB) | 5.00 | 3.75 | 7.46 |
+| Read bits / errors, write bits / errors | 128 / 0, 128 / 0 | 128 / 0, 128 / 0 | 128 / 0, 128 / 0 |
+| Read eye, height (mV) / width (UI) | 404.4 / 0.898 | 487.2 / 0.949 | 232.6 / 0.704 |
+| Model against lane, height / width error (%) | 5.4 / 1.0 | 1.5 / 0.01 | 25.3 / 12.1 |
 
 The lane recovers read bits as the logic does (`benches/lane/recovery.py`): each deser4 output
 holds a fixed place in the word, is read on the clk250 edge at least 1 ns from its change, is
