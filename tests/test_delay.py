@@ -210,8 +210,14 @@ def segments():
     }
 
 
-def node_times(when, up, jumped, code_at):
-    """Crossing time at every probed node for one input edge, with in-flight tails spoiled by 25 ps."""
+def node_times(when, up, jumped, code_at, decoded_at=None):
+    """Crossing time at every probed node for one input edge, with in-flight tails spoiled by 25 ps.
+
+    decoded_at gives the code that the fine stage and half cell see, which lags code_at through the
+    settling window after the jump. An edge that enters r0 within 0.6 ns after the window closes
+    is spoiled by 6 ps.
+    """
+    decoded_at = decoded_at or (lambda instant: (code_at(instant), False))
     line = segments()
     slower = 0.0 if up else 1.0
     hop = lambda value: (value - slower) * PS  # noqa: E731
@@ -225,12 +231,12 @@ def node_times(when, up, jumped, code_at):
         back[CELLS - 1] = forward[CELLS - 1] + hop(line["turn_top"])
         for cell in range(CELLS - 2, -1, -1):
             back[cell] = back[cell + 1] + hop(line["return"][cell])
-    code = code_at(back[0])
+    code, recent = decoded_at(back[0])
     tail = line["tail_pass" if code >> 3 & 1 else "tail_turn"][code & 7]
     hout = back[0] + hop(tail[0])
     out = hout + hop(tail[1])
-    strobe = out + hop(tail[2])
-    if code_at(strobe) != code:
+    strobe = out + hop(tail[2]) - (6 * PS if recent else 0.0)
+    if decoded_at(strobe)[0] != code:
         hout, out, strobe = hout + 25 * PS, out + 25 * PS, strobe + 25 * PS
     times = {"in": when, "xline.xchain.hout": hout, "out": out, "strobe": strobe}
     times |= {f"xline.xchain.x{cell}": forward[cell] for cell in range(1, CELLS + 1)}
@@ -238,8 +244,12 @@ def node_times(when, up, jumped, code_at):
     return times
 
 
-def synthetic_run(folder, drop=None, spoil=None):
-    """wave.txt of a run of the bench's plan on the synthetic line, with the plan and the run's end."""
+def synthetic_run(folder, drop=None, spoil=None, window=6.5e-9, stuck=None):
+    """wave.txt of a run of the bench's plan on the synthetic line, with the plan and the run's end.
+
+    For window after the jump the decoder holds the fine code at 7 and the half cell passing. With
+    stuck, that fine bit or select never leaves the level it had before the jump.
+    """
     steps, halves = bench.plan()
     changes = [(bench.change_time(half), code) for code, half in steps]
     jump = dict((code, when) for when, code in changes)[0]
@@ -249,14 +259,20 @@ def synthetic_run(folder, drop=None, spoil=None):
         return [code for change, code in changes if change - bench.EDGE / 2 <= when][-1] \
             if when >= changes[0][0] else steps[0][0]
 
+    def decoded_at(when):
+        code = code_at(when)
+        if jump <= when < jump + window:
+            return code | 15, False
+        return code, jump + window <= when < jump + window + 0.6e-9
+
     # every node's crossings without the edges in flight at the jump
     # The first edge after the jump is dropped too where the directions would not alternate.
-    nodes = bench.chain_nodes()
+    nodes = [node for node in bench.chain_nodes() if node not in bench.DECODER]
     edges = {node: [] for node in nodes}
     count = int((stop - bench.START) / (bench.PERIOD / 2))
     for index in range(count):
         when = bench.START + index * bench.PERIOD / 2
-        times = node_times(when, index % 2 == 0, when >= jump, code_at)
+        times = node_times(when, index % 2 == 0, when >= jump, code_at, decoded_at)
         for node in nodes:
             if times[node] < stop:
                 edges[node].append((times[node], index % 2 == 0, when >= jump))
@@ -278,6 +294,25 @@ def synthetic_run(folder, drop=None, spoil=None):
         t.append(stop)
         v.append(level)
         corners[node] = (np.array(t), np.array(v))
+    # decoder outputs with 100 ps edges, each on its own grid
+    decoder = {"xline.fine0": lambda code: code & 1, "xline.fine1": lambda code: code >> 1 & 1,
+               "xline.fine2": lambda code: code >> 2 & 1, "xline.pass_half": lambda code: code >> 3 & 1,
+               "xline.turn_half": lambda code: 1 - (code >> 3 & 1)}
+    moves = sorted({when for when, _ in changes} | {jump + window})
+    for node, bit in decoder.items():
+        level = bit(steps[0][0])
+        t, v = [0.0], [1.2 * level]
+        for when in moves:
+            new = level if node == stuck else bit(decoded_at(when + 1e-12)[0])
+            if new != level:
+                t += [when, when + 100 * PS]
+                v += [1.2 * level, 1.2 * new]
+                level = new
+        t.append(stop)
+        v.append(1.2 * level)
+        corners[node] = (np.array(t), np.array(v))
+    nodes = bench.chain_nodes()
+
     axis = np.unique(np.round(np.concatenate([t for t, _ in corners.values()]), 16))
     columns = [axis] + [np.interp(axis, *corners[node]) for node in nodes]
     names = ["time"] + [f"v({node})" for node in nodes]
@@ -411,3 +446,43 @@ def test_follow_leaves_out_edges_at_a_code_change():
     rise, fall = bench.follow([source, target], 0.0, 20e-9, quiet=[change])
     assert rise / PS == pytest.approx(100)
     assert fall / PS == pytest.approx(90)
+
+
+def test_code_zero_tail_waits_for_the_decoder(tmp_path, monkeypatch):
+    found, delays = composed(tmp_path, window=6.5e-9)
+    print(f"code 0 after a 6.5 ns window: {delays[0][0] / PS:.2f} and {delays[0][1] / PS:.2f} ps")
+    assert delays[0][0] / PS == pytest.approx(600, abs=0.05)
+    assert delays[0][1] / PS == pytest.approx(596, abs=0.05)
+
+    # without the wait the edges just after the window are taken
+    monkeypatch.setattr(bench, "TAIL_SETTLE", 0.0)
+    found, delays = composed(tmp_path, window=6.5e-9)
+    print(f"code 0 without the wait: {delays[0][0] / PS:.2f} ps")
+    assert delays[0][0] / PS < 599.5
+
+
+def test_decoder_that_does_not_settle(tmp_path):
+    with pytest.raises(ValueError, match="not at the level"):
+        composed(tmp_path, stuck="xline.fine1")
+    with pytest.raises(ValueError, match="not at the level"):
+        composed(tmp_path, stuck="xline.turn_half")
+
+    # a window that closes too late for two clean edges of each direction
+    with pytest.raises(ValueError, match="edges between"):
+        composed(tmp_path, window=10.8e-9)
+
+
+def test_decoder_settled_known_time():
+    axis = np.linspace(0.0, 10e-9, 1001)
+    falling = np.interp(axis, [0.0, 4e-9, 4.2e-9, 10e-9], [1.2, 1.2, 0.0, 0.0])
+    waves = {node: np.zeros_like(axis) for node in bench.DECODER}
+    waves["xline.turn_half"] = np.full_like(axis, 1.2)
+    waves["xline.fine2"] = falling
+    settled = bench.decoder_settled(axis, waves, 1.2, 0, 1e-9, 10e-9)
+    print(f"settled at {settled * 1e9:.3f} ns")
+    assert settled == pytest.approx(4.18e-9, abs=0.011e-9)
+    assert bench.decoder_settled(axis, waves, 1.2, 0, 5e-9, 10e-9) == pytest.approx(5e-9)
+
+    # the same wave read as a code with fine2 high never reaches its level
+    with pytest.raises(ValueError, match="fine2"):
+        bench.decoder_settled(axis, waves, 1.2, 4, 1e-9, 10e-9)

@@ -28,11 +28,19 @@ STEP = "20p"
 # edge of each direction through the tail, and code 0 lets the selects settle after the jump
 HOLD_TOP = 16
 HOLD_FINE = 4
-HOLD_ZERO = 19
+HOLD_ZERO = 24
 
 # measured edges start this long after their code's change at the source
 GUARD = 0.15e-9
 SETTLE = 6.0e-9
+
+# After the jump the code-0 tail is taken only from edges that enter r0 TAIL_SETTLE after the fine
+# bits and half cell selects last came within a tenth of the supply of their new level. The c4
+# window holds them for 6.5 ns at ss after 248 to 0, and the fine stage still lets edges through up
+# to 6 ps early for about 1 ns after its bits fall.
+DECODER = ["xline.fine0", "xline.fine1", "xline.fine2", "xline.pass_half", "xline.turn_half"]
+SETTLED = 0.1
+TAIL_SETTLE = 1.2e-9
 
 # Within a hold, the means of the last two groups of four edges on a segment, or the last two
 # edges on the tail, must agree this closely. The 20 ps time step alone moves single edges by up
@@ -63,7 +71,7 @@ def chain_nodes():
     nodes = ["in"] + [f"xline.xchain.x{index}" for index in range(1, CELLS)]
     nodes += [f"xline.xchain.r{index}" for index in range(CELLS)]
     nodes += ["xline.xchain.hout", "out", "strobe"]
-    return nodes
+    return nodes + DECODER
 
 
 def deck(header_path, vdd, netlists, steps, halves):
@@ -177,6 +185,27 @@ def follow(edges, start, end, steady=None, needed=8, quiet=()):
     return tuple(float(np.mean(delays[up][-AVERAGE:])) for up in (True, False))
 
 
+def decoder_settled(time_axis, waves, vdd, code, start, end):
+    """Last time between start and end at which a fine bit or half cell select was off its level for code.
+
+    Each node must reach the level of its code by the end, or the decoder never settled in the hold.
+    """
+    levels = {"xline.fine0": code & 1, "xline.fine1": code >> 1 & 1, "xline.fine2": code >> 2 & 1,
+              "xline.pass_half": code >> 3 & 1, "xline.turn_half": 1 - (code >> 3 & 1)}
+    inside = (time_axis >= start) & (time_axis <= end)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples in the hold of code {code}")
+    settled = start
+    for node in DECODER:
+        off = np.abs(waves[node] - vdd * levels[node]) > SETTLED * vdd
+        if off[inside][-1]:
+            raise ValueError(f"{node} is not at the level of code {code} at {end * 1e9:.2f} ns")
+        moving = np.nonzero(inside & off)[0]
+        if len(moving):
+            settled = max(settled, float(time_axis[moving[-1]]))
+    return settled
+
+
 def measure(time_axis, waves, vdd, steps, halves):
     """Every segment's rising and falling delay from the run's waves.
 
@@ -215,7 +244,10 @@ def measure(time_axis, waves, vdd, steps, halves):
     if len(first) < 3:
         raise ValueError(f"{back[0]} has {len(first)} edges")
     for code, _ in steps:
-        start = changes[code] + (SETTLE if code == 0 else GUARD)
+        start = changes[code] + GUARD
+        settled = decoder_settled(time_axis, waves, vdd, code, changes[code], ends[code])
+        if code == 0:
+            start = max(changes[code] + SETTLE, settled + TAIL_SETTLE)
 
         # Skip the first edge of each direction, which can run 2 ps slow after the static start.
         if code == steps[0][0]:
