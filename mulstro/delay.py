@@ -222,11 +222,12 @@ def edge_delays(time_axis, source, output, level, begin=0.0, inverted=True):
     return inputs[:len(outputs)], input_rising[:len(outputs)], delays
 
 
-def code_delays(inputs, rising, delays, plan, halves):
+def code_delays(inputs, rising, delays, plan, halves, window=WINDOW, average=1):
     """Rising and falling delay of every code, from the last edges before its next step.
 
-    Each code's edges are the last rising and falling output crossings from WINDOW before the
-    code changes again to GRACE after it, which the fine stage's output has passed before the change.
+    Each code's edges are the output crossings from window before the code changes again to GRACE
+    after it, which the fine stage's output has passed before the change. Each delay is the mean of
+    the last average rising or falling edges among them.
     """
     inputs, rising, delays = (np.asarray(values) for values in (inputs, rising, delays))
     if not (inputs.shape == rising.shape == delays.shape) or inputs.ndim != 1:
@@ -235,14 +236,14 @@ def code_delays(inputs, rising, delays, plan, halves):
     ends = [change_time(half) for _, half in plan[1:]] + [change_time(halves)]
     result = {}
     for (code, _), end in zip(plan, ends):
-        window = (outputs >= end - WINDOW) & (outputs < end + GRACE)
-        up = np.nonzero(window & rising)[0]
-        down = np.nonzero(window & ~rising)[0]
-        if not len(up) or not len(down):
+        inside = (outputs >= end - window) & (outputs < end + GRACE)
+        up = np.nonzero(inside & rising)[0]
+        down = np.nonzero(inside & ~rising)[0]
+        if len(up) < average or len(down) < average:
             raise ValueError(f"code {code}: {len(up)} rising and {len(down)} falling edges in its window")
         if code in result:
             raise ValueError(f"code {code} appears twice")
-        result[code] = (float(delays[up[-1]]), float(delays[down[-1]]))
+        result[code] = (float(np.mean(delays[up[-average:]])), float(np.mean(delays[down[-average:]])))
     return result
 
 
@@ -289,7 +290,7 @@ def summary(delays):
     return result
 
 
-def stepped(header, netlists, folder, first, last, holds=None, fill=None, phases=False):
+def stepped(header, netlists, folder, first, last, holds=None, fill=None, phases=False, window=WINDOW, average=1):
     """Rising and falling delay at every code from first to last, one stepped transient."""
     plan, halves = schedule(range(first, last + 1), holds, fill)
     folder = Path(folder)
@@ -303,7 +304,7 @@ def stepped(header, netlists, folder, first, last, holds=None, fill=None, phases
     vdd = supply(header)
     inputs, rising, delays = edge_delays(data[:, 0], data[:, 1], data[:, 3], vdd / 2, begin=START - EDGE,
                                          inverted=not phases)
-    found = code_delays(inputs, rising, delays, plan, halves)
+    found = code_delays(inputs, rising, delays, plan, halves, window, average)
     check_pairing(found, first, delays[:2], rising[:2])
     return found, seconds
 

@@ -16,10 +16,14 @@ from mulstro import spice  # noqa: E402
 RUNS = ((0, 16), (240, 255))
 CLOSE = 0.3e-12
 
-# The strobe phases add about 200 ps after the fine stage, so with the sweep's own 3 half periods a
-# fine code's last edge can still be one that was in the fine stage at the change. Four keep every
-# edge that the sweep takes clear of it.
-HOLDS = (4, stepped.HOLD_HALF, stepped.HOLD_COARSE)
+# Each code is held long enough to average the last AVERAGE edges of each direction that leave in
+# the last WINDOW of its hold. A single edge scatters by about 1 ps under the 20 ps time step, which
+# is as large as the differences looked for. Every averaged edge leaves at least 1.5 ns after a fine
+# step, 3.5 ns after a half-cell step and 7.5 ns after a coarse step, when the settling window has
+# closed at ss.
+HOLDS = (8, 12, 20)
+WINDOW = 2.5e-9
+AVERAGE = 2
 
 
 def mean(pair):
@@ -48,7 +52,7 @@ def main():
     try:
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
             jobs = [pool.submit(stepped.stepped, header, files, folder / f"stepped_{first}_{last}", first, last,
-                                HOLDS, phases=True) for first, last in runs]
+                                HOLDS, phases=True, window=WINDOW, average=AVERAGE) for first, last in runs]
             own = pool.submit(delay.run, header_path, files, folder / "composed")
             results = [job.result() for job in jobs]
             _, composed, composed_seconds = own.result()
