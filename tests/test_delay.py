@@ -129,6 +129,34 @@ def test_code_windows():
         stepped.code_delays(inputs[:10], rising[:10], delays[:10], plan, halves)
 
 
+def test_code_windows_average():
+    plan, halves = stepped.schedule(range(6, 8), (8, 12, 20))
+    changes = [stepped.change_time(half) for _, half in plan]
+    print("plan", plan, halves)
+
+    # code 7's edges alternate 2 ps above and below 410 ps, the last rising one above
+    inputs, rising, delays = [], [], []
+    for index in range(2 * int(stepped.change_time(halves) / stepped.PERIOD)):
+        when = stepped.START + index * stepped.PERIOD / 2
+        code = 6 if when + 420e-12 < changes[1] else 7
+        inputs.append(when)
+        rising.append(index % 2 == 0)
+        delays.append((400e-12 if code == 6 else 410e-12 + (2e-12 if index % 4 in (0, 1) else -2e-12)))
+    inputs, rising, delays = np.array(inputs), np.array(rising), np.array(delays)
+    single = stepped.code_delays(inputs, rising, delays, plan, halves)
+    found = stepped.code_delays(inputs, rising, delays, plan, halves, window=2.5e-9, average=2)
+    print("single edge (ps)", [round(value * 1e12, 2) for value in single[7]],
+          "mean of two (ps)", [round(value * 1e12, 2) for value in found[7]])
+    assert abs(single[7][0] - 410e-12) == pytest.approx(2e-12)
+    assert found[7][0] == pytest.approx(410e-12)
+    assert found[7][1] == pytest.approx(410e-12)
+    assert found[6][0] == pytest.approx(400e-12)
+
+    # too short a window for two edges of each direction
+    with pytest.raises(ValueError, match="edges in its window"):
+        stepped.code_delays(inputs, rising, delays, plan, halves, window=0.8e-9, average=2)
+
+
 def test_staircase_with_negative_boundary():
     delays = staircase(negative_at=15)
     figures = stepped.summary(delays)
