@@ -2,18 +2,37 @@
 
 The delay bench (`benches/delay/delay.py`) adds up every code's delay from segment delays that it measures in one transient (see `doc/notes/delay-bench-cost.md`). `make delay-compare` runs the stepped sweep of codes 0 to 16 and 240 to 255 on the same line and load beside it and prints the difference of every adjacent step. You can compare other codes or a mismatch sample with `benches/delay/compare.py --header FILE --runs FIRST-LAST`.
 
-## What was seen
+## Settling after the jump
 
-All runs below are on the schematic, by hand on this machine.
+The jump from 248 to 0 toggles c3 to c7 at once. The c4 window of `delay_settle` then holds the fine code at 7 and the half cell passing until eq4 rises, 5.95 ns after the jump at ss and about 2.8 ns at ff (`build/diag_ss`, `build/diag_ff`, both drawn cells extracted, schematic decoder). This is longer than the 4 to 5 ns of a single c4 toggle, because the jump kicks ramp4 to −0.19 V before it starts to rise. The fine bits fall at 6.1 ns and pass_half settles within a tenth of the supply at 6.47 ns. The fine stage then still lets edges through early for about 1 ns (an edge entering r0 0.4 ns later came out 5.6 ps early at ss, one entering 1.4 ns later was settled).
 
-| Run | 28 fine steps | 7 to 8 | 15 to 16 | 247 to 248 |
-|---|---|---|---|---|
-| ss (`build/delay-compare/ss`) | −1.17 to +0.87 ps | +1.19 ps | −5.28 ps | +1.34 ps |
-| ff (`build/delay-compare/ff`) | −1.28 to +0.81 ps | −1.46 ps | −0.64 ps | −0.88 ps |
+With the code-0 tail taken from 6 ns after the jump, its first edges were still at code 15 or just after the window, so code 0 read 12 ps late at ss. Every double-cell boundary takes code 0's tail, so each read about 10 ps high. Code 0's coarse segments were not affected, because they are taken from the last edges of the run.
 
-The differences are composed less stepped. At ss the stepped sweep gives 12.48 ps from 15 to 16 where the composed bench gives 7.20 ps. The delays themselves agree within −3.5 to +1.8 ps at ss and −2.5 to +1.4 ps at ff. The composed run took 65 and 68 CPU s at ss and ff in this comparison, and each stepped sweep 65 to 80 CPU s.
+The bench now probes the fine bits and both half cell selects (`xline.fine0` to `fine2`, `pass_half`, `turn_half`). It fails if any of them is not at the level of its code at the end of a hold, and it takes the code-0 tail only from edges that enter r0 1.2 ns after the last of them came within a tenth of the supply of its level. Code 0 is held 24 half periods (12 ns), which leaves at least two edges of each direction at ss.
 
-Two mismatch samples at ss were compared over coarse boundaries with their own headers (signoff's samples 1 and 5, `build/delay-compare/ss_sample_1`, `ss_sample_5` and `ss_sample_5_96`). The composed figures are those of the signoff run in `build/signoff/delay-ss`:
+## Results
+
+The compare's stepped sweep now holds each code 4, 6 or 10 ns (fine, half-cell and coarse steps) and takes the mean of the last two edges of each direction in the last 2.5 ns. All runs below are with both drawn cells extracted (`build/wrapped_x`, the wrapped cells with `delay_coarse` and `delay_fine` from `signoff extract`) and the schematic decoder, by hand on this machine. The differences are composed less stepped.
+
+| Run | 0 to 1 | 7 to 8 | 15 to 16 | 247 to 248 | Other steps | Delay offset, 0 to 16 |
+|---|---|---|---|---|---|---|
+| ss, before this change (`build/cmp_ss`, single edges) | −12.12 ps | −3.50 ps | +10.13 ps | | within about 1.2 ps | −1.98 to +12.38 ps |
+| ss, after (`build/cmp/ss1`, single edges) | +0.00 ps | −1.47 ps | −2.24 ps | −0.75 ps | −0.87 to +1.20 ps | −2.84 to +0.28 ps |
+| ss, after (`build/cmp/ss2`, two edges) | +0.00 ps | −1.40 ps | −2.28 ps | −1.08 ps | −0.87 to +0.93 ps | −2.81 to +0.08 ps |
+| ff, after (`build/cmp/ff2`, two edges) | +0.05 ps | −0.30 ps | −4.52 ps | −0.03 ps | −2.59 to +2.45 ps | −2.66 to +3.34 ps |
+
+At ss every step of codes 0 to 16 and 240 to 255 now agrees within 1.5 ps except 15 to 16 (−2.28 ps). At ff the fine steps scatter by up to 2.6 ps and 15 to 16 is 4.5 ps low. The stepped sweep at ff is not consistent with itself there. The same fine step differs by up to 2.7 ps between the two runs (2 to 3 gives 7.28 ps and 242 to 243 gives 9.99 ps), and averaging two edges did not change a single figure of the 0-16 run, because at ff every period's edges repeat exactly. The composed run took 66 to 103 CPU s at ss and 79 to 109 CPU s at ff in these compares, and each stepped sweep 106 to 180 CPU s.
+
+The signoff runs of the bench on the nominal sample (`signoff sim signoff/mulstro.toml delay --samples 0 -j 1`, extracted `delay_coarse` and `delay_fine`, schematic decoder, `build/signoff/mulstro.sim.delay` and `build/signoff/delay_ff`) gave:
+
+| Corner | range_ps | step_ps (code) | Half-cell boundaries | Double-cell boundaries | CPU s |
+|---|---|---|---|---|---|
+| ss | 3341.18 | 26.27 (31) | 15.86 ps | 18.10 to 26.27 ps | 86 |
+| ff | 1672.92 | 13.84 (31) | 9.42 ps | 6.00 to 13.84 ps | 113 |
+
+Before this change the double-cell boundaries read 32 to 39 ps at ss.
+
+Mismatch samples 1 and 5 at ss were compared before this change over their coarse boundaries (`build/delay-compare/ss_sample_1`, `ss_sample_5`, `ss_sample_5_96`, schematic cells), against the signoff run in `build/signoff/delay-ss`:
 
 | Sample, boundary | Stepped | Composed |
 |---|---|---|
@@ -24,22 +43,24 @@ Two mismatch samples at ss were compared over coarse boundaries with their own h
 | 5, 127 to 128 | +22.78 ps | +24.91 ps |
 | 5, 135 to 136 | +2.87 ps | +2.04 ps |
 
-In sample 5 the composed bench gives 24.91 ps from 127 to 128, where the stepped sweep gives 22.78 ps, so a single boundary can be 2 ps off. Its largest step, 24.93 ps from 95 to 96, meets the 25 ps row, but the stepped sweep gives 25.10 ps there, so the verdict of the row `delay_step` on this sample lies inside the composition's error. The negative boundary of sample 1 is real.
+In sample 5 a single boundary is 2 ps off, and the verdict of the row `delay_step` on this sample (25.10 ps stepped, 24.93 ps composed from 95 to 96) lies inside the composition's error. These samples were not rerun with the extracted cells.
 
-## Cause
+## Remaining error
 
-Inside a coarse cell the composed and stepped steps differ by about 1 ps, which is the scatter of single edges under the 20 ps time step. The stepped sweep takes one edge a code, and the composed bench takes the mean of eight edges for each segment, so most of that scatter is the reference's. ngspice restarts its integration at every corner of a code source, and an edge that passes a segment within about 0.1 ns after a code change came out up to 4 ps late (r2 to r1 at ff, sample 1, 44.1 ps otherwise). The bench leaves out of its segments every edge that starts less than 0.3 ns after a change or is on the segment then.
+Inside a coarse cell the composed and stepped steps differ by about 1 ps, which is the scatter of single edges under the 20 ps time step. ngspice restarts its integration at every corner of a code source, and an edge that passes a segment within about 0.1 ns after a code change came out up to 4 ps late (r2 to r1 at ff, sample 1, 44.1 ps otherwise). The bench leaves out of its segments every edge that starts less than 0.3 ns after a change or is on the segment then.
 
 At a coarse boundary the path changes its turning cell, and three segments are taken under conditions that differ from those at the code itself:
 
 - The turn delay of cell k comes from the run at code 0, where its return output r_k loads the return gate of cell k−1 while that gate is not passing. At code 16k it is passing.
 - The return delay of cell k−1 comes from the hold at 255, where r_k is driven through the return input of cell k's output gate. At code 16k it is driven through the turn input, by other transistors of that gate.
-- The return delay into r0 and the tail behind it come from runs with the half cell in the other state for half of the codes.
+- The return delay into r0 and the tail behind it come from runs with the half cell in the other state for half of the codes. The edge on r0 is also slower when cell 0 turns (65 and 71 ps from 20 to 80 %) than when it returns (54 and 60 ps) at ss.
 
-Mismatch changes each cell's own transistors, so these errors differ from cell to cell and no single correction measured on one cell removes them.
+Mismatch changes each cell's own transistors, so these errors differ from cell to cell and no single correction measured on one cell removes them. The 15 to 16 difference at ss and ff is of this kind.
 
 ## Attempts
 
-The stepped sweep with the strobe phases as load, held 3 half periods a fine code as the model's runs hold it, took edges that were still in the fine stage at the code change and gave steps from −3.3 to 28.4 ps at ss. The phases add about 200 ps behind the fine stage, so the compare holds each fine code 4 half periods, after which no measured edge is in flight.
+The stepped sweep with the strobe phases as load, held 3 half periods a fine code as the model's runs hold it, took edges that were still in the fine stage at the code change and gave steps from −3.3 to 28.4 ps at ss. The compare therefore holds each fine code at least 4 half periods.
 
-Not fixed. Holding each coarse code 16k for a few nanoseconds would measure every boundary path directly, but it would double the bench's time. You can check a boundary that decides the row with a stepped run of the codes around it (`--runs`), as was done for sample 5.
+Splitting the tail at hout, with the way from r1 or the input to hout taken in all four cases of r0's drive and the half cell's state (extra holds at 247 and 8), made the composition worse at ss (`build/cmp/ss3_composed` against the stepped runs of `build/cmp/ss2`): 15 to 16 came to −4.8 ps and the half-cell-passing fine steps scattered by up to 2.6 ps. It cost 107 CPU s and was not kept.
+
+Holding each coarse code 16k for a few nanoseconds would measure every boundary path directly, but it would double the bench's time. You can check a boundary that decides the row with a stepped run of the codes around it (`benches/delay/compare.py --runs`), as was done for sample 5.
