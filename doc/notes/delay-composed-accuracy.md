@@ -32,6 +32,8 @@ The signoff runs of the bench on the nominal sample (`signoff sim signoff/mulstr
 
 Before this change the double-cell boundaries read 32 to 39 ps at ss.
 
+The largest step of both signoff runs is at 31 to 32, so codes 24 to 40 were compared as well (`benches/delay/compare.py --runs 24-40`). At ss (`build/cmp/ss_24_40`) the stepped sweep gives 19.24 ps from 31 to 32 where the composed bench gives 26.27 ps (+7.02 ps), and 17.61 ps from 39 to 40 against 15.86 ps. The other steps agree within 1.2 ps. The step_ps of the ss run therefore comes from the composition, not from the line. At ff (`build/cmp/ff_24_40`) 31 to 32 gives 11.97 ps stepped and 13.84 ps composed (+1.87 ps), and the fine steps of the half cell passing scatter by up to 3.6 ps (24 to 25) as in the 0-16 run. The segments of that run show where it is made: cell 0 turns in 117.0 ps and returns in 116.6 ps, cell 1 in 123.4 and 108.2 ps, because r0 drives the half cell and r1 the return gate of cell 0. Since 15 to 16 reads 2.3 ps low and 31 to 32 reads 7.0 ps high, the error of the boundary segments listed under Remaining error is not the same for every cell, and no constant correction removes it.
+
 Mismatch samples 1 and 5 at ss were compared before this change over their coarse boundaries (`build/delay-compare/ss_sample_1`, `ss_sample_5`, `ss_sample_5_96`, schematic cells), against the signoff run in `build/signoff/delay-ss`:
 
 | Sample, boundary | Stepped | Composed |
