@@ -108,20 +108,21 @@ C {lab_pin.sym} 1820 570 0 0 {name=l85 sig_type=std_logic lab=load2}
 C {lab_pin.sym} 1780 600 0 1 {name=l86 sig_type=std_logic lab=code_b2}
 C {lab_pin.sym} 1820 630 0 0 {name=l87 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1820 600 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {load capacitors: PMOS gates with source and drain on vdd, 0.15 um a finger, fingers 1, 2 and 4} 0 720 0 0 0 0.3 0.3 {}
-T {0.15 um, the narrowest finger (about 0.25 fF): the switches' junctions and the load wiring already give most of the range against the coarse cell's 73 to 77 ps step at tt} 0 740 0 0 0 0.2 0.2 {}
-T {PMOS only: of the kit's MOS loads the PMOS gate tracks the corner best (range 1.41 times from tt to ss against 1.38 for NMOS)} 0 755 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MC0P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load capacitors: PMOS gates with source and drain on vdd, 0.24 um a finger, fingers 1, 2 and 4} 0 720 0 0 0 0.3 0.3 {}
+T {0.24 um: the switches' junctions and the load wiring give most of the range, and the 0.15 um finger left the range 15 to 16 ps short of a coarse step at ss.} 0 740 0 0 0 0.2 0.2 {}
+T {0.24 um raises the range by about 6 ps at ss and tt, which centres the boundary steps with mismatch in 1 to 22 ps. Wider fingers push ff and tt toward 1 ps.} 0 748 0 0 0 0.2 0.2 {}
+T {PMOS only: of the kit's MOS loads the PMOS gate tracks the corner best (range 1.41 times from tt to ss against 1.38 for NMOS)} 0 758 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MC0P l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l104 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 800 0 1 {name=l105 sig_type=std_logic lab=load0}
 C {lab_pin.sym} 220 830 0 0 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 800 0 0 {name=l107 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MC1P l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MC1P l=0.13u w=0.48u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 800 0 1 {name=l113 sig_type=std_logic lab=load1}
 C {lab_pin.sym} 1020 830 0 0 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 800 0 0 {name=l115 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MC2P l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MC2P l=0.13u w=0.96u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 0 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 800 0 1 {name=l121 sig_type=std_logic lab=load2}
 C {lab_pin.sym} 1820 830 0 0 {name=l122 sig_type=std_logic lab=vdd}

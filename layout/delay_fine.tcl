@@ -3,8 +3,8 @@
 set cell delay_fine
 set width 16.60
 
-# load capacitor finger width, one unit of the fine step (see cells/delay_fine.sch)
-set wcap 0.15
+# load capacitor finger width, 0.24 um so that the fine range spans a coarse step at ss with mismatch (see cells/delay_fine.sch)
+set wcap 0.24
 
 # rows, bottom up: vss rail, code bars, load bars, NMOS, mid bus, PMOS, code_b bars, vdd rail
 set yvss 0.36
