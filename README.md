@@ -126,38 +126,48 @@ with the model's eye for the same bits, neighbours and tap, both measured by the
 ## Drawn cells
 
 The coarse cell and the fine stage of the delay line are drawn by one Magic Tcl script each
-(`layout/delay_coarse.tcl`, `layout/delay_fine.tcl`), which places the kit's devices with Magic's
-SG13G2 generators, draws the wires and labels every port on Metal1. `make layout` writes the GDS
-into `build/gds/`, and `make plots` draws the pictures below with KLayout's Python module. Their own
-configuration, `signoff/delay_cells.toml`, checks both cells against the kit's KLayout DRC deck,
-matches them with Magic and netgen, extracts their capacitance, and runs the bench `drawn`
-(`benches/drawn/drawn.sp`): the last two double cells driven by a passing coarse cell, the half
-cell with its turning neighbour and the fine stage, loaded by the restoring buffer and its two
-phase stages, with the selects of cell 14 and the half cell made by the line's own decoder gates
-(schematic), on a running 1 GHz strobe, stepping codes 224 to 255 one at a time across three
-coarse-to-fine boundaries and holding each code for 6 ns. `benches/drawn/post.py` prints `step_ps` and the sign of each boundary
-step.
+(`layout/delay_coarse.tcl`, `layout/delay_fine.tcl`), which paints the devices on the kit's
+layers, draws the wires and labels every port on Metal1. `make layout` writes the GDS into
+`build/gds/`, and `make plots` draws the pictures below with KLayout's Python module. Every bench
+of the slice (lane, model, delay) simulates the two cells as Magic extracts them, with their
+wiring capacitance, because `signoff/mulstro.toml` gives each its `layout` and
+`parasitics = "c"`.
 
-| Cell | Area (µm²) | Wiring capacitance (fF) | DRC | LVS | Largest step, tt / ss / ff (ps) |
-|---|---|---|---|---|---|
-| delay_coarse | 34.9 | 9.8 | clean | match | |
-| delay_fine | 60.3 | 11.0 | clean | open: the schematic keeps its estimated wire loads | |
-| bench `drawn`, both cells extracted | | | | | 51.7 / 82.2 / 35.2, limit 25 |
+The coarse cell holds five gates side by side, NMOS below and PMOS above. The forward pair
+(next, forward) are inverters. Each NAND's two series NMOS lie on one diffusion strip crossed by
+two gates, and its stack's mid node is bare diffusion with no contact and no wire. The fingers
+are 0.5 µm (NMOS) and 0.44 µm (PMOS), 2.5 times the narrowest, because the cell's own poly and
+links add about 1 to 1.6 fF to each node whatever the device size, and wider devices dilute it.
+The fine stage keeps its two NANDs and puts its three binary loads on the node between them,
+each a PMOS gate of 0.15 µm fingers (1, 2 and 4 fingers) behind its switch.
 
-The table's figures come from the extracted layout, in the CI run named under Sign-off. The rest
-of this paragraph comes from runs by hand on the extracted cells. The drawn coarse cell carries
-0.3 to 1.2 fF of wiring on each node, which its schematic did not have, and its half step grew from
-98 to 145 ps at ss (stepped sweep of the whole line, codes 0 to 16). Against it the drawn fine stage
-covers only 0.43 to 0.49 of a step, so the row `drawn_step` is open. A fine stage of two loaded
-halves in series, drawn and LVS-clean, meets the row (12.7, 24.1 and 8.5 ps at tt, ss and ff, on
-this bench before its selects came from the decoder gates), but it lengthens the line at code 0
-from 556 to 905 ps at ss, and with it the transistor lane at ss lost the first two of 128 read
-bits, because the strobe then reaches the slicers after the preamble's only toggling cycle
-(`doc/notes/delay-fine-drawn.md`, `doc/notes/lane-first-bit-drawn.md`). The slice's benches
-therefore still simulate the schematics of both cells, and every other figure in this README comes
-from the schematic. The whole line's sweep over 256 codes costs far more than the CPU budget
-allows a sample (`doc/notes/delay-bench-cost.md`), so the delay rows and the delay bench stay in
-`signoff/pending`.
+The cells' own configuration, `signoff/delay_cells.toml`, checks both against the kit's KLayout
+DRC deck, matches them with Magic and netgen, extracts their capacitance, and runs the bench
+`drawn` (`benches/drawn/drawn.sp`): the last two double cells driven by a passing coarse cell,
+the half cell with its turning neighbour and the fine stage, loaded by the strobe phases' cell,
+with the selects and the settling window made by the line's own decoder gates (schematic), on a
+running 1 GHz strobe, stepping codes 224 to 255 one at a time across three coarse-to-fine
+boundaries and holding each code for 8 ns. `benches/drawn/post.py` prints `step_ps`, the sign of
+each boundary step and any edge faster than the faster of a step's two codes.
+
+| Cell | Area (µm²) | Wiring capacitance (fF) | DRC | LVS |
+|---|---|---|---|---|
+| delay_coarse | 39.8 | 7.6 | clean | match |
+| delay_fine | 78.6 | 12.6 | clean | match |
+
+| Bench `drawn`, both cells extracted | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Largest step between adjacent codes, 224 to 255 (ps) | 12.59 | 17.39 | 8.56 | 25 |
+
+These figures come from the extracted layout, in the CI run named under Sign-off. The coarse
+cell steps 72.9 and 76.9 ps at tt, 103.4 and 111.5 ps at ss and 52.2 and 56.1 ps at ff (codes 0
+to 8 and 8 to 16, a stepped sweep of the whole line by hand with the coarse cell extracted and
+the first drawn fine stage, `doc/notes/layout-delay-coarse.md`), within the 120 ps that the
+fine stage can follow at ss. The first drawn cell, with contacted stack mid nodes and
+near-minimum devices, stepped 139 to 145 ps at ss. With the fine stage's loads at 0.24 µm a finger, the
+whole line's boundary steps at codes 7, 15, 31, 239 and 247 were 8.1 to 18.1 ps at ss (stepped
+sweep by hand, `doc/notes/delay-fine-drawn.md`), inside the architecture's 1 to 22 ps. The delay
+rows under Results give the whole line at ss and ff with mismatch.
 
 ![Drawn coarse cell](doc/plots/delay_coarse.png)
 
