@@ -110,7 +110,7 @@ C {lab_pin.sym} 1820 630 0 0 {name=l87 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1820 600 0 0 {name=l88 sig_type=std_logic lab=vdd}
 T {load capacitors: PMOS gates with source and drain on vdd, 0.24 um a finger, fingers 1, 2 and 4} 0 720 0 0 0 0.3 0.3 {}
 T {0.24 um: the switches' junctions and the load wiring give most of the range, and the 0.15 um finger left the range 15 to 16 ps short of a coarse step at ss.} 0 740 0 0 0 0.2 0.2 {}
-T {0.24 um raises the range by about 6 ps at ss and tt, which centres the boundary steps with mismatch in 1 to 22 ps. Wider fingers push ff and tt toward 1 ps.} 0 748 0 0 0 0.2 0.2 {}
+T {0.24 um adds about 6 ps of range at ss, which centres the boundary steps with mismatch in the 1 to 22 ps window. Wider fingers bring the lowest samples at ss and ff near 1 ps.} 0 748 0 0 0 0.2 0.2 {}
 T {PMOS only: of the kit's MOS loads the PMOS gate tracks the corner best (range 1.41 times from tt to ss against 1.38 for NMOS)} 0 758 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MC0P l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l104 sig_type=std_logic lab=vdd}
