@@ -43,9 +43,67 @@ The two-half stage is not in the slice. It adds 140 ps at tt, 214 ps at ss and 9
 
 LVS cannot match a plain capacitor, so the estimated wire loads (CF0 to CF2) left the schematic and each load became a kit device that the layout draws. The stage keeps its two NANDs and all its loads on mid.
 
-### Against the present coarse cell
+### Load fingers of 0.24 µm
 
-The present coarse cell (fingers 2.5 times as wide, forward pair as inverters) steps 72.9 and 76.9 ps at tt and 103.4 and 111.5 ps at ss on the whole line, codes 0 to 16 (its own note). Against it the switches' load-side junctions and the load wiring alone give most of the range, so each load is now a single PMOS gate of the narrowest finger, 0.15 µm, with 1, 2 and 4 fingers in one row above the vdd rail, and the NMOS row is gone. Of the kit's MOS loads the PMOS gate tracked the corner best (table below). The stage is 77.1 µm² with 12.6 fF of wiring, LVS matched and DRC clean.
+With 0.15 µm load fingers the fine range fell 15 to 16 ps short of a coarse step at ss, and the kit's mismatch put the step from 15 to 16 at 25.5 ps, over the window of 1 to 22 ps. Each load finger is now 0.24 µm wide, with the same gate length (0.13 µm) and the same weights of 1, 2 and 4 fingers. The fine range grows by 4.9 ps (8%) at tt, 6.3 ps (7%) at ss and 3.4 ps (8%) at ff, and every boundary step falls by about as much. The width was set to centre the steps with mismatch in the window, not to the full 8 ps that the nominal ss line alone would take, because the lowest mismatch sample at ss (seed 3, boundary 239) was 8.9 ps before the change and is 2.4 ps after it. The stage is 78.6 µm² (16.64 by 4.72 µm) with 12.6 fF of wiring, LVS matched and DRC clean. At code 0 every load is switched off, so the stage's own delay does not change.
+
+The width was picked on the extracted netlist with only the load fingers' w edited, on the whole line at ss, boundaries 7, 15, 31, 239 and 247 (`build/fine_size`, `run.py` with its own fine netlist). The row for 0.15 µm is from the whole-line run in the next section. The step at 239 lost one strobe pulse in every run and is given less the 1 ns period.
+
+| Load finger | 7 (ps) | 15 (ps) | 31 (ps) | 239 (ps) | 247 (ps) |
+|---|---|---|---|---|---|
+| 0.15 µm, drawn | 16.71 | 24.16 | 18.26 | 15.06 | 14.40 |
+| 0.18 µm, netlist edit | 14.77 | 22.16 | 16.67 | 12.37 | 12.29 |
+| 0.21 µm, netlist edit | 12.86 | 20.19 | 14.68 | 10.39 | 10.28 |
+| 0.27 µm, netlist edit | 9.09 | 16.35 | 10.83 | 6.47 | 6.32 |
+| 0.27 µm, netlist edit, tt | 4.44 | 9.55 | 5.36 | 3.42 | 5.61 |
+| 0.24 µm, drawn | 10.84 | 18.13 | 12.60 | 8.28 | 8.14 |
+
+Each 0.01 µm of finger width adds about 0.65 ps of range at ss. A longer load gate was not tried. By gate area, 0.16 µm gates of 0.15 µm width add as much as 0.185 µm fingers, which is about 2 ps at ss.
+
+Drawn bench, both cells extracted, `signoff sim signoff/delay_cells.toml drawn --corner CORNER`, one corner at a time (`build/signoff/delay_cells.sim.drawn`). The fine range and coarse step come from the same deck run again by hand at tt and ss (`build/fine_size/drawn_tt` and `drawn_ss`, which repeat the sim's figures) and from the sim's own waveform at ff.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Fine range, code x0 to x7 (ps) | 64.8 to 65.0 | 93.8 to 94.5 | 43.6 to 43.9 |
+| Largest fine step (ps) | 12.00 | 17.98 | 8.15 |
+| Coarse step, x0 to x8 (ps) | 70.3 to 72.2 | 103.0 to 103.2 | 50.2 to 51.4 |
+| Boundary steps at 231, 239, 247 (ps) | 7.03, 5.39, 7.23 | 9.38, 8.70, 9.07 | 7.48, 6.64, 7.26 |
+| Largest step, `step_ps` (ps) | 12.00 | 17.98 | 8.15 |
+| Least step, `min_step_ps` (ps) | 5.39 | 8.38 | 3.88 |
+| Early edges (most, ps) | none | 7 (4.84) | none |
+
+The drawn cells' row (`drawn_step`, at most 25 ps) is met at every corner. The whole `signoff run` was not repeated, because it runs the three corners at once. `signoff run signoff/delay_cells.toml --only lock,drc,lvs,pex,faults` passes every item except the fine stage's LVS row in `signoff/pending`, which now matches and is stale. The early edges at ss follow a step on which a switch closes, as described in the note on the boundary dip, and are no larger than with 0.15 µm loads (4.9 ps).
+
+Whole line with both drawn cells extracted and the decoder's schematics, stepped across each boundary as in the next section (`build/fine_size`):
+
+| Corner | Boundaries | Least boundary step (ps) | Largest (ps) | Inside 1 to 22 ps | Lost pulses |
+|---|---|---|---|---|---|
+| tt | all 31 | 5.20 (95) | 11.05 (15) | 31 of 31 | none |
+| tt | 7, 15, 31, 239, 247 | 4.99 (239) | 11.05 (15) | 5 of 5 | none |
+| ss | all 31 | 8.24 (247) | 18.13 (15) | 31 of 31 | 47, 159, 207, 239 (13.46, 12.70, 12.96, 8.96) |
+| ss | 7, 15, 31, 239, 247 | 8.14 (247) | 18.13 (15) | 5 of 5 | 239 (8.28) |
+| ff | all 31 | 6.45 (71) | 11.74 (15) | 31 of 31 | none |
+| ff | 7, 15, 31, 239, 247 | 7.10 (7) | 11.74 (15) | 5 of 5 | none |
+
+Before the change the whole line stepped 10.42 (95) to 16.07 ps (15) at tt, 14.40 (247) to 24.16 ps (15) at ss and 9.90 (103) to 15.06 ps (15) at ff. The same four turn-point steps at ss lose one strobe pulse as before, and they are given less the period. A step depends a little on the steps before it: the shorter runs give the step at 239 as 4.99 ps at tt and 8.51 ps at ff, against 6.49 and 9.20 ps in the whole-line runs.
+
+With the kit's mismatch models, boundaries at k = 0 to 3 and 27 to 30, the same seeds as before. Steps that lost a pulse are given less the period.
+
+| Sample | Least boundary step (ps) | Largest (ps) | Lost pulses | Before, least and largest (ps) |
+|---|---|---|---|---|
+| ss, seed 1 | 4.42 (223) | 14.56 (15) | 239 (5.93) | 10.58, 20.76 |
+| ss, seed 2 | 8.14 (31) | 19.59 (15) | 239 (11.00) | 13.99, 25.46 |
+| ss, seed 3 | 2.39 (239) | 14.51 (23) | 239 (2.39) | 8.86, 19.70 |
+| ss, seed 4 | 7.20 (247) | 19.29 (15) | 223 (18.67), 239 (8.99) | 13.14, 25.34 |
+| ff, seed 1 | 3.58 (223) | 10.40 (15) | none | 7.00, 13.69 |
+
+Every step of these samples lies inside 1 to 22 ps. The margin is 1.4 ps at the bottom (ss, seed 3) and 2.4 ps at the top (ss, seed 2). Seeds 5 to 8 at ss and seeds 2 to 8 at ff were not run, and neither was a whole line with mismatch.
+
+The stage's delay at code 0 at ss is 229.3 ps (223.4 ps rising, 235.3 ps falling), from hout to out at half the supply with the extracted half cell driving it and the phase stages loading it (`build/stage0w`, the drawn bench at code 224, 5 ps time step), against the architecture's 230 ps. The same measurement on the previous run (`build/stage0n`) gives 229.2 ps (223.3 and 235.1 ps), so the 245 ps given below for 0.15 µm loads came from another way of measuring.
+
+### Load fingers of 0.15 µm
+
+The present coarse cell (fingers 2.5 times as wide, forward pair as inverters) steps 72.9 and 76.9 ps at tt and 103.4 and 111.5 ps at ss on the whole line, codes 0 to 16 (its own note). Against it the switches' load-side junctions and the load wiring alone give most of the range, so each load became a single PMOS gate of the narrowest finger, 0.15 µm, with 1, 2 and 4 fingers in one row above the vdd rail, and the NMOS row was dropped. Of the kit's MOS loads the PMOS gate tracked the corner best (table below). That stage was 77.1 µm² with 12.6 fF of wiring, LVS matched and DRC clean.
 
 Drawn bench, both cells extracted, `signoff run signoff/delay_cells.toml` (`build/signoff/delay_cells`):
 
@@ -77,7 +135,7 @@ With the kit's mismatch models (mos_ss_mismatch and mos_ff_mismatch, `.options s
 | ss, seed 4 | 13.14 (247) | 25.34 (15) | 223, 239 |
 | ff, seed 1 | 7.00 (223) | 13.69 (15) | none |
 
-The stage's delay at code 0 at ss is 245 ps (240 ps rising, 250 ps falling, 5 ps time step), from hout to out with the extracted half cell driving it and the phase stages loading it (`build/stage0n`, the drawn bench at code 224), against the architecture's 230 ps.
+The stage's delay at code 0 at ss was given as 245 ps (240 ps rising, 250 ps falling, 5 ps time step), from hout to out with the extracted half cell driving it and the phase stages loading it (`build/stage0n`, the drawn bench at code 224), against the architecture's 230 ps.
 
 ### Against the previous coarse cell
 
