@@ -164,9 +164,11 @@ cell steps 72.9 and 76.9 ps at tt, 103.4 and 111.5 ps at ss and 52.2 and 56.1 ps
 to 8 and 8 to 16, a stepped sweep of the whole line by hand with the coarse cell extracted and
 the first drawn fine stage, `doc/notes/layout-delay-coarse.md`), within the 120 ps that the
 fine stage can follow at ss. The first drawn cell, with contacted stack mid nodes and
-near-minimum devices, stepped 139 to 145 ps at ss. With the fine stage's loads at 0.24 µm a finger, the
-whole line's boundary steps at codes 7, 15, 31, 239 and 247 were 8.1 to 18.1 ps at ss (stepped
-sweep by hand, `doc/notes/delay-fine-drawn.md`), inside the architecture's 1 to 22 ps. The delay
+near-minimum devices, stepped 139 to 145 ps at ss. With the fine stage's loads at 0.24 µm a finger, every
+boundary step of the whole line (codes 8k+7 to 8k+8) came to 5.2 to 11.1 ps at tt, 8.2 to 18.1 ps
+at ss and 6.5 to 11.7 ps at ff, and 2.4 to 19.6 ps over four ss mismatch samples on 8 boundaries
+each, inside the architecture's 1 to 22 ps (stepped sweeps by hand on the extracted cells,
+`doc/notes/delay-fine-drawn.md`). The fine stage takes 229 ps at code 0 at ss. The delay
 rows under Results give the whole line at ss and ff with mismatch.
 
 ![Drawn coarse cell](doc/plots/delay_coarse.png)
