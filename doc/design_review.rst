@@ -412,7 +412,8 @@ through the stock OpenROAD flow. Rows R5 to R8 are not fixed yet and name the ro
        (``doc/notes/strobe-path-budget.md``).
      - The strobe bench prints the delay at code 0, its split by block and the delay at code 8
        against the 1.42 ns bound at tt, ss and ff (``make blocks``, and on the extracted cells
-       with ``--extracted``); ``tests/test_strobe.py``.
+       with ``--extracted delay_coarse delay_fine``); ``tests/test_strobe.py``. With the drawn
+       cells extracted it gave 1,141 ps at code 0 at ss.
    * - R3
      - The drawn coarse cell stepped 134 to 144 ps at ss extracted, with contacted stack mid nodes
        and a third of its delay in wiring, so the drawn fine stage covered only 0.43 to 0.49 of a
@@ -429,7 +430,9 @@ through the stock OpenROAD flow. Rows R5 to R8 are not fixed yet and name the ro
      - The bench ``delay`` composes every code's delay from one transient at the sample's
        mismatch (``doc/notes/delay-composed-accuracy.md``).
      - ``delay_step`` and ``delay_range`` at ss and ff in sign-off; ``make delay-compare``
-       against the stepped sweep; ``tests/test_delay.py``.
+       against the stepped sweep; ``tests/test_delay.py``. The composed bench still reads some
+       double-cell boundaries at ss several picoseconds above the stepped sweep, and
+       ``mulstro:spec:delay_step`` in ``signoff/pending`` waits for that.
    * - R5
      - The retrain drift row judged the moved edge against the mean of the slicers' crossings,
        not against a full lock, and a 64-UI burst gave only three 16-bit votes.
@@ -473,7 +476,9 @@ through the stock OpenROAD flow. Rows R5 to R8 are not fixed yet and name the ro
        ``doc/notes/delay-settle-window.md``).
      - The code-step run (``benches/delay/glitch.py``) and the ``drawn`` bench flag any edge
        faster than the faster of a step's two codes; ``tests/test_glitch.py``,
-       ``tests/test_drawn.py``.
+       ``tests/test_drawn.py``. On the whole line at ss a turn-point step still loses one
+       narrowed strobe pulse on some steps, which ``review-code-step-dip`` in
+       ``signoff/pending`` lists.
 
 Review of the changed plan, third turn
 --------------------------------------
