@@ -54,6 +54,25 @@ in `build/signoff/mulstro/spec/`. Limits are the specification's.
 | Timing margin at an estimated 1e-12 (UI) | 0.370 | 0.375 | 0.371 | ≥0.25 (stretch) | model, `model` |
 | Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset | 0 / 31 / 1 / 0 | | | 0 / ≥8 / 1 / 0 | RTL around the model, `logic` |
 
+The strobe path's delay from the DQS pads to the slicer clock, by block, with both drawn cells
+extracted (`benches/strobe/strobe.py --codes 0 8 --extracted delay_coarse delay_fine` at each
+corner, run by hand on the commit of the CI run named under Sign-off):
+
+| Strobe path at code 0 (ps) | tt | ss | ff | Budget at ss |
+|---|---|---|---|---|
+| DQS receiver | 152 | 196 | 122 | 190 |
+| Gate | 77 | 106 | 57 | 100 |
+| Distribution to the byte's eight lines | 78 | 111 | 59 | 100 |
+| Coarse cell 0 and the half cell, turning | 179 | 254 | 127 | 230 |
+| Fine stage | 153 | 229 | 106 | 230 |
+| Restoring buffer and phase stages | 169 | 244 | 118 | 260 |
+| Pads to slicer clock, code 0 | 809 | 1141 | 589 | 1110 |
+| Pads to slicer clock, code 8 | 885 | 1249 | 643 | under 1420 |
+
+The delay at code 8 is what the first read bit depends on: training keeps the sampling delay
+within 0.75 ns above it, and the four-cycle preamble's earliest edge reaches the first bit's
+centre up to about 2.17 ns after the pads.
+
 The lane's codes, as the training on the model left them, were: delay 57, 52 and 118; reference
 taps 34 and 33, 33 and 33, 34 and 34; ZQ pull-up and pull-down 32 and 28, 66 and 64, 8 and 10;
 gate slots 7 to 140 at every corner (tt, ss and ff in that order). The model's figures come
