@@ -230,6 +230,8 @@ def segments():
     return {
         "forward_pass": [80.0] * CELLS,
         "forward_turn": [85.0] * (CELLS - 1) + [80.0],
+        "inner_pass": 30.0,
+        "inner_turn": 33.0,
         "turn": [100.0 + cell for cell in range(CELLS)],
         "turn_top": 120.0,
         "return": [90.0] * (CELLS - 1),
@@ -249,8 +251,9 @@ def node_times(when, up, jumped, code_at, decoded_at=None):
     line = segments()
     slower = 0.0 if up else 1.0
     hop = lambda value: (value - slower) * PS  # noqa: E731
-    forward = [when]
+    forward, inner = [when], []
     for cell in range(CELLS):
+        inner.append(forward[-1] + hop(line["inner_turn" if jumped else "inner_pass"]))
         forward.append(forward[-1] + hop(line["forward_turn" if jumped else "forward_pass"][cell]))
     if jumped:
         back = [forward[cell] + hop(line["turn"][cell]) for cell in range(CELLS)]
@@ -269,6 +272,7 @@ def node_times(when, up, jumped, code_at, decoded_at=None):
     times = {"in": when, "xline.xchain.hout": hout, "out": out, "strobe": strobe}
     times |= {f"xline.xchain.x{cell}": forward[cell] for cell in range(1, CELLS + 1)}
     times |= {f"xline.xchain.r{cell}": back[cell] for cell in range(CELLS)}
+    times |= {node: inner[cell] for cell, node in enumerate(bench.INNER)}
     return times
 
 
@@ -311,10 +315,11 @@ def synthetic_run(folder, drop=None, spoil=None, window=6.5e-9, stuck=None):
             after.pop(0)
         edges[node] = before + after
 
-    # square waves with 40 ps edges centred on each crossing
+    # square waves with 40 ps edges centred on each crossing, the inner nodes inverted
     corners = {}
     for node in nodes:
-        t, v, level = [0.0], [0.0], 0.0
+        level = 1.2 if node in bench.INNER else 0.0
+        t, v = [0.0], [level]
         for when, up, _ in edges[node]:
             t += [when - 20 * PS, when + 20 * PS]
             v += [level, 1.2 - level]
@@ -369,7 +374,7 @@ def test_composed_known_answer(tmp_path):
     print("forward with the next cell turning (ps)", [round(pair[0] / PS, 2) for pair in found["forward_turn"]])
 
     # sums worked by hand, rising then falling
-    known = {0: (600, 596), 16: (776, 770), 37: (997, 989), 232: (3084, 3052), 249: (3265, 3231),
+    known = {0: (600, 596), 16: (773, 767), 37: (994, 986), 232: (3081, 3049), 249: (3265, 3231),
              255: (3325, 3291)}
     for code, (rise, fall) in known.items():
         print(f"code {code}: {delays[code][0] / PS:.2f} and {delays[code][1] / PS:.2f} ps")
@@ -387,6 +392,8 @@ def base_found():
     return {
         "forward_pass": [pair(value) for value in line["forward_pass"][:CELLS - 1]],
         "forward_turn": [pair(value) for value in line["forward_turn"][:CELLS - 1]],
+        "forward_in": [pair(line["inner_pass"])] * (CELLS - 1),
+        "forward_out": [((value - line["inner_turn"]) * PS,) * 2 for value in line["forward_turn"][:CELLS - 1]],
         "turn": [pair(value) for value in line["turn"]],
         "turn_top": pair(line["turn_top"]),
         "return": [pair(value) for value in line["return"]],
@@ -407,20 +414,25 @@ def test_composed_worst_step_either_end(cell, code):
     assert figures["step_ps"] > 40
 
 
-def test_composed_turn_run_forward_delay():
+@pytest.mark.parametrize("half", ["forward_in", "forward_out"])
+def test_composed_split_forward_delay(half):
     found = base_found()
     plain = bench.compose(found)
-    found["forward_turn"][0] = (95 * PS, 94 * PS)
+    found[half][0] = (95 * PS, 94 * PS)
+    found["forward_turn"][0] = (200 * PS, 200 * PS)
     moved = bench.compose(found)
 
-    # only the codes that turn in cell 1 take cell 0's forward delay from the turning run
+    # only the codes that turn in cell 1 take either half of cell 0's forward delay
     changed = [code for code in range(256) if abs(moved[code][0] - plain[code][0]) > 1e-15]
+    print(f"{half} of cell 0 changed: codes {changed[0]} to {changed[-1]}")
     assert changed == list(range(16, 32))
 
 
 def test_composed_bad_input(tmp_path):
     with pytest.raises(ValueError, match="no column"):
         composed(tmp_path, drop="xline.xchain.r7")
+    with pytest.raises(ValueError, match="no column"):
+        composed(tmp_path, drop="xline.xchain.xcell3.forward")
     with pytest.raises(ValueError, match="non-finite"):
         composed(tmp_path, spoil=True)
     found = base_found()
@@ -433,6 +445,8 @@ def test_composed_bad_input(tmp_path):
         bench.compose(found)
     with pytest.raises(ValueError, match="needs"):
         bench.compose({**base_found(), "turn": base_found()["turn"][:-1]})
+    with pytest.raises(ValueError, match="needs"):
+        bench.compose({**base_found(), "forward_out": base_found()["forward_out"][:-1]})
     with pytest.raises(OSError):
         bench.read_waves(tmp_path / "none.txt", bench.chain_nodes())
 

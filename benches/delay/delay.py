@@ -53,6 +53,12 @@ AVERAGE = 8
 # segment then or enters it shortly after by up to 4 ps, so such edges are left out of a segment.
 QUIET = 0.3e-9
 
+# Each cell's forward delay is split at its inner node (inverted), which only its own output
+# inverter loads. The way into it depends on whether the cell itself turns, and the way out on
+# whether the next cell turns, so a cell that passes before a turning cell takes each half from
+# the run in which that condition holds.
+INNER = [f"xline.xchain.xcell{index}.forward" for index in range(CELLS - 1)]
+
 TOP_CODES = list(range(255, 247, -1))
 LOW_CODES = list(range(0, 8))
 
@@ -71,7 +77,7 @@ def chain_nodes():
     nodes = ["in"] + [f"xline.xchain.x{index}" for index in range(1, CELLS)]
     nodes += [f"xline.xchain.r{index}" for index in range(CELLS)]
     nodes += ["xline.xchain.hout", "out", "strobe"]
-    return nodes + DECODER
+    return nodes + INNER + DECODER
 
 
 def deck(header_path, vdd, netlists, steps, halves):
@@ -211,11 +217,19 @@ def measure(time_axis, waves, vdd, steps, halves):
 
     The hold at 255 (with the fine steps after it) gives the forward delay of every cell with the
     next passing, the return delays and the top cell's turn. The run at coarse code 0 gives every
-    turn and every forward delay with the next cell turning. Each fine code gives the tail from r0
+    turn and every forward delay with the next cell turning. The forward delay of a cell that passes
+    before a turning cell is taken in two halves at its inner node: the way in from the hold at 255,
+    where the cell passes, and the way out from the run at code 0, where the next cell turns. Each
+    fine code gives the tail from r0
     through the half cell and fine stage to the strobe, with the half cell passing (248 to 255) or
     turning (0 to 7).
     """
     edges = {node: crossings(time_axis, wave, vdd / 2) for node, wave in waves.items()}
+
+    # turn the inverted inner nodes around, so every hop goes the way of its input
+    for node in INNER:
+        times, rising = edges[node]
+        edges[node] = (times, ~rising)
     changes = {code: change_time(half) for code, half in steps}
     ends = {code: change_time(half) for (code, _), (_, half) in zip(steps, steps[1:] + [(None, halves)])}
     jump, stop = changes[0], ends[LOW_CODES[-1]]
@@ -236,6 +250,8 @@ def measure(time_axis, waves, vdd, steps, halves):
         "forward_turn": [between(forward[index], forward[index + 1], jump + SETTLE, stop)
                          for index in range(CELLS - 1)],
         "turn": [between(forward[index], back[index], jump + SETTLE, stop) for index in range(CELLS)],
+        "forward_in": [between(forward[index], INNER[index], 0.0, jump) for index in range(CELLS - 1)],
+        "forward_out": [between(INNER[index], forward[index + 1], jump + SETTLE, stop) for index in range(CELLS - 1)],
         "tail_pass": {}, "tail_turn": {},
     }
 
@@ -266,13 +282,13 @@ def compose(found):
     """Rising and falling delay of every code from the measured segments.
 
     At coarse code k the edge runs forward through cells 0 to k-1, turns in cell k and returns
-    through cells k-1 to 0, then through the half cell and the fine stage. A cell's forward delay
-    rises when the next cell turns, so the forward delay of cell k-1 comes from the run in which
-    cell k turns. The top cell turns in the hold at 255 as well, so coarse code 15 is taken from
-    that hold alone.
+    through cells k-1 to 0, then through the half cell and the fine stage. Cell k-1 passes and cell
+    k turns, so the forward delay of cell k-1 is its way in from the hold at 255 and its way out
+    from the run at code 0. The top cell turns in the hold at 255 as well, so coarse code 15 is
+    taken from that hold alone.
     """
-    for name, count in (("forward_pass", CELLS - 1), ("forward_turn", CELLS - 1), ("return", CELLS - 1),
-                        ("turn", CELLS)):
+    for name, count in (("forward_pass", CELLS - 1), ("forward_turn", CELLS - 1), ("forward_in", CELLS - 1),
+                        ("forward_out", CELLS - 1), ("return", CELLS - 1), ("turn", CELLS)):
         if len(found.get(name, [])) != count:
             raise ValueError(f"{name} needs {count} delays")
     for name in ("tail_pass", "tail_turn"):
@@ -280,7 +296,7 @@ def compose(found):
             raise ValueError(f"{name} needs fine codes 0 to 7")
     if "turn_top" not in found:
         raise ValueError("the top cell's turn is missing")
-    values = [pair for name in ("forward_pass", "forward_turn", "return", "turn")
+    values = [pair for name in ("forward_pass", "forward_turn", "forward_in", "forward_out", "return", "turn")
               for pair in found[name]] + [found["turn_top"]]
     values += list(found["tail_pass"].values()) + list(found["tail_turn"].values())
     if any(len(pair) != 2 or not all(np.isfinite(pair)) or min(pair) <= 0 for pair in values):
@@ -292,7 +308,8 @@ def compose(found):
         if coarse == CELLS - 1:
             path = found["forward_pass"] + [found["turn_top"]]
         else:
-            path = found["forward_pass"][:max(coarse - 1, 0)] + found["forward_turn"][coarse - 1:coarse]
+            path = found["forward_pass"][:max(coarse - 1, 0)]
+            path += found["forward_in"][coarse - 1:coarse] + found["forward_out"][coarse - 1:coarse]
             path += [found["turn"][coarse]]
         path += found["return"][:coarse]
         path.append(found["tail_pass" if half else "tail_turn"][fine])
