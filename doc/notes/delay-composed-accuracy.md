@@ -10,9 +10,15 @@ With the code-0 tail taken from 6 ns after the jump, its first edges were still 
 
 The bench now probes the fine bits and both half cell selects (`xline.fine0` to `fine2`, `pass_half`, `turn_half`). It fails if any of them is not at the level of its code at the end of a hold, and it takes the code-0 tail only from edges that enter r0 1.2 ns after the last of them came within a tenth of the supply of its level. Code 0 is held 24 half periods (12 ns), which leaves at least two edges of each direction at ss.
 
+## Forward delay before the turning cell
+
+At coarse code k, cell k−1 passes and cell k turns. The forward delay of cell k−1 was taken whole from the run at code 0, where cell k−1 turns as well. Its turn gate then loads x(k−1), which slows that edge and the way on to x(k). Held at code 32 at ss, x1 to x2 takes 104.30 ps, but the run at code 0 gives 107.68 ps and the hold at 255 gives 102.55 ps, because there cell 2 passes and its turn gate does not load x2.
+
+The bench therefore probes the inner node of each cell's forward pair (`xline.xchain.xcell0.forward` to `xcell14.forward`, inverted), which only the cell's own output inverter loads. The way in (x(k−1) to the inner node) is taken from the hold at 255, where the cell passes, and the way out (inner node to x(k)) from the run at code 0, where the next cell turns. For cell 1 at code 32 these give 47.69 and 57.40 ps, 105.09 ps together. The way into cell 0 from the input is close either way (88.68 ps held, 88.49 ps from code 0), so the change moves the boundaries from 31 to 32 upward and not 15 to 16.
+
 ## Results
 
-The compare's stepped sweep now holds each code 4, 6 or 10 ns (fine, half-cell and coarse steps) and takes the mean of the last two edges of each direction in the last 2.5 ns. All runs below are with both drawn cells extracted (`build/wrapped_x`, the wrapped cells with `delay_coarse` and `delay_fine` from `signoff extract`) and the schematic decoder, by hand on this machine. The differences are composed less stepped.
+The runs of this section were made before the fine stage's load fingers grew to 0.24 µm, and before the forward split. The compare's stepped sweep now holds each code 4, 6 or 10 ns (fine, half-cell and coarse steps) and takes the mean of the last two edges of each direction in the last 2.5 ns. All runs below are with both drawn cells extracted (`build/wrapped_x`, the wrapped cells with `delay_coarse` and `delay_fine` from `signoff extract`) and the schematic decoder, by hand on this machine. The differences are composed less stepped.
 
 | Run | 0 to 1 | 7 to 8 | 15 to 16 | 247 to 248 | Other steps | Delay offset, 0 to 16 |
 |---|---|---|---|---|---|---|
@@ -47,17 +53,72 @@ Mismatch samples 1 and 5 at ss were compared before this change over their coars
 
 In sample 5 a single boundary is 2 ps off, and the verdict of the row `delay_step` on this sample (25.10 ps stepped, 24.93 ps composed from 95 to 96) lies inside the composition's error. These samples were not rerun with the extracted cells.
 
+## Results with the forward split
+
+The runs of this section use both drawn cells extracted with the fine stage's 0.24 µm load fingers (`build/wrapped_x2`, made as `build/wrapped_x` from a fresh `signoff extract signoff/delay_cells.toml delay_coarse delay_fine`) and the schematic decoder. Before the split the same line read 19.53 ps from 31 to 32 (`build/seg/ss_composed`).
+
+`benches/delay/compare.py --runs 0-16 24-40 240-255` at ss (`build/cmp/ss_split`), composed less stepped:
+
+| Step | Stepped (ps) | Composed (ps) | Difference (ps) |
+|---|---|---|---|
+| 7 to 8 | 11.11 | 9.43 | −1.67 |
+| 15 to 16 | 18.44 | 15.74 | −2.70 |
+| 31 to 32 | 13.60 | 16.84 | +3.24 |
+| 39 to 40 | 11.62 | 9.43 | −2.18 |
+| 247 to 248 | 10.30 | 9.43 | −0.87 |
+| Fine steps | | | −1.85 to +1.74 |
+
+The fine steps with the half cell passing are taken at coarse code 15, and the stepped sweep gives them up to 1.7 ps apart between coarse codes 0, 1 and 15 (13 to 14, 14 to 15 and 27 to 28). The composed run took 72 CPU s, the stepped sweeps 141, 139 and 94 CPU s.
+
+The bench in sign-off, nominal and 8 mismatch samples a corner (`signoff sim signoff/mulstro.toml delay --corner CORNER -j 2`, `build/d_ss` and `build/d_ff`, extracted `delay_coarse` and `delay_fine`, schematic decoder). The last column is the sign-off run of the same line and samples before the split.
+
+| Sample | range_ps | step_ps (code) | min_step_ps (code) | Negative boundaries | CPU s | step_ps before (code) |
+|---|---|---|---|---|---|---|
+| ss | 3347.92 | 18.02 (8) | 7.24 (13) | none | 76 | 19.53 (31) |
+| ss, 1 | 3364.21 | 18.77 (88) | 4.87 (223) | none | 91 | 18.77 (8) |
+| ss, 2 | 3356.55 | 18.59 (15) | 7.92 (3) | none | 90 | 18.51 (15) |
+| ss, 3 | 3348.76 | 18.99 (0) | −1.99 (127) | 127 | 101 | 18.99 (0) |
+| ss, 4 | 3343.78 | 23.79 (191) | 7.55 (5) | none | 99 | 25.69 (31) |
+| ss, 5 | 3353.67 | 22.01 (159) | 7.83 (3) | none | 86 | 22.38 (31) |
+| ss, 6 | 3327.29 | 26.76 (31) | 7.68 (7) | none | 85 | 29.50 (31) |
+| ss, 7 | 3343.86 | 18.78 (207) | 5.58 (223) | none | 87 | 20.64 (31) |
+| ss, 8 | 3342.80 | 24.93 (47) | 8.07 (3) | none | 86 | 25.25 (47) |
+| ff | 1676.00 | 11.88 (8) | 3.53 (251) | none | 89 | |
+| ff, 1 | 1680.35 | 11.82 (95) | 3.81 (235) | none | 112 | |
+| ff, 2 | 1680.89 | 9.75 (7) | 3.35 (127) | none | 103 | |
+| ff, 3 | 1675.79 | 9.76 (208) | 0.69 (111) | none | 107 | |
+| ff, 4 | 1674.71 | 12.33 (31) | 3.63 (11) | none | 110 | |
+| ff, 5 | 1678.13 | 10.45 (31) | 3.25 (13) | none | 81 | |
+| ff, 6 | 1666.77 | 16.40 (31) | 3.37 (237) | none | 79 | |
+| ff, 7 | 1674.72 | 9.34 (4) | 1.62 (223) | none | 72 | |
+| ff, 8 | 1673.63 | 13.53 (95) | 4.33 (3) | none | 77 | |
+
+Against that run the split lowers the boundary from 31 to 32 by 2.4 to 2.8 ps at ss and raises the one from 239 to 240 by 1.5 to 2.6 ps, because cell 0's forward delay starts at the input and coarse code 15 is taken from the hold at 255 alone. The other boundaries have the split on both sides and move by −1.0 to +1.1 ps. The row `delay_step` (at most 25 ps) is still missed at ss by sample 6 (26.76 ps from 31 to 32). With the error left at 31 to 32 on the nominal line (+3.24 ps), that step may lie under 25 ps in a stepped sweep, but sample 6 was not stepped. The negative boundary of ss sample 3 (127 to 128, −1.99 ps) and the largest steps of samples 4 and 5 (191 and 159) were not stepped either.
+
 ## Remaining error
 
 Inside a coarse cell the composed and stepped steps differ by about 1 ps, which is the scatter of single edges under the 20 ps time step. ngspice restarts its integration at every corner of a code source, and an edge that passes a segment within about 0.1 ns after a code change came out up to 4 ps late (r2 to r1 at ff, sample 1, 44.1 ps otherwise). The bench leaves out of its segments every edge that starts less than 0.3 ns after a change or is on the segment then.
 
-At a coarse boundary the path changes its turning cell, and three segments are taken under conditions that differ from those at the code itself:
+At a coarse boundary the path changes its turning cell, and three segments are still taken under conditions that differ from those at the code itself:
 
 - The turn delay of cell k comes from the run at code 0, where its return output r_k loads the return gate of cell k−1 while that gate is not passing. At code 16k it is passing.
 - The return delay of cell k−1 comes from the hold at 255, where r_k is driven through the return input of cell k's output gate. At code 16k it is driven through the turn input, by other transistors of that gate.
-- The return delay into r0 and the tail behind it come from runs with the half cell in the other state for half of the codes. The edge on r0 is also slower when cell 0 turns (65 and 71 ps from 20 to 80 %) than when it returns (54 and 60 ps) at ss.
+- The return delay into r0 and the tail behind it come from runs with the half cell in the other state for half of the codes. The edge on r0 is also slower when cell 0 turns than when it returns.
 
-Mismatch changes each cell's own transistors, so these errors differ from cell to cell and no single correction measured on one cell removes them. The 15 to 16 difference at ss and ff is of this kind.
+The table compares each such segment, split at the cells' inner nodes, with the same segment in a run held at the code (ss, both drawn cells extracted with 0.24 µm fine loads, schematic decoder, `build/seg/ss_ph` held 10 ns a code and `build/seg/ss_pc` the bench's run, mean of the last two edges of each direction).
+
+| Segment | Code | Held (ps) | Bench (ps) | Bench less held (ps) |
+|---|---|---|---|---|
+| turned1 to r1 (turn of cell 1) | 16, 31 | 67.18 | 65.24 | −1.94 |
+| turned2 to r2 (turn of cell 2) | 32 | 67.39 | 65.67 | −1.72 |
+| r2 to returned1 (return of cell 1) | 32 | 54.51 | 52.50 | −2.00 |
+| r1 to r0 (return of cell 0) | 16 | 120.91 | 116.46 | −4.45 |
+| r1 to r0 | 31 | 119.11 | 116.46 | −2.65 |
+| r1 to r0 | 32 | 116.69 | 116.46 | −0.2 |
+| r0 to hout, half cell turning | 16, 32 | 129.15 | 132.17 | +3.02 |
+| r0 to hout, half cell passing | 15 | 241.05 | 237.60 | −3.45 |
+
+The turned gate and the return gate read about 2 ps short each, and the tail with the half cell turning about 3 ps long, so on coarse codes 2 and above they nearly cancel (whole delays −0.24 to +0.66 ps at codes 32, 47 and 48). On coarse code 1 the return into r0, which the half cell loads, reads another 2.5 to 4.5 ps short, and the whole delays at codes 16 and 31 read 2.72 and 2.59 ps short. This is what is left at 15 to 16 and 31 to 32. Every one of these segments exists only at its own coarse code, so a bench that measures them needs a hold at every coarse code, about twice the present run. Mismatch changes each cell's own transistors, so the errors also differ from cell to cell, and no single correction measured on one cell removes them.
 
 ## Attempts
 
