@@ -12,9 +12,9 @@ The bench now probes the fine bits and both half cell selects (`xline.fine0` to 
 
 ## Forward delay before the turning cell
 
-At coarse code k, cell k−1 passes and cell k turns. The forward delay of cell k−1 was taken whole from the run at code 0, where cell k−1 turns as well. Its turn gate then loads x(k−1), which slows that edge and the way on to x(k). Held at code 32 at ss, x1 to x2 takes 104.30 ps, but the run at code 0 gives 107.68 ps and the hold at 255 gives 102.55 ps, because there cell 2 passes and its turn gate does not load x2.
+At coarse code k, cell k−1 passes and cell k turns. The forward delay of cell k−1 was taken whole from the run at code 0, where cell k−1 turns as well. Its turn gate then loads x(k−1), which slows that edge and the way on to x(k). Held at code 32 at ss (`build/seg/ss_ph`, described under Remaining error), x1 to x2 takes 104.30 ps, but the run at code 0 gives 107.68 ps and the hold at 255 gives 102.55 ps, because there cell 2 passes and its turn gate does not load x2.
 
-The bench therefore probes the inner node of each cell's forward pair (`xline.xchain.xcell0.forward` to `xcell14.forward`, inverted), which only the cell's own output inverter loads. The way in (x(k−1) to the inner node) is taken from the hold at 255, where the cell passes, and the way out (inner node to x(k)) from the run at code 0, where the next cell turns. For cell 1 at code 32 these give 47.69 and 57.40 ps, 105.09 ps together. The way into cell 0 from the input is close either way (88.68 ps held, 88.49 ps from code 0), so the change moves the boundaries from 31 to 32 upward and not 15 to 16.
+The bench therefore probes the inner node of each cell's forward pair (`xline.xchain.xcell0.forward` to `xcell14.forward`, inverted), which only the cell's own output inverter loads. The way in (x(k−1) to the inner node) is taken from the hold at 255, where the cell passes, and the way out (inner node to x(k)) from the run at code 0, where the next cell turns. For cell 1 at code 32 these give 47.69 and 57.40 ps, 105.09 ps together. The way into cell 0 from the input is close either way (88.68 ps held, 88.49 ps from code 0), so the change moves the boundary from 31 to 32 and not the one from 15 to 16.
 
 ## Results
 
@@ -70,7 +70,9 @@ The runs of this section use both drawn cells extracted with the fine stage's 0.
 
 The fine steps with the half cell passing are taken at coarse code 15, and the stepped sweep gives them up to 1.7 ps apart between coarse codes 0, 1 and 15 (13 to 14, 14 to 15 and 27 to 28). The composed run took 72 CPU s, the stepped sweeps 141, 139 and 94 CPU s.
 
-The bench in sign-off, nominal and 8 mismatch samples a corner (`signoff sim signoff/mulstro.toml delay --corner CORNER -j 2`, `build/d_ss` and `build/d_ff`, extracted `delay_coarse` and `delay_fine`, schematic decoder). The last column is the sign-off run of the same line and samples before the split.
+At ff (`build/cmp/ff_split`) the boundaries read 7 to 8 −0.08 ps, 15 to 16 −3.37 ps, 31 to 32 +0.42 ps, 39 to 40 −0.66 ps and 247 to 248 −0.79 ps. Its fine steps differ by −2.91 to +3.82 ps, but the stepped sweep at ff again disagrees with itself (2 to 3 gives 7.83 ps, 34 to 35 8.58 ps and 242 to 243 10.99 ps). The composed run took 90 CPU s, the stepped sweeps 185, 179 and 136 CPU s.
+
+The table below gives the bench in sign-off, nominal and 8 mismatch samples a corner (`signoff sim signoff/mulstro.toml delay --corner CORNER -j 2`, `build/d_ss` and `build/d_ff`, extracted `delay_coarse` and `delay_fine`, schematic decoder). The last column is the sign-off run of the same line and samples before the split.
 
 | Sample | range_ps | step_ps (code) | min_step_ps (code) | Negative boundaries | CPU s | step_ps before (code) |
 |---|---|---|---|---|---|---|
