@@ -130,6 +130,32 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
+def strobe_source(vdd, periods):
+    """Strobe through the source impedance, its edges centred on each half period."""
+    points = [(0, 0)]
+    for cycle in range(periods):
+        rise = START + cycle * PERIOD
+        points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, vdd),
+                   (rise + PERIOD / 2 - EDGE / 2, vdd), (rise + PERIOD / 2 + EDGE / 2, 0)]
+    return [f"Vin source 0 {pwl(points)}", "Rin source in 50"]
+
+
+def code_sources(vdd, plan):
+    """Code bits through the source impedance, each changing at change_time of its half period."""
+    lines, pins = [], []
+    for bit in range(7, -1, -1):
+        level = plan[0][0] >> bit & 1
+        points = [(0, vdd * level)]
+        for code, half in plan[1:]:
+            if (code >> bit & 1) != level:
+                when = change_time(half)
+                points += [(when - EDGE / 2, vdd * level), (when + EDGE / 2, vdd * (1 - level))]
+                level = 1 - level
+        lines += [f"Vc{bit} code{bit} 0 {pwl(points)}", f"Rc{bit} code{bit} c{bit} 50"]
+        pins.append(f"c{bit}")
+    return lines, pins
+
+
 def change_time(half):
     """A code changes a quarter period after a strobe edge at the line's input, midway to the next."""
     return START + (half / 2 + 0.25) * PERIOD
@@ -149,26 +175,12 @@ def deck(header, netlists, plan, halves, phases=False):
     lines += [LOAD, "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
 
     # strobe through the source impedance, edges centred on each half period
-    points = [(0, 0)]
-    for cycle in range(periods):
-        rise = START + cycle * PERIOD
-        points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, vdd),
-                   (rise + PERIOD / 2 - EDGE / 2, vdd), (rise + PERIOD / 2 + EDGE / 2, 0)]
-    lines += [f"Vin source 0 {pwl(points)}", "Rin source in 50"]
+    lines += strobe_source(vdd, periods)
 
     # code bits through the source impedance
     first = plan[0][0]
-    pins = []
-    for bit in range(7, -1, -1):
-        level = first >> bit & 1
-        points = [(0, vdd * level)]
-        for code, period in plan[1:]:
-            if (code >> bit & 1) != level:
-                when = change_time(period)
-                points += [(when - EDGE / 2, vdd * level), (when + EDGE / 2, vdd * (1 - level))]
-                level = 1 - level
-        lines += [f"Vc{bit} code{bit} 0 {pwl(points)}", f"Rc{bit} code{bit} c{bit} 50"]
-        pins.append(f"c{bit}")
+    sources, pins = code_sources(vdd, plan)
+    lines += sources
     load = "Xphases out strobe strobe_b vdd vss strobe_phases" if phases else "Xload out strobe vdd vss delay_load"
     lines += [f"Xline in out {' '.join(pins)} vdd vss delay_line", load, initial("xline", first, vdd)]
 
@@ -334,12 +346,7 @@ def fixed_deck(header, netlists, codes, periods):
     lines = ["* delay lines at fixed codes on a running strobe", header]
     lines += [f".include {Path(name).resolve()}" for name in netlists]
     lines += [LOAD, "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
-    points = [(0, 0)]
-    for cycle in range(periods):
-        rise = START + cycle * PERIOD
-        points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, vdd),
-                   (rise + PERIOD / 2 - EDGE / 2, vdd), (rise + PERIOD / 2 + EDGE / 2, 0)]
-    lines += [f"Vin source 0 {pwl(points)}", "Rin source in 50"]
+    lines += strobe_source(vdd, periods)
     probes = ["v(in)"]
     for code in codes:
         bits = " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(7, -1, -1))

@@ -16,8 +16,9 @@ if str(ROOT) not in sys.path:
 from mulstro import spice  # noqa: E402
 
 # stepped sweep, which the glitch, drawn-cell and isolated-read benches take from here
-from mulstro.delay import (LOAD, PERIOD, START, change_time, check_pairing, code_delays, crossings,  # noqa: E402,F401
-                           edge_delays, initial, listing, netlists, pwl, schedule, summary, supply, sweep)
+from mulstro.delay import (LOAD, PERIOD, START, change_time, check_pairing, code_delays, code_sources,  # noqa: E402,F401
+                           crossings, edge_delays, initial, listing, netlists, pwl, schedule, strobe_source,
+                           summary, supply, sweep)
 
 LEVELS = ["spice/delay_line.sp"]
 CELLS = 16
@@ -94,25 +95,11 @@ def deck(header_path, vdd, netlists, steps, halves):
     lines += ["Vdd vdd 0 {vdd}", "Vss vss 0 0"]
 
     # strobe through the source impedance
-    points = [(0, 0)]
-    for cycle in range(int(stop / PERIOD) + 1):
-        rise = START + cycle * PERIOD
-        points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, vdd),
-                   (rise + PERIOD / 2 - EDGE / 2, vdd), (rise + PERIOD / 2 + EDGE / 2, 0)]
-    lines += [f"Vin source 0 {pwl(points)}", "Rin source in 50"]
+    lines += strobe_source(vdd, int(stop / PERIOD) + 1)
 
     # code bits through the source impedance, changing between strobe edges at the input
-    pins = []
-    for bit in range(7, -1, -1):
-        level = steps[0][0] >> bit & 1
-        points = [(0, vdd * level)]
-        for code, half in steps[1:]:
-            if (code >> bit & 1) != level:
-                when = change_time(half)
-                points += [(when - EDGE / 2, vdd * level), (when + EDGE / 2, vdd * (1 - level))]
-                level = 1 - level
-        lines += [f"Vc{bit} code{bit} 0 {pwl(points)}", f"Rc{bit} code{bit} c{bit} 50"]
-        pins.append(f"c{bit}")
+    sources, pins = code_sources(vdd, steps)
+    lines += sources
     lines += [f"Xline in out {' '.join(pins)} vdd vss delay_line",
               "Xphases out strobe strobe_b vdd vss strobe_phases"]
 

@@ -25,34 +25,48 @@ frames a byte of eight DQ, and a Python model of the lane closes the training lo
 
 ## Results
 
-The figures below come from the CI run of the commit that this README describes (`.ci/run` on a
-clean clone with an empty HOME, 2026-12-20, named under Sign-off), read from each bench's output
-in `build/signoff/mulstro/spec/`. Limits are the specification's.
+The figures below come from the CI run named under Sign-off (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-21), read from each bench's output in `build/signoff/mulstro/spec/`. Limits
+are the specification's. Every bench of the slice simulates the two drawn delay cells as
+extracted from their layout (coarse cell and fine stage, capacitance only); every other cell is
+its schematic, so "schematic" below means the schematics with the drawn cells extracted.
 
 | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
 | PRBS7 write burst, bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 | ≥127 / 0 | schematic, `lane` |
-| PRBS7 read burst, bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 | ≥127 / 0 | schematic, `lane` |
+| PRBS7 read burst (complemented), bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 | ≥127 / 0 | schematic, `lane` |
 | Bit rate (Gb/s) | 2.000 | 2.000 | 2.000 | ≥2 | schematic, `lane` |
-| Read eye at the slicer input, height (mV) | 400 | 363 | 426 | ≥180 at ss | schematic, `lane` |
+| Read eye at the slicer input, height (mV) | 404 | 367 | 431 | ≥180 at ss | schematic, `lane` |
 | Read eye at the slicer input, width (UI) | 0.90 | 0.88 | 0.90 | ≥0.55 at ss | schematic, `lane` |
 | Write eye at the DRAM pad, height (mV) / width (UI) | 394 / 0.78 | 350 / 0.73 | 430 / 0.82 | | schematic, `lane` |
-| Model's read eye for the same bits and tap, height (mV) / width (UI) | 413 / 0.89 | 377 / 0.89 | 437 / 0.89 | | model, `lane` |
-| Model against lane, eye height / width error (%) | 3.2 / 0.19 | 3.8 / 0.45 | 2.6 / 0.56 | ≤20 / ≤20 | model and schematic, `lane` |
-| Read energy, DQ path and one eighth of the DQS pair (pJ/bit) | 5.15 | 4.63 | 5.69 | ≤6 at tt (stretch) | schematic, `lane` |
-| Read energy, single lane with the DQS pair whole (pJ/bit) | 11.55 | 10.38 | 12.77 | | schematic, `lane` |
+| Model's read eye for the same bits and tap, height (mV) / width (UI) | 426 / 0.91 | 409 / 0.91 | 455 / 0.91 | | model, `lane` |
+| Model against lane, eye height / width error (%) | 5.4 / 1.0 | 11.4 / 2.6 | 5.8 / 1.5 | ≤20 / ≤20 | model and schematic, `lane` |
+| Strobe delay from the pads to the slicer clock at the trained code (ns) | 1.19 | 1.67 | 1.19 | under about 2.17 for the first bit | schematic, `lane` |
+| Read energy, DQ path and one eighth of the DQS pair (pJ/bit) | 5.56 | 5.00 | 6.15 | ≤6 at tt (stretch) | schematic, `lane` |
+| Read energy, single lane with the DQS pair whole (pJ/bit) | 12.14 | 10.91 | 13.42 | | schematic, `lane` |
 | ZQ codes, pull-up / pull-down | 32 / 28 | 66 / 64 | 8 / 10 | | schematic and RTL, `zq` |
 | Pull-down, pull-up = termination after calibration (Ω) | 39.93, 60.08 | 39.92, 59.96 | 39.99, 60.69 | 36–44, 54–66 | schematic and RTL, `zq` |
 | Pull-down / termination over 8 mismatch samples at tt (Ω) | 39.24–40.35 / 59.11–60.56 | | | 36–44 / 54–66 | schematic and RTL, `zq` |
 | Termination at ss and −40 °C (Ω) | | 60.34 | | 54–66 | schematic and RTL, `zq` |
 | Largest reference step (mV) | 7.19 | 6.83 | 7.55 | ≤8 | schematic, `vref` |
 | Receiver offset after reference training, worst of 16 samples (mV) | 5.90 | | | ≤12 | schematic and RTL, `vref` |
-| Read latency, pad to 16-bit word (ns) | 29.59 | 29.77 | 29.49 | ≤40 | schematic delays and RTL cycles, `model` |
-| Aligner settling, worst start code (UI) | 5776 | 4480 | 7072 | ≤8192 | model, `model` |
-| Sampling code from the bit centre, worst start code and skew (steps) | 0.14 | 0.33 | 0.61 | ≤1 (design review, P1) | model, `model` |
-| Error after a 3-step drift and one 64-UI preamble (steps) | 1.05 | 1.02 | 2.46 | ≤1, not met | model, `model` |
-| Timing margin at an estimated 1e-12 (UI) | 0.370 | 0.375 | 0.371 | ≥0.25 (stretch) | model, `model` |
+| Delay range, code 0 to 255 (ps) | | 3348 | 1676 | ≥600 | extracted line, `delay` |
+| Largest delay step over 8 mismatch samples (ps) | | 18.5–29.5, not met | 9.8–16.9 | ≤25 | extracted line, `delay` |
+| Read latency, pad to 16-bit word (ns) | 29.61 | 29.77 | 29.49 | ≤40 | schematic delays and RTL cycles, `model` |
+| Aligner settling, worst start code (UI) | 5376 | 4400 | 6384 | ≤8192 | model, `model` |
+| Sampling code from the bit centre, worst start code and skew (steps) | 0.60 | 0.61 | 0.54 | ≤1 (design review, P1) | model, `model` |
+| Error after a 3-step drift and one 64-UI preamble (steps) | 1.40 | 1.53 | 2.08 | ≤1, not met | model, `model` |
+| Timing margin at an estimated 1e-12 (UI) | 0.378 | 0.333 | 0.378 | ≥0.25 (stretch) | model, `model` |
 | Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset | 0 / 31 / 1 / 0 | | | 0 / ≥8 / 1 / 0 | RTL around the model, `logic` |
+
+The delay step row is open at ss. The bench `delay` composes every code's delay from one
+transient a sample (`doc/notes/delay-composed-accuracy.md`), and at some double-cell boundaries
+it reads several picoseconds above a stepped sweep of the same line (26.3 against 19.2 ps at 31
+to 32 at ss on the nominal line, before the fine loads were last widened). Stepped sweeps by hand
+of the present line keep every boundary step within 1 to 22 ps (see Drawn cells), but the three
+ss samples that the bench flags (25.3 to 29.5 ps, at 31 to 32 and 47 to 48) were not swept
+stepped, so the row stays in `signoff/pending`. `make delay-compare` prints the composed bench
+beside a stepped sweep of codes 0 to 16 and 240 to 255.
 
 The strobe path's delay from the DQS pads to the slicer clock, by block, with both drawn cells
 extracted (`benches/strobe/strobe.py --codes 0 8 --extracted delay_coarse delay_fine` at each
@@ -73,20 +87,19 @@ The delay at code 8 is what the first read bit depends on: training keeps the sa
 within 0.75 ns above it, and the four-cycle preamble's earliest edge reaches the first bit's
 centre up to about 2.17 ns after the pads.
 
-The lane's codes, as the training on the model left them, were: delay 57, 52 and 118; reference
-taps 34 and 33, 33 and 33, 34 and 34; ZQ pull-up and pull-down 32 and 28, 66 and 64, 8 and 10;
-gate slots 7 to 140 at every corner (tt, ss and ff in that order). The model's figures come
-from block runs on the schematic at the same corner. The delay line's rows judge the whole
-extracted line, which is not back in the slice yet (see Drawn cells), so `benches/delay/delay.py`
-runs outside sign-off. By hand on the schematic it gave
-the largest step 16.5 ps at ss and 10.3 ps at ff, range 3115 ps at ss and 1444 ps at ff, and no
-negative boundary step at either corner without mismatch.
+The lane's codes, as the training on the model left them, were: delay 41, 40 and 91; reference
+taps 34 and 34, 33 and 33, 34 and 34; ZQ pull-up and pull-down 32 and 28, 66 and 64, 8 and 10;
+gate slots 9 to 144 at every corner (tt, ss and ff in that order). The model's figures come from
+block runs at the same corner, on the schematics with the drawn cells extracted. The model's eye
+error at ss rose from 3.8 to 11.4% with the complemented read data, as the design review found
+(R8), and stays open in `signoff/pending` as `review-model-tails`.
 
-Every figure comes from ngspice 45 with the kit's models on the schematic (xschem leaf cells with
-the kit's junction areas and estimated wire loads, SPICE levels above them), from the model, or
-from RTL simulation, as the last column says. Only the drawn cells' own figures (see Drawn cells)
-come from an extracted layout. The runs are
-those of signoff in the CI run named under Sign-off, unless the row names another.
+Every figure comes from ngspice 45 with the kit's models, from the model, or from RTL
+simulation, as the last column says. The transistor figures use the xschem leaf cells with the
+kit's junction areas and estimated wire loads and the SPICE levels above them, except the coarse
+cell and the fine stage of the delay line, which are the netlists that Magic extracts from their
+layout. The runs are those of signoff in the CI run named under Sign-off, unless the row names
+another.
 
 A transistor run proves no low error rate. The lane compares every bit of one PRBS7 write burst
 and one PRBS7 read burst; ngspice's devices are silent in transient and the bench adds no noise
