@@ -18,8 +18,8 @@ frames a byte of eight DQ, and a Python model of the lane closes the training lo
         bench clocks -> clock_buffer -> clock_gate (stops while reading)  4 pu_leg (60 ohm) --+-- DQ pad == channel == DRAM model
  read   DQ pad -> slicer_even (vref tap A) -> deser4 -> logic 1:8, 8:16 -> dfi_rddata[16]
               -> slicer_odd  (vref tap B) -> deser4 -^
-        DQS_t/DQS_c pads (4 pu_leg each) -> dqs_rx -> dqs_gate -> delay_line -> strobe_phases -> strobe, strobe_b
-        gate enable -> second chain of the delay-line pair -> reset_buffer -> divider -> clk500, clk250 -> strobe4
+        DQS_t/DQS_c pads (4 pu_leg each) -> dqs_rx -> dqs_gate -> strobe_distribution -> delay_line -> strobe_phases -> strobe, strobe_b
+        gate enable -> strobe_distribution -> second chain of the delay-line pair -> reset_buffer -> divider -> clk500, clk250 -> strobe4
         ZQ pad (240 ohm) -> pu/pd replica legs -> zq_comparator (slicer, divider, swap) -> zq_cal
 ```
 
@@ -357,9 +357,10 @@ once with them handed to the other, and the sampling code is the mean of the fou
 each lock settles on one slicer's crossing and a midpoint of two would keep half of the data's
 rise-fall skew (`doc/notes/model-p1-centre.md`). The receiver API (`Receiver.decide`) is what the logic bench's analog side calls. The parameters of
 the typical corner that the logic bench uses are in `mulstro/model/data/tt.json`, written by
-`python3 -m mulstro.model.parameters --corner tt`. The file was written before the dummy loads on
-the slicers' qb went in; the same command rerun on the current cells gave the same figures to
-within 0.01 fs and 1e-7 of a duty cycle.
+`python3 -m mulstro.model.parameters --corner tt`. The file was written before the drawn cells,
+the byte's strobe distribution and the faster phase stages went into the slice, and it was not
+written again with them, so the logic bench runs on the earlier cells' parameters. The model
+and lane benches make their own block runs at each corner and do not read it.
 
 ## The channel and the DRAM model
 
@@ -417,7 +418,7 @@ the bit that was sent, about the trained reference tap's voltage at the slicer a
 DRAM's reference at its pad.
 
 The plots are written by the scripts in `scripts/`. The read eyes come from the read decks of
-the CI run named above (schematic), the bathtub and the training trace from the model on
+the CI run named above (schematic with the drawn cells extracted), the bathtub and the training trace from the model on
 `mulstro/model/data/tt.json`, and the insertion loss from the channel model.
 
 ![DQ insertion loss](doc/plots/channel_loss.png)
