@@ -135,15 +135,16 @@ logic's reset code 0, after the final locks on the trained references. The refer
 from the logic's reference search (`rtl/vref_search.sv` in Icarus), run on the model's
 read at each slicer's own sampling phase against the taps and slicer offset of that corner. The
 gate slots come from the logic's gate training. A short run at the corner gives the gate
-serializer's latency into the gate's real loads (the DQS gate and the first cell of the delay
-line's second chain) and the gate's setup time, the least lead of the enable over the strobe's
+serializer's latency into the gate's real loads (the DQS gate and the enable's distribution
+buffer) and the gate's setup time, the least lead of the enable over the strobe's
 rising edge at which the gate still passes a first pulse at least 90% as wide as the later ones
-(on a 10 ps grid, 90, 140 and 60 ps at tt, ss and ff in the CI run). The logic bench's testbench then runs the
+(on a 10 ps grid, 90, 150 and 60 ps at tt, ss and ff in the CI run). The logic bench's testbench then runs the
 whole logic in Icarus with that latency and setup and with the first strobe edge at the gate on
 the lane's phase (`benches/lane/gate_training.py`), and the sequencer's gate search picks the
 delay. The search counts strobe/4 edges and reads no DQ bit, so the testbench's stand-in
 receivers carry the probes' bits there. The lane opens the gate in the slot that the trained
-delay gives and keeps it open for the read control's window of 133 UI for eight 16-bit words.
+delay gives and keeps it open for the read control's window of 135 UI for eight 16-bit words
+(slots 9 to 144), which covers the static and toggling preamble, the data and the postamble.
 
 The lane runs its write burst and its read burst as two decks side by side. The write deck
 holds the clocks, the write serializer, the driver, the channel with both neighbours and the
