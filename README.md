@@ -51,7 +51,7 @@ its schematic, so "schematic" below means the schematics with the drawn cells ex
 | Largest reference step (mV) | 7.19 | 6.83 | 7.55 | ≤8 | schematic, `vref` |
 | Receiver offset after reference training, worst of 16 samples (mV) | 5.90 | | | ≤12 | schematic and RTL, `vref` |
 | Delay range, code 0 to 255 (ps) | | 3348 | 1676 | ≥600 | extracted line, `delay` |
-| Largest delay step over 8 mismatch samples (ps) | | 18.5–29.5, not met | 9.8–16.9 | ≤25 | extracted line, `delay` |
+| Largest delay step over 8 mismatch samples (ps) | | 18.6–26.8, not met | 9.3–16.4 | ≤25 | extracted line, `delay` |
 | Read latency, pad to 16-bit word (ns) | 29.61 | 29.77 | 29.49 | ≤40 | schematic delays and RTL cycles, `model` |
 | Aligner settling, worst start code (UI) | 5376 | 4400 | 6384 | ≤8192 | model, `model` |
 | Sampling code from the bit centre, worst start code and skew (steps) | 0.60 | 0.61 | 0.54 | ≤1 (design review, P1) | model, `model` |
@@ -60,13 +60,15 @@ its schematic, so "schematic" below means the schematics with the drawn cells ex
 | Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset | 0 / 31 / 1 / 0 | | | 0 / ≥8 / 1 / 0 | RTL around the model, `logic` |
 
 The delay step row is open at ss. The bench `delay` composes every code's delay from one
-transient a sample (`doc/notes/delay-composed-accuracy.md`), and at some double-cell boundaries
-it reads several picoseconds above a stepped sweep of the same line (26.3 against 19.2 ps at 31
-to 32 at ss on the nominal line, before the fine loads were last widened). Stepped sweeps by hand
-of the present line keep every boundary step within 1 to 22 ps (see Drawn cells), but the three
-ss samples that the bench flags (25.3 to 29.5 ps, at 31 to 32 and 47 to 48) were not swept
-stepped, so the row stays in `signoff/pending`. `make delay-compare` prints the composed bench
-beside a stepped sweep of codes 0 to 16 and 240 to 255.
+transient a sample (`doc/notes/delay-composed-accuracy.md`). One ss sample of eight reads 26.76 ps
+at 31 to 32, and on the nominal ss line the bench reads that boundary 3.2 ps above a stepped
+sweep of the same line and 15 to 16 2.7 ps below it, because a turning cell's own segments exist
+only at its coarse code and one transient cannot hold every coarse code. Stepped sweeps by hand
+of the present line keep every boundary step within 1 to 22 ps (see Drawn cells), but the sample
+that the bench flags was not swept stepped, so the row stays in `signoff/pending`. Every
+boundary step is positive in every sample but one ss sample, which reads −1.99 ps at 127 to
+128. `make delay-compare` prints the composed bench beside a stepped sweep of codes 0 to 16 and
+240 to 255.
 
 The strobe path's delay from the DQS pads to the slicer clock, by block, with both drawn cells
 extracted (`benches/strobe/strobe.py --codes 0 8 --extracted delay_coarse delay_fine` at each
