@@ -220,8 +220,8 @@ rows under Results give the whole line at ss and ff with mismatch.
 parts of the specification that are not built yet, which signoff does not print, so CI prints the
 file after both verdicts.
 
-The CI run named above is `.ci/run` on a clean clone of commit COMMIT with an empty HOME, on
-this machine with 8 cores. It took WALL minutes of wall time and exited 0. The slice's
+The CI run named above is `.ci/run` on a clean clone of commit fd1f827 with an empty HOME, on
+this machine with 8 cores. It took 33.4 minutes of wall time and exited 0. The slice's
 configuration ended in `SIGNOFF OPEN`: its spec check met 29 of 37 items, and every failing item
 is listed in `signoff/pending` (the delay step row at ss, the aligner's drift row and the six
 flow rows). Its faults check caught all four planted faults (the ZQ divider, the reference
@@ -236,10 +236,28 @@ beside it on eight cores. The drawn bench prints no CPU time, so its row gives t
 single-threaded run's folder from its file times. Every bench finished in under half of its
 `minutes`.
 
-CPU_TABLE
+| Bench | Runs | Minutes each | Minutes in all |
+|---|---|---|---|
+| lane | tt, ss, ff | 20.8, 19.9, 20.7: block runs, gate runs and training 3.8, 3.3, 4.1; write and read decks 17.0, 16.6, 16.6 | 61.4 |
+| model | tt, ss, ff | 4.3, 3.9, 4.2 | 12.3 |
+| delay | ss and ff, each nominal and 8 mismatch samples | 1.0 to 2.2 | 29.6 |
+| vref | 3 corners and 16 mismatch samples | 0.1 to 0.2 | 3.0 |
+| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.1 to 0.2 | 1.9 |
+| logic | one | 0.8 | 0.8 |
+| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.3, 0.4, 0.6 and 11.9 | 13.2 |
+| drawn (delay_cells) | tt, ss, ff, with DRC, LVS, extraction and the layout fault | 3.7, 3.5, 3.7 and 0.1 | 10.9 |
+| signoff in all | | | 133.1 |
 
-The lane's block runs, gate runs and training still take about 4.4 minutes a corner against an
-aim of 2; that is listed in `signoff/pending` (`cost-lane`).
+The whole sign-off took 133.1 CPU minutes, under the 150 that the CPU budget allows and the 200
+of the architecture's budget. The delay bench's 18 runs took 62 to 133 CPU s each, against the
+110 s a sample that the budget gives; the slower runs are those that ran while the lane decks
+loaded the machine. These times move by 15% or more with the load on the machine: an earlier CI run
+of this change (commit b362063, with the delay bench before its last fix) spent 21.3 to 22.6 CPU
+minutes a corner on the lane.
+
+The lane's block runs, gate runs and training still take 3.3 to 4.1 minutes a corner against an
+aim of 2, and its two decks 16.6 to 17.0 against 15; that is listed in `signoff/pending`
+(`cost-lane`).
 
 ## Getting started
 
