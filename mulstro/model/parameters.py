@@ -1,6 +1,7 @@
 """Lane model parameters"""
 
 import argparse
+import re
 import json
 import math
 import os
@@ -184,13 +185,21 @@ def generate(corner_name, header_path, netlist_path, folder, strobe_code=0, log=
         "deser_delay_s": retime["deser_delay_s"],
         "pu_code": calibration["pu_code"], "pd_code": calibration["pd_code"],
         "delay_s": np.asarray(table), "vref_v": np.asarray(taps),
-        "runs": {"corner": corner_name, "kind": "schematic",
+        "runs": {"corner": corner_name, "kind": netlist_kind(netlist),
                  "strobe": path.get("source", "benches/strobe/strobe.py"), "delay": sweep_source,
                  "delay_codes": sorted(measured), "cpu_s": cpu},
     }
     for name in RESPONSES:
         raw[name] = edges[name]
     return check(raw)
+
+
+def netlist_kind(netlist):
+    """Name the cells that the block runs took from an extracted layout."""
+    extracted = re.findall(r"^\* (\w+), extracted by Magic", Path(netlist).read_text(), re.MULTILINE)
+    if not extracted:
+        return "schematic"
+    return "schematic with " + " and ".join(sorted(set(extracted))) + " extracted"
 
 
 def main():

@@ -378,9 +378,10 @@ once with them handed to the other, and the sampling code is the mean of the fou
 each lock settles on one slicer's crossing and a midpoint of two would keep half of the data's
 rise-fall skew (`doc/notes/model-p1-centre.md`). The receiver API (`Receiver.decide`) is what the logic bench's analog side calls. The parameters of
 the typical corner that the logic bench uses are in `mulstro/model/data/tt.json`, written by
-`python3 -m mulstro.model.parameters --corner tt`. The file was written before the drawn cells,
-the byte's strobe distribution and the faster phase stages went into the slice, and it was not
-written again with them, so the logic bench runs on the earlier cells' parameters. The model
+`python3 -m mulstro.model.parameters --corner tt`, or copied from the `parameters.json` that the
+model bench writes at tt. The present file comes from the model bench run at tt under signoff, with
+both drawn delay cells extracted, the byte's strobe distribution and the present phase stages
+(`signoff sim signoff/mulstro.toml model --corner tt`). The model
 and lane benches make their own block runs at each corner and do not read it.
 
 ## The channel and the DRAM model
