@@ -54,6 +54,9 @@ module mulstro_logic #(
 
   localparam logic [5:0] VrefMiddle = 6'd32;
 
+  // resets
+  logic rst125_n, rst250_n;
+
   // commands and status
   logic train, zq_only, deskew, retrain, prbs_tx, prbs_clear, code_write, gate_write;
   logic [$clog2(NumDq)-1:0] code_index;
@@ -84,7 +87,7 @@ module mulstro_logic #(
   logic count_en, count_clear, pick, slip_clear, slip_train, valid_q;
 
   // aligners
-  logic [NumDq-1:0]       load_n, aligner_done, aligner_falling, end_hit, falling;
+  logic [NumDq-1:0]       load_n, aligner_done, aligner_falling, end_hit, falling, agreed;
   logic [NumDq-1:0][7:0]  preset, aligner_code;
   logic [NumDq-1:0][8:0]  mean_half, retrain_half;
   logic [NumDq-1:0][2:0]  edges;
@@ -95,13 +98,28 @@ module mulstro_logic #(
   logic [2*NumDq-1:0] vref_done, vref_error;
   logic [NumDq-1:0][5:0] search_a, search_b;
 
-  logic drive_en, odt_q;
+  logic drive_en, odt_q, retrain_agreed;
+
+  // Release each clock's reset on that clock. The strobe/4 domains take the clk125 reset, which
+  // is released while the read gate is closed and every strobe/4 is stopped, because a
+  // synchroniser on strobe/4 would swallow the first edges of the first burst.
+  mulstro_reset_sync u_reset125 (
+    .clk_i (clk125_i),
+    .rst_ni,
+    .rst_no(rst125_n)
+  );
+
+  mulstro_reset_sync u_reset250 (
+    .clk_i (clk250_i),
+    .rst_ni,
+    .rst_no(rst250_n)
+  );
 
   mulstro_regs #(
     .NumDq(NumDq)
   ) u_regs (
     .clk_i         (clk125_i),
-    .rst_ni,
+    .rst_ni         (rst125_n),
     .psel_i        (apb_psel_i),
     .penable_i     (apb_penable_i),
     .pwrite_i      (apb_pwrite_i),
@@ -135,6 +153,7 @@ module mulstro_logic #(
     .vref_error_i  (vref_error),
     .retrain_end_i (retrain_end),
     .retrain_edge_i(retrain_edge),
+    .retrain_agreed_i(retrain_agreed),
     .code_i        (delay_code_o),
     .edge_a_i      (edge_a),
     .edge_b_i      (edge_b),
@@ -152,7 +171,7 @@ module mulstro_logic #(
     .NumDq(NumDq)
   ) u_sequencer (
     .clk_i          (clk125_i),
-    .rst_ni,
+    .rst_ni         (rst125_n),
     .train_i        (train),
     .zq_only_i      (zq_only),
     .deskew_i       (deskew),
@@ -184,6 +203,7 @@ module mulstro_logic #(
     .falling_i      (aligner_falling),
     .end_hit_i      (end_hit),
     .retrain_half_i (retrain_half),
+    .agreed_i       (agreed),
     .edges_i        (edges),
     .count_en_o     (count_en),
     .count_clear_o  (count_clear),
@@ -207,6 +227,7 @@ module mulstro_logic #(
     .edge_range_o   (edge_range),
     .retrain_end_o  (retrain_end),
     .retrain_edge_o (retrain_edge),
+    .retrain_agreed_o(retrain_agreed),
     .edge_a_o       (edge_a),
     .edge_b_o       (edge_b)
   );
@@ -216,7 +237,7 @@ module mulstro_logic #(
     .Width(1)
   ) u_zq_sync (
     .clk_i (clk125_i),
-    .rst_ni,
+    .rst_ni(rst125_n),
     .d_i   (zq_above_i),
     .q_o   (zq_above)
   );
@@ -226,7 +247,7 @@ module mulstro_logic #(
     .SettleCycles (ZqSettleCycles)
   ) u_zq_cal (
     .clk_i      (clk125_i),
-    .rst_ni,
+    .rst_ni     (rst125_n),
     .start_i    (zq_start),
     .above_i    (zq_above),
     .swap_o     (zq_swap_o),
@@ -244,7 +265,8 @@ module mulstro_logic #(
   mulstro_read_control u_read_control (
     .clk125_i      (clk125_i),
     .clk250_i      (clk250_i),
-    .rst_ni,
+    .rst_ni        (rst125_n),
+    .rst250_ni     (rst250_n),
     .rd_en_i       (read_en),
     .pattern_i     (pattern),
     .gate_delay_i  (gate_delay),
@@ -260,7 +282,7 @@ module mulstro_logic #(
   for (genvar i = 0; i < NumDq; i++) begin : gen_dq
     mulstro_aligner u_aligner (
       .clk_i      (strobe4_i[i]),
-      .rst_ni,
+      .rst_ni     (rst125_n),
       .load_ni    (load_n[i]),
       .burst_ni   (burst_n),
       .run_i      (run),
@@ -275,6 +297,7 @@ module mulstro_logic #(
       .done_o     (aligner_done[i]),
       .mean_half_o(mean_half[i]),
       .retrain_half_o(retrain_half[i]),
+      .agreed_o   (agreed[i]),
       .end_hit_o  (end_hit[i]),
       .edges_o    (edges[i])
     );
@@ -284,7 +307,8 @@ module mulstro_logic #(
     mulstro_read_path u_read_path (
       .clk250_i     (clk250_i),
       .clk125_i     (clk125_i),
-      .rst_ni,
+      .rst_ni       (rst125_n),
+      .rst250_ni    (rst250_n),
       .rx_even_i    (rx_even_i[i]),
       .rx_odd_i     (rx_odd_i[i]),
       .count_en_i   (count_en),
@@ -311,7 +335,7 @@ module mulstro_logic #(
       logic [5:0] code;
 
       for (genvar b = 0; b < 8; b++) begin : gen_bits
-        assign bits[b] = raw_word[i][2*b+s];
+        assign bits[b] = raw_word[i][2*b+1-s];
       end
 
       mulstro_prbs_check #(
@@ -319,7 +343,7 @@ module mulstro_logic #(
         .CountWidth(4)
       ) u_check (
         .clk_i   (clk125_i),
-        .rst_ni,
+        .rst_ni  (rst125_n),
         .valid_i (vref_valid && read_inner),
         .data_i  (bits),
         .valid_o (word_valid),
@@ -333,7 +357,7 @@ module mulstro_logic #(
         .CountWidth  (4)
       ) u_vref_search (
         .clk_i        (clk125_i),
-        .rst_ni,
+        .rst_ni       (rst125_n),
         .start_i      (vref_start),
         .error_count_i(errors),
         .word_valid_i (word_valid),
@@ -358,15 +382,15 @@ module mulstro_logic #(
       .CountWidth(5)
     ) u_read_check (
       .clk_i   (clk125_i),
-      .rst_ni,
+      .rst_ni  (rst125_n),
       .valid_i (valid_q),
       .data_i  (read_q[i]),
       .valid_o (check_valid[i]),
       .errors_o(check_errors[i])
     );
 
-    always_ff @(posedge clk125_i or negedge rst_ni) begin
-      if (!rst_ni) begin
+    always_ff @(posedge clk125_i or negedge rst125_n) begin
+      if (!rst125_n) begin
         prbs_errors_q[i] <= '0;
       end else if (prbs_clear) begin
         prbs_errors_q[i] <= '0;
@@ -378,8 +402,8 @@ module mulstro_logic #(
   end
 
   // register the read words, whose valid read control times from the trained latency
-  always_ff @(posedge clk125_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk125_i or negedge rst125_n) begin
+    if (!rst125_n) begin
       read_q <= '0;
     end else begin
       read_q <= dq_word;
@@ -397,7 +421,8 @@ module mulstro_logic #(
   ) u_write_path (
     .clk125_i   (clk125_i),
     .clk250_i   (clk250_i),
-    .rst_ni,
+    .rst_ni     (rst125_n),
+    .rst250_ni  (rst250_n),
     .wrdata_i   (dfi_wrdata),
     .wrdata_en_i(dfi_wrdata_en),
     .prbs_i     (prbs_tx),
@@ -405,8 +430,8 @@ module mulstro_logic #(
     .drive_en_o (drive_en)
   );
 
-  always_ff @(posedge clk125_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk125_i or negedge rst125_n) begin
+    if (!rst125_n) begin
       odt_q <= 1'b0;
     end else begin
       odt_q <= drive_en || read_window;

@@ -4,6 +4,7 @@ module mulstro_read_control (
   input  logic        clk125_i,
   input  logic        clk250_i,
   input  logic        rst_ni,
+  input  logic        rst250_ni,
   input  logic        rd_en_i,
   input  logic [1:0]  pattern_i,
   input  logic [5:0]  gate_delay_i,
@@ -83,8 +84,8 @@ module mulstro_read_control (
   // serialise the gate enable, 8 UI a clk250 cycle
   // start_q and close_q are clk125 flops, read here at the clk250 edges that coincide with
   // clk125 edges and at the ones between, a designed phase relation of the two bench clocks.
-  always_ff @(posedge clk250_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk250_i or negedge rst250_ni) begin
+    if (!rst250_ni) begin
       start_prev_q <= 1'b0;
       position_q   <= '0;
       pattern_q    <= '0;

@@ -1,14 +1,10 @@
 // Read path of one DQ
 
-// The deser4 outputs change 0.5 ns apart in the order even 0, odd 0, even 1 and so on, and each
-// holds for 4 ns. Each is sampled on clk250 on both edges, and the disagreement between a
-// falling-edge sample and the next rising-edge sample on PRBS tells whether the output changes
-// in the first or the second half of the clk250 cycle. The eight halves together give each
-// output's change to 0.5 ns, from which the edge at least 1 ns away from it is chosen.
 module mulstro_read_path (
   input  logic        clk250_i,
   input  logic        clk125_i,
   input  logic        rst_ni,
+  input  logic        rst250_ni,
   input  logic [3:0]  rx_even_i,
   input  logic [3:0]  rx_odd_i,
   input  logic        count_en_i,
@@ -56,25 +52,27 @@ module mulstro_read_path (
   logic       found_q, found;
   logic [4:0] latency_q;
 
-  // place the outputs in time order
+  // Place the outputs in time order. The odd deser4 files the decision taken half a strobe period
+  // ahead of the even one's in the same slot, so o0, e0, o1 and so on change 0.5 ns apart.
   for (genvar i = 0; i < 4; i++) begin : gen_order
-    assign rx[2*i]   = rx_even_i[i];
-    assign rx[2*i+1] = rx_odd_i[i];
+    assign rx[2*i]   = rx_odd_i[i];
+    assign rx[2*i+1] = rx_even_i[i];
   end
 
-  // sample on both clk250 edges
-  // These flops take the strobe-timed outputs on clk250; the trained edge choice below keeps
-  // every used sample at least 1 ns from the output's change.
-  always_ff @(negedge clk250_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  // Sample every output on both clk250 edges. A falling sample that differs from the next rising one
+  // on PRBS shows a change in the first half of the clk250 cycle, and the eight outputs together
+  // place output 0's change in a 0.5 ns bin. Each output is then read on the edge at least 1 ns
+  // from its change.
+  always_ff @(negedge clk250_i or negedge rst250_ni) begin
+    if (!rst250_ni) begin
       fall_q <= '0;
     end else begin
       fall_q <= rx;
     end
   end
 
-  always_ff @(posedge clk250_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk250_i or negedge rst250_ni) begin
+    if (!rst250_ni) begin
       rise_q <= '0;
       hold_q <= '0;
     end else begin
@@ -85,8 +83,8 @@ module mulstro_read_path (
 
   // count falling samples that differ from the next rising sample
   for (genvar i = 0; i < 8; i++) begin : gen_count
-    always_ff @(posedge clk250_i or negedge rst_ni) begin
-      if (!rst_ni) begin
+    always_ff @(posedge clk250_i or negedge rst250_ni) begin
+      if (!rst250_ni) begin
         disagree_q[i] <= '0;
       end else if (count_clear_i) begin
         disagree_q[i] <= '0;
@@ -99,11 +97,10 @@ module mulstro_read_path (
 
   // fit the change of output 0 to a 0.5 ns bin of the clk250 cycle
   always_comb begin
-    int best_errors;
+    int best_errors, errors;
     bin_best    = '0;
     best_errors = 9;
     for (int b = 0; b < 8; b++) begin
-      int errors;
       errors = 0;
       for (int i = 0; i < 8; i++) begin
         if (late_class[i] != (((b + i) % 8) >= 4)) begin
@@ -119,6 +116,7 @@ module mulstro_read_path (
 
   // choose each output's edge and its realigning delay
   always_ff @(posedge clk125_i or negedge rst_ni) begin
+    logic [2:0] slot;
     if (!rst_ni) begin
       bin_q    <= '0;
       choice_q <= 8'hff;
@@ -126,7 +124,6 @@ module mulstro_read_path (
     end else if (pick_i) begin
       bin_q <= bin_best;
       for (int i = 0; i < 8; i++) begin
-        logic [2:0] slot;
         slot        = bin_best + 3'(i);
         choice_q[i] <= slot >= 3'd2 && slot <= 3'd5;
         delay_q[i]  <= ((5'(bin_best) + 5'd9) >> 3) != ((5'(bin_best) + 5'(i) + 5'd2) >> 3);
@@ -139,8 +136,8 @@ module mulstro_read_path (
   assign raw   = (choice_q & rise_q) | (~choice_q & hold_q);
   assign group = (delay_q & late_q) | (~delay_q & raw);
 
-  always_ff @(posedge clk250_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk250_i or negedge rst250_ni) begin
+    if (!rst250_ni) begin
       late_q  <= '0;
       group_q <= '0;
     end else begin

@@ -43,6 +43,7 @@ module mulstro_regs #(
   input  logic [2*NumDq-1:0]     vref_error_i,
   input  logic [NumDq-1:0]       retrain_end_i,
   input  logic                   retrain_edge_i,
+  input  logic                   retrain_agreed_i,
   input  logic [NumDq-1:0][7:0]  code_i,
   input  logic [NumDq-1:0][9:0]  edge_a_i,
   input  logic [NumDq-1:0][9:0]  edge_b_i,
@@ -111,7 +112,7 @@ module mulstro_regs #(
       5'h00: begin
         unique case (paddr_i[2:0])
           3'd0: rdata = {11'd0, prbs_tx_q, 4'd0};
-          3'd1: rdata = {step_i, 1'b0, zq_done_i, 1'b0, flags_i, trained_i, busy_i};
+          3'd1: rdata = {step_i, 1'b0, zq_done_i, retrain_agreed_i, flags_i, trained_i, busy_i};
           3'd2: rdata = {1'b0, pd_code_i, 1'b0, pu_code_i};
           3'd3: rdata = {10'd0, gate_delay_i};
           3'd4: rdata = 16'({edge_range_i, lock_timeout_i});

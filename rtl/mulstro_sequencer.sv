@@ -55,6 +55,7 @@ module mulstro_sequencer #(
   input  logic [NumDq-1:0]            falling_i,
   input  logic [NumDq-1:0]            end_hit_i,
   input  logic [NumDq-1:0][8:0]       retrain_half_i,
+  input  logic [NumDq-1:0]            agreed_i,
   input  logic [NumDq-1:0][2:0]       edges_i,
 
   // read paths
@@ -84,6 +85,7 @@ module mulstro_sequencer #(
   output logic [NumDq-1:0]            edge_range_o,
   output logic [NumDq-1:0]            retrain_end_o,
   output logic                        retrain_edge_o,
+  output logic                        retrain_agreed_o,
   output logic [NumDq-1:0][9:0]       edge_a_o,
   output logic [NumDq-1:0][9:0]       edge_b_o
 );
@@ -144,7 +146,7 @@ module mulstro_sequencer #(
   logic        slip_clear_q, slip_clear_d, slip_train_q, slip_train_d;
   logic        vref_start_q, vref_start_d, vref_search_q, vref_search_d;
   logic        zq_start_q, zq_start_d;
-  logic        mismatch_q, mismatch_d, deskew_request_q, deskew_request_d;
+  logic        mismatch_q, mismatch_d, deskew_request_q, deskew_request_d, agreed_q, agreed_d;
   logic [NumDq-1:0]       load_nq, load_nd, falling_q, falling_d;
   logic [NumDq-1:0]       timeout_q, timeout_d, range_q, range_d, end_q, end_d, settled_q, settled_d;
   logic [NumDq-1:0][7:0]  preset_q, preset_d;
@@ -193,6 +195,16 @@ module mulstro_sequencer #(
   endfunction
 
   always_comb begin
+    logic       pass, all_settled, move;
+    logic [6:0] low, high;
+    logic [4:0] lag;
+
+    pass             = 1'b0;
+    all_settled      = 1'b0;
+    move             = 1'b0;
+    low              = '0;
+    high             = '0;
+    lag              = '0;
     state_d          = state_q;
     resume_d         = resume_q;
     lock_d           = lock_q;
@@ -227,6 +239,7 @@ module mulstro_sequencer #(
     zq_start_d       = 1'b0;
     mismatch_d       = mismatch_q;
     deskew_request_d = deskew_request_q;
+    agreed_d         = agreed_q;
     load_nd          = '1;
     falling_d        = falling_q;
     timeout_d        = timeout_q;
@@ -317,8 +330,6 @@ module mulstro_sequencer #(
       // The one-word probe after two toggling preamble cycles gives three strobe/4 edges only
       // when the gate passes the preamble's first edge, and two when it opens one cycle later.
       GateCheck: begin
-        logic       pass;
-        logic [6:0] low, high;
         pass = 1'b1;
         for (int i = 0; i < NumDq; i++) begin
           if (edges_i[i] != ProbeEdges) begin
@@ -444,7 +455,6 @@ module mulstro_sequencer #(
 
       // move edge A by whole lock spacings to the earliest pair inside the margins
       Predict: begin
-        logic all_settled;
         all_settled = 1'b1;
         timer_d     = timer_q + 14'd1;
         for (int i = 0; i < NumDq; i++) begin
@@ -477,8 +487,6 @@ module mulstro_sequencer #(
 
       // move a pair that settled too near an end by one spacing and lock it again
       SampleSet: begin
-        logic move;
-        move = 1'b0;
         for (int i = 0; i < NumDq; i++) begin
           if (edge_a_q[i] < LowHalf) begin
             move        = 1'b1;
@@ -560,7 +568,6 @@ module mulstro_sequencer #(
         slip_train_d = 1'b0;
         latency_d    = latency_max;
         for (int i = 0; i < NumDq; i++) begin
-          logic [4:0] lag;
           lag             = latency_max - dq_latency_i[i];
           word_delay_d[i] = lag > 5'd3 ? 2'd3 : lag[1:0];
         end
@@ -632,6 +639,7 @@ module mulstro_sequencer #(
         run_d     = 1'b1;
         retrain_d = 1'b1;
         swap_d    = 1'b0;
+        agreed_d  = 1'b0;
         state_d   = RetrainBurst;
       end
 
@@ -670,9 +678,10 @@ module mulstro_sequencer #(
             preset_d[i] = centre_code(edge_q ? edge_a_q[i] : retrain_half_i[i],
                                       edge_q ? retrain_half_i[i] : edge_b_q[i], split_q[i]);
           end
-          load_nd = '0;
-          edge_d  = ~edge_q;
-          state_d = Idle;
+          load_nd  = '0;
+          edge_d   = ~edge_q;
+          agreed_d = agreed_i != '0;
+          state_d  = Idle;
         end
       end
 
@@ -732,6 +741,7 @@ module mulstro_sequencer #(
       zq_start_q       <= 1'b0;
       mismatch_q       <= 1'b0;
       deskew_request_q <= 1'b0;
+      agreed_q         <= 1'b0;
       load_nq          <= '0;
       falling_q        <= '0;
       timeout_q        <= '0;
@@ -785,6 +795,7 @@ module mulstro_sequencer #(
       zq_start_q       <= zq_start_d;
       mismatch_q       <= mismatch_d;
       deskew_request_q <= deskew_request_d;
+      agreed_q         <= agreed_d;
       load_nq          <= load_nd;
       falling_q        <= falling_d;
       timeout_q        <= timeout_d;
@@ -836,6 +847,7 @@ module mulstro_sequencer #(
   assign edge_range_o    = range_q;
   assign retrain_end_o   = end_q;
   assign retrain_edge_o  = edge_q;
+  assign retrain_agreed_o = agreed_q;
   for (genvar i = 0; i < NumDq; i++) begin : gen_edges
     assign edge_a_o[i] = {kind_a_q[i], edge_a_q[i]};
     assign edge_b_o[i] = {kind_b_q[i], edge_b_q[i]};

@@ -6,6 +6,7 @@ module mulstro_write_path #(
   input  logic                   clk125_i,
   input  logic                   clk250_i,
   input  logic                   rst_ni,
+  input  logic                   rst250_ni,
   input  logic [NumDq-1:0][15:0] wrdata_i,
   input  logic                   wrdata_en_i,
   input  logic                   prbs_i,
@@ -48,8 +49,8 @@ module mulstro_write_path #(
   // send the low byte first, then the high byte
   // toggle_q changes with every clk125 edge, which is also a clk250 rising edge, so seen_q
   // differs from it exactly in the first clk250 cycle of each word.
-  always_ff @(posedge clk250_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk250_i or negedge rst250_ni) begin
+    if (!rst250_ni) begin
       seen_q <= 1'b0;
       tx_q   <= '0;
     end else begin
