@@ -205,6 +205,7 @@ module mulstro_logic #(
     .retrain_half_i (retrain_half),
     .agreed_i       (agreed),
     .edges_i        (edges),
+    .gate_open_i    (gate_pattern_o != '0),
     .count_en_o     (count_en),
     .count_clear_o  (count_clear),
     .pick_o         (pick),

@@ -57,6 +57,7 @@ module mulstro_sequencer #(
   input  logic [NumDq-1:0][8:0]       retrain_half_i,
   input  logic [NumDq-1:0]            agreed_i,
   input  logic [NumDq-1:0][2:0]       edges_i,
+  input  logic                        gate_open_i,
 
   // read paths
   output logic                        count_en_o,
@@ -147,6 +148,7 @@ module mulstro_sequencer #(
   logic        vref_start_q, vref_start_d, vref_search_q, vref_search_d;
   logic        zq_start_q, zq_start_d;
   logic        mismatch_q, mismatch_d, deskew_request_q, deskew_request_d, agreed_q, agreed_d;
+  logic [NumDq-1:0][2:0]  edges_q, edges_d;
   logic [NumDq-1:0]       load_nq, load_nd, falling_q, falling_d;
   logic [NumDq-1:0]       timeout_q, timeout_d, range_q, range_d, end_q, end_d, settled_q, settled_d;
   logic [NumDq-1:0][7:0]  preset_q, preset_d;
@@ -240,6 +242,7 @@ module mulstro_sequencer #(
     mismatch_d       = mismatch_q;
     deskew_request_d = deskew_request_q;
     agreed_d         = agreed_q;
+    edges_d          = edges_q;
     load_nd          = '1;
     falling_d        = falling_q;
     timeout_d        = timeout_q;
@@ -332,7 +335,7 @@ module mulstro_sequencer #(
       GateCheck: begin
         pass = 1'b1;
         for (int i = 0; i < NumDq; i++) begin
-          if (edges_i[i] != ProbeEdges) begin
+          if (edges_q[i] != ProbeEdges) begin
             pass = 1'b0;
           end
         end
@@ -685,8 +688,15 @@ module mulstro_sequencer #(
         end
       end
 
-      // wait for the burst, its gate and the strobe/4 of every DQ to end
+      // Wait for the burst, its gate and the strobe/4 of every DQ to end. A probe's edge counts are
+      // taken while its gate is still open, because the divider's reset at the gate's close pulls
+      // a strobe/4 left high low, which a late gate would add as one more falling edge. They are
+      // read from the strobe/4 domain well after its last edge, which comes at least 15 ns before
+      // the close of the probe's 64-UI window.
       BurstWait: begin
+        if (resume_q == GateCheck && gate_open_i) begin
+          edges_d = edges_i;
+        end
         if (!read_q && !read_d && !window_i) begin
           state_d = resume_q;
         end
@@ -742,6 +752,7 @@ module mulstro_sequencer #(
       mismatch_q       <= 1'b0;
       deskew_request_q <= 1'b0;
       agreed_q         <= 1'b0;
+      edges_q          <= '0;
       load_nq          <= '0;
       falling_q        <= '0;
       timeout_q        <= '0;
@@ -796,6 +807,7 @@ module mulstro_sequencer #(
       mismatch_q       <= mismatch_d;
       deskew_request_q <= deskew_request_d;
       agreed_q         <= agreed_d;
+      edges_q          <= edges_d;
       load_nq          <= load_nd;
       falling_q        <= falling_d;
       timeout_q        <= timeout_d;

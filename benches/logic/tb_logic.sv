@@ -8,7 +8,8 @@
 
 module tb_logic #(
   parameter int NumDq = 8,
-  parameter int GateLatencyPs = 2500
+  parameter int GateLatencyPs = 2500,
+  parameter int DividerResetPs = 1200
 );
 
   logic clk125 = 1'b0;
@@ -97,14 +98,19 @@ module tb_logic #(
   end
 
   // frame players
-  // Command bits: [7:0] values in time order (even 0, odd 0, even 1, ...), [15:8] which outputs
+  // Command bits: [7:0] values in time order (odd 0, even 0, odd 1, ...), [15:8] which outputs
   // change, [143:16] eight change delays in ps, [159:144] strobe/4 rising delay (ffff for none),
-  // [160] toggles so that every command is a change.
+  // [175:160] falling delay (ffff for none), [176] toggles so that every command is a change.
   logic [NumDq-1:0][7:0] outputs = '0;
   logic [NumDq-1:0]      strobe = '0;
 
   for (genvar i = 0; i < NumDq; i++) begin : gen_play
-    logic [160:0] frame = '0;
+    logic [176:0] frame = '0;
+
+    // the divider's reset at the gate's close pulls a strobe/4 left high low
+    always @(negedge gate_en) begin
+      strobe[i] <= #(DividerResetPs) 1'b0;
+    end
 
     always @(frame) begin
       for (int m = 0; m < 8; m++) begin
@@ -114,13 +120,15 @@ module tb_logic #(
       end
       if (frame[159:144] != 16'hffff) begin
         strobe[i] <= #(frame[159:144]) 1'b1;
-        strobe[i] <= #(frame[159:144] + 17'd2000) 1'b0;
+      end
+      if (frame[175:160] != 16'hffff) begin
+        strobe[i] <= #(frame[175:160]) 1'b0;
       end
     end
 
     for (genvar b = 0; b < 4; b++) begin : gen_bits
-      assign rx_even[i][b] = outputs[i][2 * b];
-      assign rx_odd[i][b]  = outputs[i][2 * b + 1];
+      assign rx_odd[i][b]  = outputs[i][2 * b];
+      assign rx_even[i][b] = outputs[i][2 * b + 1];
     end
     logic strobe4_bit;
     assign strobe4_bit = strobe[i];

@@ -23,6 +23,10 @@ READ_LATENCY = 24000 + DQS_PHASE
 # the transistor gate passes a whole first strobe pulse only with this much enable lead at ss
 GATE_SETUP = 140
 MARGIN_CODES = 8
+# deser4 output change after its decision, and strobe/4's rise after the strobe edge that clocks
+# it, from the lane's read deck at tt
+DESER_PS = 960
+STROBE4_PS = 250
 MM_PS = 5.6
 SEED = 20240611
 DEBUG = bool(os.environ.get("MULSTRO_LOGIC_DEBUG"))
@@ -115,6 +119,8 @@ class Analog:
         self.cache = [dict() for _ in range(NUM_DQ)]
         self.bursts = []
         self.last_frames = [None] * NUM_DQ
+        self.strobe4_rises = [[] for _ in range(NUM_DQ)]
+        self.aligner_margin = [4000] * NUM_DQ
         self.gate_offset = None
         self.toggles = [0] * NUM_DQ
         self.busy = False
@@ -214,16 +220,18 @@ class Analog:
     async def play(self, i, key, bits, zero, first, last):
         """Deser4 outputs and strobe/4 edges of one DQ for one burst.
 
-        The aligner's latency rule is kept exactly: the eight bits taken by the capture at a
-        strobe/4 edge were decided at the code that delay_code held after the edge before, so
-        each group is scheduled just after that edge, with the code and reference taps read then.
+        Decision h is taken on the h-th strobe half edge through the gate, the even slicer's on the
+        rising ones. Strobe/4 rises on rising edges 0, 4, 8 and so on, and word w holds decisions
+        8w+1 (o0) to 8w+8 (e3). A code that the aligner registers on strobe/4 rising edge k reaches
+        the slicers from decision 8k+3 (o1 of word k) on, the architecture's latency, so each group
+        of eight decisions is scheduled just after that edge with the code and taps read then.
         """
         dut = self.dut
         frame = self.frames[i]
+        count = last - first
+        rising = last - 1 - first
         played = []
-
-        # bits up to the first strobe/4 edge at the code held before the burst
-        low, edge_at = first, first + 4
+        low, high, k = 0, 3, 0
         while True:
             codes = int(dut.delay_code.value)
             vref_a = int(dut.vref_code_a.value)
@@ -233,29 +241,48 @@ class Analog:
             strobe = self.strobe(i, code)
             now = now_ps()
             values = mask = command = 0
-            for j in range(low, min(edge_at, last + 1)):
-                m = (j - first) % 8
+            for h in range(low, min(high, count)):
+                j = first + h
+                m = (h - 1) % 8
                 cycle = (j + TOGGLING_BITS) // 2
-                value = even[cycle] if (j - first) % 2 == 0 else odd[cycle]
-                change = zero + j * UI + strobe + 500
+                value = even[cycle] if h % 2 == 0 else odd[cycle]
+                change = zero + j * UI + strobe + DESER_PS
                 values |= value << m
                 mask |= 1 << m
                 command |= (change - now) << (16 + 16 * m)
                 played.append((m, change))
-            more = edge_at <= last - 1
-            edge = zero + edge_at * UI + strobe + 250 - now if more else 0xFFFF
+            # strobe/4 falls on rising strobe edge 4k+2, where the burst still has one
+            more = 8 * k <= rising
+            edge = zero + (first + 8 * k) * UI + strobe + STROBE4_PS - now if more else 0xFFFF
+            fall = edge + 2000 if more and 8 * k + 4 <= rising else 0xFFFF
+            if more:
+                self.strobe4_rises[i].append(now + edge)
             self.toggles[i] ^= 1
-            command |= values | (mask << 8) | (edge << 144) | (self.toggles[i] << 160)
+            command |= values | (mask << 8) | (edge << 144) | (fall << 160) | (self.toggles[i] << 176)
             frame.value = command
             if not more:
                 break
 
-            # the next eight bits follow the code that this edge registers
+            # the next eight decisions follow the code that this edge registers
             await RisingEdge(dut.gen_play[i].strobe4_bit)
             await Timer(10, "ps")
-            low, edge_at = edge_at, edge_at + 8
+            low, high, k = high, high + 8, k + 1
         if len(played) >= 8:
             self.last_frames[i] = (code, played[-8:])
+        self.aligner_margin[i] = min(self.aligner_margin[i], self.strobe4_margin(i, played))
+
+    def strobe4_margin(self, i, played):
+        """Least distance of an output's change from the strobe/4 edge that the aligner takes it on."""
+        rises = self.strobe4_rises[i]
+        self.strobe4_rises[i] = []
+        if not rises:
+            return 4000
+        worst = 4000
+        for m, change in played:
+            # o0, e0, o1 and e1 are taken on the rising edge, the rest on the falling one
+            edges = rises if m < 4 else [rise + 2000 for rise in rises]
+            worst = min(worst, min(abs(change - edge) for edge in edges))
+        return worst
 
     async def gate_watch(self):
         dut = self.dut
@@ -463,6 +490,9 @@ class Bench:
         margins = self.capture_margins(captures)
         self.checks.add(f"{label}: capture 1 ns", min(margins) >= 999,
                         f"worst {min(margins)} ps at codes {codes}")
+        aligner = self.analog.aligner_margin
+        self.checks.add(f"{label}: strobe/4 capture 1 ns", min(aligner) >= 1000,
+                        f"worst {min(aligner)} ps over every burst so far")
         edges_a = await self.dq_registers(EDGE_A)
         edges_b = await self.dq_registers(EDGE_B)
         inside = all(2 * MARGIN_CODES <= e & 0x1FF <= 2 * (255 - MARGIN_CODES) for e in edges_a + edges_b)
