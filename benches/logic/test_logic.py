@@ -115,6 +115,10 @@ class Analog:
                     self.start_codes[i] = end
                     break
         self.drift_ps = 0
+        self.offset_ps = [0] * NUM_DQ
+        self.scale = 1.0
+        self.base_delay = [list(p["delay_s"]) for p in self.parameters]
+        self.first_word_codes = [None] * NUM_DQ
         self.zq_resistor = True
         self.cache = [dict() for _ in range(NUM_DQ)]
         self.bursts = []
@@ -128,16 +132,28 @@ class Analog:
 
     # decisions of one DQ for a whole burst at one code and pair of reference codes
     def decisions(self, i, key, bits, code, vref_a, vref_b):
-        entry = (key, code, vref_a, vref_b, self.drift_ps)
+        entry = (key, code, vref_a, vref_b, self.shift(i), self.scale)
         found = self.cache[i].get(entry)
         if found is None:
-            first = -TOGGLING_BITS * UI * 1e-12 - self.drift_ps * 1e-12
+            first = -TOGGLING_BITS * UI * 1e-12 - self.shift(i) * 1e-12
             found = self.receivers[i].decide(bits, code, vref_a, vref_b, first)
             self.cache[i][entry] = found
         return found
 
     def strobe(self, i, code):
-        return self.strobe_ps[i][code] + self.drift_ps
+        return self.strobe_ps[i][code] + self.shift(i)
+
+    def shift(self, i):
+        """Strobe delay against the data of one DQ beyond its trace: the common drift and its own offset."""
+        return self.drift_ps + self.offset_ps[i]
+
+    def rescale(self, scale):
+        """Delay per code of every line scaled from code 0, as a slower or faster line would be."""
+        self.scale = scale
+        for i in range(NUM_DQ):
+            base = self.base_delay[i]
+            self.parameters[i]["delay_s"] = [base[0] + (d - base[0]) * scale for d in base]
+            self.strobe_ps[i] = [round(self.receivers[i].strobe_time(code) * 1e12) for code in range(256)]
 
     async def zq_comparator(self):
         """Pull-up and pull-down replica legs against the 240 ohm resistor, offset 4 mV."""
@@ -231,12 +247,15 @@ class Analog:
         count = last - first
         rising = last - 1 - first
         played = []
+        first_codes = []
         low, high, k = 0, 3, 0
         while True:
             codes = int(dut.delay_code.value)
             vref_a = int(dut.vref_code_a.value)
             vref_b = int(dut.vref_code_b.value)
             code = (codes >> (8 * i)) & 0xFF
+            if k < 2:
+                first_codes.append(code)
             even, odd = self.decisions(i, key, bits, code, (vref_a >> (6 * i)) & 0x3F, (vref_b >> (6 * i)) & 0x3F)
             strobe = self.strobe(i, code)
             now = now_ps()
@@ -269,6 +288,7 @@ class Analog:
             low, high, k = high, high + 8, k + 1
         if len(played) >= 8:
             self.last_frames[i] = (code, played[-8:])
+        self.first_word_codes[i] = tuple(first_codes)
         self.aligner_margin[i] = min(self.aligner_margin[i], self.strobe4_margin(i, played))
 
     def strobe4_margin(self, i, played):
@@ -410,7 +430,7 @@ class Bench:
         """Noise-free centre of the two slicers' eyes around the code, from the model."""
         receiver = self.analog.ideal[i]
         bits = [1, 0] * 8
-        first = -self.analog.drift_ps * 1e-12
+        first = -self.analog.shift(i) * 1e-12
         table = self.analog.strobe_ps[i]
 
         def sample(c, slicer):
@@ -449,7 +469,7 @@ class Bench:
         """
         receiver = self.analog.ideal[i]
         bits = [1, 1] + prbs7(16 * 17)
-        first = -2 * UI * 1e-12 - self.analog.drift_ps * 1e-12
+        first = -2 * UI * 1e-12 - self.analog.shift(i) * 1e-12
 
         def stream(taps):
             even, odd = receiver.decide(bits, code, taps[0], taps[1], first)
@@ -517,6 +537,34 @@ class Bench:
         status = await self.wait_idle(30)
         codes = await self.dq_registers(CODE)
         return status, codes
+
+    async def place_edges(self, edges_a, edges_b, edge_b_next):
+        """Write the sequencer's kept edges (half codes) and the edge of the next retrain."""
+        sequencer = self.dut.dut.u_sequencer
+        await FallingEdge(self.dut.clk125)
+        sequencer.edge_a_q.value = sum(int(e) << (9 * i) for i, e in enumerate(edges_a))
+        sequencer.edge_b_q.value = sum(int(e) << (9 * i) for i, e in enumerate(edges_b))
+        sequencer.edge_q.value = int(edge_b_next)
+        await FallingEdge(self.dut.clk125)
+
+    def strobe_at(self, i, code):
+        """Strobe time of a fractional code, interpolated in the DQ's table."""
+        table = self.analog.strobe_ps[i]
+        low = min(254, max(0, int(code)))
+        return table[low] + (code - low) * (table[low + 1] - table[low])
+
+    def code_at(self, i, strobe):
+        """Fractional code whose strobe time is the given one."""
+        table = self.analog.strobe_ps[i]
+        for low in range(255):
+            if table[low] <= strobe <= table[low + 1]:
+                return low + (strobe - table[low]) / max(1, table[low + 1] - table[low])
+        return 0.0 if strobe < table[0] else 255.0
+
+    def local_step(self, i, code):
+        table = self.analog.strobe_ps[i]
+        low, high = max(0, code - 4), min(255, code + 4)
+        return (table[high] - table[low]) / (high - low)
 
 
 @cocotb.test()
@@ -640,8 +688,18 @@ async def scenarios(bench):
     before = codes
     moved = 0
     discarded = False
-    for _ in range(4):
+    for count in range(4):
+        if count == 0:
+            next_b = (await bench.read(RETRAIN)) >> 8 & 1
+            kept = [(e & 0x1FF) // 2 + (e & 1) for e in await bench.dq_registers(EDGE_B if next_b else EDGE_A)]
         status, after = await bench.retrain()
+        if count == 0:
+            # the line takes the kept code while the gate is closed and keeps it for the first word
+            first = analog.first_word_codes
+            apart = [abs(k - c) for k, c in zip(kept, before)]
+            checks.add("retrain starts at the kept code", all(f == (k, k) for f, k in zip(first, kept))
+                       and min(apart) >= 16, f"kept codes {kept}, {apart} codes from the sampling codes, "
+                       f"codes of the first word {first}")
         discarded |= status is None or bench.flags(status)["retrain"]
         moved = max(moved, max(abs(a - b) for a, b in zip(after, before)))
         log.info("retrain moves %s", [a - b for a, b in zip(after, before)])
@@ -685,6 +743,101 @@ async def scenarios(bench):
     checks.add("retrain past an end", discarded and status is not None and not bench.flags(status)["deskew"]
                and ended & 0xFF != 0, f"discarded at retrain {count}, status {status}, ends {ended & 0xFF:#04x}")
     await bench.after_training("deskew after discard")
+
+    # kept edges moved to either end of their allowed range, then drifted
+    await retrain_at_ends(bench)
+
+    # a drift larger than one burst can measure
+    await retrain_agreed(bench)
+
+    # a line that grows 6% slower over ten retrain bursts
+    await retrain_slowing(bench)
+
+
+async def retrain_at_ends(bench):
+    """Retrain from a kept edge at code 8 or 247 with its data edge 0 to 3 steps away.
+
+    A strobe offset per DQ moves the data edge of kept edge A to code 8 (or of B to 247), and the
+    sequencer's kept edges are moved by the same codes. The reference is the kept edge, a full
+    lock, moved with the data. One burst's error is noisy (the model's drift row judges it over
+    16 seeds), so the check takes no discard and the byte's mean error within one step, which a
+    lost or reversed step breaks, and prints every edge's error.
+    """
+    analog, checks, log = bench.analog, bench.checks, bench.log
+    edges_a = [e & 0x1FF for e in await bench.dq_registers(EDGE_A)]
+    edges_b = [e & 0x1FF for e in await bench.dq_registers(EDGE_B)]
+    next_b = (await bench.read(RETRAIN)) >> 8 & 1
+    for steps in (0, 1, -1, 2, -2, 3, -3):
+        errors, failed = [], False
+        for end, target in (("low", MARGIN_CODES), ("high", 255 - MARGIN_CODES)):
+            expected = []
+            for i in range(NUM_DQ):
+                kept = (edges_a[i] if end == "low" else edges_b[i]) / 2
+                analog.offset_ps[i] = round(bench.strobe_at(i, kept) - bench.strobe_at(i, target)
+                                            - steps * bench.local_step(i, target))
+                expected.append(bench.code_at(i, bench.strobe_at(i, kept) - analog.offset_ps[i]))
+            moved = [2 * target - (edges_a[i] if end == "low" else edges_b[i]) for i in range(NUM_DQ)]
+            await bench.place_edges([a + m for a, m in zip(edges_a, moved)],
+                                    [b + m for b, m in zip(edges_b, moved)], end == "high")
+            # the discard flag stays set from the retrain past an end, so each DQ's end bit is read
+            status, _ = await bench.retrain()
+            failed |= status is None or (await bench.read(RETRAIN)) & 0xFF != 0
+            result = [(e & 0x1FF) / 2 for e in await bench.dq_registers(EDGE_A if end == "low" else EDGE_B)]
+            errors += [round(r - x, 2) for r, x in zip(result, expected)]
+            log.info("retrain at the %s end, drift %+d: kept %s, expected %s", end, steps, result,
+                     [round(x, 1) for x in expected])
+        low_mean = sum(errors[:NUM_DQ]) / NUM_DQ
+        high_mean = sum(errors[NUM_DQ:]) / NUM_DQ
+        checks.add(f"retrain at the ends, drift {steps:+d}",
+                   not failed and abs(low_mean) <= 1 and abs(high_mean) <= 1,
+                   f"{'an end reached, ' if failed else ''}mean error {low_mean:+.2f} and {high_mean:+.2f} codes, worst {max(abs(e) for e in errors):.2f}, "
+                   f"low end {errors[:NUM_DQ]} high end {errors[NUM_DQ:]}")
+
+    # back to the trained edges
+    analog.offset_ps = [0] * NUM_DQ
+    await bench.place_edges(edges_a, edges_b, next_b)
+
+
+async def retrain_agreed(bench):
+    """A 6-step drift: every vote agrees, the flag is set, and the edge moves 3.5 codes."""
+    analog, checks = bench.analog, bench.checks
+    edges_a = [e & 0x1FF for e in await bench.dq_registers(EDGE_A)]
+    edges_b = [e & 0x1FF for e in await bench.dq_registers(EDGE_B)]
+    next_b = (await bench.read(RETRAIN)) >> 8 & 1
+    before = [(e + 1) // 2 for e in (edges_b if next_b else edges_a)]
+    drift = analog.drift_ps
+    analog.drift_ps = drift - round(6 * bench.local_step(0, 128))
+    status, _ = await bench.retrain()
+    flagged = status is not None and bool(status >> 9 & 1)
+    after = [e & 0x1FF for e in await bench.dq_registers(EDGE_B if next_b else EDGE_A)]
+    moved = [a / 2 - b for a, b in zip(after, before)]
+
+    # the same edge again without the drift
+    analog.drift_ps = drift
+    await bench.place_edges(edges_a, edges_b, next_b)
+    status, _ = await bench.retrain()
+    cleared = status is not None and not status >> 9 & 1
+    checks.add("retrain with every vote agreeing", flagged and cleared and all(m == 3.5 for m in moved),
+               f"flag {int(flagged)} then {int(not cleared)} without the drift, "
+               f"edge {moved} codes from the code it started at")
+
+
+async def retrain_slowing(bench):
+    """Delay per code 0.6% larger before each of ten retrain bursts; the code stays at the bit centre."""
+    analog, checks, log = bench.analog, bench.checks, bench.log
+    worst = []
+    for burst in range(1, 11):
+        analog.rescale(1 + 0.006 * burst)
+        status, codes = await bench.retrain()
+        vrefs = await bench.dq_registers(VREF)
+        errors = []
+        for i in range(NUM_DQ):
+            centre = bench.bit_centre(i, codes[i], vrefs[i] & 0x3F, vrefs[i] >> 8)
+            errors.append(99.0 if centre is None or status is None else abs(codes[i] - centre))
+        worst.append(round(max(errors), 2))
+        log.info("slowing line, burst %d: codes %s, worst %.2f codes from the bit centre", burst, codes, max(errors))
+    checks.add("retrain on a line 6% slower", all(w <= 1.0 for w in worst[1:]),
+               f"worst distance from the bit centre after each burst {worst} codes")
 
 
 def write_results(bench):
