@@ -27,6 +27,7 @@ module read_latency_tb;
     .clk250_i     (clk250),
     .clk125_i     (clk125),
     .rst_ni       (rst_n),
+    .rst250_ni    (rst_n),
     .rx_even_i    (rx_even),
     .rx_odd_i     (rx_odd),
     .count_en_i   (count_en),
@@ -100,8 +101,8 @@ module read_latency_tb;
   task automatic send();
     #(start - $time);
     for (int n = 0; n < CountBits + ZeroBits + 2048 && running; n++) begin
-      if (n % 2 == 0) rx_even[(n % 8) / 2] = stream[n];
-      else rx_odd[(n % 8) / 2] = stream[n];
+      if (n % 2 == 0) rx_odd[(n % 8) / 2] = stream[n];
+      else rx_even[(n % 8) / 2] = stream[n];
       #(Bit);
     end
   endtask
