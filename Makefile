@@ -9,7 +9,7 @@ LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists layout wrapped corners lane-tt channels channel-short channel-long test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean delay-compare
+.PHONY: all setup netlists layout wrapped corners lane-tt channels channel-short channel-long test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean delay-compare lane-polarity
 
 all: netlists wrapped corners layout
 
@@ -45,6 +45,21 @@ setup:
 # the transistor lane at the typical corner, through signoff
 lane-tt: setup all
 	signoff sim signoff/mulstro.toml lane --corner tt
+
+# the transistor lane at ss on the complemented read data and on the PRBS7 itself, one run after the
+# other because each runs its write and read decks side by side; signoff sim exits 1 on a missed row,
+# so the second run and the summary go on regardless
+lane-polarity: setup all
+	@mkdir -p build/polarity
+	for data in complement prbs; do \
+	  MULSTRO_READ_DATA=$$data signoff sim signoff/mulstro.toml lane --corner ss -j 2 --out build/polarity/$$data \
+	    > build/polarity/$$data.txt 2>&1; \
+	done
+	@for data in complement prbs; do \
+	  echo "$$data:"; \
+	  grep -h -E '^(read data|read_eye_height_mv|model_eye_height_mv|eye_height_error_pct|eye_width_error_pct)' \
+	    build/polarity/$$data/spec/lane/ss/command.log || echo "  no figures; see build/polarity/$$data.txt"; \
+	done
 
 # the transistor lane at tt on two channels besides the specification's, each in its own folder;
 # make -j2 runs them side by side

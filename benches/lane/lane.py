@@ -32,11 +32,13 @@ WRITE_WORDS = 16
 READ_BITS = 128
 WRITE_SEED = 0x7F
 READ_SEED = 0x35
+READ_DATA = ("complement", "prbs")
 STATIC_PREAMBLE = 2e-9
 TOGGLING_PREAMBLE = 2e-9
 NEIGHBOUR_SEEDS = (0x5A, 0x2B)
 DRAM_EDGE = 60e-12
 DRAM_PHASE = 0.13e-9
+DRAM_DRIVE_LEAD = 1e-9
 SERIALIZER_SLOTS = 3
 BENCH_EDGE = 50e-12
 WINDOW_EDGE = 10e-12
@@ -217,9 +219,16 @@ def dram_pin(node, name, t0, pattern, drive_spans, term_spans):
             + f"x{name} {node} {name}_data {name}_drive {name}_term vddq_dram 0 dram_pin\n")
 
 
-def read_data_bits(count):
-    """Complement of the PRBS7, so the read begins with 0 where DQ and the deser4 outputs idle at 1."""
-    return [1 - bit for bit in measure.prbs7(count, seed=READ_SEED)]
+def read_data_bits(count, data=None):
+    """Complement of the PRBS7, so the read begins with 0 where DQ and the deser4 outputs idle at 1.
+
+    data "prbs" gives the PRBS7 itself, to check the model on both polarities of the same bits.
+    """
+    data = data or os.environ.get("MULSTRO_READ_DATA", READ_DATA[0])
+    if data not in READ_DATA:
+        raise ValueError(f"read data {data!r} is not one of {', '.join(READ_DATA)}")
+    bits = measure.prbs7(count, seed=READ_SEED)
+    return bits if data == "prbs" else [1 - bit for bit in bits]
 
 
 def dram_patterns(plan):
@@ -337,7 +346,7 @@ def read_deck(header, netlist, channel_file, codes, plan, vdd):
     """Read burst: the DRAM drives DQ and DQS, the slice terminates, gates the strobe and samples."""
     word_count = int((plan.stop - T_START) / 4e-9) + 2
     dram_t0, dq, dqs, read_bits = dram_patterns(plan)
-    dram_drive = [(plan.read_start - 1e-9, plan.read_end + 1e-9)]
+    dram_drive = [(plan.read_start - DRAM_DRIVE_LEAD, plan.read_end + 1e-9)]
 
     lines = deck_head("Mulstro transistor lane, read", header, netlist, channel_file)
     lines += clock_lines(vdd, [])
@@ -374,11 +383,18 @@ def read_deck(header, netlist, channel_file, codes, plan, vdd):
     return Deck("".join(lines), plan, [], read_bits)
 
 
-def neighbour_read_bits(plan):
-    """The two neighbours' DRAM bits on the grid of the DQ's read bits."""
+def neighbour_lead(plan):
+    """Bits that the neighbours' DRAM drivers send before the DQ's first read bit."""
+    dram_t0 = plan.read_start - 4 * UI
+    first_data = int(round((plan.read_data - dram_t0) / UI))
+    return first_data - int(math.ceil((plan.read_start - DRAM_DRIVE_LEAD - dram_t0) / UI - 1e-6))
+
+
+def neighbour_read_bits(plan, lead=0):
+    """The two neighbours' DRAM bits on the grid of the DQ's read bits, from lead bits before the first."""
     dram_t0, dq, _, _ = dram_patterns(plan)
     first_data = int(round((plan.read_data - dram_t0) / UI))
-    return [measure.prbs7(len(dq), seed=seed)[first_data:first_data + plan.read_bits] for seed in NEIGHBOUR_SEEDS]
+    return [measure.prbs7(len(dq), seed=seed)[first_data - lead:first_data + plan.read_bits] for seed in NEIGHBOUR_SEEDS]
 
 
 def probe_deck(header, netlist, channel_file, codes, plan, vdd):
@@ -799,8 +815,9 @@ def model_eye_figures(values, codes, read, lane):
     """The model's eye at the slicer input for the lane's read bits and neighbours, against the same tap."""
     threshold = float(values["vref_v"][codes.vref_a])
     bits = list(read.sent_read)
+    lead = neighbour_lead(read.plan)
     opening = model_figures.model_eye(values, bits, threshold=threshold,
-                                      neighbours=neighbour_read_bits(read.plan))
+                                      neighbours=neighbour_read_bits(read.plan, lead), lead=lead)
     height, width = 1e3 * opening["height_v"], opening["width_ui"]
     return {"model_eye_height_mv": height, "model_eye_width_ui": width,
             "eye_height_error_pct": 100 * abs(height - lane["read_eye_height_mv"]) / lane["read_eye_height_mv"],
@@ -837,8 +854,12 @@ def main():
     parser = argparse.ArgumentParser(description="Mulstro transistor lane at one corner")
     parser.add_argument("--corner", default=setting("corner", "tt"))
     parser.add_argument("--dir", default=setting("dir", None), help="run folder, build/lane/CORNER by default")
+    parser.add_argument("--read-data", choices=READ_DATA, default=os.environ.get("MULSTRO_READ_DATA", READ_DATA[0]),
+                        help="read the complement of the PRBS7 or the PRBS7 itself (MULSTRO_READ_DATA, complement by default)")
     channel.add_options(parser)
     args = parser.parse_args()
+    os.environ["MULSTRO_READ_DATA"] = args.read_data
+    report("read data", data=args.read_data)
     channel.configure(args.trace_mm, args.package_nh)
     report("channel", trace_mm=channel.TRACE_MM, package_nh=channel.PACKAGE_NH, loss_db=channel.loss_db(1e9),
            delay_ns=channel.delay_s() * 1e9)

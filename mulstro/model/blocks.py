@@ -15,7 +15,8 @@ BENCH_EDGE = 50e-12
 RESPONSE_STEP = 5e-12
 TRAN_STEP = 10e-12
 TRAN_MAX_STEP = 50e-12
-RESPONSE_LENGTH = 16e-9
+RESPONSE_LENGTH = 40e-9
+TAIL_LIMIT_V = 0.5e-3
 CROSSTALK_LENGTH = 4e-9
 PULSE_TIMEOUT = 900
 SLICER_TIMEOUT = 600
@@ -64,8 +65,9 @@ def crossing(t, v, level, after, rising):
 def pulse_events():
     """Source edges of the step runs, falling then rising: the first neighbour, then the DQ.
 
-    The DQ's own edges get 16 ns each, because the skin and dielectric branches leave a tail of
-    about 10 mV that is still moving 6 ns after an edge.
+    The DQ's own edges get 40 ns each, because the skin and dielectric branches settle with a time
+    constant of about 6 ns. After 16 ns the level still lay 2.7 mV short at ss, and that
+    shortfall entered the waveform once for every edge in the model's memory.
     """
     return {"nb1": (1e-9, 1e-9 + CROSSTALK_LENGTH),
             "dq": (1e-9 + 2 * CROSSTALK_LENGTH, 1e-9 + 2 * CROSSTALK_LENGTH + RESPONSE_LENGTH)}
@@ -150,6 +152,12 @@ def responses(header, netlist, folder, pu_code, pd_code, vref_v):
         raise spice.SimulationError(f"read levels {low:.3f} V and {high:.3f} V leave no swing")
     result = {"high_v": high, "low_v": low, "step_s": RESPONSE_STEP,
               "fall_v": response(fall), "rise_v": response(rise)}
+
+    # check that the fall and the rise after it come back to the starting level
+    left = result["rise_v"][-1] + result["fall_v"][-1]
+    if abs(left) > TAIL_LIMIT_V:
+        raise spice.SimulationError(f"the edge responses end {left * 1e3:.2f} mV from where they began, "
+                                    f"so their tails have not settled in {RESPONSE_LENGTH * 1e9:.0f} ns")
 
     # take the crosstalk at the DQ slicer input
     # The channel is symmetric about the DQ, so the second neighbour's response is the first one's.

@@ -92,39 +92,85 @@ class StatisticalEye:
         return edge(self.one, True), edge(self.zero, False)
 
 
+def shifted(pmf, shift):
+    """Each row of pmf moved by its own fractional number of bins, its mass split between the two nearest bins.
+
+    Splitting keeps each row's mean exact. Rounding every shift to a whole bin would add up to a
+    quarter bin a term, all of one sign for a tail, over a memory of about 80 terms.
+    """
+    whole = np.floor(shift).astype(int)
+    part = (shift - whole)[:, None]
+    columns = np.arange(pmf.shape[1])[None, :]
+    out = np.zeros_like(pmf)
+    for move, weight in ((whole, 1 - part), (whole + 1, part)):
+        source = columns - move[:, None]
+        inside = (source >= 0) & (source < pmf.shape[1])
+        out += weight * np.where(inside, np.take_along_axis(pmf, np.clip(source, 0, pmf.shape[1] - 1), axis=1), 0.0)
+    return out
+
+
+def older_bits_pmf(rise, fall, settled_low):
+    """Mass of the older transitions' sum, given the newest of the older bits, per phase.
+
+    rise and fall are shaped (boundaries, phases), oldest boundary first, and hold the responses of
+    a transition at each boundary. Each pmf is taken about the settled level of its newest bit (0
+    for a one, settled_low for a zero), so it holds only what the tails leave. Returns the pmfs
+    for a newest bit of 0 and of 1, and the bin of the level itself.
+    """
+    # moves about the settled levels: a rise lifts the level by -settled_low, a fall lowers it by as much
+    moves = {(0, 1): rise + settled_low, (1, 0): fall - settled_low}
+    middle = 0
+    pmf = [np.ones((rise.shape[1], 1)), np.ones((rise.shape[1], 1))]
+
+    # walk from the oldest bit to the newest, each bit a one or a zero with equal chance
+    for boundary in range(rise.shape[0]):
+        # widen the grid by this bit's largest move, so that no mass falls off
+        reach = max(np.abs(moves[0, 1][boundary]).max(), np.abs(moves[1, 0][boundary]).max())
+        extra = int(np.ceil(reach / BIN_V)) + 1
+        pmf = [np.pad(part, ((0, 0), (extra, extra))) for part in pmf]
+        middle += extra
+        pmf = [0.5 * (pmf[after] + shifted(pmf[1 - after], moves[1 - after, after][boundary] / BIN_V))
+               for after in (0, 1)]
+    return pmf, middle
+
+
 def statistical_eye(parameters, trace_mm=0.0, neighbours=True):
     """Voltage distributions of a sent one and a sent zero at each phase of the bit, from the edge responses.
 
-    The nearest bits (eight before, two after) are enumerated with their own rising and falling
-    responses. Older bits and the neighbours' bits add the linear pulse of their edges, each bit
-    independent and equally likely.
+    Every transition adds its own rising or falling response over the whole memory of the
+    responses, so tails that do not cancel move the levels. The nearest bits (eight before, two
+    after) are enumerated, and the older ones are summed bit by bit with each bit independent and
+    equally likely. The neighbours' bits add the linear pulse of their edges.
     """
     response = Response(parameters, trace_mm=trace_mm, aperture=True)
     ui, step = response.ui, response.step
     phases = np.arange(PHASE_SPAN[0] * ui, PHASE_SPAN[1] * ui + PHASE_STEP / 2, PHASE_STEP)
-    grid_axis = np.arange(rise_size := len(response.curves["dq"][0])) * step
-    sym, asym = pulse_parts(*response.curves["dq"])
+    grid_axis = np.arange(len(response.curves["dq"][0])) * step
+    rise, fall = response.curves["dq"]
+    sym, asym = pulse_parts(rise, fall)
+    settled_low = fall[-1]
 
     def at(curve, n):
         # evaluate a response launched at boundary n (before bit n) at every phase
         return np.interp(phases - n * ui + response.origin, grid_axis, curve, left=0.0, right=curve[-1])
 
-    # enumerate the near bits exactly
+    # enumerate the near bits and their transitions exactly
     first = -NEAR_BITS - 1
     indices = np.arange(first, AFTER_BITS + 1)
     patterns = np.array(list(itertools.product((0, 1), repeat=indices.size)))
-    pulses = np.array([at(sym, n) - at(sym, n + 1) for n in indices])
-    asymmetry = np.array([at(asym, n) for n in indices[1:]])
-    changes = np.abs(np.diff(patterns, axis=1))
-    near = patterns @ pulses + changes @ asymmetry + parameters["high_v"] - sym[-1]
+    changes = np.diff(patterns, axis=1)
+    near = (changes @ np.array([at(sym, n) for n in indices[1:]])
+            + np.abs(changes) @ np.array([at(asym, n) for n in indices[1:]]) + parameters["high_v"])
+    near = near + np.where(patterns[:, 0] == 1, 0.0, settled_low)[:, None]
     zero_column = list(indices).index(0)
 
-    # add the older bits by the linear pulse
-    older = np.arange(first - 1, -response.memory - 1, -1)
-    far, far_offset = two_point_pmf(np.array([at(sym, n) - at(sym, n + 1) for n in older]))
+    # sum the older transitions, back to where every response has settled
+    older = np.arange(-response.memory - int(np.ceil(PHASE_SPAN[1])) - 1, first + 1)
+    far, middle = older_bits_pmf(np.array([at(rise, n) for n in older]), np.array([at(fall, n) for n in older]),
+                                 settled_low)
 
     # add the two neighbours' crosstalk
-    extra = [(far, far_offset)]
+    extra = []
     if neighbours:
         for name in ("nb1", "nb2"):
             x_sym, _ = pulse_parts(*response.curves[name])
@@ -132,12 +178,17 @@ def statistical_eye(parameters, trace_mm=0.0, neighbours=True):
             extra.append(two_point_pmf(np.array([at(x_sym, n) - at(x_sym, n + 1) for n in span])))
 
     # leave room below for every negative offset, so that no shift wraps
-    low = near.min() + BIN_V * sum(offset.min() for _, offset in extra) - 0.05
-    high = near.max() + BIN_V * sum(offset.max() + pmf.shape[1] for pmf, offset in extra) + 0.05
+    low = near.min() - BIN_V * middle + BIN_V * sum(offset.min() for _, offset in extra) - 0.05
+    high = near.max() + BIN_V * middle + BIN_V * sum(offset.max() + pmf.shape[1] for pmf, offset in extra) + 0.05
     grid = np.arange(low, high + BIN_V, BIN_V)
     classes = []
     for bit in (1, 0):
-        mass = histogram(near[patterns[:, zero_column] == bit], grid)
+        mass = np.zeros((phases.size, grid.size))
+        # weigh each newest older bit by its share of the patterns of this class
+        for newest in (0, 1):
+            chosen = (patterns[:, zero_column] == bit) & (patterns[:, 0] == newest)
+            part = histogram(near[chosen] - BIN_V * middle, grid) * 0.5
+            mass += np.stack([np.convolve(row, tail)[:grid.size] for row, tail in zip(part, far[newest])])
         # convolve by direct sums, since FFT rounding would leave a floor near 1e-16 in the tails
         for pmf, offset in extra:
             mass = np.stack([np.roll(np.convolve(row, part)[:grid.size], shift)

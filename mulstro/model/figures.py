@@ -146,16 +146,22 @@ def read_latency(receiver, sampling_code, logic_s=None):
     return word + logic_s, parts
 
 
-def model_eye(parameters, bits=None, threshold=None, neighbours=None):
-    """The model's own PRBS7 read eye at the slicer input, noise and jitter off, by the lane's eye code."""
+def model_eye(parameters, bits=None, threshold=None, neighbours=None, lead=0):
+    """The model's PRBS7 read eye at the slicer input over every bit, noise and jitter off, by the lane's eye code.
+
+    neighbours, where given, hold lead more bits than bits: those the neighbours send while DQ
+    still idles high before its first bit.
+    """
     bits = bits or measure.prbs7(144, seed=0x35)
     if threshold is None:
         threshold = (parameters["high_v"] + parameters["low_v"]) / 2
     ui = parameters["ui_s"]
-    t = np.arange(0, len(bits) * ui, 2e-12)
-    v = eye.waveform(parameters, bits, t, neighbour_bits=neighbours)
-    span = (t >= 2 * ui) & (t <= (len(bits) - 2) * ui)
-    return measure.eye(t[span], v[span], ui, t[span][0], threshold=threshold, bits=bits[2:])
+
+    # Fold from the first bit on, because the first bit after the idle line is the worst zero of
+    # the complemented data, and an eye that skipped it read 29 mV taller at ss.
+    t = lead * ui + np.arange(0, len(bits) * ui + 1e-12, 2e-12)
+    v = eye.waveform(parameters, [1] * lead + list(bits), t, neighbour_bits=neighbours)
+    return measure.eye(t, v, ui, t[0], threshold=threshold, bits=bits)
 
 
 def final_training(receiver, statistical, training, references=None):
