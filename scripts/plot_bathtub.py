@@ -34,7 +34,9 @@ def main():
     vref_codes = figures.train_references(receiver, statistical, training.sampling_code)
     best, both = figures.timing_margin(receiver, statistical, training.sampling_code, vref_codes)
     print(f"sampling code {training.sampling_code}, references {vref_codes}, "
-          f"timing margin {best['margin_ui']:.3f} UI at 1e-12")
+          f"timing margin {best['margin_ui']:.3f} UI at 1e-12 with {receiver.jitter_s * 1e12:g} ps rms jitter, "
+          f"{receiver.noise_v * 1e3:g} mV rms noise and +/-{receiver.supply_jitter_s * 1e12:.3g} ps supply jitter "
+          f"({parameters.SUPPLY_SOURCE})")
 
     # plot the error rate of each slicer
     ui = values["ui_s"]
@@ -49,7 +51,7 @@ def main():
     axes.set_ylabel("bit error rate (estimate)")
     axes.set_title(f"Model bathtub, {values['corner']} parameters from {values['runs']['kind']} block runs: "
                    f"{receiver.jitter_s * 1e12:g} ps rms jitter, {receiver.noise_v * 1e3:g} mV rms noise, "
-                   f"+/-1-step dither", fontsize=7)
+                   f"+/-{receiver.supply_jitter_s * 1e12:.3g} ps supply jitter, +/-1-step dither", fontsize=7)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(args.out)

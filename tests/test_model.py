@@ -86,13 +86,110 @@ def test_statistical_eye_matches_the_post_cursor():
 
 def test_bathtub_of_an_ideal_channel_is_set_by_jitter_and_dither():
     statistical = eye.statistical_eye(checked(), neighbours=False)
-    rate = eye.bathtub(statistical, HIGH - SWING / 2, dither_s=10e-12, noise_v=2e-3, jitter_s=1e-12)
+    rate = eye.bathtub(statistical, HIGH - SWING / 2, dither_s=10e-12, noise_v=2e-3, jitter_s=1e-12,
+                       supply_jitter_s=0.0)
     found = eye.margins(statistical.phases, rate, UI / 2, UI)
     # the rate at an edge is one half (random data) times one third (one dither point) times Q(x)
     expected = (UI / 2 - 10e-12 - 6.78e-12) / UI
     print("ideal margins", found, "expected", expected)
     assert found["margin_ui"] == pytest.approx(expected, abs=0.004)
     assert found["left_ui"] == pytest.approx(found["right_ui"], abs=0.004)
+
+
+@pytest.mark.parametrize("supply", [5e-12, 20e-12])
+def test_supply_jitter_narrows_the_bathtub_by_its_peak(supply):
+    statistical = eye.statistical_eye(checked(), neighbours=False)
+    rate = eye.bathtub(statistical, HIGH - SWING / 2, dither_s=10e-12, noise_v=2e-3, jitter_s=1e-12,
+                       supply_jitter_s=supply)
+    found = eye.margins(statistical.phases, rate, UI / 2, UI)
+    # one half (random data) times one sixth (a dither point at one supply peak) times Q(x)
+    expected = (UI / 2 - 10e-12 - supply - 6.68e-12) / UI
+    print("margins with", supply, found, "expected", expected)
+    assert found["margin_ui"] == pytest.approx(expected, abs=0.004)
+    assert found["left_ui"] == pytest.approx(found["right_ui"], abs=0.004)
+
+
+def test_receiver_refuses_a_negative_supply_jitter():
+    with pytest.raises(ValueError):
+        Receiver(checked(), supply_jitter_s=-1e-12)
+    with pytest.raises(ValueError):
+        Receiver(checked(), supply_jitter_s=float("nan"))
+
+
+def tail_shape(size, period):
+    """Decaying tail that starts at the step's crossing, in volts per volt of its size."""
+    tau = np.arange(LENGTH) * STEP - ORIGIN
+    return np.where(tau >= 0, size * np.exp(-np.maximum(tau, 0) / period), 0.0)
+
+
+def class_means(values, phase_index):
+    statistical = eye.statistical_eye(values, neighbours=False)
+    return statistical, (statistical.one[phase_index] @ statistical.grid, statistical.zero[phase_index] @ statistical.grid)
+
+
+@pytest.mark.parametrize("size", [0.06, -0.06])
+def test_tails_that_do_not_cancel_move_both_levels(size):
+    # both edges carry the same tail, so every transition moves the line by it for 16 UI
+    tail = tail_shape(size, 4 * UI)
+    shape = step_shape()
+    plain = checked()
+    tailed = checked(rise_v=list(SWING * shape + tail), fall_v=list(-SWING * shape + tail))
+    statistical = eye.statistical_eye(tailed, neighbours=False)
+    middle = int(np.argmin(np.abs(statistical.phases - UI / 2)))
+    _, (one, zero) = class_means(tailed, middle)
+    _, (plain_one, plain_zero) = class_means(plain, middle)
+
+    # each older boundary holds a transition with chance one half, whatever the bit under test
+    ages = UI / 2 + UI * np.arange(0, 40)
+    expected = 0.5 * size * np.exp(-ages / (4 * UI)).sum()
+    print(f"tail {size}: one moved {1e3 * (one - plain_one):.2f} mV, zero {1e3 * (zero - plain_zero):.2f} mV, "
+          f"expected {1e3 * expected:.2f} mV")
+    assert abs(expected) > 0.05
+    assert one - plain_one == pytest.approx(expected, abs=0.5e-3)
+    assert zero - plain_zero == pytest.approx(expected, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("edge", ["rise_v", "fall_v"])
+def test_a_tail_on_one_edge_moves_each_level_by_its_own_share(edge):
+    tail = tail_shape(0.06, 4 * UI)
+    shape = step_shape()
+    responses = {"rise_v": SWING * shape, "fall_v": -SWING * shape}
+    responses[edge] = responses[edge] + tail
+    tailed = checked(**{name: list(curve) for name, curve in responses.items()})
+    statistical = eye.statistical_eye(tailed, neighbours=False)
+    middle = int(np.argmin(np.abs(statistical.phases - UI / 2)))
+    _, (one, zero) = class_means(tailed, middle)
+    _, (plain_one, plain_zero) = class_means(checked(), middle)
+
+    # a boundary away from bit 0 rises or falls with chance one quarter each; bit 0's own
+    # leading edge is a rise only under a one, and the edge after it a rise only under a zero
+    ages = UI / 2 + UI * np.arange(0, 40)
+    older = 0.25 * 0.06 * np.exp(-ages[1:] / (4 * UI)).sum()
+    own = 0.5 * 0.06 * np.exp(-ages[0] / (4 * UI))
+    expected = (older + own, older) if edge == "rise_v" else (older, older + own)
+    print(f"{edge} tail: one moved {1e3 * (one - plain_one):.2f} mV, zero {1e3 * (zero - plain_zero):.2f} mV, "
+          f"expected {1e3 * expected[0]:.2f} and {1e3 * expected[1]:.2f} mV")
+    assert one - plain_one == pytest.approx(expected[0], abs=0.5e-3)
+    assert zero - plain_zero == pytest.approx(expected[1], abs=0.5e-3)
+
+
+def test_statistical_eye_bounds_the_waveform_with_unequal_tails():
+    shape = step_shape(0.1)
+    tailed = checked(rise_v=list(SWING * shape + tail_shape(0.04, 3 * UI)),
+                     fall_v=list(-SWING * shape + tail_shape(-0.02, 6 * UI)))
+    statistical = eye.statistical_eye(tailed, neighbours=False)
+    lowest_one, highest_zero = statistical.inner_levels()
+    bits = [int(bit) for bit in np.random.default_rng(7).integers(0, 2, 2000)]
+    for phase_index in (200, 375, 550):
+        when = statistical.phases[phase_index] + UI * np.arange(100, 2000)
+        v = eye.waveform(tailed, bits, when)
+        sent = np.array(bits[100:2000])
+        print(f"phase {phase_index}: waveform ones from {v[sent == 1].min():.4f} V, zeros up to "
+              f"{v[sent == 0].max():.4f} V; statistical {lowest_one[phase_index]:.4f} V, {highest_zero[phase_index]:.4f} V")
+        assert lowest_one[phase_index] <= v[sent == 1].min() + eye.BIN_V
+        assert highest_zero[phase_index] >= v[sent == 0].max() - eye.BIN_V
+        assert statistical.one[phase_index] @ statistical.grid == pytest.approx(v[sent == 1].mean(), abs=3e-3)
+        assert statistical.zero[phase_index] @ statistical.grid == pytest.approx(v[sent == 0].mean(), abs=3e-3)
 
 
 def test_bathtub_margin_is_the_nearer_wall():

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.special import ndtr
 
 from mulstro import measure
-from mulstro.model.parameters import JITTER_S, NOISE_V
+from mulstro.model.parameters import JITTER_S, NOISE_V, SUPPLY_JITTER_S
 from mulstro.model.response import Response
 
 TARGET_BER = 1e-12
@@ -197,23 +197,28 @@ def statistical_eye(parameters, trace_mm=0.0, neighbours=True):
     return StatisticalEye(phases, grid, classes[0], classes[1])
 
 
-def timing_kernel(step_s, dither_s, jitter_s=JITTER_S):
-    """Weights over phase offsets for random jitter and a code that dithers by one step either way."""
-    reach = int(math.ceil((8 * jitter_s + dither_s) / step_s))
+def timing_kernel(step_s, dither_s, jitter_s=JITTER_S, supply_jitter_s=SUPPLY_JITTER_S):
+    """Weights over phase offsets for random jitter, a code that dithers by one step either way and a bounded supply term.
+
+    The supply term sits at its two peaks with equal weight, which bounds any supply noise of
+    that peak size whatever its waveform.
+    """
+    reach = int(math.ceil((8 * jitter_s + dither_s + supply_jitter_s) / step_s))
     offsets = np.arange(-reach, reach + 1) * step_s
     kernel = np.zeros(offsets.size)
     for shift in (-dither_s, 0.0, dither_s):
-        if jitter_s > 0:
-            kernel += np.exp(-0.5 * ((offsets - shift) / jitter_s) ** 2)
-        else:
-            kernel[np.argmin(np.abs(offsets - shift))] += 1.0
+        for supply in (-supply_jitter_s, supply_jitter_s):
+            if jitter_s > 0:
+                kernel += np.exp(-0.5 * ((offsets - shift - supply) / jitter_s) ** 2)
+            else:
+                kernel[np.argmin(np.abs(offsets - shift - supply))] += 1.0
     return kernel / kernel.sum()
 
 
-def bathtub(eye, threshold, dither_s, noise_v=NOISE_V, jitter_s=JITTER_S):
-    """Error rate against sampling phase with noise, random jitter and the code's dither."""
+def bathtub(eye, threshold, dither_s, noise_v=NOISE_V, jitter_s=JITTER_S, supply_jitter_s=SUPPLY_JITTER_S):
+    """Error rate against sampling phase with noise, random jitter, the code's dither and the supply term."""
     rate = eye.error_rate(threshold, noise_v)
-    kernel = timing_kernel(PHASE_STEP, dither_s, jitter_s)
+    kernel = timing_kernel(PHASE_STEP, dither_s, jitter_s, supply_jitter_s)
     padded = np.concatenate((np.full(kernel.size, rate[0]), rate, np.full(kernel.size, rate[-1])))
     return np.convolve(padded, kernel, mode="same")[kernel.size:-kernel.size]
 

@@ -119,7 +119,7 @@ def timing_margin(receiver, statistical, sampling_code, vref_codes):
     for slicer, when in enumerate(receiver.sampling_times(sampling_code)):
         phase = (when - receiver.data_start(0.0)) % receiver.response.ui
         rate = eye.bathtub(statistical, receiver.threshold(slicer, vref_codes[slicer]), dither,
-                           receiver.noise_v, receiver.jitter_s)
+                           receiver.noise_v, receiver.jitter_s, receiver.supply_jitter_s)
         found = eye.margins(statistical.phases, rate, phase, receiver.response.ui)
         out.append({**found, "slicer": slicer, "phase_s": phase, "rate": rate, "dither_s": dither})
     return min(out, key=lambda item: item["margin_ui"]), out
@@ -261,5 +261,6 @@ def run(parameters, log=print, logic_latency_s=None):
         "pu_code": parameters["pu_code"], "pd_code": parameters["pd_code"],
         "eye_height_mv": eye_now["height_v"] * 1e3, "eye_width_ui": eye_now["width_ui"],
         "jitter_ps_rms": receiver.jitter_s * 1e12, "noise_mv_rms": receiver.noise_v * 1e3,
+        "supply_jitter_ps_peak": receiver.supply_jitter_s * 1e12,
     }, {"first": first, "statistical": statistical, "margins": both, "latency_parts": parts,
         "finals": finals}

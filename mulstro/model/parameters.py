@@ -20,6 +20,15 @@ TAPS = 64
 JITTER_S = 1e-12
 NOISE_V = 2e-3
 
+# Supply-induced jitter, a bounded term beside the random ones. It assumes 10 mV peak of noise on
+# the receiver's supplies, faster than retraining follows, and takes the strobe path's delay
+# change per volt at ss and the sampling code 40 (strobe bench at code 40, 1.674 ns at 1.14 V and
+# 1.742 ns at 1.12 V), the slowest corner's, for every corner.
+SUPPLY_NOISE_V = 10e-3
+SUPPLY_DELAY_S_PER_V = (1.7416e-9 - 1.6743e-9) / 0.02
+SUPPLY_JITTER_S = SUPPLY_NOISE_V * SUPPLY_DELAY_S_PER_V
+SUPPLY_SOURCE = "10 mV peak of supply noise times the strobe path's 3.4 ps/mV at ss"
+
 SCALARS = {
     "corner": str, "vdd": float, "vddq": float, "ui_s": float,
     "high_v": float, "low_v": float, "step_s": float, "pad_delay_s": float, "dq_minus_dqs_s": float,

@@ -6,7 +6,7 @@ import numbers
 import numpy as np
 
 from mulstro import measure
-from mulstro.model.parameters import JITTER_S, NOISE_V, ParameterError
+from mulstro.model.parameters import JITTER_S, NOISE_V, SUPPLY_JITTER_S, ParameterError
 from mulstro.model.response import Response
 
 STROBE_PERIOD = 1e-9
@@ -25,23 +25,26 @@ class Receiver:
     Times are seconds from the DQS pad crossing that launches bit 0. The DQ trace is trace_mm
     longer than the strobe's (shorter when negative). Each decision adds random noise (noise_v rms)
     at the slicer input and random jitter (jitter_s rms) to its strobe edge, from a generator seeded
-    with seed. The two neighbours carry PRBS7 of their own seeds unless neighbours is False.
+    with seed. The two neighbours carry PRBS7 of their own seeds unless neighbours is False. The
+    bounded supply-induced jitter (supply_jitter_s peak) enters the bathtub only.
     """
 
     def __init__(self, parameters, trace_mm=0.0, seed=0, noise_v=NOISE_V, jitter_s=JITTER_S,
-                 neighbours=True, offset_even_v=0.0, offset_odd_v=0.0):
+                 neighbours=True, offset_even_v=0.0, offset_odd_v=0.0, supply_jitter_s=SUPPLY_JITTER_S):
         if not isinstance(parameters, dict) or "delay_s" not in parameters:
             raise ParameterError("parameters must come from mulstro.model.parameters.load or generate")
         for name, value in (("trace_mm", trace_mm), ("noise_v", noise_v), ("jitter_s", jitter_s),
-                            ("offset_even_v", offset_even_v), ("offset_odd_v", offset_odd_v)):
+                            ("offset_even_v", offset_even_v), ("offset_odd_v", offset_odd_v),
+                            ("supply_jitter_s", supply_jitter_s)):
             if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
                 raise ValueError(f"{name} must be a finite number, got {value!r}")
-        if noise_v < 0 or jitter_s < 0:
-            raise ValueError("noise_v and jitter_s must not be negative")
+        if noise_v < 0 or jitter_s < 0 or supply_jitter_s < 0:
+            raise ValueError("noise_v, jitter_s and supply_jitter_s must not be negative")
         self.parameters = parameters
         self.trace_mm = float(trace_mm)
         self.noise_v = float(noise_v)
         self.jitter_s = float(jitter_s)
+        self.supply_jitter_s = float(supply_jitter_s)
         self.neighbours = bool(neighbours)
         self.offsets = (parameters["slicer_offset_v"] + offset_even_v, parameters["slicer_offset_v"] + offset_odd_v)
         self.random = np.random.default_rng(seed)
