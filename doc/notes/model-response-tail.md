@@ -18,3 +18,10 @@ The block run now steps the neighbour first (4 ns of crosstalk response, which s
 then gives each DQ edge 16 ns (`mulstro/model/blocks.py`, `pulse_events`). The transient runs
 with a 50 ps maximum step (the responses move by 1.5 mV at most against a 25 ps step), so the
 longer run costs less CPU than the first one did.
+
+## Later
+
+16 ns was still too short. At ss the level 16 ns after the rise lay 2.7 mV below where the fall
+began, and the waveform added that shortfall once for every transition in its memory. Each edge
+now gets 40 ns, and the block run fails when the rise and the fall end more than 0.5 mV apart
+(`doc/notes/model-polarity.md`).
