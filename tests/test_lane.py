@@ -89,6 +89,32 @@ def test_read_data_begin_unlike_the_idle_line():
     assert [1 - bit for bit in bits] == measure.prbs7(128, seed=lane.READ_SEED)
 
 
+def test_read_data_take_either_polarity(monkeypatch):
+    monkeypatch.delenv("MULSTRO_READ_DATA", raising=False)
+    prbs = measure.prbs7(16, seed=lane.READ_SEED)
+    assert lane.read_data_bits(16, "prbs") == prbs
+    assert lane.read_data_bits(16, "complement") == [1 - bit for bit in prbs]
+    monkeypatch.setenv("MULSTRO_READ_DATA", "prbs")
+    assert lane.read_data_bits(16) == prbs
+    with pytest.raises(ValueError):
+        lane.read_data_bits(16, "inverted")
+    monkeypatch.setenv("MULSTRO_READ_DATA", "garbled")
+    with pytest.raises(ValueError):
+        lane.read_data_bits(16)
+
+
+def test_neighbours_lead_by_the_bits_their_drivers_send_before_the_read():
+    plan = lane.read_plan()
+    lead = lane.neighbour_lead(plan)
+
+    # the DRAM drives from 1 ns (2 UI) after its grid starts, and the data follow 12 UI into it
+    assert lead == 10
+    plain, early = lane.neighbour_read_bits(plan), lane.neighbour_read_bits(plan, lead)
+    for ours, theirs in zip(plain, early):
+        assert len(theirs) == len(ours) + lead
+        assert theirs[lead:] == ours
+
+
 @pytest.mark.parametrize("lost", [2, 4])
 def test_recover_counts_a_lost_first_bit(lost):
     bits = lane.read_data_bits(96)

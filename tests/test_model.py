@@ -74,6 +74,20 @@ def test_one_post_cursor_closes_the_eye_by_twice_its_size():
         assert found["height_v"] == pytest.approx((1 - 2 * cursor) * SWING, abs=2e-3)
 
 
+def test_model_eye_counts_the_first_bit_after_the_idle_line():
+    from mulstro.model import figures
+    cursor = 0.2
+
+    # The only zero after a one is the first bit, which the post-cursor holds up by 0.2 of the
+    # swing. Skipping it would double the height; the best phase, where the post-cursor's own
+    # ramp has begun, gains up to 50 mV.
+    bits = [0] * 4 + [1] * 8
+    threshold = HIGH - SWING + 0.4 * SWING
+    found = figures.model_eye(checked(cursor), bits, threshold=threshold)
+    print("eye with the first zero", found)
+    assert found["height_v"] == pytest.approx(2 * (0.4 - cursor) * SWING, abs=0.05)
+
+
 def test_statistical_eye_matches_the_post_cursor():
     cursor = 0.2
     statistical = eye.statistical_eye(checked(cursor), neighbours=False)
