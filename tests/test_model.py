@@ -143,22 +143,21 @@ def class_means(values, phase_index):
 
 @pytest.mark.parametrize("size", [0.06, -0.06])
 def test_tails_that_do_not_cancel_move_both_levels(size):
-    # both edges carry the same tail, so every transition moves the line by it for 16 UI
+    # both edges carry the same tail, so the line stands above its level behind every edge
     tail = tail_shape(size, 4 * UI)
     shape = step_shape()
-    plain = checked()
     tailed = checked(rise_v=list(SWING * shape + tail), fall_v=list(-SWING * shape + tail))
     statistical = eye.statistical_eye(tailed, neighbours=False)
     middle = int(np.argmin(np.abs(statistical.phases - UI / 2)))
     _, (one, zero) = class_means(tailed, middle)
-    _, (plain_one, plain_zero) = class_means(plain, middle)
+    _, (plain_one, plain_zero) = class_means(checked(), middle)
 
-    # each older boundary holds a transition with chance one half, whatever the bit under test
+    # the tail lasts while the line holds its level, so only the latest edge's counts, k UI back with chance 2^-(k+1)
     ages = UI / 2 + UI * np.arange(0, 40)
-    expected = 0.5 * size * np.exp(-ages / (4 * UI)).sum()
+    expected = (0.5 ** np.arange(1, 41) * size * np.exp(-ages / (4 * UI))).sum()
     print(f"tail {size}: one moved {1e3 * (one - plain_one):.2f} mV, zero {1e3 * (zero - plain_zero):.2f} mV, "
           f"expected {1e3 * expected:.2f} mV")
-    assert abs(expected) > 0.05
+    assert abs(expected) > 0.03
     assert one - plain_one == pytest.approx(expected, abs=0.5e-3)
     assert zero - plain_zero == pytest.approx(expected, abs=0.5e-3)
 
@@ -175,14 +174,17 @@ def test_a_tail_on_one_edge_moves_each_level_by_its_own_share(edge):
     _, (one, zero) = class_means(tailed, middle)
     _, (plain_one, plain_zero) = class_means(checked(), middle)
 
-    # a boundary away from bit 0 rises or falls with chance one quarter each; bit 0's own
-    # leading edge is a rise only under a one, and the edge after it a rise only under a zero
+    # Half the tail is symmetric and follows every edge, which leaves only bit 0's own leading
+    # edge with a mean: half a tail for a one and none for a zero after a rise. The other half
+    # lasts while the line holds its level, as in the test above.
     ages = UI / 2 + UI * np.arange(0, 40)
-    older = 0.25 * 0.06 * np.exp(-ages[1:] / (4 * UI)).sum()
-    own = 0.5 * 0.06 * np.exp(-ages[0] / (4 * UI))
-    expected = (older + own, older) if edge == "rise_v" else (older, older + own)
+    decay = 0.06 * np.exp(-ages / (4 * UI))
+    held = (0.5 ** np.arange(1, 41) * decay).sum() / 2
+    own = decay[0] / 4 if edge == "rise_v" else -decay[0] / 4
+    expected = (held + own, held - own)
     print(f"{edge} tail: one moved {1e3 * (one - plain_one):.2f} mV, zero {1e3 * (zero - plain_zero):.2f} mV, "
           f"expected {1e3 * expected[0]:.2f} and {1e3 * expected[1]:.2f} mV")
+    assert abs(expected[0] - expected[1]) > 0.02
     assert one - plain_one == pytest.approx(expected[0], abs=0.5e-3)
     assert zero - plain_zero == pytest.approx(expected[1], abs=0.5e-3)
 

@@ -109,24 +109,23 @@ def shifted(pmf, shift):
     return out
 
 
-def older_bits_pmf(rise, fall, settled_low):
+def older_bits_pmf(steps, settled_low):
     """Mass of the older transitions' sum, given the newest of the older bits, per phase.
 
-    rise and fall are shaped (boundaries, phases), oldest boundary first, and hold the responses of
-    a transition at each boundary. Each pmf is taken about the settled level of its newest bit (0
+    steps is shaped (boundaries, phases), oldest boundary first, and holds the symmetric step of a
+    transition at each boundary. Each pmf is taken about the settled level of its newest bit (0
     for a one, settled_low for a zero), so it holds only what the tails leave. Returns the pmfs
     for a newest bit of 0 and of 1, and the bin of the level itself.
     """
     # moves about the settled levels: a rise lifts the level by -settled_low, a fall lowers it by as much
-    moves = {(0, 1): rise + settled_low, (1, 0): fall - settled_low}
+    moves = {(0, 1): steps + settled_low, (1, 0): -steps - settled_low}
     middle = 0
-    pmf = [np.ones((rise.shape[1], 1)), np.ones((rise.shape[1], 1))]
+    pmf = [np.ones((steps.shape[1], 1)), np.ones((steps.shape[1], 1))]
 
     # walk from the oldest bit to the newest, each bit a one or a zero with equal chance
-    for boundary in range(rise.shape[0]):
+    for boundary in range(steps.shape[0]):
         # widen the grid by this bit's largest move, so that no mass falls off
-        reach = max(np.abs(moves[0, 1][boundary]).max(), np.abs(moves[1, 0][boundary]).max())
-        extra = int(np.ceil(reach / BIN_V)) + 1
+        extra = int(np.ceil(np.abs(moves[0, 1][boundary]).max() / BIN_V)) + 1
         pmf = [np.pad(part, ((0, 0), (extra, extra))) for part in pmf]
         middle += extra
         pmf = [0.5 * (pmf[after] + shifted(pmf[1 - after], moves[1 - after, after][boundary] / BIN_V))
@@ -137,37 +136,43 @@ def older_bits_pmf(rise, fall, settled_low):
 def statistical_eye(parameters, trace_mm=0.0, neighbours=True):
     """Voltage distributions of a sent one and a sent zero at each phase of the bit, from the edge responses.
 
-    Every transition adds its own rising or falling response over the whole memory of the
-    responses, so tails that do not cancel move the levels. The nearest bits (eight before, two
-    after) are enumerated, and the older ones are summed bit by bit with each bit independent and
-    equally likely. The neighbours' bits add the linear pulse of their edges.
+    Every transition adds the symmetric half of its rising and falling responses over their whole
+    memory, and the half in which they differ while the line holds its level, as
+    mulstro.model.response.Response does. The nearest bits (eight before, two after) are
+    enumerated, and the older ones are summed bit by bit with each bit independent and equally
+    likely. A transition nine bits back or older keeps its difference only behind a run of ten
+    equal bits, which is left out. The neighbours' bits add the linear pulse of their edges.
     """
     response = Response(parameters, trace_mm=trace_mm, aperture=True)
     ui, step = response.ui, response.step
     phases = np.arange(PHASE_SPAN[0] * ui, PHASE_SPAN[1] * ui + PHASE_STEP / 2, PHASE_STEP)
     grid_axis = np.arange(len(response.curves["dq"][0])) * step
-    rise, fall = response.curves["dq"]
-    sym, asym = pulse_parts(rise, fall)
-    settled_low = fall[-1]
+    sym, asym = pulse_parts(*response.curves["dq"])
+    settled_low = response.curves["dq"][1][-1]
 
-    def at(curve, n):
+    def at(curve, n, right=None):
         # evaluate a response launched at boundary n (before bit n) at every phase
-        return np.interp(phases - n * ui + response.origin, grid_axis, curve, left=0.0, right=curve[-1])
+        return np.interp(phases - n * ui + response.origin, grid_axis, curve, left=0.0,
+                         right=curve[-1] if right is None else right)
 
-    # enumerate the near bits and their transitions exactly
+    # enumerate the near bits, each transition's difference held until a later edge takes it over
     first = -NEAR_BITS - 1
     indices = np.arange(first, AFTER_BITS + 1)
     patterns = np.array(list(itertools.product((0, 1), repeat=indices.size)))
     changes = np.diff(patterns, axis=1)
-    near = (changes @ np.array([at(sym, n) for n in indices[1:]])
-            + np.abs(changes) @ np.array([at(asym, n) for n in indices[1:]]) + parameters["high_v"])
-    near = near + np.where(patterns[:, 0] == 1, 0.0, settled_low)[:, None]
+    near = changes @ np.array([at(sym, n) for n in indices[1:]]) + parameters["high_v"]
+    near += np.where(patterns[:, 0] == 1, 0.0, settled_low)[:, None]
+    held = np.ones(near.shape)
+    for column in range(changes.shape[1] - 1, -1, -1):
+        moved = np.abs(changes[:, column])[:, None]
+        boundary = indices[column + 1]
+        near += moved * held * at(asym, boundary)[None, :]
+        held *= 1 - moved * at(response.progress, boundary, right=1.0)[None, :]
     zero_column = list(indices).index(0)
 
-    # sum the older transitions, back to where every response has settled
+    # sum the older transitions' symmetric steps, back to where every response has settled
     older = np.arange(-response.memory - int(np.ceil(PHASE_SPAN[1])) - 1, first + 1)
-    far, middle = older_bits_pmf(np.array([at(rise, n) for n in older]), np.array([at(fall, n) for n in older]),
-                                 settled_low)
+    far, middle = older_bits_pmf(np.array([at(sym, n) for n in older]), settled_low)
 
     # add the two neighbours' crosstalk
     extra = []

@@ -58,11 +58,25 @@ def box(response, step, width):
     return (sums[count:count + response.size] - sums[:response.size]) / count
 
 
+def progress(rise, fall, done):
+    """How far a DQ edge has gone, from 0 before it to 1 from the point done (an index) on.
+
+    An edge counts as done one UI after its pad crossing, because the slow tail after that is
+    still moving when the next edge comes.
+    """
+    step = (rise - fall) / 2
+    return np.clip(step / step[done], 0.0, 1.0)
+
+
 class Response:
     """Slicer-input voltage built edge by edge from the DQ's own and the neighbours' edge responses.
 
-    Times are seconds from the pad crossing of the first bit's leading edge. Each transition adds
-    the measured rising or falling response, so the unequal edges of the pad stay in the waveform.
+    Times are seconds from the pad crossing of the first bit's leading edge. Each DQ transition
+    adds the symmetric half of its rising and falling responses, (R - F) / 2 with its sign, over
+    the whole memory. The other half, (R + F) / 2, in which the rise and the fall differ, lasts
+    while the line holds the level that the transition set, and each later edge hands it over as
+    it goes. The transistor lane shows the rise-fall difference of the tails only behind the
+    latest edge (doc/notes/model-polarity.md).
     """
 
     def __init__(self, parameters, trace_mm=0.0, aperture=False):
@@ -87,6 +101,7 @@ class Response:
             curves = {name: tuple(box(np.asarray(c), self.step, width) for c in pair) for name, pair in curves.items()}
         self.curves = {name: (np.asarray(rise, float), np.asarray(fall, float))
                        for name, (rise, fall) in curves.items()}
+        self.progress = progress(*self.curves["dq"], int(round((self.origin + self.ui) / self.step)))
         self.length = self.step * (len(parameters["rise_v"]) - 1)
         self.memory = int(math.ceil(self.length / self.ui))
         if self.memory < 3:
@@ -106,16 +121,24 @@ class Response:
         oldest = np.clip(last - self.memory, -1, boundaries - 1)
         total = np.where(levels[oldest + 1] == 1, 0.0, fall[-1])
 
-        # add each remembered transition
+        # add each remembered transition, the newest first, so that each hands over its elders' difference
         grid = np.arange(rise.size) * self.step
+        symmetric, difference = (rise - fall) / 2, (rise + fall) / 2
+        held = np.ones(t.shape)
         for back in range(self.memory):
             n = last - back
             valid = (n >= 0) & (n < boundaries)
             change = np.where(valid, changes[np.clip(n, 0, boundaries - 1)], 0)
             tau = t - (t0 + n * self.ui) + self.origin
-            up = np.interp(tau, grid, rise, left=0.0, right=rise[-1])
-            down = np.interp(tau, grid, fall, left=0.0, right=fall[-1])
-            total = total + np.where(change > 0, up, np.where(change < 0, down, 0.0))
+            step = np.interp(tau, grid, symmetric, left=0.0, right=symmetric[-1])
+            apart = np.interp(tau, grid, difference, left=0.0, right=difference[-1])
+
+            # a neighbour's crosstalk keeps both of its responses whole
+            if name == "dq":
+                total = total + change * step + np.abs(change) * held * apart
+                held = held * (1 - np.abs(change) * np.interp(tau, grid, self.progress, left=0.0, right=1.0))
+            else:
+                total = total + change * step + np.abs(change) * apart
         return total
 
     def voltage(self, t, bits, t0=0.0, neighbours=None):
