@@ -205,8 +205,8 @@ def statistical_eye(parameters, trace_mm=0.0, neighbours=True):
 def timing_kernel(step_s, dither_s, jitter_s=JITTER_S, supply_jitter_s=SUPPLY_JITTER_S):
     """Weights over phase offsets for random jitter, a code that dithers by one step either way and a bounded supply term.
 
-    The supply term sits at its two peaks with equal weight, which bounds any supply noise of
-    that peak size whatever its waveform.
+    The supply term sits at its two peaks with equal weight (dual-Dirac), since a bounded
+    noise does most harm at its peaks.
     """
     reach = int(math.ceil((8 * jitter_s + dither_s + supply_jitter_s) / step_s))
     offsets = np.arange(-reach, reach + 1) * step_s

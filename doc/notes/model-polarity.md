@@ -9,8 +9,7 @@ complement later read 367 mV (lane) against 409 mV (model), an error of 11.4%.
 
 ## Cause
 
-Three faults in the model, each of which favoured one polarity, and a fourth in its statistical
-eye.
+Three faults in the model each favoured one polarity.
 
 1. The model's eye skipped the first two and the last two bits of the burst, but the lane folds
    every bit. The complement begins with a single 0 right after the line has idled high, and no
@@ -19,18 +18,16 @@ eye.
    early bits cost 9 mV at ss against 29 mV for the complement.
 2. The edge runs gave each edge 16 ns. The channel's skin and dielectric branches settle with a
    time constant of about 6 ns, so at ss the level 16 ns after the rise still lay 2.7 mV below
-   where the fall had started. The waveform adds the rising or falling response of every
-   transition in its memory (32 UI), and each added about half that shortfall, which pulled the
-   levels down by about 20 mV on a random burst and by 32 mV on the 1010 training pattern. The
-   taps that the reference search picks on the model's read moved from 33 and 33 (CI run) to 36
-   and 35 at ss once the edges settled.
+   where the fall had started. The waveform added the rising or falling response of every
+   transition in its memory (32 UI), and each added about half that shortfall. That pulled the
+   levels down by about 20 mV on a random burst and by 32 mV on the 1010 training pattern, and
+   the reference search on the model's read picked taps three codes low.
 3. The neighbours idled in the model until the DQ's first bit, while the lane's DRAM drives them
    from 1 ns before the read, ten bits ahead of the DQ's first bit.
-4. The statistical eye summed the bits older than 8 UI as symmetric pulses, so it dropped the part
-   of each transition that the rising and falling responses do not share (design review, R8).
 
-The model's eye at ss (parameters from the model bench at ss on the commit before this change),
-measured by the lane's eye code for the lane's 128 read bits:
+The model's eye at ss (parameters from the model bench at ss before this change, and from the
+lane's own block runs with 40 ns edges), measured by the lane's eye code for the lane's 128 read
+bits:
 
 | Model eye at ss (mV) | PRBS7, tap 33 | Complement, tap 33 | PRBS7, tap 36 | Complement, tap 36 |
 |---|---|---|---|---|
@@ -39,8 +36,34 @@ measured by the lane's eye code for the lane's 128 read bits:
 | Every bit, 40 ns edges | 367.6 | 380.0 | 394.8 | 402.1 |
 | Every bit, 40 ns edges, neighbours driven before the burst | 366.6 | 374.2 | 394.7 | 402.0 |
 
-Tap 33 is 805.5 mV and tap 36 826.0 mV. The 40 ns rows use the edge responses from the lane's own
-block runs at ss in this change.
+Tap 33 is 805.5 mV and tap 36 826.0 mV.
+
+## Tails that do not cancel
+
+With the edges settled, the rising and falling responses still differ for several nanoseconds
+after the edge itself. At ss the rise is 5.6 mV nearer its end than the fall 2 ns after the edge
+and 1.1 mV nearer at 8 ns. Summed over every transition in the memory, as a sum of rising and
+falling responses does, that difference lifts the levels of a random burst by about 14 mV at ss
+and those of a 1010 pattern by 37 mV at ss and 62 mV at ff.
+
+The transistors do not show it. Against the lane's own read waveform at ss (complement, tap 36),
+the model with the difference carried over the whole memory stood 13.0 mV high on the ones and
+10.5 mV high on the zeros. A transistor run of a 96-bit 1010 pattern at ff (the model's pulse
+deck with the DQ source replaced, by hand) averaged 849.3 mV over its last 20 ns, where the whole
+difference put the model at 900.8 mV. Cut after 1 ns, the difference left the model 0.6 and
+3.5 mV low on the lane's ones and zeros.
+
+The model therefore carries the symmetric half of every transition's response, (R − F) / 2, over
+the whole memory, and the half in which the rise and the fall differ, (R + F) / 2, only while
+the line holds the level that the transition set. Each later edge takes it over as that edge
+goes, and an edge counts as done one UI after its pad crossing. On the same 1010 run the model
+then averages 854.1 mV.
+
+| Model against transistors at ss, tap 36 | Difference over the whole memory | Difference held until the next edge |
+|---|---|---|
+| Model eye, complement (lane 379.7 mV) | 402.0 | 384.5 |
+| Model eye, PRBS7 (lane 376.8 mV) | 394.7 | 382.6 |
+| 1010 pattern at ff, mean (transistors 849.3 mV) | 900.8 | 854.1 |
 
 ## Fix
 
@@ -48,12 +71,17 @@ block runs at ss in this change.
   0.04 mV apart at ss. The block run fails when they end more than 0.5 mV apart.
 - `mulstro/model/figures.py` (`model_eye`) folds every bit and takes the neighbours' bits from
   before the burst. The lane passes the ten bits that its DRAM drives ahead of the DQ's first bit.
-- `mulstro/model/eye.py` enumerates the nearest eleven transitions as before and sums every older
-  transition with its own rising or falling response, bit by bit back to where the responses
-  have settled. Each step splits a shift between two bins, so that the rounding of about 80 small
-  tail terms does not bias the levels. `tests/test_model.py` checks the levels against closed
-  forms for tails on both edges and on one edge, in both signs, and against the waveform's
-  extremes. The statistical eye as it was fails all five of those tests, by 6 to 13 mV.
+- `mulstro/model/response.py` holds each transition's rise-fall difference until the next edge
+  takes it over, as above.
+- `mulstro/model/eye.py` enumerates the nearest eleven transitions with the same rule and sums
+  every older transition's symmetric step bit by bit, back to where the responses have settled.
+  Each step splits a shift between two bins, so that the rounding of about 80 small tail terms
+  does not bias the levels. A transition nine bits or more back keeps its difference only behind
+  a run of ten equal bits, which the statistical eye leaves out.
+
+`tests/test_model.py` checks the levels against closed forms for a tail on both edges (both
+signs) and on either edge alone, and the statistical eye against the waveform's extremes and
+means. The statistical eye as it was fails all of them.
 
 The lane bench takes `--read-data prbs` (or `MULSTRO_READ_DATA=prbs`) to read the PRBS7 itself,
 and `make lane-polarity` runs the lane at ss on both polarities through `signoff sim` and prints
@@ -61,25 +89,18 @@ both errors.
 
 ## Results
 
-Lane at ss, schematic with the drawn cells extracted, taps 36 and 35 and delay code 40 from the
-training on the model (`make lane-polarity` on the commit that added it):
+`make lane-polarity` ran once, on the commit that added it, when the model still carried the
+whole difference over the memory. Both lanes trained to taps 36 and 35 and delay code 40, read
+128 bits with no error, and are the schematic with the drawn cells extracted:
 
 | Read data | Lane eye (mV) | Model eye (mV) | Height error (%) | Width error (%) |
 |---|---|---|---|---|
 | Complement of the PRBS7 | 379.7 | 402.0 | 5.9 | 1.7 |
-| PRBS7 | | | | |
+| PRBS7 | 376.8 | 394.7 | 4.8 | 0.8 |
 
-Model bench (`signoff sim signoff/mulstro.toml model`) before and after this change:
+The model as it now stands, run on those lanes' parameters, bits and taps (`model_eye` by hand):
 
-| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
-|---|---|---|---|---|---|---|
-| Own PRBS7 eye height (mV) | | | 377.2 | 367.2 | | |
-| Timing margin at 1e-12 (UI) | | | 0.333 | 0.295 | | |
-| Reference codes | | | 35, 34 | 35, 34 | | |
-| Drift error (steps) | | | 1.53 | 2.11 | | |
-| CPU time (s) | | | 199 | 225 | | |
-
-The timing margin after this change includes the supply-induced jitter of 33.6 ps peak
-(`SUPPLY_JITTER_S` in `mulstro/model/parameters.py`). The drift error rose because the 1010
-training pattern now sits 32 mV higher against the trained taps at ss, which moves the
-crossings of its rising and falling edges apart.
+| Read data | Lane eye (mV) | Model eye (mV) | Height error (%) |
+|---|---|---|---|
+| Complement of the PRBS7 | 379.7 | 384.5 | 1.3 |
+| PRBS7 | 376.8 | 382.6 | 1.5 |
