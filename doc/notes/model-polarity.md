@@ -48,22 +48,22 @@ and those of a 1010 pattern by 37 mV at ss and 62 mV at ff.
 
 The transistors do not show it. Against the lane's own read waveform at ss (complement, tap 36),
 the model with the difference carried over the whole memory stood 13.0 mV high on the ones and
-10.5 mV high on the zeros. A transistor run of a 96-bit 1010 pattern at ff (the model's pulse
-deck with the DQ source replaced, by hand) averaged 849.3 mV over its last 20 ns, where the whole
-difference put the model at 900.8 mV. Cut after 1 ns, the difference left the model 0.6 and
-3.5 mV low on the lane's ones and zeros.
+10.5 mV high on the zeros, and with the difference cut 1 ns after each edge 0.6 and 3.5 mV low.
+A transistor run of a 96-bit 1010 pattern at ff (the model's pulse deck with the DQ source
+replaced, by hand) averaged 896.0 mV over its last 20 ns, 11.8 mV above the middle of the settled
+levels, where the whole difference put the model at 946.2 mV.
 
 The model therefore carries the symmetric half of every transition's response, (R − F) / 2, over
 the whole memory, and the half in which the rise and the fall differ, (R + F) / 2, only while
 the line holds the level that the transition set. Each later edge takes it over as that edge
 goes, and an edge counts as done one UI after its pad crossing. On the same 1010 run the model
-then averages 854.1 mV.
+then averages 899.9 mV.
 
-| Model against transistors at ss, tap 36 | Difference over the whole memory | Difference held until the next edge |
+| Model against transistors, ss at tap 36 and ff | Difference over the whole memory | Difference held until the next edge |
 |---|---|---|
 | Model eye, complement (lane 379.7 mV) | 402.0 | 384.5 |
 | Model eye, PRBS7 (lane 376.8 mV) | 394.7 | 382.6 |
-| 1010 pattern at ff, mean (transistors 849.3 mV) | 900.8 | 854.1 |
+| 1010 pattern at ff, mean (transistors 896.0 mV) | 946.2 | 899.9 |
 
 ## Fix
 
@@ -98,9 +98,35 @@ whole difference over the memory. Both lanes trained to taps 36 and 35 and delay
 | Complement of the PRBS7 | 379.7 | 402.0 | 5.9 | 1.7 |
 | PRBS7 | 376.8 | 394.7 | 4.8 | 0.8 |
 
-The model as it now stands, run on those lanes' parameters, bits and taps (`model_eye` by hand):
+The model as it now stands trains the lane to other codes at ss (taps 34 and 34, delay code 41,
+from the lane's own training on the model run by hand on the lanes' parameters). The lanes'
+transistor waveforms were measured again by the lane's eye code at tap 34, and the model's eye
+was taken on the same bits and tap (`model_eye` by hand):
 
-| Read data | Lane eye (mV) | Model eye (mV) | Height error (%) |
-|---|---|---|---|
-| Complement of the PRBS7 | 379.7 | 384.5 | 1.3 |
-| PRBS7 | 376.8 | 382.6 | 1.5 |
+| Read data, ss, tap 34 | Lane eye (mV) | Model eye (mV) | Height error (%) | Width error (%) |
+|---|---|---|---|---|
+| Complement of the PRBS7 | 381.1 | 388.0 | 1.8 | 0.6 |
+| PRBS7 | 372.5 | 380.4 | 2.1 | 0.1 |
+
+At tt and ff the lane's training on the present model gives the codes of the CI run (taps 34
+and 34, delay codes 41 and 91), so the CI run's lane eyes stand: 404.4 mV at tt against 412.2 mV
+from the model (1.9%), and 431 mV at ff against 438.2 mV (1.7%). The CI run read 5.4 and 5.8%.
+
+The model bench (`signoff sim signoff/mulstro.toml model`, schematic with the drawn cells
+extracted), before this change and with it:
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Own PRBS7 eye height (mV) | 396.3 | 388.0 | 377.2 | 367.3 | 413.8 | 407.0 |
+| Timing margin at 1e-12 (UI) | 0.378 | 0.314 | 0.333 | 0.301 | 0.378 | 0.307 |
+| The same without the supply term (UI) | | 0.382 | | 0.367 | | 0.375 |
+| Reference codes | 34, 35 | 34, 34 | 35, 34 | 34, 34 | 35, 35 | 34, 34 |
+| Drift error (steps) | 1.40 | 1.37 | 1.53 | 1.52 | 2.08 | 1.82 |
+| Aligner settling (UI) | 5376 | 5408 | 4400 | 4560 | 6384 | 5584 |
+| CPU time (s) | 203 | 215 | 199 | 192 | 305 | 208 |
+
+The margin after this change includes the supply-induced jitter of 33.6 ps peak
+(`doc/notes/model-supply-jitter.md`). The CPU times come from a machine shared with other runs.
+While the model still carried the whole rise-fall difference over the memory, its bench failed
+at ff: the 1010 training pattern stood 62 mV above the middle of the levels, and the drift run
+found no falling edge within its window of codes.
