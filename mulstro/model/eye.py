@@ -8,7 +8,7 @@ import numpy as np
 from scipy.special import ndtr
 
 from mulstro import measure
-from mulstro.model.parameters import JITTER_S, NOISE_V
+from mulstro.model.parameters import JITTER_S, NOISE_V, SUPPLY_JITTER_S
 from mulstro.model.response import Response
 
 TARGET_BER = 1e-12
@@ -92,39 +92,90 @@ class StatisticalEye:
         return edge(self.one, True), edge(self.zero, False)
 
 
+def shifted(pmf, shift):
+    """Each row of pmf moved by its own fractional number of bins, its mass split between the two nearest bins.
+
+    Splitting keeps each row's mean exact. Rounding every shift to a whole bin would add up to a
+    quarter bin a term, all of one sign for a tail, over a memory of about 80 terms.
+    """
+    whole = np.floor(shift).astype(int)
+    part = (shift - whole)[:, None]
+    columns = np.arange(pmf.shape[1])[None, :]
+    out = np.zeros_like(pmf)
+    for move, weight in ((whole, 1 - part), (whole + 1, part)):
+        source = columns - move[:, None]
+        inside = (source >= 0) & (source < pmf.shape[1])
+        out += weight * np.where(inside, np.take_along_axis(pmf, np.clip(source, 0, pmf.shape[1] - 1), axis=1), 0.0)
+    return out
+
+
+def older_bits_pmf(steps, settled_low):
+    """Mass of the older transitions' sum, given the newest of the older bits, per phase.
+
+    steps is shaped (boundaries, phases), oldest boundary first, and holds the symmetric step of a
+    transition at each boundary. Each pmf is taken about the settled level of its newest bit (0
+    for a one, settled_low for a zero), so it holds only what the tails leave. Returns the pmfs
+    for a newest bit of 0 and of 1, and the bin of the level itself.
+    """
+    # moves about the settled levels: a rise lifts the level by -settled_low, a fall lowers it by as much
+    moves = {(0, 1): steps + settled_low, (1, 0): -steps - settled_low}
+    middle = 0
+    pmf = [np.ones((steps.shape[1], 1)), np.ones((steps.shape[1], 1))]
+
+    # walk from the oldest bit to the newest, each bit a one or a zero with equal chance
+    for boundary in range(steps.shape[0]):
+        # widen the grid by this bit's largest move, so that no mass falls off
+        extra = int(np.ceil(np.abs(moves[0, 1][boundary]).max() / BIN_V)) + 1
+        pmf = [np.pad(part, ((0, 0), (extra, extra))) for part in pmf]
+        middle += extra
+        pmf = [0.5 * (pmf[after] + shifted(pmf[1 - after], moves[1 - after, after][boundary] / BIN_V))
+               for after in (0, 1)]
+    return pmf, middle
+
+
 def statistical_eye(parameters, trace_mm=0.0, neighbours=True):
     """Voltage distributions of a sent one and a sent zero at each phase of the bit, from the edge responses.
 
-    The nearest bits (eight before, two after) are enumerated with their own rising and falling
-    responses. Older bits and the neighbours' bits add the linear pulse of their edges, each bit
-    independent and equally likely.
+    Every transition adds the symmetric half of its rising and falling responses over their whole
+    memory, and the half in which they differ while the line holds its level, as
+    mulstro.model.response.Response does. The nearest bits (eight before, two after) are
+    enumerated, and the older ones are summed bit by bit with each bit independent and equally
+    likely. A transition nine bits back or older keeps its difference only behind a run of ten
+    equal bits, which is left out. The neighbours' bits add the linear pulse of their edges.
     """
     response = Response(parameters, trace_mm=trace_mm, aperture=True)
     ui, step = response.ui, response.step
     phases = np.arange(PHASE_SPAN[0] * ui, PHASE_SPAN[1] * ui + PHASE_STEP / 2, PHASE_STEP)
-    grid_axis = np.arange(rise_size := len(response.curves["dq"][0])) * step
+    grid_axis = np.arange(len(response.curves["dq"][0])) * step
     sym, asym = pulse_parts(*response.curves["dq"])
+    settled_low = response.curves["dq"][1][-1]
 
-    def at(curve, n):
+    def at(curve, n, right=None):
         # evaluate a response launched at boundary n (before bit n) at every phase
-        return np.interp(phases - n * ui + response.origin, grid_axis, curve, left=0.0, right=curve[-1])
+        return np.interp(phases - n * ui + response.origin, grid_axis, curve, left=0.0,
+                         right=curve[-1] if right is None else right)
 
-    # enumerate the near bits exactly
+    # enumerate the near bits, each transition's difference held until a later edge takes it over
     first = -NEAR_BITS - 1
     indices = np.arange(first, AFTER_BITS + 1)
     patterns = np.array(list(itertools.product((0, 1), repeat=indices.size)))
-    pulses = np.array([at(sym, n) - at(sym, n + 1) for n in indices])
-    asymmetry = np.array([at(asym, n) for n in indices[1:]])
-    changes = np.abs(np.diff(patterns, axis=1))
-    near = patterns @ pulses + changes @ asymmetry + parameters["high_v"] - sym[-1]
+    changes = np.diff(patterns, axis=1)
+    near = changes @ np.array([at(sym, n) for n in indices[1:]]) + parameters["high_v"]
+    near += np.where(patterns[:, 0] == 1, 0.0, settled_low)[:, None]
+    held = np.ones(near.shape)
+    for column in range(changes.shape[1] - 1, -1, -1):
+        moved = np.abs(changes[:, column])[:, None]
+        boundary = indices[column + 1]
+        near += moved * held * at(asym, boundary)[None, :]
+        held *= 1 - moved * at(response.progress, boundary, right=1.0)[None, :]
     zero_column = list(indices).index(0)
 
-    # add the older bits by the linear pulse
-    older = np.arange(first - 1, -response.memory - 1, -1)
-    far, far_offset = two_point_pmf(np.array([at(sym, n) - at(sym, n + 1) for n in older]))
+    # sum the older transitions' symmetric steps, back to where every response has settled
+    older = np.arange(-response.memory - int(np.ceil(PHASE_SPAN[1])) - 1, first + 1)
+    far, middle = older_bits_pmf(np.array([at(sym, n) for n in older]), settled_low)
 
     # add the two neighbours' crosstalk
-    extra = [(far, far_offset)]
+    extra = []
     if neighbours:
         for name in ("nb1", "nb2"):
             x_sym, _ = pulse_parts(*response.curves[name])
@@ -132,12 +183,17 @@ def statistical_eye(parameters, trace_mm=0.0, neighbours=True):
             extra.append(two_point_pmf(np.array([at(x_sym, n) - at(x_sym, n + 1) for n in span])))
 
     # leave room below for every negative offset, so that no shift wraps
-    low = near.min() + BIN_V * sum(offset.min() for _, offset in extra) - 0.05
-    high = near.max() + BIN_V * sum(offset.max() + pmf.shape[1] for pmf, offset in extra) + 0.05
+    low = near.min() - BIN_V * middle + BIN_V * sum(offset.min() for _, offset in extra) - 0.05
+    high = near.max() + BIN_V * middle + BIN_V * sum(offset.max() + pmf.shape[1] for pmf, offset in extra) + 0.05
     grid = np.arange(low, high + BIN_V, BIN_V)
     classes = []
     for bit in (1, 0):
-        mass = histogram(near[patterns[:, zero_column] == bit], grid)
+        mass = np.zeros((phases.size, grid.size))
+        # weigh each newest older bit by its share of the patterns of this class
+        for newest in (0, 1):
+            chosen = (patterns[:, zero_column] == bit) & (patterns[:, 0] == newest)
+            part = histogram(near[chosen] - BIN_V * middle, grid) * 0.5
+            mass += np.stack([np.convolve(row, tail)[:grid.size] for row, tail in zip(part, far[newest])])
         # convolve by direct sums, since FFT rounding would leave a floor near 1e-16 in the tails
         for pmf, offset in extra:
             mass = np.stack([np.roll(np.convolve(row, part)[:grid.size], shift)
@@ -146,23 +202,28 @@ def statistical_eye(parameters, trace_mm=0.0, neighbours=True):
     return StatisticalEye(phases, grid, classes[0], classes[1])
 
 
-def timing_kernel(step_s, dither_s, jitter_s=JITTER_S):
-    """Weights over phase offsets for random jitter and a code that dithers by one step either way."""
-    reach = int(math.ceil((8 * jitter_s + dither_s) / step_s))
+def timing_kernel(step_s, dither_s, jitter_s=JITTER_S, supply_jitter_s=SUPPLY_JITTER_S):
+    """Weights over phase offsets for random jitter, a code that dithers by one step either way and a bounded supply term.
+
+    The supply term sits at its two peaks with equal weight (dual-Dirac), since a bounded
+    noise does most harm at its peaks.
+    """
+    reach = int(math.ceil((8 * jitter_s + dither_s + supply_jitter_s) / step_s))
     offsets = np.arange(-reach, reach + 1) * step_s
     kernel = np.zeros(offsets.size)
     for shift in (-dither_s, 0.0, dither_s):
-        if jitter_s > 0:
-            kernel += np.exp(-0.5 * ((offsets - shift) / jitter_s) ** 2)
-        else:
-            kernel[np.argmin(np.abs(offsets - shift))] += 1.0
+        for supply in (-supply_jitter_s, supply_jitter_s):
+            if jitter_s > 0:
+                kernel += np.exp(-0.5 * ((offsets - shift - supply) / jitter_s) ** 2)
+            else:
+                kernel[np.argmin(np.abs(offsets - shift - supply))] += 1.0
     return kernel / kernel.sum()
 
 
-def bathtub(eye, threshold, dither_s, noise_v=NOISE_V, jitter_s=JITTER_S):
-    """Error rate against sampling phase with noise, random jitter and the code's dither."""
+def bathtub(eye, threshold, dither_s, noise_v=NOISE_V, jitter_s=JITTER_S, supply_jitter_s=SUPPLY_JITTER_S):
+    """Error rate against sampling phase with noise, random jitter, the code's dither and the supply term."""
     rate = eye.error_rate(threshold, noise_v)
-    kernel = timing_kernel(PHASE_STEP, dither_s, jitter_s)
+    kernel = timing_kernel(PHASE_STEP, dither_s, jitter_s, supply_jitter_s)
     padded = np.concatenate((np.full(kernel.size, rate[0]), rate, np.full(kernel.size, rate[-1])))
     return np.convolve(padded, kernel, mode="same")[kernel.size:-kernel.size]
 
