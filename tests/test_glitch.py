@@ -44,29 +44,64 @@ def test_settled_delays_of_a_held_line():
     assert fall == pytest.approx(650e-12, abs=1e-12)
 
 
+def _held(delays):
+    time_axis, source, output = _burst(delays)
+    return glitch.held_edges(time_axis, source, output, VDD / 2)
+
+
+def _early(delays, held, change=0.0):
+    time_axis, source, output = _burst(delays)
+    return glitch.early_edges(time_axis, source, output, VDD / 2, [_held(line) for line in held], change)
+
+
 def test_no_edge_is_early_at_or_above_the_bound():
-    time_axis, source, output = _burst([700e-12, 650e-12, 760e-12, 720e-12] * 2)
-    assert glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 650e-12), 0.0) == []
+    assert _early([700e-12, 650e-12, 760e-12, 720e-12] * 2, [[700e-12, 650e-12] * 4]) == []
 
 
 def test_a_planted_early_edge_is_caught():
     delays = [700e-12, 650e-12] * 4
     delays[4] = 520e-12
-    time_axis, source, output = _burst(delays)
-    early = glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 650e-12), 0.0)
+    early = _early(delays, [[700e-12, 650e-12] * 4])
     assert len(early) == 1
     start, value, allowed = early[0]
     assert start == pytest.approx(glitch.SETTLE + 2 * glitch.PERIOD, abs=2e-12)
     assert value == pytest.approx(520e-12, abs=2e-12)
-    assert allowed == pytest.approx(700e-12)
+    assert allowed == pytest.approx(700e-12, abs=2e-12)
 
 
 def test_the_bound_follows_the_edge_direction():
     delays = [700e-12, 650e-12] * 4
     delays[5] = 660e-12
-    time_axis, source, output = _burst(delays)
-    assert glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 650e-12), 0.0) == []
-    assert len(glitch.early_edges(time_axis, source, output, VDD / 2, (650e-12, 700e-12), 0.0)) == 4
+    assert _early(delays, [[700e-12, 650e-12] * 4]) == []
+    assert len(_early(delays, [[650e-12, 700e-12] * 4])) == 4
+
+
+def test_each_edge_is_held_against_its_own_input_edge():
+    held = [700e-12, 650e-12, 694e-12, 644e-12, 694e-12, 644e-12, 700e-12, 650e-12]
+    assert _early(held, [held]) == []
+    stepped = list(held)
+    stepped[2] = 688e-12
+    early = _early(stepped, [held])
+    assert len(early) == 1
+    assert early[0][2] == pytest.approx(694e-12, abs=2e-12)
+
+
+def test_the_faster_held_line_is_the_bound_in_either_order():
+    slow = [760e-12, 710e-12] * 4
+    fast = [700e-12, 650e-12] * 4
+    delays = [700e-12, 650e-12] * 4
+    delays[3] = 630e-12
+    for held in ([slow, fast], [fast, slow]):
+        early = _early(delays, held)
+        assert len(early) == 1
+        assert early[0][2] == pytest.approx(650e-12, abs=2e-12)
+
+
+def test_an_edge_that_no_held_line_passed_fails():
+    with pytest.raises(ValueError):
+        _early([700e-12, 650e-12] * 4, [[700e-12, 650e-12] * 2])
+    with pytest.raises(ValueError):
+        _early([700e-12, 650e-12] * 4, [])
 
 
 def test_a_repeated_edge_fails():
@@ -75,8 +110,9 @@ def test_a_repeated_edge_fails():
     outputs = [start + 700e-12 for start in inputs]
     outputs[2:2] = [outputs[1] + 100e-12, outputs[1] + 200e-12]
     _, output = _square(outputs, inputs[-1] + 3e-9)
+    held = _held([700e-12] * 6)
     with pytest.raises(ValueError):
-        glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 700e-12), 0.0)
+        glitch.early_edges(time_axis, source, output, VDD / 2, [held], 0.0)
 
 
 def test_a_held_line_with_one_direction_fails():
@@ -89,7 +125,6 @@ def test_a_held_line_with_one_direction_fails():
 def test_edges_out_before_the_change_are_left_out():
     delays = [700e-12, 650e-12] * 4
     delays[1] = 600e-12
-    time_axis, source, output = _burst(delays)
-    assert len(glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 650e-12), 0.0)) == 1
-    change = glitch.SETTLE + 1.5 * glitch.PERIOD
-    assert glitch.early_edges(time_axis, source, output, VDD / 2, (700e-12, 650e-12), change) == []
+    held = [[700e-12, 650e-12] * 4]
+    assert len(_early(delays, held)) == 1
+    assert _early(delays, held, glitch.SETTLE + 1.5 * glitch.PERIOD) == []

@@ -23,7 +23,7 @@ CHANGE = 4.5e-9
 TAIL = 4.0e-9
 LEVELS = (0.2, 0.5, 0.8)
 
-# an edge may beat the faster code's settled delay by this much (the 20 ps time step's scatter)
+# an edge may beat the faster held line's edge from the same input edge by this much (the 20 ps time step's scatter)
 EARLY_TOLERANCE = 3e-12
 STEPS = [(0x07, 0x08), (0x08, 0x07), (0x0F, 0x10), (0x10, 0x0F),
          (0x7F, 0x80), (0x80, 0x7F), (0x30, 0x31), (0x31, 0x30), (0xEF, 0xF0), (0xF0, 0xEF)]
@@ -97,10 +97,17 @@ def settled(time_axis, source, output, level):
     return float(delays[rising][-1]), float(delays[~rising][-1])
 
 
-def early_edges(time_axis, source, output, level, bound, change, tolerance=EARLY_TOLERANCE):
-    """Output edges after change that are faster than bound (rising, falling), as (input time, delay, bound).
+def held_edges(time_axis, source, output, level):
+    """Input time, direction and delay of every edge of a line whose code is held."""
+    return delay.edge_delays(time_axis, source, output, level, begin=SETTLE - PERIOD / 4, inverted=False)
 
-    A lost, repeated or wrong-way edge raises ValueError, as in the delay bench.
+
+def early_edges(time_axis, source, output, level, references, change, tolerance=EARLY_TOLERANCE):
+    """Output edges after change that beat both held lines' edges from the same input edge, as (input time, delay, bound).
+
+    A held line's delay wanders by up to 6 ps over the burst at ss, so one settled value would flag
+    the held line's own edges. A lost, repeated or wrong-way edge raises ValueError, as in the delay
+    bench, and so does an input edge that a held line did not pass.
     """
     inputs, rising, delays = delay.edge_delays(time_axis, source, output, level, begin=SETTLE - PERIOD / 4,
                                                inverted=False)
@@ -108,23 +115,36 @@ def early_edges(time_axis, source, output, level, bound, change, tolerance=EARLY
     for start, up, value in zip(inputs, rising, delays):
         if start + value < change:
             continue
-        allowed = bound[0] if up else bound[1]
-        if value < allowed - tolerance:
-            early.append((float(start), float(value), float(allowed)))
+        allowed = []
+        for held_inputs, held_rising, held_delays in references:
+            match = np.nonzero(np.abs(held_inputs - start) < PERIOD / 8)[0]
+            if len(match) != 1 or held_rising[match[0]] != up:
+                raise ValueError(f"a held line has no edge for the input edge at {start * 1e9:.3f} ns")
+            allowed.append(held_delays[match[0]])
+        if not allowed:
+            raise ValueError("no held line to compare with")
+        if value < min(allowed) - tolerance:
+            early.append((float(start), float(value), float(min(allowed))))
     return early
 
 
 def case(header, netlists, folder, before, after, phases, stop):
     """Edge counts at each level, the narrowest pulse and the early edges, for every phase of one step."""
     spice.run(deck(header, netlists, before, after, phases, stop), folder)
-    data = np.loadtxt(folder / "wave.txt")
-    vdd = delay.supply(header)
+    return judge(folder / "wave.txt", delay.supply(header), before, after, phases)
+
+
+def judge(path, vdd, before, after, phases):
+    """The figures of case from a run's wave.txt."""
+    data = np.loadtxt(path)
     time_axis = data[:, 0]
     if data.ndim != 2 or data.shape[1] != 2 * len(phases) + 6:
-        raise ValueError(f"wave.txt in {folder} does not hold every line")
+        raise ValueError(f"{path} does not hold every line")
     expected = [len(crossings(time_axis, data[:, 1], level * vdd)) for level in LEVELS]
-    ends = [settled(time_axis, data[:, 1], data[:, 2 * len(phases) + column], vdd / 2) for column in (3, 5)]
+    held = [data[:, 2 * len(phases) + column] for column in (3, 5)]
+    ends = [settled(time_axis, data[:, 1], wave, vdd / 2) for wave in held]
     bound = (min(ends[0][0], ends[1][0]), min(ends[0][1], ends[1][1]))
+    references = [held_edges(time_axis, data[:, 1], wave, vdd / 2) for wave in held]
     results = []
     for index in range(len(phases)):
         wave = data[:, 2 * index + 3]
@@ -132,7 +152,7 @@ def case(header, netlists, folder, before, after, phases, stop):
         middle = crossings(time_axis, wave, vdd / 2)
         narrowest = np.diff(middle).min() if len(middle) > 1 else 0.0
         try:
-            early = early_edges(time_axis, data[:, 1], wave, vdd / 2, bound, SETTLE + CHANGE + phases[index])
+            early = early_edges(time_axis, data[:, 1], wave, vdd / 2, references, SETTLE + CHANGE + phases[index])
         except ValueError as error:
             print(f"step 0x{before:02x} -> 0x{after:02x} line {index}: {error}", flush=True)
             early = None
