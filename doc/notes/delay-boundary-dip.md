@@ -51,7 +51,7 @@ Drawn bench, both drawn cells extracted, 8 ns a code. The runs before the fix us
 
 ## Residual early edges
 
-The edges that are still early follow a step inside the fine code on which a switch closes (3 to 4, 251 to 252), not a boundary. A switched load that is off floats at the level that mid had when it opened, or at the supply from the operating point. When it closes while mid sits at the other level, mid jumps toward the middle by charge sharing and the next edge leaves early. With 0.25 µm NMOS and PMOS gate loads the weight-4 load moved an edge by up to 31 ps at ss, and with the present 0.15 µm PMOS loads by up to 4.9 ps. Candidate fixes, none tried: a weak path that keeps an open load at mid's mean level (halves the jump), or loads that are never disconnected (switched at their rail side).
+The edges that are still early follow a step inside the fine code on which a switch closes (3 to 4, 251 to 252), not a boundary. A switched load that is off floats at the level that mid had when it opened, or at the supply from the operating point. When it closes while mid sits at the other level, mid jumps toward the middle by charge sharing and the next edge leaves early. With 0.25 µm NMOS and PMOS gate loads the weight-4 load moved an edge by up to 31 ps at ss, and with the present 0.15 µm PMOS loads by up to 4.9 ps. Candidate fixes, none tried: a weak path that keeps an open load at mid's mean level (halves the jump), or loads that are never disconnected (switched at their rail side). On the whole line at ss with the present cells, the step from 3 to 4 (4 phases, `build/runs/cur_03_04_ss`) left no edge early against the held lines' edges from the same input edge, so the effect stays under 3 ps there. 251 to 252 was not run on the whole line.
 
 ## Narrowed pulse on a double-cell move
 
@@ -67,4 +67,64 @@ While the turn-point cell passes and turns at once, its return NAND combines two
 | Whole line, both present cells extracted, one phase a step (`build/boundary/n_*`) | every 8k+7 to 8k+8 | | not judged | ss: 4 of 15 turn-point steps (47, 159, 207, 239), and 239 in each of 4 mismatch samples; tt, ff: none |
 | The same | 8 to 7 | 310 | 4 of 4 phases, 63 | none |
 
-At tt and ff (2 phases each, `build/glitch4/tt`, `build/glitch4/ff`) 239 to 240 and 240 to 239 lost no pulse, and their early edges were at most 6.3 ps (tt) and 3.9 ps (ff), from edges that already ran at the new code, where the stepped line settled a few picoseconds faster than the line held at that code. The early edges on 8 to 7 come while the half cell turns, 0.4 to 0.5 ns after the step at ss, with the fine code already at 7. Their cause was not probed. On the whole line the narrowed pulse also crosses 15 return NANDs and the half cell before the fine stage, which the drawn bench (cells 12 to 15) does not. The margin depends directly on the double cell's delay. The second coarse cell (143 to 154 ps a step at ss) left a pulse of about 200 ps. The present cell (103 to 112 ps) should leave about 280 ps, yet the whole extracted line still lost a pulse on some turn-point steps at ss. The whole-line glitch runs were not repeated on it.
+At tt and ff (2 phases each, `build/glitch4/tt`, `build/glitch4/ff`) 239 to 240 and 240 to 239 lost no pulse, and their early edges were at most 6.3 ps (tt) and 3.9 ps (ff), from edges that already ran at the new code, where the stepped line settled a few picoseconds faster than the line held at that code. The early edges on 8 to 7 come while the half cell turns, 0.4 to 0.5 ns after the step at ss, with the fine code already at 7. Their cause was not probed. On the whole line the narrowed pulse also crosses 15 return NANDs and the half cell before the fine stage, which the drawn bench (cells 12 to 15) does not. The margin depends directly on the double cell's delay. The second coarse cell (143 to 154 ps a step at ss) left a pulse of about 200 ps. The present cell (103 to 112 ps) should leave about 280 ps, yet the whole extracted line still lost a pulse on some turn-point steps at ss. The runs below repeat the whole-line glitch runs on it.
+
+## Where the narrowed pulse dies
+
+The runs in this section are by hand on the whole line at ss, nominal unless a sample is named, with both drawn cells extracted and every other cell from its schematic. The glitch runs hold each phase's line beside one line held at each end code (`benches/delay/glitch.py`, 10 strobe cycles, 20 ps time step).
+
+A probe of 239 to 240 (`build/runs/p_ef_f0_ss` at phase 0, `build/runs/p_ef_f0_ss_750` at phase 750) wrote every return node. The step is at 6.1 ns plus the phase. pass14 rises over 0.5 ns (10 to 90% from 7.34 to 7.84 ns at phase 0) and turn14 falls at 8.63 ns, so the turning cell combines its two copies for about 1 ns and exactly one low pulse is narrowed. The return chain keeps that pulse's width, and the fine stage at code 7 eats it.
+
+| Low pulse width at 50% of VDD (ps) | r14 | r13 to r0 | hout | fine stage mid | out |
+|---|---|---|---|---|---|
+| Phase 0 | 60, then 300 after a 120 ps high | 300 to 330 | 326 | 240 | 214 |
+| Phase 750 | 280 | 280 to 300 | 290 | 180 | 140, never below 20% of VDD |
+
+At phase 0 the 60 ps runt, from pass14 rising while the far copy was high and the near one low, died within one cell. The edge after the narrowed pulse left 69 ps early at phase 0 and 128 ps early at phase 750.
+
+A pulse test isolates the fine stage (`build/runs/finepulse`): a passing coarse cell, as the half cell, drives the extracted fine stage and the bench load, and one low pulse of a 1 GHz square wave is cut short. The table gives how much earlier than the steady delay the rising edge that ends the short pulse leaves the fine stage.
+
+| Low pulse at hout (ps) | 195 | 246 | 296 | 346 | 396 | 446 |
+|---|---|---|---|---|---|---|
+| ss, code 7 | lost | 168.6, not below 20% | 79.8 | 35.9 | 15.0 | 4.9 |
+| ss, code 3 | 152.4, not below 20% | 58.8 | 24.7 | 9.6 | 3.4 | 1.0 |
+| ss, code 0 | 42.0 | 15.5 | 5.3 | 1.5 | 0.4 | 0.1 |
+| tt, code 7 | 58.0 | 21.4 | 8.0 | 3.2 | 1.2 | 0.3 |
+| ff, code 7 | 5.9 | 1.6 | 0.4 | 0.1 | 0.0 | 0.0 |
+
+The loaded node between the fine stage's NANDs does not reach the rail within a short pulse, so the next edge starts from part way and leaves early. At ss and code 7 a low pulse must be about 450 ps wide to keep that error under 3 ps, while a double cell narrows it to about 280 ps and the half cell to about 395 ps. With load switches of twice the width (`build/runs/finepulse/ss_7_wide`) the fine range in that bench rose from 73.5 to 89.1 ps and a 346 ps pulse left 80.4 ps early, so the error follows the switched load itself and not the switches' resistance.
+
+### A step down always narrows one pulse
+
+No edge may be early against the faster code, so a step from 16k+16 down to 16k+15 must first raise the fine code to 7 and pass the half cell (16k+31) and only then move the turn point back by a double cell. That move shortens the line by 16 codes between two edges, so one pulse is narrowed by a double cell's delay whatever the timing of the two selects. A select that switches only while both copies are equal would keep a step up clean (the merged high pulse is widened instead) but cannot help a step down. While the fine stage sits last, every step down across a turn point therefore sends a pulse of about 280 ps at ss through the fine stage at code 7, and the table above puts the next edge 60 to 170 ps early.
+
+| Glitch run, present line, ss | Lost or cut | Early edges after the step (ps) | Narrowest at out (ps) |
+|---|---|---|---|
+| 239 to 240, 8 phases (`build/runs/g8_ef_f0_ss`) | 3 phases (625, 750, 875 ps) with a pulse that never falls below 20% of VDD | 69 (phase 0), 142, 128 and 104 (phases 625 to 875), 3.5 on an edge in flight (phase 750), none at 125 to 500 | 140 to 380 |
+| 240 to 239, 6 phases (`build/runs/cur_f0_ef_ss`) | none | 94.3, 5.3, 32.8, 62.3, 86.5, 94.4 (phases 0, 250, 500, 625, 750, 875) | 180 to 290 |
+| 8 to 7, 4 phases (`build/runs/g4_08_07_ss`) | none | 16.1, 10.8, 14.9, 20.0 (phases 0, 250, 500, 750) | 334 to 420 |
+| 7 to 8, 4 phases (`build/runs/cur_07_08_ss`) | none | 3.1 at phase 750, none at 0 to 500 | 400 to 464 |
+
+The step from 8 to 7 is the half cell's version of the same thing. The half cell turns while the fine stage is held at 7, one pulse is narrowed by the half cell's delay (about 105 ps at ss), and the fine stage at code 7 sends the next edge 11 to 20 ps early, as the pulse test gives for a pulse of about 400 ps.
+
+The stepped sweep of sample 8 at ss from 40 to 56 (`build/runs/compare_s8`, `benches/delay/compare.py`) also lost a strobe pulse on 47 to 48 and stopped there.
+
+### Attempt: the fine stage at the line's input
+
+A copy of `spice/delay_line.sp` with the fine stage between the line's input and cell 0, and the half cell driving the output (`build/runs/fine_first/delay_line.sp`, not committed), keeps the narrowed pulse out of the fine stage.
+
+| Glitch run, fine stage first, ss | Lost or cut | Early edges after the step (ps) | Narrowest at out (ps) |
+|---|---|---|---|
+| 239 to 240, 6 phases (`build/runs/ff_ef_f0_ss`) | none | 8.3 at phase 750, none at the other five | 260 to 380 |
+| 240 to 239, 6 phases (`build/runs/ffirst_f0_ef_ss`) | none | 88 to 110 at every phase | 300 to 340 |
+| 8 to 7, 4 phases (`build/runs/ffirst_08_07_ss`) | none | 10.5 at phase 0, none at 250 to 750 | 420 to 460 |
+
+A step up then loses no pulse, but on a step down the edges that pass the fine stage before it rises to 7 reach the turning cell after the turn point has moved back, so they run about 7 codes short. With the fine stage first, the turn point may only move back after every edge that entered at the old fine code has passed it, up to about 1.5 ns at ss for cell 14, where the decoder now moves it after 0.7 ns. The line was also slower, by 83 ps at code 7 (rising edges, 583.1 against 499.8 ps) and by 79 ps at code 239 (3637.2 against 3558.6 ps), read from the held lines of the same runs, because the fine stage then drives cell 0, and the composed delay bench, the drawn bench and the strobe path's split by block all assume the fine stage last. The move is therefore not taken.
+
+### Open
+
+Every turn-point step at ss still leaves an edge early or a pulse short, up and down. A fix needs either a fine stage that settles within about 280 ps at code 7 and ss, which the present switched-load stage cannot do at its range, or the fine stage first with a decoder that holds the turn point's move back for the forward delay to the turning cell.
+
+## The glitch testbench's reference
+
+The line held at the faster code wanders by up to 6 ps over the burst at ss (239: rising delays 3559.5 ps at the first edge, 3553.9 ps at the fourth, 3558.7 ps at the last, `build/runs/g8_ef_f0_ss`). Against its last edge, edges that the held line itself passed were flagged 4 to 5 ps early. The testbench now holds each edge against the held lines' edges from the same input edge, and `tests/test_glitch.py` checks that rule.
