@@ -121,10 +121,26 @@ A copy of `spice/delay_line.sp` with the fine stage between the line's input and
 
 A step up then loses no pulse, but on a step down the edges that pass the fine stage before it rises to 7 reach the turning cell after the turn point has moved back, so they run about 7 codes short. With the fine stage first, the turn point may only move back after every edge that entered at the old fine code has passed it, up to about 1.5 ns at ss for cell 14, where the decoder now moves it after 0.7 ns. The line was also slower, by 83 ps at code 7 (rising edges, 583.1 against 499.8 ps) and by 79 ps at code 239 (3637.2 against 3558.6 ps), read from the held lines of the same runs, because the fine stage then drives cell 0, and the composed delay bench, the drawn bench and the strobe path's split by block all assume the fine stage last. The move is therefore not taken.
 
+### Attempts on the fine stage
+
+The same pulse test, with the extracted fine stage's devices scaled in a copy of its netlist (`build/runs/fine_*`, not a layout), shows which device sets the error. The range is the rising delay at code 7 less that at code 0.
+
+| Fine stage, ss | Range (ps) | Delay at code 0 (ps) | Error after a 296 ps pulse (ps) | After a 246 ps pulse (ps) |
+|---|---|---|---|---|
+| As drawn | 73.5 | 344.0 | 79.8 | 168.6, not below 20% |
+| Load switches twice as wide | 89.1 | 360.3 | 164.6, not below 20% | lost |
+| First NAND's PMOS twice as wide | 79.3 | 352.0 | 7.4 | 22.5 |
+| First NAND's PMOS three times as wide | 79.7 | 359.6 | 1.4 | 5.5 |
+| First NAND's NMOS twice as wide | 55.7 | 327.2 | 86.7 | lost |
+
+The loaded node falls through the NMOS stack in time, but it does not rise to the rail within a short high pulse through the 0.45 µm PMOS. A PMOS three times as wide keeps the error near 1 ps at 296 ps, but in this bench it adds 15.6 ps at code 0 (the half cell's load and the node's own junction), against a fine stage that already takes 229 of its 230 ps budget at ss. It was not drawn.
+
 ### Open
 
-Every turn-point step at ss still leaves an edge early or a pulse short, up and down. A fix needs either a fine stage that settles within about 280 ps at code 7 and ss, which the present switched-load stage cannot do at its range, or the fine stage first with a decoder that holds the turn point's move back for the forward delay to the turning cell.
+Every turn-point step at ss still leaves an edge early or a pulse short, up and down, and 239 to 240 at tt left one edge 32.4 ps early (phase 0 of 6, `build/runs/cur_ef_f0_tt`). A fix needs either a fine stage whose loaded node rises to the rail within about 280 ps at code 7 and ss (a wider first PMOS, paid for elsewhere in the strobe path's budget), or the fine stage first with a decoder that holds the turn point's move back for the forward delay to the turning cell.
 
 ## The glitch testbench's reference
 
 The line held at the faster code wanders by up to 6 ps over the burst at ss (239: rising delays 3559.5 ps at the first edge, 3553.9 ps at the fourth, 3558.7 ps at the last, `build/runs/g8_ef_f0_ss`). Against its last edge, edges that the held line itself passed were flagged 4 to 5 ps early. The testbench now holds each edge against the held lines' edges from the same input edge, and `tests/test_glitch.py` checks that rule.
+
+In a mismatch sample every line of a glitch run draws its own mismatch, so the held lines are not copies of the stepped line. In sample 8 at ss the stepped line's edges left 4.6 ps (rising) and 13.2 ps (falling) before the held line's with the same code, before any step (`build/runs/p_2f_30_s8_250`). Early edges in a mismatch run are therefore judged against another line and can be off by that much either way. Lost and cut edges do not depend on it. The run of 47 to 48 in sample 8 (`build/runs/cur_2f_30_s8`, 6 phases) left a pulse that never fell below 20% of VDD at phases 0 and 875, with the edge after it 143 and 153 ps early.
