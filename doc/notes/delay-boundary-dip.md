@@ -123,9 +123,9 @@ A step up then loses no pulse, but on a step down the edges that pass the fine s
 
 ### Attempts on the fine stage
 
-The same pulse test, with the extracted fine stage's devices scaled in a copy of its netlist (`build/runs/fine_*`, not a layout), shows which device sets the error. The range is the rising delay at code 7 less that at code 0.
+The same pulse test, with the extracted fine stage's devices scaled in a copy of its netlist (`build/runs/fine_*`, not a layout), shows which device sets the error.
 
-| Fine stage, ss | Range (ps) | Delay at code 0 (ps) | Error after a 296 ps pulse (ps) | After a 246 ps pulse (ps) |
+| Fine stage, ss | Range of rising edges (ps) | Rising delay at code 0 (ps) | Error after a 296 ps pulse (ps) | After a 246 ps pulse (ps) |
 |---|---|---|---|---|
 | As drawn | 73.5 | 344.0 | 79.8 | 168.6, not below 20% |
 | Load switches twice as wide | 89.1 | 360.3 | 164.6, not below 20% | lost |
@@ -133,11 +133,19 @@ The same pulse test, with the extracted fine stage's devices scaled in a copy of
 | First NAND's PMOS three times as wide | 79.7 | 359.6 | 1.4 | 5.5 |
 | First NAND's NMOS twice as wide | 55.7 | 327.2 | 86.7 | lost |
 
-The loaded node falls through the NMOS stack in time, but it does not rise to the rail within a short high pulse through the 0.45 µm PMOS. A PMOS three times as wide keeps the error near 1 ps at 296 ps, but in this bench it adds 15.6 ps at code 0 (the half cell's load and the node's own junction), against a fine stage that already takes 229 of its 230 ps budget at ss. It was not drawn.
+The loaded node falls through the NMOS stack in time, but it does not rise to the rail within a short high pulse through the 0.45 µm PMOS. A wider PMOS cures that only by making the node rise fast at every code, so the falling edges lose their range. Steady delays of the half cell and fine stage at ss (`build/runs/finedelay/ss_*`) show it:
+
+| Fine stage, ss | Code 0, rising / falling (ps) | Code 7, rising / falling (ps) | Range, rising / falling (ps) |
+|---|---|---|---|
+| As drawn | 359.1 / 373.0 | 433.9 / 454.9 | 74.8 / 81.9 |
+| First PMOS twice as wide | 371.0 / 321.9 | 452.9 / 366.6 | 81.9 / 44.7 |
+| First PMOS three times as wide | 382.3 / 306.0 | 465.1 / 337.8 | 82.8 / 31.8 |
+
+The whole line with the doubled PMOS (extracted netlist scaled, `build/runs/p2_ef_f0_ss`, `build/runs/p2_f0_ef_ss`, 6 phases each at ss) lost no pulse, but 239 to 240 still left edges up to 64.3 ps early (5.9, 64.3, 60.2 and 27.4 ps at phases 0, 625, 750 and 875) and 240 to 239 up to 9.4 ps. A stage with the range of a coarse step for both edges needs its node slow both ways, so no sizing of the present stage passes a 280 ps pulse at ss. None of these was drawn.
 
 ### Open
 
-Every turn-point step at ss still leaves an edge early or a pulse short, up and down, and 239 to 240 at tt left one edge 32.4 ps early (phase 0 of 6, `build/runs/cur_ef_f0_tt`). A fix needs either a fine stage whose loaded node rises to the rail within about 280 ps at code 7 and ss (a wider first PMOS, paid for elsewhere in the strobe path's budget), or the fine stage first with a decoder that holds the turn point's move back for the forward delay to the turning cell.
+Every turn-point step at ss still leaves an edge early or a pulse short, up and down, and 239 to 240 at tt left one edge 32.4 ps early (phase 0 of 6, `build/runs/cur_ef_f0_tt`). A fix needs a change of the line's structure: the fine stage first, with a decoder that holds the turn point's move back for the forward delay to the turning cell (and the composed delay bench, the drawn bench and the strobe path's split changed with it), or a fine stage that adds its range without a slow node, so that a 280 ps pulse leaves no memory.
 
 ## The glitch testbench's reference
 
