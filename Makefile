@@ -9,7 +9,7 @@ LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists layout wrapped corners lane-tt channels channel-short channel-long test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean delay-compare
+.PHONY: all setup netlists layout wrapped corners lane-tt channels channel-short channel-long test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean delay-compare glitch-turn
 
 all: netlists wrapped corners layout
 
@@ -135,3 +135,14 @@ DELAY_JOBS ?= 2
 delay-compare: wrapped corners
 	$(PYTHON) benches/delay/compare.py --corner ss --jobs $(DELAY_JOBS) --dir build/delay-compare/ss
 	$(PYTHON) benches/delay/compare.py --corner ff --jobs $(DELAY_JOBS) --dir build/delay-compare/ff
+
+# code steps across every turn point on the whole line with both drawn cells extracted, four phases a step
+GLITCH_JOBS ?= 2
+glitch-turn: wrapped corners layout
+	signoff extract signoff/delay_cells.toml delay_coarse delay_fine
+	status=0; \
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/delay/glitch.py --corner $$corner --steps turn --phases 4 --jobs $(GLITCH_JOBS) \
+	    --extracted build/extracted --dir build/glitch-turn/$$corner || status=1; \
+	done; \
+	exit $$status

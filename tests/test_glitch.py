@@ -128,3 +128,44 @@ def test_edges_out_before_the_change_are_left_out():
     held = [[700e-12, 650e-12] * 4]
     assert len(_early(delays, held)) == 1
     assert _early(delays, held, glitch.SETTLE + 1.5 * glitch.PERIOD) == []
+
+
+def test_turn_steps_move_every_turn_point_both_ways():
+    steps = glitch.parse_steps("turn")
+    assert len(steps) == 32
+    assert (0x0F, 0x10) in steps and (0x10, 0x0F) in steps
+    assert (0xEF, 0xF0) in steps and (0xF0, 0xEF) in steps
+    assert (0x07, 0x08) in steps and (0x08, 0x07) in steps
+    assert all(min(pair) == 7 or min(pair) % 16 == 15 for pair in steps)
+
+
+def test_a_step_of_two_codes_is_refused():
+    assert glitch.parse_steps("7f:80,80:7f") == [(0x7F, 0x80), (0x80, 0x7F)]
+    with pytest.raises(ValueError):
+        glitch.parse_steps("7f:81")
+    with pytest.raises(ValueError):
+        glitch.parse_steps("ff:100")
+
+
+def _cells(folder, names):
+    folder.mkdir()
+    for name in names:
+        (folder / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    return folder
+
+
+def test_extracted_cells_replace_the_drawn_schematics(tmp_path):
+    wrapped = _cells(tmp_path / "wrapped", ["delay_coarse", "delay_fine", "delay_early", "delay_select"])
+    extracted = _cells(tmp_path / "extracted", ["delay_coarse", "delay_fine"])
+    netlists = [Path(path) for path in glitch.line_netlists(wrapped, extracted)]
+    assert extracted / "delay_coarse.spice" in netlists and extracted / "delay_fine.spice" in netlists
+    assert wrapped / "delay_coarse.spice" not in netlists and wrapped / "delay_fine.spice" not in netlists
+    assert wrapped / "delay_early.spice" in netlists
+    assert [path.stem for path in netlists].count("delay_coarse") == 1
+
+
+def test_a_missing_extracted_cell_fails(tmp_path):
+    wrapped = _cells(tmp_path / "wrapped", ["delay_coarse", "delay_fine", "delay_early"])
+    extracted = _cells(tmp_path / "extracted", ["delay_coarse"])
+    with pytest.raises(FileNotFoundError):
+        glitch.line_netlists(wrapped, extracted)

@@ -28,6 +28,12 @@ EARLY_TOLERANCE = 3e-12
 STEPS = [(0x07, 0x08), (0x08, 0x07), (0x0F, 0x10), (0x10, 0x0F),
          (0x7F, 0x80), (0x80, 0x7F), (0x30, 0x31), (0x31, 0x30), (0xEF, 0xF0), (0xF0, 0xEF)]
 
+# every step that moves the turn point by a double cell, both ways, and the first half-cell step
+TURN_STEPS = [(0x07, 0x08), (0x08, 0x07)] + [pair for cell in range(15)
+                                             for pair in ((16 * cell + 15, 16 * cell + 16),
+                                                          (16 * cell + 16, 16 * cell + 15))]
+DRAWN = ("delay_coarse", "delay_fine")
+
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
@@ -80,6 +86,34 @@ def deck(header, netlists, before, after, phases, stop):
     return "\n".join(lines) + "\n"
 
 
+def line_netlists(wrapped=None, extracted=None):
+    """The line's netlists, with the drawn cells taken from extracted where it is given."""
+    netlists = delay.netlists(wrapped)
+    if extracted is None:
+        return netlists
+    drawn = {Path(extracted) / f"{cell}.spice" for cell in DRAWN}
+    missing = sorted(str(path) for path in drawn if not path.is_file())
+    if missing:
+        raise FileNotFoundError(f"no extracted netlist {', '.join(missing)}")
+    kept = [path for path in netlists if Path(path).stem not in DRAWN]
+    if len(kept) != len(netlists) - len(DRAWN):
+        raise FileNotFoundError("the wrapped folder lacks a drawn cell's schematic netlist")
+    return sorted(drawn) + kept
+
+
+def parse_steps(text):
+    """Steps as (before, after) codes from None (the usual set), "turn" or a list such as 7f:80,80:7f."""
+    if text is None:
+        return STEPS
+    if text == "turn":
+        return TURN_STEPS
+    steps = [tuple(int(code, 16) for code in pair.split(":")) for pair in text.split(",")]
+    for before, after in steps:
+        if abs(before - after) != 1 or not 0 <= min(before, after) <= max(before, after) <= 255:
+            raise ValueError(f"0x{before:02x} to 0x{after:02x} is not one code step")
+    return steps
+
+
 def crossings(time_axis, wave, level):
     """Times at which wave crosses level, either way, after the settling time."""
     keep = time_axis > SETTLE - PERIOD / 4
@@ -103,7 +137,7 @@ def held_edges(time_axis, source, output, level):
 
 
 def early_edges(time_axis, source, output, level, references, change, tolerance=EARLY_TOLERANCE):
-    """Output edges after change that beat both held lines' edges from the same input edge, as (input time, delay, bound).
+    """Output edges after change that beat both held lines' edges from one input edge, as (input, delay, bound).
 
     A held line's delay wanders by up to 6 ps over the burst at ss, so one settled value would flag
     the held line's own edges. A lost, repeated or wrong-way edge raises ValueError, as in the delay
@@ -166,11 +200,13 @@ def main():
     parser.add_argument("--dir", default="/tmp/delay_glitch")
     parser.add_argument("--phases", type=int, default=16)
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--steps", default=None, help="subset, for example 7f:80,80:7f")
+    parser.add_argument("--steps", default=None,
+                        help="subset, for example 7f:80,80:7f, or turn for every turn-point step")
     parser.add_argument("--wrapped", default=None, help="folder of wrapped leaf netlists")
+    parser.add_argument("--extracted", default=None,
+                        help="folder of the drawn cells' extracted netlists (signoff extract writes build/extracted)")
     args = parser.parse_args()
-    steps = STEPS if args.steps is None else [tuple(int(code, 16) for code in pair.split(":"))
-                                              for pair in args.steps.split(",")]
+    steps = parse_steps(args.steps)
     header = (ROOT / f"build/corner/{args.corner}.spice").read_text()
     stop = SETTLE + CYCLES * PERIOD + TAIL
     phases = [index * PERIOD / args.phases for index in range(args.phases)]
@@ -178,11 +214,12 @@ def main():
 
     # one run per step, with one line for every phase
     print(f"glitch bench at {args.corner}: {len(steps)} steps x {len(phases)} phases, "
-          f"{CYCLES} strobe cycles each", flush=True)
+          f"{CYCLES} strobe cycles each, drawn cells {'extracted' if args.extracted else 'from their schematics'}",
+          flush=True)
     misses = early_count = 0
     worst = 0.0
     with ProcessPoolExecutor(args.jobs) as pool:
-        netlists = delay.netlists(args.wrapped)
+        netlists = line_netlists(args.wrapped, args.extracted)
         jobs = {step: pool.submit(case, header, netlists, Path(args.dir) / f"{step[0]:02x}_{step[1]:02x}",
                                   *step, phases, stop) for step in steps}
         for (before, after), job in jobs.items():
