@@ -20,7 +20,7 @@ On x7 to x8 the fine code drops to 0 at once and the half cell passes only later
 
 ## Fix
 
-`delay_settle` opens a settling window on every toggle of c3 (about 1.2 ns at ss) and of c4 (about 4.4 ns at ss, against 2.7 ns for the slowest turn select and about 1.1 ns of return along the line). Each window is the bit against a slow copy of itself, made by an RC line of two long-channel devices whose gates are static, so no gate kick disturbs the ramp. While a window is open:
+`delay_settle` opens a settling window on every toggle of c3 (about 1.2 ns at ss) and of c4 (about 4.4 ns at ss, against 2.7 ns for the slowest turn select and the return along the line, which takes longer than it should, see below). Each window is the bit against a slow copy of itself, made by an RC line of two long-channel devices whose gates are static, so no gate kick disturbs the ramp. While a window is open:
 
 - `delay_hold` holds each fine bit at 1, so the fine code stays at 7,
 - late3 holds c3 high, so the half cell keeps passing.
@@ -109,6 +109,18 @@ The step from 8 to 7 is the half cell's version of the same thing. The half cell
 
 The stepped sweep of sample 8 at ss from 40 to 56 (`build/runs/compare_s8`, `benches/delay/compare.py`) also lost a strobe pulse on 47 to 48 and stopped there.
 
+### The c4 window closed inside the return
+
+An edge that turns in cell 14 just before turn14 falls (2.55 ns after the step at ss) still has to return through 14 cells, the half cell and the fine stage. With the window's RC pair at L = 7 µm the fine bits fell 4.19 ns after the step (`build/runs/p_ef_f0_ss_750`), while that edge entered the fine stage 4.06 to 4.19 ns after the step and needs about 0.3 ns more. At phase 625 with a fine stage that has no short-pulse error (the tripled PMOS, `build/runs/p3probe_625`) the fine bits fell at the very instant the edge reached hout, and the edge left 56.9 ps early.
+
+| c4 RC pair, ss, 239 to 240 at phase 750 | Fine bits fall after the step (ns) | Half cell turns after the step (ns) |
+|---|---|---|
+| L = 7 µm (`build/runs/p_ef_f0_ss_750`) | 4.19 | 4.43 |
+| L = 8 µm (`build/runs/w8probe_750`) | 5.13 | 5.35 |
+| L = 9 µm (`build/runs/w9probe_750`) | 6.17 | 6.39 |
+
+The pair should be L = 8 µm together with a fine stage fix, and it stays at 7 µm for now. With L = 8 µm the delay bench at ss (`signoff sim signoff/mulstro.toml delay --corner ss`, `build/runs/w8_delay_ss`) read a largest step of 26.84 ps over the 8 samples against 26.76 ps on the same commit with L = 7 µm (`build/runs/base_delay_ss`), and a range of 3347.83 against 3347.92 ps at the nominal corner. The line itself is the same, so the bench's turn-point segments moved by 0.1 ps with the later settling, which is well inside the composed bench's own error but still a worse figure. With L = 9 µm and the tripled PMOS, 239 to 240 at ss lost no pulse and left no edge more than 3.2 ps early at any of 6 phases (`build/runs/p3w9_ef_f0_ss`), and 240 to 239 with the tripled PMOS alone left none at all (`build/runs/p3_f0_ef_ss`). With the drawn fine stage and L = 9 µm the short-pulse error remains: 3 of 6 phases left a pulse that never fell below 20% of VDD and edges 95 to 105 ps early (`build/runs/w9_ef_f0_ss`). The longer window alone therefore fixes the race but not the lost pulse.
+
 ### Attempt: the fine stage at the line's input
 
 A copy of `spice/delay_line.sp` with the fine stage between the line's input and cell 0, and the half cell driving the output (`build/runs/fine_first/delay_line.sp`, not committed), keeps the narrowed pulse out of the fine stage.
@@ -145,7 +157,9 @@ The whole line with the doubled PMOS (extracted netlist scaled, `build/runs/p2_e
 
 ### Open
 
-Every turn-point step at ss still leaves an edge early or a pulse short, up and down, and 239 to 240 at tt left one edge 32.4 ps early (phase 0 of 6, `build/runs/cur_ef_f0_tt`). A fix needs a change of the line's structure: the fine stage first, with a decoder that holds the turn point's move back for the forward delay to the turning cell (and the composed delay bench, the drawn bench and the strobe path's split changed with it), or a fine stage that adds its range without a slow node, so that a 280 ps pulse leaves no memory.
+Every turn-point step at ss still leaves an edge early or a pulse short, up and down. At tt and ff (6 phases each, present line) 240 to 239 left no edge early, while 239 to 240 left one edge early at each corner: 32.4 ps at tt (phase 0, `build/runs/cur_ef_f0_tt`) and 20.4 ps at ff (phase 250, `build/runs/cur_ef_f0_ff`).
+
+Two causes are left, and the runs above separate them. The fine stage at code 7 remembers a short pulse, and the c4 window closes before the last edge that turned at the old turn point has left the fine stage. A fix needs both a c4 window of about 5 ns at ss (L = 8 µm) and a change of the line's structure: either the fine stage first, with a decoder that holds the turn point's move back for the forward delay to the turning cell (and the composed delay bench, the drawn bench and the strobe path's split changed with it), or a fine stage that adds its range to both edges without a slow node, so that a 280 ps pulse leaves no memory.
 
 ## The glitch testbench's reference
 

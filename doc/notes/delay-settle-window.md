@@ -15,3 +15,7 @@ The fine bits must not fall before the window has opened. The window opens (eq4 
 ## Cost to the benches
 
 A step that toggles c4 now settles only when its window closes, 4.1 ns after a step from 0 to 1 at ss in the drawn bench (`build/probe`) and about 5 ns after a step from 1 to 0 on the whole line (31 to 32, `build/boundary/ss`, where a 7 ns hold still caught the line settling). The delay bench now holds a turn-point step 7 ns instead of 6 ns, and its short runs (the model's sweeps of codes 0 to 16) 7 ns instead of 3 ns. The drawn bench holds every code 8 ns instead of 6 ns. A line that starts from zero with c3 or c4 low would open a window at the start, so `delay.initial` sets the RC lines to their code.
+
+## A longer c4 window
+
+With L = 7 µm the c4 window closed 4.19 ns after a step from 239 to 240 at ss, before an edge that turned in cell 14 just ahead of turn14's fall had left the fine stage, so the fine code dropped under it (see the note on the boundary dip). L = 8 µm closes it at 5.13 ns and L = 9 µm at 6.17 ns (whole line, both drawn cells extracted, `build/runs/w8probe_750`, `build/runs/w9probe_750`). L = 8 µm is the candidate, because the composed delay bench holds a turn-point step 7 ns. It is not applied yet: alone it does not stop the lost pulse, and it moved the delay bench's largest step at ss from 26.76 to 26.84 ps (`build/runs/w8_delay_ss`).
