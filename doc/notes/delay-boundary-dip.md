@@ -51,7 +51,7 @@ Drawn bench, both drawn cells extracted, 8 ns a code. The runs before the fix us
 
 ## Residual early edges
 
-The edges that are still early follow a step inside the fine code on which a switch closes (3 to 4, 251 to 252), not a boundary. A switched load that is off floats at the level that mid had when it opened, or at the supply from the operating point. When it closes while mid sits at the other level, mid jumps toward the middle by charge sharing and the next edge leaves early. With 0.25 µm NMOS and PMOS gate loads the weight-4 load moved an edge by up to 31 ps at ss, and with the present 0.15 µm PMOS loads by up to 4.9 ps. Candidate fixes, none tried: a weak path that keeps an open load at mid's mean level (halves the jump), or loads that are never disconnected (switched at their rail side). On the whole line at ss with the present cells, the step from 3 to 4 (4 phases, `build/runs/cur_03_04_ss`) left no edge early against the held lines' edges from the same input edge, so the effect stays under 3 ps there. 251 to 252 was not run on the whole line.
+The edges that are still early follow a step inside the fine code on which a switch closes (3 to 4, 251 to 252), not a boundary. A switched load that is off floats at the level that mid had when it opened, or at the supply from the operating point. When it closes while mid sits at the other level, mid jumps toward the middle by charge sharing and the next edge leaves early. With 0.25 µm NMOS and PMOS gate loads the weight-4 load moved an edge by up to 31 ps at ss, and with the present 0.15 µm PMOS loads by up to 4.9 ps. Candidate fixes, none tried: a weak path that keeps an open load at mid's mean level (halves the jump), or loads that are never disconnected (switched at their rail side). On the whole line at ss with the present cells, the step from 3 to 4 (4 phases, `build/runs/cur_03_04_ss`) left no edge early against the held lines' edges from the same input edge, so the effect stays under 3 ps there. The step from 251 to 252 (`build/runs/cli_more_ss`, 4 phases) left one edge 8.9 ps early at phase 500, an edge that was inside the fine stage when the weight-4 switch closed, and none at the other three phases, so the charge sharing is seen on the whole line as well.
 
 ## Narrowed pulse on a double-cell move
 
@@ -102,10 +102,14 @@ No edge may be early against the faster code, so a step from 16k+16 down to 16k+
 |---|---|---|---|
 | 239 to 240, 8 phases (`build/runs/g8_ef_f0_ss`) | 3 phases (625, 750, 875 ps) with a pulse that never falls below 20% of VDD | 69 (phase 0), 142, 128 and 104 (phases 625 to 875), 3.5 on an edge in flight (phase 750), none at 125 to 500 | 140 to 380 |
 | 240 to 239, 6 phases (`build/runs/cur_f0_ef_ss`) | none | 94.3, 5.3, 32.8, 62.3, 86.5, 94.4 (phases 0, 250, 500, 625, 750, 875) | 180 to 290 |
+| 15 to 16, 4 phases (`build/runs/cli_0f_10_ss`) | phase 0, a pulse that never falls below 20% of VDD | 112.2 (phase 0), none at 250 to 750 | 150 to 420 |
+| 16 to 15, 4 phases (the same run) | phases 500 and 750, the same | 55.5, 117.3, 130.8 (phases 250, 500, 750) | 106 to 290 |
+| 127 to 128, 4 phases (`build/runs/cli_more_ss`) | none | 52.4 (phase 0), none at 250 to 750 | 264 to 460 |
+| 128 to 127, 4 phases (the same run) | phases 250 and 500, a pulse that never falls below 20% of VDD | 51.6, 101.6, 105.8, 6.3 (phases 0, 250, 500, 750) | 146 to 380 |
 | 8 to 7, 4 phases (`build/runs/g4_08_07_ss`) | none | 16.1, 10.8, 14.9, 20.0 (phases 0, 250, 500, 750) | 334 to 420 |
 | 7 to 8, 4 phases (`build/runs/cur_07_08_ss`) | none | 3.1 at phase 750, none at 0 to 500 | 400 to 464 |
 
-The step from 8 to 7 is the half cell's version of the same thing. The half cell turns while the fine stage is held at 7, one pulse is narrowed by the half cell's delay (about 105 ps at ss), and the fine stage at code 7 sends the next edge 11 to 20 ps early, as the pulse test gives for a pulse of about 400 ps.
+At the lowest turn point (15 and 16) the narrowed pulse returns through the half cell alone and still dies in the fine stage. The step from 8 to 7 is the half cell's version of the same thing. The half cell turns while the fine stage is held at 7, one pulse is narrowed by the half cell's delay (about 105 ps at ss), and the fine stage at code 7 sends the next edge 11 to 20 ps early, as the pulse test gives for a pulse of about 400 ps.
 
 The stepped sweep of sample 8 at ss from 40 to 56 (`build/runs/compare_s8`, `benches/delay/compare.py`) also lost a strobe pulse on 47 to 48 and stopped there.
 
