@@ -67,7 +67,7 @@ While the turn-point cell passes and turns at once, its return NAND combines two
 | Whole line, both present cells extracted, one phase a step (`build/boundary/n_*`) | every 8k+7 to 8k+8 | | not judged | ss: 4 of 15 turn-point steps (47, 159, 207, 239), and 239 in each of 4 mismatch samples; tt, ff: none |
 | The same | 8 to 7 | 310 | 4 of 4 phases, 63 | none |
 
-At tt and ff (2 phases each, `build/glitch4/tt`, `build/glitch4/ff`) 239 to 240 and 240 to 239 lost no pulse, and their early edges were at most 6.3 ps (tt) and 3.9 ps (ff), from edges that already ran at the new code, where the stepped line settled a few picoseconds faster than the line held at that code. The early edges on 8 to 7 come while the half cell turns, 0.4 to 0.5 ns after the step at ss, with the fine code already at 7. Their cause was not probed. On the whole line the narrowed pulse also crosses 15 return NANDs and the half cell before the fine stage, which the drawn bench (cells 12 to 15) does not. The margin depends directly on the double cell's delay. The second coarse cell (143 to 154 ps a step at ss) left a pulse of about 200 ps. The present cell (103 to 112 ps) should leave about 280 ps, yet the whole extracted line still lost a pulse on some turn-point steps at ss. The runs below repeat the whole-line glitch runs on it.
+At tt and ff (2 phases each, `build/glitch4/tt`, `build/glitch4/ff`) 239 to 240 and 240 to 239 lost no pulse, and their early edges were at most 6.3 ps (tt) and 3.9 ps (ff), from edges that already ran at the new code, where the stepped line settled a few picoseconds faster than the line held at that code. The early edges on 8 to 7 come while the half cell turns, 0.4 to 0.5 ns after the step at ss, with the fine code already at 7. Their cause is the fine stage's short-pulse error, below. On the whole line the narrowed pulse also crosses 15 return NANDs and the half cell before the fine stage, which the drawn bench (cells 12 to 15) does not. The margin depends directly on the double cell's delay. The second coarse cell (143 to 154 ps a step at ss) left a pulse of about 200 ps. The present cell (103 to 112 ps) should leave about 280 ps, yet the whole extracted line still lost a pulse on some turn-point steps at ss. The runs below repeat the whole-line glitch runs on it.
 
 ## Where the narrowed pulse dies
 
@@ -123,7 +123,7 @@ An edge that turns in cell 14 just before turn14 falls (2.55 ns after the step a
 | L = 8 µm (`build/runs/w8probe_750`) | 5.13 | 5.35 |
 | L = 9 µm (`build/runs/w9probe_750`) | 6.17 | 6.39 |
 
-The pair should be L = 8 µm together with a fine stage fix, and it stays at 7 µm for now. With L = 8 µm the delay bench at ss (`signoff sim signoff/mulstro.toml delay --corner ss`, `build/runs/w8_delay_ss`) read a largest step of 26.84 ps over the 8 samples against 26.76 ps on the same commit with L = 7 µm (`build/runs/base_delay_ss`), and a range of 3347.83 against 3347.92 ps at the nominal corner. The line itself is the same, so the bench's turn-point segments moved by 0.1 ps with the later settling, which is well inside the composed bench's own error but still a worse figure. With L = 9 µm and the tripled PMOS, 239 to 240 at ss lost no pulse and left no edge more than 3.2 ps early at any of 6 phases (`build/runs/p3w9_ef_f0_ss`), and 240 to 239 with the tripled PMOS alone left none at all (`build/runs/p3_f0_ef_ss`). With the drawn fine stage and L = 9 µm the short-pulse error remains: 3 of 6 phases left a pulse that never fell below 20% of VDD and edges 95 to 105 ps early (`build/runs/w9_ef_f0_ss`). The longer window alone therefore fixes the race but not the lost pulse.
+The pair should be L = 8 µm together with a fine stage fix, and it stays at 7 µm for now. With L = 8 µm the delay bench at ss (`signoff sim signoff/mulstro.toml delay --corner ss`, `build/runs/w8_delay_ss`) read a largest step of 26.84 ps over the 8 samples against 26.76 ps on the same commit with L = 7 µm (`build/runs/base_delay_ss`), and a range of 3347.83 against 3347.92 ps at the nominal corner. The line itself is the same, so the bench's turn-point segments moved by 0.1 ps with the later settling, which is well inside the composed bench's own error but still a worse figure. With L = 8 or 9 µm and the tripled PMOS, 239 to 240 at ss lost no pulse and left no edge more than 3.2 ps early at any of 6 phases (`build/runs/p3w8_ef_f0_ss`, `build/runs/p3w9_ef_f0_ss`), 15 to 16 with L = 8 µm none more than 3.3 ps at 4 phases (`build/runs/p3w8_0f_10_ss`), and 240 to 239 with the tripled PMOS alone none at all (`build/runs/p3_f0_ef_ss`). With the drawn fine stage and L = 9 µm the short-pulse error remains: 3 of 6 phases left a pulse that never fell below 20% of VDD and edges 95 to 105 ps early (`build/runs/w9_ef_f0_ss`). The longer window alone therefore fixes the race but not the lost pulse.
 
 ### Attempt: the fine stage at the line's input
 
