@@ -375,8 +375,8 @@ Review of the drawn cells and the training logic
 
 The slice with its first drawn delay cells was read as a design review: netlists, layout scripts,
 benches, the RTL and the model, with short runs at the slow corner and a trial of the logic
-through the stock OpenROAD flow. Rows R5 to R8 are not fixed yet and name the rows of
-``signoff/pending`` that wait for them.
+through the stock OpenROAD flow. Where a row's fix is not complete, it names the rows of
+``signoff/pending`` that wait for it.
 
 .. list-table::
    :header-rows: 1
@@ -431,8 +431,9 @@ through the stock OpenROAD flow. Rows R5 to R8 are not fixed yet and name the ro
        mismatch (``doc/notes/delay-composed-accuracy.md``).
      - ``delay_step`` and ``delay_range`` at ss and ff in sign-off; ``make delay-compare``
        against the stepped sweep; ``tests/test_delay.py``. The composed bench still reads some
-       double-cell boundaries at ss several picoseconds above the stepped sweep, and
-       ``mulstro:spec:delay_step`` in ``signoff/pending`` waits for that.
+       double-cell boundaries at ss several picoseconds above the stepped sweep (ss sample 6
+       from 31 to 32: 26.76 ps composed, 22.86 ps stepped), and ``mulstro:spec:delay_step`` in
+       ``signoff/pending`` waits for that.
    * - R5
      - The retrain drift row judged the moved edge against the mean of the slicers' crossings,
        not against a full lock, and a 64-UI burst gave only three 16-bit votes.
@@ -443,21 +444,40 @@ through the stock OpenROAD flow. Rows R5 to R8 are not fixed yet and name the ro
      - The aligner's count, vote, code and sum miss the 4 ns strobe/4 period by about 3 ns in a
        trial of the stock flow.
      - serious
-     - Not fixed yet.
-     - The flow rows and ``bench-flow`` in ``signoff/pending``.
+     - The early count accumulates as each deser4 output is captured, and the vote and the code
+       step half a strobe/4 period after a word's last capture (2-bit counts, a 4-bit add, a
+       5-bit compare and the code's ±1 select). The lock's sum, vote count and estimate are
+       registered one edge later, outside the loop (``doc/notes/logic-yosys-loops.md``).
+     - Logic bench (every lock and retrain case). The loop's timing after routing waits for the
+       flow rows and ``bench-flow`` in ``signoff/pending``.
    * - R7
      - No reset synchroniser, clk125 and clk250 trees built apart, the capture-pick path
        undeclared, all eight deser4 outputs taken on one strobe/4 edge, 79,000 cells.
      - serious
-     - Not fixed yet.
-     - ``review-resets-crossings`` and the flow rows in ``signoff/pending``.
+     - A reset synchroniser for clk125 and for clk250 (``mulstro_reset_sync``); the aligners'
+       resets release while every strobe/4 is stopped. The deser4 outputs o0, e0, o1 and e1 are
+       captured on the rising strobe/4 edge and o2, e2, o3 and e3 on the falling edge, each the
+       edge farther from its change, in the lane's order of change
+       (``doc/notes/logic-deser4-order.md``). The README lists every crossing with how it is
+       made. The sequencer walks its per-DQ arithmetic one DQ a cycle and the reference searches
+       share one set of counters (``doc/notes/flow-size.md``).
+     - Logic bench; the crossing table in the README. The flow's timing of the crossings waits
+       for the flow rows in ``signoff/pending``.
    * - R8
      - On inverted read data at ss the model's eye error grew from 3.8 to 14.1%, and the
        statistical eye drops the tails of bits older than 8 UI.
      - serious
-     - Not fixed yet. The lane now reads the inverted data, so its model rows are judged on them.
-     - ``model_eye_height`` and ``model_eye_width`` at tt, ss and ff; ``review-model-tails`` in
-       ``signoff/pending``.
+     - The model's eye left out the first and last two bits, and the complement begins with a
+       lone 0 after the idle line, its highest zero. The model's eye now folds every bit, the
+       edge runs last 40 ns so that rise and fall settle within 0.5 mV, the neighbours lead the
+       read by the bits the lane sends, every edge's symmetric tail is carried over the whole
+       memory, and the bathtub states a bounded supply-induced jitter of ±33.6 ps
+       (``doc/notes/model-polarity.md``, ``doc/notes/model-supply-jitter.md``).
+     - ``model_eye_height`` and ``model_eye_width`` at tt, ss and ff on the lane's complemented
+       read data; ``make lane-polarity`` (both polarities at ss, results in the README);
+       ``tests/test_model.py``: ``test_tails_that_do_not_cancel_move_both_levels``,
+       ``test_model_eye_counts_the_first_bit_after_the_idle_line``,
+       ``test_supply_jitter_narrows_the_bathtub_by_its_peak``.
    * - R9
      - The lane's read deck found no operating point on a channel other than the default, and
        the trace length and package inductance were not options.
@@ -476,9 +496,11 @@ through the stock OpenROAD flow. Rows R5 to R8 are not fixed yet and name the ro
        ``doc/notes/delay-settle-window.md``).
      - The code-step run (``benches/delay/glitch.py``) and the ``drawn`` bench flag any edge
        faster than the faster of a step's two codes; ``tests/test_glitch.py``,
-       ``tests/test_drawn.py``. On the whole line at ss a turn-point step still loses one
-       narrowed strobe pulse on some steps, which ``review-code-step-dip`` in
-       ``signoff/pending`` lists.
+       ``tests/test_drawn.py``; ``make glitch-turn`` runs every turn-point step both ways. On the
+       whole line at ss a turn-point step still loses one narrowed strobe pulse or lets an edge
+       through early, because the fine stage at code 7 needs a pulse of about 450 ps at ss and
+       the settling window closes while the last turned edge is still in the fine stage; this
+       stays open as ``review-code-step-dip`` in ``signoff/pending``.
 
 Review of the changed plan, third turn
 --------------------------------------
@@ -502,8 +524,10 @@ Review of the changed plan, third turn
      - A code written while strobe/4 is stopped is lost, and loading it on the first strobe/4
        edge jumps the code with edges in the line.
      - serious
-     - Not fixed yet.
-     - ``review-retrain-loop`` in ``signoff/pending``.
+     - The line's code comes through a multiplexer: the clk125 preset while the gate is closed,
+       and the aligner's register from its first strobe/4 edge, switched when both are equal.
+     - Logic bench: a retrain whose kept code lies 16 codes or more from the sampling code, with
+       its first word at the kept code ("retrain starts at the kept code").
    * - Q3
      - With each output captured on its farther strobe/4 edge and a vote one cycle later, a
        64-UI burst judges only three words.

@@ -330,6 +330,38 @@ checking, the write gearbox 16:8, the read 1:8 and 8:16, and retraining from the
 is checked with Verilator lint and a Yosys synthesis (`make logic-lint logic-synth`), an Icarus
 reset test, and a cocotb bench that closes its loops around the receiver model for eight DQ.
 
+Each aligner runs on its own DQ's strobe/4. It captures the deser4 outputs o0, e0, o1 and e1 on
+the rising strobe/4 edge and o2, e2, o3 and e3 on the falling edge, each on the edge farther from
+its change, and counts early samples as they arrive. The vote and the code step on the rising
+edge after a word's last capture, half a strobe/4 period later, so the new code reaches the
+slicers from the second decision of the next word but one. A lock votes on 16-bit words, and its
+sum and estimate are registered one edge after its last vote. A retrain votes on every 8-bit word
+from the third strobe/4 edge on, skips a word still captured at the code it has left, drops the
+first even and odd pair of the word a step reaches, and judges the last word after the burst.
+Its result is the midpoint of the two judged codes around the last change of vote, or half a
+step past the last judged code when every vote agreed (STATUS[9] then asks for another retrain).
+A retrain moves only its own kept edge, and the sampling code is the midpoint of the two kept
+edges. While the gate is closed the line's code is the clk125 preset, and the aligner's register
+takes over at its first strobe/4 edge, when both are equal.
+
+Every clock domain releases its reset through its own synchroniser, with asynchronous assertion.
+The crossings are made as follows.
+
+| From | To | Signals | Made by | Constraint |
+|---|---|---|---|---|
+| rst_ni | clk125, clk250 | reset | two-flop reset synchroniser each (`mulstro_reset_sync`) | false path from rst_ni; recovery and removal timed after the synchroniser |
+| clk125 | each strobe/4 | aligner clears | released while every strobe/4 is stopped, because a strobe/4 synchroniser would swallow a burst's first edges | false path to the aligners' reset pins |
+| clk125 | each strobe/4 | run, retrain mode, edge kind, swap, preset code | written only while that DQ's gate is closed | false path |
+| clk125 preset, strobe/4 register | delay_code_o | the line's code | multiplexer switched at the first strobe/4 edge, when both inputs are equal | maximum delay from strobe/4 to delay_code_o |
+| each strobe/4 | clk125 | lock done, estimate, retrain result, all-agree flag, end reached | read only after the burst, with the strobe stopped | false path |
+| each strobe/4 | clk125 | delay_code_o read through the CODE register | read while the slice is idle | false path |
+| each strobe/4 | clk125 | the gate probe's edge count | read while the probe's gate is open, at least 15 ns after the last strobe/4 edge of the word | false path |
+| deser4 | each strobe/4 | o0, e0, o1, e1 and o2, e2, o3, e3 | captured on the farther strobe/4 edge; the outputs change 1.16 to 2.82 ns after the previous edge of the same kind at tt, ss and ff | input delays on the rising and the falling strobe/4 edge |
+| each strobe/4 | each strobe/4 | count, vote and code | half-cycle path inside the loop | timed, 2 ns |
+| deser4 | clk250 | read path's rising and falling picks | trained capture edge, at least 1 ns from each change | false path |
+| clk125 | clk250 | read control, write path, read path | one source, designed phase, balanced trees | synchronous clocks; two-cycle path into the read path's choice and word delay |
+| zq_above_i | clk125 | comparator | two-flop synchroniser (`mulstro_sync`) | false path to its first flop |
+
 | Port | Width | Clock |
 |---|---|---|
 | clk125_i, clk250_i, rst_ni | 1 | |
@@ -352,7 +384,7 @@ The register map has one 16-bit register per address.
 | Address | Name | Access | Fields |
 |---|---|---|---|
 | 0x00 | CONTROL | W | [0] full training, [1] ZQ only, [2] full deskew, [3] retrain, [4] PRBS write data, [5] clear PRBS counters |
-| 0x01 | STATUS | R | [0] busy, [1] trained, flags [2] ZQ, [3] gate, [4] deskew, [5] reference, [6] bit-slip, [7] verify, [8] retrain discarded, [10] ZQ done, [15:12] step |
+| 0x01 | STATUS | R | [0] busy, [1] trained, flags [2] ZQ, [3] gate, [4] deskew, [5] reference, [6] bit-slip, [7] verify, [8] retrain discarded, [9] every vote of the last retrain agreed, [10] ZQ done, [15:12] step |
 | 0x02 | ZQ | R | [6:0] pull-up code, [14:8] pull-down code |
 | 0x03 | GATE | R/W | [5:0] gate delay in UI |
 | 0x04 | DESKEW_FLAGS | R | [7:0] lock time-out per DQ, [15:8] edge out of range per DQ |
