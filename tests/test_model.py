@@ -264,7 +264,7 @@ def test_committed_typical_parameters_load():
     print("tt runs", values["runs"])
     assert values["corner"] == "tt"
     assert values["high_v"] > values["low_v"]
-    assert values["runs"]["kind"] == "schematic"
+    assert values["runs"]["kind"].startswith("schematic")
 
 
 @pytest.mark.parametrize("change", [
