@@ -14,7 +14,7 @@ offset, and there is no separate offset DAC. The strobe reaches the slicers thro
 differential DQS receiver, a gate opened by a register-timed enable, a per-bit delay line of 32
 coarse cells and a 3-bit fine stage, and a restoring buffer that makes both strobe phases. The
 logic calibrates the driver against a 240 Ω resistor, trains the gate, the delay and the
-reference taps, frames the read words and retrains the delay from the kept edges while you read.
+reference taps, frames the read words and retrains the delay from the kept edges between reads.
 
 Block diagram
 -------------
@@ -52,8 +52,8 @@ Analog pins
      - Function
    * - DQ
      - I/O pad
-     - Data. Six ``pd_leg`` (40 Ω) pull down, four ``pu_leg`` (60 Ω) pull up when writing and
-       terminate when reading. The kit's ESD diodes and a 15 fF wire to both slicers load it.
+     - Data. Six ``pd_leg`` of 240 Ω each pull down with 40 Ω together, and four ``pu_leg``
+       give 60 Ω to VDDQ as the high side of a write and as the termination of a read. The kit's ESD diodes and a 15 fF wire to both slicers load it.
    * - DQS_t, DQS_c
      - input pads
      - Read strobe pair, edge-aligned with the data. Each pad carries four ``pu_leg`` as its
@@ -719,12 +719,13 @@ and B, and RETRAIN[8] shows which edge comes next.
    * - If STATUS[9] is set, retrain again at once, because the drift may exceed what one burst
        measures.
      -
-   * - If STATUS[8] is set, expect a full deskew before busy clears.
+   * - If STATUS[8] is set, a full deskew ran before busy cleared. Read DESKEW_FLAGS.
      - If any DQ reached an end, discards the burst, sets STATUS[8] and RETRAIN[7:0], and runs
        a full deskew from the midpoint of the kept edges.
 
-A retrain moves only its own kept edge, and the sampling code is the midpoint of the two kept
-edges plus the split that the swapped-tie locks of the last deskew stored. A drift common to
+A retrain moves only its own kept edge. The sampling code is then set to the midpoint of the two
+kept edges, corrected by the difference that the swapped-tie locks of the last deskew stored, so
+it stays the mean of the four final locks. A drift common to
 both edges is therefore half corrected by one burst and wholly by the next, and a change of the
 step size with temperature is tracked as well.
 
