@@ -174,7 +174,7 @@ two gates, and its stack's mid node is bare diffusion with no contact and no wir
 are 0.5 µm (NMOS) and 0.44 µm (PMOS), 2.5 times the narrowest, because the cell's own poly and
 links add about 1 to 1.6 fF to each node whatever the device size, and wider devices dilute it.
 The fine stage keeps its two NANDs and puts its three binary loads on the node between them,
-each a PMOS gate of 0.15 µm fingers (1, 2 and 4 fingers) behind its switch.
+each a PMOS gate of 0.24 µm fingers (1, 2 and 4 fingers) behind its switch.
 
 The cells' own configuration, `signoff/delay_cells.toml`, checks both against the kit's KLayout
 DRC deck, matches them with Magic and netgen, extracts their capacitance, and runs the bench
@@ -317,7 +317,9 @@ pytest and cocotb come from pip, which `make check` installs first.
 | mulstro_logic | RTL | rtl/mulstro_logic.sv | see Logic |
 
 The driver's `odt_en` enables the pull-up legs both as termination and as the high side of a
-write, so a write asserts `drive_en` and `odt_en` together and a read asserts `odt_en` alone.
+write, so a write asserts `drive_en` and `odt_en` and a read asserts `odt_en` alone. The logic
+registers `odt_en` on clk125 from `drive_en` or the read window, so it follows `drive_en` by one
+clk125 cycle at either end of a write.
 `vdd_dqs` feeds the DQS receiver and gate, which the eight DQ of a byte share.
 
 ## Logic
@@ -334,7 +336,7 @@ Each aligner runs on its own DQ's strobe/4. It captures the deser4 outputs o0, e
 the rising strobe/4 edge and o2, e2, o3 and e3 on the falling edge, each on the edge farther from
 its change, and counts early samples as they arrive. The vote and the code step on the rising
 edge after a word's last capture, half a strobe/4 period later, so the new code reaches the
-slicers from the second decision of the next word but one. A lock votes on 16-bit words, and its
+slicers from the third decision of the next word but one. A lock votes on 16-bit words, and its
 sum and estimate are registered one edge after its last vote. A retrain votes on every 8-bit word
 from the third strobe/4 edge on, skips a word still captured at the code it has left, drops the
 first even and odd pair of the word a step reaches, and judges the last word after the burst.
@@ -383,7 +385,7 @@ The register map has one 16-bit register per address.
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
-| 0x00 | CONTROL | W | [0] full training, [1] ZQ only, [2] full deskew, [3] retrain, [4] PRBS write data, [5] clear PRBS counters |
+| 0x00 | CONTROL | R/W | [0] full training, [1] ZQ only, [2] full deskew, [3] retrain, [5] clear PRBS counters (commands, read as 0); [4] PRBS write data (reads back) |
 | 0x01 | STATUS | R | [0] busy, [1] trained, flags [2] ZQ, [3] gate, [4] deskew, [5] reference, [6] bit-slip, [7] verify, [8] retrain discarded, [9] every vote of the last retrain agreed, [10] ZQ done, [15:12] step |
 | 0x02 | ZQ | R | [6:0] pull-up code, [14:8] pull-down code |
 | 0x03 | GATE | R/W | [5:0] gate delay in UI |
