@@ -1,5 +1,7 @@
 """Aligner mirror"""
 
+import copy
+
 import numpy as np
 import pytest
 
@@ -25,10 +27,15 @@ class EdgeSampler:
         sign = 1 if position < self.spacing else -1
         return 1 / (1 + np.exp(-sign * distance / self.width))
 
-    def capture(self, code, cycle):
-        p = self.level(code)
+    def capture(self, codes, cycle):
+        p = np.array([self.level(code) for code in codes])
         even = (self.random.random(4) < p).astype(int)
         return [even, 1 - even]
+
+    def reseeded(self, seed):
+        twin = copy.copy(self)
+        twin.random = np.random.default_rng(seed)
+        return twin
 
 
 class ApartSampler(EdgeSampler):
@@ -44,9 +51,9 @@ class ApartSampler(EdgeSampler):
             return 1.0 if position >= self.apart[0] else 0.0
         return 0.0 if position >= self.spacing + self.apart[1] else 1.0
 
-    def capture(self, code, cycle):
-        even = (self.random.random(4) < self.level(code)).astype(int)
-        odd = (self.random.random(4) >= self.odd_level(code)).astype(int)
+    def capture(self, codes, cycle):
+        even = (self.random.random(4) < np.array([self.level(code) for code in codes])).astype(int)
+        odd = (self.random.random(4) >= np.array([self.odd_level(code) for code in codes])).astype(int)
         return [even, odd]
 
 
@@ -177,21 +184,94 @@ def test_prediction_moves_by_whole_spacings_clear_of_both_ends():
 def test_retrain_corrects_a_three_step_drift_in_64_ui(drift):
     kept = aligner.END_MARGIN
     sampler = EdgeSampler(rising=kept + drift, spacing=80)
-    final = aligner.retrain(sampler, kept, RISING)
-    error = abs(final - (kept + drift - 0.5))
-    print("drift", drift, "final", final, "error", error)
+    run = aligner.retrain(sampler, kept, RISING)
+    error = abs(run.result - (kept + drift - 0.5))
+    print("drift", drift, "votes", run.votes, "result", run.result, "error", error)
     assert error <= 0.5
+    assert len(run.votes) == 4 if drift else len(run.votes) >= 4
+
+    # the edge lies half a code below a whole code, so only the drift down votes the same way four times
+    assert run.agreed == (drift == -3) and not run.end
 
 
-@pytest.mark.parametrize("drift", [-3, 3])
-def test_landing_last_vote_can_step_once_past_the_edge(drift):
+def test_retrain_beyond_three_steps_flags_every_vote_agreeing():
     kept = aligner.TOP - aligner.END_MARGIN
-    errors = []
-    for seed in range(8):
-        sampler = EdgeSampler(rising=kept + drift, spacing=80, width=0.5, seed=seed)
-        errors.append(abs(aligner.retrain(sampler, kept, RISING, last_vote_lands=True) - (kept + drift - 0.5)))
-    print("drift", drift, "errors", errors)
-    assert max(errors) <= 1.5
+    for drift, result in ((5, kept + 3.5), (-5, kept - 3.5)):
+        run = aligner.retrain(EdgeSampler(rising=kept + drift, spacing=80), kept, RISING)
+        print("drift", drift, "votes", run.votes, "result", run.result)
+        assert run.agreed
+        assert run.result == result
+        assert [code for _, code in run.votes] == [kept + n * np.sign(drift) for n in range(4)]
+
+
+def test_retrain_reaching_an_end_is_discarded():
+    run = aligner.retrain(EdgeSampler(rising=-5, spacing=80), 2, RISING)
+    print("votes", run.votes)
+    assert run.end and run.result is None
+
+
+def test_step_reaches_the_slicers_after_the_first_pair_of_the_second_word():
+    loop = aligner.Loop(EdgeSampler(rising=100, spacing=80), 50, RISING)
+    first = loop.capture()[2]
+    loop.step(1)
+    after = [loop.capture()[2] for _ in range(3)]
+    print("codes", first, after)
+    assert first == [50] * 4
+    assert after == [[50] * 4, [50, 51, 51, 51], [51] * 4]
+
+
+class ScriptedSampler:
+    """Decisions on a rising edge from a table of early even and odd bits by code and cycle in the word."""
+
+    def __init__(self, early):
+        self.early = early
+        self.codes = []
+
+    def capture(self, codes, cycle):
+        self.codes.append(list(codes))
+        even, odd = [], []
+        for place, code in enumerate(codes):
+            early_even, early_odd = self.early(code, place)
+            even.append(0 if early_even else 1)
+            odd.append(1 if early_odd else 0)
+        return [even, odd]
+
+
+def test_retrain_skips_the_word_after_a_step_and_drops_the_first_pair_of_the_next():
+    # all early at code 40, all late at 42; at 41 the even slicer is early in cycles 1 and 2 only,
+    # so 2 of the 6 decisions at 41 are early (down), but 4 of 8 with the pair taken at 40 (a tie
+    # that the even slicer's 3 of 4 turns up)
+    def early(code, place):
+        if code <= 40:
+            return True, True
+        if code == 41:
+            return place in (1, 2), False
+        return False, False
+
+    sampler = ScriptedSampler(early)
+    run = aligner.retrain(sampler, 40, RISING)
+    print("codes", sampler.codes, "votes", run.votes, "result", run.result)
+    assert len(sampler.codes) == 8
+    assert sampler.codes[3] == [40, 41, 41, 41]
+    assert run.votes[:2] == [(1, 40), (-1, 41)]
+    assert run.result == 40.5
+
+
+def test_retrain_result_takes_the_last_change_of_vote():
+    assert aligner.retrain_result([(1, 10), (1, 11), (-1, 12), (1, 11)]) == (11.5, False)
+    assert aligner.retrain_result([(-1, 10), (1, 9), (-1, 10), (-1, 9)]) == (9.5, False)
+    assert aligner.retrain_result([(1, 10), (0, 11), (0, 11), (-1, 11)]) == (11.0, False)
+    assert aligner.retrain_result([(-1, 20), (-1, 19), (-1, 18), (-1, 17)]) == (16.5, True)
+    assert aligner.retrain_result([(1, 20), (1, 21), (1, 22), (1, 23)]) == (23.5, True)
+
+
+def test_retrain_moves_only_its_own_kept_edge():
+    assert aligner.move_kept((20.5, 110.0), 0, 22.0) == (22.0, 110.0)
+    assert aligner.move_kept((20.5, 110.0), 1, 104.5) == (20.5, 104.5)
+    # the sampling code follows half of one edge's move, and the split a quarter
+    assert aligner.sampling_code((20.5, 110.0), 0) == 65
+    assert aligner.sampling_code((22.0, 110.0), 0) == 66
+    assert aligner.sampling_code((20.5, 104.5), -3) == 62
 
 
 def test_garbled_lock_start_fails():
@@ -262,4 +342,4 @@ def test_batch_sampler_decides_exactly_as_the_training_sampler():
     twin = batch.reseeded(7)
     fresh = aligner.TrainingSampler(receiver, first_bit_time=0.3e-9, vref_codes=(30, 34), seed=7)
     assert aligner.retrain(twin, 100, RISING) == aligner.retrain(fresh, 100, RISING)
-    assert [list(side) for side in twin.capture(5, 3)] == [list(side) for side in fresh.capture(5, 3)]
+    assert [list(side) for side in twin.capture([5, 5, 6, 6], 3)] == [list(side) for side in fresh.capture([5, 5, 6, 6], 3)]

@@ -7,6 +7,7 @@ import numpy as np
 CODES = 256
 TOP = CODES - 1
 WORD_BITS = 16
+CAPTURE_BITS = 8
 CYCLES_PER_CAPTURE = 4
 LOCK_VOTES = 16
 LOCK_SPREAD = 2
@@ -17,6 +18,19 @@ FINAL_MOVES = 3
 LOCK_WORDS = 1024
 PRBS_PERIOD = 127
 RISING, FALLING = "rising", "falling"
+
+# A step reaches the slicers after the first even and odd pair of the second strobe/4 word
+# after the voted one, because each deser4 output is captured on its farther strobe/4 edge and
+# the code register steps on the rising edge after the word's last capture.
+STEP_WORDS = 2
+STEP_PAIRS = 1
+
+# the lock's running sum is registered one strobe/4 edge after its last vote
+SUM_DELAY_UI = CAPTURE_BITS
+
+# The first strobe/4 word of a retrain burst is captured before its third edge, and its last
+# word is judged after the burst.
+RETRAIN_FIRST_WORD = 1
 
 
 def other(kind):
@@ -62,14 +76,15 @@ class TrainingSampler:
             self.slope.append(slope)
             self.crosstalk.append(crosstalk)
 
-    def capture(self, code, cycle):
-        """Four even and four odd decisions of one capture taken at one code."""
+    def capture(self, codes, cycle):
+        """Four even and four odd decisions from strobe cycle `cycle` on, each cycle at its own code."""
+        codes = np.asarray(codes)
         out = []
         for slicer in (0, 1):
             cycles = (cycle + np.arange(CYCLES_PER_CAPTURE)) % PRBS_PERIOD
-            v = (self.level[slicer][code] + self.crosstalk[slicer][code, cycles]
+            v = (self.level[slicer][codes] + self.crosstalk[slicer][codes, cycles]
                  + self.receiver.noise_v * self.random.standard_normal(CYCLES_PER_CAPTURE)
-                 + self.slope[slicer][code] * self.receiver.jitter_s * self.random.standard_normal(CYCLES_PER_CAPTURE))
+                 + self.slope[slicer][codes] * self.receiver.jitter_s * self.random.standard_normal(CYCLES_PER_CAPTURE))
             out.append((v > self.thresholds[slicer]).astype(int))
         return out
 
@@ -139,47 +154,59 @@ class Lock:
 
 
 class Loop:
-    """The delay code register and step rules of one DQ, word by word."""
+    """The delay code register and step rules of one DQ, strobe cycle by strobe cycle."""
 
-    def __init__(self, sampler, code, kind, cycle=0, second_capture_rule=False):
+    def __init__(self, sampler, code, kind, cycle=0):
         self.sampler = sampler
-        self.second_capture_rule = second_capture_rule
-        self.code = code
         self.kind = kind
         self.swap = False
         self.cycle = cycle
-        self.sampled_code = code
         self.words = 0
         self.history = []
+        self.preset(code)
         self.clear()
 
     def clear(self):
         self.reversed = False
         self.last = 0
         self.skip = False
-        self.applied = []
+
+    def preset(self, code):
+        """Load the code while the gate is closed, so the slicers take it from the next cycle on."""
+        self.code = code
+        self.at_slicers = code
+        self.pending = []
+
+    def step(self, direction):
+        """Step the code register at the end of the voted word; the slicers follow STEP_WORDS words later."""
+        self.code += direction
+        reach = self.cycle + CYCLES_PER_CAPTURE * (STEP_WORDS - 1) + STEP_PAIRS
+        self.pending.append((reach, self.code))
+
+    def capture(self):
+        """Four strobe cycles of decisions, with the code at the slicers in each cycle."""
+        codes = []
+        for cycle in range(self.cycle, self.cycle + CYCLES_PER_CAPTURE):
+            while self.pending and self.pending[0][0] <= cycle:
+                self.at_slicers = self.pending.pop(0)[1]
+            codes.append(self.at_slicers)
+        even, odd = self.sampler.capture(codes, self.cycle)
+        self.cycle += CYCLES_PER_CAPTURE
+        return even, odd, codes
 
     def word(self):
-        """Two captures (the first at the code before the last vote landed), one vote, maybe one step."""
-        first = self.sampler.capture(self.sampled_code, self.cycle)
-        second = self.sampler.capture(self.code, self.cycle + CYCLES_PER_CAPTURE)
-        self.cycle += 2 * CYCLES_PER_CAPTURE
+        """One 16-bit vote word of a lock: two captures, one vote, maybe one step."""
+        first_even, first_odd, first_codes = self.capture()
+        second_even, second_odd, second_codes = self.capture()
         self.words += 1
-        mixed = self.sampled_code != self.code
-        judged_at = None if mixed else self.code
-        self.sampled_code_before = self.sampled_code
-        self.sampled_code = self.code
+        judged_at = self.code if first_codes[0] == second_codes[-1] == self.code else None
 
-        # judge a partly old word on its second capture (a proposed rule, not the contract's)
-        first_even, first_odd = early_count(first, self.kind)
-        second_even, second_odd = early_count(second, self.kind)
-        if mixed and self.second_capture_rule:
-            direction = decide(second_even, second_odd, len(second[0]), len(second[1]), self.kind, self.swap)
-        else:
-            direction = decide(first_even + second_even, first_odd + second_odd, len(first[0]) + len(second[0]),
-                               len(first[1]) + len(second[1]), self.kind, self.swap)
+        # vote on all sixteen decisions
+        even = list(first_even) + list(second_even)
+        odd = list(first_odd) + list(second_odd)
+        direction = vote((even, odd), self.kind, self.swap)
 
-        # skip a word sampled partly at the old code after the first reversal
+        # skip the word after a step once reversed, because the step reached it part way
         if self.reversed and self.skip:
             self.skip = False
             return None
@@ -191,11 +218,8 @@ class Loop:
             self.kind = other(self.kind)
             self.clear()
             return None
-        # keep each applied vote with its word's mean code in half codes, for a retrain's result
-        early = first_even + first_odd + second_even + second_odd
-        self.applied.append((direction, self.sampled_code_before + self.code, early in (0, WORD_BITS)))
         if direction:
-            self.code += direction
+            self.step(direction)
             self.last = direction
             self.skip = self.reversed
         return judged_at if self.reversed else None
@@ -206,7 +230,7 @@ class Loop:
         A reversal can come from noise at the start (a start code on the other kind's edge), and the
         code then walks at one step every second word, so the codes of a walk are not a lock.
         """
-        self.code = self.sampled_code = start
+        self.preset(start)
         self.kind = kind
         self.swap = swap
         self.clear()
@@ -284,8 +308,13 @@ def centre_code(pair, swapped, split=None):
     """
     if split is None:
         split = sum(lock.mean for lock in swapped) - sum(lock.mean for lock in pair)
-    total = 2 * (pair[0].mean + pair[1].mean) + split
-    return int(min(TOP, max(0, np.floor(total / 4 + 0.5)))), split
+    return sampling_code((pair[0].mean, pair[1].mean), split), split
+
+
+def sampling_code(kept, split):
+    """Mean of the kept edges and their swapped locks, rounded half up as the sequencer does."""
+    total = 2 * (kept[0] + kept[1]) + split
+    return int(min(TOP, max(0, np.floor(total / 4 + 0.5))))
 
 
 def train(sampler, start, kind=RISING):
@@ -343,48 +372,78 @@ def train(sampler, start, kind=RISING):
     training.kept = (pair[0].mean, pair[1].mean)
     training.pair = tuple(pair)
     training.sampling_code, training.split = centre_code(pair, swapped)
-    training.settle_ui = WORD_BITS * (sum(lock.words for lock in locks[:-1]) + locks[-1].settled_word)
+    training.settle_ui = (WORD_BITS * (sum(lock.words for lock in locks[:-1]) + locks[-1].settled_word)
+                          + SUM_DELAY_UI * (len(locks) - 1))
     ends = [lock.mean for lock in locks]
     if min(ends) <= 0 or max(ends) >= TOP:
         training.error = "a lock ended at an end of the line"
     return training
 
 
-def retrain_result(applied, preset):
-    """Code a retrain keeps, from its applied votes, as the RTL forms it in half codes.
+@dataclass
+class Retrain:
+    start: int
+    kind: str
+    result: float = None
+    votes: list = field(default_factory=list)
+    agreed: bool = False
+    end: bool = False
 
-    After a change of vote (a tie counts as a vote) the edge lies between the two judged codes
-    around the latest change. Where every vote agreed, the result lies one code beyond the last
-    judged code, or one and a half codes where that vote was unanimous.
+
+def retrain_result(votes):
+    """Kept edge from the judged votes, each (vote, code), and whether every vote agreed.
+
+    The edge lies between the two judged codes around the last change of vote (a tie counts as a
+    vote of its own). Where every vote agreed it lies beyond the last judged code, taken as half a
+    step onward.
     """
-    if not applied:
-        return float(preset)
-    change = None
-    for index in range(1, len(applied)):
-        if applied[index][0] != applied[index - 1][0]:
-            change = index
-    if change is not None:
-        total = applied[change - 1][1] + applied[change][1]
-        half = total // 2 + (total & 1 & (total >> 1))
-        return half / 2
-    direction, judged, unanimous = applied[-1]
-    beyond = 3 if unanimous else 2
-    return min(max(judged + direction * beyond, 0), 2 * TOP) / 2
+    changes = [n for n in range(1, len(votes)) if votes[n][0] != votes[n - 1][0]]
+    if changes:
+        before, after = votes[changes[-1] - 1], votes[changes[-1]]
+        return (before[1] + after[1]) / 2, False
+    direction, code = votes[-1]
+    return code + direction / 2, True
 
 
-def retrain(sampler, kept_code, kind, preamble_ui=64, last_vote_lands=False, second_capture_rule=False):
-    """Code kept after one retrain burst of preamble_ui UI of 1010, started at a kept edge code.
+def move_kept(kept, edge, result):
+    """Kept edges after a retrain of one of them, which moves only its own edge."""
+    return tuple(result if index == edge else code for index, code in enumerate(kept))
 
-    A vote lands one strobe/4 cycle after its word's second capture. The strobe of a 64-UI burst
-    (one preamble cycle, 32 cycles, one postamble cycle) gives eight strobe/4 edges, all taken by
-    captures, so the last word's vote does not land; last_vote_lands=True shows the other case.
+
+def retrain(sampler, kept, kind, preamble_ui=64):
+    """One retrain burst of preamble_ui UI of 1010 from a kept edge, on 8-bit strobe/4 words.
+
+    The loop judges a word only on decisions taken at its own code: after a step it skips the
+    words that the step has not reached and drops the first pairs of the one it reaches.
     """
-    loop = Loop(sampler, kept_code, kind, second_capture_rule=second_capture_rule)
-    words = preamble_ui // WORD_BITS
+    loop = Loop(sampler, preset(kept), kind)
+    run = Retrain(start=loop.code, kind=kind)
+    words = preamble_ui // CAPTURE_BITS
+    skip, drop = 0, 0
     for word in range(words):
-        before, applied = loop.code, len(loop.applied)
-        loop.word()
-        if word == words - 1 and not last_vote_lands:
-            loop.code = before
-            del loop.applied[applied:]
-    return retrain_result(loop.applied, kept_code)
+        even, odd, _ = loop.capture()
+
+        # skip the first word and the words captured at a code the loop has left
+        if word < RETRAIN_FIRST_WORD:
+            continue
+        if skip:
+            skip -= 1
+            continue
+
+        # vote on the pairs taken at the present code
+        direction = vote((even[drop:], odd[drop:]), kind)
+        run.votes.append((direction, loop.code))
+        drop = 0
+
+        # step, except on the last word, which is judged after the burst
+        if word == words - 1 or not direction:
+            continue
+        if not 0 < loop.code + direction < TOP:
+            run.end = True
+            break
+        loop.step(direction)
+        skip, drop = STEP_WORDS - 1, STEP_PAIRS
+    if run.votes and not run.end:
+        run.result, run.agreed = retrain_result(run.votes)
+        run.agreed = run.agreed and run.votes[-1][0] != 0
+    return run

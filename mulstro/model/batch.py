@@ -40,7 +40,7 @@ class BatchSampler(TrainingSampler):
         twin._next = 0
         return twin
 
-    def capture(self, code, cycle):
+    def capture(self, codes, cycle):
         if self._next == len(self._draws):
             draws = self.random.standard_normal(DRAWS * BATCH_CAPTURES).reshape(BATCH_CAPTURES, 2, 2, -1)
             noise = (self.receiver.noise_v * draws[:, :, 0]).tolist()
@@ -51,12 +51,12 @@ class BatchSampler(TrainingSampler):
         first = cycle % PRBS_PERIOD
         out = []
         for slicer in (0, 1):
-            level = self._level[slicer][code]
-            crosstalk = self._crosstalk[slicer][code][first:first + CYCLES_PER_CAPTURE]
-            slope = self._slope_jitter[slicer][code]
+            level = self._level[slicer]
+            crosstalk = self._crosstalk[slicer]
+            slope = self._slope_jitter[slicer]
             threshold = self.thresholds[slicer]
-            out.append([int(level + x + n + slope * j > threshold)
-                        for x, n, j in zip(crosstalk, noise[slicer], jitter[slicer])])
+            out.append([int(level[code] + crosstalk[code][first + n] + noise[slicer][n] + slope[code] * jitter[slicer][n]
+                            > threshold) for n, code in enumerate(codes)])
         return out
 
     def edge_code(self, slicer, kind, near):

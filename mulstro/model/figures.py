@@ -1,5 +1,7 @@
 """Model bench figures"""
 
+import copy
+
 import numpy as np
 
 from mulstro import measure
@@ -10,8 +12,13 @@ from mulstro.model.receiver import Receiver
 
 MIDDLE_VREF = 32
 DRIFTS = (-3, -2, -1, 0, 1, 2, 3)
-DRIFT_SEEDS = (11, 12, 13, 14)
+DRIFT_SEEDS = tuple(range(11, 27))
+LOCK_SEEDS = tuple(range(31, 47))
 DRIFT_WINDOW = 12
+PLACE_PASSES = 10
+PLACE_TOLERANCE = 1 / 32
+SPACING_CHANGE = 0.06
+SPACING_BURSTS = 10
 SKEWS_UI = (0.5, 1.0, 1.5, 2.0)
 
 # logic cycles after the deser4 word, worst phase each (architecture, Budgets)
@@ -66,48 +73,127 @@ def true_edge(sampler, kind, near):
     return float(np.mean(found))
 
 
+def settled_lock(tables, kind, near, swap=False, seeds=LOCK_SEEDS):
+    """Where a full 16-vote lock settles: the mean over noise seeds of locks started at a code."""
+    means = []
+    for seed in seeds:
+        lock = aligner.Loop(tables.reseeded(seed), near, kind).lock(near, kind, swap)
+        if lock.mean is None or lock.final_kind != kind:
+            raise ValueError(f"no {kind} lock from code {near}")
+        means.append(lock.mean)
+    return float(np.mean(means))
+
+
+def mean_step(delay, position):
+    """Step of the line at a code, as the mean over one coarse step of codes.
+
+    A single step at 239 or 247 crosses a coarse-to-fine boundary and can be three times the mean.
+    """
+    low, high = max(0, position - 4), min(aligner.TOP, position + 4)
+    return (delay[high] - delay[low]) / (high - low)
+
+
+def place(receiver, vref_codes, kind, position):
+    """Data delay at which a full lock on an edge of the given kind settles at a code, by bisection.
+
+    A noiseless lock dithers between two codes, so its mean moves in half codes as the data moves.
+    The data is placed where the mean over the lock seeds meets the code.
+    """
+    if not 0 <= position <= aligner.TOP:
+        raise ValueError(f"no code {position} on the line")
+    delay = receiver.parameters["delay_s"]
+    window = range(max(0, position - DRIFT_WINDOW), min(aligner.CODES, position + DRIFT_WINDOW + 1))
+    step = mean_step(delay, position)
+
+    # start where the slicer that decides ties crosses at the code
+    slicer = 0 if kind == RISING else 1
+    whole = BatchSampler(receiver, vref_codes=vref_codes, seed=LOCK_SEEDS[0])
+    here = whole.edge_code(slicer, kind, position)
+    if here is None:
+        raise ValueError(f"no {kind} crossing of slicer {slicer} on the line")
+    codes = np.arange(aligner.CODES)
+    middle = np.interp(position, codes, delay) - np.interp(here, codes, delay)
+
+    # halve a bracket of two steps each way
+    def settled_at(shift):
+        tables = BatchSampler(receiver, first_bit_time=shift, vref_codes=vref_codes, seed=LOCK_SEEDS[0],
+                              codes=window)
+        return settled_lock(tables, kind, position)
+
+    low, high = middle - 2 * step, middle + 2 * step
+    if not settled_at(low) < position < settled_at(high):
+        raise ValueError(f"no data delay within two steps puts a {kind} lock at code {position}")
+    for _ in range(PLACE_PASSES):
+        middle = (low + high) / 2
+        settled = settled_at(middle)
+        if abs(settled - position) <= PLACE_TOLERANCE:
+            break
+        low, high = (middle, high) if settled < position else (low, middle)
+    return middle, step, settled
+
+
 def drift(receiver, vref_codes, positions=(aligner.END_MARGIN, aligner.TOP - aligner.END_MARGIN)):
     """Worst error in steps after one 64-UI retrain burst from kept edges at the allowed extremes.
 
-    The data is moved so that an edge of each kind sits exactly at the kept code, then by the
-    drift in steps of the line at that code. The error is the distance from the code the burst
-    leaves to the moved edge (true_edge). The distance to the mean of a full lock on the moved
-    edge, with the same noise, is kept beside it.
+    The data is placed so that a full lock on an edge of each kind settles at the kept code, then
+    moved by the drift in steps of the line at that code. The error is the distance from the code
+    that the burst leaves to where a full lock settles on the moved data.
     """
-    delay = receiver.parameters["delay_s"]
-    cases = []
-    reference = BatchSampler(receiver, vref_codes=vref_codes, seed=DRIFT_SEEDS[0])
+    cases, placed = [], []
     for position in positions:
         for kind in (RISING, FALLING):
-            here = true_edge(reference, kind, position)
-            base = np.interp(position, np.arange(256), delay) - np.interp(here, np.arange(256), delay)
-            # take a step as the mean over one coarse step of codes, because a single step at
-            # 239 or 247 crosses a coarse-to-fine boundary and can be three times the mean
-            low, high = max(0, position - 4), min(255, position + 4)
-            step = (delay[high] - delay[low]) / (high - low)
+            shift, step, settled = place(receiver, vref_codes, kind, position)
+            placed.append({"position": position, "kind": kind, "settled": settled, "step_s": step})
+            window = range(max(0, position - DRIFT_WINDOW), min(aligner.CODES, position + DRIFT_WINDOW + 1))
             for steps in DRIFTS:
-                shift = base + steps * step
-                window = range(max(0, position - DRIFT_WINDOW), min(256, position + DRIFT_WINDOW + 1))
-                tables = BatchSampler(receiver, first_bit_time=shift, vref_codes=vref_codes, seed=DRIFT_SEEDS[0],
-                                      codes=window)
+                tables = BatchSampler(receiver, first_bit_time=shift + steps * step, vref_codes=vref_codes,
+                                      seed=DRIFT_SEEDS[0], codes=window)
+                edge = settled_lock(tables, kind, position + steps)
                 for seed in DRIFT_SEEDS:
-                    sampler = tables.reseeded(seed)
-                    truth = true_edge(sampler, kind, position + steps)
-                    lock = aligner.Loop(sampler, position, kind).lock(int(round(truth)), kind)
-                    for lands, rule in ((False, False), (True, False), (False, True)):
-                        final = aligner.retrain(sampler, position, kind, last_vote_lands=lands,
-                                                second_capture_rule=rule)
-                        cases.append({"position": position, "kind": kind, "drift": steps, "seed": seed,
-                                      "lands": lands, "rule": rule, "final": final, "lock": lock.mean,
-                                      "edge": truth, "error": abs(final - truth),
-                                      "lock_error": abs(final - lock.mean)})
-    worst = max(case["error"] for case in contract(cases))
-    return worst, cases
+                    run = aligner.retrain(tables.reseeded(seed), position, kind)
+                    error = abs(run.result - edge) if run.result is not None else np.inf
+                    cases.append({"position": position, "kind": kind, "drift": steps, "seed": seed,
+                                  "result": run.result, "edge": edge, "error": error, "agreed": run.agreed,
+                                  "votes": run.votes})
+    return max(case["error"] for case in cases), cases, placed
 
 
-def contract(cases):
-    """Drift cases under the contract's rules: last vote not landing, no second-capture rule."""
-    return [case for case in cases if not case["lands"] and not case["rule"]]
+def spacing_change(receiver, vref_codes, finals, split, change=SPACING_CHANGE, bursts=SPACING_BURSTS,
+                   move=aligner.move_kept, seed=DRIFT_SEEDS[0]):
+    """Sampling code against the bit centre over retrain bursts while the code size grows by `change`.
+
+    The size of every code grows in equal parts before each burst, and the bursts alternate between
+    the two kept edges, lower edge first. The bit centre is the mean of the four locks (both edges,
+    ties either way) that a full deskew would settle on at that size.
+    """
+    kept = tuple(lock.mean for lock in finals)
+    kinds = tuple(lock.final_kind for lock in finals)
+    delay = np.asarray(receiver.parameters["delay_s"])
+    codes = sorted({code for edge in kept for code in range(int(edge) - 2 * DRIFT_WINDOW, int(edge) + 2 * DRIFT_WINDOW + 1)
+                    if 0 <= code < aligner.CODES})
+    out = []
+    for burst in range(1, bursts + 1):
+        # grow the line's code size about code 0
+        scaled = copy.copy(receiver)
+        scaled.parameters = {**receiver.parameters,
+                             "delay_s": delay[0] + (delay - delay[0]) * (1 + change * burst / bursts)}
+        tables = BatchSampler(scaled, vref_codes=vref_codes, seed=seed, codes=codes)
+
+        # retrain one kept edge and set the sampling code from both
+        edge = (burst - 1) % 2
+        run = aligner.retrain(tables.reseeded(seed + burst), kept[edge], kinds[edge])
+        if run.result is None:
+            raise ValueError(f"retrain burst {burst} reached an end of the line")
+        kept = move(kept, edge, run.result)
+        code = aligner.sampling_code(kept, split)
+
+        # find the bit centre at this size
+        locks = [settled_lock(tables, kind, aligner.preset(position), swap, seeds=LOCK_SEEDS[:4])
+                 for position, kind in zip(kept, kinds) for swap in (False, True)]
+        centre = float(np.mean(locks))
+        out.append({"burst": burst, "edge": edge, "result": run.result, "kept": kept, "sampling_code": code,
+                    "centre": centre, "error": abs(code - centre)})
+    return out
 
 
 def timing_margin(receiver, statistical, sampling_code, vref_codes):
@@ -176,8 +262,8 @@ def final_training(receiver, statistical, training, references=None):
     swapped = [loop.lock(aligner.preset(lock.mean), lock.final_kind, swap=True) for lock in finals]
     if any(lock.mean is None for lock in swapped):
         raise ValueError("a swapped lock on the trained references timed out")
-    sampling_code, _ = aligner.centre_code(finals, swapped)
-    return vref_codes, sampling_code, finals
+    sampling_code, split = aligner.centre_code(finals, swapped)
+    return vref_codes, sampling_code, finals, split
 
 
 def train(parameters, start=0, references=None):
@@ -187,7 +273,7 @@ def train(parameters, start=0, references=None):
     training = aligner.train(sampler, start)
     if training.error:
         raise ValueError(f"the deskew from code {start} failed: {training.error}")
-    vref_codes, sampling_code, finals = final_training(receiver, eye.statistical_eye(parameters), training,
+    vref_codes, sampling_code, finals, _ = final_training(receiver, eye.statistical_eye(parameters), training,
                                                        references)
     return {"delay": sampling_code, "vref_a": vref_codes[0], "vref_b": vref_codes[1],
             "first_sampling_code": training.sampling_code,
@@ -218,19 +304,24 @@ def run(parameters, log=print, logic_latency_s=None):
     if typical.error:
         typical = next(run for run in first["runs"].values() if not run.error)
     statistical = eye.statistical_eye(parameters)
-    vref_codes, sampling_code, finals = final_training(receiver, statistical, typical)
+    vref_codes, sampling_code, finals, split = final_training(receiver, statistical, typical)
     kept = (finals[0].mean, finals[1].mean)
     log(f"references: codes {vref_codes}, sampling code {sampling_code}, kept edges {kept}")
 
-    # retrain after drift, then margin and latency
-    worst_drift, cases = drift(receiver, vref_codes)
-    landing = max(case["error"] for case in cases if case["lands"])
-    proposed = max(case["error"] for case in cases if case["rule"])
-    over = [case for case in contract(cases) if case["error"] > 1]
-    lock_worst = max(case["lock_error"] for case in contract(cases))
-    log(f"drift: {len(contract(cases))} retrain bursts, {len(over)} end more than one step from the edge"
+    # retrain after drift, then while the code size changes
+    worst_drift, cases, placed = drift(receiver, vref_codes)
+    for item in placed:
+        log(f"drift: {item['kind']} edge placed at {item['position']}, full lock settles at {item['settled']:.2f}, "
+            f"step {item['step_s'] * 1e12:.2f} ps")
+    over = [case for case in cases if case["error"] > 1]
+    log(f"drift: {len(cases)} retrain bursts, {len(over)} end more than one step from a full lock, "
+        f"{sum(case['agreed'] for case in cases)} with every vote agreeing, worst {worst_drift:.2f} steps"
         + "".join(f"; {case['kind']} edge at {case['position']}, drift {case['drift']:+d}, seed {case['seed']}: "
-                  f"code {case['final']}, edge {case['edge']:.2f}, {case['error']:.2f} steps" for case in over[:4]))
+                  f"result {case['result']}, lock {case['edge']:.2f}, votes {case['votes']}" for case in over[:4]))
+    tracked = spacing_change(receiver, vref_codes, finals, split)
+    log(f"code size {SPACING_CHANGE:+.0%} over {SPACING_BURSTS} retrain bursts from kept edges {kept}: "
+        f"sampling code from the bit centre " + ", ".join(f"{item['error']:.2f}" for item in tracked)
+        + f" steps; worst from the second burst on {max(item['error'] for item in tracked[1:]):.2f}")
     best, both = timing_margin(receiver, statistical, sampling_code, vref_codes)
     latency, parts = read_latency(receiver, sampling_code, logic_latency_s)
     eye_now = model_eye(parameters)
@@ -240,11 +331,9 @@ def run(parameters, log=print, logic_latency_s=None):
         "read_latency_ns": latency * 1e9,
         "aligner_settle_ui": max(found["settle_ui"] for found in every),
         "aligner_failed_starts": sum(len(found["failed"]) for found in every),
-        # round to 0.01 step, the resolution to which the edge is placed
         "aligner_drift_steps": round(worst_drift, 2),
-        "aligner_drift_steps_last_vote_landing": round(landing, 2),
-        "aligner_drift_lock_steps": lock_worst,
-        "aligner_drift_steps_second_capture_rule": round(proposed, 2),
+        "aligner_drift_bursts_over_one_step": len(over),
+        "aligner_spacing_change_steps": round(max(item["error"] for item in tracked[1:]), 2),
         "aligner_lock_spread_steps": max(found["spread_steps"] for found in every),
         "aligner_centre_error_steps": max(errors) if errors else float("nan"),
         "timing_margin_ui": best["margin_ui"],
