@@ -342,4 +342,5 @@ def test_batch_sampler_decides_exactly_as_the_training_sampler():
     twin = batch.reseeded(7)
     fresh = aligner.TrainingSampler(receiver, first_bit_time=0.3e-9, vref_codes=(30, 34), seed=7)
     assert aligner.retrain(twin, 100, RISING) == aligner.retrain(fresh, 100, RISING)
-    assert [list(side) for side in twin.capture([5, 5, 6, 6], 3)] == [list(side) for side in fresh.capture([5, 5, 6, 6], 3)]
+    codes = [5, 5, 6, 6]
+    assert [list(side) for side in twin.capture(codes, 3)] == [list(side) for side in fresh.capture(codes, 3)]

@@ -410,13 +410,13 @@ def move_kept(kept, edge, result):
     return tuple(result if index == edge else code for index, code in enumerate(kept))
 
 
-def retrain(sampler, kept, kind, preamble_ui=64):
+def retrain(sampler, kept, kind, preamble_ui=64, cycle=0):
     """One retrain burst of preamble_ui UI of 1010 from a kept edge, on 8-bit strobe/4 words.
 
     The loop judges a word only on decisions taken at its own code: after a step it skips the
     words that the step has not reached and drops the first pairs of the one it reaches.
     """
-    loop = Loop(sampler, preset(kept), kind)
+    loop = Loop(sampler, preset(kept), kind, cycle)
     run = Retrain(start=loop.code, kind=kind)
     words = preamble_ui // CAPTURE_BITS
     skip, drop = 0, 0

@@ -55,8 +55,8 @@ class BatchSampler(TrainingSampler):
             crosstalk = self._crosstalk[slicer]
             slope = self._slope_jitter[slicer]
             threshold = self.thresholds[slicer]
-            out.append([int(level[code] + crosstalk[code][first + n] + noise[slicer][n] + slope[code] * jitter[slicer][n]
-                            > threshold) for n, code in enumerate(codes)])
+            out.append([int(level[code] + crosstalk[code][first + n] + noise[slicer][n]
+                            + slope[code] * jitter[slicer][n] > threshold) for n, code in enumerate(codes)])
         return out
 
     def edge_code(self, slicer, kind, near):

@@ -150,7 +150,11 @@ def drift(receiver, vref_codes, positions=(aligner.END_MARGIN, aligner.TOP - ali
                                       seed=DRIFT_SEEDS[0], codes=window)
                 edge = settled_lock(tables, kind, position + steps)
                 for seed in DRIFT_SEEDS:
-                    run = aligner.retrain(tables.reseeded(seed), position, kind)
+                    # start each burst at its own place in the neighbours' PRBS, drawn from its seed,
+                    # because the crosstalk outweighs the noise and would repeat every burst's votes
+                    sampler = tables.reseeded(seed)
+                    phase = int(sampler.random.integers(aligner.PRBS_PERIOD))
+                    run = aligner.retrain(sampler, position, kind, cycle=phase)
                     error = abs(run.result - edge) if run.result is not None else np.inf
                     cases.append({"position": position, "kind": kind, "drift": steps, "seed": seed,
                                   "result": run.result, "edge": edge, "error": error, "agreed": run.agreed,
@@ -169,7 +173,8 @@ def spacing_change(receiver, vref_codes, finals, split, change=SPACING_CHANGE, b
     kept = tuple(lock.mean for lock in finals)
     kinds = tuple(lock.final_kind for lock in finals)
     delay = np.asarray(receiver.parameters["delay_s"])
-    codes = sorted({code for edge in kept for code in range(int(edge) - 2 * DRIFT_WINDOW, int(edge) + 2 * DRIFT_WINDOW + 1)
+    reach = 2 * DRIFT_WINDOW
+    codes = sorted({code for edge in kept for code in range(int(edge) - reach, int(edge) + reach + 1)
                     if 0 <= code < aligner.CODES})
     out = []
     for burst in range(1, bursts + 1):
@@ -181,7 +186,9 @@ def spacing_change(receiver, vref_codes, finals, split, change=SPACING_CHANGE, b
 
         # retrain one kept edge and set the sampling code from both
         edge = (burst - 1) % 2
-        run = aligner.retrain(tables.reseeded(seed + burst), kept[edge], kinds[edge])
+        sampler = tables.reseeded(seed + burst)
+        phase = int(sampler.random.integers(aligner.PRBS_PERIOD))
+        run = aligner.retrain(sampler, kept[edge], kinds[edge], cycle=phase)
         if run.result is None:
             raise ValueError(f"retrain burst {burst} reached an end of the line")
         kept = move(kept, edge, run.result)
@@ -318,10 +325,14 @@ def run(parameters, log=print, logic_latency_s=None):
         f"{sum(case['agreed'] for case in cases)} with every vote agreeing, worst {worst_drift:.2f} steps"
         + "".join(f"; {case['kind']} edge at {case['position']}, drift {case['drift']:+d}, seed {case['seed']}: "
                   f"result {case['result']}, lock {case['edge']:.2f}, votes {case['votes']}" for case in over[:4]))
-    tracked = spacing_change(receiver, vref_codes, finals, split)
-    log(f"code size {SPACING_CHANGE:+.0%} over {SPACING_BURSTS} retrain bursts from kept edges {kept}: "
-        f"sampling code from the bit centre " + ", ".join(f"{item['error']:.2f}" for item in tracked)
-        + f" steps; worst from the second burst on {max(item['error'] for item in tracked[1:]):.2f}")
+    spacing_worst = 0.0
+    for change in (SPACING_CHANGE, -SPACING_CHANGE):
+        tracked = spacing_change(receiver, vref_codes, finals, split, change=change)
+        worst = max(item["error"] for item in tracked[1:])
+        spacing_worst = max(spacing_worst, worst)
+        log(f"code size {change:+.0%} over {SPACING_BURSTS} retrain bursts from kept edges {kept}: "
+            f"sampling code from the bit centre " + ", ".join(f"{item['error']:.2f}" for item in tracked)
+            + f" steps; worst from the second burst on {worst:.2f}")
     best, both = timing_margin(receiver, statistical, sampling_code, vref_codes)
     latency, parts = read_latency(receiver, sampling_code, logic_latency_s)
     eye_now = model_eye(parameters)
@@ -333,7 +344,7 @@ def run(parameters, log=print, logic_latency_s=None):
         "aligner_failed_starts": sum(len(found["failed"]) for found in every),
         "aligner_drift_steps": round(worst_drift, 2),
         "aligner_drift_bursts_over_one_step": len(over),
-        "aligner_spacing_change_steps": round(max(item["error"] for item in tracked[1:]), 2),
+        "aligner_spacing_change_steps": round(spacing_worst, 2),
         "aligner_lock_spread_steps": max(found["spread_steps"] for found in every),
         "aligner_centre_error_steps": max(errors) if errors else float("nan"),
         "timing_margin_ui": best["margin_ui"],
