@@ -94,6 +94,10 @@ module mulstro_logic #(
   logic vref_start, vref_search, vref_valid;
   logic [2*NumDq-1:0] vref_done, vref_error;
   logic [NumDq-1:0][5:0] search_a, search_b;
+  logic [2*NumDq-1:0] slicer_valid;
+  logic [2*NumDq-1:0][3:0] slicer_errors;
+  logic [2*NumDq-1:0][5:0] search_code;
+  logic unused_valid;
 
   logic drive_en, odt_q;
 
@@ -306,9 +310,6 @@ module mulstro_logic #(
     // check each slicer's own bits for its reference search
     for (genvar s = 0; s < 2; s++) begin : gen_slicer
       logic [7:0] bits;
-      logic [3:0] errors;
-      logic       word_valid;
-      logic [5:0] code;
 
       for (genvar b = 0; b < 8; b++) begin : gen_bits
         assign bits[b] = raw_word[i][2*b+s];
@@ -322,32 +323,13 @@ module mulstro_logic #(
         .rst_ni,
         .valid_i (vref_valid && read_inner),
         .data_i  (bits),
-        .valid_o (word_valid),
-        .errors_o(errors)
+        .valid_o (slicer_valid[2*i+s]),
+        .errors_o(slicer_errors[2*i+s])
       );
-
-      vref_search #(
-        .DwellWords  (VrefDwellWords),
-        .SettleWords (VrefSettleWords),
-        .TimeoutWords(VrefTimeoutWords),
-        .CountWidth  (4)
-      ) u_vref_search (
-        .clk_i        (clk125_i),
-        .rst_ni,
-        .start_i      (vref_start),
-        .error_count_i(errors),
-        .word_valid_i (word_valid),
-        .code_o       (code),
-        .done_o       (vref_done[2*i+s]),
-        .error_o      (vref_error[2*i+s])
-      );
-
-      if (s == 0) begin : gen_a
-        assign search_a[i] = code;
-      end else begin : gen_b
-        assign search_b[i] = code;
-      end
     end
+
+    assign search_a[i] = search_code[2*i];
+    assign search_b[i] = search_code[2*i+1];
 
     assign vref_code_a_o[i] = vref_search ? search_a[i] : VrefMiddle;
     assign vref_code_b_o[i] = vref_search ? search_b[i] : VrefMiddle;
@@ -376,6 +358,26 @@ module mulstro_logic #(
       end
     end
   end
+
+  // search every slicer's reference tap; every checker's valid is the same
+  assign unused_valid = ^slicer_valid[2*NumDq-1:1];
+
+  vref_search #(
+    .Slicers     (2 * NumDq),
+    .DwellWords  (VrefDwellWords),
+    .SettleWords (VrefSettleWords),
+    .TimeoutWords(VrefTimeoutWords),
+    .CountWidth  (4)
+  ) u_vref_search (
+    .clk_i        (clk125_i),
+    .rst_ni,
+    .start_i      (vref_start),
+    .error_count_i(slicer_errors),
+    .word_valid_i (slicer_valid[0]),
+    .code_o       (search_code),
+    .done_o       (vref_done),
+    .error_o      (vref_error)
+  );
 
   // register the read words, whose valid read control times from the trained latency
   always_ff @(posedge clk125_i or negedge rst_ni) begin

@@ -1,7 +1,9 @@
 // Training sequencer
 
 // Every control that the aligners take changes only while the read gate is closed, and every
-// aligner result is read only after a burst has ended and its strobe/4 has stopped.
+// aligner result is read only after a burst has ended and its strobe/4 has stopped. The per-DQ
+// arithmetic of a step runs on one DQ a cycle, dq_q in turn, through one shared datapath; the
+// aligners' controls are loaded together on the last DQ's cycle.
 module mulstro_sequencer #(
   parameter int NumDq        = 8,
   parameter int ZqCycles     = 8192,
@@ -124,6 +126,9 @@ module mulstro_sequencer #(
   // lock being run: first, second, final on edge A and B, then A and B with swapped ties
   typedef enum logic [2:0] {LockFirst, LockSecond, LockEdgeA, LockEdgeB, LockSwapA, LockSwapB} lock_e;
 
+  localparam int IndexWidth = NumDq > 1 ? $clog2(NumDq) : 1;
+  localparam logic [IndexWidth-1:0] LastDq = IndexWidth'(NumDq - 1);
+
   state_e state_q, state_d, resume_q, resume_d;
   lock_e  lock_q, lock_d;
 
@@ -145,14 +150,33 @@ module mulstro_sequencer #(
   logic        vref_start_q, vref_start_d, vref_search_q, vref_search_d;
   logic        zq_start_q, zq_start_d;
   logic        mismatch_q, mismatch_d, deskew_request_q, deskew_request_d;
+  logic        settled_q, settled_d, move_q, move_d;
+  logic [IndexWidth-1:0]  dq_q, dq_d;
   logic [NumDq-1:0]       load_nq, load_nd, falling_q, falling_d;
-  logic [NumDq-1:0]       timeout_q, timeout_d, range_q, range_d, end_q, end_d, settled_q, settled_d;
+  logic [NumDq-1:0]       timeout_q, timeout_d, range_q, range_d, end_q, end_d;
   logic [NumDq-1:0][7:0]  preset_q, preset_d;
-  logic [NumDq-1:0][8:0]  first_q, first_d, second_q, second_d, spacing_q, spacing_d;
-  logic [NumDq-1:0][8:0]  edge_a_q, edge_a_d, edge_b_q, edge_b_d, swap_a_q, swap_a_d, swap_b_q, swap_b_d;
+  logic [NumDq-1:0][8:0]  spacing_q, spacing_d, edge_a_q, edge_a_d, edge_b_q, edge_b_d;
   logic [NumDq-1:0][10:0] split_q, split_d;
   logic [NumDq-1:0]       kind_a_q, kind_a_d, kind_b_q, kind_b_d;
   logic [NumDq-1:0][1:0]  word_delay_q, word_delay_d;
+
+  // the walked DQ's registers and aligner results
+  logic [8:0]  edge_a, edge_b, spacing, mean_half, retrain_half;
+  logic [10:0] split;
+  logic        kind_a, kind_b, aligner_falling, last_dq;
+  logic [IndexWidth-1:0] dq_next;
+
+  assign edge_a          = edge_a_q[dq_q];
+  assign edge_b          = edge_b_q[dq_q];
+  assign spacing         = spacing_q[dq_q];
+  assign split           = split_q[dq_q];
+  assign kind_a          = kind_a_q[dq_q];
+  assign kind_b          = kind_b_q[dq_q];
+  assign mean_half       = mean_half_i[dq_q];
+  assign retrain_half    = retrain_half_i[dq_q];
+  assign aligner_falling = falling_i[dq_q];
+  assign last_dq         = dq_q == LastDq;
+  assign dq_next         = last_dq ? '0 : dq_q + IndexWidth'(1);
 
   // largest latency of the byte
   logic [4:0] latency_max;
@@ -173,10 +197,10 @@ module mulstro_sequencer #(
   endfunction
 
   // sampling code from the kept edges and the swapped locks' split, all in half codes
-  function automatic logic [7:0] centre_code(logic [8:0] low, logic [8:0] high, logic [10:0] split);
+  function automatic logic [7:0] centre_code(logic [8:0] low, logic [8:0] high, logic [10:0] lock_split);
     logic signed [12:0] edges, total;
     edges = 13'(low) + 13'(high);
-    total = (13'sd2 * edges + 13'($signed(split)) + 13'sd4) >>> 3;
+    total = (13'sd2 * edges + 13'($signed(lock_split)) + 13'sd4) >>> 3;
     if (total < 13'sd0) begin
       return 8'd0;
     end
@@ -233,14 +257,12 @@ module mulstro_sequencer #(
     range_d          = range_q;
     end_d            = end_q;
     settled_d        = settled_q;
+    move_d           = move_q;
+    dq_d             = dq_q;
     preset_d         = preset_q;
-    first_d          = first_q;
-    second_d         = second_q;
     spacing_d        = spacing_q;
     edge_a_d         = edge_a_q;
     edge_b_d         = edge_b_q;
-    swap_a_d         = swap_a_q;
-    swap_b_d         = swap_b_q;
     split_d          = split_q;
     kind_a_d         = kind_a_q;
     kind_b_d         = kind_b_q;
@@ -341,33 +363,34 @@ module mulstro_sequencer #(
         end
       end
 
-      // start a lock on every DQ
+      // start a lock on every DQ, one DQ a cycle
       LockSetup: begin
-        for (int i = 0; i < NumDq; i++) begin
-          unique case (lock_q)
-            LockFirst: begin
-              falling_d[i] = 1'b0;
-            end
-            LockSecond: begin
-              preset_d[i]  = toward_middle(first_q[i]);
-              falling_d[i] = ~kind_a_q[i];
-            end
-            LockEdgeA, LockSwapA: begin
-              preset_d[i]  = half_to_code({1'b0, edge_a_q[i]});
-              falling_d[i] = kind_a_q[i];
-            end
-            default: begin
-              preset_d[i]  = half_to_code({1'b0, edge_b_q[i]});
-              falling_d[i] = kind_b_q[i];
-            end
-          endcase
+        unique case (lock_q)
+          LockFirst: begin
+            falling_d[dq_q] = 1'b0;
+          end
+          LockSecond: begin
+            preset_d[dq_q]  = toward_middle(edge_a);
+            falling_d[dq_q] = ~kind_a;
+          end
+          LockEdgeA, LockSwapA: begin
+            preset_d[dq_q]  = half_to_code({1'b0, edge_a});
+            falling_d[dq_q] = kind_a;
+          end
+          default: begin
+            preset_d[dq_q]  = half_to_code({1'b0, edge_b});
+            falling_d[dq_q] = kind_b;
+          end
+        endcase
+        dq_d = dq_next;
+        if (last_dq) begin
+          swap_d    = lock_q == LockSwapA || lock_q == LockSwapB;
+          load_nd   = '0;
+          run_d     = 1'b1;
+          retrain_d = 1'b0;
+          chunk_d   = '0;
+          state_d   = LockBurst;
         end
-        swap_d    = lock_q == LockSwapA || lock_q == LockSwapB;
-        load_nd   = '0;
-        run_d     = 1'b1;
-        retrain_d = 1'b0;
-        chunk_d   = '0;
-        state_d   = LockBurst;
       end
 
       LockBurst: begin
@@ -381,131 +404,134 @@ module mulstro_sequencer #(
         state_d   = BurstWait;
       end
 
+      // The aligners' results stay still while the strobe is stopped, so the choice between
+      // another burst and the walk below is the same on every cycle of the walk.
       LockCheck: begin
         if (done_i != '1 && chunk_q != 6'(LockChunks)) begin
           state_d = LockBurst;
         end else begin
           run_d = 1'b0;
-          for (int i = 0; i < NumDq; i++) begin
-            if (!done_i[i]) begin
-              timeout_d[i] = 1'b1;
-            end
-            unique case (lock_q)
-              LockFirst: begin
-                first_d[i] = mean_half_i[i];
-                kind_a_d[i] = falling_i[i];
-              end
-              LockSecond: begin
-                second_d[i]  = mean_half_i[i];
-                spacing_d[i] = mean_half_i[i] > first_q[i] ? mean_half_i[i] - first_q[i]
-                                                            : first_q[i] - mean_half_i[i];
-                // start the prediction from the first lock
-                edge_a_d[i]  = first_q[i];
-                settled_d[i] = 1'b0;
-              end
-              LockEdgeA: edge_a_d[i] = mean_half_i[i];
-              LockEdgeB: edge_b_d[i] = mean_half_i[i];
-              LockSwapA: swap_a_d[i] = mean_half_i[i];
-              default:   swap_b_d[i] = mean_half_i[i];
-            endcase
-
-            // a final lock must settle on the kind of edge it was started on
-            if (((lock_q == LockEdgeA || lock_q == LockSwapA) && falling_i[i] != kind_a_q[i]) ||
-                ((lock_q == LockEdgeB || lock_q == LockSwapB) && falling_i[i] != kind_b_q[i])) begin
-              range_d[i] = 1'b1;
-            end
+          if (!done_i[dq_q]) begin
+            timeout_d[dq_q] = 1'b1;
           end
           unique case (lock_q)
             LockFirst: begin
-              lock_d  = LockSecond;
-              state_d = LockSetup;
+              // the first lock waits in edge A for the prediction
+              edge_a_d[dq_q] = mean_half;
+              kind_a_d[dq_q] = aligner_falling;
             end
             LockSecond: begin
-              timer_d = '0;
-              state_d = Predict;
+              spacing_d[dq_q] = mean_half > edge_a ? mean_half - edge_a : edge_a - mean_half;
             end
-            LockEdgeA: begin
-              lock_d  = LockEdgeB;
-              state_d = LockSetup;
-            end
-            default: begin
-              if (lock_q == LockSwapA) begin
-                lock_d  = LockSwapB;
-                state_d = LockSetup;
-              end else if (lock_q == LockEdgeB) begin
-                state_d = SampleSet;
-              end else begin
-                state_d = CentreSet;
-              end
-            end
+            LockEdgeA: edge_a_d[dq_q] = mean_half;
+            LockEdgeB: edge_b_d[dq_q] = mean_half;
+            // the swapped locks count only by their distance from the kept edges
+            LockSwapA: split_d[dq_q] = 11'(mean_half) - 11'(edge_a);
+            default:   split_d[dq_q] = split + 11'(mean_half) - 11'(edge_b);
           endcase
+
+          // a final lock must settle on the kind of edge it was started on
+          if (((lock_q == LockEdgeA || lock_q == LockSwapA) && aligner_falling != kind_a) ||
+              ((lock_q == LockEdgeB || lock_q == LockSwapB) && aligner_falling != kind_b)) begin
+            range_d[dq_q] = 1'b1;
+          end
+
+          dq_d = dq_next;
+          if (last_dq) begin
+            unique case (lock_q)
+              LockFirst: begin
+                lock_d  = LockSecond;
+                state_d = LockSetup;
+              end
+              LockSecond: begin
+                timer_d   = '0;
+                settled_d = 1'b0;
+                state_d   = Predict;
+              end
+              LockEdgeA: begin
+                lock_d  = LockEdgeB;
+                state_d = LockSetup;
+              end
+              default: begin
+                if (lock_q == LockSwapA) begin
+                  lock_d  = LockSwapB;
+                  state_d = LockSetup;
+                end else if (lock_q == LockEdgeB) begin
+                  move_d  = 1'b0;
+                  state_d = SampleSet;
+                end else begin
+                  state_d = CentreSet;
+                end
+              end
+            endcase
+          end
         end
       end
 
-      // move edge A by whole lock spacings to the earliest pair inside the margins
+      // move edge A by whole lock spacings to the earliest pair inside the margins, at most
+      // 15 moves for each DQ
       Predict: begin
-        logic all_settled;
-        all_settled = 1'b1;
-        timer_d     = timer_q + 14'd1;
-        for (int i = 0; i < NumDq; i++) begin
-          if (!settled_q[i]) begin
-            all_settled = 1'b0;
-            if (10'(edge_a_q[i]) >= 10'(LowGuard) + 10'(spacing_q[i])) begin
-              edge_a_d[i] = edge_a_q[i] - spacing_q[i];
-              kind_a_d[i] = ~kind_a_q[i];
-            end else if (edge_a_q[i] < LowGuard) begin
-              edge_a_d[i] = edge_a_q[i] + spacing_q[i];
-              kind_a_d[i] = ~kind_a_q[i];
-            end else begin
-              settled_d[i] = 1'b1;
-              edge_b_d[i]  = edge_a_q[i] + spacing_q[i];
-              kind_b_d[i]  = ~kind_a_q[i];
-              if (10'(edge_a_q[i]) + 10'(spacing_q[i]) > 10'(HighGuard) ||
-                  spacing_q[i] < 9'd8) begin
-                range_d[i] = 1'b1;
-              end
+        timer_d = timer_q + 14'd1;
+        if (!settled_q) begin
+          if (10'(edge_a) >= 10'(LowGuard) + 10'(spacing)) begin
+            edge_a_d[dq_q] = edge_a - spacing;
+            kind_a_d[dq_q] = ~kind_a;
+          end else if (edge_a < LowGuard) begin
+            edge_a_d[dq_q] = edge_a + spacing;
+            kind_a_d[dq_q] = ~kind_a;
+          end else begin
+            settled_d      = 1'b1;
+            edge_b_d[dq_q] = edge_a + spacing;
+            kind_b_d[dq_q] = ~kind_a;
+            if (10'(edge_a) + 10'(spacing) > 10'(HighGuard) || spacing < 9'd8) begin
+              range_d[dq_q] = 1'b1;
             end
           end
         end
-        if (all_settled || timer_q == 14'd15) begin
-          range_d = range_d | ~settled_q;
-          tries_d = '0;
-          lock_d  = LockEdgeA;
-          state_d = LockSetup;
+        if (settled_q || timer_q == 14'd15) begin
+          if (!settled_q) begin
+            range_d[dq_q] = 1'b1;
+          end
+          timer_d   = '0;
+          settled_d = 1'b0;
+          dq_d      = dq_next;
+          if (last_dq) begin
+            tries_d = '0;
+            lock_d  = LockEdgeA;
+            state_d = LockSetup;
+          end
         end
       end
 
       // move a pair that settled too near an end by one spacing and lock it again
       SampleSet: begin
         logic move;
-        move = 1'b0;
-        for (int i = 0; i < NumDq; i++) begin
-          if (edge_a_q[i] < LowHalf) begin
-            move        = 1'b1;
-            edge_a_d[i] = edge_a_q[i] + spacing_q[i];
-            edge_b_d[i] = edge_a_q[i] + 9'(2 * spacing_q[i]);
-            kind_a_d[i] = kind_b_q[i];
-            kind_b_d[i] = kind_a_q[i];
-          end else if (edge_b_q[i] > HighHalf) begin
-            move        = 1'b1;
-            edge_a_d[i] = edge_a_q[i] - spacing_q[i];
-            edge_b_d[i] = edge_a_q[i];
-            kind_a_d[i] = kind_b_q[i];
-            kind_b_d[i] = kind_a_q[i];
-          end
+        move = edge_a < LowHalf || edge_b > HighHalf;
+        if (edge_a < LowHalf) begin
+          edge_a_d[dq_q] = edge_a + spacing;
+          edge_b_d[dq_q] = edge_a + 9'(2 * spacing);
+          kind_a_d[dq_q] = kind_b;
+          kind_b_d[dq_q] = kind_a;
+        end else if (edge_b > HighHalf) begin
+          edge_a_d[dq_q] = edge_a - spacing;
+          edge_b_d[dq_q] = edge_a;
+          kind_a_d[dq_q] = kind_b;
+          kind_b_d[dq_q] = kind_a;
         end
-        if (move && tries_q != 2'(MoveTries)) begin
-          tries_d = tries_q + 2'd1;
-          lock_d  = LockEdgeA;
-          state_d = LockSetup;
-        end else begin
-          // keep the two edges, then lock each again with ties to the other slicer
-          for (int i = 0; i < NumDq; i++) begin
-            if (edge_a_q[i] < LowHalf || edge_b_q[i] > HighHalf) begin
-              range_d[i] = 1'b1;
-            end
+        // out of tries: keep the pair where it is and flag it
+        if (move && tries_q == 2'(MoveTries)) begin
+          range_d[dq_q] = 1'b1;
+        end
+        move_d = move_q || move;
+        dq_d   = dq_next;
+        if (last_dq) begin
+          if (move_d && tries_q != 2'(MoveTries)) begin
+            tries_d = tries_q + 2'd1;
+            lock_d  = LockEdgeA;
+          end else begin
+            // keep the two edges, then lock each again with ties to the other slicer
+            lock_d = LockSwapA;
           end
-          lock_d  = LockSwapA;
           state_d = LockSetup;
         end
       end
@@ -514,15 +540,15 @@ module mulstro_sequencer #(
       // one slicer's crossing, so the kept pair alone would leave half the data's rise-fall skew
       // between the slicers in the code, about two steps at the fast corner.
       CentreSet: begin
-        for (int i = 0; i < NumDq; i++) begin
-          split_d[i]  = 11'(swap_a_q[i]) + 11'(swap_b_q[i]) - 11'(edge_a_q[i]) - 11'(edge_b_q[i]);
-          preset_d[i] = centre_code(edge_a_q[i], edge_b_q[i], split_d[i]);
+        preset_d[dq_q] = centre_code(edge_a, edge_b, split);
+        dq_d           = dq_next;
+        if (last_dq) begin
+          swap_d        = 1'b0;
+          load_nd       = '0;
+          flags_d[2]    = (range_q | timeout_q) != '0;
+          count_clear_d = 1'b1;
+          state_d       = CaptureBurst;
         end
-        swap_d        = 1'b0;
-        load_nd       = '0;
-        flags_d[2]    = (range_q | timeout_q) != '0;
-        count_clear_d = 1'b1;
-        state_d       = CaptureBurst;
       end
 
       // classify each deser4 output's change on PRBS at the final code
@@ -624,15 +650,16 @@ module mulstro_sequencer #(
 
       // retrain one kept edge on a dedicated burst
       RetrainSetup: begin
-        for (int i = 0; i < NumDq; i++) begin
-          preset_d[i]  = half_to_code({1'b0, edge_q ? edge_b_q[i] : edge_a_q[i]});
-          falling_d[i] = edge_q ? kind_b_q[i] : kind_a_q[i];
+        preset_d[dq_q]  = half_to_code({1'b0, edge_q ? edge_b : edge_a});
+        falling_d[dq_q] = edge_q ? kind_b : kind_a;
+        dq_d            = dq_next;
+        if (last_dq) begin
+          load_nd   = '0;
+          run_d     = 1'b1;
+          retrain_d = 1'b1;
+          swap_d    = 1'b0;
+          state_d   = RetrainBurst;
         end
-        load_nd   = '0;
-        run_d     = 1'b1;
-        retrain_d = 1'b1;
-        swap_d    = 1'b0;
-        state_d   = RetrainBurst;
       end
 
       RetrainBurst: begin
@@ -650,29 +677,30 @@ module mulstro_sequencer #(
         run_d     = 1'b0;
         retrain_d = 1'b0;
         end_d     = end_hit_i;
+        dq_d      = dq_next;
         if (end_hit_i != '0) begin
-          flags_d[6]       = 1'b1;
-          deskew_request_d = 1'b1;
-          second_pass_d    = 1'b0;
-          lock_d           = LockFirst;
-          for (int i = 0; i < NumDq; i++) begin
-            preset_d[i] = half_to_code((10'(edge_a_q[i]) + 10'(edge_b_q[i])) >> 1);
+          preset_d[dq_q] = half_to_code((10'(edge_a) + 10'(edge_b)) >> 1);
+          if (last_dq) begin
+            flags_d[6]       = 1'b1;
+            deskew_request_d = 1'b1;
+            second_pass_d    = 1'b0;
+            lock_d           = LockFirst;
+            load_nd          = '0;
+            state_d          = LockSetup;
           end
-          load_nd = '0;
-          state_d = LockSetup;
         end else begin
-          for (int i = 0; i < NumDq; i++) begin
-            if (edge_q) begin
-              edge_b_d[i] = retrain_half_i[i];
-            end else begin
-              edge_a_d[i] = retrain_half_i[i];
-            end
-            preset_d[i] = centre_code(edge_q ? edge_a_q[i] : retrain_half_i[i],
-                                      edge_q ? retrain_half_i[i] : edge_b_q[i], split_q[i]);
+          if (edge_q) begin
+            edge_b_d[dq_q] = retrain_half;
+          end else begin
+            edge_a_d[dq_q] = retrain_half;
           end
-          load_nd = '0;
-          edge_d  = ~edge_q;
-          state_d = Idle;
+          preset_d[dq_q] = centre_code(edge_q ? edge_a : retrain_half, edge_q ? retrain_half : edge_b,
+                                       split);
+          if (last_dq) begin
+            load_nd = '0;
+            edge_d  = ~edge_q;
+            state_d = Idle;
+          end
         end
       end
 
@@ -737,15 +765,13 @@ module mulstro_sequencer #(
       timeout_q        <= '0;
       range_q          <= '0;
       end_q            <= '0;
-      settled_q        <= '0;
+      settled_q        <= 1'b0;
+      move_q           <= 1'b0;
+      dq_q             <= '0;
       preset_q         <= '0;
-      first_q          <= '0;
-      second_q         <= '0;
       spacing_q        <= '0;
       edge_a_q         <= '0;
       edge_b_q         <= '0;
-      swap_a_q         <= '0;
-      swap_b_q         <= '0;
       split_q          <= '0;
       kind_a_q         <= '0;
       kind_b_q         <= '0;
@@ -791,14 +817,12 @@ module mulstro_sequencer #(
       range_q          <= range_d;
       end_q            <= end_d;
       settled_q        <= settled_d;
+      move_q           <= move_d;
+      dq_q             <= dq_d;
       preset_q         <= preset_d;
-      first_q          <= first_d;
-      second_q         <= second_d;
       spacing_q        <= spacing_d;
       edge_a_q         <= edge_a_d;
       edge_b_q         <= edge_b_d;
-      swap_a_q         <= swap_a_d;
-      swap_b_q         <= swap_b_d;
       split_q          <= split_d;
       kind_a_q         <= kind_a_d;
       kind_b_q         <= kind_b_d;

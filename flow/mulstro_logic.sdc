@@ -1,0 +1,80 @@
+# Mulstro logic constraints
+
+set num_dq 8
+set clk125_period 8.0
+set clk250_period 4.0
+set strobe4_period 4.0
+
+# clk125 and clk250 come from one source, rising together
+create_clock -name clk125 -period $clk125_period [get_ports clk125_i]
+create_clock -name clk250 -period $clk250_period [get_ports clk250_i]
+
+# each DQ's strobe/4, asynchronous to the others and to clk125
+for {set i 0} {$i < $num_dq} {incr i} {
+  create_clock -name strobe4_$i -period $strobe4_period [get_ports "strobe4_i\[$i\]"]
+}
+
+# on-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# controller ports on clk125
+set controller_inputs [get_ports {dfi_wrdata* dfi_rddata_en apb_*}]
+set controller_outputs [get_ports {dfi_rddata* apb_prdata* apb_pready_o apb_pslverr_o train_*}]
+set_input_delay -clock clk125 -max [expr 0.3 * $clk125_period] $controller_inputs
+set_input_delay -clock clk125 -min 0.0 $controller_inputs
+set_output_delay -clock clk125 -max [expr 0.3 * $clk125_period] $controller_outputs
+set_output_delay -clock clk125 -min 0.0 $controller_outputs
+
+# slice settings on clk125, static while they are used
+set slice_settings [get_ports {vref_code_* pu_code_o* pd_code_o* drive_en_o odt_en_o zq_swap_o zq_select_pd_o}]
+set_output_delay -clock clk125 -max [expr 0.3 * $clk125_period] $slice_settings
+set_output_delay -clock clk125 -min 0.0 $slice_settings
+
+# serializer inputs on clk250
+set serializer_outputs [get_ports {tx_data_o* gate_pattern_o*}]
+set_output_delay -clock clk250 -max [expr 0.25 * $clk250_period] $serializer_outputs
+set_output_delay -clock clk250 -min 0.0 $serializer_outputs
+
+# deser4 words and delay codes on each DQ's strobe/4
+for {set i 0} {$i < $num_dq} {incr i} {
+  set words [get_ports "rx_even_i\[$i\]* rx_odd_i\[$i\]*"]
+  set_input_delay -clock strobe4_$i -max [expr 0.5 * $strobe4_period] $words
+  set_input_delay -clock strobe4_$i -min [expr 0.1 * $strobe4_period] $words
+  set codes [get_ports "delay_code_o\[$i\]*"]
+  set_output_delay -clock strobe4_$i -max [expr 0.5 * $strobe4_period] $codes
+  set_output_delay -clock strobe4_$i -min 0.0 $codes
+}
+
+# The RTL 1:8 samples the deser4 outputs on both clk250 edges at a trained phase, at least
+# 1 ns from each output's change. Bound the port-to-flop delay instead of a clock relation.
+set words [get_ports {rx_even_i* rx_odd_i*}]
+set samplers [get_cells {gen_dq*u_read_path.rise_q* gen_dq*u_read_path.fall_q*}]
+set_max_delay 1.0 -ignore_clock_latency -from $words -to $samplers
+set_false_path -hold -from $words -to $samplers
+
+# The comparator decision and the reset are asynchronous inputs with a bound.
+set asynchronous [get_ports {zq_above_i rst_ni}]
+set_input_delay -clock clk125 0.0 $asynchronous
+set_max_delay [expr 0.5 * $clk125_period] -ignore_clock_latency -from $asynchronous
+set_false_path -hold -from $asynchronous
+
+# The sequencer changes every aligner control only while the gates are closed and the strobes
+# are stopped, and reads the aligners only after a burst has ended. Bound both crossings.
+set strobe_clocks [get_clocks strobe4_*]
+set sequencer [get_cells u_sequencer.*]
+set aligners [get_cells gen_dq*u_aligner.*]
+set_max_delay $strobe4_period -ignore_clock_latency -from $sequencer -to $strobe_clocks
+set_false_path -hold -from $sequencer -to $strobe_clocks
+set_max_delay $clk125_period -ignore_clock_latency -from $aligners -to [get_clocks clk125]
+set_false_path -hold -from $aligners -to [get_clocks clk125]
+
+# The capture counts stop one clk250 cycle before the pick, so the pick is a two-cycle clk250
+# path into clk125.
+set counts [get_cells gen_dq*u_read_path.disagree_q*]
+set_multicycle_path -setup 2 -start -from $counts -to [get_clocks clk125]
+set_multicycle_path -hold 1 -start -from $counts -to [get_clocks clk125]
