@@ -23,8 +23,13 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # controller ports on clk125
-set controller_inputs [get_ports {dfi_wrdata* dfi_rddata_en apb_*}]
-set controller_outputs [get_ports {dfi_rddata* apb_prdata* apb_pready_o apb_pslverr_o train_*}]
+set controller_inputs [get_ports {dfi_wrdata* dfi_rddata_en apb_p*_i*}]
+set controller_outputs [get_ports {apb_p*_o* train_*}]
+foreach port [get_ports dfi_rddata*] {
+  if {[get_full_name $port] ne "dfi_rddata_en"} {
+    lappend controller_outputs $port
+  }
+}
 set_input_delay -clock clk125 -max [expr 0.3 * $clk125_period] $controller_inputs
 set_input_delay -clock clk125 -min 0.0 $controller_inputs
 set_output_delay -clock clk125 -max [expr 0.3 * $clk125_period] $controller_outputs
@@ -41,11 +46,19 @@ set_output_delay -clock clk250 -max [expr 0.25 * $clk250_period] $serializer_out
 set_output_delay -clock clk250 -min 0.0 $serializer_outputs
 
 # deser4 words and delay codes on each DQ's strobe/4
+proc dq_bits {name dq width} {
+  set bits {}
+  for {set b 0} {$b < $width} {incr b} {
+    lappend bits [get_ports "$name\[[expr {$dq * $width + $b}]\]"]
+  }
+  return $bits
+}
+
 for {set i 0} {$i < $num_dq} {incr i} {
-  set words [get_ports "rx_even_i\[$i\]* rx_odd_i\[$i\]*"]
+  set words [concat [dq_bits rx_even_i $i 4] [dq_bits rx_odd_i $i 4]]
   set_input_delay -clock strobe4_$i -max [expr 0.5 * $strobe4_period] $words
   set_input_delay -clock strobe4_$i -min [expr 0.1 * $strobe4_period] $words
-  set codes [get_ports "delay_code_o\[$i\]*"]
+  set codes [dq_bits delay_code_o $i 8]
   set_output_delay -clock strobe4_$i -max [expr 0.5 * $strobe4_period] $codes
   set_output_delay -clock strobe4_$i -min 0.0 $codes
 }
