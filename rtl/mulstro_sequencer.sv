@@ -166,6 +166,37 @@ module mulstro_sequencer #(
   logic        kind_a, kind_b, aligner_falling, last_dq;
   logic [IndexWidth-1:0] dq_next;
 
+  // one write port into each per-DQ register
+  logic                  preset_write, falling_write, edge_a_write, edge_b_write, spacing_write, split_write;
+  logic                  kind_a_write, kind_b_write, range_set, timeout_set;
+  logic [IndexWidth-1:0] preset_index;
+  logic [7:0]            preset_new;
+  logic [8:0]            edge_a_new, edge_b_new, spacing_new;
+  logic [10:0]           split_new;
+  logic                  falling_new, kind_a_new, kind_b_new;
+
+  // preset codes from the kept edges, one rounding and one centre for every step
+  logic [9:0] half_source;
+  logic [8:0] centre_low, centre_high;
+  logic [7:0] near_code, toward_middle, centre;
+
+  always_comb begin
+    if (state_q == RetrainCheck) begin
+      half_source = (10'(edge_a) + 10'(edge_b)) >> 1;
+    end else if ((state_q == RetrainSetup && edge_q) ||
+                 (state_q == LockSetup && (lock_q == LockEdgeB || lock_q == LockSwapB))) begin
+      half_source = {1'b0, edge_b};
+    end else begin
+      half_source = {1'b0, edge_a};
+    end
+  end
+
+  assign near_code     = half_to_code(half_source);
+  assign toward_middle = near_code < 8'd128 ? near_code + 8'(NearCodes) : near_code - 8'(NearCodes);
+  assign centre_low    = state_q == RetrainCheck && !edge_q ? retrain_half : edge_a;
+  assign centre_high   = state_q == RetrainCheck && edge_q ? retrain_half : edge_b;
+  assign centre        = centre_code(centre_low, centre_high, split);
+
   assign edge_a          = edge_a_q[dq_q];
   assign edge_b          = edge_b_q[dq_q];
   assign spacing         = spacing_q[dq_q];
@@ -207,14 +238,6 @@ module mulstro_sequencer #(
     return total > 13'sd255 ? 8'd255 : total[7:0];
   endfunction
 
-  function automatic logic [7:0] toward_middle(logic [8:0] half);
-    logic [7:0] code;
-    code = half_to_code({1'b0, half});
-    if (code < 8'd128) begin
-      return code + 8'(NearCodes);
-    end
-    return code - 8'(NearCodes);
-  endfunction
 
   always_comb begin
     state_d          = state_q;
@@ -267,6 +290,25 @@ module mulstro_sequencer #(
     kind_a_d         = kind_a_q;
     kind_b_d         = kind_b_q;
     word_delay_d     = word_delay_q;
+    preset_write     = 1'b0;
+    preset_index     = dq_q;
+    preset_new       = near_code;
+    falling_write    = 1'b0;
+    falling_new      = 1'b0;
+    edge_a_write     = 1'b0;
+    edge_a_new       = mean_half;
+    edge_b_write     = 1'b0;
+    edge_b_new       = mean_half;
+    spacing_write    = 1'b0;
+    spacing_new      = spacing;
+    split_write      = 1'b0;
+    split_new        = split;
+    kind_a_write     = 1'b0;
+    kind_a_new       = kind_a;
+    kind_b_write     = 1'b0;
+    kind_b_new       = kind_b;
+    range_set        = 1'b0;
+    timeout_set      = 1'b0;
 
     // count down the word requests of a burst
     if (read_q && sent_q != words_q) begin
@@ -278,7 +320,9 @@ module mulstro_sequencer #(
       Idle: begin
         busy_d = 1'b0;
         if (code_write_i) begin
-          preset_d[code_index_i] = code_value_i;
+          preset_write = 1'b1;
+          preset_index = code_index_i;
+          preset_new   = code_value_i;
           load_nd[code_index_i]  = 1'b0;
         end
         if (gate_write_i) begin
@@ -367,19 +411,26 @@ module mulstro_sequencer #(
       LockSetup: begin
         unique case (lock_q)
           LockFirst: begin
-            falling_d[dq_q] = 1'b0;
+            falling_write = 1'b1;
+            falling_new   = 1'b0;
           end
           LockSecond: begin
-            preset_d[dq_q]  = toward_middle(edge_a);
-            falling_d[dq_q] = ~kind_a;
+            preset_write = 1'b1;
+            preset_new   = toward_middle;
+            falling_write = 1'b1;
+            falling_new   = ~kind_a;
           end
           LockEdgeA, LockSwapA: begin
-            preset_d[dq_q]  = half_to_code({1'b0, edge_a});
-            falling_d[dq_q] = kind_a;
+            preset_write = 1'b1;
+            preset_new   = near_code;
+            falling_write = 1'b1;
+            falling_new   = kind_a;
           end
           default: begin
-            preset_d[dq_q]  = half_to_code({1'b0, edge_b});
-            falling_d[dq_q] = kind_b;
+            preset_write = 1'b1;
+            preset_new   = near_code;
+            falling_write = 1'b1;
+            falling_new   = kind_b;
           end
         endcase
         dq_d = dq_next;
@@ -412,28 +463,43 @@ module mulstro_sequencer #(
         end else begin
           run_d = 1'b0;
           if (!done_i[dq_q]) begin
-            timeout_d[dq_q] = 1'b1;
+            timeout_set = 1'b1;
           end
           unique case (lock_q)
             LockFirst: begin
               // the first lock waits in edge A for the prediction
-              edge_a_d[dq_q] = mean_half;
-              kind_a_d[dq_q] = aligner_falling;
+              edge_a_write = 1'b1;
+              edge_a_new   = mean_half;
+              kind_a_write = 1'b1;
+              kind_a_new   = aligner_falling;
             end
             LockSecond: begin
-              spacing_d[dq_q] = mean_half > edge_a ? mean_half - edge_a : edge_a - mean_half;
+              spacing_write = 1'b1;
+              spacing_new   = mean_half > edge_a ? mean_half - edge_a : edge_a - mean_half;
             end
-            LockEdgeA: edge_a_d[dq_q] = mean_half;
-            LockEdgeB: edge_b_d[dq_q] = mean_half;
+            LockEdgeA: begin
+              edge_a_write = 1'b1;
+              edge_a_new   = mean_half;
+            end
+            LockEdgeB: begin
+              edge_b_write = 1'b1;
+              edge_b_new   = mean_half;
+            end
             // the swapped locks count only by their distance from the kept edges
-            LockSwapA: split_d[dq_q] = 11'(mean_half) - 11'(edge_a);
-            default:   split_d[dq_q] = split + 11'(mean_half) - 11'(edge_b);
+            LockSwapA: begin
+              split_write = 1'b1;
+              split_new   = 11'(mean_half) - 11'(edge_a);
+            end
+            default: begin
+              split_write = 1'b1;
+              split_new   = split + 11'(mean_half) - 11'(edge_b);
+            end
           endcase
 
           // a final lock must settle on the kind of edge it was started on
           if (((lock_q == LockEdgeA || lock_q == LockSwapA) && aligner_falling != kind_a) ||
               ((lock_q == LockEdgeB || lock_q == LockSwapB) && aligner_falling != kind_b)) begin
-            range_d[dq_q] = 1'b1;
+            range_set = 1'b1;
           end
 
           dq_d = dq_next;
@@ -474,23 +540,29 @@ module mulstro_sequencer #(
         timer_d = timer_q + 14'd1;
         if (!settled_q) begin
           if (10'(edge_a) >= 10'(LowGuard) + 10'(spacing)) begin
-            edge_a_d[dq_q] = edge_a - spacing;
-            kind_a_d[dq_q] = ~kind_a;
+            edge_a_write = 1'b1;
+            edge_a_new   = edge_a - spacing;
+            kind_a_write = 1'b1;
+            kind_a_new   = ~kind_a;
           end else if (edge_a < LowGuard) begin
-            edge_a_d[dq_q] = edge_a + spacing;
-            kind_a_d[dq_q] = ~kind_a;
+            edge_a_write = 1'b1;
+            edge_a_new   = edge_a + spacing;
+            kind_a_write = 1'b1;
+            kind_a_new   = ~kind_a;
           end else begin
             settled_d      = 1'b1;
-            edge_b_d[dq_q] = edge_a + spacing;
-            kind_b_d[dq_q] = ~kind_a;
+            edge_b_write = 1'b1;
+            edge_b_new   = edge_a + spacing;
+            kind_b_write = 1'b1;
+            kind_b_new   = ~kind_a;
             if (10'(edge_a) + 10'(spacing) > 10'(HighGuard) || spacing < 9'd8) begin
-              range_d[dq_q] = 1'b1;
+              range_set = 1'b1;
             end
           end
         end
         if (settled_q || timer_q == 14'd15) begin
           if (!settled_q) begin
-            range_d[dq_q] = 1'b1;
+            range_set = 1'b1;
           end
           timer_d   = '0;
           settled_d = 1'b0;
@@ -508,19 +580,27 @@ module mulstro_sequencer #(
         logic move;
         move = edge_a < LowHalf || edge_b > HighHalf;
         if (edge_a < LowHalf) begin
-          edge_a_d[dq_q] = edge_a + spacing;
-          edge_b_d[dq_q] = edge_a + 9'(2 * spacing);
-          kind_a_d[dq_q] = kind_b;
-          kind_b_d[dq_q] = kind_a;
+          edge_a_write = 1'b1;
+          edge_a_new   = edge_a + spacing;
+          edge_b_write = 1'b1;
+          edge_b_new   = edge_a + 9'(2 * spacing);
+          kind_a_write = 1'b1;
+          kind_a_new   = kind_b;
+          kind_b_write = 1'b1;
+          kind_b_new   = kind_a;
         end else if (edge_b > HighHalf) begin
-          edge_a_d[dq_q] = edge_a - spacing;
-          edge_b_d[dq_q] = edge_a;
-          kind_a_d[dq_q] = kind_b;
-          kind_b_d[dq_q] = kind_a;
+          edge_a_write = 1'b1;
+          edge_a_new   = edge_a - spacing;
+          edge_b_write = 1'b1;
+          edge_b_new   = edge_a;
+          kind_a_write = 1'b1;
+          kind_a_new   = kind_b;
+          kind_b_write = 1'b1;
+          kind_b_new   = kind_a;
         end
         // out of tries: keep the pair where it is and flag it
         if (move && tries_q == 2'(MoveTries)) begin
-          range_d[dq_q] = 1'b1;
+          range_set = 1'b1;
         end
         move_d = move_q || move;
         dq_d   = dq_next;
@@ -540,7 +620,8 @@ module mulstro_sequencer #(
       // one slicer's crossing, so the kept pair alone would leave half the data's rise-fall skew
       // between the slicers in the code, about two steps at the fast corner.
       CentreSet: begin
-        preset_d[dq_q] = centre_code(edge_a, edge_b, split);
+        preset_write = 1'b1;
+        preset_new   = centre;
         dq_d           = dq_next;
         if (last_dq) begin
           swap_d        = 1'b0;
@@ -650,8 +731,10 @@ module mulstro_sequencer #(
 
       // retrain one kept edge on a dedicated burst
       RetrainSetup: begin
-        preset_d[dq_q]  = half_to_code({1'b0, edge_q ? edge_b : edge_a});
-        falling_d[dq_q] = edge_q ? kind_b : kind_a;
+        preset_write = 1'b1;
+        preset_new   = near_code;
+        falling_write = 1'b1;
+        falling_new   = edge_q ? kind_b : kind_a;
         dq_d            = dq_next;
         if (last_dq) begin
           load_nd   = '0;
@@ -679,7 +762,8 @@ module mulstro_sequencer #(
         end_d     = end_hit_i;
         dq_d      = dq_next;
         if (end_hit_i != '0) begin
-          preset_d[dq_q] = half_to_code((10'(edge_a) + 10'(edge_b)) >> 1);
+          preset_write = 1'b1;
+          preset_new   = near_code;
           if (last_dq) begin
             flags_d[6]       = 1'b1;
             deskew_request_d = 1'b1;
@@ -690,12 +774,14 @@ module mulstro_sequencer #(
           end
         end else begin
           if (edge_q) begin
-            edge_b_d[dq_q] = retrain_half;
+            edge_b_write = 1'b1;
+            edge_b_new   = retrain_half;
           end else begin
-            edge_a_d[dq_q] = retrain_half;
+            edge_a_write = 1'b1;
+            edge_a_new   = retrain_half;
           end
-          preset_d[dq_q] = centre_code(edge_q ? edge_a : retrain_half, edge_q ? retrain_half : edge_b,
-                                       split);
+          preset_write = 1'b1;
+          preset_new   = centre;
           if (last_dq) begin
             load_nd = '0;
             edge_d  = ~edge_q;
@@ -713,6 +799,38 @@ module mulstro_sequencer #(
 
       default: state_d = Idle;
     endcase
+
+    // write the walked DQ's registers
+    if (preset_write) begin
+      preset_d[preset_index] = preset_new;
+    end
+    if (falling_write) begin
+      falling_d[dq_q] = falling_new;
+    end
+    if (edge_a_write) begin
+      edge_a_d[dq_q] = edge_a_new;
+    end
+    if (edge_b_write) begin
+      edge_b_d[dq_q] = edge_b_new;
+    end
+    if (spacing_write) begin
+      spacing_d[dq_q] = spacing_new;
+    end
+    if (split_write) begin
+      split_d[dq_q] = split_new;
+    end
+    if (kind_a_write) begin
+      kind_a_d[dq_q] = kind_a_new;
+    end
+    if (kind_b_write) begin
+      kind_b_d[dq_q] = kind_b_new;
+    end
+    if (range_set) begin
+      range_d[dq_q] = 1'b1;
+    end
+    if (timeout_set) begin
+      timeout_d[dq_q] = 1'b1;
+    end
 
     // compare the known word of the verify burst
     if (state_q == BurstWait && resume_q == VerifyCheck && read_valid_i) begin
