@@ -95,7 +95,7 @@ module mulstro_logic #(
   logic [2*NumDq-1:0] vref_done, vref_error;
   logic [NumDq-1:0][5:0] search_a, search_b;
   logic [2*NumDq-1:0] slicer_valid;
-  logic [2*NumDq-1:0][3:0] slicer_errors;
+  logic [2*NumDq-1:0] slicer_errors;
   logic [2*NumDq-1:0][5:0] search_code;
   logic unused_valid;
 
@@ -315,9 +315,10 @@ module mulstro_logic #(
         assign bits[b] = raw_word[i][2*b+s];
       end
 
+      // the search needs only whether a word had an error
       mulstro_prbs_check #(
         .Width     (8),
-        .CountWidth(4)
+        .CountWidth(1)
       ) u_check (
         .clk_i   (clk125_i),
         .rst_ni,
@@ -367,7 +368,7 @@ module mulstro_logic #(
     .DwellWords  (VrefDwellWords),
     .SettleWords (VrefSettleWords),
     .TimeoutWords(VrefTimeoutWords),
-    .CountWidth  (4)
+    .CountWidth  (1)
   ) u_vref_search (
     .clk_i        (clk125_i),
     .rst_ni,

@@ -2,8 +2,8 @@
 
 // DwellWords covers one PRBS7 period of one slicer's bits (127) and the word that is lost after
 // each gap between read bursts. Every slicer of the byte starts together and sees the same
-// word_valid_i, so the settle, dwell and time-out counters are shared and only the code and the
-// judgement are kept per slicer.
+// word_valid_i, so the counters are shared, and the codes are judged one slicer a cycle after
+// each dwell, before the settle words that the new codes need.
 module vref_search #(
   parameter int         Slicers      = 1,
   parameter int         DwellWords   = 17,
@@ -25,12 +25,15 @@ module vref_search #(
   localparam int DwellWidth   = $clog2(DwellWords + 1);
   localparam int SettleWidth  = $clog2(SettleWords + 1);
   localparam int TimeoutWidth = $clog2(TimeoutWords + 1);
+  localparam int IndexWidth   = Slicers > 1 ? $clog2(Slicers) : 1;
   localparam logic [5:0] TopCode = 6'd63;
+  localparam logic [IndexWidth-1:0] LastSlicer = IndexWidth'(Slicers - 1);
 
   typedef enum logic [1:0] {
     Idle,
     Settle,
-    Dwell
+    Dwell,
+    Judge
   } state_e;
 
   state_e state_q, state_d;
@@ -38,12 +41,17 @@ module vref_search #(
   logic [SettleWidth-1:0] settle_q, settle_d;
   logic [DwellWidth-1:0] dwell_q, dwell_d;
   logic [TimeoutWidth-1:0] timer_q, timer_d;
+  logic [IndexWidth-1:0] slicer_q, slicer_d;
 
   logic [Slicers-1:0][5:0] code_q, code_d;
   logic [Slicers-1:0][6:0] high_q, high_d;
   logic [Slicers-1:0] down_q, down_d, failed_q, failed_d, done_q, done_d, error_q, error_d;
 
-  logic start_edge, first_after_gap, counted, last_word, timed_out;
+  logic start_edge, first_after_gap, counted, timed_out, judged;
+  logic [5:0] code, code_next;
+  logic [6:0] high, high_next, low, sum;
+  logic [5:0] centre;
+  logic down, down_next, failing, finish, give_up;
 
   // start on a rising edge only, so a held start runs once
   assign start_edge = start_i && !start_q;
@@ -52,8 +60,59 @@ module vref_search #(
   // word_valid_i is checked against stale history. That word is never counted.
   assign first_after_gap = word_valid_i && !valid_q;
   assign counted         = word_valid_i && !first_after_gap;
-  assign last_word       = dwell_q == DwellWidth'(1);
   assign timed_out       = state_q != Idle && timer_q == TimeoutWidth'(TimeoutWords - 1);
+
+  // the slicer being judged
+  assign code    = code_q[slicer_q];
+  assign high    = high_q[slicer_q];
+  assign down    = down_q[slicer_q];
+  assign failing = failed_q[slicer_q];
+  assign judged  = state_q == Judge && !done_q[slicer_q];
+
+  // Centre between the first failing codes above and below. A tie between two codes goes to
+  // the even one, so that ties carry no bias on average. An end code that passes stands for a
+  // failing code just beyond it (64 above, -1 below), because at the typical corner the eye of a
+  // slicer with a large offset reaches past an end of the ladder.
+  assign low    = failing ? {1'b0, code} : 7'h7f;
+  assign sum    = high + low;
+  assign centre = sum[6:1] + {5'd0, sum[0] & sum[1]};
+
+  // judge one code after its dwell
+  always_comb begin
+    code_next = code;
+    high_next = high;
+    down_next = down;
+    finish    = 1'b0;
+    give_up   = 1'b0;
+
+    // walk up from the middle code until a code fails
+    if (!down) begin
+      if (failing && code == MiddleCode) begin
+        give_up = 1'b1;
+      end else if (failing) begin
+        high_next = {1'b0, code};
+        down_next = 1'b1;
+        code_next = MiddleCode - 6'd1;
+      end else if (code == TopCode) begin
+        high_next = 7'd64;
+        down_next = 1'b1;
+        code_next = MiddleCode - 6'd1;
+      end else begin
+        code_next = code + 6'd1;
+      end
+    end else begin
+      // then down from below the middle code, and centre
+      if (failing || (code == '0 && high != 7'd64)) begin
+        code_next = centre;
+        finish    = 1'b1;
+      end else if (code == '0) begin
+        // no code of the ladder fails, so there is no edge to centre on
+        give_up = 1'b1;
+      end else begin
+        code_next = code - 6'd1;
+      end
+    end
+  end
 
   // shared settle, dwell and time-out counters
   always_comb begin
@@ -61,6 +120,7 @@ module vref_search #(
     settle_d = settle_q;
     dwell_d  = dwell_q;
     timer_d  = timer_q;
+    slicer_d = slicer_q;
 
     unique case (state_q)
       Idle: ;
@@ -75,21 +135,32 @@ module vref_search #(
         end
       end
 
-      // count errors over the dwell words, then judge every code
+      // count errors over the dwell words
       Dwell: begin
         if (counted) begin
           dwell_d = dwell_q - DwellWidth'(1);
-          if (last_word) begin
-            settle_d = SettleWidth'(SettleWords);
-            state_d  = Settle;
+          if (dwell_q == DwellWidth'(1)) begin
+            slicer_d = '0;
+            state_d  = Judge;
           end
+        end
+      end
+
+      // then judge every code, one slicer a cycle
+      Judge: begin
+        if (slicer_q == LastSlicer) begin
+          slicer_d = '0;
+          settle_d = SettleWidth'(SettleWords);
+          state_d  = Settle;
+        end else begin
+          slicer_d = slicer_q + IndexWidth'(1);
         end
       end
 
       default: state_d = Idle;
     endcase
 
-    // count words of the whole search against the time-out
+    // count cycles of the whole search against the time-out
     if (state_q != Idle) begin
       timer_d = timer_q + TimeoutWidth'(1);
     end
@@ -105,68 +176,38 @@ module vref_search #(
       settle_d = SettleWidth'(SettleWords);
       dwell_d  = '0;
       timer_d  = '0;
+      slicer_d = '0;
     end
   end
 
-  // judge each slicer's code at the end of a dwell
-  for (genvar s = 0; s < Slicers; s++) begin : gen_slicer
-    logic failing;
-    logic [6:0] low, sum;
-    logic [5:0] centre;
+  // per-slicer codes and flags
+  always_comb begin
+    code_d   = code_q;
+    high_d   = high_q;
+    down_d   = down_q;
+    failed_d = failed_q;
+    done_d   = done_q;
+    error_d  = error_q;
 
-    // errors in this dwell, the present word included
-    assign failing = failed_q[s] || (error_count_i[s] != '0);
-
-    // Centre between the first failing codes above and below. A tie between two codes goes to
-    // the even one, so that ties carry no bias on average. An end code that passes stands for a
-    // failing code just beyond it (64 above, -1 below), because at the typical corner the eye of
-    // a slicer with a large offset reaches past an end of the ladder.
-    assign low    = failing ? {1'b0, code_q[s]} : 7'h7f;
-    assign sum    = high_q[s] + low;
-    assign centre = sum[6:1] + {5'd0, sum[0] & sum[1]};
-
-    always_comb begin
-      code_d[s]   = code_q[s];
-      high_d[s]   = high_q[s];
-      down_d[s]   = down_q[s];
-      failed_d[s] = failed_q[s];
-      done_d[s]   = done_q[s];
-      error_d[s]  = error_q[s];
-
-      if (state_q == Dwell && counted && !done_q[s]) begin
-        failed_d[s] = failing;
-        if (last_word) begin
-          failed_d[s] = 1'b0;
-          // walk up from the middle code until a code fails
-          if (!down_q[s]) begin
-            if (failing && code_q[s] == MiddleCode) begin
-              error_d[s] = 1'b1;
-            end else if (failing) begin
-              high_d[s] = {1'b0, code_q[s]};
-              down_d[s] = 1'b1;
-              code_d[s] = MiddleCode - 6'd1;
-            end else if (code_q[s] == TopCode) begin
-              high_d[s] = 7'd64;
-              down_d[s] = 1'b1;
-              code_d[s] = MiddleCode - 6'd1;
-            end else begin
-              code_d[s] = code_q[s] + 6'd1;
-            end
-          end else begin
-            // then down from below the middle code, and centre
-            if (failing || (code_q[s] == '0 && high_q[s] != 7'd64)) begin
-              code_d[s] = centre;
-              done_d[s] = 1'b1;
-            end else if (code_q[s] == '0) begin
-              // no code of the ladder fails, so there is no edge to centre on
-              error_d[s] = 1'b1;
-            end else begin
-              code_d[s] = code_q[s] - 6'd1;
-            end
-          end
+    // collect errors over the dwell, the last word included
+    if (state_q == Dwell && counted) begin
+      for (int s = 0; s < Slicers; s++) begin
+        if (error_count_i[s] != '0) begin
+          failed_d[s] = 1'b1;
         end
       end
+    end
 
+    if (judged) begin
+      code_d[slicer_q]   = code_next;
+      high_d[slicer_q]   = high_next;
+      down_d[slicer_q]   = down_next;
+      failed_d[slicer_q] = 1'b0;
+      done_d[slicer_q]   = finish;
+      error_d[slicer_q]  = give_up;
+    end
+
+    for (int s = 0; s < Slicers; s++) begin
       if (timed_out && !done_q[s]) begin
         error_d[s] = 1'b1;
       end
@@ -176,16 +217,16 @@ module vref_search #(
         code_d[s] = MiddleCode;
         done_d[s] = 1'b1;
       end
+    end
 
-      // restart on every start
-      if (start_edge) begin
-        code_d[s]   = MiddleCode;
-        high_d[s]   = {1'b0, MiddleCode};
-        down_d[s]   = 1'b0;
-        failed_d[s] = 1'b0;
-        done_d[s]   = 1'b0;
-        error_d[s]  = 1'b0;
-      end
+    // restart on every start
+    if (start_edge) begin
+      code_d   = {Slicers{MiddleCode}};
+      high_d   = {Slicers{1'b0, MiddleCode}};
+      down_d   = '0;
+      failed_d = '0;
+      done_d   = '0;
+      error_d  = '0;
     end
   end
 
@@ -195,6 +236,7 @@ module vref_search #(
       settle_q <= '0;
       dwell_q  <= '0;
       timer_q  <= '0;
+      slicer_q <= '0;
       start_q  <= 1'b0;
       valid_q  <= 1'b0;
       code_q   <= {Slicers{MiddleCode}};
@@ -208,6 +250,7 @@ module vref_search #(
       settle_q <= settle_d;
       dwell_q  <= dwell_d;
       timer_q  <= timer_d;
+      slicer_q <= slicer_d;
       start_q  <= start_i;
       valid_q  <= word_valid_i;
       code_q   <= code_d;
