@@ -31,6 +31,15 @@ export CTS_BUF_DISTANCE = 100
 # Repair only a few endpoints while known paths still fail, so the repairer does not spend
 # its time on the same endpoints.
 export TNS_END_PERCENT ?= 5
+export MULSTRO_REPAIR_PASSES ?= 2
+
+# balance clk125 and clk250, then repair, after the clock tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl
+export MULSTRO_SDC  = $(FLOW_DIR)mulstro_logic.sdc
+
+# global routing repair ran for tens of minutes on unfixable paths in trials
+export SKIP_INCREMENTAL_REPAIR ?= 1
 
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL   = 0

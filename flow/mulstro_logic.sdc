@@ -1,5 +1,8 @@
 # Mulstro logic constraints
 
+# port budgets against the mean clock arrival once the tree is built
+source /opt/signoff/sdc.tcl
+
 set num_dq 8
 set clk125_period 8.0
 set clk250_period 4.0
@@ -30,20 +33,22 @@ foreach port [get_ports dfi_rddata*] {
     lappend controller_outputs $port
   }
 }
-set_input_delay -clock clk125 -max [expr 0.3 * $clk125_period] $controller_inputs
-set_input_delay -clock clk125 -min 0.0 $controller_inputs
-set_output_delay -clock clk125 -max [expr 0.3 * $clk125_period] $controller_outputs
-set_output_delay -clock clk125 -min 0.0 $controller_outputs
+set clk125_outside [at_mean_arrival clk125]
+set_input_delay {*}$clk125_outside -max [expr 0.3 * $clk125_period] $controller_inputs
+set_input_delay {*}$clk125_outside -min 0.0 $controller_inputs
+set_output_delay {*}$clk125_outside -max [expr 0.3 * $clk125_period] $controller_outputs
+set_output_delay {*}$clk125_outside -min 0.0 $controller_outputs
 
 # slice settings on clk125, static while they are used
 set slice_settings [get_ports {vref_code_* pu_code_o* pd_code_o* drive_en_o odt_en_o zq_swap_o zq_select_pd_o}]
-set_output_delay -clock clk125 -max [expr 0.3 * $clk125_period] $slice_settings
-set_output_delay -clock clk125 -min 0.0 $slice_settings
+set_output_delay {*}$clk125_outside -max [expr 0.3 * $clk125_period] $slice_settings
+set_output_delay {*}$clk125_outside -min 0.0 $slice_settings
 
 # serializer inputs on clk250
 set serializer_outputs [get_ports {tx_data_o* gate_pattern_o*}]
-set_output_delay -clock clk250 -max [expr 0.25 * $clk250_period] $serializer_outputs
-set_output_delay -clock clk250 -min 0.0 $serializer_outputs
+set clk250_outside [at_mean_arrival clk250]
+set_output_delay {*}$clk250_outside -max [expr 0.25 * $clk250_period] $serializer_outputs
+set_output_delay {*}$clk250_outside -min 0.0 $serializer_outputs
 
 # deser4 words and delay codes on each DQ's strobe/4
 proc dq_bits {name dq width} {

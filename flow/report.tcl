@@ -12,6 +12,7 @@ read_db $::env(RESULTS)/6_final.odb
 read_spef $::env(RESULTS)/6_final.spef
 
 # read the project's constraints with the tree built
+set ::clock_tree_built 1
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
 
