@@ -57,7 +57,9 @@ module mulstro_sequencer #(
   input  logic [NumDq-1:0]            falling_i,
   input  logic [NumDq-1:0]            end_hit_i,
   input  logic [NumDq-1:0][8:0]       retrain_half_i,
+  input  logic [NumDq-1:0]            agreed_i,
   input  logic [NumDq-1:0][2:0]       edges_i,
+  input  logic                        gate_open_i,
 
   // read paths
   output logic                        count_en_o,
@@ -86,6 +88,7 @@ module mulstro_sequencer #(
   output logic [NumDq-1:0]            edge_range_o,
   output logic [NumDq-1:0]            retrain_end_o,
   output logic                        retrain_edge_o,
+  output logic                        retrain_agreed_o,
   output logic [NumDq-1:0][9:0]       edge_a_o,
   output logic [NumDq-1:0][9:0]       edge_b_o
 );
@@ -149,9 +152,10 @@ module mulstro_sequencer #(
   logic        slip_clear_q, slip_clear_d, slip_train_q, slip_train_d;
   logic        vref_start_q, vref_start_d, vref_search_q, vref_search_d;
   logic        zq_start_q, zq_start_d;
-  logic        mismatch_q, mismatch_d, deskew_request_q, deskew_request_d;
+  logic        mismatch_q, mismatch_d, deskew_request_q, deskew_request_d, agreed_q, agreed_d;
   logic        settled_q, settled_d, move_q, move_d;
   logic [IndexWidth-1:0]  dq_q, dq_d;
+  logic [NumDq-1:0][2:0]  edges_q, edges_d;
   logic [NumDq-1:0]       load_nq, load_nd, falling_q, falling_d;
   logic [NumDq-1:0]       timeout_q, timeout_d, range_q, range_d, end_q, end_d;
   logic [NumDq-1:0][7:0]  preset_q, preset_d;
@@ -240,6 +244,15 @@ module mulstro_sequencer #(
 
 
   always_comb begin
+    logic       pass, move;
+    logic [6:0] low, high;
+    logic [4:0] lag;
+
+    pass             = 1'b0;
+    move             = 1'b0;
+    low              = '0;
+    high             = '0;
+    lag              = '0;
     state_d          = state_q;
     resume_d         = resume_q;
     lock_d           = lock_q;
@@ -274,6 +287,8 @@ module mulstro_sequencer #(
     zq_start_d       = 1'b0;
     mismatch_d       = mismatch_q;
     deskew_request_d = deskew_request_q;
+    agreed_d         = agreed_q;
+    edges_d          = edges_q;
     load_nd          = '1;
     falling_d        = falling_q;
     timeout_d        = timeout_q;
@@ -383,11 +398,9 @@ module mulstro_sequencer #(
       // The one-word probe after two toggling preamble cycles gives three strobe/4 edges only
       // when the gate passes the preamble's first edge, and two when it opens one cycle later.
       GateCheck: begin
-        logic       pass;
-        logic [6:0] low, high;
         pass = 1'b1;
         for (int i = 0; i < NumDq; i++) begin
-          if (edges_i[i] != ProbeEdges) begin
+          if (edges_q[i] != ProbeEdges) begin
             pass = 1'b0;
           end
         end
@@ -577,7 +590,6 @@ module mulstro_sequencer #(
 
       // move a pair that settled too near an end by one spacing and lock it again
       SampleSet: begin
-        logic move;
         move = edge_a < LowHalf || edge_b > HighHalf;
         if (edge_a < LowHalf) begin
           edge_a_write = 1'b1;
@@ -667,7 +679,6 @@ module mulstro_sequencer #(
         slip_train_d = 1'b0;
         latency_d    = latency_max;
         for (int i = 0; i < NumDq; i++) begin
-          logic [4:0] lag;
           lag             = latency_max - dq_latency_i[i];
           word_delay_d[i] = lag > 5'd3 ? 2'd3 : lag[1:0];
         end
@@ -735,12 +746,13 @@ module mulstro_sequencer #(
         preset_new   = near_code;
         falling_write = 1'b1;
         falling_new   = edge_q ? kind_b : kind_a;
-        dq_d            = dq_next;
+        dq_d          = dq_next;
         if (last_dq) begin
           load_nd   = '0;
           run_d     = 1'b1;
           retrain_d = 1'b1;
           swap_d    = 1'b0;
+          agreed_d  = 1'b0;
           state_d   = RetrainBurst;
         end
       end
@@ -783,15 +795,23 @@ module mulstro_sequencer #(
           preset_write = 1'b1;
           preset_new   = centre;
           if (last_dq) begin
-            load_nd = '0;
-            edge_d  = ~edge_q;
-            state_d = Idle;
+            load_nd  = '0;
+            edge_d   = ~edge_q;
+            agreed_d = agreed_i != '0;
+            state_d  = Idle;
           end
         end
       end
 
-      // wait for the burst, its gate and the strobe/4 of every DQ to end
+      // Wait for the burst, its gate and the strobe/4 of every DQ to end. A probe's edge counts are
+      // taken while its gate is still open, because the divider's reset at the gate's close pulls
+      // a strobe/4 left high low, which a late gate would add as one more falling edge. They are
+      // read from the strobe/4 domain well after its last edge, which comes at least 15 ns before
+      // the close of the probe's 64-UI window.
       BurstWait: begin
+        if (resume_q == GateCheck && gate_open_i) begin
+          edges_d = edges_i;
+        end
         if (!read_q && !read_d && !window_i) begin
           state_d = resume_q;
         end
@@ -878,6 +898,8 @@ module mulstro_sequencer #(
       zq_start_q       <= 1'b0;
       mismatch_q       <= 1'b0;
       deskew_request_q <= 1'b0;
+      agreed_q         <= 1'b0;
+      edges_q          <= '0;
       load_nq          <= '0;
       falling_q        <= '0;
       timeout_q        <= '0;
@@ -929,6 +951,8 @@ module mulstro_sequencer #(
       zq_start_q       <= zq_start_d;
       mismatch_q       <= mismatch_d;
       deskew_request_q <= deskew_request_d;
+      agreed_q         <= agreed_d;
+      edges_q          <= edges_d;
       load_nq          <= load_nd;
       falling_q        <= falling_d;
       timeout_q        <= timeout_d;
@@ -978,6 +1002,7 @@ module mulstro_sequencer #(
   assign edge_range_o    = range_q;
   assign retrain_end_o   = end_q;
   assign retrain_edge_o  = edge_q;
+  assign retrain_agreed_o = agreed_q;
   for (genvar i = 0; i < NumDq; i++) begin : gen_edges
     assign edge_a_o[i] = {kind_a_q[i], edge_a_q[i]};
     assign edge_b_o[i] = {kind_b_q[i], edge_b_q[i]};

@@ -23,6 +23,10 @@ READ_LATENCY = 24000 + DQS_PHASE
 # the transistor gate passes a whole first strobe pulse only with this much enable lead at ss
 GATE_SETUP = 140
 MARGIN_CODES = 8
+# deser4 output change after its decision, and strobe/4's rise after the strobe edge that clocks
+# it, from the lane's read deck at tt
+DESER_PS = 960
+STROBE4_PS = 250
 MM_PS = 5.6
 SEED = 20240611
 DEBUG = bool(os.environ.get("MULSTRO_LOGIC_DEBUG"))
@@ -111,10 +115,16 @@ class Analog:
                     self.start_codes[i] = end
                     break
         self.drift_ps = 0
+        self.offset_ps = [0] * NUM_DQ
+        self.scale = 1.0
+        self.base_delay = [list(p["delay_s"]) for p in self.parameters]
+        self.first_word_codes = [None] * NUM_DQ
         self.zq_resistor = True
         self.cache = [dict() for _ in range(NUM_DQ)]
         self.bursts = []
         self.last_frames = [None] * NUM_DQ
+        self.strobe4_rises = [[] for _ in range(NUM_DQ)]
+        self.aligner_margin = [4000] * NUM_DQ
         self.gate_offset = None
         self.toggles = [0] * NUM_DQ
         self.busy = False
@@ -122,16 +132,28 @@ class Analog:
 
     # decisions of one DQ for a whole burst at one code and pair of reference codes
     def decisions(self, i, key, bits, code, vref_a, vref_b):
-        entry = (key, code, vref_a, vref_b, self.drift_ps)
+        entry = (key, code, vref_a, vref_b, self.shift(i), self.scale)
         found = self.cache[i].get(entry)
         if found is None:
-            first = -TOGGLING_BITS * UI * 1e-12 - self.drift_ps * 1e-12
+            first = -TOGGLING_BITS * UI * 1e-12 - self.shift(i) * 1e-12
             found = self.receivers[i].decide(bits, code, vref_a, vref_b, first)
             self.cache[i][entry] = found
         return found
 
     def strobe(self, i, code):
-        return self.strobe_ps[i][code] + self.drift_ps
+        return self.strobe_ps[i][code] + self.shift(i)
+
+    def shift(self, i):
+        """Strobe delay against the data of one DQ beyond its trace: the common drift and its own offset."""
+        return self.drift_ps + self.offset_ps[i]
+
+    def rescale(self, scale):
+        """Delay per code of every line scaled from code 0, as a slower or faster line would be."""
+        self.scale = scale
+        for i in range(NUM_DQ):
+            base = self.base_delay[i]
+            self.parameters[i]["delay_s"] = [base[0] + (d - base[0]) * scale for d in base]
+            self.strobe_ps[i] = [round(self.receivers[i].strobe_time(code) * 1e12) for code in range(256)]
 
     async def zq_comparator(self):
         """Pull-up and pull-down replica legs against the 240 ohm resistor, offset 4 mV."""
@@ -214,48 +236,73 @@ class Analog:
     async def play(self, i, key, bits, zero, first, last):
         """Deser4 outputs and strobe/4 edges of one DQ for one burst.
 
-        The aligner's latency rule is kept exactly: the eight bits taken by the capture at a
-        strobe/4 edge were decided at the code that delay_code held after the edge before, so
-        each group is scheduled just after that edge, with the code and reference taps read then.
+        Decision h is taken on the h-th strobe half edge through the gate, the even slicer's on the
+        rising ones. Strobe/4 rises on rising edges 0, 4, 8 and so on, and word w holds decisions
+        8w+1 (o0) to 8w+8 (e3). A code that the aligner registers on strobe/4 rising edge k reaches
+        the slicers from decision 8k+3 (o1 of word k) on, the architecture's latency, so each group
+        of eight decisions is scheduled just after that edge with the code and taps read then.
         """
         dut = self.dut
         frame = self.frames[i]
+        count = last - first
+        rising = last - 1 - first
         played = []
-
-        # bits up to the first strobe/4 edge at the code held before the burst
-        low, edge_at = first, first + 4
+        first_codes = []
+        low, high, k = 0, 3, 0
         while True:
             codes = int(dut.delay_code.value)
             vref_a = int(dut.vref_code_a.value)
             vref_b = int(dut.vref_code_b.value)
             code = (codes >> (8 * i)) & 0xFF
+            if k < 2:
+                first_codes.append(code)
             even, odd = self.decisions(i, key, bits, code, (vref_a >> (6 * i)) & 0x3F, (vref_b >> (6 * i)) & 0x3F)
             strobe = self.strobe(i, code)
             now = now_ps()
             values = mask = command = 0
-            for j in range(low, min(edge_at, last + 1)):
-                m = (j - first) % 8
+            for h in range(low, min(high, count)):
+                j = first + h
+                m = (h - 1) % 8
                 cycle = (j + TOGGLING_BITS) // 2
-                value = even[cycle] if (j - first) % 2 == 0 else odd[cycle]
-                change = zero + j * UI + strobe + 500
+                value = even[cycle] if h % 2 == 0 else odd[cycle]
+                change = zero + j * UI + strobe + DESER_PS
                 values |= value << m
                 mask |= 1 << m
                 command |= (change - now) << (16 + 16 * m)
                 played.append((m, change))
-            more = edge_at <= last - 1
-            edge = zero + edge_at * UI + strobe + 250 - now if more else 0xFFFF
+            # strobe/4 falls on rising strobe edge 4k+2, where the burst still has one
+            more = 8 * k <= rising
+            edge = zero + (first + 8 * k) * UI + strobe + STROBE4_PS - now if more else 0xFFFF
+            fall = edge + 2000 if more and 8 * k + 4 <= rising else 0xFFFF
+            if more:
+                self.strobe4_rises[i].append(now + edge)
             self.toggles[i] ^= 1
-            command |= values | (mask << 8) | (edge << 144) | (self.toggles[i] << 160)
+            command |= values | (mask << 8) | (edge << 144) | (fall << 160) | (self.toggles[i] << 176)
             frame.value = command
             if not more:
                 break
 
-            # the next eight bits follow the code that this edge registers
+            # the next eight decisions follow the code that this edge registers
             await RisingEdge(dut.gen_play[i].strobe4_bit)
             await Timer(10, "ps")
-            low, edge_at = edge_at, edge_at + 8
+            low, high, k = high, high + 8, k + 1
         if len(played) >= 8:
             self.last_frames[i] = (code, played[-8:])
+        self.first_word_codes[i] = tuple(first_codes)
+        self.aligner_margin[i] = min(self.aligner_margin[i], self.strobe4_margin(i, played))
+
+    def strobe4_margin(self, i, played):
+        """Least distance of an output's change from the strobe/4 edge that the aligner takes it on."""
+        rises = self.strobe4_rises[i]
+        self.strobe4_rises[i] = []
+        if not rises:
+            return 4000
+        worst = 4000
+        for m, change in played:
+            # o0, e0, o1 and e1 are taken on the rising edge, the rest on the falling one
+            edges = rises if m < 4 else [rise + 2000 for rise in rises]
+            worst = min(worst, min(abs(change - edge) for edge in edges))
+        return worst
 
     async def gate_watch(self):
         dut = self.dut
@@ -383,7 +430,7 @@ class Bench:
         """Noise-free centre of the two slicers' eyes around the code, from the model."""
         receiver = self.analog.ideal[i]
         bits = [1, 0] * 8
-        first = -self.analog.drift_ps * 1e-12
+        first = -self.analog.shift(i) * 1e-12
         table = self.analog.strobe_ps[i]
 
         def sample(c, slicer):
@@ -422,7 +469,7 @@ class Bench:
         """
         receiver = self.analog.ideal[i]
         bits = [1, 1] + prbs7(16 * 17)
-        first = -2 * UI * 1e-12 - self.analog.drift_ps * 1e-12
+        first = -2 * UI * 1e-12 - self.analog.shift(i) * 1e-12
 
         def stream(taps):
             even, odd = receiver.decide(bits, code, taps[0], taps[1], first)
@@ -463,6 +510,9 @@ class Bench:
         margins = self.capture_margins(captures)
         self.checks.add(f"{label}: capture 1 ns", min(margins) >= 999,
                         f"worst {min(margins)} ps at codes {codes}")
+        aligner = self.analog.aligner_margin
+        self.checks.add(f"{label}: strobe/4 capture 1 ns", min(aligner) >= 1000,
+                        f"worst {min(aligner)} ps over every burst so far")
         edges_a = await self.dq_registers(EDGE_A)
         edges_b = await self.dq_registers(EDGE_B)
         inside = all(2 * MARGIN_CODES <= e & 0x1FF <= 2 * (255 - MARGIN_CODES) for e in edges_a + edges_b)
@@ -487,6 +537,34 @@ class Bench:
         status = await self.wait_idle(30)
         codes = await self.dq_registers(CODE)
         return status, codes
+
+    async def place_edges(self, edges_a, edges_b, edge_b_next):
+        """Write the sequencer's kept edges (half codes) and the edge of the next retrain."""
+        sequencer = self.dut.dut.u_sequencer
+        await FallingEdge(self.dut.clk125)
+        sequencer.edge_a_q.value = sum(int(e) << (9 * i) for i, e in enumerate(edges_a))
+        sequencer.edge_b_q.value = sum(int(e) << (9 * i) for i, e in enumerate(edges_b))
+        sequencer.edge_q.value = int(edge_b_next)
+        await FallingEdge(self.dut.clk125)
+
+    def strobe_at(self, i, code):
+        """Strobe time of a fractional code, interpolated in the DQ's table."""
+        table = self.analog.strobe_ps[i]
+        low = min(254, max(0, int(code)))
+        return table[low] + (code - low) * (table[low + 1] - table[low])
+
+    def code_at(self, i, strobe):
+        """Fractional code whose strobe time is the given one."""
+        table = self.analog.strobe_ps[i]
+        for low in range(255):
+            if table[low] <= strobe <= table[low + 1]:
+                return low + (strobe - table[low]) / max(1, table[low + 1] - table[low])
+        return 0.0 if strobe < table[0] else 255.0
+
+    def local_step(self, i, code):
+        table = self.analog.strobe_ps[i]
+        low, high = max(0, code - 4), min(255, code + 4)
+        return (table[high] - table[low]) / (high - low)
 
 
 @cocotb.test()
@@ -610,8 +688,18 @@ async def scenarios(bench):
     before = codes
     moved = 0
     discarded = False
-    for _ in range(4):
+    for count in range(4):
+        if count == 0:
+            next_b = (await bench.read(RETRAIN)) >> 8 & 1
+            kept = [(e & 0x1FF) // 2 + (e & 1) for e in await bench.dq_registers(EDGE_B if next_b else EDGE_A)]
         status, after = await bench.retrain()
+        if count == 0:
+            # the line takes the kept code while the gate is closed and keeps it for the first word
+            first = analog.first_word_codes
+            apart = [abs(k - c) for k, c in zip(kept, before)]
+            checks.add("retrain starts at the kept code", all(f == (k, k) for f, k in zip(first, kept))
+                       and min(apart) >= 16, f"kept codes {kept}, {apart} codes from the sampling codes, "
+                       f"codes of the first word {first}")
         discarded |= status is None or bench.flags(status)["retrain"]
         moved = max(moved, max(abs(a - b) for a, b in zip(after, before)))
         log.info("retrain moves %s", [a - b for a, b in zip(after, before)])
@@ -655,6 +743,101 @@ async def scenarios(bench):
     checks.add("retrain past an end", discarded and status is not None and not bench.flags(status)["deskew"]
                and ended & 0xFF != 0, f"discarded at retrain {count}, status {status}, ends {ended & 0xFF:#04x}")
     await bench.after_training("deskew after discard")
+
+    # kept edges moved to either end of their allowed range, then drifted
+    await retrain_at_ends(bench)
+
+    # a drift larger than one burst can measure
+    await retrain_agreed(bench)
+
+    # a line that grows 6% slower over ten retrain bursts
+    await retrain_slowing(bench)
+
+
+async def retrain_at_ends(bench):
+    """Retrain from a kept edge at code 8 or 247 with its data edge 0 to 3 steps away.
+
+    A strobe offset per DQ moves the data edge of kept edge A to code 8 (or of B to 247), and the
+    sequencer's kept edges are moved by the same codes. The reference is the kept edge, a full
+    lock, moved with the data. One burst's error is noisy (the model's drift row judges it over
+    16 seeds), so the check takes no discard and the byte's mean error within one step, which a
+    lost or reversed step breaks, and prints every edge's error.
+    """
+    analog, checks, log = bench.analog, bench.checks, bench.log
+    edges_a = [e & 0x1FF for e in await bench.dq_registers(EDGE_A)]
+    edges_b = [e & 0x1FF for e in await bench.dq_registers(EDGE_B)]
+    next_b = (await bench.read(RETRAIN)) >> 8 & 1
+    for steps in (0, 1, -1, 2, -2, 3, -3):
+        errors, failed = [], False
+        for end, target in (("low", MARGIN_CODES), ("high", 255 - MARGIN_CODES)):
+            expected = []
+            for i in range(NUM_DQ):
+                kept = (edges_a[i] if end == "low" else edges_b[i]) / 2
+                analog.offset_ps[i] = round(bench.strobe_at(i, kept) - bench.strobe_at(i, target)
+                                            - steps * bench.local_step(i, target))
+                expected.append(bench.code_at(i, bench.strobe_at(i, kept) - analog.offset_ps[i]))
+            moved = [2 * target - (edges_a[i] if end == "low" else edges_b[i]) for i in range(NUM_DQ)]
+            await bench.place_edges([a + m for a, m in zip(edges_a, moved)],
+                                    [b + m for b, m in zip(edges_b, moved)], end == "high")
+            # the discard flag stays set from the retrain past an end, so each DQ's end bit is read
+            status, _ = await bench.retrain()
+            failed |= status is None or (await bench.read(RETRAIN)) & 0xFF != 0
+            result = [(e & 0x1FF) / 2 for e in await bench.dq_registers(EDGE_A if end == "low" else EDGE_B)]
+            errors += [round(r - x, 2) for r, x in zip(result, expected)]
+            log.info("retrain at the %s end, drift %+d: kept %s, expected %s", end, steps, result,
+                     [round(x, 1) for x in expected])
+        low_mean = sum(errors[:NUM_DQ]) / NUM_DQ
+        high_mean = sum(errors[NUM_DQ:]) / NUM_DQ
+        checks.add(f"retrain at the ends, drift {steps:+d}",
+                   not failed and abs(low_mean) <= 1 and abs(high_mean) <= 1,
+                   f"{'an end reached, ' if failed else ''}mean error {low_mean:+.2f} and {high_mean:+.2f} codes, worst {max(abs(e) for e in errors):.2f}, "
+                   f"low end {errors[:NUM_DQ]} high end {errors[NUM_DQ:]}")
+
+    # back to the trained edges
+    analog.offset_ps = [0] * NUM_DQ
+    await bench.place_edges(edges_a, edges_b, next_b)
+
+
+async def retrain_agreed(bench):
+    """A 6-step drift: every vote agrees, the flag is set, and the edge moves 3.5 codes."""
+    analog, checks = bench.analog, bench.checks
+    edges_a = [e & 0x1FF for e in await bench.dq_registers(EDGE_A)]
+    edges_b = [e & 0x1FF for e in await bench.dq_registers(EDGE_B)]
+    next_b = (await bench.read(RETRAIN)) >> 8 & 1
+    before = [(e + 1) // 2 for e in (edges_b if next_b else edges_a)]
+    drift = analog.drift_ps
+    analog.drift_ps = drift - round(6 * bench.local_step(0, 128))
+    status, _ = await bench.retrain()
+    flagged = status is not None and bool(status >> 9 & 1)
+    after = [e & 0x1FF for e in await bench.dq_registers(EDGE_B if next_b else EDGE_A)]
+    moved = [a / 2 - b for a, b in zip(after, before)]
+
+    # the same edge again without the drift
+    analog.drift_ps = drift
+    await bench.place_edges(edges_a, edges_b, next_b)
+    status, _ = await bench.retrain()
+    cleared = status is not None and not status >> 9 & 1
+    checks.add("retrain with every vote agreeing", flagged and cleared and all(m == 3.5 for m in moved),
+               f"flag {int(flagged)} then {int(not cleared)} without the drift, "
+               f"edge {moved} codes from the code it started at")
+
+
+async def retrain_slowing(bench):
+    """Delay per code 0.6% larger before each of ten retrain bursts; the code stays at the bit centre."""
+    analog, checks, log = bench.analog, bench.checks, bench.log
+    worst = []
+    for burst in range(1, 11):
+        analog.rescale(1 + 0.006 * burst)
+        status, codes = await bench.retrain()
+        vrefs = await bench.dq_registers(VREF)
+        errors = []
+        for i in range(NUM_DQ):
+            centre = bench.bit_centre(i, codes[i], vrefs[i] & 0x3F, vrefs[i] >> 8)
+            errors.append(99.0 if centre is None or status is None else abs(codes[i] - centre))
+        worst.append(round(max(errors), 2))
+        log.info("slowing line, burst %d: codes %s, worst %.2f codes from the bit centre", burst, codes, max(errors))
+    checks.add("retrain on a line 6% slower", all(w <= 1.0 for w in worst[1:]),
+               f"worst distance from the bit centre after each burst {worst} codes")
 
 
 def write_results(bench):
