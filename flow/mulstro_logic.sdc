@@ -51,18 +51,29 @@ set_output_delay {*}$clk250_outside -max [expr 0.25 * $clk250_period] $serialize
 set_output_delay {*}$clk250_outside -min 0.0 $serializer_outputs
 
 # deser4 words and delay codes on each DQ's strobe/4
-proc dq_bits {name dq width} {
+# Measured from strobe/4 rising at the lane's deser4, o0, e0, o1 and e1 change 1.16 to 2.82 ns
+# later at every corner and the aligner takes them on the next rising edge. o2, e2, o3 and e3
+# change as long after the falling edge, which takes them.
+proc dq_bits {name dq width {first 0} {count 0}} {
   set bits {}
-  for {set b 0} {$b < $width} {incr b} {
+  if {$count == 0} {
+    set count $width
+  }
+  for {set b $first} {$b < $first + $count} {incr b} {
     lappend bits [get_ports "$name\[[expr {$dq * $width + $b}]\]"]
   }
   return $bits
 }
 
+set deser4_earliest 1.16
+set deser4_latest 2.82
 for {set i 0} {$i < $num_dq} {incr i} {
-  set words [concat [dq_bits rx_even_i $i 4] [dq_bits rx_odd_i $i 4]]
-  set_input_delay -clock strobe4_$i -max [expr 0.5 * $strobe4_period] $words
-  set_input_delay -clock strobe4_$i -min [expr 0.1 * $strobe4_period] $words
+  set first_half [concat [dq_bits rx_even_i $i 4 0 2] [dq_bits rx_odd_i $i 4 0 2]]
+  set second_half [concat [dq_bits rx_even_i $i 4 2 2] [dq_bits rx_odd_i $i 4 2 2]]
+  set_input_delay -clock strobe4_$i -max $deser4_latest $first_half
+  set_input_delay -clock strobe4_$i -min $deser4_earliest $first_half
+  set_input_delay -clock strobe4_$i -clock_fall -max $deser4_latest $second_half
+  set_input_delay -clock strobe4_$i -clock_fall -min $deser4_earliest $second_half
   set codes [dq_bits delay_code_o $i 8]
   set_output_delay -clock strobe4_$i -max [expr 0.5 * $strobe4_period] $codes
   set_output_delay -clock strobe4_$i -min 0.0 $codes
@@ -72,19 +83,22 @@ for {set i 0} {$i < $num_dq} {incr i} {
 # 1 ns from each output's change. Bound the port-to-flop delay instead of a clock relation.
 set words [get_ports {rx_even_i* rx_odd_i*}]
 set samplers [get_cells {gen_dq*u_read_path.rise_q* gen_dq*u_read_path.fall_q*}]
-set_max_delay 1.0 -ignore_clock_latency -from $words -to $samplers
+set_max_delay 0.5 -ignore_clock_latency -from $words -to $samplers
 set_false_path -hold -from $words -to $samplers
 
-# The comparator decision and the reset are asynchronous inputs with a bound.
+# The comparator decision and the reset are asynchronous inputs with a bound. The reset
+# reaches only the synchronisers of clk125 and clk250.
 set asynchronous [get_ports {zq_above_i rst_ni}]
 set_input_delay -clock clk125 0.0 $asynchronous
 set_max_delay [expr 0.5 * $clk125_period] -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 
 # The sequencer changes every aligner control only while the gates are closed and the strobes
-# are stopped, and reads the aligners only after a burst has ended. Bound both crossings.
+# are stopped, and reads the aligners only after a burst has ended or, for the probe's edge
+# count, at least 15 ns after its last strobe/4 edge. The aligners' reset is clk125's, released
+# while every strobe/4 is stopped. Bound these crossings.
 set strobe_clocks [get_clocks strobe4_*]
-set sequencer [get_cells u_sequencer.*]
+set sequencer [get_cells {u_sequencer.* u_reset125.*}]
 set aligners [get_cells gen_dq*u_aligner.*]
 set_max_delay $strobe4_period -ignore_clock_latency -from $sequencer -to $strobe_clocks
 set_false_path -hold -from $sequencer -to $strobe_clocks

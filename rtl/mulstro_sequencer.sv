@@ -153,7 +153,7 @@ module mulstro_sequencer #(
   logic        vref_start_q, vref_start_d, vref_search_q, vref_search_d;
   logic        zq_start_q, zq_start_d;
   logic        mismatch_q, mismatch_d, deskew_request_q, deskew_request_d, agreed_q, agreed_d;
-  logic        settled_q, settled_d, move_q, move_d;
+  logic        settled_q, settled_d, move_q, move_d, latency_found_q, latency_found_d;
   logic [IndexWidth-1:0]  dq_q, dq_d;
   logic [NumDq-1:0][2:0]  edges_q, edges_d;
   logic [NumDq-1:0]       load_nq, load_nd, falling_q, falling_d;
@@ -166,6 +166,7 @@ module mulstro_sequencer #(
 
   // the walked DQ's registers and aligner results
   logic [8:0]  edge_a, edge_b, spacing, mean_half, retrain_half;
+  logic [4:0]  dq_latency;
   logic [10:0] split;
   logic        kind_a, kind_b, aligner_falling, last_dq;
   logic [IndexWidth-1:0] dq_next;
@@ -210,19 +211,9 @@ module mulstro_sequencer #(
   assign mean_half       = mean_half_i[dq_q];
   assign retrain_half    = retrain_half_i[dq_q];
   assign aligner_falling = falling_i[dq_q];
+  assign dq_latency      = dq_latency_i[dq_q];
   assign last_dq         = dq_q == LastDq;
   assign dq_next         = last_dq ? '0 : dq_q + IndexWidth'(1);
-
-  // largest latency of the byte
-  logic [4:0] latency_max;
-  always_comb begin
-    latency_max = '0;
-    for (int i = 0; i < NumDq; i++) begin
-      if (dq_latency_i[i] > latency_max) begin
-        latency_max = dq_latency_i[i];
-      end
-    end
-  end
 
   // half-code helpers
   function automatic logic [7:0] half_to_code(logic [9:0] half);
@@ -296,6 +287,7 @@ module mulstro_sequencer #(
     end_d            = end_q;
     settled_d        = settled_q;
     move_d           = move_q;
+    latency_found_d  = latency_found_q;
     dq_d             = dq_q;
     preset_d         = preset_q;
     spacing_d        = spacing_q;
@@ -675,16 +667,25 @@ module mulstro_sequencer #(
         state_d      = BurstWait;
       end
 
+      // take the byte's largest latency on one walk, then each DQ's word delay on a second
       SlipCheck: begin
         slip_train_d = 1'b0;
-        latency_d    = latency_max;
-        for (int i = 0; i < NumDq; i++) begin
-          lag             = latency_max - dq_latency_i[i];
-          word_delay_d[i] = lag > 5'd3 ? 2'd3 : lag[1:0];
+        dq_d         = dq_next;
+        if (!latency_found_q) begin
+          if (dq_q == '0 || dq_latency > latency_q) begin
+            latency_d = dq_latency;
+          end
+          latency_found_d = last_dq;
+        end else begin
+          lag                  = latency_q - dq_latency;
+          word_delay_d[dq_q] = lag > 5'd3 ? 2'd3 : lag[1:0];
+          if (last_dq) begin
+            latency_found_d = 1'b0;
+            flags_d[4]      = found_i != '1;
+            mismatch_d      = 1'b0;
+            state_d         = VerifyBurst;
+          end
         end
-        flags_d[4] = found_i != '1;
-        mismatch_d = 1'b0;
-        state_d    = VerifyBurst;
       end
 
       // read one known word alone, its first and last bits included
@@ -907,6 +908,7 @@ module mulstro_sequencer #(
       end_q            <= '0;
       settled_q        <= 1'b0;
       move_q           <= 1'b0;
+      latency_found_q  <= 1'b0;
       dq_q             <= '0;
       preset_q         <= '0;
       spacing_q        <= '0;
@@ -960,6 +962,7 @@ module mulstro_sequencer #(
       end_q            <= end_d;
       settled_q        <= settled_d;
       move_q           <= move_d;
+      latency_found_q  <= latency_found_d;
       dq_q             <= dq_d;
       preset_q         <= preset_d;
       spacing_q        <= spacing_d;
