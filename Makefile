@@ -9,7 +9,7 @@ LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists layout wrapped corners lane-tt channels channel-short channel-long test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean delay-compare
+.PHONY: all setup netlists layout wrapped corners lane-tt channels channel-short channel-long test signoff check plots review blocks crossed logic-lint logic-synth logic-bench flow clean delay-compare
 
 all: netlists wrapped corners layout
 
@@ -116,6 +116,12 @@ logic-synth:
 
 logic-bench: setup
 	$(PYTHON) benches/logic/run.py --dir build/logic
+
+# the logic through the stock OpenROAD flow on three threads; FLOW_ARGS="--tracks custom" for the
+# tracks on the cells' grid
+FLOW_ARGS ?=
+flow:
+	$(PYTHON) scripts/flow.py --dir build/flow/run $(FLOW_ARGS)
 
 # plots from runs already made: the lane's folders under build/lane
 plots:
