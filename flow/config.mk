@@ -31,7 +31,7 @@ export CTS_BUF_DISTANCE = 100
 # Repair only a few endpoints while known paths still fail, so the repairer does not spend
 # its time on the same endpoints.
 export TNS_END_PERCENT ?= 5
-export MULSTRO_REPAIR_PASSES ?= 2
+export MULSTRO_REPAIR_PASSES ?= 1
 
 # balance clk125 and clk250, then repair, after the clock tree
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -80,10 +80,11 @@ for {set i 0} {$i < $num_dq} {incr i} {
 }
 
 # The RTL 1:8 samples the deser4 outputs on both clk250 edges at a trained phase, at least
-# 1 ns from each output's change. Bound the port-to-flop delay instead of a clock relation.
-set words [get_ports {rx_even_i* rx_odd_i*}]
+# 1 ns from each output's change. In place of a clock relation, bound each output's delay from
+# the port to its samplers to 0.5 ns after its latest change.
 set samplers [get_cells {gen_dq*u_read_path.rise_q* gen_dq*u_read_path.fall_q*}]
-set_max_delay 0.5 -ignore_clock_latency -from $words -to $samplers
+set words [get_ports {rx_even_i* rx_odd_i*}]
+set_max_delay [expr {$deser4_latest + 0.5}] -ignore_clock_latency -from $words -to $samplers
 set_false_path -hold -from $words -to $samplers
 
 # The comparator decision and the reset are asynchronous inputs with a bound. The reset

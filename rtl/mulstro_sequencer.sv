@@ -165,6 +165,10 @@ module mulstro_sequencer #(
   logic [NumDq-1:0][1:0]  word_delay_q, word_delay_d;
 
   // the walked DQ's registers and aligner results
+  // The aligner results are registered from the next DQ's outputs a cycle ahead, so the walk's
+  // arithmetic starts at a flop. They stay still from the burst's end, before the walk.
+  logic [8:0]  mean_half_q, retrain_half_q;
+  logic        aligner_falling_q;
   logic [8:0]  edge_a, edge_b, spacing, mean_half, retrain_half;
   logic [4:0]  dq_latency;
   logic [10:0] split;
@@ -208,9 +212,9 @@ module mulstro_sequencer #(
   assign split           = split_q[dq_q];
   assign kind_a          = kind_a_q[dq_q];
   assign kind_b          = kind_b_q[dq_q];
-  assign mean_half       = mean_half_i[dq_q];
-  assign retrain_half    = retrain_half_i[dq_q];
-  assign aligner_falling = falling_i[dq_q];
+  assign mean_half       = mean_half_q;
+  assign retrain_half    = retrain_half_q;
+  assign aligner_falling = aligner_falling_q;
   assign dq_latency      = dq_latency_i[dq_q];
   assign last_dq         = dq_q == LastDq;
   assign dq_next         = last_dq ? '0 : dq_q + IndexWidth'(1);
@@ -972,6 +976,18 @@ module mulstro_sequencer #(
       kind_a_q         <= kind_a_d;
       kind_b_q         <= kind_b_d;
       word_delay_q     <= word_delay_d;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      mean_half_q       <= '0;
+      retrain_half_q    <= '0;
+      aligner_falling_q <= 1'b0;
+    end else begin
+      mean_half_q       <= mean_half_i[dq_d];
+      retrain_half_q    <= retrain_half_i[dq_d];
+      aligner_falling_q <= falling_i[dq_d];
     end
   end
 
