@@ -97,11 +97,13 @@ set_false_path -hold -from $asynchronous
 # The sequencer changes every aligner control only while the gates are closed and the strobes
 # are stopped, and reads the aligners only after a burst has ended or, for the probe's edge
 # count, at least 15 ns after its last strobe/4 edge. The aligners' reset is clk125's, released
-# while every strobe/4 is stopped. Bound these crossings.
+# while every strobe/4 is stopped. The gate of a burst opens more than two clk125 cycles after
+# the sequencer's last change (read request, read control's start, gate serializer), so that
+# crossing is bound to two cycles and the return to one.
 set strobe_clocks [get_clocks strobe4_*]
 set sequencer [get_cells {u_sequencer.* u_reset125.*}]
 set aligners [get_cells gen_dq*u_aligner.*]
-set_max_delay $strobe4_period -ignore_clock_latency -from $sequencer -to $strobe_clocks
+set_max_delay [expr {2 * $clk125_period}] -ignore_clock_latency -from $sequencer -to $strobe_clocks
 set_false_path -hold -from $sequencer -to $strobe_clocks
 set_max_delay $clk125_period -ignore_clock_latency -from $aligners -to [get_clocks clk125]
 set_false_path -hold -from $aligners -to [get_clocks clk125]
@@ -111,3 +113,8 @@ set_false_path -hold -from $aligners -to [get_clocks clk125]
 set counts [get_cells gen_dq*u_read_path.disagree_q*]
 set_multicycle_path -setup 2 -start -from $counts -to [get_clocks clk125]
 set_multicycle_path -hold 1 -start -from $counts -to [get_clocks clk125]
+
+# APB read data is sampled at the end of the access phase, one cycle after the address was set
+set apb_address [get_ports apb_paddr_i*]
+set_multicycle_path -setup 2 -from $apb_address -to [get_ports apb_prdata_o*]
+set_multicycle_path -hold 1 -from $apb_address -to [get_ports apb_prdata_o*]
