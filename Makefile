@@ -117,8 +117,8 @@ logic-synth:
 logic-bench: setup
 	$(PYTHON) benches/logic/run.py --dir build/logic
 
-# the logic through the stock OpenROAD flow on three threads; FLOW_ARGS="--tracks custom" for the
-# tracks on the cells' grid
+# the logic through the stock OpenROAD flow on three threads; FLOW_ARGS="--tracks platform" for the
+# platform's own routing tracks
 FLOW_ARGS ?=
 flow:
 	$(PYTHON) scripts/flow.py --dir build/flow/run $(FLOW_ARGS)

@@ -104,7 +104,7 @@ def stage_times(logs):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default="build/flow/run", help="run folder, emptied first")
-    parser.add_argument("--tracks", choices=["platform", "custom"], default="platform")
+    parser.add_argument("--tracks", choices=["platform", "custom"], default="custom")
     parser.add_argument("--threads", type=int, default=3)
     parser.add_argument("--utilisation", type=float, default=0.60, help="aimed at global routing")
     parser.add_argument("--growth", type=float, default=1.23, help="repair and clock tree over the unbuffered area")

@@ -18,6 +18,6 @@ on the worst of them.
 ## Fix
 
 The repair after the tree runs from `flow/post_cts.tcl` with at most MULSTRO_REPAIR_PASSES
-passes (2), and global routing skips its incremental repair (SKIP_INCREMENTAL_REPAIR=1). Hold
+passes (1), and global routing skips its incremental repair (SKIP_INCREMENTAL_REPAIR=1). Hold
 repair still runs in full after the tree. Both settings should be revisited once the RTL paths
 close.
