@@ -169,6 +169,12 @@ module mulstro_sequencer #(
   // arithmetic starts at a flop. They stay still from the burst's end, before the walk.
   logic [8:0]  mean_half_q, retrain_half_q;
   logic        aligner_falling_q;
+
+  // The walked DQ's own registers are copied a cycle ahead as well. A DQ that stays for another
+  // cycle (a prediction's moves) takes the value just written.
+  logic [8:0]  walk_edge_a_q, walk_edge_b_q, walk_spacing_q;
+  logic [10:0] walk_split_q;
+  logic        walk_kind_a_q, walk_kind_b_q, walk_stays;
   logic [8:0]  edge_a, edge_b, spacing, mean_half, retrain_half;
   logic [4:0]  dq_latency;
   logic [10:0] split;
@@ -206,12 +212,12 @@ module mulstro_sequencer #(
   assign centre_high   = state_q == RetrainCheck && edge_q ? retrain_half : edge_b;
   assign centre        = centre_code(centre_low, centre_high, split);
 
-  assign edge_a          = edge_a_q[dq_q];
-  assign edge_b          = edge_b_q[dq_q];
-  assign spacing         = spacing_q[dq_q];
-  assign split           = split_q[dq_q];
-  assign kind_a          = kind_a_q[dq_q];
-  assign kind_b          = kind_b_q[dq_q];
+  assign edge_a          = walk_edge_a_q;
+  assign edge_b          = walk_edge_b_q;
+  assign spacing         = walk_spacing_q;
+  assign split           = walk_split_q;
+  assign kind_a          = walk_kind_a_q;
+  assign kind_b          = walk_kind_b_q;
   assign mean_half       = mean_half_q;
   assign retrain_half    = retrain_half_q;
   assign aligner_falling = aligner_falling_q;
@@ -988,6 +994,26 @@ module mulstro_sequencer #(
       mean_half_q       <= mean_half_i[dq_d];
       retrain_half_q    <= retrain_half_i[dq_d];
       aligner_falling_q <= falling_i[dq_d];
+    end
+  end
+
+  assign walk_stays = dq_d == dq_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      walk_edge_a_q  <= '0;
+      walk_edge_b_q  <= '0;
+      walk_spacing_q <= '0;
+      walk_split_q   <= '0;
+      walk_kind_a_q  <= 1'b0;
+      walk_kind_b_q  <= 1'b0;
+    end else begin
+      walk_edge_a_q  <= walk_stays && edge_a_write ? edge_a_new : edge_a_q[dq_d];
+      walk_edge_b_q  <= walk_stays && edge_b_write ? edge_b_new : edge_b_q[dq_d];
+      walk_spacing_q <= walk_stays && spacing_write ? spacing_new : spacing_q[dq_d];
+      walk_split_q   <= walk_stays && split_write ? split_new : split_q[dq_d];
+      walk_kind_a_q  <= walk_stays && kind_a_write ? kind_a_new : kind_a_q[dq_d];
+      walk_kind_b_q  <= walk_stays && kind_b_write ? kind_b_new : kind_b_q[dq_d];
     end
   end
 
