@@ -39,8 +39,12 @@ only whether a word had an error. The aligners stay on their own strobe/4.
 | Walked sequencer, shared search counters (88856ba) | 5,567 | | 41,111, 3,887, 435,059 µm² |
 | One write port a register, shared rounding and centre | 3,540 | 24,428 | |
 | Merged with the aligner on both strobe/4 edges and the reset synchronisers, latency walk (eebdf8c) | | | 37,931, 4,061, 421,442 µm² |
+| The walked DQ's registers and aligner results copied a cycle ahead (latest commit) | | | 38,022, 4,120, 426,322 µm² |
 
-A flow run of eebdf8c still spent about 38 CPU minutes up to global routing and more than an
-hour in detailed routing (see flow-routing-cost.md). The read paths (1,461 flops) and aligners
+Flow runs of this size still spent 25 to 38 CPU minutes up to global routing and more than an
+hour in detailed routing (see flow-routing-cost.md). The copies a cycle ahead take the
+sequencer's walk off the slow corner's failing paths: at placement (ideal clocks) the worst
+clk125 setup slack is +0.22 ns, where the routed-estimate run of the commit before read −0.68 ns
+on the walk (edge_b and edge_a writes from dq_q). The read paths (1,461 flops) and aligners
 (920 flops) now hold most of the logic; their bit-slip search and capture-edge counts could be
 shared across the eight DQ in time as well, but that has not been done.
