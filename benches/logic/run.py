@@ -108,7 +108,10 @@ def main():
     print(f"receiver: {found['source']}")
     print(f"first deskew used {found['settle_ui']} UI of training pattern")
     print(f"CPU time {used.ru_utime + used.ru_stime:.1f} s, wall time {time.time() - started:.1f} s")
+    for name in found["listed_misses"]:
+        print(f"listed miss, not counted as a failure: {name}")
     print(f"failures = {found['failures']}")
+    print(f"listed_misses = {len(found['listed_misses'])}")
     print(f"checks = {found['checks']}")
     print(f"missing_zq_flagged = {found['missing_zq_flagged']}")
     print(f"reset_unknown_outputs = {unknown}")
