@@ -24,6 +24,8 @@ Three errors add up, each up to about half a code:
 
 Not fixed. The check stays in the logic bench as a listed miss, which prints its verdict and
 figures but is counted under `listed_misses` instead of `logic_failures`, and the open item is
-`review-retrain-loop` in `signoff/pending`. Candidate fixes, not tried: rescale the split by the
+`review-retrain-loop` in `signoff/pending`. The model's pytest case on the committed parameters
+(`tests/test_model_retrain.py`) gives up to 1.03 steps on the line that speeds up by 6% and is
+marked as an expected failure with the same reason; the slowing case passes. Candidate fixes, not tried: rescale the split by the
 ratio of the kept edges' spacing to the spacing at the last deskew, and keep the sampling code's
 half code by alternating the two nearest codes between words.
