@@ -107,8 +107,10 @@ A transistor run proves no low error rate. The lane compares every bit of one PR
 and one PRBS7 read burst; ngspice's devices are silent in transient and the bench adds no noise
 or jitter, so zero errors in 128 bits each way says only that the eye is open at the sampling
 point. The model's timing margin is an estimate at a bit error rate of 1e-12 that assumes 1 ps
-rms of random jitter and 2 mV rms of noise at the slicer input, with the aligner's ±1-step
-dither. The channel is the project's own RLGC model, and no compliance with a standard is
+rms of random jitter and 2 mV rms of noise at the slicer input, a supply-induced jitter of
+±33.6 ps peak placed at its two peaks (the strobe path's 3.4 ps/mV at ss, code 40, by hand,
+times an assumed 10 mV peak of supply noise, `doc/notes/model-supply-jitter.md`), and the
+aligner's ±1-step dither. The channel is the project's own RLGC model, and no compliance with a standard is
 claimed.
 
 The read energy counts the slice's own supplies over the read burst at the pads. The DQS pair's
@@ -277,6 +279,9 @@ pytest and cocotb come from pip, which `make check` installs first.
 | `make crossed` | ZQ, reference, strobe and delay benches at the four crossings of the ranges |
 | `make delay-compare` | The composed delay bench beside a stepped sweep of codes 0 to 16 and 240 to 255 at ss and ff, each step's difference |
 | `make channels` | The transistor lane at tt on a 45 mm trace with 0.75 nH packages and on a 90 mm trace with 1.5 nH |
+| `make lane-polarity` | The transistor lane at ss on the complemented read data and on the PRBS7 itself, with the model's eye error on each |
+| `make glitch-turn` | Every turn-point code step both ways on the whole extracted line at tt, ss and ff (several CPU hours) |
+| `make flow` | The logic for a byte through the stock OpenROAD flow (see Logic flow) |
 | `make plots` | Channel loss, read eyes, bathtub, training trace and the drawn cells, from runs and GDS already made |
 
 ## Blocks
@@ -400,6 +405,37 @@ The register map has one 16-bit register per address.
 | 0x38+i | READ | R | [3:0] bit-slip, [5:4] word delay, [12:8] this DQ's latency |
 | 0x40+i | PRBS_ERRORS | R | read checker's error count, saturating |
 
+## Logic flow
+
+`make flow` takes the logic for a byte through the kit's stock OpenROAD flow (`$FLOW_HOME`,
+platform ihp-sg13g2) with `scripts/flow.py` and the files in `flow/`: its own constraints
+(`mulstro_logic.sdc`, with every crossing of the table above declared and a 5% derate), the
+flow settings (`config.mk`: slang front end, area-led synthesis, slow and fast corners with their
+Liberty, a hold margin of 50 ps, clock-tree clusters of 8), the step after the clock tree
+(`post_cts.tcl`, which delays the earlier of clk125 and clk250 until both trees arrive together
+and reads the constraints again) and the routing tracks on the cells' grid. The script sizes a
+square core from the synthesised area without buffers for 60% use at global routing. The flow's
+`make lvs` fails as installed and is not used.
+
+The flow does not route yet within the CPU budget, so the bench `flow` (`benches/flow/flow.py`,
+which reads the six figures from the flow's own reports) is not in the sign-off configuration
+and the flow rows stay in `signoff/pending`. Sharing the sequencer's per-DQ arithmetic and the
+reference searches' counters brought the flow's synthesis from 51,003 cells (4,475 flops,
+618,524 µm² without buffers) to 38,022 cells (4,120 flops, 426,322 µm²). The read paths and the
+aligners now hold most of the logic (`doc/notes/flow-size.md`).
+
+| Run (3 threads, wall / CPU minutes) | Synthesis | Floorplan | Placement | Clock tree | Global routing | Detailed routing |
+|---|---|---|---|---|---|---|
+| 1: 41,111 cells, platform tracks, stock repair | 1.0 / 1.1 | 0.6 / 0.7 | 4.3 / 5.8 | 4.4 / 5.6 | repair held at −3.29 ns for over 10 minutes, stopped | |
+| 2: 37,931 cells, platform tracks, 60% at global routing | 1.1 / 1.1 | 0.6 / 0.7 | 4.2 / 6.3 | 6.6 / 17.2 | 4.7 / 12.8 | pin access 5.4 / 16.1, first pass stopped at half with 6,037 violations |
+| 3: 37,843 cells, tracks on the cells' grid, 59% at global routing | 1.0 / 1.1 | 0.7 / 0.8 | 4.5 / 6.7 | 3.3 / 6.6 | 3.8 / 10.0 | pin access 1.9 / 5.7, passes of 40.4 and 35.4 CPU minutes leaving 12,744 and 7,135 violations, stopped |
+
+The core was 930 µm square in runs 2 and 3. At global routing, run 3 estimated a setup slack of
+−3.88 ns at slow (the aligner's step decision) and −0.43 ns at fast, and a hold slack of +0.16 ns
+at slow and 0.00 ns at fast. Balancing the trees brought clk125 and clk250 to 1.596 and 1.604 ns
+at slow (0.385 ns apart before) and cut the hold buffers after the tree from 714 to about 100
+(`doc/notes/flow-clock-balance.md`, `doc/notes/flow-routing-cost.md`).
+
 ## The model
 
 `mulstro/model/` builds the read lane from block runs at the corner: edge responses of the DRAM
@@ -410,7 +446,19 @@ the delay per code. It builds a statistical eye with the stated noise and jitter
 deskew ends with both final edges locked twice, once with ties following the usual slicer and
 once with them handed to the other, and the sampling code is the mean of the four locks, because
 each lock settles on one slicer's crossing and a midpoint of two would keep half of the data's
-rise-fall skew (`doc/notes/model-p1-centre.md`). The receiver API (`Receiver.decide`) is what the logic bench's analog side calls. The parameters of
+rise-fall skew (`doc/notes/model-p1-centre.md`).
+
+Each edge response is run for 40 ns, long enough that the rising and falling tails end within
+0.5 mV of each other, and the block run fails otherwise. The statistical eye and the waveform
+carry every edge's symmetric part, (R − F)/2, over the whole memory, while the part in which a
+rise and a fall differ, (R + F)/2, lasts until the next edge takes over. Carrying that part over
+the whole memory set the levels 10 to 13 mV above the lane's at ss and 50 mV above a 1010
+transistor run at ff, and the present rule reads 899.9 mV against the transistors' 896.0 mV on
+that run (`doc/notes/model-polarity.md`). The model's eye folds every bit of the burst, the first
+bit after the idle line included, and the neighbours lead the read by the ten bits that the lane
+sends before it.
+
+The receiver API (`Receiver.decide`) is what the logic bench's analog side calls. The parameters of
 the typical corner that the logic bench uses are in `mulstro/model/data/tt.json`, written by
 `python3 -m mulstro.model.parameters --corner tt`, or copied from the `parameters.json` that the
 model bench writes at tt. The present file comes from the model bench run at tt under signoff, with
