@@ -438,8 +438,15 @@ through the stock OpenROAD flow. Where a row's fix is not complete, it names the
      - The retrain drift row judged the moved edge against the mean of the slicers' crossings,
        not against a full lock, and a 64-UI burst gave only three 16-bit votes.
      - serious
-     - Not fixed yet.
-     - ``mulstro:spec:aligner_drift`` in ``signoff/pending``.
+     - A retrain votes on every 8-bit strobe/4 word from the third edge on, skips a word
+       captured at a code it has left, drops the first pair of the word a step reaches, judges
+       the last word after the burst and moves only its own kept edge, in the RTL and the model.
+       The drift bench places the data so that a full lock sits at the kept code and judges
+       every burst against a full lock on the moved data, over 16 seeds that each start the
+       burst at their own place in the neighbours' PRBS (``doc/notes/model-retrain-rules.md``).
+     - ``aligner_drift`` at tt, ss and ff with the count of bursts over one step (met at tt and
+       ss, open at ff in ``signoff/pending``); the logic bench's retrain cases;
+       ``tests/test_model_retrain.py``.
    * - R6
      - The aligner's count, vote, code and sum miss the 4 ns strobe/4 period by about 3 ns in a
        trial of the stock flow.
@@ -518,8 +525,13 @@ Review of the changed plan, third turn
      - A retrain that moves both kept edges by its drift never updates the lock spacing, so the
        sampling code swings by 2.5 codes at ff after a 6% change of step size.
      - serious
-     - Not fixed yet.
-     - ``review-retrain-loop`` and ``mulstro:spec:aligner_drift`` in ``signoff/pending``.
+     - A retrain moves only its own kept edge, and the sampling code is the midpoint of the two
+       kept edges.
+     - The logic bench's line slowing 6% over ten bursts and the model's case
+       (``aligner_spacing_change_steps``, ``tests/test_model_retrain.py``). On the present
+       typical parameters both end just over one step (1.5 codes and 1.22 steps at tt), so the
+       cases are listed misses and ``review-retrain-loop`` stays in ``signoff/pending``
+       (``doc/notes/logic-retrain-code-size.md``).
    * - Q2
      - A code written while strobe/4 is stopped is lost, and loading it on the first strobe/4
        edge jumps the code with edges in the line.
@@ -532,8 +544,11 @@ Review of the changed plan, third turn
      - With each output captured on its farther strobe/4 edge and a vote one cycle later, a
        64-UI burst judges only three words.
      - serious
-     - Not fixed yet.
-     - ``review-retrain-loop`` and ``mulstro:spec:aligner_drift`` in ``signoff/pending``.
+     - The early count accumulates as each output is captured and the code steps on the rising
+       strobe/4 edge after a word's last capture, so a 64-UI burst judges four words; the model
+       copies this latency.
+     - ``aligner_drift`` with the count of bursts over one step; the logic bench's retrain
+       cases.
    * - Q4
      - The CPU budget's rows, its total and the measured slice disagreed.
      - serious
