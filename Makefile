@@ -9,7 +9,7 @@ LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists layout wrapped corners lane-tt channels channel-short channel-long test signoff check plots review blocks crossed logic-lint logic-synth logic-bench flow clean delay-compare lane-polarity glitch-turn
+.PHONY: all setup netlists layout wrapped corners lane-tt channels channel-short channel-long test signoff check plots review blocks crossed logic-lint logic-synth logic-bench aligner-timing flow clean delay-compare lane-polarity glitch-turn
 
 all: netlists wrapped corners layout
 
@@ -131,6 +131,20 @@ logic-synth:
 
 logic-bench: setup
 	$(PYTHON) benches/logic/run.py --dir build/logic
+
+# the aligner alone, synthesised on the slow Liberty and timed on strobe/4; fails on negative slack
+SLOW_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+ALIGNER_RTL := rtl/mulstro_aligner.sv $(wildcard rtl/mulstro_aligner_*.sv)
+aligner-timing:
+	@mkdir -p build/aligner-timing
+	rm -f build/aligner-timing/aligner.v
+	TMPDIR=/tmp yosys -q -l build/aligner-timing/yosys.log -p "read_slang --keep-hierarchy $(ALIGNER_RTL) --top mulstro_aligner; \
+	  synth -top mulstro_aligner -flatten; dfflibmap -liberty $(SLOW_LIB); abc -liberty $(SLOW_LIB) -D 4000; opt_clean; \
+	  tee -o build/aligner-timing/area.txt stat -liberty $(SLOW_LIB); write_verilog -noattr build/aligner-timing/aligner.v"
+	ALIGNER_NETLIST=build/aligner-timing/aligner.v openroad -no_init -exit scripts/aligner_timing.tcl \
+	  | tee build/aligner-timing/timing.txt
+	@grep -q "aligner-timing: worst setup slack" build/aligner-timing/timing.txt
+	@! grep -q "aligner-timing: negative slack\|aligner-timing: no" build/aligner-timing/timing.txt
 
 # the logic through the stock OpenROAD flow on three threads; FLOW_ARGS="--tracks platform" for the
 # platform's own routing tracks

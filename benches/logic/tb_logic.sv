@@ -146,12 +146,12 @@ module tb_logic #(
       if (dut.gen_dq[i].u_aligner.active_q && active_prev &&
           dut.gen_dq[i].u_aligner.flip_q != flip_prev) begin
         kind_changes++;
-        if (dut.gen_dq[i].u_aligner.have_reversal_q || dut.gen_dq[i].u_aligner.skip_q) begin
+        if (dut.gen_dq[i].u_aligner.lock.have_reversal || dut.gen_dq[i].u_aligner.skip_q) begin
           reversal_kept++;
         end
       end
       if (dut.gen_dq[i].u_aligner.active_q && !active_prev &&
-          (dut.gen_dq[i].u_aligner.have_reversal_q || dut.gen_dq[i].u_aligner.skip_q)) begin
+          (dut.gen_dq[i].u_aligner.lock.have_reversal || dut.gen_dq[i].u_aligner.skip_q)) begin
         reversal_kept++;
       end
       flip_prev   = dut.gen_dq[i].u_aligner.flip_q;
