@@ -47,21 +47,26 @@ flops, so the constraints' `gen_dq*u_aligner.*` cell patterns lose nothing.
 
 ## Results
 
-Slacks from `make aligner-timing` (slow Liberty, synthesised netlist, no extraction):
+Slacks from `make aligner-timing` (slow Liberty, synthesised netlist, no extraction). The last
+row but one comes from the same netlist after OpenROAD's `repair_design` and `repair_timing`
+(Metal2 wire RC, no placement), run by hand.
 
 | Path | Previous RTL | Present RTL |
 |---|---|---|
 | Worst setup, whole aligner (ns) | −3.96 | −0.90 |
 | Worst setup from the falling edge (ns) | −3.96 | −0.90 |
-| Worst setup into the code register (ns) | | −0.76 |
+| From the falling edge into the code register (ns) | −3.96 | −0.68 |
+| Worst setup over a full period (ns) | −2.96 | −0.83 |
+| Full period into the code register (ns) | −2.96 | −0.76 |
+| Worst setup after repair (ns) | −3.04 | −0.69 |
 | Worst hold (ns) | 0.39 | 0.39 |
 | Cell area (µm²) | 12,174 | 17,361 |
 
 The decision does not close yet. The worst path is now the thresholds of a lock's second word,
-which the second half of its first word shifts within half a period (12 cell levels). Next come
-the full-period paths from the first half through the votes ahead into the step block (−0.83 ns
-into `stepped_q`, −0.76 ns into the code register). Most of their excess is in nets of fanout 8
-to 19 driven by size-1 cells.
+which the second half of its first word shifts within half a period (12 cell levels). The path
+from the second half into the code register is 7 cell levels, and two of its nets (a step select
+and the hold select, fanout 9 each) take 0.91 ns of its 2.45 ns with size-1 drivers. The full-period
+paths run from the first half through the votes ahead into the step block.
 
 Each aligner grew by 43%, about 41,500 µm² for the byte's eight, which the routing cost of the
 flow (`flow-routing-cost.md`) will feel. The flow was not run on this RTL.
