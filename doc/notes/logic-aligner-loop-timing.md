@@ -65,8 +65,8 @@ row but one comes from the same netlist after OpenROAD's `repair_design` and `re
 The decision does not close yet. The worst path is now the thresholds of a lock's second word,
 which the second half of its first word shifts within half a period (12 cell levels). The path
 from the second half into the code register is 7 cell levels, and two of its nets (a step select
-and the hold select, fanout 9 each) take 0.91 ns of its 2.45 ns with size-1 drivers. The full-period
-paths run from the first half through the votes ahead into the step block.
+and the hold select, fanout 9 each) take 0.91 ns of its 2.45 ns with size-1 drivers. The full-
+period paths run from the first half through the votes ahead into the step block.
 
 Each aligner grew by 43%, about 41,500 µm² for the byte's eight, which the routing cost of the
 flow (`flow-routing-cost.md`) will feel. The flow was not run on this RTL.
