@@ -281,6 +281,7 @@ pytest and cocotb come from pip, which `make check` installs first.
 | `make channels` | The transistor lane at tt on a 45 mm trace with 0.75 nH packages and on a 90 mm trace with 1.5 nH |
 | `make lane-polarity` | The transistor lane at ss on the complemented read data and on the PRBS7 itself, with the model's eye error on each |
 | `make glitch-turn` | Every turn-point code step both ways on the whole extracted line at tt, ss and ff (several CPU hours) |
+| `make aligner-timing` | One aligner synthesised alone and timed by OpenSTA at the slow corner; fails on a negative slack (−0.90 ns today, `doc/notes/logic-aligner-loop-timing.md`) |
 | `make flow` | The logic for a byte through the stock OpenROAD flow (see Logic flow) |
 | `make plots` | Channel loss, read eyes, bathtub, training trace and the drawn cells, from runs and GDS already made |
 
@@ -339,8 +340,10 @@ reset test, and a cocotb bench that closes its loops around the receiver model f
 
 Each aligner runs on its own DQ's strobe/4. It captures the deser4 outputs o0, e0, o1 and e1 on
 the rising strobe/4 edge and o2, e2, o3 and e3 on the falling edge, each on the edge farther from
-its change, and counts early samples as they arrive. The vote and the code step on the rising
-edge after a word's last capture, half a strobe/4 period later, so the new code reaches the
+its change. The edge that takes a word's first half also works out the vote for every count
+that the second half's four samples can add, and code+1 and code−1 beside the held code. The
+vote and the code step on the rising edge after a word's last capture, half a strobe/4 period
+later, through a select of those four samples only (`mulstro_aligner_step`), so the new code reaches the
 slicers from the third decision of the next word but one. A lock votes on 16-bit words, and its
 sum and estimate are registered one edge after its last vote. A retrain votes on every 8-bit word
 from the third strobe/4 edge on, skips a word still captured at the code it has left, drops the
@@ -364,7 +367,7 @@ The crossings are made as follows.
 | each strobe/4 | clk125 | delay_code_o read through the CODE register | read while the slice is idle | false path |
 | each strobe/4 | clk125 | the gate probe's edge count | read while the probe's gate is open, at least 15 ns after the last strobe/4 edge of the word | false path |
 | deser4 | each strobe/4 | o0, e0, o1, e1 and o2, e2, o3, e3 | captured on the farther strobe/4 edge; the outputs change 1.16 to 2.82 ns after the previous edge of the same kind at tt, ss and ff | input delays on the rising and the falling strobe/4 edge |
-| each strobe/4 | each strobe/4 | count, vote and code | half-cycle path inside the loop | timed, 2 ns |
+| each strobe/4 | each strobe/4 | the second half's samples into the vote select and the code | half-cycle path inside the loop | timed, 2 ns |
 | deser4 | clk250 | read path's rising and falling picks | trained capture edge, at least 1 ns from each change | false path |
 | clk125 | clk250 | read control, write path, read path | one source, designed phase, balanced trees | synchronous clocks; two-cycle path into the read path's choice and word delay |
 | zq_above_i | clk125 | comparator | two-flop synchroniser (`mulstro_sync`) | false path to its first flop |
