@@ -455,8 +455,13 @@ through the stock OpenROAD flow. Where a row's fix is not complete, it names the
        step half a strobe/4 period after a word's last capture (2-bit counts, a 4-bit add, a
        5-bit compare and the code's ±1 select). The lock's sum, vote count and estimate are
        registered one edge later, outside the loop (``doc/notes/logic-yosys-loops.md``).
-     - Logic bench (every lock and retrain case). The loop's timing after routing waits for the
-       flow rows and ``bench-flow`` in ``signoff/pending``.
+       The vote for every count of the second half and code±1 are worked out on the edge that
+       takes the first half, so the half-cycle path is the second half's four samples through a
+       select (``mulstro_aligner_step``, ``doc/notes/logic-aligner-loop-timing.md``).
+     - Logic bench (every lock and retrain case, unchanged by the select); ``make
+       aligner-timing`` (one aligner at the slow corner: −3.96 ns before, −0.90 ns after, not yet
+       closed). The loop's timing after routing waits for the flow rows and ``bench-flow`` in
+       ``signoff/pending``.
    * - R7
      - No reset synchroniser, clk125 and clk250 trees built apart, the capture-pick path
        undeclared, all eight deser4 outputs taken on one strobe/4 edge, 79,000 cells.
