@@ -49,10 +49,10 @@ def main():
     axes.set_ylim(1e-20, 1)
     axes.set_xlabel("sampling phase after the bit's pad crossing (UI)")
     axes.set_ylabel("bit error rate (estimate)")
-    axes.set_title(f"Model bathtub, {values['corner']} parameters from {values['runs']['kind']} block runs: "
-                   f"{receiver.jitter_s * 1e12:g} ps rms jitter, {receiver.noise_v * 1e3:g} mV rms noise,\n"
-                   f"+/-{receiver.supply_jitter_s * 1e12:.3g} ps supply jitter ({parameters.SUPPLY_SOURCE}), "
-                   f"+/-1-step dither", fontsize=7)
+    axes.set_title(f"Model bathtub, {values['corner']} parameters from {values['runs']['kind']} block runs:\n"
+                   f"{receiver.jitter_s * 1e12:g} ps rms jitter, {receiver.noise_v * 1e3:g} mV rms noise, +/-1-step dither,\n"
+                   f"+/-{receiver.supply_jitter_s * 1e12:.3g} ps supply jitter ({parameters.SUPPLY_SOURCE})",
+                   fontsize=7)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(args.out)

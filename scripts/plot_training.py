@@ -47,8 +47,8 @@ def main():
     axes.set_xlabel("training pattern (UI)")
     axes.set_ylabel("delay code")
     axes.set_ylim(0, 255)
-    axes.set_title(f"Model deskew of one DQ from code {args.start}, {values['corner']} parameters "
-                   f"from {values['runs']['kind']} block runs", fontsize=9)
+    axes.set_title(f"Model deskew of one DQ from code {args.start}, {values['corner']} parameters\n"
+                   f"from {values['runs']['kind']} block runs", fontsize=8)
     axes.legend(fontsize=6, loc="best")
     figure.tight_layout()
     figure.savefig(args.out)
