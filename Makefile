@@ -9,7 +9,7 @@ LAYOUTS := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists layout wrapped corners lane-tt channels channel-short channel-long test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean delay-compare lane-polarity glitch-turn
+.PHONY: all setup netlists layout wrapped corners lane-tt channels channel-short channel-long test signoff check plots review blocks crossed logic-lint logic-synth logic-bench clean delay-compare lane-polarity glitch-turn retrain-lane retrain-tt retrain-ss retrain-ff
 
 all: netlists wrapped corners layout
 
@@ -161,3 +161,27 @@ glitch-turn: wrapped corners layout
 	    --extracted build/extracted --dir build/glitch-turn/$$corner || status=1; \
 	done; \
 	exit $$status
+
+# a retrain burst on transistors after the data drifts against DQS, then a PRBS7 read, each corner in
+# its own folder; make -j2 runs two corners side by side. One direction a corner: data later at tt
+# and ff, earlier at ss.
+RETRAIN_DRIFT_tt ?= 3
+RETRAIN_DRIFT_ss ?= -3
+RETRAIN_DRIFT_ff ?= 3
+RETRAIN_CORNERS := tt ss ff
+
+retrain-lane: $(addprefix retrain-,$(RETRAIN_CORNERS))
+	@for corner in $(RETRAIN_CORNERS); do \
+	  echo "$$corner:"; \
+	  grep -E '^(drift_|step_ps|kept_half|preset_code|schedule|passes|edge_a|all_votes|sampling_code|read_|cpu_s)' \
+	    build/retrain/$$corner/figures.txt | sed 's/^/  /'; \
+	done
+
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/delay_cells.toml $*
+
+retrain-tt retrain-ss retrain-ff: retrain-%: setup all $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
+	@mkdir -p build/retrain/$*
+	$(PYTHON) benches/lane/retrain.py --corner $* --drift-steps $(RETRAIN_DRIFT_$*) --dir build/retrain/$* \
+	  > build/retrain/$*/figures.txt 2> build/retrain/$*/progress.txt \
+	  || { tail -5 build/retrain/$*/progress.txt; cat build/retrain/$*/figures.txt; exit 1; }

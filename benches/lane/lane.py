@@ -342,8 +342,11 @@ def write_deck(header, netlist, channel_file, codes, plan, vdd, receiver_load):
     return Deck("".join(lines), plan, write_bits, [])
 
 
-def read_deck(header, netlist, channel_file, codes, plan, vdd):
-    """Read burst: the DRAM drives DQ and DQS, the slice terminates, gates the strobe and samples."""
+def read_deck(header, netlist, channel_file, codes, plan, vdd, shift=0.0):
+    """Read burst: the DRAM drives DQ and DQS, the slice terminates, gates the strobe and samples.
+
+    shift delays the byte's data (DQ and both neighbours) against DQS at the DRAM.
+    """
     word_count = int((plan.stop - T_START) / 4e-9) + 2
     dram_t0, dq, dqs, read_bits = dram_patterns(plan)
     dram_drive = [(plan.read_start - DRAM_DRIVE_LEAD, plan.read_end + 1e-9)]
@@ -369,10 +372,10 @@ def read_deck(header, netlist, channel_file, codes, plan, vdd):
 
     # DQ between its neighbours, the DRAM model, and the neighbours, driven from the DRAM
     lines.append("xchdq nb1_pad dq_pad nb2_pad nb1_dram dq_dram nb2_dram channel3\n")
-    lines.append(dram_pin("dq_dram", "dq", dram_t0, dq, dram_drive, []))
+    lines.append(dram_pin("dq_dram", "dq", dram_t0 + shift, dq, dram_drive, []))
     for index, seed in enumerate(NEIGHBOUR_SEEDS, 1):
         far = measure.prbs7(len(dq), seed=seed)
-        lines.append(dram_pin(f"nb{index}_dram", f"nb{index}d", dram_t0, far, dram_drive, []))
+        lines.append(dram_pin(f"nb{index}_dram", f"nb{index}d", dram_t0 + shift, far, dram_drive, []))
         lines.append(dram_pin(f"nb{index}_pad", f"nb{index}c", T_START, [1], [], [(0.0, math.inf)]))
     lines += strobe_lines([(plan.read_start, plan.read_end + 2e-9)], codes, dram_t0, dqs)
 

@@ -182,8 +182,8 @@ def final_training(receiver, statistical, training, references=None):
     swapped = [loop.lock(aligner.preset(lock.mean), lock.final_kind, swap=True) for lock in finals]
     if any(lock.mean is None for lock in swapped):
         raise ValueError("a swapped lock on the trained references timed out")
-    sampling_code, _ = aligner.centre_code(finals, swapped)
-    return vref_codes, sampling_code, finals
+    sampling_code, split = aligner.centre_code(finals, swapped)
+    return vref_codes, sampling_code, finals, split
 
 
 def train(parameters, start=0, references=None):
@@ -193,11 +193,12 @@ def train(parameters, start=0, references=None):
     training = aligner.train(sampler, start)
     if training.error:
         raise ValueError(f"the deskew from code {start} failed: {training.error}")
-    vref_codes, sampling_code, finals = final_training(receiver, eye.statistical_eye(parameters), training,
-                                                       references)
+    vref_codes, sampling_code, finals, split = final_training(receiver, eye.statistical_eye(parameters), training,
+                                                              references)
     return {"delay": sampling_code, "vref_a": vref_codes[0], "vref_b": vref_codes[1],
             "first_sampling_code": training.sampling_code,
-            "kept": (finals[0].mean, finals[1].mean), "settle_ui": training.settle_ui,
+            "kept": (finals[0].mean, finals[1].mean), "kinds": (finals[0].final_kind, finals[1].final_kind),
+            "split": split, "settle_ui": training.settle_ui,
             "pu": parameters["pu_code"], "pd": parameters["pd_code"]}
 
 
@@ -224,7 +225,7 @@ def run(parameters, log=print, logic_latency_s=None):
     if typical.error:
         typical = next(run for run in first["runs"].values() if not run.error)
     statistical = eye.statistical_eye(parameters)
-    vref_codes, sampling_code, finals = final_training(receiver, statistical, typical)
+    vref_codes, sampling_code, finals, _ = final_training(receiver, statistical, typical)
     kept = (finals[0].mean, finals[1].mean)
     log(f"references: codes {vref_codes}, sampling code {sampling_code}, kept edges {kept}")
 
