@@ -34,9 +34,9 @@ CODE_DELAY = 200e-12
 # An output that changes this close to the strobe/4 edge that takes it makes the capture a guess.
 STABLE = 150e-12
 
-# A 64-UI burst judges four words, the last one after the burst, so its schedule holds at most
-# three steps, and each pass of the loop fixes at least one more of them.
-PASS_LIMIT = 4
+# The gate passes the two toggling preamble cycles too, so the burst gives nine rising strobe/4
+# edges and its schedule holds at most four steps. Each pass of the loop fixes at least one more.
+PASS_LIMIT = 5
 TIME_TOLERANCE = 40e-12
 EVEN = ("v(e0)", "v(e1)", "v(e2)", "v(e3)")
 ODD = ("v(o0)", "v(o1)", "v(o2)", "v(o3)")
