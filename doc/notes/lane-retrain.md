@@ -71,9 +71,9 @@ limit to five. Neither limit was reached.
 | Passes to the fixed point | 2 | 3 | |
 | Edge A after (codes), every vote agreed | 18.5, yes | 18.5, no | |
 | Sampling code before, after | 41, 43 | 41, 40 | |
-| PRBS7 read after the retrain, bits compared / errors | 128 / 0 | | |
-| Read eye at the slicer input, height (mV) / width (UI) | 404.6 / 0.897 | | |
-| CPU time: block runs and training, retrain passes, whole run (s) | 302, 1111, 2573 | | |
+| PRBS7 read after the retrain, bits compared / errors | 128 / 0 | 128 / 0 | |
+| Read eye at the slicer input, height (mV) / width (UI) | 404.6 / 0.897 | 380.4 / 0.899 | |
+| CPU time: block runs and training, retrain passes, whole run (s) | 302, 1111, 2573 | 210, 1762, 2908 | |
 
 At tt edge A moved four steps for a drift of three and every vote of the burst agreed, which sets
 STATUS[9] and asks the sequencer for another retrain. At ss it moved two steps for a drift of three,
@@ -81,6 +81,11 @@ with one change of vote on the last judged word. In both corners the result lies
 the model's kept edge moved by the drift, which is where the lane's own edge may lie, because the
 kept edges come from the model and not from a lock on transistors. The bench does not lock on the
 lane, so it cannot tell this offset from a retrain error.
+
+The training in these runs left sampling code 41 at ss, where the lane of the CI run named in the
+README left 40. These runs assemble the leaf netlists by hand (the wrapped schematics with the two
+extracted cells) rather than through signoff, and the cause of the one-code difference was not
+looked into.
 
 The read deck alone takes about as long as the two or three retrain passes together, so one corner
 costs about 40 to 45 CPU minutes. Both directions at every corner would take about 4.5 CPU hours.
