@@ -64,19 +64,19 @@ limit to five. Neither limit was reached.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Drift of the data (steps, ps) | +3, +29.0 | −3, −39.3 | |
-| Step of the line at edge A (ps) | 9.67 | 13.10 | |
-| Kept edges A and B before (codes), kind of A | 14.5, 66.5, rising | 20.5, 60.5, falling | |
-| Code schedule during the burst (start code, then each change) | 15, 16, 17, 18, 19 | 21, 20, 19, 18, 19 | |
-| Passes to the fixed point | 2 | 3 | |
-| Edge A after (codes), every vote agreed | 18.5, yes | 18.5, no | |
-| Sampling code before, after | 41, 43 | 41, 40 | |
+| Drift of the data (steps, ps) | +3, +29.0 | −3, −39.3 | +3, +19.7 |
+| Step of the line at edge A (ps) | 9.67 | 13.10 | 6.57 |
+| Kept edges A and B before (codes), kind of A | 14.5, 66.5, rising | 20.5, 60.5, falling | 54, 127.5, rising |
+| Code schedule during the burst (start code, then each change) | 15, 16, 17, 18, 19 | 21, 20, 19, 18, 19 | 54, 55, 56, 57, 58 |
+| Passes to the fixed point | 2 | 3 | 2 |
+| Edge A after (codes), every vote agreed | 18.5, yes | 18.5, no | 57.5, yes |
+| Sampling code before, after | 41, 43 | 41, 40 | 91, 93 |
 | PRBS7 read after the retrain, bits compared / errors | 128 / 0 | 128 / 0 | |
 | Read eye at the slicer input, height (mV) / width (UI) | 404.6 / 0.897 | 380.4 / 0.899 | |
 | CPU time: block runs and training, retrain passes, whole run (s) | 302, 1111, 2573 | 210, 1762, 2908 | |
 
 At tt edge A moved four steps for a drift of three and every vote of the burst agreed, which sets
-STATUS[9] and asks the sequencer for another retrain. At ss it moved two steps for a drift of three,
+STATUS[9] and asks the sequencer for another retrain. At ff it moved three and a half steps, also with every vote agreed. At ss it moved two steps for a drift of three,
 with one change of vote on the last judged word. In both corners the result lies one step above
 the model's kept edge moved by the drift, which is where the lane's own edge may lie, because the
 kept edges come from the model and not from a lock on transistors. The bench does not lock on the
