@@ -59,8 +59,8 @@ All figures below are from the schematics with both drawn delay cells extracted,
 in Icarus and the model's training. Each corner ran once, by hand, with the command that the make
 target runs (`python3 benches/lane/retrain.py --corner CORNER --drift-steps N --dir
 build/retrain/CORNER`), two corners at a time on a machine that other jobs shared. The tt and ss
-runs used commit d4543f0, whose loop stopped after four passes, and ff the commit that raised the
-limit to five. Neither limit was reached.
+runs used commit d4543f0, whose loop stopped after four passes, and ff the bench of commit efad00d,
+which raised the limit to five. Neither limit was reached.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -71,9 +71,9 @@ limit to five. Neither limit was reached.
 | Passes to the fixed point | 2 | 3 | 2 |
 | Edge A after (codes), every vote agreed | 18.5, yes | 18.5, no | 57.5, yes |
 | Sampling code before, after | 41, 43 | 41, 40 | 91, 93 |
-| PRBS7 read after the retrain, bits compared / errors | 128 / 0 | 128 / 0 | |
-| Read eye at the slicer input, height (mV) / width (UI) | 404.6 / 0.897 | 380.4 / 0.899 | |
-| CPU time: block runs and training, retrain passes, whole run (s) | 302, 1111, 2573 | 210, 1762, 2908 | |
+| PRBS7 read after the retrain, bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 |
+| Read eye at the slicer input, height (mV) / width (UI) | 404.6 / 0.897 | 380.4 / 0.899 | 431.6 / 0.897 |
+| CPU time: block runs and training, retrain passes, whole run (s) | 302, 1111, 2573 | 210, 1762, 2908 | 283, 1352, 2927 |
 
 At tt edge A moved four steps for a drift of three and every vote of the burst agreed, which sets
 STATUS[9] and asks the sequencer for another retrain. At ff it moved three and a half steps, also with every vote agreed. At ss it moved two steps for a drift of three,
