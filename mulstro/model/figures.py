@@ -286,11 +286,12 @@ def train(parameters, start=0, references=None):
     training = aligner.train(sampler, start)
     if training.error:
         raise ValueError(f"the deskew from code {start} failed: {training.error}")
-    vref_codes, sampling_code, finals, _ = final_training(receiver, eye.statistical_eye(parameters), training,
-                                                       references)
+    vref_codes, sampling_code, finals, split = final_training(receiver, eye.statistical_eye(parameters), training,
+                                                              references)
     return {"delay": sampling_code, "vref_a": vref_codes[0], "vref_b": vref_codes[1],
             "first_sampling_code": training.sampling_code,
-            "kept": (finals[0].mean, finals[1].mean), "settle_ui": training.settle_ui,
+            "kept": (finals[0].mean, finals[1].mean), "kinds": (finals[0].final_kind, finals[1].final_kind),
+            "split": split, "settle_ui": training.settle_ui,
             "pu": parameters["pu_code"], "pd": parameters["pd_code"]}
 
 
