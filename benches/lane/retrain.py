@@ -217,7 +217,7 @@ def build_aligner(folder):
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "aligner.vvp"
     logic_run.run(["iverilog", "-g2012", "-o", binary, "-s", "tb_retrain", HERE / "tb_retrain.sv",
-                   ROOT / "rtl" / "mulstro_aligner.sv"], folder, 300)
+                   ROOT / "rtl" / "mulstro_aligner.sv", ROOT / "rtl" / "mulstro_aligner_step.sv"], folder, 300)
     return binary
 
 
