@@ -160,6 +160,47 @@ termination. The model-against-transistor rows compare the lane's read eye at th
 with the model's eye for the same bits, neighbours and tap, both measured by the lane's eye code
 (noise and jitter off in the model).
 
+## Retraining on transistors
+
+`make retrain-lane` (`benches/lane/retrain.py`, one folder a corner under `build/retrain/`) shows
+a periodic retrain on the transistor lane. It trains on the model as the lane does and keeps what
+the training leaves (both kept edges with their kinds, the split of the swapped locks, the
+sampling code, taps, ZQ and gate codes). It then moves the byte's data (DQ and both neighbours)
+against DQS at the DRAM by three steps of the line at kept edge A, as a change of temperature or
+supply moves the DQ-to-DQS timing, while ZQ, taps and gate keep their trained codes. The DRAM
+sends the static preamble, the toggling preamble and the 64-UI 1010 retrain preamble through the
+lane's read deck, with every transistor of the slice. The line's code bits come from bench
+sources (50 Ω, 50 ps edges) that follow the RTL aligner (`rtl/mulstro_aligner.sv` in Icarus,
+`benches/lane/tb_retrain.sv`) on the burst's own deser4 outputs: the burst is run again with the
+aligner's schedule until the schedule no longer changes, at most five times. A registered code
+reaches the line 200 ps after its strobe/4 edge, which stands for the code register and the
+multiplexer. The aligner's result replaces kept edge A, the sampling code is set by the
+sequencer's rule, and the lane's PRBS7 read (complemented, 128 bits, every bit compared) runs at
+that code with the same drift.
+
+| Figure, one run a corner by hand | tt | ss | ff |
+|---|---|---|---|
+| Drift of the data (steps, ps) | +3, +29.0 | −3, −39.3 | +3, +19.7 |
+| Kept edges A and B before (codes), kind of A | 14.5, 66.5, rising | 20.5, 60.5, falling | 54, 127.5, rising |
+| Codes during the burst | 15, 16, 17, 18, 19 | 21, 20, 19, 18, 19 | 54, 55, 56, 57, 58 |
+| Runs of the burst to the fixed point | 2 | 3 | 2 |
+| Edge A after (codes), every vote agreed | 18.5, yes | 18.5, no | 57.5, yes |
+| Sampling code before, after | 41, 43 | 41, 40 | 91, 93 |
+| PRBS7 read after the retrain, bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 |
+| Read eye at the slicer input, height (mV) / width (UI) | 404.6 / 0.897 | 380.4 / 0.899 | 431.6 / 0.897 |
+| CPU time, whole run (minutes) | 42.9 | 48.5 | 48.8 |
+
+These figures come from the schematics with both drawn delay cells extracted, the RTL aligner
+as it stood before its step select (commits d4543f0 at tt and ss, efad00d at ff), and the
+model's training. The step select changed no code in a lockstep run of both aligners on the
+same random input, by hand, and no code of the logic bench. Each corner ran one drift direction;
+the other direction was not run, because a corner costs 43 to 49 CPU minutes, and for the same
+reason the run is not part of CI. Edge A moved 4, 2 and 3.5 steps for a 3-step drift at tt, ss
+and ff, which is 0.5 to 1 step beyond the model's kept edge plus the drift; the bench does not
+lock on the lane itself, so it cannot tell the model's offset from the transistors apart from a
+retrain error (`doc/notes/lane-retrain.md`). At tt and ff every vote agreed, so STATUS[9] asks
+for another retrain.
+
 ## Drawn cells
 
 The coarse cell and the fine stage of the delay line are drawn by one Magic Tcl script each
