@@ -64,7 +64,7 @@ module mulstro_logic #(
   logic [5:0] gate_value, gate_delay;
   logic busy, trained, retrain_edge;
   logic [6:0] flags;
-  logic [3:0] step;
+  logic [4:0] step;
   logic [4:0] latency;
   logic [NumDq-1:0] lock_timeout, edge_range, retrain_end;
   logic [NumDq-1:0][9:0] edge_a, edge_b;

@@ -33,7 +33,7 @@ module mulstro_regs #(
   input  logic                   trained_i,
   input  logic [6:0]             flags_i,
   input  logic                   zq_done_i,
-  input  logic [3:0]             step_i,
+  input  logic [4:0]             step_i,
   input  logic [6:0]             pu_code_i,
   input  logic [6:0]             pd_code_i,
   input  logic [5:0]             gate_delay_i,
@@ -112,7 +112,7 @@ module mulstro_regs #(
       5'h00: begin
         unique case (paddr_i[2:0])
           3'd0: rdata = {11'd0, prbs_tx_q, 4'd0};
-          3'd1: rdata = {step_i, 1'b0, zq_done_i, retrain_agreed_i, flags_i, trained_i, busy_i};
+          3'd1: rdata = {step_i, zq_done_i, retrain_agreed_i, flags_i, trained_i, busy_i};
           3'd2: rdata = {1'b0, pd_code_i, 1'b0, pu_code_i};
           3'd3: rdata = {10'd0, gate_delay_i};
           3'd4: rdata = 16'({edge_range_i, lock_timeout_i});

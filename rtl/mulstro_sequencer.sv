@@ -83,7 +83,7 @@ module mulstro_sequencer #(
   output logic                        busy_o,
   output logic                        trained_o,
   output logic [6:0]                  flags_o,
-  output logic [3:0]                  step_o,
+  output logic [4:0]                  step_o,
   output logic [NumDq-1:0]            lock_timeout_o,
   output logic [NumDq-1:0]            edge_range_o,
   output logic [NumDq-1:0]            retrain_end_o,
@@ -1042,7 +1042,7 @@ module mulstro_sequencer #(
   assign busy_o          = busy_q;
   assign trained_o       = trained_q;
   assign flags_o         = flags_q;
-  assign step_o          = state_q[3:0];
+  assign step_o          = state_q;
   assign lock_timeout_o  = timeout_q;
   assign edge_range_o    = range_q;
   assign retrain_end_o   = end_q;
