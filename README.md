@@ -435,7 +435,7 @@ The register map has one 16-bit register per address.
 | Address | Name | Access | Fields |
 |---|---|---|---|
 | 0x00 | CONTROL | R/W | [0] full training, [1] ZQ only, [2] full deskew, [3] retrain, [5] clear PRBS counters (commands, read as 0); [4] PRBS write data (reads back) |
-| 0x01 | STATUS | R | [0] busy, [1] trained, flags [2] ZQ, [3] gate, [4] deskew, [5] reference, [6] bit-slip, [7] verify, [8] retrain discarded, [9] every vote of the last retrain agreed, [10] ZQ done, [15:12] step |
+| 0x01 | STATUS | R | [0] busy, [1] trained, flags [2] ZQ, [3] gate, [4] deskew, [5] reference, [6] bit-slip, [7] verify, [8] retrain discarded, [9] every vote of the last retrain agreed, [10] ZQ done, [15:11] sequencer state |
 | 0x02 | ZQ | R | [6:0] pull-up code, [14:8] pull-down code |
 | 0x03 | GATE | R/W | [5:0] gate delay in UI |
 | 0x04 | DESKEW_FLAGS | R | [7:0] lock time-out per DQ, [15:8] edge out of range per DQ |
