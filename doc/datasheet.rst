@@ -301,7 +301,7 @@ while it is idle. CONTROL[4] and CONTROL[5] act at any time.
      - 0x0000
      - [0] busy, [1] trained, [2] ZQ flag, [3] gate flag, [4] deskew flag, [5] reference
        flag, [6] bit-slip flag, [7] verify flag, [8] retrain discarded, [9] every vote of the
-       last retrain agreed, [10] ZQ done, [15:12] step
+       last retrain agreed, [10] ZQ done, [15:11] sequencer state
    * - 0x02
      - ZQ
      - R
@@ -376,52 +376,67 @@ A full training or a ZQ-only command clears the flags. A deskew or a retrain add
 clears none, so read STATUS before you start the next command. STATUS[1] is set at the end of
 every training and every deskew, whatever the flags say.
 
-STATUS[15:12] holds the low four bits of the sequencer's state:
+STATUS[15:11] holds the sequencer's state:
 
 .. list-table::
    :header-rows: 1
    :widths: 10 30 10 50
 
-   * - Step
+   * - State
+     - Meaning
      - State
-     - Step
-     - State
+     - Meaning
    * - 0
-     - idle, or reference burst
-     - 8
-     - final pair moved from an end
-   * - 1
-     - ZQ calibration, or reference check
-     - 9
-     - capture burst
-   * - 2
-     - gate probe, or retrain set-up
-     - 10
-     - capture edge pick
-   * - 3
-     - gate check, or retrain burst
-     - 11
-     - bit-slip burst
-   * - 4
-     - lock set-up, or retrain check
+     - idle
      - 12
      - bit-slip check
-   * - 5
-     - lock burst, or waiting for any burst to end
+   * - 1
+     - ZQ calibration
      - 13
      - verify burst
-   * - 6
-     - lock check, or sampling code set
+   * - 2
+     - gate probe
      - 14
      - verify check
-   * - 7
-     - prediction
+   * - 3
+     - gate check
      - 15
      - reference search start
+   * - 4
+     - lock set-up
+     - 16
+     - reference burst
+   * - 5
+     - lock burst
+     - 17
+     - reference check
+   * - 6
+     - lock check
+     - 18
+     - retrain set-up
+   * - 7
+     - prediction
+     - 19
+     - retrain burst
+   * - 8
+     - final pair moved from an end
+     - 20
+     - retrain check
+   * - 9
+     - capture burst
+     - 21
+     - waiting for any burst to end
+   * - 10
+     - capture edge pick
+     - 22
+     - sampling code set
+   * - 11
+     - bit-slip burst
+     -
+     -
 
-The sequencer has 23 states, so the field cannot tell the states above 15 from the first seven.
-Most of a burst is spent waiting for it to end, which reads as step 5 in every step. Use the
-step field for a coarse view only, together with busy and the command you gave.
+Most of a burst is spent waiting for it to end (state 21), so read the state together with busy
+and the command you gave.
 
 Operating modes
 ---------------
