@@ -36,11 +36,11 @@ its schematic, so "schematic" below means the schematics with the drawn cells ex
 | PRBS7 write burst, bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 | ≥127 / 0 | schematic, `lane` |
 | PRBS7 read burst (complemented), bits compared / errors | 128 / 0 | 128 / 0 | 128 / 0 | ≥127 / 0 | schematic, `lane` |
 | Bit rate (Gb/s) | 2.000 | 2.000 | 2.000 | ≥2 | schematic, `lane` |
-| Read eye at the slicer input, height (mV) | 404 | 367 | 431 | ≥180 at ss | schematic, `lane` |
-| Read eye at the slicer input, width (UI) | 0.90 | 0.88 | 0.90 | ≥0.55 at ss | schematic, `lane` |
+| Read eye at the slicer input, height (mV) | 404 | 381 | 431 | ≥180 at ss | schematic, `lane` |
+| Read eye at the slicer input, width (UI) | 0.90 | 0.90 | 0.90 | ≥0.55 at ss | schematic, `lane` |
 | Write eye at the DRAM pad, height (mV) / width (UI) | 394 / 0.78 | 350 / 0.73 | 430 / 0.82 | | schematic, `lane` |
-| Model's read eye for the same bits and tap, height (mV) / width (UI) | 426 / 0.91 | 409 / 0.91 | 455 / 0.91 | | model, `lane` |
-| Model against lane, eye height / width error (%) | 5.4 / 1.0 | 11.4 / 2.6 | 5.8 / 1.5 | ≤20 / ≤20 | model and schematic, `lane` |
+| Model's read eye for the same bits and tap, height (mV) / width (UI) | 412 / 0.91 | 388 / 0.90 | 438 / 0.91 | | model, `lane` |
+| Model against lane, eye height / width error (%) | 2.0 / 1.0 | 1.9 / 0.6 | 1.8 / 1.1 | ≤20 / ≤20 | model and schematic, `lane` |
 | Strobe delay from the pads to the slicer clock at the trained code (ns) | 1.19 | 1.67 | 1.19 | under about 2.17 for the first bit | schematic, `lane` |
 | Read energy, DQ path and one eighth of the DQS pair (pJ/bit) | 5.56 | 5.00 | 6.15 | ≤6 at tt (stretch) | schematic, `lane` |
 | Read energy, single lane with the DQS pair whole (pJ/bit) | 12.14 | 10.91 | 13.42 | | schematic, `lane` |
@@ -51,23 +51,27 @@ its schematic, so "schematic" below means the schematics with the drawn cells ex
 | Largest reference step (mV) | 7.19 | 6.83 | 7.55 | ≤8 | schematic, `vref` |
 | Receiver offset after reference training, worst of 16 samples (mV) | 5.90 | | | ≤12 | schematic and RTL, `vref` |
 | Delay range, code 0 to 255 (ps) | | 3348 | 1676 | ≥600 | extracted line, `delay` |
-| Largest delay step over 8 mismatch samples (ps) | | 18.6–26.8, not met | 9.3–16.4 | ≤25 | extracted line, `delay` |
-| Read latency, pad to 16-bit word (ns) | 29.61 | 29.77 | 29.49 | ≤40 | schematic delays and RTL cycles, `model` |
-| Aligner settling, worst start code (UI) | 5376 | 4400 | 6384 | ≤8192 | model, `model` |
-| Sampling code from the bit centre, worst start code and skew (steps) | 0.60 | 0.61 | 0.54 | ≤1 (design review, P1) | model, `model` |
-| Error after a 3-step drift and one 64-UI preamble (steps) | 1.40 | 1.53 | 2.08 | ≤1, not met | model, `model` |
-| Timing margin at an estimated 1e-12 (UI) | 0.378 | 0.333 | 0.378 | ≥0.25 (stretch) | model, `model` |
-| Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset | 0 / 31 / 1 / 0 | | | 0 / ≥8 / 1 / 0 | RTL around the model, `logic` |
+| Largest delay step over 8 mismatch samples (ps) | | 18.6–26.8, not met (stepped by hand: 22.9 for the 26.8) | 9.3–16.4 | ≤25 | extracted line, `delay` |
+| Read latency, pad to 16-bit word (ns) | 29.59 | 29.79 | 29.49 | ≤40 | schematic delays and RTL cycles, `model` |
+| Aligner settling, worst start code (UI) | 5640 | 4664 | 6312 | ≤8192 | model, `model` |
+| Sampling code from the bit centre, worst start code and skew (steps) | 0.66 | 0.64 | 0.44 | ≤1 (design review, P1) | model, `model` |
+| Error after a 3-step drift and one 64-UI preamble, worst of 448 bursts (steps) | 1.00 | 1.00 | 1.31 | ≤1, not met at ff | model, `model` |
+| Bursts over one step, of 448 | 0 | 0 | 5 | | model, `model` |
+| Sampling code from the bit centre after a 6% change of code size over ten retrains, worst from the second (steps) | 1.22 | 1.00 | 0.97 | ≤1 (design review, Q1) | model, `model` |
+| Timing margin at an estimated 1e-12 (UI) | 0.284 | 0.301 | 0.307 | ≥0.25 (stretch) | model, `model` |
+| Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset | 0 / 43 / 1 / 0, and 1 listed miss | | | 0 / ≥8 / 1 / 0 | RTL around the model, `logic` |
 
 The delay step row is open at ss. The bench `delay` composes every code's delay from one
 transient a sample (`doc/notes/delay-composed-accuracy.md`). One ss sample of eight reads 26.76 ps
 at 31 to 32, and on the nominal ss line the bench reads that boundary 3.2 ps above a stepped
 sweep of the same line and 15 to 16 2.7 ps below it, because a turning cell's own segments exist
 only at its coarse code and one transient cannot hold every coarse code. Stepped sweeps by hand
-of the present line keep every boundary step within 1 to 22 ps (see Drawn cells), but the sample
-that the bench flags was not swept stepped, so the row stays in `signoff/pending`. Every
-boundary step is positive in every sample but one ss sample, which reads −1.99 ps at 127 to
-128. `make delay-compare` prints the composed bench beside a stepped sweep of codes 0 to 16 and
+of the present line keep every boundary step within 1 to 22 ps (see Drawn cells). Stepped sweeps
+by hand of the samples that the bench flags read 22.86 ps for sample 6 at 31 to 32 and 24.12 ps
+for sample 8 at 47 to 48 (24.93 ps composed), so the line keeps these steps under 25 ps while the
+composed bench does not show it, and the row stays in `signoff/pending`. Every boundary step is
+positive in every sample but ss sample 3, which reads −1.99 ps composed and −0.54 ps stepped at
+127 to 128. `make delay-compare` prints the composed bench beside a stepped sweep of codes 0 to 16 and
 240 to 255.
 
 The strobe path's delay from the DQS pads to the slicer clock, by block, with both drawn cells
@@ -89,12 +93,16 @@ The delay at code 8 is what the first read bit depends on: training keeps the sa
 within 0.75 ns above it, and the four-cycle preamble's earliest edge reaches the first bit's
 centre up to about 2.17 ns after the pads.
 
-The lane's codes, as the training on the model left them, were: delay 41, 40 and 91; reference
-taps 34 and 34, 33 and 33, 34 and 34; ZQ pull-up and pull-down 32 and 28, 66 and 64, 8 and 10;
-gate slots 9 to 144 at every corner (tt, ss and ff in that order). The model's figures come from
-block runs at the same corner, on the schematics with the drawn cells extracted. The model's eye
-error at ss rose from 3.8 to 11.4% with the complemented read data, as the design review found
-(R8), and stays open in `signoff/pending` as `review-model-tails`.
+The lane's codes, as the training on the model left them, were: delay 41, 41 and 91; reference
+taps 34 and 34 at every corner; ZQ pull-up and pull-down 32 and 28, 66 and 64, 8 and 10; gate
+slots 9 to 144 at every corner (tt, ss and ff in that order). The model's figures come from
+block runs at the same corner, on the schematics with the drawn cells extracted. With the
+model's eye folding every bit and its 40 ns edge runs, its error against the lane on the
+complemented read data is 1.8 to 2.0% in height at every corner, where it was 5.4 to 11.4%
+(design review, R8). `make lane-polarity` ran the lane at ss on both polarities of the same data
+by hand, on the model before its last change of the tail rule: 5.9% on the complement and 4.8%
+on the PRBS7 (`build/polarity`), and the same waveforms measured again with the final model's
+tap gave 1.8% and 2.1% (`doc/notes/model-polarity.md`).
 
 Every figure comes from ngspice 45 with the kit's models, from the model, or from RTL
 simulation, as the last column says. The transistor figures use the xschem leaf cells with the
@@ -122,13 +130,13 @@ Read energy per supply over the read burst (pJ/bit, schematic, `lane` in the CI 
 
 | Supply | Feeds | Counted as | tt | ss | ff |
 |---|---|---|---|---|---|
-| vdd_tx (VDD) | write clocks, clock gates and write serializer | DQ | 0.081 | 0.071 | 0.091 |
-| vdd_rx (VDD) | receiver: selectors, slicers, deser4, delay line, phases, divider | DQ | 0.594 | 0.525 | 0.676 |
-| vddq_dq (VDDQ) | DQ driver legs as termination | DQ | 3.457 | 3.124 | 3.793 |
+| vdd_tx (VDD) | write clocks, clock gates and write serializer | DQ | 0.080 | 0.071 | 0.091 |
+| vdd_rx (VDD) | receiver: selectors, slicers, deser4, delay line, phases, divider | DQ | 0.903 | 0.803 | 1.016 |
+| vddq_dq (VDDQ) | DQ driver legs as termination | DQ | 3.542 | 3.200 | 3.886 |
 | vddq_ref (VDDQ) | reference ladder | DQ | 0.100 | 0.086 | 0.117 |
-| vdd_gate (VDD) | gate serializer | DQS, one eighth | 0.031 | 0.027 | 0.034 |
-| vdd_dqs (VDD) | DQS receiver and gate | DQS, one eighth | 0.175 | 0.130 | 0.234 |
-| vddq_dqs (VDDQ) | DQS pair termination | DQS, one eighth | 7.114 | 6.415 | 7.827 |
+| vdd_gate (VDD) | gate serializer | DQS, one eighth | 0.031 | 0.028 | 0.035 |
+| vdd_dqs (VDD) | DQS receiver, gate and the byte's strobe distribution | DQS, one eighth | 0.360 | 0.298 | 0.440 |
+| vddq_dqs (VDDQ) | DQS pair termination | DQS, one eighth | 7.124 | 6.424 | 7.838 |
 
 The lane bench runs the model's block runs at its corner, trains on the model, and only then
 runs the transistor decks with the codes that the training left. The ZQ codes come from the
