@@ -446,11 +446,8 @@ until busy clears (see Training). The controller then writes with ``dfi_wrdata_e
 ``dfi_rddata_en``, and starts a retrain burst with CONTROL[3] between reads.
 
 The figures in this section come from the CI run that the README names (``.ci/run`` on a clean
-clone of commit fd1f827, 2026-12-21), read from each bench's output, unless a row names another
-run. "Schematic" means the xschem cells with the two drawn delay cells extracted from their
-layout (capacitance only). The RTL in ``rtl/`` has changed since that commit (the aligner's
-capture on both strobe/4 edges, the retrain rules and the reset synchronisers), so the RTL
-figures of that run predate those changes.
+clone), read from each bench's output, unless a row names another run. "Schematic" means the
+xschem cells with the two drawn delay cells extracted from their layout (capacitance only).
 
 Write
 ~~~~~
@@ -601,49 +598,53 @@ exceeds at ss, and the first bit of a read is lost (``doc/notes/lane-first-bit-p
      - schematic, ``lane``
    * - Read eye at the slicer input, height (mV)
      - 404
-     - 367
+     - 381
      - 431
      - ≥180 at ss
      - schematic, ``lane``
    * - Read eye at the slicer input, width (UI)
      - 0.90
-     - 0.88
+     - 0.90
      - 0.90
      - ≥0.55 at ss
      - schematic, ``lane``
    * - Model's read eye for the same bits and tap, height (mV) / width (UI)
-     - 426 / 0.91
-     - 409 / 0.91
-     - 455 / 0.91
+     - 412 / 0.91
+     - 388 / 0.90
+     - 438 / 0.91
      -
      - model, ``lane``
    * - Model against lane, eye height / width error (%)
-     - 5.4 / 1.0
-     - 11.4 / 2.6
-     - 5.8 / 1.5
+     - 2.0 / 1.0
+     - 1.9 / 0.6
+     - 1.8 / 1.1
      - ≤20 / ≤20
      - model and schematic, ``lane``
    * - Strobe delay from the pads to the slicer clock at the trained code (ns)
      - 1.19
-     - 1.67
+     - 1.69
      - 1.19
      - about 2.17
      - schematic, ``lane``
    * - Read latency, pad to 16-bit word (ns)
-     - 29.61
-     - 29.77
+     - 29.59
+     - 29.79
      - 29.49
      - ≤40
      - schematic delays and RTL cycles, ``model``
 
 The read energy and the timing margin are stretch rows, listed under Stretch rows.
 
+The model's eye folds every bit of the burst and its edge responses run for 40 ns, so its error
+against the lane is 1.8 to 2.0% in height at every corner. It was 5.4 to 11.4% in the CI run of
+fd1f827 (design review, R8).
+
 The lane reads the complement of the PRBS7 (seed 0x35), so the burst begins with 0 where DQ idles
 high and a first bit that no strobe edge reaches counts as an error. ngspice's devices are silent
 in transient and the bench adds no noise or jitter, so zero errors in 128 bits says only that the
 eye is open at the sampling point. It proves no low error rate. The lane's delay codes were 41,
-40 and 91, its reference taps 34 and 34, 33 and 33, 34 and 34, and its gate slots 9 to 144 at tt,
-ss and ff, as the training on the model left them.
+41 and 91 at tt, ss and ff, its reference taps 34 and 34 and its gate slots 9 to 144 at every
+corner, as the training on the model left them.
 
 The strobe path's delay by block, with both drawn cells extracted, comes from the strobe bench
 (``benches/strobe/strobe.py --codes 0 8 --extracted delay_coarse delay_fine``) run by hand on
@@ -771,8 +772,13 @@ step size with temperature is tracked as well.
      - at most four, the last one after the burst
 
 The aligner captures o0, e0, o1 and e1 on the rising strobe/4 edge and o2, e2, o3 and e3 on the
-falling edge, each on the edge farther from its change. A tied vote follows the even slicer on
-rising data edges and the odd slicer on falling data edges.
+falling edge, each on the edge farther from its change. The edge that takes a word's first half
+also works out the vote for every count that the second half's four samples can add, and holds
+code+1 and code−1 beside the present code. On the rising edge after the word's last capture, half
+a strobe/4 period later, a select driven by those four samples alone (``mulstro_aligner_step``)
+picks the vote and the next code. The new code therefore reaches the slicers from the third
+decision of the next word but one. A tied vote follows the even slicer on rising data edges and
+the odd slicer on falling data edges.
 
 .. list-table:: Retrain figures
    :header-rows: 1
@@ -784,29 +790,115 @@ rising data edges and the odd slicer on falling data edges.
      - ff
      - Limit
      - Source
-   * - Error after a 3-step drift and one 64-UI preamble (steps)
-     - 1.40
-     - 1.53
-     - 2.08
-     - ≤1, not met
+   * - Error after a 3-step drift and one 64-UI preamble, worst of 448 bursts (steps)
+     - 1.00
+     - 1.00
+     - 1.31
+     - ≤1, not met at ff
+     - model, ``model``
+   * - Bursts over one step, of 448
+     - 0
+     - 0
+     - 5
+     -
+     - model, ``model``
+   * - Sampling code from the bit centre after a 6% change of code size over ten retrains,
+       worst from the second (steps)
+     - 1.22
+     - 1.00
+     - 0.97
+     - ≤1 (design review, Q1)
      - model, ``model``
    * - Sampling code from the bit centre, worst start code and skew (steps)
-     - 0.60
-     - 0.61
-     - 0.54
-     - ≤1
+     - 0.66
+     - 0.64
+     - 0.44
+     - ≤1 (design review, P1)
      - model, ``model``
 
-The drift row is open (see Open items). The model bench that made it runs the model's own
-aligner, which still votes on 16-bit words and keeps the earlier result rule, so the figure does
-not yet describe the retrain rules of the present RTL. The lane's retrain burst on transistors
-is not built, so no transistor figure holds in this mode.
+The model's aligner follows the retrain rules above. The drift row places a rising and a falling
+kept edge at code 8 and at code 247, drifts the data by 0, ±1, ±2 and ±3 steps, and judges one
+retrain burst against a full lock on the moved data over 16 noise seeds. It is met at tt and ss
+and open at ff (see Open items). The ff log lists four of its five bursts over one step, each a
+falling edge kept at code 8 with a +3-step drift that ends at 10.5 against a full lock at 11.53.
+The code-size row grows and shrinks the step by 6% over ten retrain bursts and is missed at tt.
 
-The logic bench run of commit 04f021b (RTL on the model's typical parameters) retrained each
-kept edge once from code 8 or 247 after drifts of 0, ±1, ±2 and ±3 steps. Against the kept edge
-moved with the data, the byte's mean error stayed within 0.64 codes and no retrain reached an
-end, while 11 of 112 single edges landed 1.06 to 2.57 codes away
-(``doc/notes/logic-retrain-one-burst.md``).
+The logic bench in the same CI run (RTL on the model's typical parameters) retrained each kept
+edge once from code 8 or 247 after drifts of 0, ±1, ±2 and ±3 steps. Against the kept edge moved
+with the data, the byte's mean error stayed within 0.38 codes, and one of 112 single edges
+landed more than one code away (1.07 codes). On a line that slows by 6% over ten retrain bursts
+the sampling codes end up to 1.5 codes from the bit centre, which the bench lists as a miss
+("retrain on a line 6% slower") and does not count as a failure.
+
+Retraining on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make retrain-lane`` (``benches/lane/retrain.py``) runs one retrain burst on the transistor lane.
+It trains on the model as the lane does and keeps what the training leaves. It then moves the
+byte's data against DQS at the DRAM by three steps of the line at kept edge A, while ZQ, taps and
+gate keep their codes. The DRAM sends the static preamble, the toggling preamble and the 64-UI
+1010 retrain burst through the lane's read deck, with every transistor of the slice. The line's
+code bits come from bench sources (50 Ω, 50 ps edges) that follow the RTL aligner in Icarus on the
+burst's own deser4 outputs. The burst is run again with the aligner's schedule until the
+schedule no longer changes, at most five times. A registered code reaches the line 200 ps after
+its strobe/4 edge, which stands for the code register and the multiplexer. The aligner's result
+replaces kept edge A, the sequencer's rule sets the sampling code, and the lane's PRBS7 read
+(complemented, 128 bits) runs at that code with the same drift.
+
+.. list-table:: Retrain on the transistor lane (schematic, one run a corner by hand)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Drift of the data (steps, ps)
+     - +3, +29.0
+     - −3, −39.3
+     - +3, +19.7
+   * - Kept edges A and B before (codes), kind of A
+     - 14.5, 66.5, rising
+     - 20.5, 60.5, falling
+     - 54, 127.5, rising
+   * - Codes during the burst
+     - 15, 16, 17, 18, 19
+     - 21, 20, 19, 18, 19
+     - 54, 55, 56, 57, 58
+   * - Runs of the burst to the fixed point
+     - 2
+     - 3
+     - 2
+   * - Edge A after (codes), every vote agreed
+     - 18.5, yes
+     - 18.5, no
+     - 57.5, yes
+   * - Sampling code before, after
+     - 41, 43
+     - 41, 40
+     - 91, 93
+   * - PRBS7 read after the retrain, bits compared / errors
+     - 128 / 0
+     - 128 / 0
+     - 128 / 0
+   * - Read eye at the slicer input, height (mV) / width (UI)
+     - 404.6 / 0.897
+     - 380.4 / 0.899
+     - 431.6 / 0.897
+   * - CPU time, whole run (minutes)
+     - 42.9
+     - 48.5
+     - 48.8
+
+These runs use the schematics with both drawn delay cells extracted, the RTL aligner as it stood
+before its step select (commits d4543f0 at tt and ss, efad00d at ff), and the model's training.
+The step select changed no code in a lockstep run of both aligners on the same random input, run
+by hand, and no code of the logic bench. Each corner ran one drift direction only, because a
+corner costs 43 to 49 CPU minutes, and for the same reason the run is not part of CI. Edge A moved
+4, 2 and 3.5 steps for a 3-step drift at tt, ss and ff, which is 0.5 to 1 step beyond the model's
+kept edge plus the drift. The bench does not lock on the lane itself, so it cannot tell an offset
+between the model and the transistors from a retrain error (``doc/notes/lane-retrain.md``). At tt
+and ff every vote agreed, so STATUS[9] asks for another retrain.
 
 A step across a coarse boundary while the strobe runs can still send a strobe edge through
 early on the whole extracted line. At ss, stepped by hand, 239 to 240 lost a pulse at 3 of 8
@@ -952,7 +1044,7 @@ Results
 -------
 
 The tables below hold the figures that the mode tables do not. Every figure comes from the CI
-run of commit fd1f827 (2026-12-21) unless its row names another run, and the Source column
+run that the README names unless its row names another run, and the Source column
 says whether it comes from the schematic, the extracted layout, RTL or the model, and which
 bench printed it. Limits are the specification's.
 
@@ -1026,13 +1118,13 @@ bench printed it. Limits are the specification's.
      - Limit
      - Source
    * - Aligner settling, worst start code (UI)
-     - 5376
-     - 4400
-     - 6384
+     - 5640
+     - 4664
+     - 6312
      - ≤8192
      - model, ``model``
    * - Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset
-     - 0 / 31 / 1 / 0
+     - 0 / 43 / 1 / 0, and 1 listed miss
      -
      -
      - 0 / ≥8 / 1 / 0
@@ -1041,7 +1133,8 @@ bench printed it. Limits are the specification's.
 The ZQ codes come from ``rtl/zq_cal.sv`` in Icarus on the comparator and replica legs of each
 corner. The logic bench runs the whole logic in Icarus around the receiver model for eight DQ
 with up to 25 mm of trace mismatch at 0.6c, including a case with no ZQ resistor, which must
-time out and set its flag.
+time out and set its flag. Its one listed miss, "retrain on a line 6% slower", is the code-size
+case of the design review (Q1) and is not counted as a failure (see Periodic retrain).
 
 .. list-table:: Drawn delay cells, extracted layout (``signoff/delay_cells.toml``)
    :header-rows: 1
@@ -1081,8 +1174,9 @@ time out and set its flag.
 Open items
 ~~~~~~~~~~
 
-These items of ``signoff/pending`` are open. The rows with a colon are signoff's, and the others
-are parts of the specification that are not built yet.
+These items of ``signoff/pending`` are open. The rows with a colon are signoff's.
+``bench-flow`` is a part of the specification that is not built yet, and the other rows are
+design-review findings and costs that are still open.
 
 .. list-table::
    :header-rows: 1
@@ -1093,34 +1187,42 @@ are parts of the specification that are not built yet.
      - Reason
    * - ``mulstro:spec:delay_step``
      - 26.76 ps at ss (mismatch sample 6, codes 31 to 32, composed bench, extracted line, CI
-       run of fd1f827). Stepped sweeps by hand of the same samples read 22.86 and 24.12 ps.
-       Met at ff (16.4 ps at most).
+       run that the README names). Stepped sweeps by hand of the same samples read 22.86 and
+       24.12 ps. Met at ff (16.4 ps at most).
      - The composed bench reads some double-cell boundaries at ss high, because each turning
        cell's own segments exist only at its coarse code and one transient cannot hold every
        coarse code (``doc/notes/delay-composed-accuracy.md``).
    * - ``mulstro:spec:aligner_drift``
-     - 1.40, 1.53 and 2.08 steps at tt, ss and ff (model, CI run of fd1f827). The CI run of
-       8506fd0 read 1.05, 1.02 and 2.46 with the kept edges 16 codes from the ends.
-     - The model's aligner does not yet follow the architecture's retrain rules
-       (``doc/notes/model-retrain-overshoot.md``, ``doc/notes/model-drift-near-end.md``).
+     - 1.00, 1.00 and 1.31 steps at tt, ss and ff, with 0, 0 and 5 of 448 bursts over one step
+       (model, CI run that the README names). Three recorded attempts at ff gave 1.38, 1.38 and
+       1.03 steps over 3,584 bursts (``doc/notes/model-retrain-rules.md``).
+     - The model follows the retrain rules and judges each burst against a full lock on the
+       moved data. At ff a few falling edges with a +3-step drift end more than one step from
+       that lock.
    * - ``mulstro:spec:flow_*`` (six rows) and ``bench-flow``
-     - none
-     - The logic's OpenROAD flow script is not built.
-   * - ``retraining``
-     - none on transistors
-     - The lane's retrain burst on transistors is not built. Retraining is built in the logic
-       and checked on the model.
+     - none. The best run left 12,744 and then 7,135 routing violations after two passes of 35
+       to 40 CPU minutes each (``doc/notes/flow-routing-cost.md``, run 3).
+     - The flow script is built (``make flow``), but on the present logic (about 38,000 cells,
+       4,120 flops) no run has finished detailed routing within the CPU budget, so the bench
+       ``flow`` is not in the sign-off configuration. At global routing the setup slack was
+       −3.88 ns at slow, in the aligner's step decision, which the precomputed vote and step
+       select have since brought from −3.96 to −0.90 ns in a timing of one aligner alone
+       (``make aligner-timing``). The logic must shrink further before the flow can route.
    * - ``review-retrain-loop``
-     - see the drift row
-     - The file lists the retrain rules, the capture on both strobe/4 edges and the preset
-       multiplexer as not built in the RTL or the model. The RTL in ``rtl/`` now carries them,
-       and the model's aligner does not follow the retrain rules yet.
+     - 1.22, 1.00 and 0.97 steps at tt, ss and ff in the code-size case (model, CI run that the
+       README names). The logic bench's line slowing 6% over ten bursts ends up to 1.5 codes
+       from the bit centre.
+     - The retrain rules, the capture on the farther strobe/4 edge and the clk125 preset
+       multiplexer are built in the RTL and the model. The code-size case of the design review
+       (Q1) is missed at tt, because of the half-code rounding of the sampling code, the
+       retrain's half-code result and the swapped-lock split that a retrain does not rescale.
    * - ``review-code-step-dip``
      - edges up to 142 ps early at ss on a turn-point step (by hand, extracted line)
      - The fine stage at code 7 needs a longer pulse than a turn-point step leaves, and the
        settling window closes while the last turned edge is still in the fine stage.
    * - ``cost-lane``
-     - 20.8, 19.9 and 20.7 CPU minutes a corner (CI run of fd1f827)
+     - 24.8, 23.3 and 25.3 CPU minutes a corner (CI run that the README names). The CI run of
+       fd1f827 read 20.8, 19.9 and 20.7.
      - The read deck keeps every transistor of the read path.
 
 Stretch rows
@@ -1151,9 +1253,9 @@ The two stretch rows are printed and gate nothing.
      -
      - schematic, ``lane``
    * - Timing margin at an estimated 1e-12 (UI)
-     - 0.378
-     - 0.333
-     - 0.378
+     - 0.284
+     - 0.301
+     - 0.307
      - ≥0.25
      - model, ``model``
 
@@ -1165,7 +1267,8 @@ termination, receiver and gate, which the eight DQ of a byte share, are counted 
 and the single-lane figure counts them whole. The write serializer's clocks stop while the slice
 reads.
 
-.. list-table:: Read energy per supply over the read burst (pJ/bit, schematic, ``lane``, CI run of fd1f827)
+.. list-table:: Read energy per supply over the read burst (pJ/bit, schematic, ``lane``, CI run
+   that the README names)
    :header-rows: 1
    :widths: 14 44 14 9 9 10
 
@@ -1178,21 +1281,21 @@ reads.
    * - vdd_tx
      - write clocks, clock gates and write serializer
      - DQ
-     - 0.081
+     - 0.080
      - 0.071
      - 0.091
    * - vdd_rx
      - receiver: selectors, slicers, deser4, delay line, phases, divider
      - DQ
-     - 0.594
-     - 0.525
-     - 0.676
+     - 0.903
+     - 0.803
+     - 1.016
    * - vddq_dq
      - DQ driver legs as termination
      - DQ
-     - 3.457
-     - 3.124
-     - 3.793
+     - 3.542
+     - 3.200
+     - 3.886
    * - vddq_ref
      - reference ladder
      - DQ
@@ -1203,20 +1306,20 @@ reads.
      - gate serializer
      - DQS, one eighth
      - 0.031
-     - 0.027
-     - 0.034
+     - 0.028
+     - 0.035
    * - vdd_dqs
-     - DQS receiver and gate
+     - DQS receiver, gate and the byte's strobe distribution
      - DQS, one eighth
-     - 0.175
-     - 0.130
-     - 0.234
+     - 0.360
+     - 0.298
+     - 0.440
    * - vddq_dqs
      - DQS pair termination
      - DQS, one eighth
-     - 7.114
-     - 6.415
-     - 7.827
+     - 7.124
+     - 6.424
+     - 7.838
 
 The row is met at tt. No attempt to lower the read energy has been made. The changes that moved
 the figure were changes of what is metered and of the design around it:
@@ -1226,30 +1329,34 @@ the figure were changes of what is metered and of the design around it:
 - Metering each supply apart, counting the DQS pair at one eighth, bringing the bench clocks in
   through the slice's own buffers and gating the write clocks during reads gave 5.15 pJ/bit at
   tt in an earlier CI run on the schematic cells (README at commit 5fa2f21).
-- The CI run of fd1f827 reads 5.56 pJ/bit. Between the two runs the drawn cells, the byte's
+- The CI run of fd1f827 read 5.56 pJ/bit. Between the two runs the drawn cells, the byte's
   strobe distribution and the four-cycle preamble went into the lane. No run has split the rise
   by cause.
+- The CI run that the README names reads 5.56 pJ/bit again, 5.00 at ss and 6.15 at ff.
 
-Termination from VDDQ (vddq_dq) is 3.46 of the 5.56 pJ/bit at tt, and the ff figure (6.15) lies
+The DQS supplies are listed whole in the table and counted at one eighth in the first read energy
+row. Termination from VDDQ (vddq_dq) is 3.54 of the 5.56 pJ/bit at tt, and the ff figure (6.15) lies
 above the limit, which the specification states at tt only.
 
 Timing margin
 ~~~~~~~~~~~~~
 
 The timing margin is the model's estimate at a bit error rate of 1e-12. It assumes 1 ps rms of
-random jitter, 2 mV rms of noise at the slicer input and the aligner's ±1-step dither. No attempt
-to raise the margin has been made, because it has stayed above 0.25 UI in every run. The
-changes that moved it are these:
+random jitter, 2 mV rms of noise at the slicer input, a supply-induced jitter of ±33.6 ps peak
+and the aligner's ±1-step dither. No attempt to raise the margin has been made, because it has
+stayed above 0.25 UI in every run. The changes that moved it are these:
 
 - The sampling code set from four final locks with swapped ties (design review P1) moved it
   from 0.372, 0.375 and 0.371 UI to 0.370, 0.375 and 0.371 UI at tt, ss and ff (model bench,
   ``doc/notes/model-p1-centre.md``).
-- The CI run of fd1f827 reads 0.378, 0.333 and 0.378 UI, without a supply-induced jitter term.
+- The CI run of fd1f827 read 0.378, 0.333 and 0.378 UI, without a supply-induced jitter term.
 - The model now adds a bounded supply-induced jitter of ±33.6 ps, from an assumed 10 mV peak of
-  supply noise and the strobe path's 3.4 ps/mV at ss (``doc/notes/model-supply-jitter.md``).
-  With it the model bench, run by hand after that change, read 0.314, 0.301 and 0.307 UI at tt,
-  ss and ff (schematic block runs with the drawn cells extracted,
-  ``doc/notes/model-polarity.md``). The CI row above predates this term.
+  supply noise and the strobe path's 3.4 ps/mV at ss, code 40, measured by hand
+  (``doc/notes/model-supply-jitter.md``). With it the model bench, run by hand after that
+  change, read 0.314, 0.301 and 0.307 UI at tt, ss and ff (schematic block runs with the drawn
+  cells extracted, ``doc/notes/model-polarity.md``).
+- The CI run that the README names carries the term and reads 0.284, 0.301 and 0.307 UI, so the
+  term lowered the margin at tt from 0.378 to 0.284 UI between the two CI runs.
 
 Plots
 -----
@@ -1280,18 +1387,20 @@ No picture of the read eye at ff is kept. Its figures are in the read figures ta
    :width: 90%
 
    Bathtub of the model at tt for each slicer, with 1 ps rms of jitter, 2 mV rms of noise, the
-   ±33.6 ps supply-induced jitter and the ±1-step dither (``scripts/plot_bathtub.py``, drawn at
-   commit a4ed88b). It was drawn on typical parameters from schematic block runs, as its title
-   says, before the parameter file took its block runs with the drawn cells extracted. It shows
-   margins of 0.304 and 0.330 UI for the even and odd slicer.
+   ±1-step dither and the ±33.6 ps supply-induced jitter (``scripts/plot_bathtub.py``, drawn at
+   commit 9de5be4). It is drawn from the model on ``mulstro/model/data/tt.json``, whose block
+   runs are schematic with delay_coarse and delay_fine extracted, as its title says. It shows
+   margins of 0.314 and 0.319 UI for the even and odd slicer. The timing margin row comes from
+   the model bench's own block runs in the CI run that the README names (0.284 UI at tt).
 
 .. figure:: plots/training_tt.png
    :width: 90%
 
    Delay code of one DQ during a deskew from code 0, from the model (``scripts/plot_training.py``
-   on typical parameters from schematic block runs, as its title says). The picture was drawn at
-   commit 5fa2f21, before the drawn cells went into the slice, and shows the first, second,
-   final and swapped locks and the sampling code (57).
+   on ``mulstro/model/data/tt.json``, schematic with delay_coarse and delay_fine extracted, drawn
+   at commit 9de5be4). It shows the first lock (rising, 14.5), the second lock (falling, 65.5),
+   the final locks (14 and 65.5), the locks with swapped ties (13.5 and 69.5) and the sampling
+   code (41).
 
 .. figure:: plots/delay_coarse.png
    :width: 90%
