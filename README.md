@@ -41,7 +41,7 @@ its schematic, so "schematic" below means the schematics with the drawn cells ex
 | Write eye at the DRAM pad, height (mV) / width (UI) | 394 / 0.78 | 350 / 0.73 | 430 / 0.82 | | schematic, `lane` |
 | Model's read eye for the same bits and tap, height (mV) / width (UI) | 412 / 0.91 | 388 / 0.90 | 438 / 0.91 | | model, `lane` |
 | Model against lane, eye height / width error (%) | 2.0 / 1.0 | 1.9 / 0.6 | 1.8 / 1.1 | ≤20 / ≤20 | model and schematic, `lane` |
-| Strobe delay from the pads to the slicer clock at the trained code (ns) | 1.19 | 1.67 | 1.19 | under about 2.17 for the first bit | schematic, `lane` |
+| Strobe delay from the pads to the slicer clock at the trained code (ns) | 1.19 | 1.69 | 1.19 | under about 2.17 for the first bit | schematic, `lane` |
 | Read energy, DQ path and one eighth of the DQS pair (pJ/bit) | 5.56 | 5.00 | 6.15 | ≤6 at tt (stretch) | schematic, `lane` |
 | Read energy, single lane with the DQS pair whole (pJ/bit) | 12.14 | 10.91 | 13.42 | | schematic, `lane` |
 | ZQ codes, pull-up / pull-down | 32 / 28 | 66 / 64 | 8 / 10 | | schematic and RTL, `zq` |
