@@ -1366,14 +1366,14 @@ Plots
 
    DQ insertion loss of the channel model (``mulstro/channel.py`` through scikit-rf), 40 Ω
    ports, neighbours terminated, with the pads excluded and with 200 fF of pad at each end. The
-   picture comes from the channel model alone, as first committed (``scripts/plot_channel.py``),
-   and shows the 5.00 dB at 1 GHz that the present model also gives.
+   picture comes from the present channel model alone (``scripts/plot_channel.py``), which gives
+   5.00 dB at 1 GHz.
 
 .. figure:: plots/read_eye_tt.png
    :width: 70%
 
-   Read eye at the slicer input at tt, from the lane's read deck in the CI run of fd1f827
-   (schematic with the two drawn delay cells extracted). The samples are classed by the bit
+   Read eye at the slicer input at tt, from the lane's read deck in the CI run that the README
+   names (schematic with the two drawn delay cells extracted). The samples are classed by the bit
    sent, about the trained reference tap (dashed).
 
 .. figure:: plots/read_eye_ss.png
@@ -1381,7 +1381,10 @@ Plots
 
    Read eye at the slicer input at ss, from the same CI run and deck as the tt eye.
 
-No picture of the read eye at ff is kept. Its figures are in the read figures table.
+.. figure:: plots/read_eye_ff.png
+   :width: 70%
+
+   Read eye at the slicer input at ff, from the same CI run and deck as the tt eye.
 
 .. figure:: plots/bathtub_tt.png
    :width: 90%

@@ -583,6 +583,8 @@ the CI run named above (schematic with the drawn cells extracted), the bathtub a
 
 ![Read eye at the slicer input, ss](doc/plots/read_eye_ss.png)
 
+![Read eye at the slicer input, ff](doc/plots/read_eye_ff.png)
+
 ![Model bathtub, tt](doc/plots/bathtub_tt.png)
 
 ![Delay code during training, one DQ](doc/plots/training_tt.png)
