@@ -271,15 +271,17 @@ rows under Results give the whole line at ss and ff with mismatch.
 parts of the specification that are not built yet, which signoff does not print, so CI prints the
 file after both verdicts.
 
-The CI run named above is `.ci/run` on a clean clone of commit fd1f827 with an empty HOME, on
-this machine with 8 cores. It took 33.4 minutes of wall time and exited 0. The slice's
-configuration ended in `SIGNOFF OPEN`: its spec check met 29 of 37 items, and every failing item
-is listed in `signoff/pending` (the delay step row at ss, the aligner's drift row and the six
-flow rows). Its faults check caught all four planted faults (the ZQ divider, the reference
-ladder, the logic's capture window and the true strobe phase's pull-up, which moves the model's
-settling row). The drawn cells' configuration ended in `SIGNOFF PASS`: DRC, LVS, extraction and
-the row `drawn_step` passed for both cells at tt, ss and ff, and its fault (a coarse-cell NMOS
-source left off the vss rail in the layout script) was caught by LVS.
+The CI run named above is `.ci/run` on a clean clone of commit 3425986 with an empty HOME, on
+this machine with 8 cores. It took 55 minutes of wall time and exited 0; for its first 12 minutes
+an earlier CI run of the same change shared the machine and was then stopped, so its CPU times
+below are higher than on a quiet machine. The slice's configuration ended in `SIGNOFF OPEN`: its
+spec check met 29 of 37 items, and every failing item is listed in `signoff/pending` (the delay
+step row at ss, the aligner's drift row at ff and the six flow rows). Its faults check caught all
+four planted faults (the ZQ divider, the reference ladder, the logic's capture window and the
+true strobe phase's pull-up, which moves the model's settling row). The drawn cells'
+configuration ended in `SIGNOFF PASS`: DRC, LVS, extraction and the row `drawn_step` passed for
+both cells at tt, ss and ff, and its fault (a coarse-cell NMOS source left off the vss rail in
+the layout script) was caught by LVS.
 
 CPU time of each bench in that CI run, as each bench printed it (`cpu_s`, or the CPU seconds in
 its log), single-threaded ngspice, Icarus and Python, with the rest of the sign-off running
@@ -289,26 +291,24 @@ single-threaded run's folder from its file times. Every bench finished in under 
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| lane | tt, ss, ff | 20.8, 19.9, 20.7: block runs, gate runs and training 3.8, 3.3, 4.1; write and read decks 17.0, 16.6, 16.6 | 61.4 |
-| model | tt, ss, ff | 4.3, 3.9, 4.2 | 12.3 |
-| delay | ss and ff, each nominal and 8 mismatch samples | 1.0 to 2.2 | 29.6 |
-| vref | 3 corners and 16 mismatch samples | 0.1 to 0.2 | 3.0 |
-| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.1 to 0.2 | 1.9 |
-| logic | one | 0.8 | 0.8 |
-| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.3, 0.4, 0.6 and 11.9 | 13.2 |
-| drawn (delay_cells) | tt, ss, ff, with DRC, LVS, extraction and the layout fault | 3.7, 3.5, 3.7 and 0.1 | 10.9 |
-| signoff in all | | | 133.1 |
+| lane | tt, ss, ff | 28.6, 27.3, 29.2: block runs 5.9, 5.5, 6.0; training, gate runs and the write and read decks 22.7, 21.8, 23.2 | 85.2 |
+| model | tt, ss, ff | 6.3, 5.7, 6.5 | 18.5 |
+| delay | ss and ff, each nominal and 8 mismatch samples | 1.8 to 2.4 | 37.2 |
+| vref | 3 corners and 16 mismatch samples | 0.2 to 0.3 | 5.0 |
+| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.2 | 2.5 |
+| logic | one | 3.5 | 3.5 |
+| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.7, 0.8, 4.1 and 19.3 | 24.9 |
+| drawn (delay_cells) | tt, ss, ff, with DRC, LVS, extraction and the layout fault | 5.4, 4.8, 5.2 and under 0.1 | 15.4 |
+| signoff in all | | | 192.3 |
 
-The whole sign-off took 133.1 CPU minutes, under the 150 that the CPU budget allows and the 200
-of the architecture's budget. The delay bench's 18 runs took 62 to 133 CPU s each, against the
-110 s a sample that the budget gives; the slower runs are those that ran while the lane decks
-loaded the machine. These times move by 15% or more with the load on the machine: an earlier CI run
-of this change (commit b362063, with the delay bench before its last fix) spent 21.3 to 22.6 CPU
-minutes a corner on the lane.
-
-The lane's block runs, gate runs and training still take 3.3 to 4.1 minutes a corner against an
-aim of 2, and its two decks 16.6 to 17.0 against 15; that is listed in `signoff/pending`
-(`cost-lane`).
+The whole sign-off took 192.3 CPU minutes, under the 200 of the architecture's budget but over
+the 150 that the CPU budget aims at. The run before it (commit a231da3, `.ci/run` on a clean
+clone, with other runs of this change on the machine) took 182 CPU minutes in all, 73.4 of them
+on the lane, and the CI run of fd1f827 133.1. Against that run the lane
+grew from 61.4 to 85.2 minutes, the model bench from 12.3 to 18.5 and the logic bench from 0.8
+to 3.5; the model's edge runs are now 40 ns long, its drift figure runs 448 bursts a corner, and
+the logic bench makes 43 checks. The lane's decks still take 21.8 to 23.2
+minutes a corner against an aim of 15; that is listed in `signoff/pending` (`cost-lane`).
 
 ## Getting started
 
