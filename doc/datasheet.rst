@@ -1221,7 +1221,7 @@ design-review findings and costs that are still open.
      - The fine stage at code 7 needs a longer pulse than a turn-point step leaves, and the
        settling window closes while the last turned edge is still in the fine stage.
    * - ``cost-lane``
-     - 24.8, 23.3 and 25.3 CPU minutes a corner (CI run that the README names). The CI run of
+     - 28.6, 27.3 and 29.2 CPU minutes a corner (CI run that the README names). The CI run of
        fd1f827 read 20.8, 19.9 and 20.7.
      - The read deck keeps every transistor of the read path.
 
@@ -1410,7 +1410,7 @@ Plots
 
    Drawn coarse delay cell, from the GDS that ``layout/delay_coarse.tcl`` writes
    (``make layout``), pictured with KLayout's Python module (``scripts/plot_layout.py``). Its
-   DRC, LVS and extraction are from the drawn cells' configuration in the CI run of fd1f827.
+   DRC, LVS and extraction are from the drawn cells' configuration in the CI run that the README names.
 
 .. figure:: plots/delay_fine.png
    :width: 90%
