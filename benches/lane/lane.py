@@ -231,11 +231,11 @@ def read_data_bits(count, data=None):
     return bits if data == "prbs" else [1 - bit for bit in bits]
 
 
-def dram_patterns(plan):
-    """DRAM grid from four UI before the read: two static and two toggling preamble cycles, data, one postamble cycle."""
+def strobe_grid(plan):
+    """DRAM's DQS from four UI before the read: static low, toggling from the first strobe edge to the read's end."""
     dram_t0 = plan.read_start - 4 * UI
     slots = int(round((plan.stop - dram_t0) / UI)) + 2
-    dq, dqs = [1] * slots, [1] * slots
+    dqs = [1] * slots
     for n in range(slots):
         t = dram_t0 + n * UI + 1e-13
         if t < plan.read_start:
@@ -244,6 +244,13 @@ def dram_patterns(plan):
             dqs[n] = 0
         else:
             dqs[n] = 1 - (n % 2)
+    return dram_t0, dqs
+
+
+def dram_patterns(plan):
+    """DRAM grid from four UI before the read: two static and two toggling preamble cycles, data, one postamble cycle."""
+    dram_t0, dqs = strobe_grid(plan)
+    dq = [1] * len(dqs)
     first_data = int(round((plan.read_data - dram_t0) / UI))
     read_bits = read_data_bits(plan.read_bits)
     dq[first_data:first_data + plan.read_bits] = read_bits

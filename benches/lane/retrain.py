@@ -80,17 +80,10 @@ def retrain_plan():
 
 def retrain_patterns(plan):
     """DRAM grid of a retrain: DQ toggles with DQS, edge-aligned, from the toggling preamble to the burst's end."""
-    dram_t0 = plan.read_start - 4 * UI
-    slots = int(round((plan.stop - dram_t0) / UI)) + 2
-    dq, dqs = [1] * slots, [1] * slots
-    for n in range(slots):
+    dram_t0, dqs = lane.strobe_grid(plan)
+    dq = [1] * len(dqs)
+    for n in range(len(dq)):
         t = dram_t0 + n * UI + 1e-13
-        if t < plan.read_start:
-            continue
-        if t < plan.first_strobe or t >= plan.read_end + 1e-9:
-            dqs[n] = 0
-        else:
-            dqs[n] = 1 - (n % 2)
         if plan.first_strobe <= t < plan.read_end:
             dq[n] = 1 - (n % 2)
     return dram_t0, dq, dqs
