@@ -1,5 +1,6 @@
 """Lane bench measurement helpers"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -279,9 +280,85 @@ def test_gate_off_the_slot_grid_is_refused():
         lane.gate_codes(plan, edge_at, 1.75e-9, found, 8)
 
 
+def logic_lines(first_on=0, last_on=17, odt_lag=0):
+    """Edge lines of the write testbench: the PRBS7 bytes from edge 1 and enables over a window."""
+    sent = lane.write_bits(128)
+    lines = []
+    for edge in range(-9, 28):
+        byte = sum(bit << n for n, bit in enumerate(sent[8 * (edge - 1):8 * edge])) if 1 <= edge <= 16 else 0
+        drive = int(first_on <= edge <= last_on)
+        odt = int(first_on + odt_lag <= edge <= last_on + odt_lag)
+        lines.append(f"edge {edge} tx {byte} drive {drive} odt {odt}")
+    return lines
+
+
+def test_write_bits_are_the_logic_prbs7_with_its_seed_first():
+    bits = lane.write_bits(128)
+    assert bits[:8] == [1, 1, 1, 1, 1, 1, 1, 0] and bits[7:] == measure.prbs7(121, seed=0x7F)
+
+
+def test_write_edges_read_the_testbench_lines():
+    edges = lane.write_edges(["running: vvp"] + logic_lines())
+    assert edges[1][0] == 127 and edges[0] == (0, 1, 1) and edges[18] == (0, 0, 0)
+    assert edges[-1] == (0, 0, 0) and edges[17] == (0, 1, 1)
+
+
+@pytest.mark.parametrize("broken", ["edge 3 tx 300 drive 1 odt 1", "edge 3 tx 12 drive x odt 1", "edge 3 tx 12"])
+def test_write_edges_fail_on_a_garbled_line(broken):
+    lines = logic_lines()
+    lines[12] = broken
+    with pytest.raises(spice.SimulationError):
+        lane.write_edges(lines)
+
+
+def test_write_edges_fail_on_a_gap_a_repeat_or_nothing():
+    lines = logic_lines()
+    with pytest.raises(spice.SimulationError):
+        lane.write_edges(lines[:10] + lines[11:])
+    with pytest.raises(spice.SimulationError):
+        lane.write_edges(lines + [lines[5]])
+    with pytest.raises(spice.SimulationError):
+        lane.write_edges(["$finish called"])
+
+
+def test_write_deck_takes_the_logic_enables_and_bytes():
+    codes = lane.Codes(pu=32, pd=28)
+    plan = lane.write_plan()
+
+    # enables that drop on the last byte's edge end one word earlier than enables held a cycle longer
+    early = lane.write_deck("h.spice", "n.spice", "c.sp", codes, plan, 1.2, 26e-15,
+                            lane.write_edges(logic_lines(last_on=15, odt_lag=2)))
+    held = lane.write_deck("h.spice", "n.spice", "c.sp", codes, plan, 1.2, 26e-15, lane.write_edges(logic_lines()))
+    assert "xdrv dq_pad ser_q drive_en odt_en " in held.text
+    drive_fall = f"(time-{lane.T_START + lane.WORD_DELAY + 16 * 4e-9 + lane.BENCH_EDGE / 2:.5e})"
+    assert drive_fall in early.text.split("bdrive drive_s")[1].split("rdrive")[0]
+    assert drive_fall not in held.text.split("bdrive drive_s")[1].split("rdrive")[0]
+
+    # the late odt of the first trace rises two words after the drive
+    odt_rise = f"+ (1+tanh((time-{lane.T_START + lane.WORD_DELAY + 2 * 4e-9 + lane.BENCH_EDGE / 2:.5e})"
+    assert odt_rise in early.text.split("bodt odt_s")[1] and odt_rise not in held.text.split("bodt odt_s")[1]
+    assert held.sent_write == lane.write_bits(128)
+
+
+def test_write_deck_refuses_a_logic_run_that_misses_its_words():
+    codes = lane.Codes(pu=32, pd=28)
+    short = {edge: value for edge, value in lane.write_edges(logic_lines()).items() if edge < 12}
+    with pytest.raises(spice.SimulationError):
+        lane.write_deck("h.spice", "n.spice", "c.sp", codes, lane.write_plan(), 1.2, 26e-15, short)
+
+
+def test_word_spans_follow_the_word_changes():
+    at = lane.T_START + lane.WORD_DELAY
+    spans = lane.word_spans([0, 1, 1, 0, 1])
+    assert len(spans) == 2 and spans[1][1] == math.inf
+    assert np.allclose([spans[0][0], spans[0][1], spans[1][0]], [at + 4e-9, at + 12e-9, at + 16e-9], rtol=0, atol=1e-15)
+    assert lane.word_spans([0, 0]) == []
+
+
 def test_write_deck_holds_no_receiver_and_read_deck_no_drive():
     codes = lane.Codes(pu=32, pd=28, vref_a=35, vref_b=34, delay=57, gate_on=17, gate_off=150)
-    write = lane.write_deck("h.spice", "n.spice", "c.sp", codes, lane.write_plan(), 1.2, 26e-15)
+    write = lane.write_deck("h.spice", "n.spice", "c.sp", codes, lane.write_plan(), 1.2, 26e-15,
+                            lane.write_edges(logic_lines()))
     read = lane.read_deck("h.spice", "n.spice", "c.sp", codes, lane.read_plan(), 1.2)
     assert " receiver\n" not in write.text and "xrxload dq_pad 0 cparasitic C=2.6000e-14" in write.text
     assert " receiver\n" in read.text and "xdrv dq_pad ser_q drive_en" in read.text

@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -51,11 +52,13 @@ CLOCKS_LOW = 0.45e-9
 # places are captured up to about 6 ns after the burst at the pads, by the burst's phase.
 TAIL = 10e-9
 WRITE_TAIL = 5e-9
-DRIVE_TAIL = 2.5e-9
+WORD_DELAY = 150e-12
 RECEIVER_WIRE = 15e-15
 DRAM_VREF = 0.7
 DQS_SHARE = 8
 DRAM_MODEL = ROOT / "benches" / "lane" / "dram.sp"
+WRITE_TESTBENCH = HERE / "tb_write.sv"
+LOGIC_TIMEOUT = 300
 READ_WINDOW_UI = 23
 
 # Give every node 100 Gohm to ground. The read deck's operating point failed at the ESD diodes
@@ -202,9 +205,22 @@ def word_sources(prefix, stream, vdd):
         values = stream[bit::WORD_BITS]
 
         # change words 150 ps after each clk250 rising edge, as the logic's register would
-        start, changes = levels(T_START + 150e-12, values, BENCH_EDGE, step=4e-9)
+        start, changes = levels(T_START + WORD_DELAY, values, BENCH_EDGE, step=4e-9)
         lines.append(driven(f"{prefix}{bit}", f"{prefix}{bit}", vdd, start, changes, BENCH_EDGE))
     return "".join(lines)
+
+
+def word_spans(values):
+    """Spans of the clk250 words in which values is 1, on the times of word_sources' changes."""
+    spans, begin = [], None
+    for word, value in enumerate(list(values) + [0]):
+        at = T_START + WORD_DELAY + word * 4e-9
+        if value and begin is None:
+            begin = at
+        elif not value and begin is not None:
+            spans.append((begin, at if word < len(values) else math.inf))
+            begin = None
+    return spans
 
 
 def code_nodes(value, width):
@@ -304,16 +320,58 @@ def deck_tail(plan, saved):
             f"option numdgt=7\ntran {TRAN_STEP:.3e} {plan.stop:.5e}\nwrdata waves.txt {saved}\nrusage all\n.endc\n.end\n")
 
 
-def write_deck(header, netlist, channel_file, codes, plan, vdd, receiver_load):
-    """Write burst: serializer and driver into the channel, the DRAM terminating, the idle receiver's load on the pad."""
-    word_count = int((plan.stop - T_START) / 4e-9) + 2
-    write_bits = measure.prbs7(plan.write_words * WORD_BITS, seed=WRITE_SEED)
+def write_bits(count):
+    """The write path's PRBS7: x^7 + x^6 + 1 from the all-ones seed, the seed's own seven bits first."""
+    return [1] * 7 + measure.prbs7(count - 7, seed=WRITE_SEED)
 
-    # write words, ones while idle so the pad rests high
-    stream = [1] * (word_count * WORD_BITS)
-    first = plan.write_first_word * WORD_BITS
-    stream[first:first + len(write_bits)] = write_bits
-    controller_drive = [(T_START + 4e-9, plan.write_end + DRIVE_TAIL)]
+
+def logic_write(folder):
+    """One PRBS7 write burst of the logic in Icarus.
+
+    The answer maps each clk250 edge, numbered from the clk125 edge that samples the first
+    dfi_wrdata_en, to the byte on tx_data_o[0] and the levels of drive_en_o and odt_en_o.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "write.vvp"
+    try:
+        logic_run.run(["iverilog", "-g2012", "-o", binary, "-s", "tb_write", WRITE_TESTBENCH, *logic_run.sources()],
+                      folder, LOGIC_TIMEOUT)
+        lines = logic_run.run(["vvp", "-n", binary], folder, LOGIC_TIMEOUT)
+    except (logic_run.ToolError, OSError, subprocess.TimeoutExpired) as error:
+        raise spice.SimulationError(f"the logic's write burst did not run: {error}") from None
+    return write_edges(lines)
+
+
+def write_edges(lines):
+    """clk250 edge number to (tx byte, drive_en, odt_en) from the write testbench's edge lines."""
+    edges = {}
+    for line in lines:
+        if not line.startswith("edge "):
+            continue
+        found = re.fullmatch(r"edge (-?\d+) tx (\d+) drive ([01]) odt ([01])", line.strip())
+        if not found or not 0 <= int(found[2]) < 256:
+            raise spice.SimulationError(f"the logic's write burst printed an unparsed line: {line!r}")
+        if int(found[1]) in edges:
+            raise spice.SimulationError(f"the logic's write burst printed edge {found[1]} twice")
+        edges[int(found[1])] = (int(found[2]), int(found[3]), int(found[4]))
+    if not edges or sorted(edges) != list(range(min(edges), max(edges) + 1)):
+        raise spice.SimulationError("the logic's write burst printed no run of clk250 edges")
+    return edges
+
+
+def write_deck(header, netlist, channel_file, codes, plan, vdd, receiver_load, logic):
+    """Write burst: the logic's bytes and driver enables into the serializer and driver, the DRAM terminating.
+
+    logic is logic_write's answer. Its first burst byte, loaded at edge 1, lands on the plan's first word.
+    """
+    word_count = int((plan.stop - T_START) / 4e-9) + 2
+    first = 1 - plan.write_first_word
+    missing = [first + word for word in range(word_count) if first + word not in logic]
+    if missing:
+        raise spice.SimulationError(f"the logic's write burst does not cover clk250 edges {missing[0]} to {missing[-1]}")
+    tx, drive, odt = zip(*(logic[first + word] for word in range(word_count)))
+    stream = [(byte >> bit) & 1 for byte in tx for bit in range(WORD_BITS)]
 
     # Switch the write clocks while clk250, clk500 and clk1g are all low, as the logic's enable
     # flop does, since an enable that moves on a clock edge races the clock gate.
@@ -322,31 +380,35 @@ def write_deck(header, netlist, channel_file, codes, plan, vdd, receiver_load):
     lines = deck_head("Mulstro transistor lane, write", header, netlist, channel_file)
     lines += clock_lines(vdd, write_clocks)
 
-    # words and drive enable through 50 ohm
+    # the logic's words and driver enables through 50 ohm
     lines.append(word_sources("d", stream, vdd))
-    lines.append(driven("drive", "drive_en", vdd, *windows(controller_drive), WINDOW_EDGE))
+    for name, values in (("drive", drive), ("odt", odt)):
+        start, changes = levels(T_START + WORD_DELAY, list(values), BENCH_EDGE, step=4e-9)
+        lines.append(driven(name, f"{name}_en", vdd, start, changes, BENCH_EDGE))
 
     # write serializer on gated clocks, DQ driver
     pu, pd = code_nodes(codes.pu, 7), code_nodes(codes.pd, 7)
     lines.append("xser d0 d1 d2 d3 d4 d5 d6 d7 wclk250 wclk500 wclk1g ser_q vdd_tx 0 serializer\n")
-    lines.append(f"xdrv dq_pad ser_q drive_en vdd_code {pu} {pd} vdd_code vddq_dq 0 driver\n")
+    lines.append(f"xdrv dq_pad ser_q drive_en odt_en {pu} {pd} vdd_code vddq_dq 0 driver\n")
 
     # The receiver is idle in a write, with its gate closed, so only its load on the pad takes part:
     # the pad-to-slicer wire and both slicers' inputs, measured at this corner.
     lines.append(f"xrxload dq_pad 0 cparasitic C={receiver_load:.4e}\n")
 
     # DQ between its neighbours, the DRAM terminating, and the neighbours driven from the controller
+    # under the byte's own enables: 40 ohm while drive_en_o is set, 60 ohm while odt_en_o alone is
     dram_t0 = T_START
+    drive_spans = word_spans(drive)
+    term_spans = word_spans([o and not d for o, d in zip(odt, drive)])
     lines.append("xchdq nb1_pad dq_pad nb2_pad nb1_dram dq_dram nb2_dram channel3\n")
     lines.append(dram_pin("dq_dram", "dq", dram_t0, [1], [], [(0.0, math.inf)]))
     for index, seed in enumerate(NEIGHBOUR_SEEDS, 1):
         near = measure.prbs7(word_count * WORD_BITS, seed=seed ^ 0x11)
         lines.append(dram_pin(f"nb{index}_dram", f"nb{index}d", dram_t0, [1], [], [(0.0, math.inf)]))
-        lines.append(dram_pin(f"nb{index}_pad", f"nb{index}c", T_START + 7 * UI, near, controller_drive,
-                              [(plan.write_end + DRIVE_TAIL, math.inf)]))
+        lines.append(dram_pin(f"nb{index}_pad", f"nb{index}c", T_START + 7 * UI, near, drive_spans, term_spans))
 
-    lines.append(deck_tail(plan, "v(dq_pad) v(dq_dram) v(ser_q) v(clk1g) v(clk250)"))
-    return Deck("".join(lines), plan, write_bits, [])
+    lines.append(deck_tail(plan, "v(dq_pad) v(dq_dram) v(ser_q) v(clk1g) v(clk250) v(drive_en) v(odt_en)"))
+    return Deck("".join(lines), plan, write_bits(plan.write_words * WORD_BITS), [])
 
 
 def read_deck(header, netlist, channel_file, codes, plan, vdd, shift=0.0):
@@ -459,9 +521,11 @@ def run_deck(deck, folder):
 
 
 def run_lane(header, netlist, folder, codes, vdd, receiver_load):
-    """Write and read decks side by side, each in its own folder."""
+    """Write and read decks side by side, each in its own folder, the write on the logic's own burst."""
     folder = Path(folder)
-    write = write_deck(header, netlist, channel_file_in(folder / "write"), codes, write_plan(), vdd, receiver_load)
+    logic = logic_write(folder / "write" / "logic")
+    write = write_deck(header, netlist, channel_file_in(folder / "write"), codes, write_plan(), vdd, receiver_load,
+                       logic)
     read = read_deck(header, netlist, channel_file_in(folder / "read"), codes, read_plan(), vdd)
     with ThreadPoolExecutor(max_workers=2) as pool:
         waves = list(pool.map(run_deck, (write, read), (folder / "write", folder / "read")))
@@ -493,6 +557,8 @@ def write_figures(deck, waves, vddq):
     times = t0 + opening["centre_s"] + UI * np.arange(len(deck.sent_write))
     got = measure.sample(t, waves["v(dq_dram)"], times, threshold)
     written = measure.compare_bits(deck.sent_write, got, max_shift=0)
+    wrong = [str(n) for n, (sent, taken) in enumerate(zip(deck.sent_write, got)) if sent != taken]
+    report("write bits", compared=written["bits"], errors=written["errors"], wrong=" ".join(wrong) or "none")
     return {"write_bits": written["bits"], "write_errors": written["errors"],
             "write_eye_height_mv": 1e3 * opening["height_v"], "write_eye_width_ui": opening["width_ui"]}
 
