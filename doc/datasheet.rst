@@ -462,23 +462,25 @@ Write
      -
    * - Assert ``dfi_wrdata_en`` with one 16-bit word per DQ on ``dfi_wrdata`` in each clk125
        cycle of the burst.
-     - Registers each word and asserts ``drive_en_o`` with it. Sends the low byte, then the
-       high byte, on ``tx_data_o`` in the next two clk250 cycles, bit 0 first.
+     - Registers each word and asserts ``drive_en_o`` and ``odt_en_o`` with the first. Sends the
+       low byte, then the high byte, on ``tx_data_o`` in the next two clk250 cycles, bit 0 first.
    * -
-     - Asserts ``odt_en_o`` one clk125 cycle after ``drive_en_o``. The serializer shifts the
-       bits out at 2 Gb/s and the driver pulls DQ down for 0 and releases it to the pull-up
-       legs for 1.
+     - The serializer sends each byte's first bit 3.5 to 3.9 UI after its clk250 edge and its
+       last bit 7 UI later (the lane's write deck at ff, tt and ss, schematic, run by hand). The
+       driver pulls DQ down for 0 and drives it up through the pull-up legs for 1.
    * - Drop ``dfi_wrdata_en`` after the last word.
-     - Drops ``drive_en_o`` one cycle later and ``odt_en_o`` one cycle after that, unless a
-       read window holds it.
+     - Holds ``drive_en_o`` and ``odt_en_o`` for one more clk125 cycle, so that the serializer
+       sends the last byte with the driver enabled, and then drops both, unless a read window
+       holds ``odt_en_o``.
 
 With CONTROL[4] set, the write path sends PRBS7 words (x\ :sup:`7` + x\ :sup:`6` + 1 from the
 all-ones seed, bit 0 first) in place of ``dfi_wrdata`` on every DQ. The generator restarts from
 the seed when you set the bit and moves one word for each cycle of ``dfi_wrdata_en``.
 
 The DRAM terminates the line with 60 Ω to VDDQ and samples at the centre of the eye at its pad,
-against its own reference at 0.7 VDDQ. The write burst of the test bench is 128 bits (eight
-words).
+against its own reference at 0.7 VDDQ. The lane's write burst is the logic's own: eight PRBS7
+words (128 bits) with CONTROL[4] set, whose ``tx_data_o``, ``drive_en_o`` and ``odt_en_o``
+from Icarus drive the serializer and the driver.
 
 .. list-table:: Write figures
    :header-rows: 1

@@ -292,6 +292,12 @@ project's own test waveforms, by the figures of its runs, or by a clean-clone CI
        of two loaded halves restores 0.84 to 0.99 but delays the strobe past the preamble at ss
        (``doc/notes/delay-fine-drawn.md``, ``doc/notes/lane-first-bit-drawn.md``), so the slice
        keeps the schematics and ``layout`` stays open.
+   * - L9
+     - With the logic's enables, ``drive_en`` fell as the last write byte loaded, losing its
+       zeros at every corner.
+     - serious
+     - Both enables rise with the first word and hold one clk125 cycle past the last.
+     - Lane write rows; the logic bench's write burst check.
 
 Minor findings, each with its state:
 

@@ -102,7 +102,7 @@ module mulstro_logic #(
   logic [2*NumDq-1:0][5:0] search_code;
   logic unused_valid;
 
-  logic drive_en, odt_q, retrain_agreed;
+  logic retrain_agreed;
 
   // Release each clock's reset on that clock. The strobe/4 domains take the clk125 reset, which
   // is released while the read gate is closed and every strobe/4 is stopped, because a
@@ -423,26 +423,17 @@ module mulstro_logic #(
   mulstro_write_path #(
     .NumDq(NumDq)
   ) u_write_path (
-    .clk125_i   (clk125_i),
-    .clk250_i   (clk250_i),
-    .rst_ni     (rst125_n),
-    .rst250_ni  (rst250_n),
-    .wrdata_i   (dfi_wrdata),
-    .wrdata_en_i(dfi_wrdata_en),
-    .prbs_i     (prbs_tx),
-    .tx_data_o  (tx_data_o),
-    .drive_en_o (drive_en)
+    .clk125_i     (clk125_i),
+    .clk250_i     (clk250_i),
+    .rst_ni       (rst125_n),
+    .rst250_ni    (rst250_n),
+    .wrdata_i     (dfi_wrdata),
+    .wrdata_en_i  (dfi_wrdata_en),
+    .prbs_i       (prbs_tx),
+    .read_window_i(read_window),
+    .tx_data_o    (tx_data_o),
+    .drive_en_o   (drive_en_o),
+    .odt_en_o     (odt_en_o)
   );
-
-  always_ff @(posedge clk125_i or negedge rst125_n) begin
-    if (!rst125_n) begin
-      odt_q <= 1'b0;
-    end else begin
-      odt_q <= drive_en || read_window;
-    end
-  end
-
-  assign drive_en_o = drive_en;
-  assign odt_en_o   = odt_q;
 
 endmodule

@@ -10,14 +10,16 @@ module mulstro_write_path #(
   input  logic [NumDq-1:0][15:0] wrdata_i,
   input  logic                   wrdata_en_i,
   input  logic                   prbs_i,
+  input  logic                   read_window_i,
   output logic [NumDq-1:0][7:0]  tx_data_o,
-  output logic                   drive_en_o
+  output logic                   drive_en_o,
+  output logic                   odt_en_o
 );
 
   logic [NumDq-1:0][15:0] word_q;
   logic [NumDq-1:0][7:0]  tx_q;
   logic [15:0] prbs_word;
-  logic        toggle_q, seen_q, en_q, prbs_q;
+  logic        toggle_q, seen_q, en_q, prbs_q, drive_d, drive_q, odt_q;
 
   mulstro_prbs_gen #(
     .Width(16)
@@ -36,15 +38,24 @@ module mulstro_write_path #(
       toggle_q <= 1'b0;
       en_q     <= 1'b0;
       prbs_q   <= 1'b0;
+      drive_q  <= 1'b0;
+      odt_q    <= 1'b0;
     end else begin
       toggle_q <= ~toggle_q;
       en_q     <= wrdata_en_i;
       prbs_q   <= prbs_i;
+      drive_q  <= drive_d;
+      odt_q    <= drive_d || read_window_i;
       for (int i = 0; i < NumDq; i++) begin
         word_q[i] <= !wrdata_en_i ? '0 : (prbs_i ? prbs_word : wrdata_i[i]);
       end
     end
   end
+
+  // Hold both driver enables one clk125 cycle past the last word. Its high byte loads on the edge
+  // that clears en_q and leaves the serializer up to 12 UI later. The pull-up legs switch on with
+  // the pull-down, because they drive the ones of the first byte.
+  assign drive_d = wrdata_en_i || en_q;
 
   // send the low byte first, then the high byte
   // toggle_q changes with every clk125 edge, which is also a clk250 rising edge, so seen_q
@@ -64,6 +75,7 @@ module mulstro_write_path #(
   end
 
   assign tx_data_o  = tx_q;
-  assign drive_en_o = en_q;
+  assign drive_en_o = drive_q;
+  assign odt_en_o   = odt_q;
 
 endmodule

@@ -378,6 +378,29 @@ class Bench:
         dut.rst_n.value = 1
         await self.cycles(4)
 
+    async def write_burst(self, words):
+        """A PRBS7 write burst; tx_data_o of DQ 0 and the driver enables at each clk250 edge."""
+        dut = self.dut
+        await self.write(CONTROL, 1 << 4)
+        seen = []
+
+        async def watch():
+            while True:
+                await RisingEdge(dut.clk250)
+                await ReadOnly()
+                seen.append((int(dut.tx_data.value) & 0xFF, int(dut.drive_en.value), int(dut.odt_en.value)))
+
+        watcher = cocotb.start_soon(watch())
+        await FallingEdge(dut.clk125)
+        dut.dfi_wrdata_en.value = 1
+        for _ in range(words):
+            await FallingEdge(dut.clk125)
+        dut.dfi_wrdata_en.value = 0
+        await self.cycles(6)
+        watcher.cancel()
+        await self.write(CONTROL, 0)
+        return seen
+
     async def prbs_read(self, words):
         """A PRBS7 read through dfi_rddata, compared word by word with what the DRAM sent."""
         dut = self.dut
@@ -590,6 +613,23 @@ async def scenarios(bench):
     cocotb.start_soon(analog.dram())
     cocotb.start_soon(analog.gate_watch())
     await bench.reset()
+
+    # The enables must be up from the clk250 edge before the first byte to the one after the last,
+    # because the serializer sends a byte's last bit up to 12 UI after the byte's edge.
+    log.info("write burst")
+    seen = await bench.write_burst(8)
+    sent = [word_of(bits) for bits in zip(*[iter(prbs7(128))] * 8)]
+    tx = [byte for byte, _, _ in seen]
+    first = next((n for n in range(len(tx)) if tx[n:n + len(sent)] == sent), None)
+    if first is None:
+        checks.add("write burst: bytes and enables", False, f"tx_data {tx} does not hold the PRBS7 bytes {sent}")
+    else:
+        last = first + len(sent) - 1
+        covered = all(d and o for _, d, o in seen[first - 1:last + 2])
+        released = not any(d or o for _, d, o in seen[last + 3:])
+        checks.add("write burst: bytes and enables", first >= 1 and covered and released,
+                   f"bytes at clk250 edges {first} to {last}, drive_en {''.join(str(d) for _, d, _ in seen)}, "
+                   f"odt_en {''.join(str(o) for _, _, o in seen)}")
 
     # ZQ with no resistor on the pin
     log.info("ZQ calibration without its resistor")

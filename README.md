@@ -160,7 +160,10 @@ delay gives and keeps it open for the read control's window of 135 UI for eight 
 
 The lane runs its write burst and its read burst as two decks side by side. The write deck
 holds the clocks, the write serializer, the driver, the channel with both neighbours and the
-terminating DRAM; the receiver, idle with its gate closed, takes part only through its load on
+terminating DRAM. Its bytes and the driver's `drive_en` and `odt_en` are the logic's own for a
+PRBS7 burst of eight words (`benches/lane/tb_write.sv`, `mulstro_logic` in Icarus with
+CONTROL[4] set), each applied through 50 Ω with 50 ps edges 150 ps after its clk250 edge, and the
+neighbours' drivers follow the same enables. The receiver, idle with its gate closed, takes part only through its load on
 the pad (the 15 fF pad-to-slicer wire and both slicers' inputs, from an AC run at the corner).
 The read deck holds every transistor of the slice: the write serializer with its clocks gated,
 the driver's legs as termination, the gate serializer, the receiver and the DQS pair's
@@ -373,8 +376,9 @@ pytest and cocotb come from pip, which `make check` installs first.
 
 The driver's `odt_en` enables the pull-up legs both as termination and as the high side of a
 write, so a write asserts `drive_en` and `odt_en` and a read asserts `odt_en` alone. The logic
-registers `odt_en` on clk125 from `drive_en` or the read window, so it follows `drive_en` by one
-clk125 cycle at either end of a write.
+raises both with the first word of a write and holds both one clk125 cycle past the last word,
+because the serializer sends the last byte during the next 12 UI after that byte's clk250 edge.
+`odt_en` also covers the read window.
 `vdd_dqs` feeds the DQS receiver and gate, which the eight DQ of a byte share.
 
 ## Logic
