@@ -53,7 +53,9 @@ Analog pins
    * - DQ
      - I/O pad
      - Data. Six ``pd_leg`` of 240 Ω each pull down with 40 Ω together, and four ``pu_leg``
-       give 60 Ω to VDDQ as the high side of a write and as the termination of a read. The kit's ESD diodes and a 15 fF wire to both slicers load it.
+       give 60 Ω to VDDQ as the high side of a write and as the termination of a read, each
+       V/I at a pad voltage of VDDQ/2 (the pull-down's impedance rises with the pad voltage,
+       see Results). The kit's ESD diodes and a 15 fF wire to both slicers load it.
    * - DQS_t, DQS_c
      - input pads
      - Read strobe pair, edge-aligned with the data. Each pad carries four ``pu_leg`` as its
@@ -528,7 +530,8 @@ Read
      - Opens the read window and starts the gate pattern. Asserts ``odt_en_o`` from the next
        clk125 cycle, so the pull-up legs terminate DQ.
    * - The DRAM sends DQS edge-aligned with the data, after a four-cycle preamble (two cycles
-       static low, then two toggling cycles), and ends with a one-cycle postamble.
+       static low, then two toggling cycles), and ends with a one-cycle toggling postamble: DQS
+       makes one more full cycle (a rising and a falling edge) after the last data edge.
      - Opens the gate GATE UI after the first UI of the gate pattern, inside the static part of
        the preamble, and keeps it open for 16n + 7 UI for n words.
    * -
@@ -557,6 +560,12 @@ delay from the pads to the slicer clock that still reaches the first bit's centr
 2.17 ns. With one toggling cycle that bound falls to about 1.17 ns, which the strobe path
 exceeds at ss, and the first bit of a read is lost (``doc/notes/lane-first-bit-preamble.md``).
 
+Gate training also needs the toggling postamble. A one-word gate probe passes only when each DQ
+counts three falling strobe/4 edges, which take eleven rising DQS edges: two in the preamble,
+eight with the data and one in the postamble. With a static postamble, which DRAMs commonly
+offer, a probe counts two, no gate delay passes, the gate search ends at 0 with the gate flag
+set, and training fails.
+
 .. list-table:: Read timing
    :header-rows: 1
    :widths: 45 55
@@ -567,7 +576,8 @@ exceeds at ss, and the first bit of a read is lost (``doc/notes/lane-first-bit-p
      - any whole number of 16-bit words, one clk125 cycle of ``dfi_rddata_en`` each (the test
        bench reads 8 words, 128 bits)
    * - Preamble, postamble
-     - 4 strobe cycles (2 static low, 2 toggling), 1 strobe cycle
+     - 4 strobe cycles (2 static low, 2 toggling), 1 toggling strobe cycle after the last data
+       edge (gate training fails with a static postamble)
    * - Gate delay
      - 0 to 63 UI (GATE), found by training
    * - Gate window
@@ -1066,19 +1076,19 @@ bench printed it. Limits are the specification's.
      - 8 / 10
      -
      - schematic and RTL, ``zq``
-   * - Pull-down, pull-up = termination after calibration (Ω)
+   * - Pull-down, pull-up = termination after calibration (Ω, V/I at a pad voltage of VDDQ/2)
      - 39.93, 60.08
      - 39.92, 59.96
      - 39.99, 60.69
      - 36–44, 54–66
      - schematic and RTL, ``zq``
-   * - Pull-down / termination over 8 mismatch samples at tt (Ω)
+   * - Pull-down / termination over 8 mismatch samples at tt (Ω, V/I at a pad voltage of VDDQ/2)
      - 39.24–40.35 / 59.11–60.56
      -
      -
      - 36–44 / 54–66
      - schematic and RTL, ``zq``
-   * - Termination at ss and −40 °C (Ω)
+   * - Termination at ss and −40 °C (Ω, V/I at a pad voltage of VDDQ/2)
      -
      - 60.34
      -
@@ -1102,12 +1112,31 @@ bench printed it. Limits are the specification's.
      - 1676
      - ≥600
      - extracted line, ``delay``
-   * - Largest delay step over 8 mismatch samples (ps)
+   * - Largest delay step over 8 mismatch samples, mean of the rising and falling edge (ps)
      -
      - 18.6–26.8, not met
      - 9.3–16.4
      - ≤25
      - extracted line, ``delay``
+   * - Largest delay step without mismatch, rising / falling edge alone (ps)
+     -
+     - 26.4 / 19.4, not met
+     - 10.7 / 13.1
+     - ≤25
+     - extracted line, ``delay`` by hand
+
+The impedances are V/I at a pad voltage of VDDQ/2, where calibration runs. The pull-down's
+impedance rises with the pad voltage, and at 0.8 VDDQ it is above 44 Ω. At the codes above it
+reads 48.8, 47.6 and 48.8 Ω at tt, ss and ff there, and the termination 56.2, 56.9 and 55.8 Ω
+(the ``zq`` bench's driver deck with the pad at 0.8 VDDQ, schematic, run by hand).
+
+The ``delay`` bench's step is the change of the mean of each code's rising and falling delay.
+The even slicer takes the rising strobe edge and the odd slicer the falling one, so each edge's
+own step is what a slicer sees. On the rising edge alone the line misses 25 ps at ss even
+without mismatch: it steps 26.4 ps at every boundary where code bit 3 switches the half cell in
+(7 to 8, 23 to 24 and so on), where the falling edge steps −7.6 ps. The per-edge row comes from
+the bench's listing of each code's rising and falling delay at ss and ff without mismatch, run
+by hand on the present cells (see the README).
 
 .. list-table:: Training and logic
    :header-rows: 1
@@ -1188,12 +1217,14 @@ design-review findings and costs that are still open.
      - Best figure
      - Reason
    * - ``mulstro:spec:delay_step``
-     - 26.76 ps at ss (mismatch sample 6, codes 31 to 32, composed bench, extracted line, CI
-       run that the README names). Stepped sweeps by hand of the same samples read 22.86 and
-       24.12 ps. Met at ff (16.4 ps at most).
-     - The composed bench reads some double-cell boundaries at ss high, because each turning
-       cell's own segments exist only at its coarse code and one transient cannot hold every
-       coarse code (``doc/notes/delay-composed-accuracy.md``).
+     - 26.76 ps at ss on the mean of the two edges (mismatch sample 6, codes 31 to 32, composed
+       bench, extracted line, CI run that the README names), and 26.4 ps on the rising edge
+       alone at ss without mismatch (by hand). Met at ff (16.4 ps at most on the mean, 13.1 ps
+       on either edge without mismatch).
+     - The rising edge steps 26.4 ps at every boundary where code bit 3 switches the half cell
+       in, because the fine stage adds 80.0 ps to that edge and the half cell 106.4 ps. On the
+       means, the composed bench reads some double-cell boundaries at ss a few picoseconds above
+       stepped sweeps (``doc/notes/delay-composed-accuracy.md``).
    * - ``mulstro:spec:aligner_drift``
      - 1.00, 1.00 and 1.31 steps at tt, ss and ff, with 0, 0 and 5 of 448 bursts over one step
        (model, CI run that the README names). Three recorded attempts at ff gave 1.38, 1.38 and

@@ -438,8 +438,9 @@ through the stock OpenROAD flow. Where a row's fix is not complete, it names the
      - ``delay_step`` and ``delay_range`` at ss and ff in sign-off; ``make delay-compare``
        against the stepped sweep; ``tests/test_delay.py``. The composed bench still reads some
        double-cell boundaries at ss several picoseconds above the stepped sweep (ss sample 6
-       from 31 to 32: 26.76 ps composed, 22.86 ps stepped), and ``mulstro:spec:delay_step`` in
-       ``signoff/pending`` waits for that.
+       from 31 to 32: 26.76 ps composed, 22.86 ps stepped). The bench's step is the mean of the
+       rising and falling edge, and the rising edge alone steps 26.4 ps at ss without mismatch,
+       so ``mulstro:spec:delay_step`` stays in ``signoff/pending``.
    * - R5
      - The retrain drift row judged the moved edge against the mean of the slicers' crossings,
        not against a full lock, and a 64-UI burst gave only three 16-bit votes.

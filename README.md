@@ -45,13 +45,14 @@ its schematic, so "schematic" below means the schematics with the drawn cells ex
 | Read energy, DQ path and one eighth of the DQS pair (pJ/bit) | 5.56 | 5.00 | 6.15 | ≤6 at tt (stretch) | schematic, `lane` |
 | Read energy, single lane with the DQS pair whole (pJ/bit) | 12.14 | 10.91 | 13.42 | | schematic, `lane` |
 | ZQ codes, pull-up / pull-down | 32 / 28 | 66 / 64 | 8 / 10 | | schematic and RTL, `zq` |
-| Pull-down, pull-up = termination after calibration (Ω) | 39.93, 60.08 | 39.92, 59.96 | 39.99, 60.69 | 36–44, 54–66 | schematic and RTL, `zq` |
-| Pull-down / termination over 8 mismatch samples at tt (Ω) | 39.24–40.35 / 59.11–60.56 | | | 36–44 / 54–66 | schematic and RTL, `zq` |
-| Termination at ss and −40 °C (Ω) | | 60.34 | | 54–66 | schematic and RTL, `zq` |
+| Pull-down, pull-up = termination after calibration (Ω, V/I at a pad voltage of VDDQ/2) | 39.93, 60.08 | 39.92, 59.96 | 39.99, 60.69 | 36–44, 54–66 | schematic and RTL, `zq` |
+| Pull-down / termination over 8 mismatch samples at tt (Ω, V/I at a pad voltage of VDDQ/2) | 39.24–40.35 / 59.11–60.56 | | | 36–44 / 54–66 | schematic and RTL, `zq` |
+| Termination at ss and −40 °C (Ω, V/I at a pad voltage of VDDQ/2) | | 60.34 | | 54–66 | schematic and RTL, `zq` |
 | Largest reference step (mV) | 7.19 | 6.83 | 7.55 | ≤8 | schematic, `vref` |
 | Receiver offset after reference training, worst of 16 samples (mV) | 5.90 | | | ≤12 | schematic and RTL, `vref` |
 | Delay range, code 0 to 255 (ps) | | 3348 | 1676 | ≥600 | extracted line, `delay` |
-| Largest delay step over 8 mismatch samples (ps) | | 18.6–26.8, not met (stepped by hand: 22.9 for the 26.8) | 9.3–16.4 | ≤25 | extracted line, `delay` |
+| Largest delay step over 8 mismatch samples, mean of the rising and falling edge (ps) | | 18.6–26.8, not met (stepped by hand: 22.9 for the 26.8) | 9.3–16.4 | ≤25 | extracted line, `delay` |
+| Largest delay step without mismatch, rising / falling edge alone (ps) | | 26.4 / 19.4, not met | 10.7 / 13.1 | ≤25 | extracted line, `delay` by hand |
 | Read latency, pad to 16-bit word (ns) | 29.59 | 29.79 | 29.49 | ≤40 | schematic delays and RTL cycles, `model` |
 | Aligner settling, worst start code (UI) | 5640 | 4664 | 6312 | ≤8192 | model, `model` |
 | Sampling code from the bit centre, worst start code and skew (steps) | 0.66 | 0.64 | 0.44 | ≤1 (design review, P1) | model, `model` |
@@ -61,18 +62,31 @@ its schematic, so "schematic" below means the schematics with the drawn cells ex
 | Timing margin at an estimated 1e-12 (UI) | 0.284 | 0.301 | 0.307 | ≥0.25 (stretch) | model, `model` |
 | Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset | 0 / 43 / 1 / 0, and 1 listed miss | | | 0 / ≥8 / 1 / 0 | RTL around the model, `logic` |
 
+The pull-down's impedance rises with the pad voltage, and at 0.8 VDDQ it is above 44 Ω (48.8,
+47.6 and 48.8 Ω at tt, ss and ff, with the termination at 56.2, 56.9 and 55.8 Ω, from the `zq`
+bench's driver deck with the pad at 0.8 VDDQ at the codes above, schematic, run by hand).
+
 The delay step row is open at ss. The bench `delay` composes every code's delay from one
-transient a sample (`doc/notes/delay-composed-accuracy.md`). One ss sample of eight reads 26.76 ps
-at 31 to 32, and on the nominal ss line the bench reads that boundary 3.2 ps above a stepped
-sweep of the same line and 15 to 16 2.7 ps below it, because a turning cell's own segments exist
-only at its coarse code and one transient cannot hold every coarse code. Stepped sweeps by hand
-of the present line keep every boundary step within 1 to 22 ps (see Drawn cells). Stepped sweeps
-by hand of the samples that the bench flags read 22.86 ps for sample 6 at 31 to 32 and 24.12 ps
-for sample 8 at 47 to 48 (24.93 ps composed), so the line keeps these steps under 25 ps while the
-composed bench does not show it, and the row stays in `signoff/pending`. Every boundary step is
-positive in every sample but ss sample 3, which reads −1.99 ps composed and −0.54 ps stepped at
-127 to 128. `make delay-compare` prints the composed bench beside a stepped sweep of codes 0 to 16 and
-240 to 255.
+transient a sample (`doc/notes/delay-composed-accuracy.md`), and its step, like every delay step
+figure in this README, is the change of the mean of each code's rising and falling delay. The
+two edges clock different slicers (the even slicer on the rising strobe edge, the odd slicer on
+the falling one), so each edge's own step is what a slicer sees. On the rising edge alone the
+line misses 25 ps at ss even without mismatch. It steps 26.4 ps at every boundary where code
+bit 3 switches the half cell in (7 to 8, 23 to 24 and so on), where the falling edge steps
+−7.6 ps, because the fine stage's seven steps add 80.0 ps to the rising edge and 104.4 ps to the
+falling one while the half cell adds 106.4 and 96.8 ps. At ff each edge steps at most 13.1 ps.
+These per-edge figures are the `delay` bench's listing of each code's rising and falling delay
+at ss and ff without mismatch (`signoff sim signoff/mulstro.toml delay --samples 0`, extracted
+line, run by hand on the present cells).
+
+On the means, one ss sample of eight reads 26.76 ps at 31 to 32 in the CI run, and on the nominal
+ss line the bench reads that boundary 3.2 ps above a stepped sweep of the same line and 15 to 16
+2.7 ps below it, because a turning cell's own segments exist only at its coarse code and one
+transient cannot hold every coarse code. Stepped sweeps by hand of the samples that the bench
+flags read 22.86 ps for sample 6 at 31 to 32 and 24.12 ps for sample 8 at 47 to 48 (24.93 ps
+composed). Every mean boundary step is positive in every sample but ss sample 3, which reads
+−1.99 ps composed and −0.54 ps stepped at 127 to 128. `make delay-compare` prints the composed
+bench beside a stepped sweep of codes 0 to 16 and 240 to 255.
 
 The strobe path's delay from the DQS pads to the slicer clock, by block, with both drawn cells
 extracted (`benches/strobe/strobe.py --codes 0 8 --extracted delay_coarse delay_fine` at each
@@ -246,18 +260,18 @@ each boundary step and any edge faster than the faster of a step's two codes.
 
 | Bench `drawn`, both cells extracted | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest step between adjacent codes, 224 to 255 (ps) | 12.59 | 17.39 | 8.56 | 25 |
+| Largest step between adjacent codes, 224 to 255, mean of the rising and falling edge (ps) | 12.59 | 17.39 | 8.56 | 25 |
 
-These figures come from the extracted layout, in the CI run named under Sign-off. The coarse
-cell steps 72.9 and 76.9 ps at tt, 103.4 and 111.5 ps at ss and 52.2 and 56.1 ps at ff (codes 0
-to 8 and 8 to 16, a stepped sweep of the whole line by hand with the coarse cell extracted and
-the first drawn fine stage, `doc/notes/layout-delay-coarse.md`), within the 120 ps that the
-fine stage can follow at ss. The first drawn cell, with contacted stack mid nodes and
-near-minimum devices, stepped 139 to 145 ps at ss. With the fine stage's loads at 0.24 µm a finger, every
-boundary step of the whole line (codes 8k+7 to 8k+8) came to 5.2 to 11.1 ps at tt, 8.2 to 18.1 ps
-at ss and 6.5 to 11.7 ps at ff, and 2.4 to 19.6 ps over four ss mismatch samples on 8 boundaries
-each, inside the architecture's 1 to 22 ps (stepped sweeps by hand on the extracted cells,
-`doc/notes/delay-fine-drawn.md`). The fine stage takes 229 ps at code 0 at ss. The delay
+These figures come from the extracted layout, in the CI run named under Sign-off. The coarse cell
+steps 72.9 and 76.9 ps at tt, 103.4 and 111.5 ps at ss and 52.2 and 56.1 ps at ff (codes 0 to 8 and
+8 to 16, a stepped sweep of the whole line by hand with the coarse cell extracted and the first
+drawn fine stage, `doc/notes/layout-delay-coarse.md`), within the 120 ps that the fine stage can
+follow at ss. The first drawn cell, with contacted stack mid nodes and near-minimum devices,
+stepped 139 to 145 ps at ss. With the fine stage's loads at 0.24 µm a finger, every boundary step
+of the whole line (codes 8k+7 to 8k+8, mean of the two edges) came to 5.2 to 11.1 ps at tt, 8.2 to
+18.1 ps at ss and 6.5 to 11.7 ps at ff, and 2.4 to 19.6 ps over four ss mismatch samples on 8
+boundaries each, inside the architecture's 1 to 22 ps (stepped sweeps by hand on the extracted
+cells, `doc/notes/delay-fine-drawn.md`). The fine stage takes 229 ps at code 0 at ss. The delay
 rows under Results give the whole line at ss and ff with mismatch.
 
 ![Drawn coarse cell](doc/plots/delay_coarse.png)
@@ -534,9 +548,12 @@ pulse response with an FFT of its S21 from the same model in scikit-rf.
 
 The DRAM is a bench model, `benches/lane/dram.sp`: a 40 Ω driver with 60 ps edges, 60 Ω
 termination to VDDQ while the slice writes, and DQS edge-aligned with the four-cycle read
-preamble (two cycles static low, then two toggling cycles) and a one-cycle postamble. Its write
-sampler decides at the centre of the eye that it sees at its own pad, against its own reference
-at 0.7 VDDQ.
+preamble (two cycles static low, then two toggling cycles) and a one-cycle postamble in which
+DQS makes one more full cycle (a rising and a falling edge) after the last data edge. Gate
+training fails with a static postamble, because a one-word gate probe passes only on the third
+falling strobe/4 edge, which the postamble's rising edge makes. The DRAM's write sampler
+decides at the centre of the eye that it sees at its own pad, against its own reference at
+0.7 VDDQ.
 
 The slice needs that preamble. The strobe path delays every edge by more than one UI, so the
 first bit of a read is taken on a preamble edge. With two toggling cycles the earliest edge
