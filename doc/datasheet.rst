@@ -468,12 +468,13 @@ Write
        low byte, then the high byte, on ``tx_data_o`` in the next two clk250 cycles, bit 0 first.
    * -
      - The serializer sends each byte's first bit 3.5 to 3.9 UI after its clk250 edge and its
-       last bit 7 UI later (the lane's write deck at ff, tt and ss, schematic, run by hand). The
+       last bit 7 UI later (the lane's write deck at ff, tt and ss in the CI run, schematic). The
        driver pulls DQ down for 0 and drives it up through the pull-up legs for 1.
    * - Drop ``dfi_wrdata_en`` after the last word.
      - Holds ``drive_en_o`` and ``odt_en_o`` for one more clk125 cycle, so that the serializer
        sends the last byte with the driver enabled, and then drops both, unless a read window
-       holds ``odt_en_o``.
+       holds ``odt_en_o``. In the lane ``drive_en`` falls 3.2 to 4.0 UI after the DRAM samples
+       the last bit.
 
 With CONTROL[4] set, the write path sends PRBS7 words (x\ :sup:`7` + x\ :sup:`6` + 1 from the
 all-ones seed, bit 0 first) in place of ``dfi_wrdata`` on every DQ. The generator restarts from
@@ -507,9 +508,9 @@ from Icarus drive the serializer and the driver.
      - ≥2
      - schematic, ``lane``
    * - Write eye at the DRAM pad, height (mV) / width (UI)
-     - 394 / 0.78
-     - 350 / 0.73
-     - 430 / 0.82
+     - 379 / 0.76
+     - 340 / 0.70
+     - 416 / 0.80
      -
      - schematic, ``lane``
 
@@ -1118,12 +1119,13 @@ bench printed it. Limits are the specification's.
      - 9.3–16.4
      - ≤25
      - extracted line, ``delay``
-   * - Largest delay step without mismatch, rising / falling edge alone (ps)
+   * - Largest delay step, rising / falling edge alone, without mismatch and worst of 8
+       samples (ps)
      -
-     - 26.4 / 19.4, not met
-     - 10.7 / 13.1
+     - 26.4 / 19.4 and 39.1 / 28.8, not met
+     - 10.7 / 13.1 and 15.4 / 17.4
      - ≤25
-     - extracted line, ``delay`` by hand
+     - extracted line, ``delay``
 
 The impedances are V/I at a pad voltage of VDDQ/2, where calibration runs. The pull-down's
 impedance rises with the pad voltage, and at 0.8 VDDQ it is above 44 Ω. At the codes above it
@@ -1135,8 +1137,7 @@ The even slicer takes the rising strobe edge and the odd slicer the falling one,
 own step is what a slicer sees. On the rising edge alone the line misses 25 ps at ss even
 without mismatch: it steps 26.4 ps at every boundary where code bit 3 switches the half cell in
 (7 to 8, 23 to 24 and so on), where the falling edge steps −7.6 ps. The per-edge row comes from
-the bench's listing of each code's rising and falling delay at ss and ff without mismatch, run
-by hand on the present cells (see the README).
+the bench's listing of each code's rising and falling delay in the CI run.
 
 .. list-table:: Training and logic
    :header-rows: 1
@@ -1155,7 +1156,7 @@ by hand on the present cells (see the README).
      - ≤8192
      - model, ``model``
    * - Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset
-     - 0 / 43 / 1 / 0, and 1 listed miss
+     - 0 / 44 / 1 / 0, and 1 listed miss
      -
      -
      - 0 / ≥8 / 1 / 0
@@ -1219,8 +1220,8 @@ design-review findings and costs that are still open.
    * - ``mulstro:spec:delay_step``
      - 26.76 ps at ss on the mean of the two edges (mismatch sample 6, codes 31 to 32, composed
        bench, extracted line, CI run that the README names), and 26.4 ps on the rising edge
-       alone at ss without mismatch (by hand). Met at ff (16.4 ps at most on the mean, 13.1 ps
-       on either edge without mismatch).
+       alone at ss without mismatch (39.1 ps over the samples). Met at ff (16.4 ps at most on
+       the mean, 17.4 ps on either edge over nominal and the samples).
      - The rising edge steps 26.4 ps at every boundary where code bit 3 switches the half cell
        in, because the fine stage adds 80.0 ps to that edge and the half cell 106.4 ps. On the
        means, the composed bench reads some double-cell boundaries at ss a few picoseconds above
@@ -1254,8 +1255,9 @@ design-review findings and costs that are still open.
      - The fine stage at code 7 needs a longer pulse than a turn-point step leaves, and the
        settling window closes while the last turned edge is still in the fine stage.
    * - ``cost-lane``
-     - 28.6, 27.3 and 29.2 CPU minutes a corner (CI run that the README names). The CI run of
-       fd1f827 read 20.8, 19.9 and 20.7.
+     - 29.2, 27.6 and 29.2 CPU minutes a corner, and 202.5 CPU minutes for the whole sign-off,
+       over the budget of 200 (CI run that the README names). The CI run of fd1f827 read 20.8,
+       19.9 and 20.7 a corner.
      - The read deck keeps every transistor of the read path.
 
 Stretch rows

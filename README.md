@@ -26,7 +26,7 @@ frames a byte of eight DQ, and a Python model of the lane closes the training lo
 ## Results
 
 The figures below come from the CI run named under Sign-off (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-21), read from each bench's output in `build/signoff/mulstro/spec/`. Limits
+empty HOME, 2026-12-22), read from each bench's output in `build/signoff/mulstro/spec/`. Limits
 are the specification's. Every bench of the slice simulates the two drawn delay cells as
 extracted from their layout (coarse cell and fine stage, capacitance only); every other cell is
 its schematic, so "schematic" below means the schematics with the drawn cells extracted.
@@ -38,7 +38,7 @@ its schematic, so "schematic" below means the schematics with the drawn cells ex
 | Bit rate (Gb/s) | 2.000 | 2.000 | 2.000 | ≥2 | schematic, `lane` |
 | Read eye at the slicer input, height (mV) | 404 | 381 | 431 | ≥180 at ss | schematic, `lane` |
 | Read eye at the slicer input, width (UI) | 0.90 | 0.90 | 0.90 | ≥0.55 at ss | schematic, `lane` |
-| Write eye at the DRAM pad, height (mV) / width (UI) | 394 / 0.78 | 350 / 0.73 | 430 / 0.82 | | schematic, `lane` |
+| Write eye at the DRAM pad, height (mV) / width (UI) | 379 / 0.76 | 340 / 0.70 | 416 / 0.80 | | schematic, `lane` |
 | Model's read eye for the same bits and tap, height (mV) / width (UI) | 412 / 0.91 | 388 / 0.90 | 438 / 0.91 | | model, `lane` |
 | Model against lane, eye height / width error (%) | 2.0 / 1.0 | 1.9 / 0.6 | 1.8 / 1.1 | ≤20 / ≤20 | model and schematic, `lane` |
 | Strobe delay from the pads to the slicer clock at the trained code (ns) | 1.19 | 1.69 | 1.19 | under about 2.17 for the first bit | schematic, `lane` |
@@ -52,7 +52,7 @@ its schematic, so "schematic" below means the schematics with the drawn cells ex
 | Receiver offset after reference training, worst of 16 samples (mV) | 5.90 | | | ≤12 | schematic and RTL, `vref` |
 | Delay range, code 0 to 255 (ps) | | 3348 | 1676 | ≥600 | extracted line, `delay` |
 | Largest delay step over 8 mismatch samples, mean of the rising and falling edge (ps) | | 18.6–26.8, not met (stepped by hand: 22.9 for the 26.8) | 9.3–16.4 | ≤25 | extracted line, `delay` |
-| Largest delay step without mismatch, rising / falling edge alone (ps) | | 26.4 / 19.4, not met | 10.7 / 13.1 | ≤25 | extracted line, `delay` by hand |
+| Largest delay step, rising / falling edge alone, without mismatch and worst of 8 samples (ps) | | 26.4 / 19.4 and 39.1 / 28.8, not met | 10.7 / 13.1 and 15.4 / 17.4 | ≤25 | extracted line, `delay` |
 | Read latency, pad to 16-bit word (ns) | 29.59 | 29.79 | 29.49 | ≤40 | schematic delays and RTL cycles, `model` |
 | Aligner settling, worst start code (UI) | 5640 | 4664 | 6312 | ≤8192 | model, `model` |
 | Sampling code from the bit centre, worst start code and skew (steps) | 0.66 | 0.64 | 0.44 | ≤1 (design review, P1) | model, `model` |
@@ -60,7 +60,7 @@ its schematic, so "schematic" below means the schematics with the drawn cells ex
 | Bursts over one step, of 448 | 0 | 0 | 5 | | model, `model` |
 | Sampling code from the bit centre after a 6% change of code size over ten retrains, worst from the second (steps) | 1.22 | 1.00 | 0.97 | ≤1 (design review, Q1) | model, `model` |
 | Timing margin at an estimated 1e-12 (UI) | 0.284 | 0.301 | 0.307 | ≥0.25 (stretch) | model, `model` |
-| Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset | 0 / 43 / 1 / 0, and 1 listed miss | | | 0 / ≥8 / 1 / 0 | RTL around the model, `logic` |
+| Logic bench: failures / checks / missing ZQ flagged / unknown outputs after reset | 0 / 44 / 1 / 0, and 1 listed miss | | | 0 / ≥8 / 1 / 0 | RTL around the model, `logic` |
 
 The pull-down's impedance rises with the pad voltage, and at 0.8 VDDQ it is above 44 Ω (48.8,
 47.6 and 48.8 Ω at tt, ss and ff, with the termination at 56.2, 56.9 and 55.8 Ω, from the `zq`
@@ -74,12 +74,13 @@ the falling one), so each edge's own step is what a slicer sees. On the rising e
 line misses 25 ps at ss even without mismatch. It steps 26.4 ps at every boundary where code
 bit 3 switches the half cell in (7 to 8, 23 to 24 and so on), where the falling edge steps
 −7.6 ps, because the fine stage's seven steps add 80.0 ps to the rising edge and 104.4 ps to the
-falling one while the half cell adds 106.4 and 96.8 ps. At ff each edge steps at most 13.1 ps.
-These per-edge figures are the `delay` bench's listing of each code's rising and falling delay
-at ss and ff without mismatch (`signoff sim signoff/mulstro.toml delay --samples 0`, extracted
-line, run by hand on the present cells).
+falling one while the half cell adds 106.4 and 96.8 ps. Over the 8 mismatch samples the rising
+edge steps up to 39.1 ps and the falling edge up to 28.8 ps at ss, and either edge can step back
+(down to −17.4 ps). At ff each edge steps at most 13.1 ps without mismatch and 17.4 ps over the
+samples. These per-edge figures come from the `delay` bench's listing of each code's rising and
+falling delay in the CI run.
 
-On the means, one ss sample of eight reads 26.76 ps at 31 to 32 in the CI run, and on the nominal
+On the means, one ss sample of eight reads 26.76 ps at 31 to 32, and on the nominal
 ss line the bench reads that boundary 3.2 ps above a stepped sweep of the same line and 15 to 16
 2.7 ps below it, because a turning cell's own segments exist only at its coarse code and one
 transient cannot hold every coarse code. Stepped sweeps by hand of the samples that the bench
@@ -288,44 +289,42 @@ rows under Results give the whole line at ss and ff with mismatch.
 parts of the specification that are not built yet, which signoff does not print, so CI prints the
 file after both verdicts.
 
-The CI run named above is `.ci/run` on a clean clone of commit 3425986 with an empty HOME, on
-this machine with 8 cores. It took 55 minutes of wall time and exited 0; for its first 12 minutes
-an earlier CI run of the same change shared the machine and was then stopped, so its CPU times
-below are higher than on a quiet machine. The slice's configuration ended in `SIGNOFF OPEN`: its
-spec check met 29 of 37 items, and every failing item is listed in `signoff/pending` (the delay
-step row at ss, the aligner's drift row at ff and the six flow rows). Its faults check caught all
-four planted faults (the ZQ divider, the reference ladder, the logic's capture window and the
-true strobe phase's pull-up, which moves the model's settling row). The drawn cells'
-configuration ended in `SIGNOFF PASS`: DRC, LVS, extraction and the row `drawn_step` passed for
-both cells at tt, ss and ff, and its fault (a coarse-cell NMOS source left off the vss rail in
-the layout script) was caught by LVS.
+The CI run named above is `.ci/run` on a clean clone of commit 722867b with an empty HOME, on
+this machine with 8 cores and nothing else running. It took 49 minutes of wall time and exited 0.
+The slice's configuration ended in `SIGNOFF OPEN`: its spec check met 29 of 37 items, and every
+failing item is listed in `signoff/pending` (the delay step row at ss, the aligner's drift row at
+ff and the six flow rows). Its faults check caught all four planted faults (the ZQ divider, the
+reference ladder, the logic's capture window and the true strobe phase's pull-up, which moves the
+model's settling row). The drawn cells' configuration ended in `SIGNOFF PASS`: DRC, LVS,
+extraction and the row `drawn_step` passed for both cells at tt, ss and ff, and its fault (a
+coarse-cell NMOS source left off the vss rail in the layout script) was caught by LVS. The
+commits after it change only the README, the datasheet and the text of `signoff/pending`.
 
 CPU time of each bench in that CI run, as each bench printed it (`cpu_s`, or the CPU seconds in
 its log), single-threaded ngspice, Icarus and Python, with the rest of the sign-off running
 beside it on eight cores. The drawn bench prints no CPU time, so its row gives the span of each
 single-threaded run's folder from its file times. Every bench finished in under half of its
-`minutes`.
+`minutes`, the logic bench only just (296 s of wall time against 10 minutes).
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| lane | tt, ss, ff | 28.6, 27.3, 29.2: block runs 5.9, 5.5, 6.0; training, gate runs and the write and read decks 22.7, 21.8, 23.2 | 85.2 |
-| model | tt, ss, ff | 6.3, 5.7, 6.5 | 18.5 |
-| delay | ss and ff, each nominal and 8 mismatch samples | 1.8 to 2.4 | 37.2 |
-| vref | 3 corners and 16 mismatch samples | 0.2 to 0.3 | 5.0 |
-| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.2 | 2.5 |
-| logic | one | 3.5 | 3.5 |
-| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.7, 0.8, 4.1 and 19.3 | 24.9 |
-| drawn (delay_cells) | tt, ss, ff, with DRC, LVS, extraction and the layout fault | 5.4, 4.8, 5.2 and under 0.1 | 15.4 |
-| signoff in all | | | 192.3 |
+| lane | tt, ss, ff | 29.2, 27.6, 29.2: block runs 7.3, 6.3, 7.4; training, gate runs and the write and read decks 22.0, 21.3, 21.9 | 86.1 |
+| model | tt, ss, ff | 6.7, 6.4, 6.5 | 19.6 |
+| delay | ss and ff, each nominal and 8 mismatch samples | 1.8 to 2.7 | 42.4 |
+| vref | 3 corners and 16 mismatch samples | 0.2 to 0.4 | 6.0 |
+| zq | 3 corners, ss at −40 °C and 8 mismatch samples | 0.2 to 0.3 | 3.0 |
+| logic | one | 4.9 | 4.9 |
+| faults | zq and vref at 3 corners, logic once, the strobe-phase fault's model bench at 3 corners | 0.7, 0.7, 4.3 and 18.4 | 24.1 |
+| drawn (delay_cells) | tt, ss, ff, with DRC, LVS, extraction and the layout fault | 5.6, 5.2, 5.6 and under 0.1 | 16.4 |
+| signoff in all | | | 202.5 |
 
-The whole sign-off took 192.3 CPU minutes, under the 200 of the architecture's budget but over
-the 150 that the CPU budget aims at. The run before it (commit a231da3, `.ci/run` on a clean
-clone, with other runs of this change on the machine) took 182 CPU minutes in all, 73.4 of them
-on the lane, and the CI run of fd1f827 133.1. Against that run the lane
-grew from 61.4 to 85.2 minutes, the model bench from 12.3 to 18.5 and the logic bench from 0.8
-to 3.5; the model's edge runs are now 40 ns long, its drift figure runs 448 bursts a corner, and
-the logic bench makes 43 checks. The lane's decks still take 21.8 to 23.2
-minutes a corner against an aim of 15; that is listed in `signoff/pending` (`cost-lane`).
+The whole sign-off took 202.5 CPU minutes, over the 200 of the architecture's budget and the 150
+that the CPU budget aims at, which `signoff/pending` records under `cost-lane`. The CI run before
+it (commit 3425986, its first 12 minutes beside another CI run) took 192.3. The growth lies in
+benches that this change did not touch: the delay bench went from 37.2 to 42.4 minutes and the
+lane's block runs from 17.4 to 21.0, while the lane as a whole went from 85.2 to 86.1 with its
+write deck on the logic's burst (2.8 CPU minutes at tt by its ngspice log). The lane's decks still take 21.3 to 22.0 minutes a corner against an aim
+of 15, which `cost-lane` also lists.
 
 ## Getting started
 
