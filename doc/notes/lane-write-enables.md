@@ -10,4 +10,4 @@ The lane's write deck was changed to take the serializer's bytes and the driver'
 
 ## Fix
 
-The write path now holds `drive_en_o` one clk125 cycle past the last word, and registers `odt_en_o` from the same next-state term (or the read window), so both enables rise with the first word and fall together 16 UI after the last byte's clk250 edge. The same hand runs then compared 128 bits with no error at tt, ss and ff (write eye 379 mV / 0.76 UI, 340 mV / 0.70 UI and 416 mV / 0.80 UI at the DRAM pad), with `drive_en` falling at the driver 3.7, 3.2 and 4.0 UI after the DRAM's sampling instant of the last bit. The logic bench checks on every write burst that both enables are set from the clk250 edge before the first byte to the one after the last byte, which the old write path fails.
+The write path now holds `drive_en_o` one clk125 cycle past the last word, and registers `odt_en_o` from the same next-state term (or the read window), so both enables rise with the first word and fall together 16 UI after the last byte's clk250 edge. The same hand runs then compared 128 bits with no error at tt, ss and ff (write eye 379 mV / 0.76 UI, 340 mV / 0.70 UI and 416 mV / 0.80 UI at the DRAM pad), with `drive_en` falling at the driver 3.7, 3.2 and 4.0 UI after the DRAM's sampling instant of the last bit. The logic bench now makes one PRBS7 write burst and checks its bytes and that both enables are set from the clk250 edge before the first byte to the one after the last byte; run on a copy with the old write path, that check failed.
